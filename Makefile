@@ -1,0 +1,37 @@
+# BOWRIQ: tests, sign-off and the benches one at a time
+
+VENV := build/venv
+RUN := PATH=$(abspath $(VENV))/bin:$$PATH
+CONFIG := signoff/bowriq.toml
+CORNER ?= tt
+
+.PHONY: setup test pytest signoff loop ring pfd plots clean
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: pytest signoff
+
+pytest: setup
+	$(RUN) python -m pytest -q tests
+
+# Only a last line of SIGNOFF PASS is signed off; OPEN means every miss is on signoff/pending.
+signoff: setup
+	$(RUN) signoff run $(CONFIG) | tee build/signoff.log
+	cat signoff/pending
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+loop ring pfd: setup
+	$(RUN) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Copy the typical corner's plots into the documentation
+plots:
+	cp build/signoff/bowriq/spec/ring/tt/ring_tuning.png doc/img/ring_tuning.png
+	cp build/signoff/bowriq/spec/loop/tt/lock_transient.png doc/img/lock_transient.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by engineers who had only the requirements and the
+plan. Each finding below came with a concrete failing case, and the plan was changed for each. No limit
+was eased. The last column names the test or run that covers the finding; where that run is not built
+yet, it names the row of ``signoff/pending`` that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - N = 18 at ss: band 15 gives about 120 of 128 counts at the mid tap, so a search that judges
+       every band at mid tap declares band 15 too slow and fails calibration, although the band
+       reaches 7.2 GHz at 0.5 V. N = 12 at ff is the mirror case at band 0.
+     - serious
+     - Bands 0 and 15 are judged at tap 0 and tap 15 before calibration fails, and the ring reaches
+       3% past 4.8 and 7.2 GHz at those taps at every corner.
+     - Ring bench (``band0_tap0_ghz``, ``band15_tap15_ghz``). The model and logic benches are not
+       built yet (pending ``model_bench`` and ``logic_bench``).
+   * - DR-2
+     - A search that keeps the highest band not too fast at mid tap always puts lock above mid,
+       up to 0.575 V at tt with 25% band overlap. The UP source then has 0.11 V of headroom and
+       both amplifiers leave their input range.
+     - serious
+     - One more count of band b+1 keeps the nearer band. Adjacent bands overlap by 50% or more, and
+       acquisition times out into ``cal_fail`` after 2 us.
+     - Ring bench (``overlap_pct``). The loop bench picks the band the same way and prints the
+       predicted and final ``vtune``. Model and logic benches pending.
+   * - DR-3
+     - A starved tail whose current goes as (V - Vt) to the power 1.3 to 1.5 has a local slope at
+       0.45 V of 1.5 to 1.6 times the tap-to-tap secant, so a trim from the secant gives 14.6 to
+       16.2 MHz of bandwidth at tt.
+     - serious
+     - The tail is degenerated so that the local gain over 0.25 to 0.45 V stays within 10% of the
+       secant, and the model uses the local gain at the lock point.
+     - Ring bench (``gain_ratio_min``, ``gain_ratio_max``). Model bench pending.
+   * - DR-4
+     - A beta multiplier sets I times R to a PTAT or 1/(mu R) quantity, so Icp times R1 moves by
+       -22% to +34% over temperature, unseen by a trim that measures only Kvco. A 4-bit trim also
+       steps 12.5% at code 0.
+     - serious
+     - The pump's unit current is a fraction of vdd from the preset ladder, forced across a resistor
+       of R1's kind, so Icp times R1 follows vdd alone. The trim has 5 bits (6.25% at code 0).
+     - Pump bench with ``icp_r1_v`` at every corner (pending ``pump_bench``); model bench pending.
+   * - DR-5
+     - Main sources mirrored from a replica need over 2,000 fins a device to hold 1.5% at 3 sigma,
+       and the second amplifier's offset adds 0.3% a mV, so the 30-seed bench would give about 4.5%.
+     - serious
+     - No replica. The second amplifier nulls the DC current that the first supplies to the dump node
+       between pulses, which is the main sources' own UP-DN difference.
+     - Pump bench, 30 seeds at icp 0, 16 and 31, both wire scales (pending ``pump_bench``).
+   * - DR-6
+     - At ss the divider input of about 1.4 fF on I alone delays I by about 3.2 ps against Q, 3.7
+       degrees at 3.2 GHz, before any mismatch.
+     - serious
+     - Q, IB and QB each carry ``divn_load``, a copy of the divider's input.
+     - Quad bench, 20 seeds, both wire scales (pending ``quad_bench``). The ring and loop benches
+       already load the four phases this way.
+   * - DR-7
+     - Preset drove vctrl only, so C1 charged through R1 and R3 with a time constant of 170 to
+       380 ns, and vctrl jumped by 43 to 96 mV when the loop closed.
+     - moderate
+     - The tap is switched onto vctrl, C1's top plate and the C3 node together, each switch sized with
+       the ladder's own impedance.
+     - Loop bench (``preset_error_vctrl_mv``, ``preset_error_vc1_mv``, ``preset_error_vtune_mv``,
+       starting from the far end of the ladder).
+   * - DR-8
+     - The lock test was missing from the 2.3 us lock budget (2.86 us in all), it asserted with 44 to
+       88 ps of phase error, and from half a band off the phase error takes about 0.93 us to fall
+       under 10 ps.
+     - serious
+     - The lock flag also needs ``near``. Acquisition starts from the tap nearest the predicted lock
+       voltage with the divider released on a reference edge. The first search steps count 32 cycles,
+       and the model's lock time comes from the phase error.
+     - PFD bench (``near`` at nine phase errors of both signs). Model and logic benches pending.
+   * - DR-9
+     - A 600 ns whole-loop run is 3,840 ring cycles and up to 600k time steps, up to 94 minutes a
+       corner, and six such runs would pass the CI time limit.
+     - moderate
+     - The loop deck's cost per step was measured before the bench was written. The run starts from
+       the filter's predicted state with the divider aligned, and the bench's minutes are set from
+       the measurement.
+     - Loop bench (``loop_run_seconds``, ``bench_seconds``) and the README's results table.
+   * - DR-10
+     - A near flag that samples UP at a delayed reference edge cannot see fb leading ref. With fb
+       300 ps early, both flops reset 40 ps after ref, so UP is low at the sample and near is 1.
+       Lock is then declared with a large steady error.
+     - serious
+     - DN is also sampled at an equally delayed fb edge, and near is asserted only when both samples
+       are low.
+     - PFD bench (``near_m300`` to ``near_p300`` and ``near_wrong``), on transistors at every corner.
+   * - DR-11
+     - Transistor dividers are run only at P = 8, while the band search drives them above 8 GHz and
+       N = 12 and 18 run only in the model. A divider that miscounts at P = 6, 7 or 9, or misses
+       edges in band 14, passes every row and leaves calibration in the wrong band.
+     - serious
+     - A transistor bench of div2 and divn at every corner checks the count for P = 6 to 9 up to the
+       highest ring frequency the search can select.
+     - Pending ``divider_bench``.

@@ -1,0 +1,177 @@
+* Glitch-suppressed steering charge pump with 5-bit current trim
+
+.subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp_ref vctrl dump ea1_out vbp_up
+
+* reference diode
+Nref1 icp_ref icp_ref refm vss nmos_lvt l=20n nfin=16 $ 10 uA at 0.63 uA a fin, the density of every source
+Nref2 refm icp_ref vss vss nmos_lvt l=20n nfin=16 $ stacked like the sources
+
+* trim gate lines
+Ninvn0 icpb0 icp0 vss vss nmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Ninvp0 icpb0 icp0 vdd vdd pmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Npassn0 gaten0 icp0 icp_ref vss nmos_rvt l=20n nfin=1 $ static, rvt keeps leakage off icp_ref
+Noffn0 gaten0 icpb0 vss vss nmos_rvt l=20n nfin=1 $ holds an unused DN gate line low
+Npassp0 gatep0 icpb0 vbp_up vdd pmos_rvt l=20n nfin=1 $ static, rvt keeps leakage off vbp_up
+Noffp0 gatep0 icp0 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused UP gate line high
+Ninvn1 icpb1 icp1 vss vss nmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Ninvp1 icpb1 icp1 vdd vdd pmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Npassn1 gaten1 icp1 icp_ref vss nmos_rvt l=20n nfin=1 $ static, rvt keeps leakage off icp_ref
+Noffn1 gaten1 icpb1 vss vss nmos_rvt l=20n nfin=1 $ holds an unused DN gate line low
+Npassp1 gatep1 icpb1 vbp_up vdd pmos_rvt l=20n nfin=1 $ static, rvt keeps leakage off vbp_up
+Noffp1 gatep1 icp1 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused UP gate line high
+Ninvn2 icpb2 icp2 vss vss nmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Ninvp2 icpb2 icp2 vdd vdd pmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Npassn2 gaten2 icp2 icp_ref vss nmos_rvt l=20n nfin=1 $ static, rvt keeps leakage off icp_ref
+Noffn2 gaten2 icpb2 vss vss nmos_rvt l=20n nfin=1 $ holds an unused DN gate line low
+Npassp2 gatep2 icpb2 vbp_up vdd pmos_rvt l=20n nfin=1 $ static, rvt keeps leakage off vbp_up
+Noffp2 gatep2 icp2 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused UP gate line high
+Ninvn3 icpb3 icp3 vss vss nmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Ninvp3 icpb3 icp3 vdd vdd pmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Npassn3 gaten3 icp3 icp_ref vss nmos_rvt l=20n nfin=1 $ static, rvt keeps leakage off icp_ref
+Noffn3 gaten3 icpb3 vss vss nmos_rvt l=20n nfin=1 $ holds an unused DN gate line low
+Npassp3 gatep3 icpb3 vbp_up vdd pmos_rvt l=20n nfin=1 $ static, rvt keeps leakage off vbp_up
+Noffp3 gatep3 icp3 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused UP gate line high
+Ninvn4 icpb4 icp4 vss vss nmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Ninvp4 icpb4 icp4 vdd vdd pmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Npassn4 gaten4 icp4 icp_ref vss nmos_rvt l=20n nfin=1 $ static, rvt keeps leakage off icp_ref
+Noffn4 gaten4 icpb4 vss vss nmos_rvt l=20n nfin=1 $ holds an unused DN gate line low
+Npassp4 gatep4 icpb4 vbp_up vdd pmos_rvt l=20n nfin=1 $ static, rvt keeps leakage off vbp_up
+Noffp4 gatep4 icp4 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused UP gate line high
+
+* Each source is a stack of two. Only the lower device of a trim stack is switched, so an
+* unused stack never leaves its middle node floating (the operating point fails at -40 C if it does).
+
+* DN half feeding the vctrl switch
+Ndnoutfixa dnout icp_ref dnoutfix vss nmos_lvt l=20n nfin=16 $ 16 fixed half-units of 0.63 uA (10 uA)
+Ndnoutfixb dnoutfix icp_ref vss vss nmos_lvt l=20n nfin=16 $ lower half of the stack
+Ndnout0a dnout icp_ref dnout0 vss nmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.63 uA
+Ndnout0b dnout0 gaten0 vss vss nmos_lvt l=20n nfin=1 $ lower half of the stack, switched by icp0
+Ndnout1a dnout icp_ref dnout1 vss nmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.63 uA
+Ndnout1b dnout1 gaten1 vss vss nmos_lvt l=20n nfin=2 $ lower half of the stack, switched by icp1
+Ndnout2a dnout icp_ref dnout2 vss nmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.63 uA
+Ndnout2b dnout2 gaten2 vss vss nmos_lvt l=20n nfin=4 $ lower half of the stack, switched by icp2
+Ndnout3a dnout icp_ref dnout3 vss nmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.63 uA
+Ndnout3b dnout3 gaten3 vss vss nmos_lvt l=20n nfin=8 $ lower half of the stack, switched by icp3
+Ndnout4a dnout icp_ref dnout4 vss nmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.63 uA
+Ndnout4b dnout4 gaten4 vss vss nmos_lvt l=20n nfin=16 $ lower half of the stack, switched by icp4
+
+* DN half feeding the dump switch
+Ndndumpfixa dndump icp_ref dndumpfix vss nmos_lvt l=20n nfin=16 $ 16 fixed half-units of 0.63 uA (10 uA)
+Ndndumpfixb dndumpfix icp_ref vss vss nmos_lvt l=20n nfin=16 $ lower half of the stack
+Ndndump0a dndump icp_ref dndump0 vss nmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.63 uA
+Ndndump0b dndump0 gaten0 vss vss nmos_lvt l=20n nfin=1 $ lower half of the stack, switched by icp0
+Ndndump1a dndump icp_ref dndump1 vss nmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.63 uA
+Ndndump1b dndump1 gaten1 vss vss nmos_lvt l=20n nfin=2 $ lower half of the stack, switched by icp1
+Ndndump2a dndump icp_ref dndump2 vss nmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.63 uA
+Ndndump2b dndump2 gaten2 vss vss nmos_lvt l=20n nfin=4 $ lower half of the stack, switched by icp2
+Ndndump3a dndump icp_ref dndump3 vss nmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.63 uA
+Ndndump3b dndump3 gaten3 vss vss nmos_lvt l=20n nfin=8 $ lower half of the stack, switched by icp3
+Ndndump4a dndump icp_ref dndump4 vss nmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.63 uA
+Ndndump4b dndump4 gaten4 vss vss nmos_lvt l=20n nfin=16 $ lower half of the stack, switched by icp4
+
+* UP half feeding the vctrl switch
+Nupoutfixa upout vbp_up upoutfix vdd pmos_lvt l=20n nfin=16 $ 16 fixed half-units of 0.63 uA (10 uA)
+Nupoutfixb upoutfix vbp_up vdd vdd pmos_lvt l=20n nfin=16 $ lower half of the stack
+Nupout0a upout vbp_up upout0 vdd pmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.63 uA
+Nupout0b upout0 gatep0 vdd vdd pmos_lvt l=20n nfin=1 $ lower half of the stack, switched by icp0
+Nupout1a upout vbp_up upout1 vdd pmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.63 uA
+Nupout1b upout1 gatep1 vdd vdd pmos_lvt l=20n nfin=2 $ lower half of the stack, switched by icp1
+Nupout2a upout vbp_up upout2 vdd pmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.63 uA
+Nupout2b upout2 gatep2 vdd vdd pmos_lvt l=20n nfin=4 $ lower half of the stack, switched by icp2
+Nupout3a upout vbp_up upout3 vdd pmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.63 uA
+Nupout3b upout3 gatep3 vdd vdd pmos_lvt l=20n nfin=8 $ lower half of the stack, switched by icp3
+Nupout4a upout vbp_up upout4 vdd pmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.63 uA
+Nupout4b upout4 gatep4 vdd vdd pmos_lvt l=20n nfin=16 $ lower half of the stack, switched by icp4
+
+* UP half feeding the dump switch
+Nupdumpfixa updump vbp_up updumpfix vdd pmos_lvt l=20n nfin=16 $ 16 fixed half-units of 0.63 uA (10 uA)
+Nupdumpfixb updumpfix vbp_up vdd vdd pmos_lvt l=20n nfin=16 $ lower half of the stack
+Nupdump0a updump vbp_up updump0 vdd pmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.63 uA
+Nupdump0b updump0 gatep0 vdd vdd pmos_lvt l=20n nfin=1 $ lower half of the stack, switched by icp0
+Nupdump1a updump vbp_up updump1 vdd pmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.63 uA
+Nupdump1b updump1 gatep1 vdd vdd pmos_lvt l=20n nfin=2 $ lower half of the stack, switched by icp1
+Nupdump2a updump vbp_up updump2 vdd pmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.63 uA
+Nupdump2b updump2 gatep2 vdd vdd pmos_lvt l=20n nfin=4 $ lower half of the stack, switched by icp2
+Nupdump3a updump vbp_up updump3 vdd pmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.63 uA
+Nupdump3b updump3 gatep3 vdd vdd pmos_lvt l=20n nfin=8 $ lower half of the stack, switched by icp3
+Nupdump4a updump vbp_up updump4 vdd pmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.63 uA
+Nupdump4b updump4 gatep4 vdd vdd pmos_lvt l=20n nfin=16 $ lower half of the stack, switched by icp4
+
+* half joining resistors, 15 mV at 40 uA
+Rdn dnout dndump {750*res_scale}
+Rup upout updump {750*res_scale}
+
+* steering switches
+Nswdn vctrl dn dnout vss nmos_lvt l=20n nfin=8 $ 50 mV drop at 58.75 uA with vctrl at 0.2 V and vdd at 0.665 V
+Nswdnd dump dnb dndump vss nmos_lvt l=20n nfin=8 $ matched to Nswdn
+Nswup vctrl upb upout vdd pmos_lvt l=20n nfin=8 $ 71 mV drop at 58.75 uA with vctrl at 0.5 V and vdd at 0.665 V
+Nswupd dump up updump vdd pmos_lvt l=20n nfin=8 $ matched to Nswup
+
+* dummies with floating sources
+Ndmdn vctrl dnb dnfloat vss nmos_lvt l=20n nfin=8 $ equal to Nswdn, cancels its gate-drain charge
+Ndmdnd dump dn dndfloat vss nmos_lvt l=20n nfin=8 $ equal to Nswdnd
+Ndmup vctrl up upfloat vdd pmos_lvt l=20n nfin=8 $ equal to Nswup
+Ndmupd dump upb updfloat vdd pmos_lvt l=20n nfin=8 $ equal to Nswupd
+
+* The models give a floating source no leakage path and the operating point then fails, so each
+* floating source is kept at its drain through 100 MOhm. This carries no DC current and is open
+* at the reference rate.
+Rkdn dnfloat vctrl {100meg*res_scale}
+Rkdnd dndfloat dump {100meg*res_scale}
+Rkup upfloat vctrl {100meg*res_scale}
+Rkupd updfloat dump {100meg*res_scale}
+
+* EA1 sense resistor. EA2 reads the UP-DN difference as 20 mV per uA, so 1 mV of EA2 offset
+* leaves 50 nA.
+Rsense ea1_out dump {20k*res_scale}
+
+* wire load
+Cwrefm refm vss {0.15f*wire_scale}
+Cwicpb0 icpb0 vss {0.15f*wire_scale}
+Cwgaten0 gaten0 vss {0.15f*wire_scale}
+Cwgatep0 gatep0 vss {0.15f*wire_scale}
+Cwicpb1 icpb1 vss {0.15f*wire_scale}
+Cwgaten1 gaten1 vss {0.15f*wire_scale}
+Cwgatep1 gatep1 vss {0.15f*wire_scale}
+Cwicpb2 icpb2 vss {0.15f*wire_scale}
+Cwgaten2 gaten2 vss {0.15f*wire_scale}
+Cwgatep2 gatep2 vss {0.15f*wire_scale}
+Cwicpb3 icpb3 vss {0.15f*wire_scale}
+Cwgaten3 gaten3 vss {0.15f*wire_scale}
+Cwgatep3 gatep3 vss {0.15f*wire_scale}
+Cwicpb4 icpb4 vss {0.15f*wire_scale}
+Cwgaten4 gaten4 vss {0.15f*wire_scale}
+Cwgatep4 gatep4 vss {0.15f*wire_scale}
+Cwdnout dnout vss {0.15f*wire_scale}
+Cwdnoutfix dnoutfix vss {0.15f*wire_scale}
+Cwdnout0 dnout0 vss {0.15f*wire_scale}
+Cwdnout1 dnout1 vss {0.15f*wire_scale}
+Cwdnout2 dnout2 vss {0.15f*wire_scale}
+Cwdnout3 dnout3 vss {0.15f*wire_scale}
+Cwdnout4 dnout4 vss {0.15f*wire_scale}
+Cwdndump dndump vss {0.15f*wire_scale}
+Cwdndumpfix dndumpfix vss {0.15f*wire_scale}
+Cwdndump0 dndump0 vss {0.15f*wire_scale}
+Cwdndump1 dndump1 vss {0.15f*wire_scale}
+Cwdndump2 dndump2 vss {0.15f*wire_scale}
+Cwdndump3 dndump3 vss {0.15f*wire_scale}
+Cwdndump4 dndump4 vss {0.15f*wire_scale}
+Cwupout upout vss {0.15f*wire_scale}
+Cwupoutfix upoutfix vss {0.15f*wire_scale}
+Cwupout0 upout0 vss {0.15f*wire_scale}
+Cwupout1 upout1 vss {0.15f*wire_scale}
+Cwupout2 upout2 vss {0.15f*wire_scale}
+Cwupout3 upout3 vss {0.15f*wire_scale}
+Cwupout4 upout4 vss {0.15f*wire_scale}
+Cwupdump updump vss {0.15f*wire_scale}
+Cwupdumpfix updumpfix vss {0.15f*wire_scale}
+Cwupdump0 updump0 vss {0.15f*wire_scale}
+Cwupdump1 updump1 vss {0.15f*wire_scale}
+Cwupdump2 updump2 vss {0.15f*wire_scale}
+Cwupdump3 updump3 vss {0.15f*wire_scale}
+Cwupdump4 updump4 vss {0.15f*wire_scale}
+Cwdnfloat dnfloat vss {0.15f*wire_scale}
+Cwdndfloat dndfloat vss {0.15f*wire_scale}
+Cwupfloat upfloat vss {0.15f*wire_scale}
+Cwupdfloat updfloat vss {0.15f*wire_scale}
+.ends cp

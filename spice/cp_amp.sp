@@ -1,0 +1,69 @@
+* Pump error amplifier, complementary inputs, two stages
+
+.subckt cp_amp vdd vss inp inn out ib
+
+* bias
+Nbias ib ib vss vss nmos_lvt l=20n nfin=64 $ takes the 5 uA input, wide so its copies match
+Ntailn tailn ib vss vss nmos_lvt l=20n nfin=16 $ 1:4 copy, 1.25 uA for the NMOS pair
+Npset pset ib vss vss nmos_lvt l=20n nfin=16 $ 1:4 copy feeding the PMOS bias diode
+Npdiode pset pset vdd vdd pmos_lvt l=20n nfin=16 $ PMOS bias diode, same density as its copies
+Ntailp tailp pset vdd vdd pmos_lvt l=20n nfin=16 $ 1.25 uA for the PMOS pair
+Nload2 out pset vdd vdd pmos_lvt l=20n nfin=128 $ 8:1 of Npdiode (about 15 uA at tt), so EA1 can lift ea1_out 0.2 V above dump when DN pulls dump low
+
+* input pairs
+Nin1 pfold inp tailn vss nmos_rvt l=20n nfin=512 $ subthreshold, 512 fins give 0.63 mV pair offset
+Nin2 pmirror inn tailn vss nmos_rvt l=20n nfin=512 $ matched to Nin1
+Nip1 nfold inp tailp vdd pmos_rvt l=20n nfin=512 $ subthreshold, 512 fins give 0.63 mV pair offset
+Nip2 nmirror inn tailp vdd pmos_rvt l=20n nfin=512 $ matched to Nip1
+
+* The mirrors are stacked pairs of wide subthreshold devices, low enough in voltage that the input
+* pairs keep their drain headroom near either rail. Source degeneration would cut their offset
+* further but made the operating point fail to converge with these widths.
+
+* folding mirrors
+Npf1 pfold pfold pfoldm vdd pmos_lvt l=20n nfin=512 $ diode on the NMOS inp drain, wide for offset
+Npf2 pfoldm pfold vdd vdd pmos_lvt l=20n nfin=512 $ stacked for area and output resistance
+Npc1 nmirror pfold pcopym vdd pmos_lvt l=20n nfin=512 $ copies the NMOS inp current into nmirror
+Npc2 pcopym pfold vdd vdd pmos_lvt l=20n nfin=512 $ stacked like its diode
+Nnf1 nfold nfold nfoldm vss nmos_lvt l=20n nfin=512 $ diode on the PMOS inp drain, wide for offset
+Nnf2 nfoldm nfold vss vss nmos_lvt l=20n nfin=512 $ stacked for area and output resistance
+Nnc1 pmirror nfold ncopym vss nmos_lvt l=20n nfin=512 $ copies the PMOS inp current into pmirror
+Nnc2 ncopym nfold vss vss nmos_lvt l=20n nfin=512 $ stacked like its diode
+
+* summing diodes and first-stage output
+Npm1 pmirror pmirror pmirrorm vdd pmos_lvt l=20n nfin=512 $ carries NMOS inn plus PMOS inp currents
+Npm2 pmirrorm pmirror vdd vdd pmos_lvt l=20n nfin=512 $ stacked for area and output resistance
+Npo1 stage1 pmirror pouterm vdd pmos_lvt l=20n nfin=512 $ 1:1 copy into the first-stage output
+Npo2 pouterm pmirror vdd vdd pmos_lvt l=20n nfin=512 $ stacked like its diode
+Nnm1 nmirror nmirror nmirrorm vss nmos_lvt l=20n nfin=512 $ carries PMOS inn plus NMOS inp currents
+Nnm2 nmirrorm nmirror vss vss nmos_lvt l=20n nfin=512 $ stacked for area and output resistance
+Nno1 stage1 nmirror nouterm vss nmos_lvt l=20n nfin=512 $ 1:1 copy into the first-stage output
+Nno2 nouterm nmirror vss vss nmos_lvt l=20n nfin=512 $ stacked like its diode
+
+* second stage and compensation
+* In EA2 the pump gives about 20 times the loop gain of EA1 (gm of the UP sources times Rsense),
+* so Cc is large to keep that loop well under the mirror poles. Rz stays below 1/gm of Nout
+* because a larger value rings the EA2 loop near 300 MHz at ff.
+Nout out stage1 vss vss nmos_rvt l=20n nfin=8 $ carries the Nload2 current with its gate near mid-rail, where stage1 balances
+Rz stage1 zero {3k*res_scale}
+Cc zero out {12p*cap_scale}
+
+* wire load
+Cwtailn tailn vss {0.15f*wire_scale}
+Cwtailp tailp vss {0.15f*wire_scale}
+Cwpset pset vss {0.15f*wire_scale}
+Cwpfold pfold vss {0.15f*wire_scale}
+Cwnfold nfold vss {0.15f*wire_scale}
+Cwpmirror pmirror vss {0.15f*wire_scale}
+Cwnmirror nmirror vss {0.15f*wire_scale}
+Cwpfoldm pfoldm vss {0.15f*wire_scale}
+Cwpcopym pcopym vss {0.15f*wire_scale}
+Cwnfoldm nfoldm vss {0.15f*wire_scale}
+Cwncopym ncopym vss {0.15f*wire_scale}
+Cwpmirrorm pmirrorm vss {0.15f*wire_scale}
+Cwpouterm pouterm vss {0.15f*wire_scale}
+Cwnmirrorm nmirrorm vss {0.15f*wire_scale}
+Cwnouterm nouterm vss {0.15f*wire_scale}
+Cwstage1 stage1 vss {0.15f*wire_scale}
+Cwzero zero vss {0.15f*wire_scale}
+.ends cp_amp
