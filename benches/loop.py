@@ -26,13 +26,13 @@ EDGE = 10e-12
 
 # Settling run
 PRESET_CYCLES = 16
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 140
 STEP_CYCLE = 4
 PHASE_STEP = 50e-12
 LAST_CYCLES = 20
 
 # Transistor run
-START = 3.1e-9
+START = 4.6e-9
 LOCKED_CYCLES = 4
 CHECK_CYCLES = 6
 CHECK_STEP = 25e-12
@@ -249,7 +249,8 @@ def calibrate(where):
     kvco = slope(offset)
 
     # Divider latency: hold released with the ring running at the lock band
-    hold_fall = 0.8e-9
+    # The counter flushes only while hold is high with the ring running, for about five input cycles.
+    hold_fall = 2e-9
     frequency, data = open_loop(where, start, band, 7, "latency", hold_until=hold_fall, stop=hold_fall + T_REF + 0.6e-9)
     released = measure.edge_times(data[:, 4], data[:, 5], vdd / 2, -1)
     first = measure.edge_times(data[:, 2], data[:, 3], vdd / 2)
@@ -257,6 +258,8 @@ def calibrate(where):
     if not len(first):
         raise ngspice.SimulationError("the divider gave no edge after release")
     latency = first[0] - released[0] - 2 * DIVIDE / frequency
+    if not 0 < latency < T_REF / 4:
+        raise ngspice.SimulationError(f"the divider's first edge came {latency * 1e12:.1f} ps after P input cycles")
 
     wanted = ICP_NOMINAL * KVCO_NOMINAL / kvco
     icp = int(np.clip(round(wanted / ICP_UNIT) - 16, 0, 31))
@@ -291,7 +294,7 @@ def settling_run(where, cal):
     stop = nominal[-1] + T_REF / 2
     text = settling_deck(where, cal, edges, release, stop)
     text += ".control\nrun\nwrdata settle.txt v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1)\n.endc\n.end\n"
-    ngspice.run(text, where["folder"], "settle", minutes=45)
+    ngspice.run(text, where["folder"], "settle", minutes=55)
     data = ngspice.read_table(where["folder"] / "settle.txt", 5)
     ngspice.check_end(data, stop, "settle")
 
@@ -360,7 +363,8 @@ def main():
 
     last = settled["error"][-LAST_CYCLES:]
     first_step, end_step = locked["stepped"][0], locked["stepped"][-1]
-    right_sign = first_step < 0 and locked["vtune_change"] < 0 and abs(end_step) < abs(first_step)
+    # A late feedback edge (positive error) must raise vtune, and the error must shrink.
+    right_sign = np.sign(locked["vtune_change"]) == np.sign(np.mean(locked["stepped"])) and abs(end_step) < abs(first_step)
 
     print("form: two runs; settling with a behavioural ring and dividers fitted at this corner, "
           "then the whole loop on transistors alone, started in lock")

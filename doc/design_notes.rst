@@ -68,3 +68,113 @@ the pll converges without ``divn``. The transistor runs therefore start with ``u
 point of the pll without its clock blocks, with the filter nodes held at the wanted voltage, while the
 ring and dividers start from rest (the ring with a kick on ck and ckb).
 
+Phase-frequency detector
+------------------------
+
+These come from the PFD bench (``benches/pfd.py``) and from development decks at tt, ss and ff.
+
+**No operating point with dynamic flops.** The first flops left nodes floating at DC and ngspice found
+no operating point. The near samplers and the near register are static master-slave flops now, and the
+set flops carry keepers on ``up_qb`` and ``up_pre`` (and their DN twins).
+
+**UP stopped pulsing after the first cycle.** The ``up_pre`` keeper was clocked from a delay tap of the
+wrong polarity, so it fought the precharge and held the node at 0.49 V. It is clocked from a tap of the
+reference's own polarity now.
+
+**near was 1 at +100 ps.** The sampling delay was shorter than clock-to-Q plus the reset pulse. The
+delay must be about clock-to-Q plus the reset pulse plus the 20 ps threshold. The lagging input's pulse
+is always just the reset pulse, so the same margin sets the threshold for both signs.
+
+**No operating point at ff from stacked fins.** The sampling delay used stacked fins, whose middle nodes
+float at -40 C when both fins are off. Inverters loaded by 5 or 6 fins of gate replace them.
+
+**Reset pulse too long.** The keepers stretched the reset pulse to 47 to 51 ps. With regular-Vt one-fin
+keepers, a 3-fin reset pull-down and minimum reset delay devices it is 38.7 ps at tt. It is still 51 ps
+at ss, which stays open in ``signoff/pending``.
+
+**UPB early.** The pass gate that stands in for an inverter on the UPB side was faster than the inverter,
+so UPB crossed 1.8 ps early. With 2 n-fins and 1 p-fin the skew is 0.4 ps at tt.
+
+Feedback divider
+----------------
+
+These come from development decks of ``divn`` at tt, ss and ff, driven by a kit inverter.
+
+**Runt on fb.** The retime flops first drove the output gate from their dynamic nodes. When fb moved,
+Miller charge pulled the unselected flop's floating node low and fb bounced to 0.18 V. Both outputs are
+restored through inverters before they are merged.
+
+**TSPC output sag.** A high TSPC output fell to 0.49 V during every clock-low half cycle, from charge
+sharing with the stack node and its wire load. A one-fin keeper driven by the restored output holds it.
+
+**No operating point at ff with lvt.** Nodes between two off lvt devices leak only about a femtoamp at
+-40 C, and gmin stepping does not reach the OSDI devices. Every divider device is slvt now, with
+keepers on the dynamic nodes.
+
+**Parasitic counter cycles.** A plain Johnson counter has extra cycles at P = 6, 8 and 9 that persist
+unless hold is asserted. Self-correcting feedback terms, found by enumerating all 32 states, make every
+state fall into the P-cycle.
+
+**Release spread.** The first fb edge comes P input cycles after the first input edge of either sense
+that follows the release, plus 43 to 46 ps at tt. Counting from the rising edge only would spread the
+first edge over a whole input cycle, so the release is also sampled on the falling edge.
+
+Bias and preset ladder
+----------------------
+
+These come from development decks of ``bias`` and ``vpreset`` at tt, ss and ff.
+
+**Pump reference offset.** The reference amplifier's output first rested far from the voltage of the
+pump's diode while its gain was only about 10, which gave 5 mV of offset at tt and 12 mV at ss. The
+amplifier now drives an NMOS at the load's current density into a PMOS diode, and most of its tail
+current comes from the reference itself, so the output rests at the load's Vgs. The offset is 0.5 mV
+or less.
+
+**Slow reference start.** 1 pF of compensation charged from the small start-up current took 360 ns.
+0.1 pF is enough and the reference is within 1% in 38 to 50 ns.
+
+**Mirror output resistance.** A single 20 nm PMOS mirror let the pump reference follow the load voltage
+by 3 to 4%. The mirror is two devices in series now, and a level resistor sets the reference device's
+drain near the pump diode's voltage.
+
+**Start-up at ff.** The lvt pull-down of the start-up node was too weak at -40 C and left the kick device
+partly on. It is slvt with 4 fins, and the enable gating moved to an NMOS in series with the kick device,
+which also cured a wrong operating point at ff.
+
+**Ladder settling at ss.** 30 Ohm ladder units with smaller switches gave C1 a time constant of about
+11 ns and a 4 mV error after 40 ns at ss. 21 Ohm units and larger switches bring every node within
+0.65 mV of the ladder's own tap at ss, for 952 uA of ladder current at tt. A 256-fin ladder enable
+switch put a 2.6% scale error on the taps, so it is 2048 fins and its resistance is taken out of the
+top resistor.
+
+**Leakage and charge on C1.** An slvt switch leaked 79 nA into C1's plate at ss, so the C1 switch is lvt
+(26 nA or less). Charge released when ``preset_en`` fell stepped the filter by 0.72 mV. The node
+switches now open before the tap switches, and dummy switches on vc1 cancel the channel charge, which
+leaves 0.1 mV or less.
+
+Open at the end of the first loop
+---------------------------------
+
+**Operating point at ff.** The loop bench at ff stops in its first step, the operating point of the pll
+without its clock blocks. The bias block has no operating point at ff with ``en`` low, and gmin stepping
+can land the ladder's enable in a wrong state. ``.options rshunt=1e9`` converged every case in the bias
+block's development decks but is not yet used by the benches.
+
+**Ring bench at ff.** The ring bench at ff stops with "timestep too small" at the bias block's enable
+node about 1 ns into its first run. The bias block's development decks needed a step of 5 ps or less
+at its enable edges.
+
+**Ring bench end-time check.** The ring bench printed its stop time with five digits in the deck but
+checked the end of the run against the unrounded value, so a run could fail its own end check by a few
+parts per million (seen at ss with doubled wire loads). The bench must compare against the printed
+value.
+
+**Divider latency read before the counter flushed.** The loop bench measured the divider's latency from
+a hold released 0.8 ns into a run that starts from rest, before the counter had flushed, so the first
+fb edge came at the release and the latency read -2.49 ns. The transistor run then released hold a
+whole cycle late, did not start in lock, and its correction check failed (the CI run of the first
+loop). Hold is now released 2 ns in, the transistor run starts 4.6 ns in, and a latency outside 0 to
+a quarter of a reference period fails the bench.
+
+**Bench limits under a full run.** With eight benches on eight cores, the PFD bench's ten runs did not
+finish in its 10-minute limit, although they take under 4 minutes alone. It has 30 minutes now.
