@@ -178,3 +178,12 @@ a quarter of a reference period fails the bench.
 
 **Bench limits under a full run.** With eight benches on eight cores, the PFD bench's ten runs did not
 finish in its 10-minute limit, although they take under 4 minutes alone. It has 30 minutes now.
+
+**Transistor run drifts out of lock.** In a check of the transistor run by hand at tt (the CI run's
+calibration and settled filter, latency 126 ps), the feedback edge started 39 ps early and then fell
+about 50 ps later every reference cycle, so the ring on transistors ran about 2% slower than the
+behavioural fit predicted at the settled vtune. vtune rose by 7.3 mV over the ten cycles, the right
+direction, but far too little to catch up, and the correction check failed. The fit comes from 3 ns
+open-loop runs that start from rest and measure from 1 ns on, so the start-up transient or the
+detector held in reset may bias it. This is open: the fit must be checked against a longer open-loop
+run and against the transistor run's own frequency.

@@ -53,7 +53,9 @@ The lock row was missed in that run by a slow tail from the preset tap's 4 mV of
 `doc/attempts/lock_typical_1.rst`). The settling run now holds 140 cycles after release, and the
 divider latency is measured after a full flush of the counter, which that run got wrong (it read
 -2.49 ns, so the transistor run did not start in lock and its correction check failed). Neither change
-has been through a full run yet. At ff the loop bench stops in its first operating point and the ring bench
+has been through a full run yet. A check of the transistor run by hand at tt shows the ring on
+transistors about 2% slower than the behavioural fit at the settled vtune, so that run drifts out of
+lock and its correction check still fails (see `doc/design_notes.rst`). At ff the loop bench stops in its first operating point and the ring bench
 stops with "timestep too small" (see `doc/design_notes.rst`), so those rows stay open.
 
 The loop bench uses the two-run form, because one whole-loop run on transistors would take about two
