@@ -20,8 +20,8 @@ TARGET = 6.4e9
 START = 2.5e-9
 SETTLE = 0.3e-9
 CYCLES = 20
-MARGIN = 0.96
-MAX_STEP = 3e-12
+MARGIN = 0.97
+MAX_STEP = 2e-12
 POINTS = 50
 
 # The wide devices leave BSIM-CMG internal nodes that go singular on the way to the
@@ -68,7 +68,8 @@ class Plan:
             self.begin.append(now)
             self.settle.append(settle)
             now += settle + cycles_time
-        self.stop = now
+        # rounded as the deck prints it, so that the end-time check compares like with like
+        self.stop = float(f"{now:.9e}")
 
     def end(self, k):
         return self.begin[k + 1] if k + 1 < len(self.segments) else self.stop
@@ -81,7 +82,7 @@ class Plan:
         points = []
         for k, (band, level, _) in enumerate(self.segments):
             start = self.begin[k] + (10e-12 if k else 0)
-            points += [f"{start:.5e} {value(band, level)}", f"{self.end(k):.5e} {value(band, level)}"]
+            points += [f"{start:.9e} {value(band, level)}", f"{self.end(k):.9e} {value(band, level)}"]
         return " ".join(points)
 
 
@@ -91,7 +92,7 @@ def schedule(bands, estimate, vdd):
     for band in bands:
         steps = levels(band, vdd)
         for level in (steps if band % 2 == 0 else steps[::-1]):
-            segments.append((band, level, (CYCLES + 1) / (MARGIN * estimate(band, level))))
+            segments.append((band, level, (CYCLES + 0.6) / (MARGIN * estimate(band, level))))
     return Plan(segments)
 
 
@@ -139,7 +140,7 @@ def deck(where, plan, step, bias):
     text += ".ic v(ck)=0 v(ckb)={vdd} v(i)=0 v(ib)={vdd} v(q)=0 v(qb)={vdd}\n"
     text += ".ic " + " ".join(f"v({name})={value:.6f}" for name, value in bias.items()) + "\n"
     text += OPTIONS + ".save v(ck) i(Vring)\n"
-    text += f".tran {step:.3e} {plan.stop:.5e} 0 {step:.3e}\n"
+    text += f".tran {step:.3e} {plan.stop:.9e} 0 {step:.3e}\n"
     text += ".control\nrun\nwrdata ring.txt v(ck) i(Vring)\n.endc\n.end\n"
     return text
 
@@ -149,7 +150,11 @@ def simulate(where, name, plan, fastest):
     folder = where["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
     step = min(MAX_STEP, 1 / (POINTS * fastest))
-    run(deck(where, plan, step, where["bias"]), folder, "ring", minutes=20)
+    try:
+        run(deck(where, plan, step, where["bias"]), folder, "ring", minutes=20)
+    except SimulationError:
+        # trap can stall on the start-up edges at ff, and half the step gets it through
+        run(deck(where, plan, step / 2, where["bias"]), folder, "ring", minutes=20)
     data = read_table(folder / "ring.txt", 2)
     check_end(data, plan.stop, name)
     return data[:, 0], data[:, 1], data[:, 3]
@@ -217,7 +222,8 @@ def at(found, band, level):
 
 
 def tap_value(found, band, vtune, vdd):
-    """Frequency at vtune, simulated for the end bands, else on the nearest simulated segment."""
+    """Frequency at a tap. The end bands simulate their taps. The others take the line through the
+    nearest two simulated levels, which runs 0.01 V (ss) or 0.025 V (ff) past the grid."""
     if (band, vtune) in found:
         return at(found, band, vtune)
     steps = levels(band, vdd)

@@ -3,7 +3,7 @@
 .subckt bias vdd vss en vlad icp_ref ib_amp1 ib_amp2 vbn_ring
 
 * enable
-Nen_n enb en vss vss nmos_lvt l=20n nfin=1 $ logic only, drives six gates
+Nen_n enb en vss vss nmos_lvt l=20n nfin=1 $ logic only, drives three small gates
 Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic only
 
 * beta multiplier
@@ -14,10 +14,10 @@ Nmn2 vbp vbn src vss nmos_lvt l=20n nfin=16 $ K = 8 gives about 85 mV across Rs
 Rs src vss {16.6k*res_scale}
 
 * start-up
-* The kick device runs from vbp to vbn, so it turns off once vbn sits above st
+* The kick path runs from vbp to vbn, so it turns off once vbn sits above st
 * and never loads the core in normal operation.
-Nsu_pu st vbn vdd vdd pmos_rvt l=20n nfin=1 $ strong at vbn = 0, about 1 uA once running
-Nsu_pd st vbn vss vss nmos_slvt l=20n nfin=4 $ outpulls Nsu_pu with vbn up, holds st near 50 mV
+Nsu_pu st vbn vdd vdd pmos_rvt l=20n nfin=1 $ strong at vbn = 0, under 1 uA once running
+Nsu_pd st vbn vss vss nmos_slvt l=20n nfin=4 $ slvt, outpulls Nsu_pu at every corner and holds st under 20 mV
 Nsu_kick kx st vbn vss nmos_lvt l=20n nfin=2 $ pulls vbp down and vbn up from the zero state
 Nsu_ken vbp en kx vss nmos_lvt l=20n nfin=2 $ opens the kick path while disabled
 
@@ -26,8 +26,10 @@ Npd_bp vbp en vdd vdd pmos_lvt l=20n nfin=1 $ small, only has to hold vbp at vdd
 Npd_bn vbn enb vss vss nmos_lvt l=20n nfin=1 $ small, only has to hold vbn at vss
 
 * amplifier bias outputs
-Nia1 ib_amp1 vbp vdd vdd pmos_lvt l=20n nfin=2 $ 5 uA, equal to the core unit
-Nia2 ib_amp2 vbp vdd vdd pmos_lvt l=20n nfin=2 $ 5 uA, equal to the core unit
+Nia1a ib_amp1 vbp ia1 vdd pmos_lvt l=20n nfin=5 $ 5.2 uA into the amplifier diode near 0.18 V, stacked against DIBL
+Nia1b ia1 vbp vdd vdd pmos_lvt l=20n nfin=4 $ one fin less than Nia1a trims the pair to 5 uA
+Nia2a ib_amp2 vbp ia2 vdd pmos_lvt l=20n nfin=5 $ as Nia1a
+Nia2b ia2 vbp vdd vdd pmos_lvt l=20n nfin=4 $ as Nia1b
 
 * ring tail reference
 Nrg_p vbn_ring vbp vdd vdd pmos_lvt l=20n nfin=8 $ 4 units, 20 uA
@@ -40,7 +42,7 @@ Crg vbn_ring vss {1p*cap_scale}
 * and the output rests at the same Vgs as Ndrv. The small vbp share starts it.
 Nota_t1 tail vbpr tm vdd pmos_lvt l=20n nfin=2 $ 2.5 uA, a quarter of Iref, stacked like Ndio
 Nota_t2 tm vbpr vdd vdd pmos_lvt l=20n nfin=2 $ stacked with Nota_t1
-Nota_s1 tail vbp ts1 vdd pmos_lvt l=20n nfin=1 $ three in series give about 0.6 uA for start-up
+Nota_s1 tail vbp ts1 vdd pmos_lvt l=20n nfin=1 $ three in series give a fraction of a uA for start-up
 Nota_s2 ts1 vbp ts2 vdd pmos_lvt l=20n nfin=1 $ start-up stack
 Nota_s3 ts2 vbp vdd vdd pmos_lvt l=20n nfin=1 $ start-up stack
 Nota_x1 out x xs vdd pmos_lvt l=20n nfin=2 $ PMOS pair for the 0.2 V input, two in series for gain
@@ -56,7 +58,8 @@ Npd_o out enb vss vss nmos_lvt l=20n nfin=1 $ holds out low while disabled
 
 * reference current
 * Ndrv runs at the load's current density, so out needs no offset to carry Iref.
-* Rlev lifts the Npass drain to 3/7 of vdd, near the pump diode, so Npass and Nicp see similar Vds.
+* Rlev lifts the Npass drain to 0.38 of vdd, where the pump's reference diode sits, so Npass and Nicp
+* see similar Vds.
 Ndrv1 vbpr out dv vss nmos_lvt l=20n nfin=6 $ 1.6 uA a fin, the load density
 Ndrv2 dv out vss vss nmos_lvt l=20n nfin=6 $ stacked like the load
 Ndio1 vbpr vbpr dm vdd pmos_lvt l=20n nfin=8 $ 10 uA diode for the pump mirror, two in series for output resistance
@@ -64,7 +67,7 @@ Ndio2 dm vbpr vdd vdd pmos_lvt l=20n nfin=8 $ stacked with Ndio1
 Npd_r vbpr en vdd vdd pmos_lvt l=20n nfin=1 $ holds vbpr at vdd while disabled
 Npass1 y vbpr pm vdd pmos_lvt l=20n nfin=8 $ equal to Ndio1, carries vlad/Rb
 Npass2 pm vbpr vdd vdd pmos_lvt l=20n nfin=8 $ equal to Ndio2
-Rlev y x {10k*res_scale}
+Rlev y x {6.6k*res_scale}
 Rb x vss {20k*res_scale}
 Nicp1 icp_ref vbpr im vdd pmos_lvt l=20n nfin=8 $ equal to Npass1, Iref out to the pump
 Nicp2 im vbpr vdd vdd pmos_lvt l=20n nfin=8 $ equal to Npass2
@@ -93,5 +96,7 @@ Cwtm tm vss {0.15f*wire_scale}
 Cwdm dm vss {0.15f*wire_scale}
 Cwpm pm vss {0.15f*wire_scale}
 Cwim im vss {0.15f*wire_scale}
+Cwia1 ia1 vss {0.15f*wire_scale}
+Cwia2 ia2 vss {0.15f*wire_scale}
 
 .ends bias

@@ -40,7 +40,7 @@ Nholdbn holdb hold vss vss nmos_slvt l=20n nfin=1 $ minimum, hold is slow
 * Johnson counter. Terms t3 to t5 break the parasitic cycles of a plain
 * Johnson counter, so the divider falls into its main cycle from any state
 * without hold. hold gates only the first flop, the chain then flushes to all
-* zeros, and a release close to an edge costs a whole cycle but can never
+* zeros, and a release close to a clock edge can delay the start but never
 * split the count.
 
 * The flops carry one-fin keepers on their dynamic nodes, so a stopped clock

@@ -15,17 +15,17 @@ Ndrv_p3 on3 b3 vdd vdd pmos_rvt l=20n nfin=1 $ as Ndrv_p0
 * capacitors and switches
 * A removed capacitor keeps its bottom plate pulled to vdd. Left floating, the
 * plate swings below vss with the node and turns its own switch back on.
-C0 node plate0 {7.7f*cap_scale}
-Nsw0 plate0 on0 vss vss nmos_lvt l=20n nfin=12 $ about 370 ohm, Q near 9 with 7.7 fF at 6.4 GHz
+C0 node plate0 {8.1f*cap_scale}
+Nsw0 plate0 on0 vss vss nmos_lvt l=20n nfin=13 $ about 350 ohm, Q near 9 with 8.1 fF at 6.4 GHz
 Npull0 plate0 on0 vdd vdd pmos_rvt l=20n nfin=1 $ weak, many times the capacitor's impedance
-C1 node plate1 {15.4f*cap_scale}
-Nsw1 plate1 on1 vss vss nmos_lvt l=20n nfin=24 $ scaled with the capacitor for equal Q
+C1 node plate1 {16.2f*cap_scale}
+Nsw1 plate1 on1 vss vss nmos_lvt l=20n nfin=26 $ scaled with the capacitor for equal Q
 Npull1 plate1 on1 vdd vdd pmos_rvt l=20n nfin=1 $ as Npull0
-C2 node plate2 {30.8f*cap_scale}
-Nsw2 plate2 on2 vss vss nmos_lvt l=20n nfin=48 $ scaled with the capacitor for equal Q
+C2 node plate2 {32.4f*cap_scale}
+Nsw2 plate2 on2 vss vss nmos_lvt l=20n nfin=52 $ scaled with the capacitor for equal Q
 Npull2 plate2 on2 vdd vdd pmos_rvt l=20n nfin=1 $ as Npull0
-C3 node plate3 {61.6f*cap_scale}
-Nsw3 plate3 on3 vss vss nmos_lvt l=20n nfin=96 $ scaled with the capacitor for equal Q
+C3 node plate3 {64.8f*cap_scale}
+Nsw3 plate3 on3 vss vss nmos_lvt l=20n nfin=104 $ scaled with the capacitor for equal Q
 Npull3 plate3 on3 vdd vdd pmos_rvt l=20n nfin=1 $ as Npull0
 
 * wire load

@@ -3,8 +3,8 @@
 .subckt ring_stage vdd vss inp inn outp outn vtune vbn_ring
 
 * inverter pair
-Npu_p outp inn vdd vdd pmos_lvt l=20n nfin=420 $ pull-up is not starved, a sixth wider than the pull-down for even edges
-Npd_p outp inn tail vss nmos_lvt l=20n nfin=360 $ large against the 1 mA tail, so the tail sets the speed and the devices most of the band 15 load
+Npu_p outp inn vdd vdd pmos_lvt l=20n nfin=420 $ a sixth wider than the pull-down to make up the weaker PMOS fin
+Npd_p outp inn tail vss nmos_lvt l=20n nfin=360 $ wide against the 1 mA tail so the tail sets the speed, and a load that does not follow cap_scale
 Npu_n outn inp vdd vdd pmos_lvt l=20n nfin=420 $ as Npu_p
 Npd_n outn inp tail vss nmos_lvt l=20n nfin=360 $ as Npd_p
 
@@ -15,7 +15,7 @@ Nlatch_up_n outn outp vdd vdd pmos_lvt l=20n nfin=60 $ as Nlatch_up_p
 Nlatch_dn_n outn outp tail vss nmos_lvt l=20n nfin=60 $ as Nlatch_dn_p
 
 * fixed tail
-Nfix1 tail vbn_ring fixm vss nmos_lvt l=20n nfin=380 $ about 0.85 mA from the 20 uA reference, stacked to 40 nm for flicker noise
+Nfix1 tail vbn_ring fixm vss nmos_lvt l=20n nfin=380 $ about 0.9 mA from the 20 uA reference, stacked to 40 nm for flicker noise
 Nfix2 fixm vbn_ring vss vss nmos_lvt l=20n nfin=380 $ lower half of the stack
 
 * tuned tail
@@ -34,8 +34,8 @@ Ntune1 tail ngate tunem vss nmos_lvt l=20n nfin=88 $ 11 times the converter, 0.1
 Ntune2 tunem ngate vss vss nmos_lvt l=20n nfin=88 $ lower half of the stack
 
 * load
-Cload_p outp vss {55f*cap_scale}
-Cload_n outn vss {55f*cap_scale}
+Cload_p outp vss {60f*cap_scale}
+Cload_n outn vss {60f*cap_scale}
 
 * wire load
 Cwtail tail vss {0.15f*wire_scale}
