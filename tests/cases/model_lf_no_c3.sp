@@ -1,0 +1,8 @@
+* Loop filter without C3
+
+.subckt lf vctrl vc1 vtune vss
+R1 vctrl vc1 {6.7k*res_scale}
+C1 vc1 vss {22p*cap_scale}
+C2 vctrl vss {0.62p*cap_scale}
+R3 vctrl vtune {5k*res_scale}
+.ends lf
