@@ -441,6 +441,7 @@ class Loop:
     The filter starts at the given node voltages (uncharged where none is given), the PFD idle and the divider
     held with fb low, so the first cycle with div_hold low releases it. The controls of a cycle take effect at
     its own reference edge, which the PFD ignores while preset_en is high and in the cycle that releases it.
+    A test can set ring_scale to move the ring's frequency by that factor from the next cycle on.
     """
 
     def __init__(self, parameters, vc1=None, vctrl=None, vtune=None):
@@ -499,7 +500,7 @@ class Loop:
         before = self._last_rise
         edges = self._advance(period)
         rises = [time for time, level in edges if level == 1]
-        self._last_rise = (rises[-1] if rises else before if before is not None else None)
+        self._last_rise = rises[-1] if rises else before
         if self._last_rise is not None:
             self._last_rise -= period
 
@@ -642,7 +643,8 @@ class Loop:
         drive = [step * current for step in modes.charge]
         span = stop - start
 
-        # the pump stops at the rails
+        # A current source has no headroom at a rail, so the current stops where vctrl reaches one and stays
+        # off until the PFD changes state or the next reference edge.
         blocked = 0
         if current:
             rail = self.parameters.vdd if current > 0 else 0.0
@@ -660,9 +662,9 @@ class Loop:
 
         event = False
         if self._running and not self._held:
-            crossing = self._ring_cycles(state, drive, span, self._remaining)
+            crossing, cycles = self._ring_cycles(state, drive, span, self._remaining)
             if crossing is None:
-                self._remaining -= self._cycles
+                self._remaining -= cycles
             else:
                 span = crossing
                 event = True
@@ -681,8 +683,8 @@ class Loop:
         return time
 
     def _ring_cycles(self, state, drive, span, target):
-        """Time at which the ring completes `target` cycles within the span, or None (then self._cycles holds the
-        cycles it completed).
+        """The time within the span at which the ring completes `target` cycles (None if it does not), and the
+        cycles it completes.
 
         The ring phase is the integral of f(vtune) over the span. We take f's tangent at the start exactly,
         through the integral of vtune in closed form, and only the curvature left over numerically.
@@ -727,8 +729,7 @@ class Loop:
             residue.append(residue[-1] + (0.0 if curve.linear else curvature(low, high)))
         cycles = [scale * (tangent(bound) + extra) for bound, extra in zip(bounds, residue)]
         if cycles[-1] < target:
-            self._cycles = cycles[-1]
-            return None
+            return None, cycles[-1]
 
         # Newton within the sub-step that holds the edge
         index = next(index for index in range(steps) if cycles[index + 1] >= target)
@@ -740,7 +741,7 @@ class Loop:
             return scale * (tangent(time) + residue[index] + extra) - target
 
         if cycles[index + 1] == cycles[index]:
-            return low
+            return low, target
         time = low + (high - low) * (target - cycles[index]) / (cycles[index + 1] - cycles[index])
         for _ in range(40):
             error = phase(time)
@@ -753,7 +754,7 @@ class Loop:
             if not low <= guess <= high:
                 guess = (low + high) / 2
             if abs(guess - time) < EDGE_TOLERANCE:
-                return guess
+                return guess, target
             time = guess
         raise ValueError("the fb edge search did not converge")
 

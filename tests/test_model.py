@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.integrate import quad
+from scipy.integrate import solve_ivp
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
@@ -54,8 +54,8 @@ def lock_volts(params, band):
     return brentq(lambda volts: params.ring.frequency(band, volts) - TARGET, 0.0, VDD, xtol=1e-15)
 
 
-def closed(band=7, preset=False, tap=7, hold=False, enable=True, icp=ICP):
-    return Controls(enable=enable, band=band, icp=icp, ndiv=NDIV, preset_en=preset, preset_tap=tap, div_hold=hold)
+def closed(band=7, preset=False, tap=7, hold=False, enable=True, icp=ICP, ndiv=NDIV):
+    return Controls(enable=enable, band=band, icp=icp, ndiv=ndiv, preset_en=preset, preset_tap=tap, div_hold=hold)
 
 
 def exact_filter(filter, volts, current, time):
@@ -272,7 +272,7 @@ def test_pump_stops_at_the_rail():
 
 
 def test_first_fb_edge_under_a_moving_vtune():
-    """The first fb edge after release, against the ring phase integrated independently."""
+    """The first fb edge after release, against the filter and ring phase integrated as one ODE."""
     params = parameters()
     start = np.array([0.30, 0.40, 0.33])
     loop = Loop(params, *start)
@@ -281,24 +281,25 @@ def test_first_fb_edge_under_a_moving_vtune():
     edges = loop.cycle(closed(band=band)).fb_edges + [
         (at + T_REF, level) for at, level in loop.cycle(closed(band=band)).fb_edges]
 
-    def vtune(time):
-        return exact_filter(FILTER, start, CURRENT, time)[2]
+    # time in ns keeps the solver's tolerances meaningful
+    matrix, into_vctrl = FILTER.state_space()
 
-    def cycles(time):
-        return quad(lambda at: curved(band, vtune(at)), 0.0, time, epsabs=1e-9, epsrel=1e-13, limit=200)[0]
+    def slope(time, state):
+        return np.append((matrix @ state[:3] + into_vctrl * CURRENT) * 1e-9,
+                         params.ring.frequency(band, state[2]) * 1e-9)
 
-    # the table's pchip differs from the curve it samples, so integrate the table's own interpolation
-    def table_cycles(time):
-        return quad(lambda at: params.ring.frequency(band, vtune(at)), 0.0, time,
-                    epsabs=1e-9, epsrel=1e-13, limit=200)[0]
+    def event(time, state):
+        return state[3] - 2 * divide
 
-    event = brentq(lambda time: table_cycles(time) - 2 * divide, 0.5 * T_REF, 1.5 * T_REF, xtol=1e-20)
+    event.terminal = True
+    solution = solve_ivp(slope, (0.0, 2 * T_REF * 1e9), np.append(start, 0.0), method="DOP853",
+                         rtol=1e-13, atol=1e-15, events=event)
     assert edges[0][1] == 1
-    assert edges[0][0] == pytest.approx(event + LATENCY, rel=0, abs=1e-16)
-    assert abs(cycles(event) - 2 * divide) < 0.05
+    assert edges[0][0] == pytest.approx(solution.t_events[0][0] * 1e-9 + LATENCY, rel=0, abs=2e-16)
 
 
-def test_release_and_count_under_preset():
+@pytest.mark.parametrize("ndiv", [0, 2, 3])
+def test_release_and_count_under_preset(ndiv):
     """Preset holds vtune, so fb runs at exactly f_ring / 2P from the release plus the latency."""
     params = parameters(ring=straight_ring(lock=0.30))
     tap = 5
@@ -306,17 +307,17 @@ def test_release_and_count_under_preset():
     frequency = params.ring.frequency(7, volts)
     loop = Loop(params)
 
-    loop.cycle(closed(preset=True, tap=tap, hold=True))
+    loop.cycle(closed(preset=True, tap=tap, hold=True, ndiv=ndiv))
     edges = []
     for index in range(40):
-        cycle = loop.cycle(closed(preset=True, tap=tap, hold=False))
+        cycle = loop.cycle(closed(preset=True, tap=tap, ndiv=ndiv))
         edges += [(at + index * T_REF, level) for at, level in cycle.fb_edges]
         np.testing.assert_allclose([cycle.vc1, cycle.vctrl, cycle.vtune], volts, rtol=0, atol=1e-15)
 
     rises = np.array([at for at, level in edges if level == 1])
     falls = np.array([at for at, level in edges if level == 0])
-    period = 2 * (6 + NDIV) / frequency
-    assert [level for _, level in edges] == [1, 0] * (len(edges) // 2)
+    period = 2 * (6 + ndiv) / frequency
+    assert [level for _, level in edges] == [1 - index % 2 for index in range(len(edges))]
     np.testing.assert_allclose(rises, LATENCY + period * np.arange(1, len(rises) + 1), rtol=0, atol=1e-16)
     np.testing.assert_allclose(falls - rises[:len(falls)], period / 2, rtol=0, atol=1e-16)
     assert len(rises) == math.floor((40 * T_REF - LATENCY) / period)
@@ -483,15 +484,17 @@ def test_loop_gain_matches_continuous_form():
     assert model.closed_loop(params, 7, ICP, NDIV, volts, [0.0])[0] == 1
 
 
-def test_step_response_against_linear_model():
-    params = parameters(ring=straight_ring(lock=0.35))
+@pytest.mark.parametrize("ring", [straight_ring(lock=0.35), curved_ring()])
+def test_step_response_against_linear_model(ring):
+    params = parameters(ring=ring)
+    volts = lock_volts(params, 7)
     step, at, count = 1e-12, 10, 400
 
-    result = model.run_closed(params, 7, ICP, NDIV, 0.35, 0.35, 0.35, count, shifts={at: step})
+    result = model.run_closed(params, 7, ICP, NDIV, volts, volts, volts, count, shifts={at: step})
 
     # step response of the linear loop's error transfer, 1 - H, by inverse transform on the unit circle
     points = 8192
-    response = model.closed_loop(params, 7, ICP, NDIV, 0.35, np.arange(points) * F_REF / points)
+    response = model.closed_loop(params, 7, ICP, NDIV, volts, np.arange(points) * F_REF / points)
     impulse = np.fft.ifft(1 - response).real
     linear = -step * np.cumsum(impulse)[:count - at]
 
