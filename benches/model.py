@@ -1,0 +1,652 @@
+#!/usr/bin/env python3
+"""Model bench, and with --loop the loop bench: blocks measured at this corner, pll_ctrl against the model, transistor loop."""
+
+import argparse
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bowriq import cosim, measure, model, ngspice, pump, ring  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 400e6
+T_REF = 1 / F_REF
+BANDS = 16
+EDGE = 10e-12
+
+# Model bench
+RATIOS = (12, 16, 18)
+TABLE_TAPS = (0, 4, 7, 11, 15)
+COSIM_CYCLES = 1400
+ICP_BASE = 8
+ICP_UNIT = 1.0e-6
+
+# Loop bench at N = 16
+RATIO = 16
+NDIV = RATIO // 2 - 6
+FIT_OFFSETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
+RING_NODES = ("vbn_ring", "xring.xstage1.tail", "xring.xstage2.tail", "xring.xstage3.tail")
+PRESET_CYCLES = 16
+STEP_CYCLE = 4
+PHASE_STEP = 50e-12
+LAST_CYCLES = 20
+SETTLE_MARGIN = 20
+LOCK_ERROR = 10e-12
+RELEASE = 1.5e-9
+LOCKED_CYCLES = 6
+WINDOW_CYCLES = 4
+WINDOW_ERROR = 3e-12
+CHECK_CYCLES = 6
+CHECK_STEP = 25e-12
+FIT_ERROR = 0.2
+
+CLOCK_BLOCKS = ("ring", "div2", "divn", "divn_load", "clkbuf")
+PHASES = ("i", "q", "ib", "qb")
+
+
+def tap_volts(tap, vdd):
+    return (2 + 3 * tap / 15) / 7 * vdd
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+# Deck pieces
+
+def reference(edges, vdd):
+    """Rising edges at the given times, from a PWL source through a kit inverter."""
+    if not len(edges):
+        text = f"Vref ref_n 0 {vdd}\n"
+    else:
+        points = [(0.0, vdd)]
+        for edge in edges:
+            points += [(edge - EDGE / 2, vdd), (edge + EDGE / 2, 0.0),
+                       (edge + T_REF / 2 - EDGE / 2, 0.0), (edge + T_REF / 2 + EDGE / 2, vdd)]
+        text = "Vref ref_n 0 PWL(" + " ".join(f"{at:.6e} {level:.4g}" for at, level in points) + ")\n"
+    return "* Reference through a kit inverter\n" + text + "Xref_drive 0 drive ref_n ref INVx2_ASAP7_75t_R\n"
+
+
+def falling(node, at, vdd):
+    """A control input that is high until the given time, driven through a kit inverter."""
+    return (f"V{node} {node}_n 0 PWL(0 0 {at - EDGE / 2:.6e} 0 {at + EDGE / 2:.6e} {vdd})\n"
+            f"X{node}_drive 0 drive {node}_n {node} INVx2_ASAP7_75t_R\n")
+
+
+def rising(node, at, vdd):
+    """A control input that is low until the given time, driven through a kit inverter."""
+    return (f"V{node} {node}_n 0 PWL(0 {vdd} {at - EDGE / 2:.6e} {vdd} {at + EDGE / 2:.6e} 0)\n"
+            f"X{node}_drive 0 drive {node}_n {node} INVx2_ASAP7_75t_R\n")
+
+
+def ties(codes):
+    """Static codes through kit tie cells on the IP's own supply."""
+    lines = ["* Static codes"]
+    for node, level in codes.items():
+        cell = "TIEHIx1_ASAP7_75t_R" if level else "TIELOx1_ASAP7_75t_R"
+        lines.append(f"Xtie_{node} 0 vdd {node} {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def codes(band, icp, tap, ndiv=NDIV):
+    found = {f"band{index}": bit for index, bit in enumerate(bits(band, 4))}
+    found |= {f"icp{index}": bit for index, bit in enumerate(bits(icp, 5))}
+    found |= {f"ndiv{index}": bit for index, bit in enumerate(bits(ndiv, 2))}
+    found |= {f"tap{index}": bit for index, bit in enumerate(bits(tap, 4))}
+    found["enable"] = 1
+    return found
+
+
+def pll_ports():
+    text = (ROOT / "spice" / "pll.sp").read_text().replace("\n+", " ")
+    return re.search(r"(?m)^\.subckt pll (.*)$", text)[1].split()
+
+
+def head(where, title):
+    text = f"* BOWRIQ {title}\n" + ngspice.includes(where)
+    return text + "\n* Supplies, the IP's own and the drivers'\nVdd vdd 0 {vdd}\nVdrive drive 0 {vdd}\n\n"
+
+
+def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start):
+    """The whole pll on transistors, each sampling clock loaded by 20 fF, started from the given node voltages.
+
+    ngspice finds no operating point with the counter's dynamic nodes in the circuit, so the run starts with
+    uic from the operating point of the rest of the pll, and the ring and dividers start from rest.
+    """
+    vdd = where["vdd"]
+    static = codes(band, icp, tap)
+    text = head(where, "whole loop on transistors")
+    text += f'.include "{ROOT / "spice" / "ring.sp"}"\n.include "{ROOT / "spice" / "pll.sp"}"\n\n'
+    text += reference(ref_edges, vdd) + "\n"
+    if preset:
+        static["preset_en"] = 1
+    else:
+        static["preset_en"] = 0
+    text += falling("div_hold", hold_until, vdd) + "\n" + ties(static) + "\n"
+    text += "Xpll vdd 0 " + " ".join(pll_ports()[2:]) + " pll\n"
+    text += "".join(f"Cadc_{phase} clk_{phase} 0 20f\n" for phase in PHASES) + "\n"
+    start = start | {"xpll.ck": 0.0, "xpll.ckb": vdd}
+    return text + "".join(f".ic v({node})={volts:.6g}\n" for node, volts in start.items())
+
+
+def settling_top():
+    """pll.sp with the ring, the dividers and the buffers taken out, for the behavioural model to stand in."""
+    text = (ROOT / "spice" / "pll.sp").read_text().replace("\n+", " ")
+    body = re.search(r"(?ms)^\.subckt pll .*?^\.ends", text)[0].split("\n")[1:-1]
+    cards = [line.strip() for line in body if line.strip() and not line.startswith("*")]
+    kept = [line for line in cards if not (line[0] in "xX" and line.split()[-1] in CLOCK_BLOCKS)]
+    used = " ".join(line for line in kept if line[0] not in "cC")
+    kept = [line for line in kept if not (line[0] in "cC" and f" {line.split()[1]} " not in f" {used} ")]
+    ports = [port for port in pll_ports() if not port.startswith("clk_")]
+    kept.append("Xclock vtune div_hold fb vss ring_divider_model")
+    return "\n".join([".subckt pll_settle " + " ".join(ports), *kept, ".ends pll_settle"]) + "\n"
+
+
+def ring_divider_model(where, fit, first_edge):
+    """The ring divided by N, as the slip of the feedback phase against the reference grid.
+
+    The frequency is the quadratic fitted to the settled ring around the lock point. Slip holds at zero while
+    div_hold is high, and the first edge comes at first_edge once hold has fallen a period before it.
+    """
+    vdd = where["vdd"]
+    centre, coefficients = fit["centre"], fit["coefficients"]
+    frequency = (f"({coefficients[2]:.9e} + {coefficients[1]:.9e}*(v(vtune)-{centre:.6f})"
+                 f" + {coefficients[0]:.9e}*(v(vtune)-{centre:.6f})^2)")
+    running = f"0.5*(1 + tanh(200*({vdd / 2:.4f} - v(hold))))"
+    return f"""
+.subckt ring_divider_model vtune hold fb vss
+Bslip vss slip I='{running} * ({frequency}/{RATIO} - {F_REF:.6e}) - (1 - {running}) * v(slip) * 1e10'
+Cslip slip vss 1
+Bfb edge vss V='{vdd:.4f} * {running} * 0.5*(1 + tanh(1e13*(time - {first_edge - T_REF / 4:.6e})))
++ * 0.5*(1 + tanh(40*sin(2*3.14159265358979*({F_REF:.6e}*(time - {first_edge:.6e}) + v(slip)))))'
+Rfb edge fb 300
+.ends ring_divider_model
+"""
+
+
+def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, stop, start=None):
+    vdd = where["vdd"]
+    text = head(where, "settling run") + settling_top() + ring_divider_model(where, cal, first_edge) + "\n"
+    text += reference(ref_edges, vdd) + "\n"
+    text += falling("preset_en", preset_until, vdd) + falling("div_hold", hold_until, vdd) + "\n"
+    text += ties(codes(cal["band"], cal["icp"], cal["tap"])) + "\n"
+    ports = [port for port in pll_ports() if not port.startswith("clk_")]
+    text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
+    text += ".ic v(xpll.xclock.slip)=0"
+    if start is not None:
+        text += "".join(f" v(xpll.{node})={start:.4f}" for node in ("vctrl", "vc1", "vtune"))
+    # With the default truncation tolerance the step grows past a reference edge and Newton fails there.
+    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
+    return text
+
+
+def operating_point(where, cal, tap, preset, filter_volts, name):
+    """Every node voltage of the pll without its clock blocks, with the filter held at the given voltage."""
+    vdd = where["vdd"]
+    text = head(where, "operating point") + settling_top() + ring_divider_model(where, cal, 1.0) + "\n"
+    text += reference([], vdd) + "\n" + falling("div_hold", 1.0, vdd)
+    static = codes(cal["band"], cal["icp"], tap)
+    if preset:
+        text += falling("preset_en", 1.0, vdd)
+    else:
+        static["preset_en"] = 0
+    text += "\n" + ties(static) + "\n"
+    ports = [port for port in pll_ports() if not port.startswith("clk_")]
+    text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
+    text += ".ic" + "".join(f" v(xpll.{node})={filter_volts:.6f}" for node in ("vctrl", "vc1", "vtune")) + "\n"
+    text += ".control\nop\nprint all\n.endc\n.end\n"
+    log = ngspice.run(text, where["folder"], name)
+    nodes = {found[1]: float(found[2]) for found in re.finditer(r"(?m)^(xpll\.[^\s#]+) = (\S+)$", log)}
+    nodes = {node: volts for node, volts in nodes.items() if not node.startswith("xpll.xclock.")}
+    if len(nodes) < 50:
+        raise ngspice.SimulationError(f"{name}: the operating point gave {len(nodes)} node voltages")
+    return nodes
+
+
+# Blocks at this corner
+
+def ring_table(where):
+    """Every band at the taps that the logic counts at and between them, on the settled ring."""
+    vdd = where["vdd"]
+    points = [(band, tap_volts(tap, vdd)) for band in range(BANDS) for tap in TABLE_TAPS]
+    found = ring.measure(where, points, "table")["frequency"]
+    bands = {band: ([tap_volts(tap, vdd) for tap in TABLE_TAPS], [found[band, tap_volts(tap, vdd)] for tap in TABLE_TAPS])
+             for band in range(BANDS)}
+    return model.Ring(bands)
+
+
+def divider_latency(where, band, tap):
+    """The first fb edge after release, less 2P ring cycles, with the ring at a preset tap and the detector in reset."""
+    vdd = where["vdd"]
+    start = operating_point(where, {"band": band, "icp": 16, "centre": 0.0, "coefficients": [0, 0, F_REF * RATIO]},
+                            tap, True, tap_volts(tap, vdd), "latency_op")
+    volts = tap_volts(tap, vdd)
+    start |= {f"xpll.{node}": volts for node in ("vctrl", "vc1", "vtune")}
+    release = 2e-9
+    stop = release + T_REF + 0.6e-9
+    text = transistor_deck(where, band, 16, tap, [], True, release, start)
+    text += f".tran 1p {stop:.6e} 0 2p uic\n"
+    text += ".control\nrun\nwrdata latency.txt v(xpll.ck) v(fb) v(div_hold)\n.endc\n.end\n"
+    ngspice.run(text, where["folder"], "latency")
+    data = ngspice.read_table(where["folder"] / "latency.txt", 3)
+    ngspice.check_end(data, stop, "latency")
+    released = measure.edge_times(data[:, 4], data[:, 5], vdd / 2, -1)
+    ck = measure.edge_times(data[:, 0], data[:, 1], vdd / 2)
+    first = measure.edge_times(data[:, 2], data[:, 3], vdd / 2)
+    first = first[first > released[0]]
+    if not len(first) or len(ck) < 8:
+        raise ngspice.SimulationError("latency: the divider gave no edge after release")
+    period = np.median(np.diff(ck[ck > released[0]]))
+    latency = first[0] - released[0] - RATIO * period
+    if not 0 < latency < T_REF / 4:
+        raise ngspice.SimulationError(f"latency: the first fb edge came {latency * 1e12:.1f} ps after 2P ring cycles")
+    return latency
+
+
+def nominal_pump(where, code):
+    """The design's pump, for the first pass of the logic before the pump is measured at its code."""
+    unit = ICP_UNIT * where["vdd"] / 0.7 / where["res_scale"]
+    current = (ICP_BASE + code) * unit
+    return model.Pump(code=code, up=current, dn=current, zero_charge=0.0, reset_pulse=40e-12, base=ICP_BASE)
+
+
+def measured_pump(where, code, vctrl):
+    found = pump.measure(where, code, vctrl)
+    return model.Pump(code=code, up=found["up"], dn=found["dn"], zero_charge=found["zero_charge"],
+                      reset_pulse=found["reset_pulse"], base=ICP_BASE), found
+
+
+def parameters(where, ring_model, pump_model, latency):
+    lf = model.Filter.from_netlist(ROOT / "spice" / "lf.sp", where["res_scale"], where["cap_scale"])
+    return model.Parameters(vdd=where["vdd"], ring=ring_model, pump=pump_model, filter=lf, latency=latency,
+                            f_ref=F_REF)
+
+
+def logic_run(where, chosen, ratio, name):
+    """pll_ctrl from reset against the model. Returns the cosim record with the codes it settled on."""
+    folder = where["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    chosen.save(folder / "parameters.json")
+    found = cosim.run(folder / "parameters.json", ratio // 2 - 6, COSIM_CYCLES, folder)
+    if found["lock_time"] is None:
+        raise ngspice.SimulationError(f"{name}: the logic and model did not settle under 10 ps in "
+                                      f"{COSIM_CYCLES} cycles")
+    last = -1
+    found["codes"] = {"band": int(found["band"][last]), "icp": int(found["icp"][last]),
+                      "tap": int(found["preset_tap"][last]), "vtune": float(found["vtune"][last])}
+    return found
+
+
+def model_bench(where):
+    """Blocks, then the logic against the model at N = 12, 16 and 18."""
+    began = time.monotonic()
+    ring_model = ring_table(where)
+    measured = time.monotonic()
+
+    # latency with the ring near the middle of its range
+    band_mid = int(np.argmin([abs(ring_model.frequency(band, tap_volts(7, where["vdd"])) - RATIO * F_REF)
+                              for band in range(BANDS)]))
+    latency = divider_latency(where, band_mid, 7)
+
+    # the logic picks the pump code without the pump, so a first pass finds the code to measure at
+    first = logic_run(where, parameters(where, ring_model, nominal_pump(where, 16), latency), RATIO, "cosim_first")
+    code, v_lock = first["codes"]["icp"], first["codes"]["vtune"]
+    pump_model, pump_found = measured_pump(where, code, v_lock)
+    chosen = parameters(where, ring_model, pump_model, latency)
+    blocks_done = time.monotonic()
+
+    runs = {ratio: logic_run(where, chosen, ratio, f"cosim_n{ratio}") for ratio in RATIOS}
+    loops = {}
+    for ratio, found in runs.items():
+        picked = found["codes"]
+        loops[ratio] = model.bandwidth_and_peaking(chosen, picked["band"], picked["icp"], ratio // 2 - 6,
+                                                   picked["vtune"])
+    return {"ring": ring_model, "latency": latency, "pump": pump_model, "pump_found": pump_found,
+            "parameters": chosen, "runs": runs, "loops": loops,
+            "seconds": {"ring_table": measured - began, "blocks": blocks_done - began,
+                        "logic": time.monotonic() - blocks_done}}
+
+
+def print_model(result):
+    print("form: model; blocks measured at this corner (schematic), then pll_ctrl on Icarus against the "
+          "edge-by-edge model")
+    pump_model = result["pump"]
+    print(f"pump_code_measured = {pump_model.code}")
+    print(f"pump_up_ua = {pump_model.up * 1e6:.4f}")
+    print(f"pump_dn_ua = {pump_model.dn * 1e6:.4f}")
+    print(f"pump_zero_charge_fc = {pump_model.zero_charge * 1e15:.4f}")
+    print(f"reset_pulse_ps = {pump_model.reset_pulse * 1e12:.2f}")
+    print(f"divider_latency_ps = {result['latency'] * 1e12:.2f}")
+    for ratio, found in result["runs"].items():
+        picked = found["codes"]
+        bandwidth, peaking = result["loops"][ratio]
+        print(f"n{ratio}_band = {picked['band']}")
+        print(f"n{ratio}_icp = {picked['icp']}")
+        print(f"n{ratio}_tap = {picked['tap']}")
+        print(f"n{ratio}_vtune_lock_v = {picked['vtune']:.4f}")
+        print(f"n{ratio}_bandwidth_mhz = {bandwidth / 1e6:.3f}")
+        print(f"n{ratio}_peaking_db = {peaking:.3f}")
+        print(f"n{ratio}_lock_time_us = {found['lock_time'] * 1e6:.4f}")
+        print(f"n{ratio}_lock_phase_error_ps = {found['lock_phase_error'] * 1e12:.3f}")
+    runs, loops = result["runs"], result["loops"]
+    bandwidth, peaking = loops[RATIO]
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    print(f"peaking_db = {peaking:.3f}")
+    print(f"bandwidth_min_mhz = {min(value[0] for value in loops.values()) / 1e6:.3f}")
+    print(f"bandwidth_max_mhz = {max(value[0] for value in loops.values()) / 1e6:.3f}")
+    print(f"peaking_max_db = {max(value[1] for value in loops.values()):.3f}")
+    print(f"lock_time_us = {max(found['lock_time'] for found in runs.values()) * 1e6:.4f}")
+    print(f"lock_phase_error_ps = {max(found['lock_phase_error'] for found in runs.values()) * 1e12:.3f}")
+    print(f"icp_code_min = {min(found['codes']['icp'] for found in runs.values())}")
+    print(f"icp_code_max = {max(found['codes']['icp'] for found in runs.values())}")
+    print(f"vtune_lock_min_v = {min(found['codes']['vtune'] for found in runs.values()):.4f}")
+    print(f"vtune_lock_max_v = {max(found['codes']['vtune'] for found in runs.values()):.4f}")
+    for name, seconds in result["seconds"].items():
+        print(f"{name}_seconds = {seconds:.0f}")
+
+
+# Loop bench
+
+def ring_fit(where, band, v_lock):
+    """The settled ring of the lock band at five points around the lock voltage, a quadratic through them."""
+    volts = [round(v_lock + offset, 4) for offset in FIT_OFFSETS]
+    found = ring.measure(where, [(band, volts_at) for volts_at in volts], "fit", nodes=RING_NODES)
+    frequencies = np.array([found["frequency"][band, volts_at] for volts_at in volts])
+    centre = volts[len(volts) // 2]
+    coefficients = np.polyfit(np.array(volts) - centre, frequencies, 2)
+    curve = np.poly1d(coefficients)
+    slope = np.polyder(curve)
+    roots = [root.real for root in (curve - RATIO * F_REF).roots if abs(root.imag) < 1e-12 and slope(root.real) > 0]
+    if not roots:
+        raise ngspice.SimulationError(f"band {band} does not reach {RATIO * F_REF:.4g} Hz near {v_lock:.3f} V")
+    offset = min(roots, key=abs)
+    residual = np.max(np.abs(curve(np.array(volts) - centre) / frequencies - 1))
+    return {"band": band, "centre": centre, "coefficients": coefficients, "v_lock": centre + offset,
+            "kvco": slope(offset), "residual": residual, "nodes": found["nodes"]}
+
+
+def preset_run(where, cal):
+    """The ladder drives the filter from the far end of its range once preset_en rises (DR-7)."""
+    vdd = where["vdd"]
+    rise = 0.5e-9
+    stop = rise + PRESET_CYCLES * T_REF
+    far = tap_volts(0 if cal["tap"] > 7 else 15, vdd)
+    text = head(where, "preset run") + settling_top() + ring_divider_model(where, cal, 1.0) + "\n"
+    text += reference([], vdd) + "\n" + rising("preset_en", rise, vdd) + falling("div_hold", 1.0, vdd) + "\n"
+    text += ties(codes(cal["band"], cal["icp"], cal["tap"])) + "\n"
+    ports = [port for port in pll_ports() if not port.startswith("clk_")]
+    text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
+    text += ".ic v(xpll.xclock.slip)=0" + "".join(f" v(xpll.{node})={far:.4f}" for node in ("vctrl", "vc1", "vtune"))
+    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
+    text += ".control\nrun\nwrdata preset.txt v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1) v(xpll.icp_ref)\n.endc\n.end\n"
+    ngspice.run(text, where["folder"], "preset")
+    data = ngspice.read_table(where["folder"] / "preset.txt", 4)
+    ngspice.check_end(data, stop, "preset")
+    target = tap_volts(cal["tap"], vdd)
+    found = {f"preset_error_{node}_mv": (data[-1, column] - target) * 1e3
+             for node, column in (("vtune", 1), ("vctrl", 3), ("vc1", 5))}
+    icp_ref = data[:, 7]
+    before = icp_ref[data[:, 0] < rise][-1]
+    found["preset_icp_ref_shift_pct"] = 100 * np.max(np.abs(icp_ref[data[:, 0] >= rise] / before - 1))
+    return found
+
+
+def predicted_settling(chosen, cal):
+    """Cycles the model needs from release to hold 10 ps, with the preset tap and the step of the settling run."""
+    start = tap_volts(cal["tap"], chosen.vdd)
+    cycles = 600
+    found = model.run_closed(chosen, cal["band"], cal["icp"], NDIV, start, start, start, cycles,
+                             shifts={STEP_CYCLE: -PHASE_STEP})
+    late = np.flatnonzero(~(np.abs(np.nan_to_num(found["phase_error"], nan=1.0)) < LOCK_ERROR))
+    if not len(late) or late[-1] >= cycles - LAST_CYCLES:
+        raise ngspice.SimulationError(f"the model does not hold 10 ps within {cycles} cycles of release")
+    return late[-1] + 1, found
+
+
+def settling_run(where, cal, cycles):
+    """From the preset tap through release, with the first fb edge on a reference edge, and a reference step."""
+    vdd = where["vdd"]
+    first = RELEASE + PRESET_CYCLES * T_REF
+    count = cycles + 1
+    edges = first + T_REF * np.arange(count) - PHASE_STEP * (np.arange(count) >= STEP_CYCLE)
+    hold = first - T_REF - 0.2e-9
+    stop = edges[-1] + T_REF / 2
+    text = settling_deck(where, cal, edges, first - 0.2e-9, hold, first, stop,
+                         start=tap_volts(cal["tap"], vdd))
+    text += ".control\nrun\nwrdata settle.txt v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1)\n.endc\n.end\n"
+    ngspice.run(text, where["folder"], "settle", minutes=70)
+    data = ngspice.read_table(where["folder"] / "settle.txt", 5)
+    ngspice.check_end(data, stop, "settle")
+
+    time_axis = data[:, 0]
+    ref = measure.edge_times(time_axis, data[:, 1], vdd / 2)
+    fb = measure.edge_times(time_axis, data[:, 3], vdd / 2)
+    ref = ref[ref > first - T_REF / 2]
+    error = measure.phase_error(ref, fb)
+    if len(error) != len(ref):
+        raise ngspice.SimulationError(f"only {len(error)} of {len(ref)} reference cycles had a feedback edge")
+    final = {node: data[-1, column] for node, column in (("vtune", 5), ("vctrl", 7), ("vc1", 9))}
+    return {"error": error, "final": final, "time": time_axis - first, "vtune": data[:, 5]}
+
+
+def transistor_start(where, cal, settled, name):
+    start = operating_point(where, cal, cal["tap"], False, settled["vctrl"], name)
+    start |= {f"xpll.{node}": volts for node, volts in settled.items()}
+    start |= {f"xpll.{node}": volts for node, volts in cal["nodes"].items()}
+    return start
+
+
+def first_feedback(where, cal, start, hold_fall):
+    """The whole pll on transistors up to its first fb edge, with no reference edges yet."""
+    stop = hold_fall + T_REF + 0.5e-9
+    text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], [], False, hold_fall, start)
+    text += f".tran 1p {stop:.6e} 0 2p uic\n"
+    text += ".control\nrun\nwrdata first.txt v(fb)\n.endc\n.end\n"
+    ngspice.run(text, where["folder"], "first_fb")
+    data = ngspice.read_table(where["folder"] / "first.txt", 1)
+    ngspice.check_end(data, stop, "first_fb")
+    edges = measure.edge_times(data[:, 0], data[:, 1], where["vdd"] / 2)
+    edges = edges[edges > hold_fall]
+    if not len(edges):
+        raise ngspice.SimulationError("first_fb: the divider gave no edge after release")
+    return edges[0]
+
+
+def transistor_run(where, cal, settled):
+    """The whole pll on transistors, started in lock: its reference edges sit on the fb edges it gives alone."""
+    vdd = where["vdd"]
+    start = transistor_start(where, cal, settled, "locked_op")
+    hold_fall = RELEASE
+    first_edge = first_feedback(where, cal, start, hold_fall)
+
+    count = LOCKED_CYCLES + CHECK_CYCLES + 1
+    edges = first_edge + T_REF * np.arange(count) + CHECK_STEP * (np.arange(count) >= LOCKED_CYCLES)
+    stop = edges[-1] + T_REF / 2
+    text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], edges, False, hold_fall, start)
+    text += f".tran 1p {stop:.6e} 0 2p uic\n"
+    text += ".control\nrun\nwrdata transistors.txt v(ref) v(fb) v(xpll.vtune) v(xpll.ck) i(vdd)\n"
+    text += "print length(time)\n.endc\n.end\n"
+    began = time.monotonic()
+    log = ngspice.run(text, where["folder"], "transistors", minutes=45)
+    seconds = time.monotonic() - began
+    data = ngspice.read_table(where["folder"] / "transistors.txt", 5)
+    ngspice.check_end(data, stop, "transistors")
+    steps = float(re.search(r"length\(time\)\s*=\s*(\S+)", log)[1])
+
+    time_axis = data[:, 0]
+    ref = measure.edge_times(time_axis, data[:, 1], vdd / 2)
+    fb = measure.edge_times(time_axis, data[:, 3], vdd / 2)
+    ck = measure.edge_times(time_axis, data[:, 7], vdd / 2)
+    error = measure.phase_error(ref, fb)
+    if len(error) != count:
+        raise ngspice.SimulationError(f"only {len(error)} of {count} reference cycles had a feedback edge")
+    counts = [np.count_nonzero((ck >= start_edge) & (ck < end_edge)) for start_edge, end_edge in zip(fb[:-1], fb[1:])]
+
+    # ring against the fit over the locked cycles
+    locked = (ck >= ref[0]) & (ck <= ref[LOCKED_CYCLES - 1])
+    inside = ck[locked]
+    ring_frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+    span = (time_axis >= inside[0]) & (time_axis <= inside[-1])
+    vtune_mean = np.trapezoid(data[span, 5], time_axis[span]) / (time_axis[span][-1] - time_axis[span][0])
+    fitted = np.polyval(cal["coefficients"], vtune_mean - cal["centre"])
+    fit_error = 100 * (ring_frequency / fitted - 1)
+
+    # spur and power over the last run of whole locked cycles before the step
+    window = None
+    steady = np.abs(error[:LOCKED_CYCLES]) <= WINDOW_ERROR
+    for last in range(LOCKED_CYCLES - 1, WINDOW_CYCLES - 1, -1):
+        if np.all(steady[last - WINDOW_CYCLES:last + 1]):
+            window = (last - WINDOW_CYCLES, last)
+            break
+    spur = power = None
+    if window is not None:
+        inside = (time_axis >= ref[window[0]]) & (time_axis <= ref[window[1]])
+        spur = measure.spur_dbc(time_axis[inside], data[inside, 5], F_REF, cal["kvco"], cycles=WINDOW_CYCLES)
+        span = time_axis[inside][-1] - time_axis[inside][0]
+        power = vdd * np.trapezoid(-data[inside, 9], time_axis[inside]) / span
+
+    stepped = error[LOCKED_CYCLES:]
+    before = (time_axis >= ref[0]) & (time_axis <= ref[LOCKED_CYCLES - 1])
+    after = time_axis >= ref[-3]
+    return {"error": error, "counts": counts, "spur": spur, "power": power, "window": window, "stepped": stepped,
+            "fit_error": fit_error, "ring_frequency": ring_frequency,
+            "vtune_change": np.mean(data[after, 5]) - np.mean(data[before, 5]), "seconds": seconds, "steps": steps}
+
+
+def agreement(settled, predicted):
+    """Largest difference of model and settling run from the step on, as a share of the run's largest error there."""
+    run = settled["error"][STEP_CYCLE:]
+    modelled = predicted["phase_error"][STEP_CYCLE:STEP_CYCLE + len(run)]
+    if len(modelled) != len(run) or np.any(np.isnan(modelled)):
+        raise ngspice.SimulationError("the model has no phase error for every cycle of the settling run")
+    return 100 * np.max(np.abs(modelled - run)) / np.max(np.abs(run))
+
+
+def loop_bench(where, result):
+    vdd = where["vdd"]
+    found = result["runs"][RATIO]
+    picked = found["codes"]
+    chosen = result["parameters"]
+    fit = ring_fit(where, picked["band"], picked["vtune"])
+    cal = {**picked, **fit, "band": picked["band"]}
+    out = {}
+    began = time.monotonic()
+
+    settled = None
+    if where["wire_scale"] == 1:
+        out.update(preset_run(where, cal))
+        cycles, predicted = predicted_settling(chosen, cal)
+        run_length = cycles + LAST_CYCLES + SETTLE_MARGIN
+        settled = settling_run(where, cal, run_length)
+        out["settle_cycles_predicted"] = cycles
+        out["settle_cycles_run"] = run_length
+        last = settled["error"][-LAST_CYCLES:]
+        out["lock_error_ps"] = np.max(np.abs(last)) * 1e12
+        out["static_phase_error_ps"] = np.mean(last) * 1e12
+        out["agreement_pct"] = agreement(settled, predicted)
+        start = settled["final"]
+    else:
+        start = {node: fit["v_lock"] for node in ("vtune", "vctrl", "vc1")}
+    settling_done = time.monotonic()
+
+    locked = transistor_run(where, cal, start)
+    return {"cal": cal, "out": out, "settled": settled, "locked": locked, "start": start,
+            "seconds": {"settling": settling_done - began, "transistors": locked["seconds"]}}
+
+
+def print_loop(where, result):
+    cal, out, locked = result["cal"], result["out"], result["locked"]
+    print("form: two runs at N = 16; a settling run with a behavioural ring and dividers fitted to the settled "
+          "ring at this corner, the rest on transistors; then the whole loop on transistors alone, started in lock")
+    print(f"fit_band = {cal['band']}")
+    print(f"fit_icp = {cal['icp']}")
+    print(f"fit_tap = {cal['tap']}")
+    print(f"fit_kvco_ghz_per_v = {cal['kvco'] / 1e9:.4f}")
+    print(f"fit_vtune_lock_v = {cal['v_lock']:.4f}")
+    print(f"fit_residual_pct = {cal['residual'] * 100:.4f}")
+    if result["settled"] is None:
+        print("settling run: not run at wire_scale 2, where no row asks for it; the transistor run starts "
+              "from the fitted lock voltage")
+    else:
+        print("settling run (behavioural ring and dividers, the rest on transistors):")
+        for name in ("preset_error_vtune_mv", "preset_error_vctrl_mv", "preset_error_vc1_mv"):
+            print(f"{name} = {out[name]:.3f}")
+        print(f"preset_icp_ref_shift_pct = {out['preset_icp_ref_shift_pct']:.3f}")
+        print(f"settle_cycles_predicted = {out['settle_cycles_predicted']}")
+        print(f"settle_cycles_run = {out['settle_cycles_run']}")
+        print(f"lock_error_ps = {out['lock_error_ps']:.3f}")
+        print(f"static_phase_error_ps = {out['static_phase_error_ps']:.3f}")
+        print(f"agreement_pct = {out['agreement_pct']:.2f}")
+    print("transistor run (whole loop on transistors, started in lock):")
+    print(f"ring_ghz = {locked['ring_frequency'] / 1e9:.5f}")
+    print(f"fit_error_pct = {locked['fit_error']:.4f}")
+    print(f"locked_error_ps = {np.max(np.abs(locked['error'][:LOCKED_CYCLES])) * 1e12:.3f}")
+    print(f"ring_cycles_per_fb_min = {min(locked['counts'])}")
+    print(f"ring_cycles_per_fb_max = {max(locked['counts'])}")
+    first_step, end_step = locked["stepped"][0], locked["stepped"][-1]
+    # A late feedback edge (positive error) must raise vtune, and the error must shrink.
+    right_sign = np.sign(locked["vtune_change"]) == np.sign(np.mean(locked["stepped"])) and abs(end_step) < abs(first_step)
+    print(f"step_error_first_ps = {first_step * 1e12:.3f}")
+    print(f"step_error_last_ps = {end_step * 1e12:.3f}")
+    print(f"step_vtune_change_mv = {locked['vtune_change'] * 1e3:.3f}")
+    print(f"correction_sign_right = {int(right_sign)}")
+    if locked["window"] is None:
+        print(f"spur and power: no {WINDOW_CYCLES} whole cycles before the step held the phase error within "
+              f"{WINDOW_ERROR * 1e12:.0f} ps, so neither is measured")
+    else:
+        print(f"window_cycles = {locked['window'][0]} to {locked['window'][1]}")
+        print(f"spur_dbc = {locked['spur']:.2f}")
+        print(f"power_mw = {locked['power'] * 1e3:.3f}")
+    print(f"transistor_ms_per_step = {locked['seconds'] / locked['steps'] * 1e3:.3f}")
+    for name, seconds in result["seconds"].items():
+        print(f"{name}_seconds = {seconds:.0f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--loop", action="store_true", help="go on to the transistor loop at N = 16")
+    arguments = parser.parse_args()
+    started = time.monotonic()
+    where = ngspice.corner()
+
+    result = model_bench(where)
+    print_model(result)
+    if arguments.loop:
+        looped = loop_bench(where, result)
+        print_loop(where, looped)
+        if looped["settled"] is not None:
+            plot(where["folder"] / "lock_transient.png", looped["settled"])
+    print(f"bench_seconds = {time.monotonic() - started:.0f}")
+
+
+def plot(path, settled):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.2), dpi=100, sharex=True)
+    upper.plot((np.arange(len(settled["error"]))) * T_REF * 1e9, settled["error"] * 1e12, ".", markersize=3)
+    upper.set_ylabel("phase error (ps)")
+    upper.grid(True, alpha=0.3)
+    keep = slice(None, None, max(1, len(settled["time"]) // 20000))
+    lower.plot(settled["time"][keep] * 1e9, settled["vtune"][keep], linewidth=0.8)
+    lower.set_ylabel("vtune (V)")
+    lower.set_xlabel("time from release (ns)")
+    lower.set_xlim(left=-10)
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, cosim.CosimError, ValueError) as failure:
+        print(f"model bench: {failure}", file=sys.stderr)
+        sys.exit(1)
