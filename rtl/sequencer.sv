@@ -1,0 +1,368 @@
+// Calibration and lock sequencer. After reset, a restart or a loss of lock it
+// enables the ring, finds the band by a successive-approximation search on fb
+// counts at the mid tap and keeps whichever of the two bands around the target is
+// nearer. It then counts at tap 0 and tap 15, divides out the preset tap and the
+// pump code, presets the filter with the divider held, closes the loop on one
+// reference edge and waits for the lock detector until lock or time-out.
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        restart,
+    input  logic        band_override_en,
+    input  logic [3:0]  band_override,
+    input  logic        icp_override_en,
+    input  logic [4:0]  icp_override,
+    input  logic [15:0] gain_k,
+    input  logic [9:0]  fb_count,
+    input  logic        lock,
+    input  logic        lost,
+    output logic        enable,
+    output logic [3:0]  band,
+    output logic [4:0]  icp,
+    output logic        preset_en,
+    output logic [3:0]  preset_tap,
+    output logic        div_hold,
+    output logic        track,
+    output logic        cal_fail,
+    output logic        fail_event,
+    output logic [3:0]  step,
+    output logic [3:0]  lock_tap,
+    output logic [9:0]  count_low,
+    output logic [9:0]  count_high
+);
+
+    typedef enum logic [3:0] {
+        START      = 4'd0,
+        SEARCH     = 4'd1,
+        NEAREST    = 4'd2,
+        CHOOSE     = 4'd3,
+        END_CHECK  = 4'd4,
+        GAIN_LOW   = 4'd5,
+        GAIN_HIGH  = 4'd6,
+        DIVIDE_TAP = 4'd7,
+        DIVIDE_ICP = 4'd8,
+        PRESET     = 4'd9,
+        TRACK      = 4'd10,
+        FAIL       = 4'd11
+    } state_t;
+
+    localparam logic [9:0] START_CYCLES = 10'd40;
+    localparam logic [9:0] SETTLE_CYCLES = 10'd16;
+    localparam logic [9:0] TRACK_TIMEOUT = 10'd800;
+    localparam logic [9:0] MID_TARGET = 10'd128;
+    localparam logic [9:0] GAIN_TARGET = 10'd256;
+    localparam logic [3:0] MID_TAP = 4'd7;
+
+    state_t state, state_next;
+    logic [9:0] timer;
+    logic counting;
+    logic [9:0] snapshot;
+    logic measuring;
+    logic [9:0] window;
+    logic [9:0] target;
+    logic [9:0] window_count;
+    logic measure_done;
+    logic too_fast, too_slow;
+
+    logic [1:0] search_step;
+    logic [3:0] band_accepted;
+    logic [3:0] band_trial;
+    logic measure_lower;
+    logic upper_valid;
+    logic [9:0] count_lower, count_upper;
+    logic [9:0] distance_lower, distance_upper;
+    logic choose_upper;
+    logic [3:0] band_chosen;
+    logic [9:0] count_chosen;
+    logic end_needed;
+
+    logic [10:0] difference;
+    logic [12:0] tap_numerator;
+    logic [16:0] dividend;
+    logic [16:0] quotient;
+    logic divide_start, divide_done;
+    logic [3:0] tap_chosen;
+    logic [4:0] icp_chosen;
+    logic [4:0] icp_calibrated;
+    logic [3:0] tap_next;
+
+    // count window and target
+    assign window = (state == SEARCH) ? (search_step[1] ? 10'd64 : 10'd32)
+                  : (state == GAIN_LOW || state == GAIN_HIGH) ? 10'd128
+                  : 10'd64;
+
+    assign measuring = (state == SEARCH) || (state == NEAREST) || (state == END_CHECK)
+                    || (state == GAIN_LOW) || (state == GAIN_HIGH);
+    assign target = {window[8:0], 1'b0};
+    assign window_count = fb_count - snapshot;
+    assign too_fast = window_count > target;
+    assign too_slow = window_count < target;
+    assign measure_done = measuring && counting && (timer == window - 10'd1);
+
+    // nearer of the two bands, ties to the upper one, whose lock point lies below mid-rail
+    assign distance_lower = (count_lower > MID_TARGET) ? count_lower - MID_TARGET : MID_TARGET - count_lower;
+    assign distance_upper = (count_upper > MID_TARGET) ? count_upper - MID_TARGET : MID_TARGET - count_upper;
+    assign choose_upper = upper_valid && (distance_upper <= distance_lower);
+    assign band_chosen = choose_upper ? band_accepted + 4'd1 : band_accepted;
+    assign count_chosen = choose_upper ? count_upper : count_lower;
+    assign end_needed = (band_chosen == 4'd0 && count_chosen > MID_TARGET)
+                     || (band_chosen == 4'd15 && count_chosen < MID_TARGET);
+
+    // preset tap and pump code from the gain counts
+    assign difference = {1'b0, count_high} - {1'b0, count_low};
+    assign tap_numerator = (count_low >= GAIN_TARGET) ? 13'd0 : 13'd15 * {3'b000, GAIN_TARGET - count_low};
+    assign dividend = (state == DIVIDE_TAP) ? {4'b0000, tap_numerator} + {7'b0, difference[10:1]}
+                                            : {1'b0, gain_k} + {7'b0, difference[10:1]};
+    assign divide_start = (state == DIVIDE_TAP || state == DIVIDE_ICP) && timer == 10'd0;
+
+    assign tap_chosen = (quotient > 17'd15) ? 4'd15 : quotient[3:0];
+    assign icp_chosen = (quotient < 17'd8) ? 5'd0
+                      : (quotient > 17'd39) ? 5'd31
+                      : 5'(quotient - 17'd8);
+
+    divider #(.WIDTH(17)) gain_divider (
+        .clk(clk),
+        .rst_n(rst_n),
+        .start(divide_start),
+        .dividend(dividend),
+        .divisor({7'b0, difference[9:0]}),
+        .quotient(quotient),
+        .done(divide_done)
+    );
+
+    // next step
+    always_comb begin
+        state_next = state;
+        case (state)
+            START: begin
+                if (timer == START_CYCLES - 10'd1) begin
+                    if (band_override_en) begin
+                        state_next = GAIN_LOW;
+                    end else begin
+                        state_next = SEARCH;
+                    end
+                end
+            end
+            SEARCH: begin
+                if (measure_done && search_step == 2'd3) begin
+                    if (!too_fast && band_trial == 4'd15) begin
+                        state_next = CHOOSE;
+                    end else begin
+                        state_next = NEAREST;
+                    end
+                end
+            end
+            NEAREST: begin
+                if (measure_done) begin
+                    state_next = CHOOSE;
+                end
+            end
+            CHOOSE: begin
+                if (end_needed) begin
+                    state_next = END_CHECK;
+                end else begin
+                    state_next = GAIN_LOW;
+                end
+            end
+            END_CHECK: begin
+                if (measure_done) begin
+                    if ((band_trial == 4'd0) ? too_fast : too_slow) begin
+                        state_next = FAIL;
+                    end else begin
+                        state_next = GAIN_LOW;
+                    end
+                end
+            end
+            GAIN_LOW: begin
+                if (measure_done) begin
+                    state_next = GAIN_HIGH;
+                end
+            end
+            GAIN_HIGH: begin
+                if (measure_done) begin
+                    if (window_count > count_low) begin
+                        state_next = DIVIDE_TAP;
+                    end else begin
+                        state_next = FAIL;
+                    end
+                end
+            end
+            DIVIDE_TAP: begin
+                if (divide_done) begin
+                    state_next = DIVIDE_ICP;
+                end
+            end
+            DIVIDE_ICP: begin
+                if (divide_done) begin
+                    state_next = PRESET;
+                end
+            end
+            PRESET: begin
+                if (timer == SETTLE_CYCLES - 10'd1) begin
+                    state_next = TRACK;
+                end
+            end
+            TRACK: begin
+                if (lost) begin
+                    state_next = START;
+                end else if (!lock && timer == TRACK_TIMEOUT - 10'd1) begin
+                    state_next = FAIL;
+                end
+            end
+            FAIL: begin
+            end
+            default: begin
+                state_next = FAIL;
+            end
+        endcase
+        if (restart) begin
+            state_next = START;
+        end
+    end
+
+    // sequence state, counts and codes
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= START;
+            timer <= '0;
+            counting <= 1'b0;
+            snapshot <= '0;
+            search_step <= '0;
+            band_accepted <= '0;
+            band_trial <= 4'd8;
+            measure_lower <= 1'b0;
+            upper_valid <= 1'b0;
+            count_lower <= '0;
+            count_upper <= '0;
+            count_low <= '0;
+            count_high <= '0;
+            lock_tap <= MID_TAP;
+            icp_calibrated <= 5'd16;
+        end else begin
+            state <= state_next;
+
+            // Every count first waits SETTLE_CYCLES, then takes its snapshot.
+            if (state_next != state || measure_done) begin
+                timer <= '0;
+                counting <= 1'b0;
+            end else if (measuring && !counting && timer == SETTLE_CYCLES - 10'd1) begin
+                timer <= '0;
+                counting <= 1'b1;
+                snapshot <= fb_count;
+            end else begin
+                timer <= timer + 10'd1;
+            end
+
+            case (state)
+                START: begin
+                    search_step <= '0;
+                    band_accepted <= '0;
+                    band_trial <= 4'd8;
+                    upper_valid <= 1'b0;
+                end
+
+                SEARCH: begin
+                    if (measure_done) begin
+                        if (search_step != 2'd3) begin
+                            band_accepted <= too_fast ? band_accepted : band_trial;
+                            band_trial <= (too_fast ? band_accepted : band_trial) | (4'd4 >> search_step);
+                            search_step <= search_step + 2'd1;
+                        end else if (too_fast) begin
+                            count_upper <= window_count;
+                            upper_valid <= 1'b1;
+                            measure_lower <= 1'b1;
+                            band_trial <= band_accepted;
+                        end else begin
+                            count_lower <= window_count;
+                            measure_lower <= 1'b0;
+                            band_accepted <= band_trial;
+                            if (band_trial != 4'd15) begin
+                                upper_valid <= 1'b1;
+                                band_trial <= band_trial + 4'd1;
+                            end
+                        end
+                    end
+                end
+
+                NEAREST: begin
+                    if (measure_done) begin
+                        if (measure_lower) begin
+                            count_lower <= window_count;
+                        end else begin
+                            count_upper <= window_count;
+                        end
+                    end
+                end
+
+                CHOOSE: begin
+                    band_trial <= band_chosen;
+                end
+
+                GAIN_LOW: begin
+                    if (measure_done) begin
+                        count_low <= window_count;
+                    end
+                end
+
+                GAIN_HIGH: begin
+                    if (measure_done) begin
+                        count_high <= window_count;
+                    end
+                end
+
+                DIVIDE_TAP: begin
+                    if (divide_done) begin
+                        lock_tap <= tap_chosen;
+                    end
+                end
+
+                DIVIDE_ICP: begin
+                    if (divide_done) begin
+                        icp_calibrated <= icp_chosen;
+                    end
+                end
+
+                default: begin
+                end
+            endcase
+        end
+    end
+
+    // registered controls
+    always_comb begin
+        case (state)
+            END_CHECK:                        tap_next = (band_trial == 4'd0) ? 4'd0 : 4'd15;
+            GAIN_LOW:                         tap_next = 4'd0;
+            GAIN_HIGH, DIVIDE_TAP, DIVIDE_ICP: tap_next = 4'd15;
+            PRESET, TRACK:                    tap_next = lock_tap;
+            default:                          tap_next = MID_TAP;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable <= 1'b0;
+            band <= 4'd8;
+            icp <= 5'd16;
+            preset_en <= 1'b1;
+            preset_tap <= MID_TAP;
+            div_hold <= 1'b1;
+            track <= 1'b0;
+            cal_fail <= 1'b0;
+            fail_event <= 1'b0;
+            step <= START;
+        end else begin
+            enable <= 1'b1;
+            band <= band_override_en ? band_override : band_trial;
+            icp <= icp_override_en ? icp_override : icp_calibrated;
+            preset_en <= (state != TRACK);
+            preset_tap <= tap_next;
+            div_hold <= (state == PRESET);
+            track <= (state == TRACK);
+            cal_fail <= (state == FAIL);
+            fail_event <= (state == FAIL) && !cal_fail;
+            step <= state;
+        end
+    end
+
+endmodule
