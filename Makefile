@@ -5,7 +5,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/bowriq.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring pfd plots clean
+.PHONY: setup test pytest signoff loop ring pfd lint logic plots clean
 
 setup: $(VENV)/ready
 
@@ -27,6 +27,13 @@ signoff: setup
 
 loop ring pfd: setup
 	$(RUN) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# pll_ctrl: Verilator and yosys lint, then the cocotb bench against the loop model
+lint:
+	python3 benches/logic.py --lint
+
+logic: setup
+	$(RUN) python benches/logic.py
 
 # Copy the typical corner's plots into the documentation
 plots:

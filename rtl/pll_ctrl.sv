@@ -2,7 +2,9 @@
 // ring's band and the pump code from fb edge counts, presets the loop filter and
 // closes the loop, and the lock detector then judges fb counts and the PFD's near
 // flag. Software reaches the codes, overrides and status through the APB registers.
-module pll_ctrl (
+module pll_ctrl #(
+    parameter int PUMP_BASE = 8
+) (
     input  logic        refclk,
     input  logic        rst_n,
     input  logic        fbclk,
@@ -92,7 +94,7 @@ module pll_ctrl (
         .irq(irq)
     );
 
-    sequencer control (
+    sequencer #(.PUMP_BASE(PUMP_BASE)) control (
         .clk(refclk),
         .rst_n(ref_rst_n),
         .restart(restart),

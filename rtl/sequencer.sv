@@ -4,7 +4,9 @@
 // nearer. It then counts at tap 0 and tap 15, divides out the preset tap and the
 // pump code, presets the filter with the divider held, closes the loop on one
 // reference edge and waits for the lock detector until lock or time-out.
-module sequencer (
+module sequencer #(
+    parameter int PUMP_BASE = 8
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        restart,
@@ -116,9 +118,10 @@ module sequencer (
     assign divide_start = (state == DIVIDE_TAP || state == DIVIDE_ICP) && timer == 10'd0;
 
     assign tap_chosen = (quotient > 17'd15) ? 4'd15 : quotient[3:0];
-    assign icp_chosen = (quotient < 17'd8) ? 5'd0
-                      : (quotient > 17'd39) ? 5'd31
-                      : 5'(quotient - 17'd8);
+    // The loop gain goes as (PUMP_BASE + icp) times the count difference.
+    assign icp_chosen = (quotient < 17'(PUMP_BASE)) ? 5'd0
+                      : (quotient > 17'(PUMP_BASE + 31)) ? 5'd31
+                      : 5'(quotient - 17'(PUMP_BASE));
 
     divider #(.WIDTH(17)) gain_divider (
         .clk(clk),

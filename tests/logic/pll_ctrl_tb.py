@@ -1,0 +1,347 @@
+"""Self-checking cases of pll_ctrl against the loop model."""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from harness import (BAND_OVERRIDE, CODES, CONTROL, COUNT_HIGH, COUNT_LOW, END_CHECK, FAIL, FAILED, GAIN,
+                     GAIN_LOW, HOLD_CYCLES, ICP_OVERRIDE, IRQ_MASK, IRQ_STATUS, LOCK_ERROR, LOST, NDIV, OUTPUTS,
+                     OVERRIDE, PERIOD_PS, RECAL, SEARCH, START, STATUS, TRACK, Bench, level)
+
+CASES = Path(__file__).resolve().parents[1] / "cases"
+
+# Bounds by count of reference cycles
+LOCK_LIMIT = 1600
+FAIL_LIMIT = 1600
+LOCK_TIME_LIMIT = 3e-6
+TRIM_RANGE = (4, 27)
+
+
+CASE_NAMES = []
+
+
+def case(name):
+    def register(function):
+        CASE_NAMES.append(name)
+        return cocotb.test(name=name)(function)
+    return register
+
+
+def table(name):
+    return CASES / f"logic_{name}.json"
+
+
+def summary(name, **figures):
+    path = os.environ.get("LOGIC_SUMMARY")
+    if path:
+        with open(path, "a") as file:
+            file.write(json.dumps({"case": name, **figures}) + "\n")
+
+
+class Checks:
+    def __init__(self, dut):
+        self.dut = dut
+        self.misses = []
+
+    def expect(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+            self.dut._log.error(message)
+
+    def close(self):
+        if self.misses:
+            raise AssertionError("; ".join(self.misses))
+
+
+def steps_seen(bench):
+    seen = []
+    for record in bench.records:
+        if not seen or seen[-1] != record.step:
+            seen.append(record.step)
+    return seen
+
+
+def lock_point_checks(checks, bench, ndiv):
+    """The chosen band reaches N f_ref between tap 0 and tap 15, and vtune settles in between."""
+    parameters = bench.parameters
+    last = bench.records[-1]
+    band = last.outputs["band"]
+    target = 2 * (6 + ndiv) * parameters.f_ref
+    low = parameters.ring.frequency(band, parameters.tap_volts(0))
+    high = parameters.ring.frequency(band, parameters.tap_volts(15))
+    checks.expect(low <= target <= high,
+                  f"band {band} spans {low / 1e9:.3f} to {high / 1e9:.3f} GHz, target {target / 1e9:.3f} GHz")
+    checks.expect(parameters.tap_volts(0) <= last.vtune <= parameters.tap_volts(15),
+                  f"vtune {last.vtune:.4f} V at the end lies outside the taps")
+
+
+async def calibrate_and_lock(dut, name, parameters, ndiv, checks):
+    bench = Bench(dut, parameters)
+    await bench.start()
+    if ndiv != 2:
+        await bench.write(NDIV, ndiv)
+    locked = await bench.until(lambda record: record.outputs["lock"] == 1, LOCK_LIMIT)
+    checks.expect(locked, f"no lock within {LOCK_LIMIT} cycles")
+    await bench.cycles(HOLD_CYCLES + 16)
+
+    last = bench.records[-1]
+    lock_time, held = bench.lock_time()
+    checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+    checks.expect(last.outputs["lock"] == 1, "lock low at the end")
+    checks.expect(last.outputs["cal_fail"] == 0 and last.outputs["irq"] == 0, "cal_fail or irq raised")
+    checks.expect(lock_time is not None and held >= HOLD_CYCLES,
+                  f"phase error not under {LOCK_ERROR * 1e12:.0f} ps for {HOLD_CYCLES} cycles")
+    checks.expect(lock_time is not None and lock_time < LOCK_TIME_LIMIT,
+                  f"lock time {lock_time} s over {LOCK_TIME_LIMIT} s")
+    icp = last.outputs["icp"]
+    checks.expect(TRIM_RANGE[0] <= icp <= TRIM_RANGE[1], f"pump code {icp} outside {TRIM_RANGE}")
+    lock_point_checks(checks, bench, ndiv)
+
+    flag = next((r.time_ps for r in bench.since_release() if r.outputs["lock"] == 1), None)
+    figures = {
+        "lock_time_us": None if lock_time is None else lock_time * 1e6,
+        "lock_flag_us": None if flag is None else (flag - bench.release_ps) * 1e-6,
+        "band": last.outputs["band"], "icp": icp, "tap": level(dut.control.lock_tap),
+        "vtune": last.vtune,
+    }
+    dut._log.info("lock time %s us, lock flag %s us, band %d, icp %d, tap %s",
+                  figures["lock_time_us"], figures["lock_flag_us"], figures["band"], icp, figures["tap"])
+    summary(name, **figures)
+    return bench
+
+
+def lock_case(name, parameters, ndiv):
+    async def run(dut):
+        checks = Checks(dut)
+        await calibrate_and_lock(dut, name, parameters, ndiv, checks)
+        checks.close()
+    return run
+
+
+# calibration and lock at the range's extremes
+for _ndiv in range(4):
+    for _ring in ("slow", "fast"):
+        _name = f"lock_n{12 + 2 * _ndiv}_{_ring}"
+        globals()[_name] = case(_name)(lock_case(_name, table(_ring), _ndiv))
+
+
+def end_band_case(name, parameters, ndiv, band):
+    async def run(dut):
+        checks = Checks(dut)
+        bench = await calibrate_and_lock(dut, name, parameters, ndiv, checks)
+        checks.expect(bench.records[-1].outputs["band"] == band, f"band {bench.records[-1].outputs['band']}")
+        checks.expect(END_CHECK in steps_seen(bench), "no end check")
+        checks.close()
+    return case(name)(run)
+
+
+end_band_15 = end_band_case("end_band_15", table("end_high"), 3, 15)
+end_band_0 = end_band_case("end_band_0", table("end_low"), 0, 0)
+
+
+@case("band_edge_nearest")
+async def band_edge_nearest(dut):
+    # 6.4 GHz lies just under band 8's top; a one-sided search would keep band 8 near tap 14.
+    checks = Checks(dut)
+    bench = await calibrate_and_lock(dut, "band_edge_nearest", table("band_edge"), 2, checks)
+    last = bench.records[-1]
+    tap = level(dut.control.lock_tap)
+    checks.expect(last.outputs["band"] == 9, f"band {last.outputs['band']}, not the nearer band 9")
+    checks.expect(tap is not None and 3 <= tap <= 11, f"preset tap {tap} far from mid")
+    checks.close()
+
+
+def search_fail_case(name, parameters, ndiv):
+    async def run(dut):
+        checks = Checks(dut)
+        bench = Bench(dut, parameters)
+        await bench.start()
+        if ndiv != 2:
+            await bench.write(NDIV, ndiv)
+        failed = await bench.until(lambda record: record.outputs["cal_fail"] == 1, FAIL_LIMIT)
+        await bench.cycles(8)
+        last = bench.records[-1]
+        checks.expect(failed, f"no cal_fail within {FAIL_LIMIT} cycles")
+        checks.expect(last.outputs["irq"] == 1, "irq low after cal_fail")
+        checks.expect(all(r.outputs["lock"] == 0 for r in bench.records), "lock asserted")
+        checks.expect(END_CHECK in steps_seen(bench) and last.step == FAIL, "no end check before the failure")
+        checks.expect(await bench.read(IRQ_STATUS) == FAILED, "IRQ_STATUS does not show the failure")
+        checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+        fail_at = next(r.time_ps for r in bench.records if r.outputs["cal_fail"] == 1) if failed else None
+        summary(name, cal_fail_us=None if fail_at is None else (fail_at - bench.release_ps) * 1e-6)
+        checks.close()
+    return case(name)(run)
+
+
+search_fails_n18 = search_fail_case("search_fails_n18", table("short_high"), 3)
+search_fails_n12 = search_fail_case("search_fails_n12", table("short_low"), 0)
+
+
+@case("no_lock_without_near")
+async def no_lock_without_near(dut):
+    checks = Checks(dut)
+    bench = Bench(dut, table("typical"), near_forced=False)
+    await bench.start()
+    failed = await bench.until(lambda record: record.outputs["cal_fail"] == 1, LOCK_LIMIT + 400)
+    await bench.cycles(8)
+    lock_time, held = bench.lock_time([r for r in bench.since_release() if r.step == TRACK])
+    checks.expect(all(r.outputs["lock"] == 0 for r in bench.records), "lock asserted with near low")
+    checks.expect(lock_time is not None and held >= 2 * HOLD_CYCLES,
+                  "phase error never settled, so the case does not show that near holds lock off")
+    checks.expect(failed, "no cal_fail at the acquisition time-out")
+    checks.expect(bench.records[-1].outputs["irq"] == 1, "irq low after the time-out")
+    checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+    checks.close()
+
+
+@case("lock_loss_recalibrates")
+async def lock_loss_recalibrates(dut):
+    checks = Checks(dut)
+    bench = Bench(dut, table("typical"))
+    await bench.start()
+    locked = await bench.until(lambda record: record.outputs["lock"] == 1, LOCK_LIMIT)
+    checks.expect(locked, "no first lock")
+    await bench.cycles(32)
+
+    # ring jumps 6% fast
+    jump = len(bench.records)
+    bench.loop.ring_scale = 1.06
+    lost = await bench.until(lambda record: record.outputs["lock"] == 0, 200)
+    checks.expect(lost, "lock held after the ring jumped")
+    raised = await bench.until(lambda record: record.outputs["irq"] == 1, 8)
+    checks.expect(raised, "no irq on loss of lock")
+    checks.expect(await bench.read(IRQ_STATUS) == LOST, "IRQ_STATUS does not show the loss")
+
+    relocked = await bench.until(lambda record: record.outputs["lock"] == 1, LOCK_LIMIT)
+    checks.expect(relocked, "no lock after the new calibration")
+    checks.expect(SEARCH in [r.step for r in bench.records[jump:]], "no new band search after the loss")
+    await bench.write(IRQ_STATUS, LOST)
+    checks.expect(await bench.read(IRQ_STATUS) == 0, "IRQ_STATUS not cleared by writing one")
+    checks.expect(bench.records[-1].outputs["irq"] == 0, "irq still high after clearing")
+    checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+    checks.close()
+
+
+@case("registers_and_overrides")
+async def registers_and_overrides(dut):
+    checks = Checks(dut)
+    bench = Bench(dut, table("typical"))
+    await bench.start()
+
+    # reset values
+    expected = {CONTROL: 0, NDIV: 2, OVERRIDE: 0x1008, GAIN: 1200, IRQ_STATUS: 0, IRQ_MASK: 0, 0xF: 0}
+    for address, value in expected.items():
+        read = await bench.read(address)
+        checks.expect(read == value, f"register {address:#x} reads {read}, reset value {value}")
+
+    # read back
+    for address, value in ((GAIN, 0xA5C3), (GAIN, 1200), (IRQ_MASK, 3), (IRQ_MASK, 0), (OVERRIDE, 0x1405)):
+        await bench.write(address, value)
+        read = await bench.read(address)
+        checks.expect(read == value, f"register {address:#x} reads {read} after writing {value}")
+
+    # overrides hold band and icp through a new sequence, which skips the search
+    await bench.write(CONTROL, BAND_OVERRIDE | ICP_OVERRIDE)
+    await bench.cycles(2)
+    checks.expect(await bench.read(CONTROL) == BAND_OVERRIDE | ICP_OVERRIDE, "CONTROL read back")
+    await bench.write(CONTROL, RECAL | BAND_OVERRIDE | ICP_OVERRIDE)
+    first = len(bench.records)
+    await bench.cycles(2)
+    checks.expect(level(dut.control.state) == START, "recal did not restart the sequence")
+    ready = await bench.until(lambda record: record.step == TRACK, 700)
+    checks.expect(ready, "sequence did not reach the closed loop under overrides")
+    during = bench.records[first + 2:]
+    checks.expect(all(r.outputs["band"] == 5 and r.outputs["icp"] == 20 for r in during),
+                  "band or icp left the override values")
+    checks.expect(SEARCH not in [r.step for r in during], "band search ran under a band override")
+    checks.expect(GAIN_LOW in [r.step for r in during], "no gain step under the overrides")
+    codes = await bench.read(CODES)
+    checks.expect(codes is not None and codes & 0xF == 5 and codes >> 8 == 20, f"CODES reads {codes}")
+    low, high = await bench.read(COUNT_LOW), await bench.read(COUNT_HIGH)
+    checks.expect(low is not None and high is not None and 0 < low < high < 256,
+                  f"gain counts {low} and {high} of band 5, which is too slow for 256")
+    status = await bench.read(STATUS)
+    checks.expect(status is not None and (status >> 4) & 0xF == TRACK, f"STATUS reads {status}")
+
+    # Band 5 cannot reach 6.4 GHz, so the acquisition times out into cal_fail.
+    failed = await bench.until(lambda record: record.outputs["cal_fail"] == 1, 900)
+    checks.expect(failed, "no cal_fail with an unreachable override band")
+    await bench.cycles(4)
+    checks.expect(bench.records[-1].outputs["irq"] == 1, "irq low after cal_fail")
+    await bench.write(IRQ_MASK, FAILED)
+    await bench.cycles(3)
+    checks.expect(bench.records[-1].outputs["irq"] == 0, "irq high with the failure masked")
+    checks.expect(await bench.read(IRQ_STATUS) == FAILED, "IRQ_STATUS lost the failure under the mask")
+    await bench.write(IRQ_MASK, 0)
+    await bench.cycles(3)
+    checks.expect(bench.records[-1].outputs["irq"] == 1, "irq low after unmasking")
+    await bench.write(IRQ_STATUS, FAILED)
+    await bench.cycles(3)
+    checks.expect(bench.records[-1].outputs["irq"] == 0, "irq high after clearing")
+
+    # overrides off: the override band stays until the next calibration picks its own
+    await bench.write(CONTROL, 0)
+    await bench.cycles(2)
+    checks.expect(bench.records[-1].outputs["icp"] != 20 or bench.records[-1].outputs["band"] != 5,
+                  "outputs still follow the overrides")
+    checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+    checks.close()
+
+
+@case("ndiv_write_restarts")
+async def ndiv_write_restarts(dut):
+    checks = Checks(dut)
+    bench = Bench(dut, table("typical"))
+    await bench.start()
+    locked = await bench.until(lambda record: record.outputs["lock"] == 1, LOCK_LIMIT)
+    checks.expect(locked, "no lock at N = 16")
+
+    await bench.write(NDIV, 1)
+    first = len(bench.records)
+    await bench.cycles(4)
+    after = bench.records[first:]
+    checks.expect(after[-1].outputs["ndiv"] == 1, "ndiv output did not follow the write")
+    checks.expect(after[-1].outputs["lock"] == 0, "lock held through the restart")
+    checks.expect(after[-1].outputs["preset_en"] == 1, "loop not opened by the restart")
+    checks.expect(START in [r.step for r in after], "sequence did not restart")
+    checks.expect(await bench.read(IRQ_STATUS) == 0, "a deliberate restart raised an interrupt")
+
+    relocked = await bench.until(lambda record: record.outputs["lock"] == 1, LOCK_LIMIT)
+    checks.expect(relocked, "no lock at N = 14 after the write")
+    if relocked:
+        lock_point_checks(checks, bench, 1)
+    checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+    checks.close()
+
+
+@case("reset_no_unknowns")
+async def reset_no_unknowns(dut):
+    checks = Checks(dut)
+    bench = Bench(dut, table("typical"))
+    await bench.start(reset_cycles=16)
+    await bench.cycles(300)
+
+    # asynchronous assert in mid-period
+    await Timer(PERIOD_PS // 3, unit="ps")
+    dut.rst_n.value = 0
+    await Timer(100, unit="ps")
+    now = {name: level(getattr(dut, name)) for name in OUTPUTS}
+    reset = {"enable": 0, "lock": 0, "cal_fail": 0, "irq": 0, "preset_en": 1, "div_hold": 1,
+             "ndiv": 2, "band": 8, "icp": 16, "preset_tap": 7, "prdata": 0, "pready": 1}
+    for name, value in reset.items():
+        checks.expect(now[name] == value, f"{name} is {now[name]} straight after reset assert, not {value}")
+    reset_edge = len(bench.records)
+    await bench.cycles(12)
+    held = bench.records[reset_edge:]
+    checks.expect(all(r.outputs[name] == value for r in held for name, value in reset.items()),
+                  "outputs left their reset values during reset")
+    await Timer(PERIOD_PS // 2, unit="ps")
+    dut.rst_n.value = 1
+    await bench.cycles(200)
+
+    checks.expect(len(bench.records) >= 520, f"only {len(bench.records)} edges checked")
+    checks.expect(not bench.unknown, f"unknown outputs at {len(bench.unknown)} edges, first {bench.unknown[:3]}")
+    checks.close()
