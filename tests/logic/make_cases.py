@@ -43,7 +43,7 @@ def anchored(band, tap, frequency):
 
 
 def parameters(tap0_band0):
-    # Pump unit of 1 uA at code 16, the typical pump of the trim's design
+    # 1 uA a unit, close to the unit for which the reset value of K was chosen
     pump = Pump(code=16, up=24e-6, dn=24e-6, zero_charge=0.0, reset_pulse=40e-12, base=8)
     loop_filter = Filter.from_netlist(str(ROOT / "spice" / "lf.sp"), 1.0, 1.0)
     return Parameters(vdd=VDD, ring=ring(tap0_band0), pump=pump, filter=loop_filter, latency=80e-12, f_ref=F_REF)
