@@ -157,7 +157,7 @@ class Ring:
 class Pump:
     """Pump currents measured at one trim code, with the PFD's reset pulse and the glitch residue.
 
-    The pump holds 16 fixed units beside the 5-bit trim, so Icp goes as (16 + icp).
+    The pump holds 8 fixed units beside the 5-bit trim, so Icp goes as (8 + icp).
     """
 
     code: int
@@ -165,7 +165,7 @@ class Pump:
     dn: float
     zero_charge: float
     reset_pulse: float
-    base: int = 16
+    base: int = 8
 
     def __post_init__(self):
         _code("pump code", self.code, ICP_CODES)

@@ -228,11 +228,11 @@ def test_garbled_saved_parameters_fail(tmp_path, edit):
 
 
 def test_pump_currents_scale_with_code():
-    pump = Pump(code=16, up=40e-6, dn=41e-6, zero_charge=0.0, reset_pulse=RESET)
+    pump = Pump(code=16, up=24e-6, dn=24.6e-6, zero_charge=0.0, reset_pulse=RESET)
 
-    assert pump.currents(16) == (40e-6, 41e-6)
+    assert pump.currents(16) == (24e-6, 24.6e-6)
     up, dn = pump.currents(0)
-    assert up == pytest.approx(20e-6, rel=1e-12) and dn == pytest.approx(20.5e-6, rel=1e-12)
+    assert up == pytest.approx(8e-6, rel=1e-12) and dn == pytest.approx(8.2e-6, rel=1e-12)
     with pytest.raises(ValueError):
         pump.currents(32)
 
