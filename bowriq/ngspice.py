@@ -26,7 +26,9 @@ def corner():
             "folder": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "wire_scale": float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")),
+            "res_scale": float(os.environ["SIGNOFF_RES_SCALE"]),
+            "cap_scale": float(os.environ["SIGNOFF_CAP_SCALE"]),
+            "wire_scale": float(os.environ["SIGNOFF_WIRE_SCALE"]),
         }
     except KeyError as missing:
         raise SimulationError(f"{missing.args[0]} is not set: run the bench through signoff") from None
