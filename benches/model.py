@@ -276,6 +276,11 @@ def logic_run(where, chosen, ratio, name):
     if found["lock_time"] is None:
         raise ngspice.SimulationError(f"{name}: the logic and model did not settle under 10 ps in "
                                       f"{COSIM_CYCLES} cycles")
+    locked = np.flatnonzero(found["lock"] == 0)
+    if found["lock"][-1] == 0 or found["cal_fail"][-1]:
+        raise ngspice.SimulationError(f"{name}: the logic ended without lock")
+    found["locked_from"] = locked[-1] + 1 if len(locked) else 0
+    found["locked_error"] = float(np.max(np.abs(found["phase_error"][found["locked_from"]:])))
     last = -1
     found["codes"] = {"band": int(found["band"][last]), "icp": int(found["icp"][last]),
                       "tap": int(found["preset_tap"][last]), "vtune": float(found["vtune"][last])}
@@ -332,7 +337,8 @@ def print_model(result):
         print(f"n{ratio}_bandwidth_mhz = {bandwidth / 1e6:.3f}")
         print(f"n{ratio}_peaking_db = {peaking:.3f}")
         print(f"n{ratio}_lock_time_us = {found['lock_time'] * 1e6:.4f}")
-        print(f"n{ratio}_lock_phase_error_ps = {found['lock_phase_error'] * 1e12:.3f}")
+        print(f"n{ratio}_lock_flag_us = {found['time'][found['locked_from']] * 1e6:.4f}")
+        print(f"n{ratio}_lock_phase_error_ps = {found['locked_error'] * 1e12:.3f}")
     runs, loops = result["runs"], result["loops"]
     bandwidth, peaking = loops[RATIO]
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
@@ -341,7 +347,7 @@ def print_model(result):
     print(f"bandwidth_max_mhz = {max(value[0] for value in loops.values()) / 1e6:.3f}")
     print(f"peaking_max_db = {max(value[1] for value in loops.values()):.3f}")
     print(f"lock_time_us = {max(found['lock_time'] for found in runs.values()) * 1e6:.4f}")
-    print(f"lock_phase_error_ps = {max(found['lock_phase_error'] for found in runs.values()) * 1e12:.3f}")
+    print(f"lock_phase_error_ps = {max(found['locked_error'] for found in runs.values()) * 1e12:.3f}")
     print(f"icp_code_min = {min(found['codes']['icp'] for found in runs.values())}")
     print(f"icp_code_max = {max(found['codes']['icp'] for found in runs.values())}")
     print(f"vtune_lock_min_v = {min(found['codes']['vtune'] for found in runs.values()):.4f}")

@@ -104,3 +104,86 @@ yet, it names the row of ``signoff/pending`` that keeps it open.
      - A transistor bench of div2 and divn at every corner checks the count for P = 6 to 9 up to the
        highest ring frequency the search can select.
      - Pending ``divider_bench``.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop on transistors was reviewed in the same way once it locked at tt. Its findings carry
+the prefix FL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL-1
+     - The behavioural ring was fitted over 1 to 3 ns of a ring started from rest. Run on to 24 ns at
+       tt (band 8, tap 7) the same deck settles 2.1% slower with a time constant near 5 ns, because
+       vbn_ring is kicked 3 mV high at start and the held vtune sags 5 mV. The transistor run then ran
+       about 2% slower than the fit and never started in lock.
+     - serious
+     - FL1_FIX
+     - Loop bench rows ``loop_fit_error`` (``fit_error_pct`` within 0.2%) and ``loop_locked_error``
+       (``locked_error_ps`` under 10 ps over the cycles before the step).
+   * - FL-2
+     - Spur and power were taken over the first cycles of the transistor run, during pull-in.
+     - serious
+     - Both are taken over four whole reference cycles in which the phase error stays within 3 ps,
+       and the bench prints that window.
+     - Loop bench (``window_cycles``, ``spur_dbc``, ``power_mw``).
+   * - FL-3
+     - A preset tap is 20 mV, so the loop can start 10 mV off its lock voltage. The slow pole near
+       R1 C1 then holds the phase error over 10 ps for about 160 cycles at tt and 210 at ss, past the
+       140-cycle settling run, and the run released the divider 50 ps after a reference edge.
+     - serious
+     - FL3_FIX
+     - Loop bench (``settle_cycles_predicted``, ``settle_cycles_run``, ``lock_error_ps``) at every
+       corner.
+   * - FL-4
+     - Kvco at 6.4 GHz is 3.27 GHz/V at ss and 6.16 at ff with doubled wire loads, against the plan's
+       2.5. The pump range of 20 to 58.75 uA puts the trim below code 0 at ff, where the loop gain
+       stays 23% high.
+     - serious
+     - The pump gives (8 + icp) x 1.0 uA at tt, 8 to 39 uA, and the trim is icp = K / d - 8 from the
+       gain count d.
+     - Model bench rows ``trim_code_low`` and ``trim_code_high`` (4 to 27 at every corner over N = 12
+       to 18) and the bandwidth and peaking rows.
+   * - FL-5
+     - One loop bench run took 781 + 1,879 + 887 s and one ring bench run up to 2,096 s, before the
+       pump, quad, model, logic and flow benches existed. CI stops at 120 minutes.
+     - serious
+     - FL5_FIX
+     - The run time of each bench in the README's results table.
+   * - FL-6
+     - The loop bench found no operating point at ff, and the ring bench stopped with "timestep too
+       small" at the bias block's enable node, because stacked PMOS sources left their middle nodes
+       between two off devices at -40 C.
+     - serious
+     - FL6_FIX
+     - Ring, model and loop benches at ff.
+   * - FL-7
+     - The bias amplifier's reference was the ladder's tap 0, which also drives the preset bus. A
+       preset step charging C1 moved it by up to 60% for several nanoseconds, so the DN sources moved
+       at once and the UP side only through EA2. The ladder also drew 0.95 mA all the time.
+     - serious
+     - The bias has its own high-ohmic divider of R1's resistor kind, and the ladder is enabled only
+       while preset_en is high.
+     - Loop bench row ``preset_icp_ref`` (``preset_icp_ref_shift_pct`` within 0.5% through the preset
+       step).
+   * - FL-8
+     - The near samplers' clocks were loaded unequally, the preset enable driver of fanout 4 drove
+       about 3,000 fins, the tap decode was not break-before-make, and the PFD's reset pulse was
+       51 ps at ss and 30.4 ps at ff against its own 30 to 50 ps rows.
+     - moderate
+     - FL8_FIX
+     - PFD bench (``reset_pulse_ps``, ``near_wrong``) at every corner.
+   * - FL-9
+     - signoff shows only the first failing corner of a row, and the open list gave the ff operating
+       point as the only reason for rows that also missed at tt and ss.
+     - serious
+     - Every open row names each corner at which it misses and why, from the last full run.
+     - ``signoff/pending``.
