@@ -5,7 +5,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/bowriq.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring pfd lint logic plots clean
+.PHONY: setup test pytest signoff loop model ring pfd lint logic plots clean
 
 setup: $(VENV)/ready
 
@@ -25,7 +25,7 @@ signoff: setup
 	cat signoff/pending
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-loop ring pfd: setup
+loop model ring pfd: setup
 	$(RUN) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # pll_ctrl: Verilator and yosys lint, then the cocotb bench against the loop model
