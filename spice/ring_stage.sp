@@ -4,7 +4,7 @@
 
 * inverter pair
 Npu_p outp inn vdd vdd pmos_lvt l=20n nfin=420 $ a sixth wider than the pull-down to make up the weaker PMOS fin
-Npd_p outp inn tail vss nmos_lvt l=20n nfin=360 $ wide against the 1 mA tail so the tail sets the speed, and a load that does not follow cap_scale
+Npd_p outp inn tail vss nmos_lvt l=20n nfin=360 $ wide against the 1 mA tail so the tail sets the speed, and its gates are most of the band 15 load
 Npu_n outn inp vdd vdd pmos_lvt l=20n nfin=420 $ as Npu_p
 Npd_n outn inp tail vss nmos_lvt l=20n nfin=360 $ as Npd_p
 
@@ -34,8 +34,8 @@ Ntune1 tail ngate tunem vss nmos_lvt l=20n nfin=88 $ 11 times the converter, 0.1
 Ntune2 tunem ngate vss vss nmos_lvt l=20n nfin=88 $ lower half of the stack
 
 * load
-Cload_p outp vss {60f*cap_scale}
-Cload_n outn vss {60f*cap_scale}
+Cload_p outp vss {60f*cap_scale} $ band 0 at tap 0 to 4.36 GHz at ff, 6% under the 4.66 GHz reach
+Cload_n outn vss {60f*cap_scale} $ as Cload_p
 
 * wire load
 Cwtail tail vss {0.15f*wire_scale}
