@@ -40,7 +40,10 @@ ROUGH_FIRST = 2e-9
 DRIFT_SPAN = 3e-9
 RESIDUAL_LIMIT = 1e-3
 
-# A vtune step kicks vbn_ring the same way, about 0.05% for 0.1 V. A larger step waits longer.
+# A vtune step kicks vbn_ring the same way. A fall of 0.1 V leaves the ring 0.13% fast half a
+# nanosecond later at ff and a rise about 0.08% slow, relaxing with the bias time constant. Waiting
+# that out would double the sweep, so steps of 0.1 V or less are taken after a few cycles, and a
+# larger step waits in proportion to the log of its size.
 STEP_KICK = 0.1
 
 # A bank bit that removes its capacitor lets the plate rise through a one-fin pull-up, so the ring

@@ -21,7 +21,7 @@ def flat(frequency):
 # Plan
 
 def test_first_segment_and_windows():
-    plan = ring.Plan([(1, 0.2), (1, 0.25), (0, 0.25)], flat(5e9))
+    plan = ring.Plan([(1, 0.2), (1, 0.21), (0, 0.21)], flat(5e9))
     first, second, third = plan.segments
 
     assert first.begin == 0 and first.end == pytest.approx(ring.FIRST)
