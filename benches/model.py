@@ -212,12 +212,11 @@ def operating_point(where, cal, tap, preset, filter_volts, name):
 
 def ring_table(where):
     """Every band at the taps that the logic counts at and between them, on the settled ring."""
-    vdd = where["vdd"]
-    points = [(band, tap_volts(tap, vdd)) for band in range(BANDS) for tap in TABLE_TAPS]
-    found = ring.measure(where, points, "table")["frequency"]
-    bands = {band: ([tap_volts(tap, vdd) for tap in TABLE_TAPS], [found[band, tap_volts(tap, vdd)] for tap in TABLE_TAPS])
-             for band in range(BANDS)}
-    return model.Ring(bands)
+    volts = [round(tap_volts(tap, where["vdd"]), 5) for tap in TABLE_TAPS]
+    estimate = ring.estimator(where, volts[0], volts[-1])
+    found = ring.sweep(where, ring.gray_order({band: volts for band in range(BANDS)}), estimate=estimate,
+                       name="table")
+    return model.Ring({band: (volts, [found.frequency(band, level) for level in volts]) for band in range(BANDS)})
 
 
 def divider_latency(where, band, tap):
@@ -358,11 +357,12 @@ def print_model(result):
 
 # Loop bench
 
-def ring_fit(where, band, v_lock):
+def ring_fit(where, ring_model, band, v_lock):
     """The settled ring of the lock band at five points around the lock voltage, a quadratic through them."""
     volts = [round(v_lock + offset, 4) for offset in FIT_OFFSETS]
-    found = ring.measure(where, [(band, volts_at) for volts_at in volts], "fit", nodes=RING_NODES)
-    frequencies = np.array([found["frequency"][band, volts_at] for volts_at in volts])
+    found = ring.sweep(where, [(band, level) for level in volts], nodes=RING_NODES, name="fit",
+                       estimate=lambda band, level: 0.9 * ring_model.frequency(band, level))
+    frequencies = np.array([found.frequency(band, level) for level in volts])
     centre = volts[len(volts) // 2]
     coefficients = np.polyfit(np.array(volts) - centre, frequencies, 2)
     curve = np.poly1d(coefficients)
@@ -373,7 +373,7 @@ def ring_fit(where, band, v_lock):
     offset = min(roots, key=abs)
     residual = np.max(np.abs(curve(np.array(volts) - centre) / frequencies - 1))
     return {"band": band, "centre": centre, "coefficients": coefficients, "v_lock": centre + offset,
-            "kvco": slope(offset), "residual": residual, "nodes": found["nodes"]}
+            "kvco": slope(offset), "residual": residual, "nodes": found.nodes}
 
 
 def preset_run(where, cal):
@@ -538,7 +538,7 @@ def loop_bench(where, result):
     found = result["runs"][RATIO]
     picked = found["codes"]
     chosen = result["parameters"]
-    fit = ring_fit(where, picked["band"], picked["vtune"])
+    fit = ring_fit(where, result["ring"], picked["band"], picked["vtune"])
     cal = {**picked, **fit, "band": picked["band"]}
     out = {}
     began = time.monotonic()

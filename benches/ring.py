@@ -14,9 +14,6 @@ BANDS = 16
 GRID = (0.2, 0.25, 0.35, 0.45, 0.5)
 TARGET = 6.4e9
 
-# The rough frequencies run a few percent fast and the band interpolation adds a few more.
-SAFETY = 0.9
-
 
 def taps(vdd):
     return round(2 / 7 * vdd, 4), round(5 / 7 * vdd, 4)
@@ -29,28 +26,7 @@ def levels(band, vdd):
 
 
 def schedule(vdd):
-    """Bands in Gray code order, so that one bank bit changes at a time, vtune climbing and falling in turn."""
-    points = []
-    for code in range(BANDS):
-        band = code ^ code >> 1
-        steps = levels(band, vdd)
-        points += [(band, level) for level in (steps if code % 2 == 0 else steps[::-1])]
-    return points
-
-
-def estimator(where):
-    """Frequency guess from the end bands at the lowest and highest levels: 1/f linear in band, f in vtune."""
-    vdd = where["vdd"]
-    low, high = min(levels(0, vdd)), max(levels(0, vdd))
-    corners = [(0, low), (0, high), (BANDS - 1, high), (BANDS - 1, low)]
-    found = ring.rough(where, corners)
-
-    def estimate(band, level):
-        share = (level - low) / (high - low)
-        slow = found[(0, low)] + share * (found[(0, high)] - found[(0, low)])
-        fast = found[(BANDS - 1, low)] + share * (found[(BANDS - 1, high)] - found[(BANDS - 1, low)])
-        return SAFETY / (1 / slow + band / (BANDS - 1) * (1 / fast - 1 / slow))
-    return estimate
+    return ring.gray_order({band: levels(band, vdd) for band in range(BANDS)})
 
 
 def tap_value(result, band, vtune, vdd):
@@ -137,7 +113,7 @@ def plot(result, vdd, path):
 def main():
     began = time.monotonic()
     where = corner()
-    result = ring.sweep(where, schedule(where["vdd"]), estimate=estimator(where))
+    result = ring.sweep(where, schedule(where["vdd"]), estimate=ring.estimator(where, min(levels(0, where["vdd"])), max(levels(0, where["vdd"]))))
     out = figures(result, where["vdd"])
 
     plot(result, where["vdd"], where["folder"] / "ring_tuning.png")

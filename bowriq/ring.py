@@ -35,6 +35,7 @@ FIRST = 20e-9
 TAU = 5.5e-9
 
 ROUGH_FIRST = 2e-9
+SAFETY = 0.9
 
 # The last two spans of the first segment are compared, and the drift between them bounds what is left.
 DRIFT_SPAN = 3e-9
@@ -297,6 +298,34 @@ def sweep(where, points, nodes=(), estimate=None, name="ring"):
     last = plan.segments[-1]
     means = {node: mean(time, trace, last.start, last.end) for node, trace in zip(nodes, values)}
     return Sweep(found, means, left)
+
+
+def gray_order(levels):
+    """Bands in Gray code order, so that one bank bit changes at a time, vtune climbing and falling in turn."""
+    points, climbing = [], True
+    for code in range(2 ** BITS):
+        band = code ^ code >> 1
+        if band in levels:
+            steps = sorted(levels[band])
+            points += [(band, level) for level in (steps if climbing else steps[::-1])]
+            climbing = not climbing
+    return points
+
+
+def estimator(where, low, high):
+    """Frequency guess from a rough run of the end bands at vtune low and high: 1/f linear in band, f in vtune.
+
+    The rough frequencies run a few percent fast and the band interpolation adds a few more, hence SAFETY.
+    """
+    corners = [(0, low), (0, high), (2 ** BITS - 1, high), (2 ** BITS - 1, low)]
+    found = rough(where, corners)
+
+    def estimate(band, level):
+        share = (level - low) / (high - low)
+        slow = found[(0, low)] + share * (found[(0, high)] - found[(0, low)])
+        fast = found[(2 ** BITS - 1, low)] + share * (found[(2 ** BITS - 1, high)] - found[(2 ** BITS - 1, low)])
+        return SAFETY / (1 / slow + band / (2 ** BITS - 1) * (1 / fast - 1 / slow))
+    return estimate
 
 
 def rough(where, points, name="rough"):
