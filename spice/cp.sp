@@ -3,8 +3,8 @@
 .subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp_ref vctrl dump ea1_out vbp_up
 
 * reference diode
-Nref1 icp_ref icp_ref refm vss nmos_lvt l=20n nfin=16 $ 10 uA at 0.63 uA a fin, the density of every source
-Nref2 refm icp_ref vss vss nmos_lvt l=20n nfin=16 $ stacked like the sources
+Nref1 icp_ref icp_ref refm vss nmos_lvt l=20n nfin=20 $ 10 uA at 0.5 uA a fin, the density of every source
+Nref2 refm icp_ref vss vss nmos_lvt l=20n nfin=20 $ stacked like the sources
 
 * trim gate lines
 Ninvn0 icpb0 icp0 vss vss nmos_rvt l=20n nfin=1 $ static inverter, minimum size
@@ -42,69 +42,69 @@ Noffp4 gatep4 icp4 vdd vdd pmos_rvt l=20n nfin=1 $ holds an unused UP gate line 
 * unused stack never leaves its middle node floating (the operating point fails at -40 C if it does).
 
 * DN half feeding the vctrl switch
-Ndnoutfixa dnout icp_ref dnoutfix vss nmos_lvt l=20n nfin=16 $ 16 fixed half-units of 0.63 uA (10 uA)
-Ndnoutfixb dnoutfix icp_ref vss vss nmos_lvt l=20n nfin=16 $ lower half of the stack
-Ndnout0a dnout icp_ref dnout0 vss nmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.63 uA
+Ndnoutfixa dnout icp_ref dnoutfix vss nmos_lvt l=20n nfin=8 $ 8 fixed half-units of 0.5 uA (4 uA)
+Ndnoutfixb dnoutfix icp_ref vss vss nmos_lvt l=20n nfin=8 $ lower half of the stack
+Ndnout0a dnout icp_ref dnout0 vss nmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.5 uA
 Ndnout0b dnout0 gaten0 vss vss nmos_lvt l=20n nfin=1 $ lower half of the stack, switched by icp0
-Ndnout1a dnout icp_ref dnout1 vss nmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.63 uA
+Ndnout1a dnout icp_ref dnout1 vss nmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.5 uA
 Ndnout1b dnout1 gaten1 vss vss nmos_lvt l=20n nfin=2 $ lower half of the stack, switched by icp1
-Ndnout2a dnout icp_ref dnout2 vss nmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.63 uA
+Ndnout2a dnout icp_ref dnout2 vss nmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.5 uA
 Ndnout2b dnout2 gaten2 vss vss nmos_lvt l=20n nfin=4 $ lower half of the stack, switched by icp2
-Ndnout3a dnout icp_ref dnout3 vss nmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.63 uA
+Ndnout3a dnout icp_ref dnout3 vss nmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.5 uA
 Ndnout3b dnout3 gaten3 vss vss nmos_lvt l=20n nfin=8 $ lower half of the stack, switched by icp3
-Ndnout4a dnout icp_ref dnout4 vss nmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.63 uA
+Ndnout4a dnout icp_ref dnout4 vss nmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.5 uA
 Ndnout4b dnout4 gaten4 vss vss nmos_lvt l=20n nfin=16 $ lower half of the stack, switched by icp4
 
 * DN half feeding the dump switch
-Ndndumpfixa dndump icp_ref dndumpfix vss nmos_lvt l=20n nfin=16 $ 16 fixed half-units of 0.63 uA (10 uA)
-Ndndumpfixb dndumpfix icp_ref vss vss nmos_lvt l=20n nfin=16 $ lower half of the stack
-Ndndump0a dndump icp_ref dndump0 vss nmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.63 uA
+Ndndumpfixa dndump icp_ref dndumpfix vss nmos_lvt l=20n nfin=8 $ 8 fixed half-units of 0.5 uA (4 uA)
+Ndndumpfixb dndumpfix icp_ref vss vss nmos_lvt l=20n nfin=8 $ lower half of the stack
+Ndndump0a dndump icp_ref dndump0 vss nmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.5 uA
 Ndndump0b dndump0 gaten0 vss vss nmos_lvt l=20n nfin=1 $ lower half of the stack, switched by icp0
-Ndndump1a dndump icp_ref dndump1 vss nmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.63 uA
+Ndndump1a dndump icp_ref dndump1 vss nmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.5 uA
 Ndndump1b dndump1 gaten1 vss vss nmos_lvt l=20n nfin=2 $ lower half of the stack, switched by icp1
-Ndndump2a dndump icp_ref dndump2 vss nmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.63 uA
+Ndndump2a dndump icp_ref dndump2 vss nmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.5 uA
 Ndndump2b dndump2 gaten2 vss vss nmos_lvt l=20n nfin=4 $ lower half of the stack, switched by icp2
-Ndndump3a dndump icp_ref dndump3 vss nmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.63 uA
+Ndndump3a dndump icp_ref dndump3 vss nmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.5 uA
 Ndndump3b dndump3 gaten3 vss vss nmos_lvt l=20n nfin=8 $ lower half of the stack, switched by icp3
-Ndndump4a dndump icp_ref dndump4 vss nmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.63 uA
+Ndndump4a dndump icp_ref dndump4 vss nmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.5 uA
 Ndndump4b dndump4 gaten4 vss vss nmos_lvt l=20n nfin=16 $ lower half of the stack, switched by icp4
 
 * UP half feeding the vctrl switch
-Nupoutfixa upout vbp_up upoutfix vdd pmos_lvt l=20n nfin=16 $ 16 fixed half-units of 0.63 uA (10 uA)
-Nupoutfixb upoutfix vbp_up vdd vdd pmos_lvt l=20n nfin=16 $ lower half of the stack
-Nupout0a upout vbp_up upout0 vdd pmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.63 uA
+Nupoutfixa upout vbp_up upoutfix vdd pmos_lvt l=20n nfin=8 $ 8 fixed half-units of 0.5 uA (4 uA)
+Nupoutfixb upoutfix vbp_up vdd vdd pmos_lvt l=20n nfin=8 $ lower half of the stack
+Nupout0a upout vbp_up upout0 vdd pmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.5 uA
 Nupout0b upout0 gatep0 vdd vdd pmos_lvt l=20n nfin=1 $ lower half of the stack, switched by icp0
-Nupout1a upout vbp_up upout1 vdd pmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.63 uA
+Nupout1a upout vbp_up upout1 vdd pmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.5 uA
 Nupout1b upout1 gatep1 vdd vdd pmos_lvt l=20n nfin=2 $ lower half of the stack, switched by icp1
-Nupout2a upout vbp_up upout2 vdd pmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.63 uA
+Nupout2a upout vbp_up upout2 vdd pmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.5 uA
 Nupout2b upout2 gatep2 vdd vdd pmos_lvt l=20n nfin=4 $ lower half of the stack, switched by icp2
-Nupout3a upout vbp_up upout3 vdd pmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.63 uA
+Nupout3a upout vbp_up upout3 vdd pmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.5 uA
 Nupout3b upout3 gatep3 vdd vdd pmos_lvt l=20n nfin=8 $ lower half of the stack, switched by icp3
-Nupout4a upout vbp_up upout4 vdd pmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.63 uA
+Nupout4a upout vbp_up upout4 vdd pmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.5 uA
 Nupout4b upout4 gatep4 vdd vdd pmos_lvt l=20n nfin=16 $ lower half of the stack, switched by icp4
 
 * UP half feeding the dump switch
-Nupdumpfixa updump vbp_up updumpfix vdd pmos_lvt l=20n nfin=16 $ 16 fixed half-units of 0.63 uA (10 uA)
-Nupdumpfixb updumpfix vbp_up vdd vdd pmos_lvt l=20n nfin=16 $ lower half of the stack
-Nupdump0a updump vbp_up updump0 vdd pmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.63 uA
+Nupdumpfixa updump vbp_up updumpfix vdd pmos_lvt l=20n nfin=8 $ 8 fixed half-units of 0.5 uA (4 uA)
+Nupdumpfixb updumpfix vbp_up vdd vdd pmos_lvt l=20n nfin=8 $ lower half of the stack
+Nupdump0a updump vbp_up updump0 vdd pmos_lvt l=20n nfin=1 $ icp0, 1 half-unit of 0.5 uA
 Nupdump0b updump0 gatep0 vdd vdd pmos_lvt l=20n nfin=1 $ lower half of the stack, switched by icp0
-Nupdump1a updump vbp_up updump1 vdd pmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.63 uA
+Nupdump1a updump vbp_up updump1 vdd pmos_lvt l=20n nfin=2 $ icp1, 2 half-units of 0.5 uA
 Nupdump1b updump1 gatep1 vdd vdd pmos_lvt l=20n nfin=2 $ lower half of the stack, switched by icp1
-Nupdump2a updump vbp_up updump2 vdd pmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.63 uA
+Nupdump2a updump vbp_up updump2 vdd pmos_lvt l=20n nfin=4 $ icp2, 4 half-units of 0.5 uA
 Nupdump2b updump2 gatep2 vdd vdd pmos_lvt l=20n nfin=4 $ lower half of the stack, switched by icp2
-Nupdump3a updump vbp_up updump3 vdd pmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.63 uA
+Nupdump3a updump vbp_up updump3 vdd pmos_lvt l=20n nfin=8 $ icp3, 8 half-units of 0.5 uA
 Nupdump3b updump3 gatep3 vdd vdd pmos_lvt l=20n nfin=8 $ lower half of the stack, switched by icp3
-Nupdump4a updump vbp_up updump4 vdd pmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.63 uA
+Nupdump4a updump vbp_up updump4 vdd pmos_lvt l=20n nfin=16 $ icp4, 16 half-units of 0.5 uA
 Nupdump4b updump4 gatep4 vdd vdd pmos_lvt l=20n nfin=16 $ lower half of the stack, switched by icp4
 
-* half joining resistors, 15 mV at 40 uA
+* half joining resistors, 15 mV at icp 31
 Rdn dnout dndump {750*res_scale}
 Rup upout updump {750*res_scale}
 
 * steering switches
-Nswdn vctrl dn dnout vss nmos_lvt l=20n nfin=8 $ 50 mV drop at 58.75 uA with vctrl at 0.2 V and vdd at 0.665 V
+Nswdn vctrl dn dnout vss nmos_lvt l=20n nfin=8 $ 37 mV drop at icp 31 (31 uA) at ss with vctrl at 0.2 V
 Nswdnd dump dnb dndump vss nmos_lvt l=20n nfin=8 $ matched to Nswdn
-Nswup vctrl upb upout vdd pmos_lvt l=20n nfin=8 $ 71 mV drop at 58.75 uA with vctrl at 0.5 V and vdd at 0.665 V
+Nswup vctrl upb upout vdd pmos_lvt l=20n nfin=8 $ 50 mV drop at icp 31 (31 uA) at ss with vctrl at 0.5 V
 Nswupd dump up updump vdd pmos_lvt l=20n nfin=8 $ matched to Nswup
 
 * dummies with floating sources
@@ -121,9 +121,14 @@ Rkdnd dndfloat dump {100meg*res_scale}
 Rkup upfloat vctrl {100meg*res_scale}
 Rkupd updfloat dump {100meg*res_scale}
 
-* EA1 sense resistor. EA2 reads the UP-DN difference as 20 mV per uA, so 1 mV of EA2 offset
-* leaves 50 nA.
-Rsense ea1_out dump {20k*res_scale}
+* EA1 sense resistor. EA2 reads the UP-DN difference as 30 mV per uA, so 1 mV of EA2 offset
+* leaves 33 nA, 0.4% of the current at icp 0. A larger value rings the EA2 loop at icp 31.
+Rsense ea1_out dump {30k*res_scale}
+
+* While only one source steers to vctrl, the other one alone pulls on dump. Without this capacitor dump
+* moved 43 mV in 60 ps at icp 16, which cut the current of that pulse by 8% and unbalanced UP and DN
+* by 2%. A larger value rings the EA2 loop through Rsense.
+Cdump dump vss {0.1p*cap_scale}
 
 * wire load
 Cwrefm refm vss {0.15f*wire_scale}
