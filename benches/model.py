@@ -21,7 +21,7 @@ EDGE = 10e-12
 
 # Model bench
 RATIOS = (12, 16, 18)
-TABLE_TAPS = (0, 4, 7, 11, 15)
+TABLE_TAPS = (0, 7, 15)
 COSIM_CYCLES = 1400
 ICP_BASE = 8
 ICP_UNIT = 1.0e-6
@@ -373,7 +373,18 @@ def ring_fit(where, ring_model, band, v_lock):
     offset = min(roots, key=abs)
     residual = np.max(np.abs(curve(np.array(volts) - centre) / frequencies - 1))
     return {"band": band, "centre": centre, "coefficients": coefficients, "v_lock": centre + offset,
-            "kvco": slope(offset), "residual": residual, "nodes": found.nodes}
+            "kvco": slope(offset), "residual": residual, "nodes": found.nodes,
+            "points": dict(zip(volts, frequencies))}
+
+
+def refined(chosen, fit):
+    """The model's parameters with the lock band's curve taken through the fit's points as well."""
+    volts, frequencies = chosen.ring.bands[fit["band"]]
+    points = {round(level, 4): value for level, value in zip(volts, frequencies)}
+    points |= {round(level, 4): value for level, value in fit["points"].items()}
+    bands = dict(chosen.ring.bands) | {fit["band"]: (sorted(points), [points[level] for level in sorted(points)])}
+    return model.Parameters(vdd=chosen.vdd, ring=model.Ring(bands), pump=chosen.pump, filter=chosen.filter,
+                            latency=chosen.latency, f_ref=chosen.f_ref, near_threshold=chosen.near_threshold)
 
 
 def preset_run(where, cal):
@@ -537,8 +548,8 @@ def loop_bench(where, result):
     vdd = where["vdd"]
     found = result["runs"][RATIO]
     picked = found["codes"]
-    chosen = result["parameters"]
     fit = ring_fit(where, result["ring"], picked["band"], picked["vtune"])
+    chosen = refined(result["parameters"], fit)
     cal = {**picked, **fit, "band": picked["band"]}
     out = {}
     began = time.monotonic()
