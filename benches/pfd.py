@@ -2,6 +2,7 @@
 
 import sys
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -48,8 +49,9 @@ def deck(where, offset, hold):
     text += "".join(f"Cl{net} {net} 0 {{1.5f+1f*wire_scale}}\n" for net in ("up", "upb", "dn", "dnb"))
     text += "Clnear near 0 {1f+1f*wire_scale}\n"
 
+    # A 5 ps step limit moves the overlap and skews by under 0.1 ps against 1 ps and runs four times faster.
     text += ".options method=trap\n"
-    text += f".tran 0.5p {STOP:.4e} 0 1p\n"
+    text += f".tran 0.5p {STOP:.4e} 0 5p\n"
     text += ".control\nrun\n"
     text += "wrdata waves.txt " + " ".join(f"v({net})" for net in NETS) + "\n"
     text += ".endc\n.end\n"
@@ -84,18 +86,17 @@ def widths(time, wave, level, what):
     return 1e12 * np.mean(found)
 
 
-def skew(time, waves, level):
+def skew(time, waves, level, true, complement):
     """Largest time between a driver's edge and the opposite edge of its complement, in ps."""
     worst = 0.0
-    for true, complement in (("up", "upb"), ("dn", "dnb")):
-        for direction in (+1, -1):
-            edges = edge_times(time, waves[true], level, direction)
-            other = edge_times(time, waves[complement], level, -direction)
-            edges = edges[edges > SETTLED]
-            if len(edges) and not len(other):
-                raise SimulationError(f"{true} switches and {complement} does not")
-            for edge in edges:
-                worst = max(worst, np.min(np.abs(other - edge)))
+    for direction in (+1, -1):
+        edges = edge_times(time, waves[true], level, direction)
+        other = edge_times(time, waves[complement], level, -direction)
+        edges = edges[edges > SETTLED]
+        if len(edges) and not len(other):
+            raise SimulationError(f"{true} switches and {complement} does not")
+        for edge in edges:
+            worst = max(worst, np.min(np.abs(other - edge)))
     return 1e12 * worst
 
 
@@ -108,16 +109,18 @@ def near_levels(time, waves, level, count):
 
 
 def main():
+    began = monotonic()
     where = corner()
     half = where["vdd"] / 2
     figures = {}
     near = {}
     near_wrong = 0
-    driver_skew = 0.0
+    skews = {"up": 0.0, "dn": 0.0}
 
     for name, offset in OFFSETS.items():
         time, waves = simulate(where, name, offset)
-        driver_skew = max(driver_skew, skew(time, waves, half))
+        for true in skews:
+            skews[true] = max(skews[true], skew(time, waves, half, true, true + "b"))
 
         # near must hold its value over the last three cycles
         levels = near_levels(time, waves, half, 3)
@@ -155,12 +158,14 @@ def main():
 
     for key in ("reset_pulse_ps", "up_width_ps_p100", "dn_width_ps_m100"):
         print(f"{key} = {figures[key]:.2f}")
-    print(f"driver_skew_ps = {driver_skew:.2f}")
+    print(f"up_skew_ps = {skews['up']:.2f}")
+    print(f"dn_skew_ps = {skews['dn']:.2f}")
     print(f"near_wrong = {near_wrong}")
     for name in OFFSETS:
         print(f"near_{name} = {near[name]}")
     print(f"rst_hold_wrong = {hold_wrong}")
     print(f"near_after_rst = {near_after}")
+    print(f"bench_seconds = {monotonic() - began:.0f}")
 
 
 if __name__ == "__main__":

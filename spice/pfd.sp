@@ -12,22 +12,40 @@ Nfbin_p fb_b fb vdd vdd pmos_lvt l=20n nfin=2 $ same as the reference side
 Nfbck_n fb_clk fb_b vss vss nmos_lvt l=20n nfin=3 $ same as the reference side
 Nfbck_p fb_clk fb_b vdd vdd pmos_lvt l=20n nfin=3 $ same as the reference side
 
+* reset bias
+* Plain gates are 1.7 times slower at ss than at ff, more than the 30 to 50 ps window allows, so the
+* reset pulse and most of the sampling delay come from stages starved by this beta multiplier. Its
+* current moves by only 5% over the corners, since at ss the lower mobility at 125 C offsets the larger resistor.
+Nbias_n1 nbias nbias vss vss nmos_lvt l=20n nfin=1 $ mirror unit for the nmos starved stages
+Nbias_n2 pbias nbias bias_src vss nmos_lvt l=20n nfin=8 $ eight times the diode, 14 uA at tt in moderate inversion
+Rbias bias_src vss {10k*res_scale} $ sets the current, smaller values make it fall at ss
+Nbias_p1 pbias pbias vdd vdd pmos_lvt l=20n nfin=2 $ pmos mirror of the multiplier
+Nbias_p2 nbias pbias vdd vdd pmos_lvt l=20n nfin=2 $ same as the diode
+Nbias_nc vss nbias vss vss nmos_lvt l=20n nfin=4 $ holds nbias against the kicks of the starved stages
+
+* start-up
+Nstart_p start nbias vdd vdd pmos_rvt l=20n nfin=1 $ weak, so start falls well below nbias in operation
+Nstart_n start nbias vss vss nmos_lvt l=20n nfin=2 $ strong, same reason
+Nstart_kick pbias start vss vss nmos_lvt l=20n nfin=1 $ pulls pbias down while the multiplier is off
+
 * UP flop, data tied high
 Nupr_p up_pull reset vdd vdd pmos_lvt l=20n nfin=2 $ cuts the precharge path during reset to avoid a fight
 Nupc_p up_pre ref_clk up_pull vdd pmos_lvt l=20n nfin=2 $ precharge while ref is low
-Nupr_n up_pre reset vss vss nmos_lvt l=20n nfin=3 $ reset discharge, three fins to beat the keeper quickly
+Nupr_n up_pre reset vss vss nmos_lvt l=20n nfin=3 $ reset discharge, beats the keeper quickly
 Nuph_p up_pre up_qb vdd vdd pmos_rvt l=20n nfin=1 $ keeper, holds up_pre high while UP is set, regular Vt so it stays weak
 Nuph_n up_pre up_qb up_hold vss nmos_rvt l=20n nfin=1 $ keeper, holds up_pre low after a reset while ref is high
 Nuph_nc up_hold ref_d3 vss vss nmos_rvt l=20n nfin=1 $ ref from the sampling chain, late enough that the keeper is off while up_qb falls
-Nupq_p up_qb up_pre vdd vdd pmos_lvt l=20n nfin=3 $ restores up_qb on reset, in the reset loop
+Nupq_p up_qb up_pre vdd vdd pmos_lvt l=20n nfin=3 $ restores up_qb on reset
 Nupq_nc up_qb ref_clk up_stack vss nmos_lvt l=20n nfin=3 $ clock at the output, it arrives last
 Nupq_nd up_stack up_pre vss vss nmos_lvt l=20n nfin=3 $ evaluate stack, three fins for a fast set
 Nupk_p up_qb up_q vdd vdd pmos_rvt l=20n nfin=1 $ keeper, one regular-Vt fin so it stays weak
 Nupk_n up_qb up_q vss vss nmos_rvt l=20n nfin=1 $ keeper, one regular-Vt fin so it stays weak
-Nupo_n up_q up_qb vss vss nmos_lvt l=20n nfin=4 $ drives the reset gate, the drivers and the sampler
-Nupo_p up_q up_qb vdd vdd pmos_lvt l=20n nfin=4 $ drives the reset gate, the drivers and the sampler
+Nupo_pq up_gate up_qb vdd vdd pmos_lvt l=20n nfin=4 $ series pull-up of the output NOR, drives the drivers and the sampler
+Nupo_pr up_q reset up_gate vdd pmos_lvt l=20n nfin=4 $ series pull-up of the output NOR
+Nupo_nq up_q up_qb vss vss nmos_lvt l=20n nfin=2 $ half the series pull-up
+Nupo_nr up_q reset vss vss nmos_lvt l=20n nfin=2 $ ends the UP pulse on reset, before the flop has reset
 
-* DN flop, data tied high
+* DN flop
 Ndnr_p dn_pull reset vdd vdd pmos_lvt l=20n nfin=2 $ same as the UP flop
 Ndnc_p dn_pre fb_clk dn_pull vdd pmos_lvt l=20n nfin=2 $ same as the UP flop
 Ndnr_n dn_pre reset vss vss nmos_lvt l=20n nfin=3 $ same as the UP flop
@@ -39,110 +57,105 @@ Ndnq_nc dn_qb fb_clk dn_stack vss nmos_lvt l=20n nfin=3 $ same as the UP flop
 Ndnq_nd dn_stack dn_pre vss vss nmos_lvt l=20n nfin=3 $ same as the UP flop
 Ndnk_p dn_qb dn_q vdd vdd pmos_rvt l=20n nfin=1 $ same as the UP flop
 Ndnk_n dn_qb dn_q vss vss nmos_rvt l=20n nfin=1 $ same as the UP flop
-Ndno_n dn_q dn_qb vss vss nmos_lvt l=20n nfin=4 $ same as the UP flop
-Ndno_p dn_q dn_qb vdd vdd pmos_lvt l=20n nfin=4 $ same as the UP flop
+Ndno_pq dn_gate dn_qb vdd vdd pmos_lvt l=20n nfin=4 $ same as the UP flop
+Ndno_pr dn_q reset dn_gate vdd pmos_lvt l=20n nfin=4 $ same as the UP flop
+Ndno_nq dn_q dn_qb vss vss nmos_lvt l=20n nfin=2 $ same as the UP flop
+Ndno_nr dn_q reset vss vss nmos_lvt l=20n nfin=2 $ same as the UP flop
 
-* reset gate and delay
-Nboth_pu both_b up_q vdd vdd pmos_lvt l=20n nfin=1 $ minimum, its delay is part of the reset pulse
-Nboth_pd both_b dn_q vdd vdd pmos_lvt l=20n nfin=1 $ minimum, its delay is part of the reset pulse
-Nboth_nu both_b up_q both_mid vss nmos_lvt l=20n nfin=2 $ series pair, twice the pull-up fins
-Nboth_nd both_mid dn_q vss vss nmos_lvt l=20n nfin=2 $ series pair, twice the pull-up fins
-Ndelay1_n both both_b vss vss nmos_lvt l=20n nfin=1 $ with the gates around it, sets the reset pulse
-Ndelay1_p both both_b vdd vdd pmos_lvt l=20n nfin=1 $ with the gates around it, sets the reset pulse
-Ndelay2_n both_late both vss vss nmos_lvt l=20n nfin=1 $ with the gates around it, sets the reset pulse
-Ndelay2_p both_late both vdd vdd pmos_lvt l=20n nfin=1 $ with the gates around it, sets the reset pulse
-Nrstin_n rst_b rst vss vss nmos_lvt l=20n nfin=1 $ static, not timing critical
-Nrstin_p rst_b rst vdd vdd pmos_lvt l=20n nfin=1 $ static, not timing critical
-Nreset_pb reset both_late vdd vdd pmos_lvt l=20n nfin=3 $ drives the ten reset fins of both flops
-Nreset_pr reset rst_b vdd vdd pmos_lvt l=20n nfin=3 $ same as the other pull-up
-Nreset_nb reset both_late reset_mid vss nmos_lvt l=20n nfin=3 $ series pair
-Nreset_nr reset_mid rst_b vss vss nmos_lvt l=20n nfin=3 $ series pair
+* reset gate
+* UP and DN end one gate after reset rises, before the flops themselves have reset, so the pulse is
+* mostly the starved fall of reset_b. The flops' own reset only has to finish before reset_b is released.
+Nboth_pu both_up up_qb vdd vdd pmos_lvt l=20n nfin=2 $ series pull-up of the NOR, in two stacks of opposite order so UP and DN see the same delay
+Nboth_pd both dn_qb both_up vdd pmos_lvt l=20n nfin=2 $ same as the other stack
+Nboth_qd both_dn dn_qb vdd vdd pmos_lvt l=20n nfin=2 $ same as the other stack
+Nboth_qu both up_qb both_dn vdd pmos_lvt l=20n nfin=2 $ same as the other stack
+Nboth_nu both up_qb vss vss nmos_lvt l=20n nfin=1 $ minimum, the release is not timing critical
+Nboth_nd both dn_qb vss vss nmos_lvt l=20n nfin=1 $ minimum, the release is not timing critical
+Nrstb_pr reset_bp rst vdd vdd pmos_lvt l=20n nfin=2 $ series pull-up of the NOR, releases reset
+Nrstb_pb reset_b both reset_bp vdd pmos_lvt l=20n nfin=2 $ series pull-up of the NOR, releases reset
+Nrstb_nb reset_b both reset_tail vss nmos_lvt l=20n nfin=2 $ switch, twice the starving fins so it does not limit
+Nrstb_ns reset_tail nbias vss vss nmos_lvt l=20n nfin=1 $ starved pull-down, sets the reset pulse
+Nrstb_nr reset_b rst vss vss nmos_lvt l=20n nfin=1 $ static, not timing critical
+Nrstb_c vss reset_b vss vss nmos_lvt l=20n nfin=5 $ gate load, so the wire is a small part of the starved node
+Nreset_n reset reset_b vss vss nmos_lvt l=20n nfin=3 $ drives the reset fins of both flops and output NORs
+Nreset_p reset reset_b vdd vdd pmos_lvt l=20n nfin=5 $ drives the reset fins of both flops and output NORs
 
 * UP drivers
-Nupi_n up_inv up_q vss vss nmos_lvt l=20n nfin=2 $ fanout of about two into the output stage
-Nupi_p up_inv up_q vdd vdd pmos_lvt l=20n nfin=2 $ fanout of about two into the output stage
+Nupi_n up_inv up_q vss vss nmos_lvt l=20n nfin=3 $ fanout of under three into the output stage
+Nupi_p up_inv up_q vdd vdd pmos_lvt l=20n nfin=3 $ fanout of under three into the output stage
 Nupt_n up_pass vdd up_q vss nmos_lvt l=20n nfin=2 $ pass gate in place of an inverter, so upb crosses with up
-Nupt_p up_pass vss up_q vdd pmos_lvt l=20n nfin=1 $ one fin, trimmed so the upb fall meets the up rise
-Nupd_n up up_inv vss vss nmos_lvt l=20n nfin=3 $ 2.5 fF of switch gate and wire
-Nupd_p up up_inv vdd vdd pmos_lvt l=20n nfin=3 $ 2.5 fF of switch gate and wire
-Nupbd_n upb up_pass vss vss nmos_lvt l=20n nfin=3 $ same as up
-Nupbd_p upb up_pass vdd vdd pmos_lvt l=20n nfin=3 $ same as up
+Nupt_p up_pass vss up_q vdd pmos_lvt l=20n nfin=2 $ trimmed with the n fins so upb meets up on both edges
+Nupd_n up up_inv vss vss nmos_lvt l=20n nfin=4 $ four fins, so a 40 ps pulse still reaches 0.6 V at ss with doubled wire
+Nupd_p up up_inv vdd vdd pmos_lvt l=20n nfin=4 $ four fins, so a 40 ps pulse still reaches 0.6 V at ss with doubled wire
+Nupbd_n upb up_pass vss vss nmos_lvt l=20n nfin=4 $ same as up
+Nupbd_p upb up_pass vdd vdd pmos_lvt l=20n nfin=4 $ same as up
 
 * DN drivers
-Ndni_n dn_inv dn_q vss vss nmos_lvt l=20n nfin=2 $ same as the UP drivers
-Ndni_p dn_inv dn_q vdd vdd pmos_lvt l=20n nfin=2 $ same as the UP drivers
+Ndni_n dn_inv dn_q vss vss nmos_lvt l=20n nfin=3 $ same as the UP drivers
+Ndni_p dn_inv dn_q vdd vdd pmos_lvt l=20n nfin=3 $ same as the UP drivers
 Ndnt_n dn_pass vdd dn_q vss nmos_lvt l=20n nfin=2 $ same as the UP drivers
-Ndnt_p dn_pass vss dn_q vdd pmos_lvt l=20n nfin=1 $ same as the UP drivers
-Ndnd_n dn dn_inv vss vss nmos_lvt l=20n nfin=3 $ same as the UP drivers
-Ndnd_p dn dn_inv vdd vdd pmos_lvt l=20n nfin=3 $ same as the UP drivers
-Ndnbd_n dnb dn_pass vss vss nmos_lvt l=20n nfin=3 $ same as the UP drivers
-Ndnbd_p dnb dn_pass vdd vdd pmos_lvt l=20n nfin=3 $ same as the UP drivers
+Ndnt_p dn_pass vss dn_q vdd pmos_lvt l=20n nfin=2 $ same as the UP drivers
+Ndnd_n dn dn_inv vss vss nmos_lvt l=20n nfin=4 $ same as the UP drivers
+Ndnd_p dn dn_inv vdd vdd pmos_lvt l=20n nfin=4 $ same as the UP drivers
+Ndnbd_n dnb dn_pass vss vss nmos_lvt l=20n nfin=4 $ same as the UP drivers
+Ndnbd_p dnb dn_pass vdd vdd pmos_lvt l=20n nfin=4 $ same as the UP drivers
 
 * sampling delay, ref side
-* The slow stages are loaded with gate capacitance instead of stacked fins. A stack's middle node
-* floats when both fins are off, and at ff (-40 C) ngspice then finds no operating point.
-Nrefd1_n ref_d1 ref_b vss vss nmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd1_p ref_d1 ref_b vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd2_n ref_d2 ref_d1 vss vss nmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd2_p ref_d2 ref_d1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd2_cn vss ref_d2 vss vss nmos_lvt l=20n nfin=6 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd2_cp vdd ref_d2 vdd vdd pmos_lvt l=20n nfin=6 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd3_n ref_d3 ref_d2 vss vss nmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd3_p ref_d3 ref_d2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd3_cn vss ref_d3 vss vss nmos_lvt l=20n nfin=6 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd3_cp vdd ref_d3 vdd vdd pmos_lvt l=20n nfin=6 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd4_n ref_d4 ref_d3 vss vss nmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd4_p ref_d4 ref_d3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd4_cn vss ref_d4 vss vss nmos_lvt l=20n nfin=5 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd4_cp vdd ref_d4 vdd vdd pmos_lvt l=20n nfin=5 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd5_n ref_d5 ref_d4 vss vss nmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd5_p ref_d5 ref_d4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd5_cn vss ref_d5 vss vss nmos_lvt l=20n nfin=5 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd5_cp vdd ref_d5 vdd vdd pmos_lvt l=20n nfin=5 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd6_n ref_d6 ref_d5 vss vss nmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd6_p ref_d6 ref_d5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd6_cn vss ref_d6 vss vss nmos_lvt l=20n nfin=5 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd6_cp vdd ref_d6 vdd vdd pmos_lvt l=20n nfin=5 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd7_n ref_d7 ref_d6 vss vss nmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd7_p ref_d7 ref_d6 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the chain sets the near threshold
-Nrefd7_cn vss ref_d7 vss vss nmos_lvt l=20n nfin=5 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd7_cp vdd ref_d7 vdd vdd pmos_lvt l=20n nfin=5 $ gate load, the six loaded stages set about 20 ps of near threshold
-Nrefd8_n ref_d8 ref_d7 vss vss nmos_lvt l=20n nfin=1 $ minimum and unloaded, for sharp sampler clock edges
-Nrefd8_p ref_d8 ref_d7 vdd vdd pmos_lvt l=20n nfin=1 $ minimum and unloaded, for sharp sampler clock edges
-Nrefd9_n ref_late ref_d8 vss vss nmos_lvt l=20n nfin=1 $ minimum and unloaded, for sharp sampler clock edges
-Nrefd9_p ref_late ref_d8 vdd vdd pmos_lvt l=20n nfin=1 $ minimum and unloaded, for sharp sampler clock edges
+* The sampling delay is clock-to-Q plus the reset pulse plus the sampler setup plus the 20 ps
+* threshold. Like those it has starved stages for the pulse and plain gates for the rest, so
+* the threshold moves by only a few ps over the corners. Only the edges that follow a rising
+* ref are starved. Stacked fins on one gate are avoided because their middle node floats when
+* both are off, and at ff (-40 C) ngspice then finds no operating point.
+Nrefd1_n ref_d1 ref_b vss vss nmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
+Nrefd1_p ref_d1 ref_b vdd vdd pmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
+Nrefd2_n ref_d2 ref_d1 ref_t2 vss nmos_lvt l=20n nfin=1 $ switch of the starved pull-down
+Nrefd2_s ref_t2 nbias vss vss nmos_lvt l=20n nfin=1 $ starved pull-down, for the rising ref edge
+Nrefd2_p ref_d2 ref_d1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nrefd2_c vss ref_d2 vss vss nmos_lvt l=20n nfin=9 $ gate load, sets the stage delay with the starving fins
+Nrefd3_n ref_d3 ref_d2 vss vss nmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
+Nrefd3_p ref_d3 ref_d2 vdd vdd pmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
+Nrefd4_n ref_d4 ref_d3 ref_t4 vss nmos_lvt l=20n nfin=1 $ switch of the starved pull-down
+Nrefd4_s ref_t4 nbias vss vss nmos_lvt l=20n nfin=1 $ starved pull-down, for the rising ref edge
+Nrefd4_p ref_d4 ref_d3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nrefd4_c vss ref_d4 vss vss nmos_lvt l=20n nfin=9 $ gate load, sets the stage delay with the starving fins
+Nrefd5_n ref_d5 ref_d4 vss vss nmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
+Nrefd5_p ref_d5 ref_d4 vdd vdd pmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
+Nrefd6_n ref_d6 ref_d5 vss vss nmos_lvt l=20n nfin=2 $ plain gate delay, tracks clock-to-Q and the sampler setup
+Nrefd6_p ref_d6 ref_d5 vdd vdd pmos_lvt l=20n nfin=2 $ plain gate delay, tracks clock-to-Q and the sampler setup
+Nrefd6_c vss ref_d6 vss vss nmos_lvt l=20n nfin=8 $ gate load
+Nrefd7_n ref_d7 ref_d6 vss vss nmos_lvt l=20n nfin=2 $ plain gate delay, tracks clock-to-Q and the sampler setup
+Nrefd7_p ref_d7 ref_d6 vdd vdd pmos_lvt l=20n nfin=2 $ plain gate delay, tracks clock-to-Q and the sampler setup
+Nrefd7_c vss ref_d7 vss vss nmos_lvt l=20n nfin=8 $ gate load
+Nrefd8_n ref_d8 ref_d7 vss vss nmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
+Nrefd8_p ref_d8 ref_d7 vdd vdd pmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
+Nrefd9_n ref_late ref_d8 vss vss nmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
+Nrefd9_p ref_late ref_d8 vdd vdd pmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
 
 * sampling delay, fb side
-Nfbd1_n fb_d1 fb_b vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd1_p fb_d1 fb_b vdd vdd pmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd2_n fb_d2 fb_d1 vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
+Nfbd1_n fb_d1 fb_b vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd1_p fb_d1 fb_b vdd vdd pmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd2_n fb_d2 fb_d1 fb_t2 vss nmos_lvt l=20n nfin=1 $ same as the ref side
+Nfbd2_s fb_t2 nbias vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
 Nfbd2_p fb_d2 fb_d1 vdd vdd pmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd2_cn vss fb_d2 vss vss nmos_lvt l=20n nfin=6 $ same as the ref side
-Nfbd2_cp vdd fb_d2 vdd vdd pmos_lvt l=20n nfin=6 $ same as the ref side
-Nfbd3_n fb_d3 fb_d2 vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd3_p fb_d3 fb_d2 vdd vdd pmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd3_cn vss fb_d3 vss vss nmos_lvt l=20n nfin=6 $ same as the ref side
-Nfbd3_cp vdd fb_d3 vdd vdd pmos_lvt l=20n nfin=6 $ same as the ref side
-Nfbd4_n fb_d4 fb_d3 vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
+Nfbd2_c vss fb_d2 vss vss nmos_lvt l=20n nfin=9 $ same as the ref side
+Nfbd3_n fb_d3 fb_d2 vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd3_p fb_d3 fb_d2 vdd vdd pmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd4_n fb_d4 fb_d3 fb_t4 vss nmos_lvt l=20n nfin=1 $ same as the ref side
+Nfbd4_s fb_t4 nbias vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
 Nfbd4_p fb_d4 fb_d3 vdd vdd pmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd4_cn vss fb_d4 vss vss nmos_lvt l=20n nfin=5 $ same as the ref side
-Nfbd4_cp vdd fb_d4 vdd vdd pmos_lvt l=20n nfin=5 $ same as the ref side
-Nfbd5_n fb_d5 fb_d4 vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd5_p fb_d5 fb_d4 vdd vdd pmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd5_cn vss fb_d5 vss vss nmos_lvt l=20n nfin=5 $ same as the ref side
-Nfbd5_cp vdd fb_d5 vdd vdd pmos_lvt l=20n nfin=5 $ same as the ref side
-Nfbd6_n fb_d6 fb_d5 vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd6_p fb_d6 fb_d5 vdd vdd pmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd6_cn vss fb_d6 vss vss nmos_lvt l=20n nfin=5 $ same as the ref side
-Nfbd6_cp vdd fb_d6 vdd vdd pmos_lvt l=20n nfin=5 $ same as the ref side
-Nfbd7_n fb_d7 fb_d6 vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd7_p fb_d7 fb_d6 vdd vdd pmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd7_cn vss fb_d7 vss vss nmos_lvt l=20n nfin=5 $ same as the ref side
-Nfbd7_cp vdd fb_d7 vdd vdd pmos_lvt l=20n nfin=5 $ same as the ref side
-Nfbd8_n fb_d8 fb_d7 vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd8_p fb_d8 fb_d7 vdd vdd pmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd9_n fb_late fb_d8 vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd9_p fb_late fb_d8 vdd vdd pmos_lvt l=20n nfin=1 $ same as the ref side
+Nfbd4_c vss fb_d4 vss vss nmos_lvt l=20n nfin=9 $ same as the ref side
+Nfbd5_n fb_d5 fb_d4 vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd5_p fb_d5 fb_d4 vdd vdd pmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd6_n fb_d6 fb_d5 vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd6_p fb_d6 fb_d5 vdd vdd pmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd6_c vss fb_d6 vss vss nmos_lvt l=20n nfin=8 $ same as the ref side
+Nfbd7_n fb_d7 fb_d6 vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd7_p fb_d7 fb_d6 vdd vdd pmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd7_c vss fb_d7 vss vss nmos_lvt l=20n nfin=8 $ same as the ref side
+Nfbd8_n fb_d8 fb_d7 vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd8_p fb_d8 fb_d7 vdd vdd pmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd9_n fb_late fb_d8 vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
+Nfbd9_p fb_late fb_d8 vdd vdd pmos_lvt l=20n nfin=2 $ same as the ref side
 
 * UP sampler, static master-slave
 * rst forces the master to a far reading, so near stays low after a preset until both samplers
@@ -193,27 +206,29 @@ Nraw_nu near_raw up_seen vss vss nmos_lvt l=20n nfin=1 $ minimum, not timing cri
 Nraw_nd near_raw dn_seen vss vss nmos_lvt l=20n nfin=1 $ minimum, not timing critical
 
 * retiming clock, with a matching load on the fb chain
-Nrett_n ref_retime ref_late vss vss nmos_lvt l=20n nfin=1 $ rises half a cycle after the samples
-Nrett_p ref_retime ref_late vdd vdd pmos_lvt l=20n nfin=1 $ rises half a cycle after the samples
+Nrett_n ref_retime ref_late vss vss nmos_lvt l=20n nfin=1 $ the only load on ref_late beside the sampler
+Nrett_p ref_retime ref_late vdd vdd pmos_lvt l=20n nfin=1 $ the only load on ref_late beside the sampler
+Nretc_n ret_clk ref_retime vss vss nmos_lvt l=20n nfin=1 $ minimum, the near register is not timing critical
+Nretc_p ret_clk ref_retime vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the near register is not timing critical
 Nfbt_n fb_dummy fb_late vss vss nmos_lvt l=20n nfin=1 $ load match for the ref chain
 Nfbt_p fb_dummy fb_late vdd vdd pmos_lvt l=20n nfin=1 $ load match for the ref chain
 
 * near register, static master-slave
-Nret_m_tn ret_m ref_late near_raw vss nmos_lvt l=20n nfin=1 $ minimum
+Nret_m_tn ret_m ret_clk near_raw vss nmos_lvt l=20n nfin=1 $ minimum
 Nret_m_tp ret_m ref_retime near_raw vdd pmos_lvt l=20n nfin=1 $ minimum
 Nret_mb_pm ret_mb ret_m vdd vdd pmos_lvt l=20n nfin=1 $ minimum
 Nret_mb_nm ret_mb ret_m vss vss nmos_lvt l=20n nfin=1 $ minimum
 Nret_mf_n ret_mf ret_mb vss vss nmos_lvt l=20n nfin=1 $ minimum, master keeper
 Nret_mf_p ret_mf ret_mb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, master keeper
 Nret_mk_tn ret_m ref_retime ret_mf vss nmos_lvt l=20n nfin=1 $ minimum, master keeper
-Nret_mk_tp ret_m ref_late ret_mf vdd pmos_lvt l=20n nfin=1 $ minimum, master keeper
+Nret_mk_tp ret_m ret_clk ret_mf vdd pmos_lvt l=20n nfin=1 $ minimum, master keeper
 Nret_s_tn ret_s ref_retime ret_mb vss nmos_lvt l=20n nfin=1 $ minimum
-Nret_s_tp ret_s ref_late ret_mb vdd pmos_lvt l=20n nfin=1 $ minimum
+Nret_s_tp ret_s ret_clk ret_mb vdd pmos_lvt l=20n nfin=1 $ minimum
 Nret_o_n near_held ret_s vss vss nmos_lvt l=20n nfin=1 $ minimum, drives one gate pair
 Nret_o_p near_held ret_s vdd vdd pmos_lvt l=20n nfin=1 $ minimum, drives one gate pair
 Nret_sf_n ret_sf near_held vss vss nmos_lvt l=20n nfin=1 $ minimum, slave keeper
 Nret_sf_p ret_sf near_held vdd vdd pmos_lvt l=20n nfin=1 $ minimum, slave keeper
-Nret_sk_tn ret_s ref_late ret_sf vss nmos_lvt l=20n nfin=1 $ minimum, slave keeper
+Nret_sk_tn ret_s ret_clk ret_sf vss nmos_lvt l=20n nfin=1 $ minimum, slave keeper
 Nret_sk_tp ret_s ref_retime ret_sf vdd pmos_lvt l=20n nfin=1 $ minimum, slave keeper
 
 * near output, held low during rst
@@ -222,11 +237,24 @@ Nnear_pr near rst near_p vdd pmos_lvt l=20n nfin=2 $ series pair, 2 fF of logic 
 Nnear_ns near ret_s vss vss nmos_lvt l=20n nfin=1 $ 2 fF of logic input and wire
 Nnear_nr near rst vss vss nmos_lvt l=20n nfin=1 $ 2 fF of logic input and wire
 
+* DC paths for stack nodes
+* The middle nodes of the NOR pull-ups float when both of their devices are off, as while rst is
+* held, and at ff (-40 C) ngspice then finds no operating point. 100 MOhm to the gate output gives
+* them a DC path and is far too slow to matter within a reference cycle.
+Rleak_both_up both_up both {100meg*res_scale}
+Rleak_both_dn both_dn both {100meg*res_scale}
+Rleak_up_gate up_gate up_q {100meg*res_scale}
+Rleak_dn_gate dn_gate dn_q {100meg*res_scale}
+
 * wire load
 Cwref_b ref_b vss {0.15f*wire_scale}
 Cwref_clk ref_clk vss {0.15f*wire_scale}
 Cwfb_b fb_b vss {0.15f*wire_scale}
 Cwfb_clk fb_clk vss {0.15f*wire_scale}
+Cwnbias nbias vss {0.15f*wire_scale}
+Cwpbias pbias vss {0.15f*wire_scale}
+Cwbias_src bias_src vss {0.15f*wire_scale}
+Cwstart start vss {0.15f*wire_scale}
 Cwup_pull up_pull vss {0.15f*wire_scale}
 Cwreset reset vss {0.15f*wire_scale}
 Cwup_pre up_pre vss {0.15f*wire_scale}
@@ -235,6 +263,7 @@ Cwup_hold up_hold vss {0.15f*wire_scale}
 Cwref_d3 ref_d3 vss {0.15f*wire_scale}
 Cwup_stack up_stack vss {0.15f*wire_scale}
 Cwup_q up_q vss {0.15f*wire_scale}
+Cwup_gate up_gate vss {0.15f*wire_scale}
 Cwdn_pull dn_pull vss {0.15f*wire_scale}
 Cwdn_pre dn_pre vss {0.15f*wire_scale}
 Cwdn_qb dn_qb vss {0.15f*wire_scale}
@@ -242,19 +271,22 @@ Cwdn_hold dn_hold vss {0.15f*wire_scale}
 Cwfb_d3 fb_d3 vss {0.15f*wire_scale}
 Cwdn_stack dn_stack vss {0.15f*wire_scale}
 Cwdn_q dn_q vss {0.15f*wire_scale}
-Cwboth_b both_b vss {0.15f*wire_scale}
-Cwboth_mid both_mid vss {0.15f*wire_scale}
+Cwdn_gate dn_gate vss {0.15f*wire_scale}
+Cwboth_up both_up vss {0.15f*wire_scale}
 Cwboth both vss {0.15f*wire_scale}
-Cwboth_late both_late vss {0.15f*wire_scale}
-Cwrst_b rst_b vss {0.15f*wire_scale}
-Cwreset_mid reset_mid vss {0.15f*wire_scale}
+Cwboth_dn both_dn vss {0.15f*wire_scale}
+Cwreset_bp reset_bp vss {0.15f*wire_scale}
+Cwreset_b reset_b vss {0.15f*wire_scale}
+Cwreset_tail reset_tail vss {0.15f*wire_scale}
 Cwup_inv up_inv vss {0.15f*wire_scale}
 Cwup_pass up_pass vss {0.15f*wire_scale}
 Cwdn_inv dn_inv vss {0.15f*wire_scale}
 Cwdn_pass dn_pass vss {0.15f*wire_scale}
 Cwref_d1 ref_d1 vss {0.15f*wire_scale}
 Cwref_d2 ref_d2 vss {0.15f*wire_scale}
+Cwref_t2 ref_t2 vss {0.15f*wire_scale}
 Cwref_d4 ref_d4 vss {0.15f*wire_scale}
+Cwref_t4 ref_t4 vss {0.15f*wire_scale}
 Cwref_d5 ref_d5 vss {0.15f*wire_scale}
 Cwref_d6 ref_d6 vss {0.15f*wire_scale}
 Cwref_d7 ref_d7 vss {0.15f*wire_scale}
@@ -262,7 +294,9 @@ Cwref_d8 ref_d8 vss {0.15f*wire_scale}
 Cwref_late ref_late vss {0.15f*wire_scale}
 Cwfb_d1 fb_d1 vss {0.15f*wire_scale}
 Cwfb_d2 fb_d2 vss {0.15f*wire_scale}
+Cwfb_t2 fb_t2 vss {0.15f*wire_scale}
 Cwfb_d4 fb_d4 vss {0.15f*wire_scale}
+Cwfb_t4 fb_t4 vss {0.15f*wire_scale}
 Cwfb_d5 fb_d5 vss {0.15f*wire_scale}
 Cwfb_d6 fb_d6 vss {0.15f*wire_scale}
 Cwfb_d7 fb_d7 vss {0.15f*wire_scale}
@@ -285,6 +319,7 @@ Cwdns_sf dns_sf vss {0.15f*wire_scale}
 Cwraw_mid raw_mid vss {0.15f*wire_scale}
 Cwnear_raw near_raw vss {0.15f*wire_scale}
 Cwref_retime ref_retime vss {0.15f*wire_scale}
+Cwret_clk ret_clk vss {0.15f*wire_scale}
 Cwfb_dummy fb_dummy vss {0.15f*wire_scale}
 Cwret_m ret_m vss {0.15f*wire_scale}
 Cwret_mb ret_mb vss {0.15f*wire_scale}
