@@ -5,6 +5,7 @@ import argparse
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -286,32 +287,38 @@ def logic_run(where, chosen, ratio, name):
     return found
 
 
-def model_bench(where):
-    """Blocks, then the logic against the model at N = 12, 16 and 18."""
+def together(*calls):
+    """Each (function, arguments...) on a thread of its own, so that their ngspice runs go side by side."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call, *arguments) for call, *arguments in calls]
+        return [future.result() for future in futures]
+
+
+def model_bench(where, loop):
+    """Blocks, then the logic against the model at N = 12, 16 and 18, with the lock band's fit for the loop."""
     began = time.monotonic()
-    ring_model = ring_table(where)
+    ring_model, latency = together((ring_table, where), (divider_latency, where, BANDS // 2, 7))
     measured = time.monotonic()
 
-    # latency with the ring near the middle of its range
-    band_mid = int(np.argmin([abs(ring_model.frequency(band, tap_volts(7, where["vdd"])) - RATIO * F_REF)
-                              for band in range(BANDS)]))
-    latency = divider_latency(where, band_mid, 7)
-
-    # the logic picks the pump code without the pump, so a first pass finds the code to measure at
+    # The logic picks its codes from counts alone, so a first pass with the design's pump finds the code to
+    # measure the pump at, and the band to fit for the loop.
     first = logic_run(where, parameters(where, ring_model, nominal_pump(where, 16), latency), RATIO, "cosim_first")
-    code, v_lock = first["codes"]["icp"], first["codes"]["vtune"]
-    pump_model, pump_found = measured_pump(where, code, v_lock)
+    picked = first["codes"]
+    calls = [(measured_pump, where, picked["icp"], picked["vtune"])]
+    if loop:
+        calls.append((ring_fit, where, ring_model, picked["band"], picked["vtune"]))
+    (pump_model, pump_found), *fit = together(*calls)
     chosen = parameters(where, ring_model, pump_model, latency)
     blocks_done = time.monotonic()
 
     runs = {ratio: logic_run(where, chosen, ratio, f"cosim_n{ratio}") for ratio in RATIOS}
     loops = {}
     for ratio, found in runs.items():
-        picked = found["codes"]
-        loops[ratio] = model.bandwidth_and_peaking(chosen, picked["band"], picked["icp"], ratio // 2 - 6,
-                                                   picked["vtune"])
+        codes_found = found["codes"]
+        loops[ratio] = model.bandwidth_and_peaking(chosen, codes_found["band"], codes_found["icp"], ratio // 2 - 6,
+                                                   codes_found["vtune"])
     return {"ring": ring_model, "latency": latency, "pump": pump_model, "pump_found": pump_found,
-            "parameters": chosen, "runs": runs, "loops": loops,
+            "parameters": chosen, "runs": runs, "loops": loops, "fit": fit[0] if fit else None,
             "seconds": {"ring_table": measured - began, "blocks": blocks_done - began,
                         "logic": time.monotonic() - blocks_done}}
 
@@ -545,35 +552,33 @@ def agreement(settled, predicted):
 
 
 def loop_bench(where, result):
-    vdd = where["vdd"]
-    found = result["runs"][RATIO]
-    picked = found["codes"]
-    fit = ring_fit(where, result["ring"], picked["band"], picked["vtune"])
+    """The settling run and the transistor run side by side, each from the logic's codes at N = 16."""
+    fit = result["fit"]
+    if fit["band"] != result["runs"][RATIO]["codes"]["band"]:
+        raise ngspice.SimulationError("the logic chose another band once the pump was measured")
     chosen = refined(result["parameters"], fit)
-    cal = {**picked, **fit, "band": picked["band"]}
-    out = {}
+    cal = {**result["runs"][RATIO]["codes"], **fit}
+    cycles, predicted = predicted_settling(chosen, cal)
+    # The transistor run starts from the model's locked state, which its own locked_error checks.
+    start = {node: float(predicted[node][-1]) for node in ("vtune", "vctrl", "vc1")}
     began = time.monotonic()
 
-    settled = None
+    out, settled = {}, None
     if where["wire_scale"] == 1:
-        out.update(preset_run(where, cal))
-        cycles, predicted = predicted_settling(chosen, cal)
         run_length = cycles + LAST_CYCLES + SETTLE_MARGIN
-        settled = settling_run(where, cal, run_length)
+        preset, settled, locked = together((preset_run, where, cal), (settling_run, where, cal, run_length),
+                                           (transistor_run, where, cal, start))
+        out.update(preset)
         out["settle_cycles_predicted"] = cycles
         out["settle_cycles_run"] = run_length
         last = settled["error"][-LAST_CYCLES:]
         out["lock_error_ps"] = np.max(np.abs(last)) * 1e12
         out["static_phase_error_ps"] = np.mean(last) * 1e12
         out["agreement_pct"] = agreement(settled, predicted)
-        start = settled["final"]
     else:
-        start = {node: fit["v_lock"] for node in ("vtune", "vctrl", "vc1")}
-    settling_done = time.monotonic()
-
-    locked = transistor_run(where, cal, start)
+        locked = transistor_run(where, cal, start)
     return {"cal": cal, "out": out, "settled": settled, "locked": locked, "start": start,
-            "seconds": {"settling": settling_done - began, "transistors": locked["seconds"]}}
+            "seconds": {"loop_runs": time.monotonic() - began, "transistors": locked["seconds"]}}
 
 
 def print_loop(where, result):
@@ -631,7 +636,7 @@ def main():
     started = time.monotonic()
     where = ngspice.corner()
 
-    result = model_bench(where)
+    result = model_bench(where, arguments.loop)
     print_model(result)
     if arguments.loop:
         looped = loop_bench(where, result)
