@@ -48,6 +48,29 @@ loop much faster than EA1's with the same amplifier. Cc of 12 pF with a 3 kOhm z
 operating point (vbp_up at 0.70 V, UP off, dump at 0.03 V). The top level now has EA2's positive input
 on dump and its negative input on EA1's output.
 
+**Trim range against the ring's gain.** The ring's gain at 6.4 GHz came out at 2.8 to 6.2 GHz/V over the
+corners, against the plan's 2.5. Holding Icp times Kvco over N at the plan's value then needs about 16 to
+33 uA, and the first range, (16 + icp) times 1.25 uA, put ff below code 0. The pump gives
+(8 + icp) times 1.0 uA at tt now, 8 to 39 uA: the reference diode is 20 fins (0.5 uA a fin) and the fixed
+part 8 fins a half. The logic sets icp = K / d - 8 from the gain count d.
+
+**Long pulses starved by the dump node.** While one source steers to vctrl, the other alone pulls on the
+dump node, whose 33 fF moved 43 mV in 60 ps at icp 16 (tt). The pulse current sagged from 28 to 21 uA,
+slopes over 60 ps came out 8% below the DC current and UP and DN differed by 1.9%. A 1 pF capacitor
+restored the currents but rang the EA2 loop at about 8 MHz with 17% overshoot, because the sense
+resistor and the dump capacitance add a pole to that loop. Cdump is 0.1 pF and Rsense 30 kOhm now: -0.68%
+at 60 ps at tt, icp 16, and EA2 overshoots at most 9.0% (tt, icp 31).
+
+**Static fb offsets upset EA2.** A fixed offset leaves one source on vctrl for longer every cycle, and
+EA2 moves the UP current (about 2.4% at 60 ps) until the dump node again gets no net current. The pump
+measurement therefore alternates +60 and -60 ps with a zero cycle after each, after a warm-up period, so
+every measured cycle has the same history.
+
+**Kit cells stop trapezoidal runs.** Pump decks stopped with "timestep too small" at the kit inverter's
+internal drain node (``xref_drive.n_m0_d``) whenever the step could grow past about 5 ps. Damping
+(xmu 0.3 and 0.4), vntol and itl4 helped only in some cases. Second-order Gear with a 20 ps limit ran
+every case, within 0.2% on the currents and 0.14 points on mismatch of a 2 ps trapezoidal run.
+
 Whole loop
 ----------
 
@@ -89,11 +112,81 @@ is always just the reset pulse, so the same margin sets the threshold for both s
 float at -40 C when both fins are off. Inverters loaded by 5 or 6 fins of gate replace them.
 
 **Reset pulse too long.** The keepers stretched the reset pulse to 47 to 51 ps. With regular-Vt one-fin
-keepers, a 3-fin reset pull-down and minimum reset delay devices it is 38.7 ps at tt. It is still 51 ps
-at ss, which stays open in ``signoff/pending``.
+keepers, a 3-fin reset pull-down and minimum reset delay devices it was 38.7 ps at tt, but still 51.1 ps
+at ss and 30.4 ps at ff, outside its own 30 to 50 ps rows.
+
+**Reset pulse wider than the window over the corners.** A reset pulse made of plain gates cannot fit
+30 to 50 ps at every corner. An lvt inverter is 1.72 times slower at ss than at ff (slvt 1.63, rvt
+1.84), and the window allows only 1.67, so trimming one delay could not fix it. The pulse now comes from
+a starved fall of ``reset_b``, fed by a small beta multiplier whose current moves by only 5% over the
+corners, and UP and DN are switched off by NOR gates one gate after ``reset`` rises, so the flops' own
+reset is no longer part of the pulse. The PFD bench gives 37.8, 37.4 and 39.7 ps at tt, ss and ff, and
+39.8, 38.1 and 42.1 ps with doubled wire loads. The bias costs 28 uA (20 uW at tt).
+
+**near threshold followed the corners once the pulse was flat.** The sampling delay must equal
+clock-to-Q plus the reset pulse plus the sampler's setup plus the threshold. Once the pulse stopped
+scaling, an all-gate chain would have given about 14 ps at ff and 53 ps at ss. The chain now mixes the
+same starved stages, each fed a sharp edge by a plain gate, with loaded plain gates. Found by bisection
+on the sampler outputs in development decks, the threshold is 21.1, 21.1 and 25.0 ps at tt, ss and ff,
+the same for both signs within 0.5 ps.
+
+**Unequal sampler clocks and lagging pulses.** ``ref_late`` drove 10 gate fins and ``fb_late`` 6, which
+skewed the near threshold between the two signs. The near register has its own clock buffer now, and
+both sampler clocks drive 6 fins. In a single series stack the device nearer the output switches faster,
+so the lagging DN pulse was 34.1 ps against 37.4 ps for UP at ss with doubled wire loads. Two stacks of
+opposite order make both 36.7 ps.
+
+**No operating point at ff with the reset held.** The middle nodes of the NOR pull-ups float while rst is
+held, and ngspice found no operating point at -40 C. 100 MOhm times res_scale from each middle node to
+its gate output fixes it and is far too slow to matter within a reference cycle.
+
+**Runt pulses at ss with doubled wire loads.** With 3-fin drivers a 40 ps pulse reached only 0.57 V and
+UPB fell 2.5 ps early. The drivers are 4 fins now, the pre-drivers 3 and the pass gate 2n/2p. The skew is
+under 1 ps except on the lagging pulse at 10 ps of phase error with doubled wire loads (2.0 ps at ss).
 
 **UPB early.** The pass gate that stands in for an inverter on the UPB side was faster than the inverter,
-so UPB crossed 1.8 ps early. With 2 n-fins and 1 p-fin the skew is 0.4 ps at tt.
+so UPB crossed 1.8 ps early. With 2 n-fins and 1 p-fin the skew was 0.4 ps at tt.
+
+**PFD bench time.** A 5 ps step limit changes the overlap and skews by under 0.1 ps against 1 ps and runs
+about four times faster. The bench takes about 1.5 to 2 minutes a corner alone.
+
+Ring and div2
+-------------
+
+These come from the ring bench (``benches/ring.py``) and development decks through ``bowriq/ring.py``.
+
+**Ring bench stopped at ff.** The ring bench held the bias at an operating point of its own with ``.ic``
+on every bias node, while the rest of the deck found its own. The time step collapsed at the enable
+inverter's output (``xbias.enb``, held at 1 uV), 21.7 ns into a run at ff with a 1 TOhm shunt and at the
+first time point at tt with a 1 GOhm shunt. The ring deck now sets only the ring's kick and div2's state,
+and a 1 GOhm shunt on every node (0.7 nA at most) lets the whole deck find its operating point by
+source stepping. Every corner and wire scale runs through.
+
+**Ring frequencies taken before the ring settled.** A ring started from rest kicks vbn_ring through the
+overlap capacitance of its tail devices, and the bias relaxes it with a time constant of 2.2 ns at ff,
+4 ns at tt and 5.3 ns at ss. Band 8 at 0.35 V started 5.4%, 3.7% and 2.1% fast and came within 0.1% after
+about 10, 14 and 16 ns. The sweep now holds its first point for 20 ns, compares the frequency over the
+last two 3 ns spans of that segment, and fails when more than 0.1% may be left. The ring bench printed
+0.05% at tt, 0.07% at ss and 0.02% at ff.
+
+**Slow band changes.** A bank bit that removes its capacitor lets the plate rise through a one-fin
+pull-up, so the ring takes about 0.8, 1.5, 3 and 4 ns at ss to come within 0.05% after bit 0, 1, 2 or 3
+turns on. A sweep that measured after 3 cycles read bands 4, 8 and 12 up to 0.3% low, which showed as a
+gain ratio of 0.963 at tt instead of 0.998. The sweep waits for the largest bit turned on and visits the
+bands in Gray code order. Calibration waits 16 reference cycles after a band change, so the loop never
+sees this.
+
+**vtune steps kick the bias.** A 0.1 V vtune step moves the tail nodes and kicks vbn_ring by about
+0.1 mV. At ff the ring is then 0.13% fast half a nanosecond after a falling step. Band ends and taps read
+within 0.1% of points held for 30 cycles after 45 cycles of settling, but middle points read up to 0.18%
+high and Kvco about 1% low. We kept the faster order. The loop bench fits its own points around the lock
+voltage with a long first segment.
+
+**Ring bench run time.** Points were measured over 20 cycles at a 2 ps step, 1,349 to 2,096 s a run with
+eight benches sharing the machine. The bench now runs one transient of 84 points, each with 2 cycles of
+settling and a 5-cycle window at a step of at most 3 ps (40 points a cycle of the fastest point), after
+a 6 ns rough run that sizes the windows. Going from 6-cycle to 5-cycle windows moved no figure by more
+than 0.01%. A run took 453 to 663 s alone.
 
 Feedback divider
 ----------------
