@@ -228,7 +228,7 @@ def divider_latency(where, band, tap):
     volts = tap_volts(tap, vdd)
     start |= {f"xpll.{node}": volts for node in ("vctrl", "vc1", "vtune")}
     release = 2e-9
-    stop = release + T_REF + 0.6e-9
+    stop = release + 1.6 * T_REF
     text = transistor_deck(where, band, 16, tap, [], True, release, start)
     text += f".tran 1p {stop:.6e} 0 2p uic\n"
     text += ".control\nrun\nwrdata latency.txt v(xpll.ck) v(fb) v(div_hold)\n.endc\n.end\n"
