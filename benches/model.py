@@ -256,8 +256,11 @@ def nominal_pump(where, code):
 
 
 def measured_pump(where, code, vctrl):
+    """The pump at the logic's code. The model adds the UP and DN overlap itself, so the glitch residue
+    is what the zero-offset charge holds beyond it."""
     found = pump.measure(where, code, vctrl)
-    return model.Pump(code=code, up=found["up"], dn=found["dn"], zero_charge=found["zero_charge"],
+    residue = found["zero_charge"] - (found["up"] - found["dn"]) * found["reset_pulse"]
+    return model.Pump(code=code, up=found["up"], dn=found["dn"], zero_charge=residue,
                       reset_pulse=found["reset_pulse"], base=ICP_BASE), found
 
 
