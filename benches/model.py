@@ -37,8 +37,11 @@ STEP_CYCLE = 4
 PHASE_STEP = 50e-12
 LAST_CYCLES = 20
 SETTLE_MARGIN = 20
+SETTLE_LIMIT = 240
 LOCK_ERROR = 10e-12
 RELEASE = 1.5e-9
+RING_START = 10e-9
+OP_SETTLE = 20e-9
 LOCKED_CYCLES = 6
 WINDOW_CYCLES = 4
 WINDOW_ERROR = 3e-12
@@ -135,8 +138,10 @@ def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start)
     return text + "".join(f".ic v({node})={volts:.6g}\n" for node, volts in start.items())
 
 
-def settling_top():
-    """pll.sp with the ring, the dividers and the buffers taken out, for the behavioural model to stand in."""
+def settling_top(held=()):
+    """pll.sp with the ring, the dividers and the buffers taken out, for the behavioural model to stand in.
+
+    Nodes named in held become ports, for a source to hold them."""
     text = (ROOT / "spice" / "pll.sp").read_text().replace("\n+", " ")
     body = re.search(r"(?ms)^\.subckt pll .*?^\.ends", text)[0].split("\n")[1:-1]
     cards = [line.strip() for line in body if line.strip() and not line.startswith("*")]
@@ -145,7 +150,7 @@ def settling_top():
     kept = [line for line in kept if not (line[0] in "cC" and f" {line.split()[1]} " not in f" {used} ")]
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     kept.append("Xclock vtune div_hold fb vss ring_divider_model")
-    return "\n".join([".subckt pll_settle " + " ".join(ports), *kept, ".ends pll_settle"]) + "\n"
+    return "\n".join([".subckt pll_settle " + " ".join(ports + list(held)), *kept, ".ends pll_settle"]) + "\n"
 
 
 def ring_divider_model(where, fit, first_edge):
@@ -170,6 +175,12 @@ Rfb edge fb 300
 """
 
 
+def started(nodes):
+    """The operating point's node voltages less the filter and the slip, which the deck starts itself."""
+    own = {f"xpll.{node}" for node in ("vctrl", "vc1", "vtune", "xclock.slip")}
+    return {node: volts for node, volts in nodes.items() if node not in own}
+
+
 def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, stop, start=None):
     vdd = where["vdd"]
     text = head(where, "settling run") + settling_top() + ring_divider_model(where, cal, first_edge) + "\n"
@@ -181,15 +192,21 @@ def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, s
     text += ".ic v(xpll.xclock.slip)=0"
     if start is not None:
         text += "".join(f" v(xpll.{node})={start:.4f}" for node in ("vctrl", "vc1", "vtune"))
+    text += "\n" + ngspice.initial(started(ngspice.settled_nodes(text + "\n", where["folder"], "settle_op", where["temp"],
+                                                             settle=OP_SETTLE)))
     # With the default truncation tolerance the step grows past a reference edge and Newton fails there.
-    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
+    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p uic\n"
     return text
 
 
 def operating_point(where, cal, tap, preset, filter_volts, name):
-    """Every node voltage of the pll without its clock blocks, with the filter held at the given voltage."""
+    """Every node voltage of the pll without its clock blocks, with the filter held at the given voltage.
+
+    A source holds the three filter nodes, so the pump's amplifiers settle around the voltage that the
+    run starts from; the filter nodes themselves are not in the result."""
     vdd = where["vdd"]
-    text = head(where, "operating point") + settling_top() + ring_divider_model(where, cal, 1.0) + "\n"
+    held = ("vctrl", "vc1", "vtune")
+    text = head(where, "operating point") + settling_top(held) + ring_divider_model(where, cal, 1.0) + "\n"
     text += reference([], vdd) + "\n" + falling("div_hold", 1.0, vdd)
     static = codes(cal["band"], cal["icp"], tap)
     if preset:
@@ -198,12 +215,11 @@ def operating_point(where, cal, tap, preset, filter_volts, name):
         static["preset_en"] = 0
     text += "\n" + ties(static) + "\n"
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
-    text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
-    text += ".ic" + "".join(f" v(xpll.{node})={filter_volts:.6f}" for node in ("vctrl", "vc1", "vtune")) + "\n"
-    text += ".control\nop\nprint all\n.endc\n.end\n"
-    log = ngspice.run(text, where["folder"], name)
-    nodes = {found[1]: float(found[2]) for found in re.finditer(r"(?m)^(xpll\.[^\s#]+) = (\S+)$", log)}
-    nodes = {node: volts for node, volts in nodes.items() if not node.startswith("xpll.xclock.")}
+    text += "Xpll vdd 0 " + " ".join(ports[2:] + ["filter"] * len(held)) + " pll_settle\n"
+    text += f"Vfilter filter 0 {filter_volts:.6f}\n"
+    nodes = ngspice.settled_nodes(text, where["folder"], name, where["temp"], settle=OP_SETTLE)
+    nodes = {node: volts for node, volts in nodes.items()
+             if node.startswith("xpll.") and not node.startswith("xpll.xclock.")}
     if len(nodes) < 50:
         raise ngspice.SimulationError(f"{name}: the operating point gave {len(nodes)} node voltages")
     return nodes
@@ -388,9 +404,13 @@ def ring_fit(where, ring_model, band, v_lock):
 
 
 def refined(chosen, fit):
-    """The model's parameters with the lock band's curve taken through the fit's points as well."""
+    """The model's parameters with the lock band's curve taken through the fit's points as well.
+
+    The table's points inside the fit's span go: a table point a millivolt from a fit point, measured in
+    another run, can sit a few MHz the other way and break the curve's rise."""
     volts, frequencies = chosen.ring.bands[fit["band"]]
-    points = {round(level, 4): value for level, value in zip(volts, frequencies)}
+    low, high = min(fit["points"]), max(fit["points"])
+    points = {round(level, 4): value for level, value in zip(volts, frequencies) if not low <= level <= high}
     points |= {round(level, 4): value for level, value in fit["points"].items()}
     bands = dict(chosen.ring.bands) | {fit["band"]: (sorted(points), [points[level] for level in sorted(points)])}
     return model.Parameters(vdd=chosen.vdd, ring=model.Ring(bands), pump=chosen.pump, filter=chosen.filter,
@@ -400,7 +420,7 @@ def refined(chosen, fit):
 def preset_run(where, cal):
     """The ladder drives the filter from the far end of its range once preset_en rises (DR-7)."""
     vdd = where["vdd"]
-    rise = 0.5e-9
+    rise = OP_SETTLE + 5e-9
     stop = rise + PRESET_CYCLES * T_REF
     far = tap_volts(0 if cal["tap"] > 7 else 15, vdd)
     text = head(where, "preset run") + settling_top() + ring_divider_model(where, cal, 1.0) + "\n"
@@ -409,7 +429,9 @@ def preset_run(where, cal):
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
     text += ".ic v(xpll.xclock.slip)=0" + "".join(f" v(xpll.{node})={far:.4f}" for node in ("vctrl", "vc1", "vtune"))
-    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
+    text += "\n" + ngspice.initial(started(ngspice.settled_nodes(text + "\n", where["folder"], "preset_op", where["temp"],
+                                                             settle=OP_SETTLE)))
+    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p uic\n"
     text += ".control\nrun\nwrdata preset.txt v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1) v(xpll.icp_ref)\n.endc\n.end\n"
     ngspice.run(text, where["folder"], "preset")
     data = ngspice.read_table(where["folder"] / "preset.txt", 4)
@@ -488,7 +510,8 @@ def transistor_run(where, cal, settled):
     """The whole pll on transistors, started in lock: its reference edges sit on the fb edges it gives alone."""
     vdd = where["vdd"]
     start = transistor_start(where, cal, settled, "locked_op")
-    hold_fall = RELEASE
+    # The ring starts from rest: its tail bias and vtune are kicked and settle over a few ns before release.
+    hold_fall = RING_START
     first_edge = first_feedback(where, cal, start, hold_fall)
 
     count = LOCKED_CYCLES + CHECK_CYCLES + 1
@@ -568,7 +591,8 @@ def loop_bench(where, result):
 
     out, settled = {}, None
     if where["wire_scale"] == 1:
-        run_length = cycles + LAST_CYCLES + SETTLE_MARGIN
+        # The run's length follows the model's prediction, up to a count that keeps CI inside its time.
+        run_length = min(cycles + LAST_CYCLES + SETTLE_MARGIN, SETTLE_LIMIT)
         preset, settled, locked = together((preset_run, where, cal), (settling_run, where, cal, run_length),
                                            (transistor_run, where, cal, start))
         out.update(preset)
@@ -604,6 +628,9 @@ def print_loop(where, result):
         print(f"preset_icp_ref_shift_pct = {out['preset_icp_ref_shift_pct']:.3f}")
         print(f"settle_cycles_predicted = {out['settle_cycles_predicted']}")
         print(f"settle_cycles_run = {out['settle_cycles_run']}")
+        if out["settle_cycles_run"] < out["settle_cycles_predicted"] + LAST_CYCLES:
+            print(f"settling run: cut at {SETTLE_LIMIT} cycles, short of the model's settling time and "
+                  f"{LAST_CYCLES} cycles more, so lock_error_ps is taken before the model expects lock")
         print(f"lock_error_ps = {out['lock_error_ps']:.3f}")
         print(f"static_phase_error_ps = {out['static_phase_error_ps']:.3f}")
         print(f"agreement_pct = {out['agreement_pct']:.2f}")

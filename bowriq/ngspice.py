@@ -77,3 +77,72 @@ def check_end(data, stop_time, name):
     """ngspice can abort a transient with exit code 0, so the last time point is checked."""
     if data[-1, 0] < stop_time * (1 - 1e-6):
         raise SimulationError(f"{name}: the transient stopped at {data[-1, 0]:.4g} s, not {stop_time:.4g} s")
+
+
+def read_raw(path):
+    """The last point of an ASCII raw file, as a dict of vector name to (kind, value)."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split("\t")[2] for index in range(count)]
+        kinds = [lines[start + index].split("\t")[3] for index in range(count)]
+        values = [line.split("\t")[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        last = [float(value) for value in values[-count:]]
+    except (StopIteration, ValueError, IndexError) as garbled:
+        raise SimulationError(f"{path.name} is garbled: {garbled}") from None
+    if len(values) != count * points:
+        raise SimulationError(f"{path.name} holds {len(values)} values, not {points} points of {count} vectors")
+    return {name: (kind, value) for name, kind, value in zip(names, kinds, last)}
+
+
+def settled_nodes(circuit, folder, name, temp, settle=None):
+    """The node voltages of a circuit (a deck with no analysis) at the corner's temperature.
+
+    At -40 C ngspice's Newton solve from zero diverges (the FinFET model returns NaN on an early
+    iteration) and neither gmin nor source stepping recovers. A DC sweep of temperature from 27 C
+    carries each solution on to the next point. Where the sweep still stops short of the corner, and
+    the circuit holds still for settle seconds, a transient at the corner's temperature started from
+    the last solution found runs for that long and its end is taken; the bench's output says so.
+    """
+    sweep = f"dc temp 27 {temp:g} {(temp - 27) / 10:g}" if temp != 27 else "dc temp 27 27 1"
+    text = circuit + f".control\nset filetype=ascii\n{sweep}\nwrite {name}.raw\n.endc\n.end\n"
+    try:
+        run(text, folder, name)
+        found = read_raw(Path(folder) / f"{name}.raw")
+    except SimulationError:
+        if settle is None or not (Path(folder) / f"{name}.raw").exists():
+            raise
+        found = read_raw(Path(folder) / f"{name}.raw")
+        reached = found["temp-sweep"][1]
+        text = circuit + initial(voltages(found))
+        text += f".tran 1p {settle:.6e} {settle * 0.999:.6e} 10p uic\n"
+        text += f".control\nset filetype=ascii\nrun\nwrite {name}_settle.raw\n.endc\n.end\n"
+        run(text, folder, f"{name}_settle")
+        found = read_raw(Path(folder) / f"{name}_settle.raw")
+        if abs(found["time"][1] - settle) > settle * 1e-6:
+            raise SimulationError(f"{name}_settle: the transient stopped at {found['time'][1]:.4g} s")
+        print(f"operating point {name}: the DC sweep of temperature stopped after {reached:g} C; the state "
+              f"at {temp:g} C is the end of a {settle * 1e9:g} ns transient started from there")
+    nodes = voltages(found)
+    if not nodes:
+        raise SimulationError(f"{name}: the operating point gave no node voltages")
+    return nodes
+
+
+def voltages(found):
+    """Node voltages from read_raw's result, less the devices' internal nodes."""
+    return {vector[2:-1]: volts for vector, (kind, volts) in found.items()
+            if kind == "voltage" and vector.startswith("v(") and "#" not in vector}
+
+
+def initial(nodes):
+    """.ic cards that start a transient with uic from these node voltages.
+
+    A transient without uic solves its own operating point from zero, which diverges at -40 C as in
+    settled_nodes, so every run that needs a settled start takes one from settled_nodes this way."""
+    return "".join(f".ic v({node})={volts:.6g}\n" for node, volts in nodes.items())

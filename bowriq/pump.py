@@ -210,9 +210,12 @@ def deck(where, icp, vctrl):
     text += "\n* Static codes\n" + "\n".join(ties) + "\n"
     text += "\n* Blocks as the pll places them\n" + "\n".join(kept) + "\n" + "\n".join(wires) + "\n"
     text += "Clnear near 0 1f\n"
-    text += f"\n.options {OPTIONS}\n.tran 1p {stop_time():.6e} 0 {MAX_STEP:.1e}\n"
-    text += ".control\nrun\nwrdata pump.txt " + " ".join(PROBES) + "\n.endc\n.end\n"
     return text
+
+
+def analysis():
+    return (f"\n.options {OPTIONS}\n.tran 1p {stop_time():.6e} 0 {MAX_STEP:.1e} uic\n"
+            ".control\nrun\nwrdata pump.txt " + " ".join(PROBES) + "\n.endc\n.end\n")
 
 
 def measure(where, icp, vctrl, folder=None):
@@ -228,7 +231,9 @@ def measure(where, icp, vctrl, folder=None):
     folder = Path(folder or where["folder"] / f"pump_icp{int(icp)}_{round(vctrl * 1000)}mv")
     folder.mkdir(parents=True, exist_ok=True)
 
-    ngspice.run(deck(where, int(icp), vctrl), folder, "pump")
+    circuit = deck(where, int(icp), vctrl)
+    start = ngspice.settled_nodes(circuit, folder, "pump_op", where["temp"])
+    ngspice.run(circuit + ngspice.initial(start) + analysis(), folder, "pump")
     record_time, record = read_record(folder / "pump.txt", stop_time())
 
     # ngspice counts a source's current from its positive node through it, so charge into vctrl is positive

@@ -91,6 +91,15 @@ the pll converges without ``divn``. The transistor runs therefore start with ``u
 point of the pll without its clock blocks, with the filter nodes held at the wanted voltage, while the
 ring and dividers start from rest (the ring with a kick on ck and ckb).
 
+**Divider latency read before the counter flushed.** The loop bench measured the divider's latency from
+a hold released 0.8 ns into a run that starts from rest, before the counter had flushed, so the first
+fb edge came at the release and the latency read -2.49 ns. The transistor run then released hold a
+whole cycle late and did not start in lock (the CI run of the first loop). Hold is now released 2 ns
+in, and a latency outside 0 to a quarter of a reference period fails the bench.
+
+**Bench limits under a full run.** With eight benches on eight cores, the PFD bench's ten runs did not
+finish in its 10-minute limit, although they take under 4 minutes alone. It has 30 minutes now.
+
 Phase-frequency detector
 ------------------------
 
@@ -182,6 +191,10 @@ within 0.1% of points held for 30 cycles after 45 cycles of settling, but middle
 high and Kvco about 1% low. We kept the faster order. The loop bench fits its own points around the lock
 voltage with a long first segment.
 
+**Ring bench end-time check.** The ring bench printed its stop time with five digits in the deck but
+checked the end of the run against the unrounded value, so a run could fail its own end check by a few
+parts per million (seen at ss with doubled wire loads). It compares against the printed value now.
+
 **Ring bench run time.** Points were measured over 20 cycles at a 2 ps step, 1,349 to 2,096 s a run with
 eight benches sharing the machine. The bench now runs one transient of 84 points, each with 2 cycles of
 settling and a 5-cycle window at a step of at most 3 ps (40 points a cycle of the fastest point), after
@@ -245,38 +258,57 @@ top resistor.
 switches now open before the tap switches, and dummy switches on vc1 cancel the channel charge, which
 leaves 0.1 mV or less.
 
-Open at the end of the first loop
----------------------------------
+**Reference tied to the ladder.** The bias amplifier took its reference from the ladder's tap 0, which
+also drives the preset bus. A preset step from the far end of the ladder moved the pump reference by
+3.7% at tt (loop bench, first loop), and the ladder drew 0.95 mA all the time. The bias has its own
+divider now (249.1 k over 100 k, of R1's resistor kind, switched by the enable) and the ladder draws
+current only while both ``en`` and ``preset_en`` are high. The preset run of the loop's development
+deck gives 0.15% at tt and 0.14% at ss through the same step (schematic, wire_scale 1).
 
-**Operating point at ff.** The loop bench at ff stops in its first step, the operating point of the pll
-without its clock blocks. The bias block has no operating point at ff with ``en`` low, and gmin stepping
-can land the ladder's enable in a wrong state. ``.options rshunt=1e9`` converged every case in the bias
-block's development decks but is not yet used by the benches.
+**Kick on the ring's tail bias.** A ring started from rest pulls a few fC through its tail devices'
+overlap capacitance into vbn_ring, whose 20 uA diode and 1 pF relaxed it with a time constant of about
+4 ns at tt (design review FL-1). The diode now runs at 100 uA with 2 pF, which cuts the time constant
+to about a nanosecond for 80 uA more. vtune's 5 mV sag at start is not mended in the circuit: it comes
+from the same start of the ring, which the IP goes through once, and relaxes through R3 C3 (1.5 ns at
+tt) long before calibration counts. The loop bench's transistor run lets the ring run 10 ns before the
+divider is released, so that both have settled when the first reference edge comes.
 
-**Ring bench at ff.** The ring bench at ff stops with "timestep too small" at the bias block's enable
-node about 1 ns into its first run. The bias block's development decks needed a step of 5 ps or less
-at its enable edges.
+**Stacks floating when disabled.** With ``en`` low, the stacked PMOS sources' middle nodes sat between
+two off devices, about a femtoamp at -40 C. Every such node is tied to a rail through an rvt device
+while the block is disabled.
 
-**Ring bench end-time check.** The ring bench printed its stop time with five digits in the deck but
-checked the end of the run against the unrounded value, so a run could fail its own end check by a few
-parts per million (seen at ss with doubled wire loads). The bench must compare against the printed
-value.
+**Tap changes joined two taps.** The tap decode was not break-before-make, so a tap change could join
+two ladder taps for a gate delay. Each select now needs the code and a copy delayed by about 150 ps to
+agree: a change opens the old tap at once and closes the new one only after the delay.
 
-**Divider latency read before the counter flushed.** The loop bench measured the divider's latency from
-a hold released 0.8 ns into a run that starts from rest, before the counter had flushed, so the first
-fb edge came at the release and the latency read -2.49 ns. The transistor run then released hold a
-whole cycle late, did not start in lock, and its correction check failed (the CI run of the first
-loop). Hold is now released 2 ns in, the transistor run starts 4.6 ns in, and a latency outside 0 to
-a quarter of a reference period fails the bench.
+Simulator at -40 C
+------------------
 
-**Bench limits under a full run.** With eight benches on eight cores, the PFD bench's ten runs did not
-finish in its 10-minute limit, although they take under 4 minutes alone. It has 30 minutes now.
+**No operating point at ff.** At ff (-40 C) ngspice's operating point of the pll without its clock
+blocks failed from zero: the node voltages turned to NaN on an early Newton iteration, and gmin
+stepping, source stepping and the transient operating point all failed, with or without preset, while
+every block converged on its own. Removing any one block but the preset ladder did not help, and
+turning off the models' GIDL or gate current did not either. A DC sweep of temperature from 27 C, each
+point starting from the one before, converges in the same deck, so every bench that needs a settled
+start now takes it from such a sweep (``bowriq.ngspice.settled_nodes``) and starts its transient with
+``uic`` and ``.ic`` on every node. With the pump and PFD of this issue the sweep still stopped near
+-38 C; there the state at -40 C is the end of a 20 ns transient at -40 C started from the last point
+found, with the filter held by a source, and the bench prints a line that says so. The circuit is not
+changed for this, and the cause inside the model is not found.
 
-**Transistor run drifts out of lock.** In a check of the transistor run by hand at tt (the CI run's
-calibration and settled filter, latency 126 ps), the feedback edge started 39 ps early and then fell
-about 50 ps later every reference cycle, so the ring on transistors ran about 2% slower than the
-behavioural fit predicted at the settled vtune. vtune rose by 7.3 mV over the ten cycles, the right
-direction, but far too little to catch up, and the correction check failed. The fit comes from 3 ns
-open-loop runs that start from rest and measure from 1 ns on, so the start-up transient or the
-detector held in reset may bias it. This is open: the fit must be checked against a longer open-loop
-run and against the transistor run's own frequency.
+Open items
+----------
+
+**Preset quantisation (FL-3).** The logic presets the filter to the tap on a straight line between the
+counts at taps 0 and 15, so the curvature of the tuning curve can leave it 10 mV or more from the lock
+voltage (12 mV at ss in a model bench run of this issue). From there the loop's slow pole holds the
+phase error over 10 ps for about 200 cycles, which the model predicts: 19 cycles from 0 mV, 100 from
+2.5 mV, 145 from 5 mV, 194 from 10 mV and 207 from 12 mV at ss. The settling run's length follows the
+model's prediction but is cut at 240 cycles to keep CI inside its time, and the bench says when it was
+cut. A quadratic tap prediction through taps 0, 7 and 15, or a finer preset, is still to be built.
+
+**Cost of the settling run.** The settling run takes 558 to 700 time steps a reference cycle, about 15 to
+20 s a cycle at tt. Half of the steps follow each reference edge through the PFD's sampling chains.
+``trtol`` of 7, ``reltol`` of 3e-3, gear integration and 40 or 50 ps step limits all stop with "timestep
+too small" at a reference edge; only ``trtol=1`` with a 20 ps limit runs through (development decks at
+tt from the settling deck of ``benches/model.py``).

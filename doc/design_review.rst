@@ -126,7 +126,10 @@ the prefix FL.
        vbn_ring is kicked 3 mV high at start and the held vtune sags 5 mV. The transistor run then ran
        about 2% slower than the fit and never started in lock.
      - serious
-     - FL1_FIX
+     - The ring's tail diode in the bias runs at 100 uA with 2 pF, a time constant of about 1 ns. The
+       behavioural ring is fitted to the settled ring (a 20 ns first segment, checked to 0.1%), the
+       fit's settled tail nodes start the transistor run, and that run lets the ring run 10 ns before
+       the divider is released.
      - Loop bench rows ``loop_fit_error`` (``fit_error_pct`` within 0.2%) and ``loop_locked_error``
        (``locked_error_ps`` under 10 ps over the cycles before the step).
    * - FL-2
@@ -140,7 +143,10 @@ the prefix FL.
        R1 C1 then holds the phase error over 10 ps for about 160 cycles at tt and 210 at ss, past the
        140-cycle settling run, and the run released the divider 50 ps after a reference edge.
      - serious
-     - FL3_FIX
+     - The settling run releases the divider one latency ahead of a reference edge, so its first
+       feedback edge lands on one. Its length is the model's settling time from the chosen tap plus
+       40 cycles, cut at 240 cycles for CI's time, and the bench says when it was cut. A finer preset
+       is still open (design notes, open items).
      - Loop bench (``settle_cycles_predicted``, ``settle_cycles_run``, ``lock_error_ps``) at every
        corner.
    * - FL-4
@@ -156,14 +162,18 @@ the prefix FL.
      - One loop bench run took 781 + 1,879 + 887 s and one ring bench run up to 2,096 s, before the
        pump, quad, model, logic and flow benches existed. CI stops at 120 minutes.
      - serious
-     - FL5_FIX
+     - The ring bench is one transient of 84 points; the model bench measures the ring on ring-only
+       decks at three taps a band; the loop bench runs its independent runs side by side; the
+       settling run is cut at 240 cycles; every bench prints its own run time.
      - The run time of each bench in the README's results table.
    * - FL-6
      - The loop bench found no operating point at ff, and the ring bench stopped with "timestep too
        small" at the bias block's enable node, because stacked PMOS sources left their middle nodes
        between two off devices at -40 C.
      - serious
-     - FL6_FIX
+     - Every node between two off devices is tied while its block is disabled (bias, pump, divider).
+       The benches take each settled start from a DC sweep of temperature from 27 C, and at -40 C,
+       where the sweep can stop near -38 C, from a 20 ns transient at the corner's temperature.
      - Ring, model and loop benches at ff.
    * - FL-7
      - The bias amplifier's reference was the ladder's tap 0, which also drives the preset bus. A
@@ -179,7 +189,10 @@ the prefix FL.
        about 3,000 fins, the tap decode was not break-before-make, and the PFD's reset pulse was
        51 ps at ss and 30.4 ps at ff against its own 30 to 50 ps rows.
      - moderate
-     - FL8_FIX
+     - Both sampler clocks drive 6 fins and the near register has its own buffer; the preset enable
+       is tapered to 256 fins; each tap select waits for a 150 ps delayed copy of the code; the reset
+       pulse is a starved fall fed from a small beta multiplier (37.8, 37.4 and 39.7 ps at tt, ss and
+       ff in the PFD bench).
      - PFD bench (``reset_pulse_ps``, ``near_wrong``) at every corner.
    * - FL-9
      - signoff shows only the first failing corner of a row, and the open list gave the ff operating

@@ -1,10 +1,10 @@
-* Bias: beta multiplier for the amplifiers and ring, ladder-referenced pump current
+* Bias: beta multiplier for the amplifiers and ring, pump current from a vdd fraction
 
-.subckt bias vdd vss en vlad icp_ref ib_amp1 ib_amp2 vbn_ring
+.subckt bias vdd vss en icp_ref ib_amp1 ib_amp2 vbn_ring
 
 * enable
-Nen_n enb en vss vss nmos_lvt l=20n nfin=1 $ logic only, drives three small gates
-Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic only
+Nen_n enb en vss vss nmos_lvt l=20n nfin=2 $ logic only, about 30 small gates
+Nen_p enb en vdd vdd pmos_lvt l=20n nfin=2 $ logic only
 
 * beta multiplier
 Nmp1 vbn vbp vdd vdd pmos_lvt l=20n nfin=2 $ 5 uA unit, 2.5 uA a fin keeps Vsg near 0.31 V
@@ -32,19 +32,24 @@ Nia2a ib_amp2 vbp ia2 vdd pmos_lvt l=20n nfin=5 $ as Nia1a
 Nia2b ia2 vbp vdd vdd pmos_lvt l=20n nfin=4 $ as Nia1b
 
 * ring tail reference
-Nrg_p vbn_ring vbp vdd vdd pmos_lvt l=20n nfin=8 $ 4 units, 20 uA
-Nrg_n vbn_ring vbn_ring vss vss nmos_lvt l=20n nfin=4 $ ring tails mirror this diode at 5 uA a fin
-Nrg_off vbn_ring enb vss vss nmos_lvt l=20n nfin=1 $ turns the ring tails off while disabled
-Crg vbn_ring vss {1p*cap_scale}
+* The tails couple a few fC into this node when the ring starts, so it is
+* driven at 100 uA to settle that within about a nanosecond.
+Nrg_p vbn_ring vbp vdd vdd pmos_lvt l=20n nfin=40 $ 20 units, 100 uA
+Nrg_n vbn_ring vbn_ring vss vss nmos_lvt l=20n nfin=20 $ ring tails mirror this diode at 5 uA a fin
+Nrg_off vbn_ring enb vss vss nmos_lvt l=20n nfin=2 $ turns the ring tails off while disabled
+Crg vbn_ring vss {2p*cap_scale}
+
+* reference divider
+* The switch is about 0.9 kOhm at tt and that much is taken out of Rd_top.
+Nrd_en dtop enb vdd vdd pmos_lvt l=20n nfin=8 $ 0.25% of the divider, the rest of it tracks res_scale
+Rd_top dtop vlad {249.1k*res_scale}
+Rd_bot vlad vss {100k*res_scale}
 
 * pump reference amplifier
-* Most of the tail comes from vbpr, so the load density follows Iref over res_scale
-* and the output rests at the same Vgs as Ndrv. The small vbp share starts it.
-Nota_t1 tail vbpr tm vdd pmos_lvt l=20n nfin=2 $ 2.5 uA, a quarter of Iref, stacked like Ndio
-Nota_t2 tm vbpr vdd vdd pmos_lvt l=20n nfin=2 $ stacked with Nota_t1
-Nota_s1 tail vbp ts1 vdd pmos_lvt l=20n nfin=1 $ three in series give a fraction of a uA for start-up
-Nota_s2 ts1 vbp ts2 vdd pmos_lvt l=20n nfin=1 $ start-up stack
-Nota_s3 ts2 vbp vdd vdd pmos_lvt l=20n nfin=1 $ start-up stack
+* The tail comes from the beta multiplier, not from vbpr. A tail fed by its own output
+* made the loop bistable, and ngspice lost the operating point at ff on the way.
+Nota_t1 tail vbp tm vdd pmos_lvt l=20n nfin=2 $ about 3 uA, sets out near the Vgs of Ndrv at every corner
+Nota_t2 tm vbp vdd vdd pmos_lvt l=20n nfin=2 $ stacked with Nota_t1
 Nota_x1 out x xs vdd pmos_lvt l=20n nfin=2 $ PMOS pair for the 0.2 V input, two in series for gain
 Nota_x2 xs x tail vdd pmos_lvt l=20n nfin=2 $ stacked with Nota_x1
 Nota_r1 da vlad rs vdd pmos_lvt l=20n nfin=2 $ matches Nota_x1
@@ -72,6 +77,27 @@ Rb x vss {20k*res_scale}
 Nicp1 icp_ref vbpr im vdd pmos_lvt l=20n nfin=8 $ equal to Npass1, Iref out to the pump
 Nicp2 im vbpr vdd vdd pmos_lvt l=20n nfin=8 $ equal to Npass2
 
+* disabled state
+* Every node that would sit between two off devices is tied to a rail, because at -40 C
+* such a node leaks so little that the operating point fails. rvt keeps the ties' leakage
+* under a nA at 125 C.
+Ntie_tm tm en vdd vdd pmos_rvt l=20n nfin=1
+Ntie_dm dm en vdd vdd pmos_rvt l=20n nfin=1
+Ntie_pm pm en vdd vdd pmos_rvt l=20n nfin=1
+Ntie_im im en vdd vdd pmos_rvt l=20n nfin=1
+Ntie_ia1 ia1 en vdd vdd pmos_rvt l=20n nfin=1
+Ntie_ia2 ia2 en vdd vdd pmos_rvt l=20n nfin=1
+Ntie_tail tail enb vss vss nmos_rvt l=20n nfin=1
+Ntie_xs xs enb vss vss nmos_rvt l=20n nfin=1
+Ntie_rs rs enb vss vss nmos_rvt l=20n nfin=1
+Ntie_da da enb vss vss nmos_rvt l=20n nfin=1
+Ntie_ds ds enb vss vss nmos_rvt l=20n nfin=1
+Ntie_os os enb vss vss nmos_rvt l=20n nfin=1
+Ntie_dv dv enb vss vss nmos_rvt l=20n nfin=1
+Ntie_icp icp_ref enb vss vss nmos_rvt l=20n nfin=1
+Ntie_amp1 ib_amp1 enb vss vss nmos_rvt l=20n nfin=1
+Ntie_amp2 ib_amp2 enb vss vss nmos_rvt l=20n nfin=1
+
 * wire load
 Cwenb enb vss {0.15f*wire_scale}
 Cwvbn vbn vss {0.15f*wire_scale}
@@ -79,10 +105,10 @@ Cwvbp vbp vss {0.15f*wire_scale}
 Cwsrc src vss {0.15f*wire_scale}
 Cwkx kx vss {0.15f*wire_scale}
 Cwst st vss {0.15f*wire_scale}
+Cwdtop dtop vss {0.15f*wire_scale}
+Cwvlad vlad vss {0.15f*wire_scale}
 Cwtail tail vss {0.15f*wire_scale}
 Cwvbpr vbpr vss {0.15f*wire_scale}
-Cwts1 ts1 vss {0.15f*wire_scale}
-Cwts2 ts2 vss {0.15f*wire_scale}
 Cwout out vss {0.15f*wire_scale}
 Cwx x vss {0.15f*wire_scale}
 Cwxs xs vss {0.15f*wire_scale}

@@ -4,8 +4,8 @@
 + ndiv0 ndiv1 preset_en tap0 tap1 tap2 tap3 div_hold near enable
 
 * Bias and preset
-Xbias vdd vss enable vlad icp_ref ib_amp1 ib_amp2 vbn_ring bias
-Xpreset vdd vss enable preset_en tap0 tap1 tap2 tap3 vctrl vc1 vtune vlad vpreset
+Xbias vdd vss enable icp_ref ib_amp1 ib_amp2 vbn_ring bias
+Xpreset vdd vss enable preset_en tap0 tap1 tap2 tap3 vctrl vc1 vtune vpreset
 
 * Detector, pump and filter
 Xpfd vdd vss ref fb preset_en up upb dn dnb near pfd
@@ -46,7 +46,6 @@ Cw_icp_ref icp_ref vss {1f*wire_scale}
 Cw_ib_amp1 ib_amp1 vss {1f*wire_scale}
 Cw_ib_amp2 ib_amp2 vss {1f*wire_scale}
 Cw_vbn_ring vbn_ring vss {1f*wire_scale}
-Cw_vlad vlad vss {1f*wire_scale}
 Cw_ck ck vss {1f*wire_scale}
 Cw_ckb ckb vss {1f*wire_scale}
 Cw_i i vss {1f*wire_scale}
