@@ -37,7 +37,7 @@ STEP_CYCLE = 4
 PHASE_STEP = 50e-12
 LAST_CYCLES = 20
 SETTLE_MARGIN = 20
-SETTLE_LIMIT = 240
+SETTLE_LIMIT = 200
 LOCK_ERROR = 10e-12
 RELEASE = 1.5e-9
 RING_START = 10e-9
@@ -176,7 +176,7 @@ Rfb edge fb 300
 
 
 def started(nodes):
-    """The operating point's node voltages less the filter and the slip, which the deck starts itself."""
+    """The operating point's node voltages less the filter and the slip, which the deck holds with .ic."""
     own = {f"xpll.{node}" for node in ("vctrl", "vc1", "vtune", "xclock.slip")}
     return {node: volts for node, volts in nodes.items() if node not in own}
 
@@ -192,10 +192,10 @@ def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, s
     text += ".ic v(xpll.xclock.slip)=0"
     if start is not None:
         text += "".join(f" v(xpll.{node})={start:.4f}" for node in ("vctrl", "vc1", "vtune"))
-    text += "\n" + ngspice.initial(started(ngspice.settled_nodes(text + "\n", where["folder"], "settle_op", where["temp"],
+    text += "\n" + ngspice.nodeset(started(ngspice.settled_nodes(text + "\n", where["folder"], "settle_op", where["temp"],
                                                              settle=OP_SETTLE)))
     # With the default truncation tolerance the step grows past a reference edge and Newton fails there.
-    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p uic\n"
+    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
     return text
 
 
@@ -429,9 +429,9 @@ def preset_run(where, cal):
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
     text += ".ic v(xpll.xclock.slip)=0" + "".join(f" v(xpll.{node})={far:.4f}" for node in ("vctrl", "vc1", "vtune"))
-    text += "\n" + ngspice.initial(started(ngspice.settled_nodes(text + "\n", where["folder"], "preset_op", where["temp"],
+    text += "\n" + ngspice.nodeset(started(ngspice.settled_nodes(text + "\n", where["folder"], "preset_op", where["temp"],
                                                              settle=OP_SETTLE)))
-    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p uic\n"
+    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
     text += ".control\nrun\nwrdata preset.txt v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1) v(xpll.icp_ref)\n.endc\n.end\n"
     ngspice.run(text, where["folder"], "preset")
     data = ngspice.read_table(where["folder"] / "preset.txt", 4)

@@ -119,7 +119,7 @@ def settled_nodes(circuit, folder, name, temp, settle=None):
             raise
         found = read_raw(Path(folder) / f"{name}.raw")
         reached = found["temp-sweep"][1]
-        text = circuit + initial(voltages(found))
+        text = circuit + "".join(f".ic v({node})={volts:.6g}\n" for node, volts in voltages(found).items())
         text += f".tran 1p {settle:.6e} {settle * 0.999:.6e} 10p uic\n"
         text += f".control\nset filetype=ascii\nrun\nwrite {name}_settle.raw\n.endc\n.end\n"
         run(text, folder, f"{name}_settle")
@@ -140,9 +140,13 @@ def voltages(found):
             if kind == "voltage" and vector.startswith("v(") and "#" not in vector}
 
 
-def initial(nodes):
-    """.ic cards that start a transient with uic from these node voltages.
+def nodeset(nodes):
+    """.nodeset cards that start a transient's own operating point from these voltages.
 
-    A transient without uic solves its own operating point from zero, which diverges at -40 C as in
-    settled_nodes, so every run that needs a settled start takes one from settled_nodes this way."""
-    return "".join(f".ic v({node})={volts:.6g}\n" for node, volts in nodes.items())
+    Newton from zero diverges at -40 C as in settled_nodes; from these voltages it converges. A run
+    started with uic from .ic cards instead leaves the models' internal nodes at zero, and the kick that
+    gives at the first step moved the pump's currents by 3.5% and its charge at zero offset from -0.03 to
+    -0.2 fC a cycle at tt (pump at code 8, 0.34 V), so every transient that measures the pump or the
+    loop solves its own operating point.
+    """
+    return "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in nodes.items())

@@ -214,7 +214,7 @@ def deck(where, icp, vctrl):
 
 
 def analysis():
-    return (f"\n.options {OPTIONS}\n.tran 1p {stop_time():.6e} 0 {MAX_STEP:.1e} uic\n"
+    return (f"\n.options {OPTIONS}\n.tran 1p {stop_time():.6e} 0 {MAX_STEP:.1e}\n"
             ".control\nrun\nwrdata pump.txt " + " ".join(PROBES) + "\n.endc\n.end\n")
 
 
@@ -233,7 +233,7 @@ def measure(where, icp, vctrl, folder=None):
 
     circuit = deck(where, int(icp), vctrl)
     start = ngspice.settled_nodes(circuit, folder, "pump_op", where["temp"])
-    ngspice.run(circuit + ngspice.initial(start) + analysis(), folder, "pump")
+    ngspice.run(circuit + ngspice.nodeset(start) + analysis(), folder, "pump")
     record_time, record = read_record(folder / "pump.txt", stop_time())
 
     # ngspice counts a source's current from its positive node through it, so charge into vctrl is positive

@@ -290,11 +290,20 @@ stepping, source stepping and the transient operating point all failed, with or 
 every block converged on its own. Removing any one block but the preset ladder did not help, and
 turning off the models' GIDL or gate current did not either. A DC sweep of temperature from 27 C, each
 point starting from the one before, converges in the same deck, so every bench that needs a settled
-start now takes it from such a sweep (``bowriq.ngspice.settled_nodes``) and starts its transient with
-``uic`` and ``.ic`` on every node. With the pump and PFD of this issue the sweep still stopped near
+start now takes it from such a sweep (``bowriq.ngspice.settled_nodes``): the pump, preset and settling
+runs give it to their own operating point as ``.nodeset``, and the whole-pll transistor decks, which
+need ``uic`` for the divider's dynamic nodes, start from it. With the pump and PFD of this issue the sweep still stopped near
 -38 C; there the state at -40 C is the end of a 20 ns transient at -40 C started from the last point
 found, with the filter held by a source, and the bench prints a line that says so. The circuit is not
 changed for this, and the cause inside the model is not found.
+
+**Starting from .ic kicked the pump.** The first form of the fix started each transient with ``uic`` and
+``.ic`` on every node of the swept operating point. The models' internal nodes cannot be named in
+``.ic`` and start at zero, and the kick that gives at the first step moved the pump's currents by 3.5%
+and its charge at zero offset from -0.03 to -0.2 fC a cycle at tt (pump at code 8, 0.34 V, development
+runs of ``bowriq/pump.py``). In a full run that charge set a 12 ps static phase error in the model at tt
+and ff, and the model bench failed. The pump, preset and settling runs now solve their own operating
+point, started from the swept voltages with ``.nodeset``.
 
 Open items
 ----------
@@ -304,7 +313,7 @@ counts at taps 0 and 15, so the curvature of the tuning curve can leave it 10 mV
 voltage (12 mV at ss in a model bench run of this issue). From there the loop's slow pole holds the
 phase error over 10 ps for about 200 cycles, which the model predicts: 19 cycles from 0 mV, 100 from
 2.5 mV, 145 from 5 mV, 194 from 10 mV and 207 from 12 mV at ss. The settling run's length follows the
-model's prediction but is cut at 240 cycles to keep CI inside its time, and the bench says when it was
+model's prediction but is cut at 200 cycles to keep CI inside its time, and the bench says when it was
 cut. A quadratic tap prediction through taps 0, 7 and 15, or a finer preset, is still to be built.
 
 **Cost of the settling run.** The settling run takes 558 to 700 time steps a reference cycle, about 15 to

@@ -145,7 +145,7 @@ the prefix FL.
      - serious
      - The settling run releases the divider one latency ahead of a reference edge, so its first
        feedback edge lands on one. Its length is the model's settling time from the chosen tap plus
-       40 cycles, cut at 240 cycles for CI's time, and the bench says when it was cut. A finer preset
+       40 cycles, cut at 200 cycles for CI's time, and the bench says when it was cut. A finer preset
        is still open (design notes, open items).
      - Loop bench (``settle_cycles_predicted``, ``settle_cycles_run``, ``lock_error_ps``) at every
        corner.
@@ -164,7 +164,7 @@ the prefix FL.
      - serious
      - The ring bench is one transient of 84 points; the model bench measures the ring on ring-only
        decks at three taps a band; the loop bench runs its independent runs side by side; the
-       settling run is cut at 240 cycles; every bench prints its own run time.
+       settling run is cut at 200 cycles; every bench prints its own run time.
      - The run time of each bench in the README's results table.
    * - FL-6
      - The loop bench found no operating point at ff, and the ring bench stopped with "timestep too

@@ -23,6 +23,6 @@ def test_broken_raw_raises(name):
         ngspice.read_raw(CASES / name)
 
 
-def test_initial_cards_name_every_node():
-    cards = ngspice.initial({"a": 0.35, "xb.c": 0.1})
-    assert cards == ".ic v(a)=0.35\n.ic v(xb.c)=0.1\n"
+def test_nodeset_cards_name_every_node():
+    cards = ngspice.nodeset({"a": 0.35, "xb.c": 0.1})
+    assert cards == ".nodeset v(a)=0.35\n.nodeset v(xb.c)=0.1\n"
