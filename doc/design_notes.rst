@@ -314,7 +314,22 @@ voltage (12 mV at ss in a model bench run of this issue). From there the loop's 
 phase error over 10 ps for about 200 cycles, which the model predicts: 19 cycles from 0 mV, 100 from
 2.5 mV, 145 from 5 mV, 194 from 10 mV and 207 from 12 mV at ss. The settling run's length follows the
 model's prediction but is cut at 200 cycles to keep CI inside its time, and the bench says when it was
-cut. A quadratic tap prediction through taps 0, 7 and 15, or a finer preset, is still to be built.
+cut. A quadratic tap prediction through taps 0, 7 and 15, or a finer preset, is still to be built. The
+attempts at the lock row are recorded in ``doc/attempts/lock_typical_1.rst`` (11.5 ps at tt in the
+first loop's run) and ``doc/attempts/lock_every_corner_1.rst`` (13.1 ps at ss in the run of this issue).
+
+**Transistor run not locked at its start.** In the full run of this issue the transistor run's ring
+came within 0.1% of the fit at every corner where it ran (-0.016% at tt, 0.030% at ss), so the ring's
+start no longer explains the error; yet its phase error before the step was 11.8 ps at tt and 9.8 ps
+at ss, and it drifted during the six locked cycles, so no four cycles stayed within 3 ps and neither
+spur nor power was measured. The run starts with ``uic`` (the divider's dynamic nodes give ngspice no
+operating point), and the same kick on the models' internal nodes that moved the pump in its own
+bench is the likely cause. This is open.
+
+**Static phase error at ss.** The settling run at ss ended with a mean phase error of -11.5 ps over its
+last 20 cycles, against 7.0 ps in the model at the same corner. With the ladder off, the preset bus
+sits at the keeper's mid-rail and the 1,536-fin C1 switch and the vctrl and vtune switches see some
+tens of mV across them at 125 C; their leakage into the filter is the first suspect. This is open.
 
 **Cost of the settling run.** The settling run takes 558 to 700 time steps a reference cycle, about 15 to
 20 s a cycle at tt. Half of the steps follow each reference edge through the PFD's sampling chains.

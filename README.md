@@ -2,67 +2,122 @@
 
 BOWRIQ is a 6.4 GHz integer-N charge-pump PLL with four quadrature phases at 3.2 GHz, the sampling
 clock of a four-way time-interleaved ADC. It is drawn on ASAP7 FinFETs at 0.7 V and written as
-hand-made SPICE subcircuits, one block a file. A 400 MHz reference is multiplied by N = 12 to 18 in a
-three-stage ring oscillator with 16 capacitor bands, and a static divide-by-two makes the four phases.
-The charge pump is of the glitch-suppressed kind: each source is split in two halves joined by a
-resistor, dummy switches cancel the gate-drain charge, one amplifier holds the dump node at the control
-voltage, and a second one nulls the UP-DN difference that the first supplies between pulses.
+hand-made SPICE subcircuits, one block a file, with its calibration and lock logic (pll_ctrl) in
+SystemVerilog. A 400 MHz reference is multiplied by N = 12 to 18 in a three-stage ring oscillator with
+16 capacitor bands, and a static divide-by-two makes the four phases. The charge pump is of the
+glitch-suppressed kind: each source is split in two halves joined by a resistor, dummy switches cancel
+the gate-drain charge, one amplifier holds the dump node at the control voltage, and a second one nulls
+the UP-DN difference that the first supplies between pulses.
 
 ```
  ref 400M -> pfd -UP/DN-> cp -> lf --vtune--> ring (3 stages, 16 bands) -ck/ckb-> div2 -I,Q,IB,QB-> 4 x clkbuf -> ADC (20 fF each)
               ^ near      ^ icp[4:0]  ^ vpreset      ^ band[3:0]                  |  I (Q, IB, QB carry divn_load)
               |           bias -------+                                           v
               +------------------------------- fb 400M <---------- divn (TSPC, P = 6..9) <-- ndiv[1:0], div_hold
+ pll_ctrl (APB, refclk, fbclk): band search, pump trim, preset tap, lock detect -> band, icp, tap, preset_en, div_hold
 ```
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice (no layout is drawn on this kit), in
-the full `signoff run signoff/bowriq.toml` on a clean clone of the first-loop commit (21b4a33), at
-wire_scale 1 unless marked. Run times are wall-clock seconds in that run, with eight benches sharing
-eight cores.
+Every figure below comes from the full `signoff run signoff/bowriq.toml` on a clean clone of commit
+23cc543 (2026-12-21), run through `.ci/run` on this machine's eight cores. "Schematic" means an ngspice
+simulation of the hand-written netlists (nothing analog is drawn on this kit); "model" means the
+edge-by-edge Python model fed by blocks measured on the schematic at that corner; "wire2x" means every
+wire load doubled (`wire_scale` 2), which stands in for layout. Run times are wall-clock seconds of
+each bench run in that full run, with the benches sharing the machine.
 
-| Figure | Value | Corner | Bench |
+### Ring bench (schematic)
+
+| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
+|---|---|---|---|---|---|---|
+| Band 0 at 0.2 V, GHz (row: at most 4.8) | 3.692 | 3.529 | 4.311 | 3.685 | 3.523 | 4.300 |
+| Band 15 at 0.5 V, GHz (row: at least 7.2) | 9.036 | 8.343 | 10.42 | 8.958 | 8.275 | 10.32 |
+| Least overlap of adjacent bands, % (row: at least 10) | 73.72 | 54.57 | 80.21 | 73.96 | 55.33 | 80.04 |
+| Local over tap-to-tap gain, 0.25 to 0.45 V | 0.997 to 1.035 | 0.957 to 1.068 | 0.996 to 1.031 | 0.996 to 1.033 | 0.959 to 1.070 | 0.995 to 1.029 |
+| Kvco near 6.4 GHz, GHz/V | 4.908 | 2.791 | 6.146 | 4.879 | 3.239 | 6.125 |
+| Ring power near 6.4 GHz, mW | 2.507 | 2.641 | 2.964 | 2.528 | 2.439 | 2.983 |
+| Run time, s | 755 | 550 | 853 | 706 | 558 | 839 |
+
+### PFD bench (schematic)
+
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| Ring, band 0 at 0.2 V | 3.92 GHz | tt | ring |
-| Ring, band 15 at 0.5 V | 9.46 GHz | tt | ring |
-| Ring, least overlap of adjacent bands | 69.8% | tt | ring |
-| Ring, band 0 at tap 0 and band 15 at tap 15 | 3.92 and 9.46 GHz | tt | ring |
-| Ring, local gain over secant, 0.25 to 0.45 V | 0.996 to 1.052 | tt | ring |
-| Ring, Kvco near 6.4 GHz | 4.86 GHz/V | tt | ring |
-| Ring power near 6.4 GHz | 2.50 mW | tt | ring |
-| Ring, band 0 at 0.2 V and band 15 at 0.5 V | 3.73 and 8.77 GHz | ss | ring |
-| Ring, least band overlap | 53.3% | ss | ring |
-| Ring, band 0 at 0.2 V and band 15 at 0.5 V, doubled wire loads | 3.91 and 9.38 GHz | tt | ring |
-| Ring bench run time | 2,096 s | tt | ring |
-| Loop calibration: band, pump code, preset tap | 9, 2 (22.5 uA), 8 | tt | loop |
-| Preset error of vc1, vctrl and vtune after 16 cycles | -0.027, -0.026, -0.027 mV | tt | loop |
-| Lock error, last 20 cycles of the settling run (100 cycles) | 11.5 ps, not met | tt | loop, settling run |
-| Ring cycles between feedback edges | 16 in every cycle | tt | loop, transistor run |
-| Reference spur from vtune ripple | -47.6 dBc | tt | loop, transistor run |
-| Supply power with four 20 fF loads | 3.70 mW | tt | loop, transistor run |
-| Cost of the whole transistor deck | 55 ms a time step | tt | loop, transistor run |
-| Loop bench run time (calibration, settling, transistors) | 1,097 + 1,871 + 1,129 s | tt | loop |
+| Reset pulse (UP and DN overlap at zero error), ps (rows: 30 to 50) | 37.82 | 37.43 | 39.74 |
+| Wrong near decisions, -300 to +300 ps | 0 | 0 | 0 |
+| Run time, s | 113 | 107 | 162 |
 
-In the same run the PFD bench was stopped by its 10-minute limit with eight benches sharing the
-machine, so its figures come from the same bench run by hand on the committed netlist, at each corner:
-a reset pulse of 38.7 ps at tt, 51.1 ps at ss and 30.4 ps at ff, and no wrong near decision at any of
-nine phase errors from -300 to +300 ps at any corner. The bench now has 30 minutes.
+### Model bench (model, from blocks measured on the schematic)
 
-The lock row was missed in that run by a slow tail from the preset tap's 4 mV offset (see
-`doc/attempts/lock_typical_1.rst`). The settling run now holds 140 cycles after release, and the
-divider latency is measured after a full flush of the counter, which that run got wrong (it read
--2.49 ns, so the transistor run did not start in lock and its correction check failed). Neither change
-has been through a full run yet. A check of the transistor run by hand at tt shows the ring on
-transistors about 2% slower than the behavioural fit at the settled vtune, so that run drifts out of
-lock and its correction check still fails (see `doc/design_notes.rst`). At ff the loop bench stops in its first operating point and the ring bench
-stops with "timestep too small" (see `doc/design_notes.rst`), so those rows stay open.
+pll_ctrl runs on Icarus (cocotb) against the model at N = 12, 16 and 18; the figures are the worst
+over the three ratios.
 
-The loop bench uses the two-run form, because one whole-loop run on transistors would take about two
-hours a corner. A settling run keeps everything but the ring and dividers on transistors, with those
-two replaced by a behavioural model fitted at that corner. A second run puts the whole pll on
-transistors alone for ten reference cycles, started in lock, to check the count and the sign of a
-correction. Each figure of the loop bench is printed under the run that made it.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Pump trim code (rows: 4 to 27) | 13 to 13 | 26 to 27 | 7 to 8 |
+| Lock voltage, V (rows: 0.2 to 0.5) | 0.327 to 0.353 | 0.288 to 0.328 | 0.301 to 0.370 |
+| Bandwidth, MHz (rows: 7 to 14) | 9.16 to 9.43 | 9.88 to 10.28 | 9.27 to 9.39 |
+| Peaking, dB (row: at most 2) | 1.199 | 0.943 | 1.589 |
+| Lock time, us (row: at most 3) | 2.171 | 2.391 | 2.224 |
+| Phase error after the lock flag, ps (row: at most 10) | 4.274 | 7.038 | 1.767 |
+| Pump at N = 16's code: UP and DN, uA | 20.01, 20.08 | 26.60, 26.68 | 19.79, 19.84 |
+| Divider latency, ps | 168.8 | 256.4 | 162.2 |
+| Run time, s | 1,173 | 968 | 1,070 |
+
+### Loop bench at N = 16
+
+The loop bench runs the model bench again, then three runs side by side. The preset run and the
+settling run keep everything but the ring and dividers on transistors (schematic), with those two
+replaced by a behavioural model fitted to the settled ring at that corner. The transistor run puts the
+whole pll on transistors (schematic) for six locked cycles and six after a 25 ps reference step,
+started from the model's locked state. With doubled wire loads only the transistor run is made.
+
+| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
+|---|---|---|---|---|---|---|
+| Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 6 | no figure | 11, 13, 7 | 12, 26, 6 | 7, 8, 8 |
+| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.92 | 0.292; 3.25 | no figure | 0.335; 4.90 | 0.302; 3.23 | 0.375; 6.21 |
+| Preset error of vc1, vctrl, vtune after 16 cycles, mV (rows: within 1) | 0.040, 0.041, 0.041 | 0.685, 0.702, 0.701 | no figure | not run | not run | not run |
+| Pump reference shift through the preset step, % (row: at most 0.5) | 0.026 | 0.024 | no figure | not run | not run | not run |
+| Settling: cycles predicted by the model, cycles run | 150, 190 | 208, 200 (cut) | no figure | not run | not run | not run |
+| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 4.40 | 13.07, not met | no figure | not run | not run | not run |
+| Static phase error in the settling run, ps | 3.61 | -11.49 | no figure | not run | not run | not run |
+| Model against the settling run, % (row: at most 20) | 10.30 | 14.98 | no figure | not run | not run | not run |
+| Transistor run: ring against the fit, % (row: within 0.2) | -0.016 | 0.030 | no figure | 0.009 | 0.047 | -0.089 |
+| Transistor run: phase error before the step, ps (row: at most 10) | 11.82, not met | 9.79 | no figure | 8.81 | 14.11 | 45.78 |
+| Transistor run: ring cycles between feedback edges (rows: 16) | 16 | 16 | no figure | 16 | 16 | 16 |
+| Transistor run: correction of a 25 ps step right (row: 1) | 0, not met | 1 | no figure | 1 | 1 | 0 |
+| Reference spur and power (rows: at most -35 dBc, at most 20 mW at tt) | not measured | not measured | no figure | not measured | not measured | not measured |
+| Cost of the whole transistor deck, ms a time step | 50.6 | 50.8 | no figure | 51.2 | 43.8 | 57.6 |
+| Run time, s | 4,723 | 4,069 | failed after the transistor run | 3,175 | 2,430 | 3,750 |
+
+At ff the loop bench stops at the settling run: its operating point at -40 C fails even when started
+from the voltages of the temperature sweep, so no ff figure of the settling or transistor run reaches
+the report. Spur and power are taken only over four whole cycles whose phase error stays within 3 ps,
+and no transistor run held that, because each starts some 9 to 14 ps off lock and drifts (see
+`doc/design_notes.rst`). The whole `signoff run` took 79 minutes of wall time (502 CPU minutes).
+
+The model's agreement (`agreement_pct`) is the largest difference between the model's phase error and
+the settling run's, from the reference step on, as a share of the settling run's largest phase error
+over the same cycles.
+
+### Logic bench
+
+pll_ctrl lints clean under Verilator and yosys, and its cocotb cases against the model gave
+`failures = 0` (20 s, no corners).
+
+### Open rows
+
+Every row not met stands in `signoff/pending` with its reason, and every part of the specification not
+built yet (the pump and quad mismatch benches, the jitter estimate, the logic's OpenROAD flow, the
+divider bench, the crossings, the four planted faults and the datasheet). The main misses of this run:
+
+- lock error at ss (13.1 ps, the settling run cut at 200 cycles, with a static phase error of -11.5 ps)
+  and every loop row at ff (no operating point for the settling run at -40 C);
+- reference spur and power, not measured, because the transistor run never holds lock within 3 ps;
+- the transistor run's locked error (11.8 ps) and correction sign at tt;
+- pump mismatch, quadrature and duty, jitter and the logic flow's slack, whose benches are not written.
+
+Plots from the same run: `doc/img/ring_tuning.png` (the 16 tuning curves at tt) and
+`doc/img/lock_transient.png` (phase error per reference cycle and vtune in the settling run at tt).
 
 ## Running it
 
@@ -70,27 +125,53 @@ Two commands do all the set-up (a Python virtual environment under `build/`) and
 
 | Command | What it does |
 |---|---|
-| `make loop` | The main job: the whole loop on transistors at tt, printing lock error, spur and power |
-| `make test` | The tests: pytest on the measurement code, then `signoff run signoff/bowriq.toml` whole |
+| `make loop` | The main job: the loop bench at tt, which calibrates through pll_ctrl and the model, runs the loop and prints lock error, spur and power |
+| `make test` | The tests: pytest on the measurement code and the model, then `signoff run signoff/bowriq.toml` whole |
 
-`make ring` and `make pfd` run one bench at tt (`CORNER=ss` picks another corner), and `make plots`
-copies the typical corner's plots from the last full run into `doc/img/`.
+`make model`, `make ring` and `make pfd` run one bench at tt (`CORNER=ss` picks another corner),
+`make logic` runs the cocotb bench of pll_ctrl, `make lint` lints the RTL, and `make plots` copies the
+typical corner's plots from the last full run into `doc/img/`.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice,
-the ASAP7 kit under `$PDK_ROOT` and Python 3. `signoff run` ends with one verdict line. Only a last
-line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed, with its reason,
-in `signoff/pending`, which CI prints.
+the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, yosys and Python 3. `signoff run` ends with
+one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss
+is listed, with its reason, in `signoff/pending`, which CI prints.
+
+## Benches
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| ring | The ring loaded by div2 and the dummies, 16 bands at 21 points, in one settled transient | ring range, overlap, tap reach, gain ratio |
+| pfd | The PFD through kit inverters at nine phase errors, both signs | reset pulse, near decisions |
+| model | Measures the ring (three taps a band), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop | trim codes, lock point, bandwidth, peaking, lock time, lock phase error |
+| loop | The model bench, then at N = 16: the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model |
+| logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures |
+
+## Register map of pll_ctrl
+
+APB, 16-bit data, 4-bit word address, no wait states.
+
+| Address | Name | Fields |
+|---|---|---|
+| 0x0 | CONTROL | bit 0 recal (write 1 restarts the sequence), bit 1 band override enable, bit 2 pump code override enable |
+| 0x1 | NDIV | bits 1:0 ndiv (N = 2 (ndiv + 6)); a write restarts the sequence; reset 2 (N = 16) |
+| 0x2 | OVERRIDE | bits 3:0 band (reset 8), bits 12:8 pump code (reset 16) |
+| 0x3 | GAIN | bits 15:0 K of the pump trim icp = K / d - 8 (reset 1200) |
+| 0x4 | STATUS | bit 0 lock, bit 1 calibration failed, bits 7:4 sequencer step (read only) |
+| 0x5 | CODES | bits 3:0 band, bits 7:4 preset tap, bits 12:8 pump code (read only) |
+| 0x6 | IRQ_STATUS | bit 0 lock lost, bit 1 calibration failed; write 1 to clear |
+| 0x7 | IRQ_MASK | bits 1:0 mask the interrupts above |
+| 0x8 | COUNT_LOW | bits 9:0 feedback count at tap 0 (read only) |
+| 0x9 | COUNT_HIGH | bits 9:0 feedback count at tap 15 (read only) |
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a file: bias, vpreset, pfd, cp, cp_amp, lf, ring_stage, ring_bank, div2, divn, divn_load, clkbuf, and the levels ring and pll |
-| `benches/` | Command benches run by signoff at each corner: ring, pfd, loop |
-| `bowriq/` | Measurement code (edges, phase error, spur, quadrature) and the ngspice runner |
-| `tests/` | pytest on the measurement code; inputs the project writes are in `tests/cases/` |
+| `rtl/` | pll_ctrl in SystemVerilog: sequencer, feedback counter, lock detect, APB registers |
+| `benches/` | Command benches run by signoff at each corner: ring, pfd, model (and loop as its second form), logic |
+| `bowriq/` | The edge-by-edge loop model, the ring sweep, the pump measurement, measurement code (edges, phase error, spur, quadrature), the cocotb link and the ngspice runner |
+| `tests/` | pytest on the measurement code and the model; cocotb tests of pll_ctrl in `tests/logic/`; inputs the project writes are in `tests/cases/` |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `doc/` | The design review table, design notes, attempts at missed rows, and plots |
-
-Plots from the same run, at tt: `doc/img/ring_tuning.png` (the 16 tuning curves) and
-`doc/img/lock_transient.png` (phase error per reference cycle and vtune in the settling run).
