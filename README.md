@@ -95,6 +95,10 @@ the report. Spur and power are taken only over four whole cycles whose phase err
 and no transistor run held that, because each starts some 9 to 14 ps off lock and drifts (see
 `doc/design_notes.rst`). The whole `signoff run` took 79 minutes of wall time (502 CPU minutes).
 
+The last spur and power at tt are from the full run of the first loop (commit 21b4a33, schematic,
+wire_scale 1): -47.6 dBc and 3.70 mW, taken over the transistor run's first cycles, during pull-in
+(design review FL-2), so they stand only as an estimate until the transistor run holds lock.
+
 The model's agreement (`agreement_pct`) is the largest difference between the model's phase error and
 the settling run's, from the reference step on, as a share of the settling run's largest phase error
 over the same cycles.
