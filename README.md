@@ -145,7 +145,7 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| ring | The ring loaded by div2 and the dummies, 16 bands at 21 points, in one settled transient | ring range, overlap, tap reach, gain ratio |
+| ring | The ring loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and points around 6.4 GHz, 84 points in one settled transient | ring range, overlap, tap reach, gain ratio |
 | pfd | The PFD through kit inverters at nine phase errors, both signs | reset pulse, near decisions |
 | model | Measures the ring (three taps a band), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop | trim codes, lock point, bandwidth, peaking, lock time, lock phase error |
 | loop | The model bench, then at N = 16: the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model |
