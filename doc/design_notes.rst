@@ -326,10 +326,11 @@ spur nor power was measured. The run starts with ``uic`` (the divider's dynamic 
 operating point), and the same kick on the models' internal nodes that moved the pump in its own
 bench is the likely cause. This is open.
 
-**Static phase error at ss.** The settling run at ss ended with a mean phase error of -11.5 ps over its
-last 20 cycles, against 7.0 ps in the model at the same corner. With the ladder off, the preset bus
-sits at the keeper's mid-rail and the 1,536-fin C1 switch and the vctrl and vtune switches see some
-tens of mV across them at 125 C; their leakage into the filter is the first suspect. This is open.
+**Lock error at ss is the slow tail.** The settling run at ss ended 10.03 ps off at its 200th and last
+cycle, its error still decaying by about 1.4% a cycle, so the 13.1 ps over its last 20 cycles is the
+slow pole's tail from a 12 mV preset offset (FL-3), cut at 200 cycles against the model's 208. The
+filter's leakage with the ladder off at ss is under 0.25 nA into each node (development operating
+point of the pll without its clock blocks, filter held at 0.292 V), far too little to matter.
 
 **Cost of the settling run.** The settling run takes 558 to 700 time steps a reference cycle, about 15 to
 20 s a cycle at tt. Half of the steps follow each reference edge through the PFD's sampling chains.

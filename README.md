@@ -79,7 +79,7 @@ started from the model's locked state. With doubled wire loads only the transist
 | Pump reference shift through the preset step, % (row: at most 0.5) | 0.026 | 0.024 | no figure | not run | not run | not run |
 | Settling: cycles predicted by the model, cycles run | 150, 190 | 208, 200 (cut) | no figure | not run | not run | not run |
 | Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 4.40 | 13.07, not met | no figure | not run | not run | not run |
-| Static phase error in the settling run, ps | 3.61 | -11.49 | no figure | not run | not run | not run |
+| Mean phase error over the same 20 cycles, ps | 3.61 | -11.49 (still the slow tail) | no figure | not run | not run | not run |
 | Model against the settling run, % (row: at most 20) | 10.30 | 14.98 | no figure | not run | not run | not run |
 | Transistor run: ring against the fit, % (row: within 0.2) | -0.016 | 0.030 | no figure | 0.009 | 0.047 | -0.089 |
 | Transistor run: phase error before the step, ps (row: at most 10) | 11.82, not met | 9.79 | no figure | 8.81 | 14.11 | 45.78 |
@@ -114,8 +114,9 @@ Every row not met stands in `signoff/pending` with its reason, and every part of
 built yet (the pump and quad mismatch benches, the jitter estimate, the logic's OpenROAD flow, the
 divider bench, the crossings, the four planted faults and the datasheet). The main misses of this run:
 
-- lock error at ss (13.1 ps, the settling run cut at 200 cycles, with a static phase error of -11.5 ps)
-  and every loop row at ff (no operating point for the settling run at -40 C);
+- lock error at ss (13.1 ps: the settling run was cut at 200 cycles, 8 short of the model's prediction,
+  and reached 10.03 ps at its last cycle) and every loop row at ff (no operating point for the settling
+  run at -40 C);
 - reference spur and power, not measured, because the transistor run never holds lock within 3 ps;
 - the transistor run's locked error (11.8 ps) and correction sign at tt;
 - pump mismatch, quadrature and duty, jitter and the logic flow's slack, whose benches are not written.
