@@ -324,7 +324,12 @@ start no longer explains the error; yet its phase error before the step was 11.8
 at ss, and it drifted during the six locked cycles, so no four cycles stayed within 3 ps and neither
 spur nor power was measured. The run starts with ``uic`` (the divider's dynamic nodes give ngspice no
 operating point), and the same kick on the models' internal nodes that moved the pump in its own
-bench is the likely cause. This is open.
+bench is the likely cause. In the pump's own deck at tt (code 8, 0.34 V, development runs) a start
+with ``uic`` put 5.7 fC into vctrl in the first cycle and the quiet cycles still read -0.13 and
+-0.27 fC some 20 ns later, where a start from the solved operating point reads -0.027 fC in every
+quiet cycle: the kick decays far slower than the transistor run's 10 ns of ring start. A start from a
+solved operating point with the divider held (the temperature sweep and ``.nodeset`` may now get
+through the counter's keepers) is the next thing to try. This is open.
 
 **Lock error at ss is the slow tail.** The settling run at ss ended 10.03 ps off at its 200th and last
 cycle, its error still decaying by about 1.4% a cycle, so the 13.1 ps over its last 20 cycles is the
