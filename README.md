@@ -130,7 +130,7 @@ Two commands do all the set-up (a Python virtual environment under `build/`) and
 
 | Command | What it does |
 |---|---|
-| `make loop` | The main job: the loop bench at tt, which calibrates through pll_ctrl and the model, runs the loop and prints lock error, spur and power |
+| `make loop` | The main job: the loop bench at tt, which calibrates through pll_ctrl and the model, runs the loop and prints lock error, and spur and power once its transistor run holds lock within 3 ps (not yet) |
 | `make test` | The tests: pytest on the measurement code and the model, then `signoff run signoff/bowriq.toml` whole |
 
 `make model`, `make ring` and `make pfd` run one bench at tt (`CORNER=ss` picks another corner),
