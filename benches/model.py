@@ -420,6 +420,8 @@ def refined(chosen, fit):
 def preset_run(where, cal):
     """The ladder drives the filter from the far end of its range once preset_en rises (DR-7)."""
     vdd = where["vdd"]
+    # Where the temperature sweep stops short of the corner, the operating point is the end of an
+    # OP_SETTLE transient of this same deck, so preset_en rises only after it.
     rise = OP_SETTLE + 5e-9
     stop = rise + PRESET_CYCLES * T_REF
     far = tap_volts(0 if cal["tap"] > 7 else 15, vdd)
