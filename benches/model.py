@@ -37,11 +37,14 @@ STEP_CYCLE = 4
 PHASE_STEP = 50e-12
 LAST_CYCLES = 20
 SETTLE_MARGIN = 20
-SETTLE_LIMIT = 200
+SETTLE_LIMIT = 250
 LOCK_ERROR = 10e-12
 RELEASE = 1.5e-9
 RING_START = 10e-9
 OP_SETTLE = 20e-9
+# preset_en rises only after the time in which an operating point may have been taken from a transient
+# of the same deck: with the ladder on, the DC sweep of temperature stops short of -40 C at ff.
+PRESET_RISE = OP_SETTLE + 5e-9
 LOCKED_CYCLES = 6
 WINDOW_CYCLES = 4
 WINDOW_ERROR = 3e-12
@@ -88,6 +91,13 @@ def rising(node, at, vdd):
             f"X{node}_drive 0 drive {node}_n {node} INVx2_ASAP7_75t_R\n")
 
 
+def pulse(node, rise, fall, vdd):
+    """A control input that is high from rise to fall, driven through a kit inverter."""
+    return (f"V{node} {node}_n 0 PWL(0 {vdd} {rise - EDGE / 2:.6e} {vdd} {rise + EDGE / 2:.6e} 0 "
+            f"{fall - EDGE / 2:.6e} 0 {fall + EDGE / 2:.6e} {vdd})\n"
+            f"X{node}_drive 0 drive {node}_n {node} INVx2_ASAP7_75t_R\n")
+
+
 def ties(codes):
     """Static codes through kit tie cells on the IP's own supply."""
     lines = ["* Static codes"]
@@ -119,8 +129,11 @@ def head(where, title):
 def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start):
     """The whole pll on transistors, each sampling clock loaded by 20 fF, started from the given node voltages.
 
-    ngspice finds no operating point with the counter's dynamic nodes in the circuit, so the run starts with
-    uic from the operating point of the rest of the pll, and the ring and dividers start from rest.
+    The given voltages (the operating point of the pll without its clock blocks, the filter, the ring's tail
+    bias and its clock pair) are .ic cards without uic: ngspice holds those nodes while it solves the rest,
+    the dividers and the models' internal nodes, and lets go at the first step. Started with uic instead,
+    the internal nodes of the vc1 switch and its dummies begin at zero and draw about 60 fC from C1 in the
+    first 50 ps (vc1 fell 2.9 mV at tt), which the loop then has to win back.
     """
     vdd = where["vdd"]
     static = codes(band, icp, tap)
@@ -175,25 +188,25 @@ Rfb edge fb 300
 """
 
 
-def started(nodes):
-    """The operating point's node voltages less the filter and the slip, which the deck holds with .ic."""
-    own = {f"xpll.{node}" for node in ("vctrl", "vc1", "vtune", "xclock.slip")}
-    return {node: volts for node, volts in nodes.items() if node not in own}
+def held_start(where, cal, volts, name):
+    """.ic cards that hold the filter at volts and the slip at zero through the transient's own operating
+    point, and .nodeset cards for every other node from the operating point with the filter held there
+    and preset_en low. With the filter left floating, the DC sweep of temperature had no sound value for
+    it, and at ff the transient's own Newton solve failed from the voltages it gave.
+    """
+    text = ".ic v(xpll.xclock.slip)=0" + "".join(f" v(xpll.{node})={volts:.4f}" for node in ("vctrl", "vc1", "vtune"))
+    return text + "\n" + ngspice.nodeset(operating_point(where, cal, cal["tap"], False, volts, name))
 
 
-def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, stop, start=None):
+def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, stop, start):
     vdd = where["vdd"]
     text = head(where, "settling run") + settling_top() + ring_divider_model(where, cal, first_edge) + "\n"
     text += reference(ref_edges, vdd) + "\n"
-    text += falling("preset_en", preset_until, vdd) + falling("div_hold", hold_until, vdd) + "\n"
+    text += pulse("preset_en", PRESET_RISE, preset_until, vdd) + falling("div_hold", hold_until, vdd) + "\n"
     text += ties(codes(cal["band"], cal["icp"], cal["tap"])) + "\n"
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
-    text += ".ic v(xpll.xclock.slip)=0"
-    if start is not None:
-        text += "".join(f" v(xpll.{node})={start:.4f}" for node in ("vctrl", "vc1", "vtune"))
-    text += "\n" + ngspice.nodeset(started(ngspice.settled_nodes(text + "\n", where["folder"], "settle_op", where["temp"],
-                                                             settle=OP_SETTLE)))
+    text += held_start(where, cal, start, "settle_op")
     # With the default truncation tolerance the step grows past a reference edge and Newton fails there.
     text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
     return text
@@ -246,7 +259,7 @@ def divider_latency(where, band, tap):
     release = 2e-9
     stop = release + 1.6 * T_REF
     text = transistor_deck(where, band, 16, tap, [], True, release, start)
-    text += f".tran 1p {stop:.6e} 0 2p uic\n"
+    text += f".tran 1p {stop:.6e} 0 2p\n"
     text += ".control\nrun\nwrdata latency.txt v(xpll.ck) v(fb) v(div_hold)\n.endc\n.end\n"
     ngspice.run(text, where["folder"], "latency")
     data = ngspice.read_table(where["folder"] / "latency.txt", 3)
@@ -420,9 +433,7 @@ def refined(chosen, fit):
 def preset_run(where, cal):
     """The ladder drives the filter from the far end of its range once preset_en rises (DR-7)."""
     vdd = where["vdd"]
-    # Where the temperature sweep stops short of the corner, the operating point is the end of an
-    # OP_SETTLE transient of this same deck, so preset_en rises only after it.
-    rise = OP_SETTLE + 5e-9
+    rise = PRESET_RISE
     stop = rise + PRESET_CYCLES * T_REF
     far = tap_volts(0 if cal["tap"] > 7 else 15, vdd)
     text = head(where, "preset run") + settling_top() + ring_divider_model(where, cal, 1.0) + "\n"
@@ -430,9 +441,7 @@ def preset_run(where, cal):
     text += ties(codes(cal["band"], cal["icp"], cal["tap"])) + "\n"
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
-    text += ".ic v(xpll.xclock.slip)=0" + "".join(f" v(xpll.{node})={far:.4f}" for node in ("vctrl", "vc1", "vtune"))
-    text += "\n" + ngspice.nodeset(started(ngspice.settled_nodes(text + "\n", where["folder"], "preset_op", where["temp"],
-                                                             settle=OP_SETTLE)))
+    text += held_start(where, cal, far, "preset_op")
     text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
     text += ".control\nrun\nwrdata preset.txt v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1) v(xpll.icp_ref)\n.endc\n.end\n"
     ngspice.run(text, where["folder"], "preset")
@@ -460,9 +469,12 @@ def predicted_settling(chosen, cal):
 
 
 def settling_run(where, cal, cycles):
-    """From the preset tap through release, with the first fb edge on a reference edge, and a reference step."""
+    """From the preset tap through release, with the first fb edge on a reference edge, and a reference step.
+
+    The filter starts at the tap with preset_en low, as the sequencer leaves it, and the ladder holds it
+    there for PRESET_CYCLES before release."""
     vdd = where["vdd"]
-    first = RELEASE + PRESET_CYCLES * T_REF
+    first = PRESET_RISE + RELEASE + PRESET_CYCLES * T_REF
     count = cycles + 1
     edges = first + T_REF * np.arange(count) - PHASE_STEP * (np.arange(count) >= STEP_CYCLE)
     hold = first - T_REF - 0.2e-9
@@ -470,7 +482,7 @@ def settling_run(where, cal, cycles):
     text = settling_deck(where, cal, edges, first - 0.2e-9, hold, first, stop,
                          start=tap_volts(cal["tap"], vdd))
     text += ".control\nrun\nwrdata settle.txt v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1)\n.endc\n.end\n"
-    ngspice.run(text, where["folder"], "settle", minutes=70)
+    ngspice.run(text, where["folder"], "settle", minutes=90)
     data = ngspice.read_table(where["folder"] / "settle.txt", 5)
     ngspice.check_end(data, stop, "settle")
 
@@ -496,7 +508,7 @@ def first_feedback(where, cal, start, hold_fall):
     """The whole pll on transistors up to its first fb edge, with no reference edges yet."""
     stop = hold_fall + T_REF + 0.5e-9
     text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], [], False, hold_fall, start)
-    text += f".tran 1p {stop:.6e} 0 2p uic\n"
+    text += f".tran 1p {stop:.6e} 0 2p\n"
     text += ".control\nrun\nwrdata first.txt v(fb)\n.endc\n.end\n"
     ngspice.run(text, where["folder"], "first_fb")
     data = ngspice.read_table(where["folder"] / "first.txt", 1)
@@ -520,7 +532,7 @@ def transistor_run(where, cal, settled):
     edges = first_edge + T_REF * np.arange(count) + CHECK_STEP * (np.arange(count) >= LOCKED_CYCLES)
     stop = edges[-1] + T_REF / 2
     text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], edges, False, hold_fall, start)
-    text += f".tran 1p {stop:.6e} 0 2p uic\n"
+    text += f".tran 1p {stop:.6e} 0 2p\n"
     text += ".control\nrun\nwrdata transistors.txt v(ref) v(fb) v(xpll.vtune) v(xpll.ck) i(vdd)\n"
     text += "print length(time)\n.endc\n.end\n"
     began = time.monotonic()
