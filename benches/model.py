@@ -198,7 +198,7 @@ def held_start(where, cal, volts, name):
     return text + "\n" + ngspice.nodeset(operating_point(where, cal, cal["tap"], False, volts, name))
 
 
-def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, stop, start):
+def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, start):
     vdd = where["vdd"]
     text = head(where, "settling run") + settling_top() + ring_divider_model(where, cal, first_edge) + "\n"
     text += reference(ref_edges, vdd) + "\n"
@@ -208,8 +208,7 @@ def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, s
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
     text += held_start(where, cal, start, "settle_op")
     # With the default truncation tolerance the step grows past a reference edge and Newton fails there.
-    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
-    return text
+    return text + "\n.options trtol=1\n"
 
 
 def operating_point(where, cal, tap, preset, filter_volts, name):
@@ -479,10 +478,20 @@ def settling_run(where, cal, cycles):
     edges = first + T_REF * np.arange(count) - PHASE_STEP * (np.arange(count) >= STEP_CYCLE)
     hold = first - T_REF - 0.2e-9
     stop = edges[-1] + T_REF / 2
-    text = settling_deck(where, cal, edges, first - 0.2e-9, hold, first, stop,
-                         start=tap_volts(cal["tap"], vdd))
-    text += ".control\nrun\nwrdata settle.txt v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1)\n.endc\n.end\n"
-    ngspice.run(text, where["folder"], "settle", minutes=90)
+    text = settling_deck(where, cal, edges, first - 0.2e-9, hold, first, start=tap_volts(cal["tap"], vdd))
+    control = ".control\nrun\nwrdata settle.txt v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1)\n.endc\n.end\n"
+    try:
+        ngspice.run(text + f".tran 1p {stop:.6e} 0 20p\n" + control, where["folder"], "settle", minutes=90)
+    except ngspice.SimulationError as failure:
+        # At ff (-40 C) the run stopped 9 ns after release with "timestep too small" at a 20 ps limit,
+        # after singular-matrix warnings on internal nodes of the devices whose drain and source are
+        # one node (development run of the deck); with a 10 ps limit the same deck ran past that point
+        # to the end of the development run, 80 ns. Elsewhere the 20 ps limit holds and costs less.
+        log = where["folder"] / "settle.log"
+        if not log.exists() or "timestep too small" not in log.read_text().lower():
+            raise
+        print(f"settling run: {failure}; run again with a 10 ps step limit")
+        ngspice.run(text + f".tran 1p {stop:.6e} 0 10p\n" + control, where["folder"], "settle", minutes=90)
     data = ngspice.read_table(where["folder"] / "settle.txt", 5)
     ngspice.check_end(data, stop, "settle")
 

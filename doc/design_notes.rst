@@ -87,9 +87,11 @@ settled filter, to show the count and the sign of a correction.
 
 **No operating point with the feedback divider in place.** With ``divn`` in the whole pll, ngspice's
 operating point fails after gmin and source stepping, although every block converges on its own and
-the pll converges without ``divn``. The transistor runs therefore start with ``uic`` from the operating
-point of the pll without its clock blocks, with the filter nodes held at the wanted voltage, while the
-ring and dividers start from rest (the ring with a kick on ck and ckb).
+the pll converges without ``divn``. The transistor runs therefore take the operating point of the pll
+without its clock blocks, with the filter nodes held at the wanted voltage, and give it with the
+filter, the ring's tail bias and its clock pair to the whole pll as ``.ic`` cards. They started with
+``uic`` at first; they now start without it (see *Transistor run not locked at its start* below), and
+ngspice, holding every named node, solves the dividers and the models' internal nodes at tt and at ff.
 
 **Divider latency read before the counter flushed.** The loop bench measured the divider's latency from
 a hold released 0.8 ns into a run that starts from rest, before the counter had flushed, so the first
@@ -291,11 +293,22 @@ every block converged on its own. Removing any one block but the preset ladder d
 turning off the models' GIDL or gate current did not either. A DC sweep of temperature from 27 C, each
 point starting from the one before, converges in the same deck, so every bench that needs a settled
 start now takes it from such a sweep (``bowriq.ngspice.settled_nodes``): the pump, preset and settling
-runs give it to their own operating point as ``.nodeset``, and the whole-pll transistor decks, which
-need ``uic`` for the divider's dynamic nodes, start from it. With the pump and PFD of this issue the sweep still stopped near
+runs give it to their own operating point as ``.nodeset``, and the whole-pll transistor decks hold
+it with ``.ic`` while ngspice solves the dividers. With the pump and PFD of this issue the sweep still stopped near
 -38 C; there the state at -40 C is the end of a 20 ns transient at -40 C started from the last point
 found, with the filter held by a source, and the bench prints a line that says so. The circuit is not
 changed for this, and the cause inside the model is not found.
+
+**No operating point for the settling run at ff.** In the full run of this issue the loop bench stopped
+at ff: the settling run's operating point, taken with preset_en high (the ladder on) and the filter
+left floating in the DC sweep, stopped at -33.3 C, and the transient's own Newton solve then failed
+from the 20 ns transient's voltages, at "timestep too small" on the reference driver. With the ladder
+on, the sweep also stops short at -37 C in 1 C steps (development run of the divider latency's
+operating point at ff). The settling run now starts as the sequencer leaves the pll, with preset_en
+low, and raises it 25 ns in, after the span in which an operating point may come from a transient; its
+``.nodeset`` comes from the operating point with the filter held at the tap by a source and the ladder
+off, which sweeps to -40 C at ff. The preset run takes its start the same way. A development run of the
+settling deck at ff (band 7, code 8, tap 8) then converged and held the filter at the tap.
 
 **Starting from .ic kicked the pump.** The first form of the fix started each transient with ``uic`` and
 ``.ic`` on every node of the swept operating point. The models' internal nodes cannot be named in

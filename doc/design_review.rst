@@ -22,8 +22,9 @@ yet, it names the row of ``signoff/pending`` that keeps it open.
      - serious
      - Bands 0 and 15 are judged at tap 0 and tap 15 before calibration fails, and the ring reaches
        3% past 4.8 and 7.2 GHz at those taps at every corner.
-     - Ring bench (``band0_tap0_ghz``, ``band15_tap15_ghz``). The model and logic benches are not
-       built yet (pending ``model_bench`` and ``logic_bench``).
+     - Ring bench (``band0_tap0_ghz``, ``band15_tap15_ghz``). Logic bench cases ``end_band_0`` and
+       ``end_band_15`` (lock in the end bands, judged at taps 0 and 15) and ``search_fails_n12`` and
+       ``search_fails_n18`` (``cal_fail`` and irq where the end band falls short).
    * - DR-2
      - A search that keeps the highest band not too fast at mid tap always puts lock above mid,
        up to 0.575 V at tt with 25% band overlap. The UP source then has 0.11 V of headroom and
@@ -31,8 +32,9 @@ yet, it names the row of ``signoff/pending`` that keeps it open.
      - serious
      - One more count of band b+1 keeps the nearer band. Adjacent bands overlap by 50% or more, and
        acquisition times out into ``cal_fail`` after 2 us.
-     - Ring bench (``overlap_pct``). The loop bench picks the band the same way and prints the
-       predicted and final ``vtune``. Model and logic benches pending.
+     - Ring bench (``overlap_pct``). Logic bench case ``band_edge_nearest`` (the nearer band kept).
+       The model bench prints ``vtune_lock_min_v`` and ``vtune_lock_max_v`` over N = 12 to 18 from
+       the logic's own choice, and the loop bench prints the fitted lock voltage.
    * - DR-3
      - A starved tail whose current goes as (V - Vt) to the power 1.3 to 1.5 has a local slope at
        0.45 V of 1.5 to 1.6 times the tap-to-tap secant, so a trim from the secant gives 14.6 to
@@ -40,7 +42,9 @@ yet, it names the row of ``signoff/pending`` that keeps it open.
      - serious
      - The tail is degenerated so that the local gain over 0.25 to 0.45 V stays within 10% of the
        secant, and the model uses the local gain at the lock point.
-     - Ring bench (``gain_ratio_min``, ``gain_ratio_max``). Model bench pending.
+     - Ring bench (``gain_ratio_min``, ``gain_ratio_max``). The model bench takes the ring's gain
+       from its tuning table at the lock point, not a secant, and prints ``bandwidth_min_mhz`` and
+       ``bandwidth_max_mhz`` after trim.
    * - DR-4
      - A beta multiplier sets I times R to a PTAT or 1/(mu R) quantity, so Icp times R1 moves by
        -22% to +34% over temperature, unseen by a trim that measures only Kvco. A 4-bit trim also
@@ -48,7 +52,9 @@ yet, it names the row of ``signoff/pending`` that keeps it open.
      - serious
      - The pump's unit current is a fraction of vdd from the preset ladder, forced across a resistor
        of R1's kind, so Icp times R1 follows vdd alone. The trim has 5 bits (6.25% at code 0).
-     - Pump bench with ``icp_r1_v`` at every corner (pending ``pump_bench``); model bench pending.
+     - Pump bench with ``icp_r1_v`` at every corner (pending ``pump_bench``). The model bench prints
+       the trim code the logic chose at every corner (``icp_code_min``, ``icp_code_max``, a project
+       row within 4 to 27).
    * - DR-5
      - Main sources mirrored from a replica need over 2,000 fins a device to hold 1.5% at 3 sigma,
        and the second amplifier's offset adds 0.3% a mV, so the 30-seed bench would give about 4.5%.
@@ -79,7 +85,9 @@ yet, it names the row of ``signoff/pending`` that keeps it open.
      - The lock flag also needs ``near``. Acquisition starts from the tap nearest the predicted lock
        voltage with the divider released on a reference edge. The first search steps count 32 cycles,
        and the model's lock time comes from the phase error.
-     - PFD bench (``near`` at nine phase errors of both signs). Model and logic benches pending.
+     - PFD bench (``near`` at nine phase errors of both signs). Logic bench case
+       ``no_lock_without_near``; the model bench's ``lock_time_us`` runs from reset through the
+       search, acquisition and the lock test to a phase error under 10 ps.
    * - DR-9
      - A 600 ns whole-loop run is 3,840 ring cycles and up to 600k time steps, up to 94 minutes a
        corner, and six such runs would pass the CI time limit.
