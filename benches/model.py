@@ -36,8 +36,10 @@ PRESET_CYCLES = 16
 STEP_CYCLE = 4
 PHASE_STEP = 50e-12
 LAST_CYCLES = 20
-SETTLE_MARGIN = 20
-SETTLE_LIMIT = 250
+# The settling run ends LAST_CYCLES past the model's settling time, with no margin beyond, to keep the
+# whole sign-off inside CI's time: at ss the transistor loop ran a little ahead of the model (10.03 ps
+# at cycle 200 against 208 predicted, full run of 23cc543). SETTLE_LIMIT stops a longer prediction.
+SETTLE_LIMIT = 240
 LOCK_ERROR = 10e-12
 RELEASE = 1.5e-9
 RING_START = 10e-9
@@ -513,6 +515,25 @@ def transistor_start(where, cal, settled, name):
     return start
 
 
+def reference_delay(where):
+    """From a reference edge of the PWL source to the ref pin at half supply, through the kit inverter that
+    drives it and into the PFD's input with its wire."""
+    vdd = where["vdd"]
+    edge = 1e-9
+    stop = edge + 0.5e-9
+    text = head(where, "reference driver delay") + reference([edge], vdd) + "\n"
+    text += "Vfb fb 0 0\nVrst rst 0 0\nXpfd vdd 0 ref fb rst up upb dn dnb near pfd\nCw_ref ref 0 {1f*wire_scale}\n"
+    text += f".tran 1p {stop:.6e} 0 1p\n.control\nrun\nwrdata refdelay.txt v(ref)\n.endc\n.end\n"
+    ngspice.run(text, where["folder"], "refdelay")
+    data = ngspice.read_table(where["folder"] / "refdelay.txt", 1)
+    ngspice.check_end(data, stop, "refdelay")
+    crossed = measure.edge_times(data[:, 0], data[:, 1], vdd / 2)
+    if len(crossed) != 1 or not 0 < crossed[0] - edge < 50e-12:
+        raise ngspice.SimulationError(f"refdelay: the ref pin crossed half supply at {crossed} s, not once "
+                                      f"within 50 ps of the edge at {edge:g} s")
+    return crossed[0] - edge
+
+
 def first_feedback(where, cal, start, hold_fall):
     """The whole pll on transistors up to its first fb edge, with no reference edges yet."""
     stop = hold_fall + T_REF + 0.5e-9
@@ -536,9 +557,12 @@ def transistor_run(where, cal, settled):
     # The ring starts from rest: its tail bias and vtune are kicked and settle over a few ns before release.
     hold_fall = RING_START
     first_edge = first_feedback(where, cal, start, hold_fall)
+    # The source's edges lead the ref pin by the kit inverter's delay; without this the run at ss began
+    # 8.6 ps off lock and held that offset through its six locked cycles (full run of ce1803b).
+    driver = reference_delay(where)
 
     count = LOCKED_CYCLES + CHECK_CYCLES + 1
-    edges = first_edge + T_REF * np.arange(count) + CHECK_STEP * (np.arange(count) >= LOCKED_CYCLES)
+    edges = first_edge - driver + T_REF * np.arange(count) + CHECK_STEP * (np.arange(count) >= LOCKED_CYCLES)
     stop = edges[-1] + T_REF / 2
     text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], edges, False, hold_fall, start)
     text += f".tran 1p {stop:.6e} 0 2p\n"
@@ -587,6 +611,7 @@ def transistor_run(where, cal, settled):
     before = (time_axis >= ref[0]) & (time_axis <= ref[LOCKED_CYCLES - 1])
     after = time_axis >= ref[-3]
     return {"error": error, "counts": counts, "spur": spur, "power": power, "window": window, "stepped": stepped,
+            "driver": driver,
             "fit_error": fit_error, "ring_frequency": ring_frequency,
             "vtune_change": np.mean(data[after, 5]) - np.mean(data[before, 5]), "seconds": seconds, "steps": steps}
 
@@ -615,7 +640,7 @@ def loop_bench(where, result):
     out, settled = {}, None
     if where["wire_scale"] == 1:
         # The run's length follows the model's prediction, up to a count that keeps CI inside its time.
-        run_length = min(cycles + LAST_CYCLES + SETTLE_MARGIN, SETTLE_LIMIT)
+        run_length = min(cycles + LAST_CYCLES, SETTLE_LIMIT)
         preset, settled, locked = together((preset_run, where, cal), (settling_run, where, cal, run_length),
                                            (transistor_run, where, cal, start))
         out.update(preset)
@@ -658,6 +683,7 @@ def print_loop(where, result):
         print(f"static_phase_error_ps = {out['static_phase_error_ps']:.3f}")
         print(f"agreement_pct = {out['agreement_pct']:.2f}")
     print("transistor run (whole loop on transistors, started in lock):")
+    print(f"reference_driver_ps = {locked['driver'] * 1e12:.2f}")
     print(f"ring_ghz = {locked['ring_frequency'] / 1e9:.5f}")
     print(f"fit_error_pct = {locked['fit_error']:.4f}")
     print(f"locked_error_ps = {np.max(np.abs(locked['error'][:LOCKED_CYCLES])) * 1e12:.3f}")
