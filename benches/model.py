@@ -602,8 +602,11 @@ def transistor_run(where, cal, settled):
             break
     spur = power = None
     if window is not None:
+        # spur_dbc reads the last whole cycles of the record it is given, so the record starts an eighth of
+        # a cycle early: the samples nearest the window's own ends fall inside it by up to a time step.
+        reach = (time_axis >= ref[window[0]] - T_REF / 8) & (time_axis <= ref[window[1]])
+        spur = measure.spur_dbc(time_axis[reach], data[reach, 5], F_REF, cal["kvco"], cycles=WINDOW_CYCLES)
         inside = (time_axis >= ref[window[0]]) & (time_axis <= ref[window[1]])
-        spur = measure.spur_dbc(time_axis[inside], data[inside, 5], F_REF, cal["kvco"], cycles=WINDOW_CYCLES)
         span = time_axis[inside][-1] - time_axis[inside][0]
         power = vdd * np.trapezoid(-data[inside, 9], time_axis[inside]) / span
 

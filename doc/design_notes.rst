@@ -99,6 +99,31 @@ fb edge came at the release and the latency read -2.49 ns. The transistor run th
 whole cycle late and did not start in lock (the CI run of the first loop). Hold is now released 2 ns
 in, and a latency outside 0 to a quarter of a reference period fails the bench.
 
+**Transistor run not locked at its start.** In the full run of 23cc543 the transistor run's ring came
+within 0.1% of the fit wherever it ran, yet its phase error before the step was 11.8 ps at tt and
+9.8 ps at ss, so no four cycles stayed within 3 ps and neither spur nor power was measured. Two causes
+were found. First, the run started with ``uic``: the first deck of that run at tt, run again to 30 ns
+with the filter traced (development run), showed vc1 falling from 327.0 to 324.4 mV in the first 50 ps
+while vctrl rose to 338 mV. The internal nodes of the 1,536-fin vc1 switch and its 1,600- and 1,376-fin
+dummies start at zero under ``uic`` and draw about 60 fC from C1; vtune then followed vc1 1.8 mV low and
+the ring ran 0.14% slow, 4.4 ps a cycle. The same deck with its ``.ic`` cards kept and ``uic`` dropped
+converged at tt and at ff (ngspice holds every named node and solves the dividers and the internal
+nodes), held vc1, vctrl and vtune within 2 uV over 13 ns, and ran the ring at 156.27 ps a cycle at tt.
+Second, the reference's PWL edges were put on the fb edges of the first run, but the ref pin crosses
+half supply a kit inverter's delay later: with the clean start, the transistor run at ss (full run of
+ce1803b) began 8.6 ps off and stayed between -8.6 and -9.6 ps through its six locked cycles. The bench now measures
+that delay in a small deck of the driver and the PFD's input (``reference_driver_ps``: 8.53 ps at ss
+and 5.39 ps at ff in development runs) and leads the edges by it.
+
+**Settling run at ff stops at a step limit.** With the start above, the settling run at ff converged
+but stopped 9 ns after release with "timestep too small" at the reference driver, after singular-matrix
+warnings on the internal drain nodes of the vc1 PMOS dummy and a PFD gate-load device, both devices
+whose drain and source are one node (development run of the CI deck, and the same in the full run of
+ce1803b). The same deck with a 10 ps step limit, or with gear integration, ran through that point to
+80 ns; ``pivtol`` of 1e-20 did not, and ``rshunt`` of 1e12 or ``reltol`` of 3e-4 lost the operating
+point. The bench keeps the 20 ps limit, which tt and ss need for their time, and runs the deck again
+with 10 ps where ngspice stops with "timestep too small"; it prints a line when it does.
+
 **Bench limits under a full run.** With eight benches on eight cores, the PFD bench's ten runs did not
 finish in its 10-minute limit, although they take under 4 minutes alone. It has 30 minutes now.
 
@@ -330,19 +355,6 @@ model's prediction but is cut at 200 cycles to keep CI inside its time, and the 
 cut. A quadratic tap prediction through taps 0, 7 and 15, or a finer preset, is still to be built. The
 attempts at the lock row are recorded in ``doc/attempts/lock_typical_1.rst`` (11.5 ps at tt in the
 first loop's run) and ``doc/attempts/lock_every_corner_1.rst`` (13.1 ps at ss in the run of this issue).
-
-**Transistor run not locked at its start.** In the full run of this issue the transistor run's ring
-came within 0.1% of the fit at every corner where it ran (-0.016% at tt, 0.030% at ss), so the ring's
-start no longer explains the error; yet its phase error before the step was 11.8 ps at tt and 9.8 ps
-at ss, and it drifted during the six locked cycles, so no four cycles stayed within 3 ps and neither
-spur nor power was measured. The run starts with ``uic`` (the divider's dynamic nodes give ngspice no
-operating point), and the same kick on the models' internal nodes that moved the pump in its own
-bench is the likely cause. In the pump's own deck at tt (code 8, 0.34 V, development runs) a start
-with ``uic`` put 5.7 fC into vctrl in the first cycle and the quiet cycles still read -0.13 and
--0.27 fC some 20 ns later, where a start from the solved operating point reads -0.027 fC in every
-quiet cycle: the kick decays far slower than the transistor run's 10 ns of ring start. A start from a
-solved operating point with the divider held (the temperature sweep and ``.nodeset`` may now get
-through the counter's keepers) is the next thing to try. This is open.
 
 **Lock error at ss is the slow tail.** The settling run at ss ended 10.03 ps off at its 200th and last
 cycle, its error still decaying by about 1.4% a cycle, so the 13.1 ps over its last 20 cycles is the

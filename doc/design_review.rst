@@ -137,7 +137,9 @@ the prefix FL.
      - The ring's tail diode in the bias runs at 100 uA with 2 pF, a time constant of about 1 ns. The
        behavioural ring is fitted to the settled ring (a 20 ns first segment, checked to 0.1%), the
        fit's settled tail nodes start the transistor run, and that run lets the ring run 10 ns before
-       the divider is released.
+       the divider is released. The transistor run starts from ``.ic`` cards without ``uic`` (with
+       ``uic`` the vc1 switch's internal nodes took about 60 fC from C1), and its reference edges lead
+       the first run's fb edges by the kit driver's measured delay.
      - Loop bench rows ``loop_fit_error`` (``fit_error_pct`` within 0.2%) and ``loop_locked_error``
        (``locked_error_ps`` under 10 ps over the cycles before the step).
    * - FL-2
@@ -153,8 +155,9 @@ the prefix FL.
      - serious
      - The settling run releases the divider one latency ahead of a reference edge, so its first
        feedback edge lands on one. Its length is the model's settling time from the chosen tap plus
-       40 cycles, cut at 200 cycles for CI's time, and the bench says when it was cut. A finer preset
-       is still open (design notes, open items).
+       the 20 cycles that the lock row reads, cut at 240 cycles for CI's time, and the bench says when
+       it was cut. A finer preset or a tap prediction through three counts is still open (design notes,
+       open items).
      - Loop bench (``settle_cycles_predicted``, ``settle_cycles_run``, ``lock_error_ps``) at every
        corner.
    * - FL-4
@@ -172,7 +175,8 @@ the prefix FL.
      - serious
      - The ring bench is one transient of 84 points; the model bench measures the ring on ring-only
        decks at three taps a band; the loop bench runs its independent runs side by side; the
-       settling run is cut at 200 cycles; every bench prints its own run time.
+       settling run ends 20 cycles past the model's settling time and at most at 240 cycles; every
+       bench prints its own run time.
      - The run time of each bench in the README's results table.
    * - FL-6
      - The loop bench found no operating point at ff, and the ring bench stopped with "timestep too
@@ -181,7 +185,10 @@ the prefix FL.
      - serious
      - Every node between two off devices is tied while its block is disabled (bias, pump, divider).
        The benches take each settled start from a DC sweep of temperature from 27 C, and at -40 C,
-       where the sweep can stop near -38 C, from a 20 ns transient at the corner's temperature.
+       where the sweep can stop near -38 C, from a 20 ns transient at the corner's temperature. The
+       settling and preset runs start with preset_en low, from the operating point with the filter
+       held, which sweeps to -40 C; with the ladder on the sweep stops near -33 C. Where the settling
+       run stops with "timestep too small" (ff), it runs again with a 10 ps step limit.
      - Ring, model and loop benches at ff.
    * - FL-7
      - The bias amplifier's reference was the ladder's tap 0, which also drives the preset bus. A
