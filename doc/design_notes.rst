@@ -348,19 +348,28 @@ Open items
 
 **Preset quantisation (FL-3).** The logic presets the filter to the tap on a straight line between the
 counts at taps 0 and 15, so the curvature of the tuning curve can leave it 10 mV or more from the lock
-voltage (12 mV at ss in a model bench run of this issue). From there the loop's slow pole holds the
-phase error over 10 ps for about 200 cycles, which the model predicts: 19 cycles from 0 mV, 100 from
-2.5 mV, 145 from 5 mV, 194 from 10 mV and 207 from 12 mV at ss. The settling run's length follows the
-model's prediction but is cut at 200 cycles to keep CI inside its time, and the bench says when it was
-cut. A quadratic tap prediction through taps 0, 7 and 15, or a finer preset, is still to be built. The
-attempts at the lock row are recorded in ``doc/attempts/lock_typical_1.rst`` (11.5 ps at tt in the
-first loop's run) and ``doc/attempts/lock_every_corner_1.rst`` (13.1 ps at ss in the run of this issue).
+voltage (12 mV at ss). From there the loop's slow pole holds the phase error over 10 ps for about 200
+cycles, which the model predicts: 19 cycles from 0 mV, 100 from 2.5 mV, 145 from 5 mV, 194 from 10 mV
+and 207 from 12 mV at ss. The settling run now ends 20 cycles past the model's settling time (at most
+240), so its length follows the prediction: in the full run of dca4a49 it ran 170 cycles at tt, 228 at
+ss and 118 at ff, and the lock error was 6.75, 8.86 and 10.17 ps. At ff the transistor loop settles a
+little slower than the model and misses the row by 0.17 ps at the run's end. A tap prediction through
+the counts at taps 0, 7 and 15, or a finer preset, would shorten every settling run and is still to be
+built. The attempts at the lock row are recorded in ``doc/attempts/``.
 
-**Lock error at ss is the slow tail.** The settling run at ss ended 10.03 ps off at its 200th and last
-cycle, its error still decaying by about 1.4% a cycle, so the 13.1 ps over its last 20 cycles is the
-slow pole's tail from a 12 mV preset offset (FL-3), cut at 200 cycles against the model's 208. The
-filter's leakage with the ladder off at ss is under 0.25 nA into each node (development operating
-point of the pll without its clock blocks, filter held at 0.292 V), far too little to matter.
+**Spur window one sample short.** With the transistor run on lock, the loop bench found its first spur
+window in the full run of dca4a49 and stopped at tt, ss and tt with doubled wires: the record handed to
+the spur measurement began at the first sample after the window's first reference edge, so it held
+four cycles less one time step, and the measurement, which counts whole cycles, refused it. The record
+now starts an eighth of a cycle early; power is still taken over the window alone. The figures of those
+three runs come from their saved decks and logs, read again by the fixed bench.
+
+**Transistor run drifts where the fit is 0.05% off.** The transistor run starts from the model's lock
+voltage, and the ring on transistors differs from the fit by -0.016% (tt) to -0.093% (ff, doubled
+wires), 0.4 to 2.3 ps a cycle of drift before the slow loop corrects it. Where the drift passes about
+1 ps a cycle no four cycles stay within 3 ps and neither spur nor power is measured (ff, and ss and ff
+with doubled wires). A start corrected by the first run's own ring period, or a window judged on the
+phase error's steadiness, is the next thing to try.
 
 **Cost of the settling run.** The settling run takes 558 to 700 time steps a reference cycle, about 15 to
 20 s a cycle at tt. Half of the steps follow each reference edge through the PFD's sampling chains.

@@ -20,11 +20,16 @@ the UP-DN difference that the first supplies between pulses.
 ## Results
 
 Every figure below comes from the full `signoff run signoff/bowriq.toml` on a clean clone of commit
-23cc543 (2026-12-21), run through `.ci/run` on this machine's eight cores. "Schematic" means an ngspice
-simulation of the hand-written netlists (nothing analog is drawn on this kit); "model" means the
-edge-by-edge Python model fed by blocks measured on the schematic at that corner; "wire2x" means every
-wire load doubled (`wire_scale` 2), which stands in for layout. Run times are wall-clock seconds of
-each bench run in that full run, with the benches sharing the machine.
+dca4a49 (2026-12-21), run through `.ci/run` on this machine's eight cores: 75.6 minutes of wall time,
+505 CPU minutes. In that run the loop bench at tt, at ss and at tt with doubled wires stopped with an
+error after all of its simulations had ended, in the spur window's bookkeeping (fixed in 18147ac: the
+record given to the spur measurement lacked a sample at its first edge). Their loop figures below come
+from that run's own decks and logs, read again by the fixed bench without ngspice: every deck it wrote
+matched the saved deck of its name, and the saved ngspice logs and outputs were used as they were.
+"Schematic" means an ngspice simulation of the hand-written netlists (nothing analog is drawn on this
+kit); "model" means the edge-by-edge Python model fed by blocks measured on the schematic at that corner;
+"wire2x" means every wire load doubled (`wire_scale` 2), which stands in for layout. Run times are
+wall-clock seconds of each bench run in that full run, with the benches sharing the machine.
 
 ### Ring bench (schematic)
 
@@ -36,7 +41,7 @@ each bench run in that full run, with the benches sharing the machine.
 | Local over tap-to-tap gain, 0.25 to 0.45 V | 0.997 to 1.035 | 0.957 to 1.068 | 0.996 to 1.031 | 0.996 to 1.033 | 0.959 to 1.070 | 0.995 to 1.029 |
 | Kvco near 6.4 GHz, GHz/V | 4.908 | 2.791 | 6.146 | 4.879 | 3.239 | 6.125 |
 | Ring power near 6.4 GHz, mW | 2.507 | 2.641 | 2.964 | 2.528 | 2.439 | 2.983 |
-| Run time, s | 755 | 550 | 853 | 706 | 558 | 839 |
+| Run time, s | 955 | 768 | 1,106 | 877 | 719 | 1,086 |
 
 ### PFD bench (schematic)
 
@@ -44,7 +49,7 @@ each bench run in that full run, with the benches sharing the machine.
 |---|---|---|---|
 | Reset pulse (UP and DN overlap at zero error), ps (rows: 30 to 50) | 37.82 | 37.43 | 39.74 |
 | Wrong near decisions, -300 to +300 ps | 0 | 0 | 0 |
-| Run time, s | 113 | 107 | 162 |
+| Run time, s | 147 | 152 | 220 |
 
 ### Model bench (model, from blocks measured on the schematic)
 
@@ -56,12 +61,12 @@ over the three ratios.
 | Pump trim code (rows: 4 to 27) | 13 to 13 | 26 to 27 | 7 to 8 |
 | Lock voltage, V (rows: 0.2 to 0.5) | 0.327 to 0.353 | 0.288 to 0.328 | 0.301 to 0.370 |
 | Bandwidth, MHz (rows: 7 to 14) | 9.16 to 9.43 | 9.88 to 10.28 | 9.27 to 9.39 |
-| Peaking, dB (row: at most 2) | 1.199 | 0.943 | 1.589 |
-| Lock time, us (row: at most 3) | 2.171 | 2.391 | 2.224 |
-| Phase error after the lock flag, ps (row: at most 10) | 4.274 | 7.038 | 1.767 |
+| Peaking, dB (row: at most 2) | 1.199 | 0.936 | 1.589 |
+| Lock time, us (row: at most 3) | 2.171 | 2.381 | 2.234 |
+| Phase error after the lock flag, ps (row: at most 10) | 4.234 | 7.073 | 1.780 |
 | Pump at N = 16's code: UP and DN, uA | 20.01, 20.08 | 26.60, 26.68 | 19.79, 19.84 |
-| Divider latency, ps | 168.8 | 256.4 | 162.2 |
-| Run time, s | 1,173 | 968 | 1,070 |
+| Divider latency, ps | 175.9 | 162.9 | 111.4 |
+| Run time, s | 874 | 622 | 1,202 |
 
 ### Loop bench at N = 16
 
@@ -69,35 +74,40 @@ The loop bench runs the model bench again, then three runs side by side. The pre
 settling run keep everything but the ring and dividers on transistors (schematic), with those two
 replaced by a behavioural model fitted to the settled ring at that corner. The transistor run puts the
 whole pll on transistors (schematic) for six locked cycles and six after a 25 ps reference step,
-started from the model's locked state. With doubled wire loads only the transistor run is made.
+started from the model's locked state: the node voltages go in as `.ic` cards without `uic`, so ngspice
+solves the dividers and the devices' internal nodes, and the reference edges lead the fb edges of a
+first run by the kit driver's delay. With doubled wire loads only the transistor run is made.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
-| Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 6 | no figure | 11, 13, 7 | 12, 26, 6 | 7, 8, 8 |
-| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.92 | 0.292; 3.25 | no figure | 0.335; 4.90 | 0.302; 3.23 | 0.375; 6.21 |
-| Preset error of vc1, vctrl, vtune after 16 cycles, mV (rows: within 1) | 0.040, 0.041, 0.041 | 0.685, 0.702, 0.701 | no figure | not run | not run | not run |
-| Pump reference shift through the preset step, % (row: at most 0.5) | 0.026 | 0.024 | no figure | not run | not run | not run |
-| Settling: cycles predicted by the model, cycles run | 150, 190 | 208, 200 (cut) | no figure | not run | not run | not run |
-| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 4.40 | 13.07, not met | no figure | not run | not run | not run |
-| Mean phase error over the same 20 cycles, ps | 3.61 | -11.49 (still the slow tail) | no figure | not run | not run | not run |
-| Model against the settling run, % (row: at most 20) | 10.30 | 14.98 | no figure | not run | not run | not run |
-| Transistor run: ring against the fit, % (row: within 0.2) | -0.016 | 0.030 | no figure | 0.009 | 0.047 | -0.089 |
-| Transistor run: phase error before the step, ps (row: at most 10) | 11.82, not met | 9.79 | no figure | 8.81 | 14.11 | 45.78 |
-| Transistor run: ring cycles between feedback edges (rows: 16) | 16 | 16 | no figure | 16 | 16 | 16 |
-| Transistor run: correction of a 25 ps step right (row: 1) | 0, not met | 1 | no figure | 1 | 1 | 0 |
-| Reference spur and power (rows: at most -35 dBc, at most 20 mW at tt) | not measured | not measured | no figure | not measured | not measured | not measured |
-| Cost of the whole transistor deck, ms a time step | 50.6 | 50.8 | no figure | 51.2 | 43.8 | 57.6 |
-| Run time, s | 4,723 | 4,069 | failed after the transistor run | 3,175 | 2,430 | 3,750 |
+| Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 6 | 7, 8, 8 | 11, 13, 7 | 12, 26, 6 | 7, 8, 8 |
+| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.92 | 0.292; 3.25 | 0.370; 6.28 | 0.335; 4.90 | 0.302; 3.23 | 0.375; 6.21 |
+| Preset error of vc1, vctrl, vtune after 16 cycles, mV (rows: within 1) | 0.040, 0.041, 0.041 | 0.685, 0.702, 0.701 | 0.034, 0.034, 0.034 | not run | not run | not run |
+| Pump reference shift through the preset step, % (row: at most 0.5) | 0.026 | 0.024 | 0.016 | not run | not run | not run |
+| Settling: cycles predicted by the model, cycles run | 150, 170 | 208, 228 | 98, 118 | not run | not run | not run |
+| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.75 | 8.86 | 10.17, not met | not run | not run | not run |
+| Mean phase error over the same 20 cycles, ps | 5.55 | -7.81 | -7.32 | not run | not run | not run |
+| Model against the settling run, % (row: at most 20) | 10.29 | 15.03 | 12.37 | not run | not run | not run |
+| Transistor run: reference driver's delay, ps | 6.68 | 8.53 | 5.39 | 8.81 | 11.80 | 6.80 |
+| Transistor run: ring against the fit, % (row: within 0.2) | -0.016 | 0.031 | -0.078 | 0.008 | 0.049 | -0.093 |
+| Transistor run: phase error before the step, ps (row: at most 10) | 1.98 | 3.24 | 8.07 | 1.98 | 6.14 | 10.99 |
+| Transistor run: ring cycles between feedback edges (rows: 16) | 16 | 16 | 16 | 16 | 16 | 16 |
+| Transistor run: correction of a 25 ps step right (row: 1) | 1 | 1 | 1 | 1 | 1 | 1 |
+| Reference spur, dBc (row: at most -35) | -94.34 | -95.65 | not measured | -92.62 | not measured | not measured |
+| Supply power over the same window, mW (row: at most 20, at tt) | 2.941 | 2.834 | not measured | 2.990 | not measured | not measured |
+| Cost of the whole transistor deck, ms a time step | 53.0 | 52.1 | 42.1 | 44.4 | 49.4 | 39.7 |
+| Run time, s | 3,913 | 3,918 | 3,768 | 2,786 | 2,298 | 3,102 |
 
-At ff the loop bench stops at the settling run: its operating point at -40 C fails even when started
-from the voltages of the temperature sweep, so no ff figure of the settling or transistor run reaches
-the report. Spur and power are taken only over four whole cycles whose phase error stays within 3 ps,
-and no transistor run held that, because each starts some 9 to 14 ps off lock and drifts (see
-`doc/design_notes.rst`). The whole `signoff run` took 79 minutes of wall time (502 CPU minutes).
-
-The last spur and power at tt are from the full run of the first loop (commit 21b4a33, schematic,
-wire_scale 1): -47.6 dBc and 3.70 mW, taken over the transistor run's first cycles, during pull-in
-(design review FL-2), so they stand only as an estimate until the transistor run holds lock.
+The rows of the loop bench are judged at wire_scale 1, except the spur's wire2x row. Spur and power are
+taken only over four whole cycles whose phase error stays within 3 ps, which the transistor runs at tt
+and ss hold from their start (window cycles 1 to 5 and 0 to 4). Where the fitted ring runs more than
+about 0.05% off (ff both scales, ss wire2x) the phase error drifts 1.3 to 2.3 ps a cycle from the start
+and no such window comes, so neither is measured there. The spur is the narrow-band FM of the ring
+by vtune's ripple at 400 MHz over that window; at -92 to -96 dBc the ripple is a few microvolts, the
+size of ngspice's voltage tolerance, so these figures say only that the spur is far under its row.
+For the loop runs at tt, ss and tt wire2x the cost a step is the transistor deck's run time over its
+time steps, read from the files' times and its log, and the run time is the bench's wall time up to its
+error; the other three are the bench's own figures.
 
 The model's agreement (`agreement_pct`) is the largest difference between the model's phase error and
 the settling run's, from the reference step on, as a share of the settling run's largest phase error
@@ -106,23 +116,22 @@ over the same cycles.
 ### Logic bench
 
 pll_ctrl lints clean under Verilator and yosys, and its cocotb cases against the model gave
-`failures = 0` (20 s, no corners).
+`failures = 0` (21 s, no corners).
 
 ### Open rows
 
 Every row not met stands in `signoff/pending` with its reason, and every part of the specification not
 built yet (the pump and quad mismatch benches, the jitter estimate, the logic's OpenROAD flow, the
-divider bench, the crossings, the four planted faults and the datasheet). The main misses of this run:
+divider bench, the crossings, the four planted faults and the datasheet). The misses of this run:
 
-- lock error at ss (13.1 ps: the settling run was cut at 200 cycles, 8 short of the model's prediction,
-  and reached 10.03 ps at its last cycle) and every loop row at ff (no operating point for the settling
-  run at -40 C);
-- reference spur and power, not measured, because the transistor run never holds lock within 3 ps;
-- the transistor run's locked error (11.8 ps) and correction sign at tt;
+- lock error at ff, 10.17 ps: the settling run ends 20 cycles past the model's 98, from an 8.4 mV
+  preset offset, and the transistor loop settles a little slower than the model there;
+- reference spur at ff, and with doubled wires at ss and ff, not measured (above);
 - pump mismatch, quadrature and duty, jitter and the logic flow's slack, whose benches are not written.
 
 Plots from the same run: `doc/img/ring_tuning.png` (the 16 tuning curves at tt) and
-`doc/img/lock_transient.png` (phase error per reference cycle and vtune in the settling run at tt).
+`doc/img/lock_transient.png` (phase error per reference cycle and vtune in the settling run at tt, from
+the replayed bench).
 
 ## Running it
 
@@ -130,7 +139,7 @@ Two commands do all the set-up (a Python virtual environment under `build/`) and
 
 | Command | What it does |
 |---|---|
-| `make loop` | The main job: the loop bench at tt, which calibrates through pll_ctrl and the model, runs the loop and prints lock error, and spur and power once its transistor run holds lock within 3 ps (not yet) |
+| `make loop` | The main job: the loop bench at tt, which calibrates through pll_ctrl and the model, runs the loop and prints lock error, spur and power |
 | `make test` | The tests: pytest on the measurement code and the model, then `signoff run signoff/bowriq.toml` whole |
 
 `make model`, `make ring` and `make pfd` run one bench at tt (`CORNER=ss` picks another corner),
