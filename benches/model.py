@@ -558,7 +558,7 @@ def transistor_run(where, cal, settled):
     hold_fall = RING_START
     first_edge = first_feedback(where, cal, start, hold_fall)
     # The source's edges lead the ref pin by the kit inverter's delay; without this the run at ss began
-    # 8.6 ps off lock and held that offset through its six locked cycles (full run of ce1803b).
+    # 8.6 ps off lock and held that offset through its six locked cycles (stopped full run of ce1803b).
     driver = reference_delay(where)
 
     count = LOCKED_CYCLES + CHECK_CYCLES + 1

@@ -110,16 +110,16 @@ the ring ran 0.14% slow, 4.4 ps a cycle. The same deck with its ``.ic`` cards ke
 converged at tt and at ff (ngspice holds every named node and solves the dividers and the internal
 nodes), held vc1, vctrl and vtune within 2 uV over 13 ns, and ran the ring at 156.27 ps a cycle at tt.
 Second, the reference's PWL edges were put on the fb edges of the first run, but the ref pin crosses
-half supply a kit inverter's delay later: with the clean start, the transistor run at ss (full run of
-ce1803b) began 8.6 ps off and stayed between -8.6 and -9.6 ps through its six locked cycles. The bench now measures
+half supply a kit inverter's delay later: with the clean start, the transistor run at ss (in a full run
+of ce1803b, stopped once that run had shown it) began 8.6 ps off and stayed between -8.6 and -9.6 ps through its six locked cycles. The bench now measures
 that delay in a small deck of the driver and the PFD's input (``reference_driver_ps``: 8.53 ps at ss
-and 5.39 ps at ff in development runs) and leads the edges by it.
+and 5.39 ps at ff in development runs, the same in the full run of dca4a49) and leads the edges by it.
 
 **Settling run at ff stops at a step limit.** With the start above, the settling run at ff converged
 but stopped 9 ns after release with "timestep too small" at the reference driver, after singular-matrix
 warnings on the internal drain nodes of the vc1 PMOS dummy and a PFD gate-load device, both devices
-whose drain and source are one node (development run of the CI deck, and the same in the full run of
-ce1803b). The same deck with a 10 ps step limit, or with gear integration, ran through that point to
+whose drain and source are one node (development run of the CI deck, and the same in the stopped full
+run of ce1803b, where the 10 ps run below went on past that point). The same deck with a 10 ps step limit, or with gear integration, ran through that point to
 80 ns; ``pivtol`` of 1e-20 did not, and ``rshunt`` of 1e12 or ``reltol`` of 3e-4 lost the operating
 point. The bench keeps the 20 ps limit, which tt and ss need for their time, and runs the deck again
 with 10 ps where ngspice stops with "timestep too small"; it prints a line when it does.
