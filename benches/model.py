@@ -344,7 +344,9 @@ def model_bench(where, loop):
     chosen = parameters(where, ring_model, pump_model, latency)
     blocks_done = time.monotonic()
 
-    runs = {ratio: logic_run(where, chosen, ratio, f"cosim_n{ratio}") for ratio in RATIOS}
+    # The loop bench needs only N = 16, and the model bench prints the other ratios at the same corner.
+    ratios = (RATIO,) if loop else RATIOS
+    runs = {ratio: logic_run(where, chosen, ratio, f"cosim_n{ratio}") for ratio in ratios}
     loops = {}
     for ratio, found in runs.items():
         codes_found = found["codes"]
@@ -379,6 +381,9 @@ def print_model(result):
         print(f"n{ratio}_lock_flag_us = {found['time'][found['locked_from']] * 1e6:.4f}")
         print(f"n{ratio}_lock_phase_error_ps = {found['locked_error'] * 1e12:.3f}")
     runs, loops = result["runs"], result["loops"]
+    if list(runs) != list(RATIOS):
+        print(f"logic runs at N = {', '.join(str(ratio) for ratio in runs)} alone, so the least and most "
+              "below are over those")
     bandwidth, peaking = loops[RATIO]
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
     print(f"peaking_db = {peaking:.3f}")
@@ -535,19 +540,25 @@ def reference_delay(where):
 
 
 def first_feedback(where, cal, start, hold_fall):
-    """The whole pll on transistors up to its first fb edge, with no reference edges yet."""
+    """The whole pll on transistors up to its first fb edge, with no reference edges yet. Returns that edge
+    and the ring's frequency over the cycles before it."""
+    vdd = where["vdd"]
     stop = hold_fall + T_REF + 0.5e-9
     text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], [], False, hold_fall, start)
     text += f".tran 1p {stop:.6e} 0 2p\n"
-    text += ".control\nrun\nwrdata first.txt v(fb)\n.endc\n.end\n"
+    text += ".control\nrun\nwrdata first.txt v(fb) v(xpll.ck)\n.endc\n.end\n"
     ngspice.run(text, where["folder"], "first_fb")
-    data = ngspice.read_table(where["folder"] / "first.txt", 1)
+    data = ngspice.read_table(where["folder"] / "first.txt", 2)
     ngspice.check_end(data, stop, "first_fb")
-    edges = measure.edge_times(data[:, 0], data[:, 1], where["vdd"] / 2)
+    edges = measure.edge_times(data[:, 0], data[:, 1], vdd / 2)
     edges = edges[edges > hold_fall]
     if not len(edges):
         raise ngspice.SimulationError("first_fb: the divider gave no edge after release")
-    return edges[0]
+    ck = measure.edge_times(data[:, 2], data[:, 3], vdd / 2)
+    ck = ck[(ck > hold_fall) & (ck < edges[0])]
+    if len(ck) < RATIO // 2:
+        raise ngspice.SimulationError(f"first_fb: only {len(ck)} ring cycles between release and the first fb edge")
+    return edges[0], (len(ck) - 1) / (ck[-1] - ck[0])
 
 
 def transistor_run(where, cal, settled):
@@ -556,7 +567,15 @@ def transistor_run(where, cal, settled):
     start = transistor_start(where, cal, settled, "locked_op")
     # The ring starts from rest: its tail bias and vtune are kicked and settle over a few ns before release.
     hold_fall = RING_START
-    first_edge = first_feedback(where, cal, start, hold_fall)
+    first_edge, first_ring = first_feedback(where, cal, start, hold_fall)
+
+    # The whole pll's ring runs up to a tenth of a percent off the fit of the ring alone, and the loop is too
+    # slow to take that out within the run: at ff the phase error drifted 2 ps a cycle and no spur window
+    # was found (full run of dca4a49). So the filter starts shifted by the frequency error over Kvco, and the
+    # first fb edge is moved as the ring's new period moves it.
+    shift = (RATIO * F_REF - first_ring) / cal["kvco"]
+    start = start | {f"xpll.{node}": start[f"xpll.{node}"] + shift for node in ("vtune", "vctrl", "vc1")}
+    first_edge = hold_fall + (first_edge - hold_fall) * first_ring / (RATIO * F_REF)
     # The source's edges lead the ref pin by the kit inverter's delay; without this the run at ss began
     # 8.6 ps off lock and held that offset through its six locked cycles (stopped full run of ce1803b).
     driver = reference_delay(where)
@@ -614,7 +633,7 @@ def transistor_run(where, cal, settled):
     before = (time_axis >= ref[0]) & (time_axis <= ref[LOCKED_CYCLES - 1])
     after = time_axis >= ref[-3]
     return {"error": error, "counts": counts, "spur": spur, "power": power, "window": window, "stepped": stepped,
-            "driver": driver,
+            "driver": driver, "first_ring": first_ring, "shift": shift,
             "fit_error": fit_error, "ring_frequency": ring_frequency,
             "vtune_change": np.mean(data[after, 5]) - np.mean(data[before, 5]), "seconds": seconds, "steps": steps}
 
@@ -687,6 +706,8 @@ def print_loop(where, result):
         print(f"agreement_pct = {out['agreement_pct']:.2f}")
     print("transistor run (whole loop on transistors, started in lock):")
     print(f"reference_driver_ps = {locked['driver'] * 1e12:.2f}")
+    print(f"first_fb_ring_ghz = {locked['first_ring'] / 1e9:.5f}")
+    print(f"start_shift_mv = {locked['shift'] * 1e3:.3f}")
     print(f"ring_ghz = {locked['ring_frequency'] / 1e9:.5f}")
     print(f"fit_error_pct = {locked['fit_error']:.4f}")
     print(f"locked_error_ps = {np.max(np.abs(locked['error'][:LOCKED_CYCLES])) * 1e12:.3f}")
