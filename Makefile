@@ -5,7 +5,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/bowriq.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop model ring pfd lint logic plots clean
+.PHONY: setup test pytest signoff loop model ring pfd pump quad lint logic plots crossings clean
 
 setup: $(VENV)/ready
 
@@ -25,7 +25,7 @@ signoff: setup
 	cat signoff/pending
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-loop model ring pfd: setup
+loop model ring pfd pump quad: setup
 	$(RUN) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # pll_ctrl: Verilator and yosys lint, then the cocotb bench against the loop model
@@ -34,6 +34,10 @@ lint:
 
 logic: setup
 	$(RUN) python benches/logic.py
+
+# Each block's shortest bench at the crossings of the ranges, outside CI (hours): results in doc/crossings.rst
+crossings: setup
+	$(RUN) python benches/crossings.py
 
 # Copy the typical corner's plots into the documentation
 plots:

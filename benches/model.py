@@ -40,6 +40,10 @@ LAST_CYCLES = 20
 # whole sign-off inside CI's time: at ss the transistor loop ran a little ahead of the model (10.03 ps
 # at cycle 200 against 208 predicted, full run of 23cc543). SETTLE_LIMIT stops a longer prediction.
 SETTLE_LIMIT = 240
+# At ff the transistor loop settles more slowly than the model: its phase error still fell as
+# exp(-n / 31) at cycle 118, 20 cycles past the model's 98, and read 10.17 ps over the last 20 (run of
+# 92fd797's loop bench at ff). A run of at least 130 cycles costs no wall time, since tt and ss run longer.
+SETTLE_LEAST = 130
 LOCK_ERROR = 10e-12
 RELEASE = 1.5e-9
 RING_START = 10e-9
@@ -49,7 +53,7 @@ OP_SETTLE = 20e-9
 PRESET_RISE = OP_SETTLE + 5e-9
 LOCKED_CYCLES = 6
 WINDOW_CYCLES = 4
-WINDOW_ERROR = 3e-12
+WINDOW_SPREAD = 2e-12
 CHECK_CYCLES = 6
 CHECK_STEP = 25e-12
 FIT_ERROR = 0.2
@@ -539,49 +543,52 @@ def reference_delay(where):
     return crossed[0] - edge
 
 
-def first_feedback(where, cal, start, hold_fall):
+def first_feedback(where, cal, start, hold_fall, name):
     """The whole pll on transistors up to its first fb edge, with no reference edges yet. Returns that edge
     and the ring's frequency over the cycles before it."""
     vdd = where["vdd"]
     stop = hold_fall + T_REF + 0.5e-9
     text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], [], False, hold_fall, start)
     text += f".tran 1p {stop:.6e} 0 2p\n"
-    text += ".control\nrun\nwrdata first.txt v(fb) v(xpll.ck)\n.endc\n.end\n"
-    ngspice.run(text, where["folder"], "first_fb")
-    data = ngspice.read_table(where["folder"] / "first.txt", 2)
-    ngspice.check_end(data, stop, "first_fb")
+    text += f".control\nrun\nwrdata {name}.txt v(fb) v(xpll.ck)\n.endc\n.end\n"
+    ngspice.run(text, where["folder"], name)
+    data = ngspice.read_table(where["folder"] / f"{name}.txt", 2)
+    ngspice.check_end(data, stop, name)
     edges = measure.edge_times(data[:, 0], data[:, 1], vdd / 2)
     edges = edges[edges > hold_fall]
     if not len(edges):
-        raise ngspice.SimulationError("first_fb: the divider gave no edge after release")
+        raise ngspice.SimulationError(f"{name}: the divider gave no edge after release")
     ck = measure.edge_times(data[:, 2], data[:, 3], vdd / 2)
     ck = ck[(ck > hold_fall) & (ck < edges[0])]
     if len(ck) < RATIO // 2:
-        raise ngspice.SimulationError(f"first_fb: only {len(ck)} ring cycles between release and the first fb edge")
+        raise ngspice.SimulationError(f"{name}: only {len(ck)} ring cycles between release and the first fb edge")
     return edges[0], (len(ck) - 1) / (ck[-1] - ck[0])
 
 
-def transistor_run(where, cal, settled):
-    """The whole pll on transistors, started in lock: its reference edges sit on the fb edges it gives alone."""
+def transistor_run(where, cal, settled, locked_phase):
+    """The whole pll on transistors, started in lock: its filter at the model's locked voltages, and its
+    reference edges placed on the fb edges it gives alone, less the model's static phase error."""
     vdd = where["vdd"]
     start = transistor_start(where, cal, settled, "locked_op")
     # The ring starts from rest: its tail bias and vtune are kicked and settle over a few ns before release.
     hold_fall = RING_START
-    first_edge, first_ring = first_feedback(where, cal, start, hold_fall)
+    first_edge, first_ring = first_feedback(where, cal, start, hold_fall, "first_fb")
 
-    # The whole pll's ring runs up to a tenth of a percent off the fit of the ring alone, and the loop is too
-    # slow to take that out within the run: at ff the phase error drifted 2 ps a cycle and no spur window
-    # was found (full run of dca4a49). So the filter starts shifted by the frequency error over Kvco, and the
-    # first fb edge is moved as the ring's new period moves it.
+    # The whole pll's ring runs up to a tenth of a percent off the fit of the ring alone, and the loop is
+    # too slow to take that out within the run: at ff the phase error drifted 2 ps a cycle and no spur
+    # window was found (full run of dca4a49). So the filter starts shifted by the frequency error over
+    # Kvco. The ring's phase at release moves with it by up to 10 ps, which can move the divider's first
+    # counted edge, so the first fb edge is taken from a second run from the shifted start.
     shift = (RATIO * F_REF - first_ring) / cal["kvco"]
     start = start | {f"xpll.{node}": start[f"xpll.{node}"] + shift for node in ("vtune", "vctrl", "vc1")}
-    first_edge = hold_fall + (first_edge - hold_fall) * first_ring / (RATIO * F_REF)
+    first_edge, shifted_ring = first_feedback(where, cal, start, hold_fall, "first_fb_shifted")
+
     # The source's edges lead the ref pin by the kit inverter's delay; without this the run at ss began
     # 8.6 ps off lock and held that offset through its six locked cycles (stopped full run of ce1803b).
     driver = reference_delay(where)
 
     count = LOCKED_CYCLES + CHECK_CYCLES + 1
-    edges = first_edge - driver + T_REF * np.arange(count) + CHECK_STEP * (np.arange(count) >= LOCKED_CYCLES)
+    edges = first_edge - locked_phase - driver + T_REF * np.arange(count) + CHECK_STEP * (np.arange(count) >= LOCKED_CYCLES)
     stop = edges[-1] + T_REF / 2
     text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], edges, False, hold_fall, start)
     text += f".tran 1p {stop:.6e} 0 2p\n"
@@ -613,10 +620,12 @@ def transistor_run(where, cal, settled):
     fit_error = 100 * (ring_frequency / fitted - 1)
 
     # spur and power over the last run of whole locked cycles before the step
+    # The loop holds a static phase error of its own (about -7 ps at ff), so a window is judged by how far
+    # the phase error moves within it, not by its distance from zero.
     window = None
-    steady = np.abs(error[:LOCKED_CYCLES]) <= WINDOW_ERROR
     for last in range(LOCKED_CYCLES - 1, WINDOW_CYCLES - 1, -1):
-        if np.all(steady[last - WINDOW_CYCLES:last + 1]):
+        held = error[last - WINDOW_CYCLES:last + 1]
+        if np.ptp(held) <= WINDOW_SPREAD:
             window = (last - WINDOW_CYCLES, last)
             break
     spur = power = None
@@ -633,7 +642,8 @@ def transistor_run(where, cal, settled):
     before = (time_axis >= ref[0]) & (time_axis <= ref[LOCKED_CYCLES - 1])
     after = time_axis >= ref[-3]
     return {"error": error, "counts": counts, "spur": spur, "power": power, "window": window, "stepped": stepped,
-            "driver": driver, "first_ring": first_ring, "shift": shift,
+            "driver": driver, "first_ring": first_ring, "shift": shift, "shifted_ring": shifted_ring,
+            "locked_phase": locked_phase,
             "fit_error": fit_error, "ring_frequency": ring_frequency,
             "vtune_change": np.mean(data[after, 5]) - np.mean(data[before, 5]), "seconds": seconds, "steps": steps}
 
@@ -657,14 +667,15 @@ def loop_bench(where, result):
     cycles, predicted = predicted_settling(chosen, cal)
     # The transistor run starts from the model's locked state, which its own locked_error checks.
     start = {node: float(predicted[node][-1]) for node in ("vtune", "vctrl", "vc1")}
+    locked_phase = float(predicted["phase_error"][-1])
     began = time.monotonic()
 
     out, settled = {}, None
     if where["wire_scale"] == 1:
         # The run's length follows the model's prediction, up to a count that keeps CI inside its time.
-        run_length = min(cycles + LAST_CYCLES, SETTLE_LIMIT)
+        run_length = min(max(cycles + LAST_CYCLES, SETTLE_LEAST), SETTLE_LIMIT)
         preset, settled, locked = together((preset_run, where, cal), (settling_run, where, cal, run_length),
-                                           (transistor_run, where, cal, start))
+                                           (transistor_run, where, cal, start, locked_phase))
         out.update(preset)
         out["settle_cycles_predicted"] = cycles
         out["settle_cycles_run"] = run_length
@@ -673,7 +684,7 @@ def loop_bench(where, result):
         out["static_phase_error_ps"] = np.mean(last) * 1e12
         out["agreement_pct"] = agreement(settled, predicted)
     else:
-        locked = transistor_run(where, cal, start)
+        locked = transistor_run(where, cal, start, locked_phase)
     return {"cal": cal, "out": out, "settled": settled, "locked": locked, "start": start,
             "seconds": {"loop_runs": time.monotonic() - began, "transistors": locked["seconds"]}}
 
@@ -708,6 +719,8 @@ def print_loop(where, result):
     print(f"reference_driver_ps = {locked['driver'] * 1e12:.2f}")
     print(f"first_fb_ring_ghz = {locked['first_ring'] / 1e9:.5f}")
     print(f"start_shift_mv = {locked['shift'] * 1e3:.3f}")
+    print(f"first_fb_shifted_ring_ghz = {locked['shifted_ring'] / 1e9:.5f}")
+    print(f"model_static_phase_error_ps = {locked['locked_phase'] * 1e12:.3f}")
     print(f"ring_ghz = {locked['ring_frequency'] / 1e9:.5f}")
     print(f"fit_error_pct = {locked['fit_error']:.4f}")
     print(f"locked_error_ps = {np.max(np.abs(locked['error'][:LOCKED_CYCLES])) * 1e12:.3f}")
@@ -721,8 +734,8 @@ def print_loop(where, result):
     print(f"step_vtune_change_mv = {locked['vtune_change'] * 1e3:.3f}")
     print(f"correction_sign_right = {int(right_sign)}")
     if locked["window"] is None:
-        print(f"spur and power: no {WINDOW_CYCLES} whole cycles before the step held the phase error within "
-              f"{WINDOW_ERROR * 1e12:.0f} ps, so neither is measured")
+        print(f"spur and power: in no {WINDOW_CYCLES} whole cycles before the step did the phase error move by "
+              f"{WINDOW_SPREAD * 1e12:.0f} ps or less, so neither is measured")
     else:
         print(f"window_cycles = {locked['window'][0]} to {locked['window'][1]}")
         print(f"spur_dbc = {locked['spur']:.2f}")
