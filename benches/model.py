@@ -54,7 +54,8 @@ PRESET_RISE = OP_SETTLE + 5e-9
 LOCKED_CYCLES = 6
 WINDOW_CYCLES = 4
 WINDOW_SPREAD = 2e-12
-CHECK_CYCLES = 6
+# ten reference cycles in all on transistors: six locked, then four after the step
+CHECK_CYCLES = 4
 CHECK_STEP = 25e-12
 FIT_ERROR = 0.2
 
@@ -595,7 +596,8 @@ def transistor_run(where, cal, settled, locked_phase):
     text += ".control\nrun\nwrdata transistors.txt v(ref) v(fb) v(xpll.vtune) v(xpll.ck) i(vdd)\n"
     text += "print length(time)\n.endc\n.end\n"
     began = time.monotonic()
-    log = ngspice.run(text, where["folder"], "transistors", minutes=45)
+    # 40 minutes at ff beside three other benches (loop bench of 92fd797 at ff by hand)
+    log = ngspice.run(text, where["folder"], "transistors", minutes=70)
     seconds = time.monotonic() - began
     data = ngspice.read_table(where["folder"] / "transistors.txt", 5)
     ngspice.check_end(data, stop, "transistors")

@@ -1,0 +1,429 @@
+#!/usr/bin/env python3
+"""Pump bench: UP/DN matching with threshold mismatch at icp 0, 16 and 31 over 0.2 to 0.5 V of vctrl."""
+
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bowriq import mismatch, model, ngspice, pump  # noqa: E402
+from bowriq.ngspice import SimulationError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SEEDS = tuple(range(1, 31))
+CODES = (0, 16, 31)
+LEVELS = (0.2, 0.3, 0.4, 0.5)
+ICP_R1_CODE = 16
+WORKERS = 2
+CELLS = ("bias", "cp", "cp_amp", "cp_amp_ea1")
+
+# A renamed copy of the amplifier takes EA1's place, so that the two amplifiers can be told apart in
+# the netlist.
+EA1_CELL = "cp_amp_ea1"
+
+# The edges' switching charge depends on the seed (switch against dummy), so every run pulses both
+# widths and the current is the charge difference over the width difference.
+WIDTHS = (60e-12, 180e-12)
+EDGE = 10e-12
+LEAD = 0.25e-9
+WINDOW = 1.5e-9
+SAMPLE = 5e-9
+
+# A seed whose amplifier loop rings or oscillates shows as ripple of dump against vctrl over the quiet
+# time before a point's pulses. 2 mV is about ten times the ripple of a typical seed at tt (0.05 to
+# 0.3 mV), and the run without mismatch shows under 0.1 mV.
+QUIET = 100e-9
+RIPPLE_LIMIT = 2e-3
+
+# EA1 slews its output at about 0.1 V/us, so a level step takes about 1.3 us to settle at tt.
+# After a pulse EA2 recovers within about 50 ns. Doubling all three moved no point by more than
+# 0.033 points of mismatch (nominal run at tt).
+LEVEL_STEP = 50e-9
+LEVEL_SETTLE = 1.5e-6
+CODE_SETTLE = 0.3e-6
+GAP = 0.1e-6
+
+# Gear as in the model bench's pump runs. Between pulses the circuit is quiet, so the step may grow
+# to 20 ns; the step control still takes about 1 ps steps through every edge.
+OPTIONS = pump.OPTIONS
+MAX_STEP = 20e-9
+
+# At ff a ringing seed stopped the 20 ns run with "timestep too small" at the kit inverter's internal
+# drain node. Such a run is repeated once with a 1 ns limit, and the output names it.
+RETRY_STEP = 1e-9
+
+PROBES = ("i(vvctrl)", "v(vctrl)", "v(dump)", "v(ea1_out)")
+
+
+# Run plan
+
+def points():
+    """(code, level) in the order a run visits them: up the levels, sweeping the codes to and fro."""
+    order = []
+    for index, level in enumerate(LEVELS):
+        codes = CODES if index % 2 == 0 else CODES[::-1]
+        order += [(code, level) for code in codes]
+    return order
+
+
+def schedule(order=None, level_settle=LEVEL_SETTLE, code_settle=CODE_SETTLE, gap=GAP):
+    """Timing of one run. For each point: its code and level, the window in which the amplifiers are
+    sampled, and four pulses (UP short, DN short, UP long, DN long) as (kind, width, rise, window start,
+    window stop). A code changes, and a level starts to ramp, where the point before ends."""
+    plan, end = [], 0.0
+    for code, level in order or points():
+        if plan and level != plan[-1]["level"]:
+            start = end + LEVEL_STEP + level_settle
+        else:
+            start = end + code_settle
+        entry = {"code": code, "level": level, "sample": (start - LEAD - SAMPLE, start - LEAD), "pulses": []}
+        rise = start
+        for width in WIDTHS:
+            for kind in ("up", "dn"):
+                entry["pulses"].append((kind, width, rise, rise - LEAD, rise - LEAD + WINDOW))
+                rise += gap
+        entry["end"] = end = rise
+        plan.append(entry)
+    return plan
+
+
+# Deck
+
+def driven(node, changes, vdd):
+    """A pin that takes the given levels (0 or 1) at the given times, from a PWL source through a kit
+    inverter. The first change is the level at time zero."""
+    (_, first), *rest = changes
+    corners = [(0.0, vdd * (1 - first))]
+    for at, level in rest:
+        corners += [(at - EDGE / 2, corners[-1][1]), (at + EDGE / 2, vdd * (1 - level))]
+    pwl = " ".join(f"{at:.9e} {volts:.4g}" for at, volts in corners)
+    return f"V{node} {node}_n 0 PWL({pwl})\nX{node}_drive 0 drive {node}_n {node} INVx2_ASAP7_75t_R\n"
+
+
+def code_changes(plan, bit):
+    changes = [(0.0, (plan[0]["code"] >> bit) & 1)]
+    for before, entry in zip(plan, plan[1:]):
+        if (entry["code"] >> bit) & 1 != (before["code"] >> bit) & 1:
+            changes.append((before["end"], (entry["code"] >> bit) & 1))
+    return changes
+
+
+def pulse_changes(plan, kind, inverted):
+    changes = [(0.0, int(inverted))]
+    for entry in plan:
+        for which, width, rise, _, _ in entry["pulses"]:
+            if which == kind:
+                changes += [(rise, int(not inverted)), (rise + width, int(inverted))]
+    return changes
+
+
+def level_source(plan):
+    corners = [(0.0, plan[0]["level"])]
+    for before, entry in zip(plan, plan[1:]):
+        if entry["level"] != before["level"]:
+            corners += [(before["end"], before["level"]), (before["end"] + LEVEL_STEP, entry["level"])]
+    pwl = " ".join(f"{at:.9e} {volts:.6g}" for at, volts in corners)
+    return f"Vvctrl vctrl 0 PWL({pwl})\n"
+
+
+def placement():
+    """The bias, pump and both amplifiers as the pll places them, with the routed wire on their nets."""
+    ports, cards = pump.top_level()
+    kept, wires, _ = pump.instances(ports, cards)
+    kept = [line for line in kept if line.split()[-1] != "pfd"]
+    nets = {net for line in kept for net in line.split()[1:-1]}
+    wires = [line for line in wires if line.split()[1] in nets]
+    kept = [re.sub(r"\bcp_amp$", EA1_CELL, line) if line.split()[0].lower() == "xea1" else line for line in kept]
+    if not any(line.split()[-1] == EA1_CELL for line in kept):
+        raise SimulationError("the pll places no Xea1")
+    return kept, wires
+
+
+def netlist(where, folder, cells):
+    """The corner's netlist with a renamed copy of the amplifier for EA1 and mismatch on the given cells."""
+    text = Path(where["netlist"]).read_text()
+    found = re.search(r"(?ims)^\.subckt\s+cp_amp\b.*?^\.ends\b[^\n]*", text)
+    if found is None:
+        raise SimulationError("the corner's netlist has no cp_amp")
+    copy = re.sub(r"(?i)^\.subckt\s+cp_amp\b", f".subckt {EA1_CELL}", found[0])
+    copy = re.sub(r"(?im)^\.ends\b.*$", f".ends {EA1_CELL}", copy)
+    text += "\n" + copy + "\n"
+    if cells:
+        text = mismatch.apply(text, cells)
+    path = Path(folder) / ("mismatch.spice" if cells else "nominal.spice")
+    path.write_text(text)
+    return path
+
+
+def circuit(where, plan, netlist_path, seed):
+    vdd = where["vdd"]
+    if seed is None:
+        text = f'* BOWRIQ pump without mismatch\n.include "{where["header"]}"\n.include "{netlist_path}"\n'
+    else:
+        text = mismatch.head(where, netlist_path, seed, "BOWRIQ pump")
+    text += "\n* Supplies, the IP's own and the drivers'\nVdd vdd 0 {vdd}\nVss vss 0 0\nVdrive drive 0 {vdd}\n"
+    text += "\n* Control voltage held by the bench\n" + level_source(plan)
+    text += "\n* Pump switches through kit inverters\n"
+    for kind in ("up", "dn"):
+        text += driven(kind, pulse_changes(plan, kind, False), vdd)
+        text += driven(kind + "b", pulse_changes(plan, kind, True), vdd)
+    text += "\n* Trim code through kit inverters\n"
+    text += "".join(driven(f"icp{bit}", code_changes(plan, bit), vdd) for bit in range(5))
+    text += "Xtie_enable 0 vdd enable TIEHIx1_ASAP7_75t_R\n"
+    kept, wires = placement()
+    text += "\n* Blocks as the pll places them\n" + "\n".join(kept) + "\n" + "\n".join(wires) + "\n"
+    return text
+
+
+def analysis(plan, max_step=MAX_STEP):
+    return (f"\n.options {OPTIONS}\n.tran 1p {plan[-1]['end']:.9e} 0 {max_step:.1e}\n"
+            ".control\nrun\nwrdata pump.txt " + " ".join(PROBES) + "\n.endc\n.end\n")
+
+
+# Measurement
+
+def pulse_currents(record_time, current, entry):
+    """UP and DN current of one point: the charge difference of its long and short pulses into vctrl,
+    over the width difference. Both come out positive for a working pump."""
+    charges = {}
+    for kind, width, _, start, stop in entry["pulses"]:
+        charges[kind, width] = pump.charge(record_time, current, start, stop)
+    if sorted(charges) != sorted((kind, width) for kind in ("up", "dn") for width in WIDTHS):
+        raise SimulationError(f"the point at icp {entry['code']}, {entry['level']} V lacks a pulse")
+    short, long = WIDTHS
+    up = (charges["up", long] - charges["up", short]) / (long - short)
+    dn = -(charges["dn", long] - charges["dn", short]) / (long - short)
+    return up, dn
+
+
+def window_mean(record_time, values, start, stop):
+    return pump.charge(record_time, values, start, stop) / (stop - start)
+
+
+def ripple(record_time, values, start, stop):
+    """Peak-to-peak of values from start to stop, with the ends interpolated."""
+    if start < record_time[0] or stop > record_time[-1]:
+        raise SimulationError(f"the record covers {record_time[0]:.4g} to {record_time[-1]:.4g} s, "
+                              f"not {start:.4g} to {stop:.4g} s")
+    inside = (record_time > start) & (record_time < stop)
+    found = np.concatenate([np.interp([start, stop], record_time, values), values[inside]])
+    return float(np.ptp(found))
+
+
+def mismatch_pct(up, dn):
+    """UP minus DN over their mean, in %."""
+    if not (up > 0 and dn > 0):
+        raise SimulationError(f"UP {up:.4g} A and DN {dn:.4g} A must both be positive")
+    return 200 * (up - dn) / (up + dn)
+
+
+def spread(values):
+    """Mean, sigma, the value of largest magnitude, and abs(mean) + 3 sigma of one point's seeds."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise SimulationError(f"a spread needs two or more finite values, not {values!r}")
+    mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+    worst = int(np.argmax(np.abs(values)))
+    return {"mean": mean, "sigma": sigma, "worst": float(values[worst]), "worst_index": worst,
+            "bound": abs(mean) + 3 * sigma}
+
+
+def worst_point(table):
+    """The point whose larger of abs(worst seed) and abs(mean) + 3 sigma is largest, and that value."""
+    if not table:
+        raise SimulationError("no points to judge")
+    found = {point: max(abs(item["worst"]), item["bound"]) for point, item in table.items()}
+    point = max(found, key=found.get)
+    return point, found[point]
+
+
+def pieces(total, offset, sense):
+    """Split one point's mismatch over the seeds by cause, all in %: a least-squares fit of the mismatch
+    on EA1's offset (mV) and EA2's sense error (% of the current), and the rest, which is the sources,
+    switches and bias. Returns the fit's slopes and each piece's 3 sigma."""
+    total, offset, sense = (np.asarray(values, dtype=float) for values in (total, offset, sense))
+    if not (total.shape == offset.shape == sense.shape) or total.ndim != 1 or len(total) < 4:
+        raise SimulationError("the fit needs four or more seeds with every reading")
+    design = np.column_stack([np.ones_like(offset), offset, sense])
+    (_, per_mv, per_sense), *_ = np.linalg.lstsq(design, total, rcond=None)
+    rest = total - design @ np.array([0.0, per_mv, per_sense])
+    return {"per_mv": float(per_mv), "per_sense": float(per_sense),
+            "ea1": 3 * abs(per_mv) * float(np.std(offset, ddof=1)),
+            "ea2": 3 * abs(per_sense) * float(np.std(sense, ddof=1)),
+            "sources": 3 * float(np.std(rest, ddof=1))}
+
+
+def resistor(text, cell, name, res_scale):
+    """Value in ohms of a resistor of a subcircuit, from a netlist's text."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends\b", text)
+    if body is None:
+        raise SimulationError(f"the netlist has no subcircuit {cell}")
+    found = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+(\S+)", body[1])
+    if found is None:
+        raise SimulationError(f"{cell} has no resistor {name}")
+    return model._spice_value(found[1], {"res_scale": res_scale})
+
+
+# Runs
+
+def simulate(where, plan, netlist_path, seed, start, folder):
+    """One run: the amplifiers' readings and the currents at every point of the plan."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = circuit(where, plan, netlist_path, seed) + ngspice.nodeset(start)
+    retried = False
+    try:
+        ngspice.run(deck + analysis(plan), folder, "pump")
+    except SimulationError:
+        log = folder / "pump.log"
+        if not (log.exists() and "timestep too small" in log.read_text().lower()):
+            raise
+        log.rename(folder / "pump_first.log")
+        ngspice.run(deck + analysis(plan, RETRY_STEP), folder, "pump")
+        retried = True
+    data = ngspice.read_table(folder / "pump.txt", len(PROBES))
+    ngspice.check_end(data, plan[-1]["end"], f"{folder.name}/pump")
+    record_time = data[:, 0]
+    record = {probe: data[:, 2 * index + 1] for index, probe in enumerate(PROBES)}
+    pump.check_record(record_time, record["i(vvctrl)"])
+
+    found = {}
+    for entry in plan:
+        up, dn = pulse_currents(record_time, record["i(vvctrl)"], entry)
+        found[entry["code"], entry["level"]] = {
+            "up": up, "dn": dn, "mismatch": mismatch_pct(up, dn),
+            "offset": window_mean(record_time, record["v(dump)"] - record["v(vctrl)"], *entry["sample"]),
+            "sense": window_mean(record_time, record["v(dump)"] - record["v(ea1_out)"], *entry["sample"]),
+            "ripple": ripple(record_time, record["v(dump)"] - record["v(vctrl)"],
+                             entry["sample"][1] - QUIET, entry["sample"][1]),
+            "retried": retried,
+        }
+    return found
+
+
+def main():
+    began = time.monotonic()
+    where = ngspice.corner()
+    folder = where["folder"]
+    plan = schedule()
+
+    # Every run starts its own operating point from the settled nodes of the run without mismatch
+    nominal_netlist = netlist(where, folder, ())
+    seeded_netlist = netlist(where, folder, CELLS)
+    start = ngspice.settled_nodes(circuit(where, plan, nominal_netlist, None), folder, "pump_op", where["temp"],
+                                  settle=20e-9)
+
+    runs = [(None, nominal_netlist, folder / "nominal")]
+    runs += [(seed, seeded_netlist, folder / f"seed{seed:02d}") for seed in SEEDS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(simulate, where, plan, path, seed, start, place) for seed, path, place in runs]
+        nominal, *seeded = [future.result() for future in futures]
+
+    r_sense = resistor(Path(seeded_netlist).read_text(), "cp", "Rsense", where["res_scale"])
+    r1 = model.Filter.from_netlist(ROOT / "spice" / "lf.sp", where["res_scale"], where["cap_scale"]).r1
+
+    # The pieces are fitted over the seeds whose amplifiers settled, since a ringing seed has no steady offset
+    table, split = {}, {}
+    for point in points():
+        rows = [run[point] for run in seeded if run[point]["ripple"] <= RIPPLE_LIMIT]
+        table[point] = spread([run[point]["mismatch"] for run in seeded])
+        total = [row["mismatch"] for row in rows]
+        offset = [1e3 * row["offset"] for row in rows]
+        sense = [100 * row["sense"] / r_sense / ((row["up"] + row["dn"]) / 2) for row in rows]
+        if len(rows) >= 4:
+            split[point] = pieces(total, offset, sense) | {"offset": spread(offset), "sense": spread(sense)}
+        else:
+            nan = {"sigma": float("nan")}
+            split[point] = {"sources": float("nan"), "ea1": float("nan"), "ea2": float("nan"), "offset": nan,
+                            "sense": nan}
+        split[point]["settled"] = len(rows)
+    worst, figure = worst_point(table)
+
+    print("form: schematic; bias, pump and both amplifiers as the pll places them with routed wire loads, vctrl "
+          "held by a source, up/upb/dn/dnb from PWL sources through kit inverters; one transient a seed steps "
+          f"vctrl over {', '.join(f'{level:g}' for level in LEVELS)} V and icp over "
+          f"{', '.join(str(code) for code in CODES)}, settles the amplifiers, then gives UP-only and DN-only "
+          f"pulses of {WIDTHS[0] * 1e12:.0f} and {WIDTHS[1] * 1e12:.0f} ps, {GAP * 1e9:.0f} ns apart; each "
+          "current is the difference of the two pulses' charges into vctrl over the difference of their widths, "
+          "so the edges' switching charge cancels")
+    print(f"mismatch: delvtrand with sigma 10 mV/sqrt(nfin) on every FinFET of {', '.join(CELLS)} "
+          f"(EA1 is the renamed copy {EA1_CELL}), seeds {SEEDS[0]} to {SEEDS[-1]}")
+    print(f"seeds = {len(SEEDS)}")
+    print(f"seed_first = {SEEDS[0]}")
+    print(f"seed_last = {SEEDS[-1]}")
+    print(f"sigma_one_fin_mv = {mismatch.SIGMA_ONE_FIN * 1e3:g}")
+    print("pieces: from the same runs, EA1's offset is dump minus vctrl and EA2's sense error is dump minus "
+          "ea1_out over Rsense, both sampled before the pulses; at each point the mismatch of the settled seeds "
+          "is fitted to both, and the sources piece is what the fit leaves (sources, switches, bias)")
+
+    print("\npoint              mean %  sigma %  worst %  seed  |mean|+3s %  nominal %  settled  EA1 mV sigma  "
+          "EA2 % sigma  3s: sources  EA1  EA2")
+    for (code, level), item in table.items():
+        parts = split[code, level]
+        print(f"icp {code:2d} at {level:.2f} V  {item['mean']:+7.3f}  {item['sigma']:7.3f}  {item['worst']:+7.3f}  "
+              f"{SEEDS[item['worst_index']]:4d}  {item['bound']:11.3f}  {nominal[code, level]['mismatch']:+9.3f}  "
+              f"{parts['settled']:7d}  "
+              f"{parts['offset']['sigma']:12.3f}  {parts['sense']['sigma']:11.3f}  {parts['sources']:11.3f}  "
+              f"{parts['ea1']:4.2f}  {parts['ea2']:4.2f}")
+
+    unsettled = [(name, point, run[point]["ripple"]) for name, run in zip(("nominal",) + SEEDS, [nominal] + seeded)
+                 for point in points() if run[point]["ripple"] > RIPPLE_LIMIT]
+    print(f"\nunsettled: ripple of dump against vctrl over the {QUIET * 1e9:.0f} ns before the pulses above "
+          f"{RIPPLE_LIMIT * 1e3:.0f} mV" + ("" if unsettled else ", none"))
+    for name, (code, level), size in unsettled:
+        print(f"  {'seed ' + str(name) if name != 'nominal' else name} at icp {code}, {level:.2f} V: "
+              f"{size * 1e3:.1f} mV")
+    print(f"unsettled_points = {len(unsettled)}")
+    retried = [str(name) for name, run in zip(("nominal",) + SEEDS, [nominal] + seeded) if run[points()[0]]["retried"]]
+    print(f"rerun with a {RETRY_STEP * 1e9:g} ns step limit after timestep too small: "
+          + (", ".join(retried) if retried else "none"))
+    print(f"rerun_seeds = {len(retried)}")
+
+    code, level = worst
+    parts = split[worst]
+    print(f"\nworst point: icp {code} at {level:.2f} V")
+    print(f"mismatch_pct = {figure:.3f}")
+    print(f"mismatch_mean_pct = {table[worst]['mean']:.3f}")
+    print(f"mismatch_sigma_pct = {table[worst]['sigma']:.3f}")
+    print(f"mismatch_worst_seed_pct = {table[worst]['worst']:.3f}")
+    print(f"mismatch_nominal_pct = {nominal[worst]['mismatch']:.3f}")
+    print(f"settled_seeds_at_worst = {parts['settled']}")
+    if "per_mv" in parts:
+        print(f"sources_3sigma_pct = {parts['sources']:.3f}")
+        print(f"ea1_3sigma_pct = {parts['ea1']:.3f}")
+        print(f"ea2_3sigma_pct = {parts['ea2']:.3f}")
+        print(f"ea1_slope_pct_per_mv = {parts['per_mv']:.3f}")
+        print(f"ea2_slope = {parts['per_sense']:.3f}")
+    else:
+        print("pieces at the worst point: fewer than 4 seeds settled there, so no fit")
+    fitted = [item for item in split.values() if "per_mv" in item]
+    if fitted:
+        print(f"ea1_offset_sigma_mv = {max(item['offset']['sigma'] for item in fitted):.3f}")
+        print(f"ea2_sense_sigma_pct = {max(item['sense']['sigma'] for item in fitted):.3f}")
+
+    # Icp times R1 from the run without mismatch, at the mid code and averaged over the levels
+    for code in CODES:
+        current = np.mean([(nominal[code, level]["up"] + nominal[code, level]["dn"]) / 2 for level in LEVELS])
+        print(f"icp{code}_ua = {current * 1e6:.3f}")
+        if code == ICP_R1_CODE:
+            icp_r1 = current * r1
+    print(f"r1_kohm = {r1 / 1e3:.3f}")
+    print(f"icp_r1_v = {icp_r1:.4f}")
+
+    cpu = os.times()
+    print(f"bench_seconds = {time.monotonic() - began:.0f}")
+    print(f"cpu_seconds = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as failure:
+        print(f"pump bench: {failure}", file=sys.stderr)
+        sys.exit(1)
