@@ -860,3 +860,54 @@ def bandwidth_and_peaking(parameters, band, icp, ndiv, vtune):
     index = top + below[0]
     corner = brentq(lambda frequency: magnitude(frequency) - half, grid[index - 1], grid[index], xtol=1e-6)
     return corner, 20 * math.log10(peak)
+
+
+# Noise transfers
+
+def filter_impedance(filter_, frequencies):
+    """The filter's impedance matrix at each frequency, nodes ordered vc1, vctrl, vtune."""
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("frequencies must be finite and positive")
+    g1, g3 = 1 / filter_.r1, 1 / filter_.r3
+    conductance = np.array([[g1, -g1, 0.0], [-g1, g1 + g3, -g3], [0.0, -g3, g3]])
+    capacitance = np.diag([filter_.c1, filter_.c2, filter_.c3])
+    admittance = conductance + 2j * np.pi * frequencies[:, None, None] * capacitance
+    return np.linalg.inv(admittance)
+
+
+def resistor_to_vtune(filter_, frequencies):
+    """vtune over the series noise voltage of R1 and of R3, with the pump's output open.
+
+    A noise voltage v in series with a resistor R between nodes a and b acts as the current v/R leaving
+    a and entering b, beside the noiseless resistor.
+    """
+    impedance = filter_impedance(filter_, frequencies)
+    vc1, vctrl, vtune = 0, 1, 2
+    return {"r1": (impedance[:, vtune, vc1] - impedance[:, vtune, vctrl]) / filter_.r1,
+            "r3": (impedance[:, vtune, vtune] - impedance[:, vtune, vctrl]) / filter_.r3}
+
+
+def noise_transfers(parameters, band, icp, ndiv, vtune, frequencies):
+    """Squared magnitudes that take each kind of loop noise to the ring's phase, at the given offsets.
+
+    reference: |H|^2 for phase noise at fb, times N^2 on the ring's phase. oscillator: |1 - H|^2 for phase
+    noise of the free ring. pump: (2 pi N / Icp)^2 |H|^2 for a current noise into vctrl. r1, r3: the
+    resistor's noise voltage through the filter and the ring's gain, (Kvco |T| / f)^2 |1 - H|^2.
+    """
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("frequencies must be finite and positive")
+    if np.any(frequencies > parameters.f_ref / 2):
+        raise ValueError("the sampled loop holds only up to half the reference frequency")
+    ratio = 2 * (DIVIDE_BASE + _code("ndiv", ndiv, NDIV_CODES))
+    closed = closed_loop(parameters, band, icp, ndiv, vtune, frequencies)
+    high_pass = np.abs(1 - closed) ** 2
+    current = sum(parameters.pump.currents(icp)) / 2
+    gain = parameters.ring.gain(band, vtune)
+    through = resistor_to_vtune(parameters.filter, frequencies)
+    found = {"reference": ratio ** 2 * np.abs(closed) ** 2, "oscillator": high_pass,
+             "pump": (2 * np.pi * ratio / current) ** 2 * np.abs(closed) ** 2}
+    for name, transfer in through.items():
+        found[name] = (gain * np.abs(transfer) / frequencies) ** 2 * high_pass
+    return found
