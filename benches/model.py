@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bowriq import cosim, measure, model, ngspice, pump, ring  # noqa: E402
+from bowriq import cosim, jitter, measure, model, ngspice, pump, ring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 400e6
@@ -350,10 +350,16 @@ def model_bench(where, loop):
         codes_found = found["codes"]
         loops[ratio] = model.bandwidth_and_peaking(chosen, codes_found["band"], codes_found["icp"], ratio // 2 - 6,
                                                    codes_found["vtune"])
+    seconds = {"ring_table": measured - began, "blocks": blocks_done - began, "logic": time.monotonic() - blocks_done}
+
+    # the loop bench reuses this function and has no row for jitter
+    noise = None
+    if not loop:
+        noise = jitter.estimate(where, chosen, runs[RATIO]["codes"], RATIO)
+        jitter.plot(where["folder"] / "phase_noise.png", noise)
     return {"ring": ring_model, "latency": latency, "pump": pump_model, "pump_found": pump_found,
-            "parameters": chosen, "runs": runs, "loops": loops, "fit": fit[0] if fit else None,
-            "seconds": {"ring_table": measured - began, "blocks": blocks_done - began,
-                        "logic": time.monotonic() - blocks_done}}
+            "parameters": chosen, "runs": runs, "loops": loops, "fit": fit[0] if fit else None, "jitter": noise,
+            "seconds": seconds}
 
 
 def print_model(result):
@@ -391,6 +397,8 @@ def print_model(result):
     print(f"icp_code_max = {max(found['codes']['icp'] for found in runs.values())}")
     print(f"vtune_lock_min_v = {min(found['codes']['vtune'] for found in runs.values()):.4f}")
     print(f"vtune_lock_max_v = {max(found['codes']['vtune'] for found in runs.values()):.4f}")
+    if result["jitter"] is not None:
+        jitter.report(result["jitter"])
     for name, seconds in result["seconds"].items():
         print(f"{name}_seconds = {seconds:.0f}")
 

@@ -31,7 +31,7 @@ HALF_EVERY = 5
 SLOT_CYCLES = 3
 GOLDEN = (math.sqrt(5) - 1) / 2
 START = 6e-9
-MAX_STEP = 1e-12
+MAX_STEP = 1.5e-12
 HARMONICS = 5
 HALVING_LIMIT = 0.1
 
@@ -229,7 +229,9 @@ def _basis(phases, harmonics):
 def isf(responses):
     """The fitted ISF of one node type from its kick responses, with its rms, DC term and linearity.
 
-    Halving error: the largest distance of a half kick's h from the full kicks' fit, over the ISF's rms.
+    Halving error: how far the half kicks' h, scaled onto the full kicks' fit by least squares, is from 1.
+    The scale averages the simulator's edge noise over the half kicks, where a point-by-point distance
+    would mostly show the fit's own error on the sharp parts of the ISF.
     """
     full = [(phase, value) for phase, value, weight in responses if abs(weight) == 1.0]
     if len(full) < 2 * HARMONICS + 2:
@@ -244,7 +246,8 @@ def isf(responses):
     halves = np.array([(phase, value) for phase, value, weight in responses if abs(weight) == 0.5])
     if not len(halves):
         raise SimulationError("no half kick to check linearity against")
-    error = float(np.max(np.abs(halves[:, 1] - fourier_value(coefficients, halves[:, 0]))) / rms)
+    expected = fourier_value(coefficients, halves[:, 0])
+    error = abs(float(np.dot(halves[:, 1], expected) / np.dot(expected, expected)) - 1)
     residual = float(np.sqrt(np.mean((values - fourier_value(coefficients, phases)) ** 2)) / rms)
     return {"coefficients": coefficients, "rms": rms, "dc": float(coefficients[0]), "halving_error": error,
             "fit_residual": residual, "points": np.array(responses)}
@@ -286,7 +289,7 @@ def ring_decks(where, band, vtune, frequency):
     last = kicks[-1][0] + (AFTER[1] + 0.5) * period
     stop = last + VBN_WAIT
     plan = ring.Plan([(band, vtune)], estimate=lambda *_: frequency, first=stop)
-    base = ring.deck(where, plan, RECORDED, step=MAX_STEP)
+    base = ring.deck(where, plan, RECORDED[1:], step=MAX_STEP)
     anchor = ".ic v(ck)="
     if base.count(anchor) != 1:
         raise SimulationError("the ring deck has no single .ic line to place the kicks before")
@@ -335,6 +338,9 @@ def ring_sensitivity(where, band, vtune, frequency):
         own = [kick for kick in kicks if kick[2] == index]
         found[name] = isf(kick_responses(edges, lead, rises_kicked, own, KICK_CHARGE, period))
         found[name]["kicks"] = len(own)
+        if found[name]["halving_error"] > HALVING_LIMIT:
+            raise SimulationError(f"ISF of the {name} node: half kicks moved the phase "
+                                  f"{100 * found[name]['halving_error']:.1f}% off half the full kicks' shift")
 
     # ring gain to vbn_ring over the last part of the step
     read = (last + VBN_WAIT - VBN_READ, plan.stop)
@@ -501,7 +507,7 @@ def combine(parameters, codes, ratio, sensitivity, stage, bias, pump_on, duty, t
     seconds = {name: jitter(integrate(offsets, spectrum), carrier) for name, spectrum in spectra.items()}
     total = math.sqrt(sum(value ** 2 for value in seconds.values()))
     return {"offsets": offsets, "spectra": spectra, "seconds": seconds, "total": total, "averages": averages,
-            "pump_split": (white, flicker)}
+            "pump_split": (white, flicker), "carrier": carrier}
 
 
 def estimate(where, parameters, codes, ratio):
@@ -576,7 +582,7 @@ def plot(path, found):
         axes.semilogx(offsets, 10 * np.log10(found["spectra"][name] / 2 + 1e-30), linewidth=1, label=name)
     total = sum(found["spectra"].values())
     axes.semilogx(offsets, 10 * np.log10(total / 2), "k", linewidth=1.6, label="total")
-    axes.set_xlabel("offset from 6.4 GHz (Hz)")
+    axes.set_xlabel(f"offset from {found['carrier'] / 1e9:g} GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(bottom=max(10 * np.log10(np.min(total) / 2) - 40, -200))
     axes.grid(True, which="both", alpha=0.3)
