@@ -1,10 +1,4 @@
-"""Random jitter of the locked loop, estimated from the ring's impulse sensitivity and simulated device noise.
-
-ngspice's devices are silent in a transient, so no run here shows random jitter. Charge kicks in one ring
-transient give the impulse sensitivity function (ISF) of each node type, .noise at bias points through the
-cycle gives the noise current into those nodes, and .noise of the bias and the pump gives theirs. Each source
-then goes through its transfer in the model's closed loop and is integrated over the offset band.
-"""
+"""Random jitter of the locked loop, estimated from the ring's impulse sensitivity and simulated device noise."""
 
 import math
 import resource
@@ -23,6 +17,8 @@ GRID_POINTS = 401
 BOLTZMANN = 1.380649e-23
 
 # Kicks
+# 2 fC moves the phase by up to 0.03 rad, about 1% of a ring node's swing charge. At tt the half kicks'
+# shift came within 1.5% (output) and 1.3% (tail) of half the full kicks'.
 KICK_CHARGE = 2e-15
 KICK_RISE = 1e-12
 KICK_FLAT = 1e-12
@@ -495,6 +491,8 @@ def combine(parameters, codes, ratio, sensitivity, stage, bias, pump_on, duty, t
     bias_at = interpolate(*bias, offsets)
     spectra["ring_bias"] = sensitivity["gain_vbn"] ** 2 * bias_at / offsets ** 2 * transfers["oscillator"]
 
+    # The pump reaches vctrl only during the reset pulse: white noise scales with the duty, and noise
+    # slow against the reference rate with its square.
     white, flicker = split_noise(*pump_on)
     spectra["pump"] = (duty * white + duty ** 2 * flicker / offsets) * transfers["pump"]
 

@@ -198,3 +198,21 @@ def test_noise_transfers_of_the_loop():
     assert found["oscillator"][1] == pytest.approx(1, abs=0.05)
     with pytest.raises(ValueError):
         model.noise_transfers(chosen, band, icp, ndiv, vtune, [300e6])
+
+
+@pytest.mark.parametrize("rows", [
+    "1e3 1e-20\n1e6 -1e-22\n1e9 1e-22\n",
+    "1e3 1e-20\n1e6 nan\n1e9 1e-22\n",
+    "1e3 1e-20\n1e6 1e-22\n",
+    "1e3 1e-20\n1e6\n1e9 1e-22\n",
+])
+def test_noise_file_that_is_negative_nan_short_or_garbled_fails(tmp_path, rows):
+    path = tmp_path / "noise.txt"
+    path.write_text(rows)
+    with pytest.raises(SimulationError):
+        jitter.read_noise(path, "test")
+
+
+def test_noise_file_missing_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        jitter.read_noise(tmp_path / "absent.txt", "test")
