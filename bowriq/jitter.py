@@ -462,9 +462,12 @@ def pump_noise(where, icp, vctrl):
                                    "pump_locked_op", where["temp"])
     if "vbp_up" not in locked:
         raise SimulationError("the pump's locked operating point has no vbp_up")
-    text = circuit({"up": True, "upb": False, "dn": True, "dnb": False})
-    text += f"Vhold_vbp vbp_up 0 {locked['vbp_up']:.6g}\n"
-    text += ngspice.nodeset({node: volts for node, volts in locked.items() if node != "vbp_up"})
+    # At -40 C the on state's own Newton solve failed from the locked state's voltages, so it gets an
+    # operating point of its own by the temperature sweep.
+    conducting = circuit({"up": True, "upb": False, "dn": True, "dnb": False})
+    conducting += f"Vhold_vbp vbp_up 0 {locked['vbp_up']:.6g}\n"
+    start = ngspice.settled_nodes(conducting, folder, "pump_on_op", where["temp"])
+    text = conducting + ngspice.nodeset({node: volts for node, volts in start.items() if node != "vbp_up"})
     text += f".control\nset sqrnoise\nnoise v(vctrl,vctrl_hold) vdd dec 10 {NOISE_LOW:g} {NOISE_HIGH:g}\n"
     text += "wrdata pump_noise.txt noise1.onoise_spectrum\n.endc\n.end\n"
     ngspice.run(text, folder, "pump_noise", minutes=10)
