@@ -116,6 +116,9 @@ def main():
     for crossing in arguments.crossing:
         for bench in arguments.bench:
             found = run_one(crossing, bench)
+            # other crossings may have been written meanwhile by a second process
+            results = json.loads(RESULTS.read_text()) if RESULTS.exists() else {}
+            results.pop("generated_by", None)
             results.setdefault(crossing, {})[bench] = found
             RESULTS.write_text(json.dumps({"generated_by": "benches/crossings.py", **results}, indent=1) + "\n")
             render(results)
