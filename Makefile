@@ -25,7 +25,7 @@ signoff: setup
 	cat signoff/pending
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-loop model ring pfd pump quad: setup
+loop model ring pfd: setup
 	$(RUN) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # pll_ctrl: Verilator and yosys lint, then the cocotb bench against the loop model
@@ -34,6 +34,11 @@ lint:
 
 logic: setup
 	$(RUN) python benches/logic.py
+
+# The mismatch benches are not in the whole run yet: they run from a copy of the configuration
+pump quad: setup
+	cat $(CONFIG) benches/mismatch.toml > build/mismatch.toml
+	$(RUN) signoff sim build/mismatch.toml $@ --corner $(CORNER)
 
 # Each block's shortest bench at the crossings of the ranges, outside CI (hours): results in doc/crossings.rst
 crossings: setup

@@ -364,12 +364,42 @@ four cycles less one time step, and the measurement, which counts whole cycles, 
 now starts an eighth of a cycle early; power is still taken over the window alone. The figures of those
 three runs come from their saved decks and logs, read again by the fixed bench.
 
-**Transistor run drifts where the fit is 0.05% off.** The transistor run starts from the model's lock
-voltage, and the ring on transistors differs from the fit by -0.016% (tt) to -0.093% (ff, doubled
-wires), 0.4 to 2.3 ps a cycle of drift before the slow loop corrects it. Where the drift passes about
-1 ps a cycle no four cycles stay within 3 ps and neither spur nor power is measured (ff, and ss and ff
-with doubled wires). A start corrected by the first run's own ring period, or a window judged on the
-phase error's steadiness, is the next thing to try.
+**Transistor run drifts where the fit is 0.05% off.** The transistor run started from the model's lock
+voltage, and the ring of the whole pll differs from the fit of the ring alone by -0.016% (tt) to -0.093%
+(ff, doubled wires), 0.4 to 2.3 ps a cycle of drift before the slow loop corrects it. Where the drift
+passed about 1 ps a cycle no four cycles stayed within 3 ps and neither spur nor power was measured (ff,
+and ss and ff with doubled wires, full run of dca4a49). The first fb run now also records the ring, and
+the filter's three nodes start shifted by the frequency error over Kvco (0.80 mV at ff, 1.07 mV at ff
+with doubled wires, loop bench of 92fd797 at ff by hand). Shifting the start moves the ring's phase at
+release by up to 10 ps, which put the first fb edge 9.8 ps early at ff with doubled wires when the edge
+was only scaled, so a second fb run from the shifted start places the reference edges.
+
+**Static phase error against the spur window.** The spur window asked for four cycles within 3 ps of zero.
+The transistor loop holds a static phase error of its own (the settling run's mean over its last 20
+cycles was 5.6, -7.8 and -7.3 ps at tt, ss and ff in the full run of dca4a49), so a run started on zero
+error moves towards it and a window within 3 ps of zero need not exist. The reference edges now lead the
+fb edges by the model's own static phase error at lock, and a window is four whole cycles in which the
+phase error moves by 2 ps or less.
+
+**Pump amplifier loop rings with mismatch.** The pump bench's first runs (30 seeds, 63ca764 by hand at every
+corner and both wire scales) found the UP-current loop through EA2 oscillating at about 8.5 MHz, up to
+250 mV peak to peak on the dump node, for two seeds at tt and six at ff at icp 16 and 31; a 1 ns step
+limit gives the same growing oscillation. That mode is the one that the dump capacitor and the sense
+resistor add to EA2's loop (see "Long pulses starved by the dump node"), and a threshold offset moves
+the loop's gain enough to leave it without margin. Without mismatch the pump is also -1.5% off at the
+range's ends (icp 31 at 0.5 V at tt, icp 0 at 0.5 V at ss with doubled wires), and at ss, where no seed
+oscillates, EA2's sense error is the largest piece (1.38% at 3 sigma at icp 0, 0.5 V). Mismatch reads
+25.9% at tt, 3.0% at ss and 31.8% at ff. EA2's compensation and the systematic error at the range's
+ends are still to be redesigned.
+
+**Ring bias noise sets the jitter.** The first jitter estimate (model bench of 650cbac at ss by hand, schematic) gives 20.9 ps at
+ss against 4 ps, and 99% of it is the white noise of the beta multiplier's core loop on vbn_ring (about
+30 nV/sqrt(Hz) from 1 to 30 MHz, mostly from ``Nmp2`` and ``Rs`` by ngspice's own breakdown). It reaches
+every tail through the 20 to 1 mirror, filtered only by ``Crg`` (2 pF, a corner near 150 MHz), and the
+ring's gain to vbn_ring is about 12 times Kvco. The ring's own noise (1.8 to 2.2 ps) and the pump and
+filter (0.9 to 1.0 ps) are close to their budgets. A low-pass on vbn_ring with a corner near 100 kHz
+would bring the bias term under 1 ps (estimate from the tt data), at the cost of a slower bias start,
+which the ring and loop benches' start times would then have to follow. It is still to be built.
 
 **Cost of the settling run.** The settling run takes 558 to 700 time steps a reference cycle, about 15 to
 20 s a cycle at tt. Half of the steps follow each reference edge through the PFD's sampling chains.
