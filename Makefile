@@ -44,10 +44,11 @@ pump quad: setup
 crossings: setup
 	$(RUN) python benches/crossings.py
 
-# Copy the typical corner's plots into the documentation
+# Copy the plots of the last full run into the documentation
 plots:
 	cp build/signoff/bowriq/spec/ring/tt/ring_tuning.png doc/img/ring_tuning.png
 	cp build/signoff/bowriq/spec/loop/tt/lock_transient.png doc/img/lock_transient.png
+	cp build/signoff/bowriq/spec/model/ss/phase_noise.png doc/img/phase_noise_ss.png
 
 clean:
 	rm -rf build

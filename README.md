@@ -143,8 +143,10 @@ Two commands do all the set-up (a Python virtual environment under `build/`) and
 | `make test` | The tests: pytest on the measurement code and the model, then `signoff run signoff/bowriq.toml` whole |
 
 `make model`, `make ring` and `make pfd` run one bench at tt (`CORNER=ss` picks another corner),
-`make logic` runs the cocotb bench of pll_ctrl, `make lint` lints the RTL, and `make plots` copies the
-typical corner's plots from the last full run into `doc/img/`.
+`make pump` and `make quad` run the mismatch benches, which are not in the whole run yet, from a copy of
+the configuration, `make crossings` runs each block's shortest bench at the crossings of the ranges
+(hours, outside CI, results in `doc/crossings.rst`), `make logic` runs the cocotb bench of pll_ctrl,
+`make lint` lints the RTL, and `make plots` copies the plots of the last full run into `doc/img/`.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice,
 the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, yosys and Python 3. `signoff run` ends with
@@ -157,9 +159,17 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 |---|---|---|
 | ring | The ring loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and points around 6.4 GHz, 84 points in one settled transient | ring range, overlap, tap reach, gain ratio |
 | pfd | The PFD through kit inverters at nine phase errors, both signs | reset pulse, near decisions |
-| model | Measures the ring (three taps a band), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop | trim codes, lock point, bandwidth, peaking, lock time, lock phase error |
-| loop | The model bench, then at N = 16: the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model |
+| model | Measures the ring (three taps a band), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter |
+| loop | The model bench's blocks and the logic at N = 16, then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model |
 | logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures |
+| pump | bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, 30 threshold-mismatch seeds; not in the whole run yet (`make pump`) | pump mismatch, Icp times R1 |
+| quad | The ring at about 6.4 GHz, div2 with divn and the three dummies, four clkbuf into 20 fF, 20 threshold-mismatch seeds; not in the whole run yet (`make quad`) | quadrature error, duty |
+
+Mismatch is a random threshold shift (`delvtrand`) on every FinFET of the IP, with a sigma of 10 mV for a
+single fin and 10 mV over the square root of the fin count otherwise, drawn by ngspice from the bench's
+fixed seeds (ASAP7 has no mismatch models). The jitter figures are estimates from simulated
+sensitivities and device noise: ngspice's devices are silent in a transient, so no transient's jitter
+is reported as random jitter.
 
 ## Register map of pll_ctrl
 
@@ -184,8 +194,8 @@ APB, 16-bit data, 4-bit word address, no wait states.
 |---|---|
 | `spice/` | One subcircuit a file: bias, vpreset, pfd, cp, cp_amp, lf, ring_stage, ring_bank, div2, divn, divn_load, clkbuf, and the levels ring and pll |
 | `rtl/` | pll_ctrl in SystemVerilog: sequencer, feedback counter, lock detect, APB registers |
-| `benches/` | Command benches run by signoff at each corner: ring, pfd, model (and loop as its second form), logic |
-| `bowriq/` | The edge-by-edge loop model, the ring sweep, the pump measurement, measurement code (edges, phase error, spur, quadrature), the cocotb link and the ngspice runner |
+| `benches/` | Command benches run by signoff at each corner: ring, pfd, model (and loop as its second form), logic; the mismatch benches pump and quad with their configuration entries; the crossings script |
+| `bowriq/` | The edge-by-edge loop model, the ring sweep, the pump measurement, the jitter estimate, threshold mismatch, measurement code (edges, phase error, spur, quadrature), the cocotb link and the ngspice runner |
 | `tests/` | pytest on the measurement code and the model; cocotb tests of pll_ctrl in `tests/logic/`; inputs the project writes are in `tests/cases/` |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `doc/` | The design review table, design notes, attempts at missed rows, and plots |
