@@ -272,11 +272,13 @@ def record(path, plan, nodes=(), name="ring"):
 def simulate(where, plan, nodes=(), name="ring"):
     folder = where["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
+    # The loop bench's table at ff took 25 minutes at half the step beside three other benches (loop bench
+    # of 92fd797 by hand), and ran past 30 minutes under the whole sign-off's load (run of e1bf026).
     try:
-        run(deck(where, plan, nodes), folder, "ring", minutes=30)
+        run(deck(where, plan, nodes), folder, "ring", minutes=60)
     except SimulationError:
         # trap can stall on an edge at ff, and half the step gets it through
-        run(deck(where, plan, nodes, plan.step / 2), folder, "ring", minutes=30)
+        run(deck(where, plan, nodes, plan.step / 2), folder, "ring", minutes=60)
     return record(folder / "ring.txt", plan, nodes, name)
 
 

@@ -113,6 +113,40 @@ The model's agreement (`agreement_pct`) is the largest difference between the mo
 the settling run's, from the reference step on, as a share of the settling run's largest phase error
 over the same cycles.
 
+### Pump bench, by hand (schematic, 30 mismatch seeds)
+
+Not in the whole run yet, for its cost. Run through `signoff sim` at each corner and both wire scales
+(bench of 63ca764, which `make pump` runs); the wire_scale 1 runs at tt and ff were made with
+`python3 benches/pump.py` in the environment that `signoff sim` had set. The pump misses its row (design
+notes, "Pump amplifier loop rings with mismatch").
+
+| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
+|---|---|---|---|---|---|---|
+| Mismatch, worst seed or mean plus 3 sigma, % (row: at most 2) | 25.89 | 2.99 | 31.75 | 26.20 | 3.57 | 27.17 |
+| Worst point | icp 31, 0.3 V | icp 0, 0.5 V | icp 31, 0.4 V | icp 31, 0.3 V | icp 0, 0.5 V | icp 31, 0.4 V |
+| Without mismatch, worst point, % | -0.56 | -1.09 | -0.97 | -0.67 | -1.57 | -1.06 |
+| Points where the amplifiers had not settled | 20 | 4 | 36 | 19 | 4 | 35 |
+| Icp times R1 at icp 16, V | 0.1549 | 0.1504 | 0.1620 | 0.1551 | 0.1509 | 0.1621 |
+| Run time, s (CPU s) | 605 (1,160) | 706 (1,344) | 1,082 (2,115) | 906 (1,735) | 714 (1,407) | 887 (1,743) |
+
+The pieces at the worst point, three sigma in %: sources 0.99, EA1 0.02 and EA2 0.13 at tt; 0.95, 0.24 and
+1.38 at ss; 0.60, 0.08 and 0.23 at ff. Icp times R1 moves -2.9% at ss and +4.6% at ff against tt.
+
+### Quad bench, by hand (schematic, 20 mismatch seeds)
+
+Not in the whole run yet, for its cost. Run through `signoff sim` at each corner, both wire scales at
+once (bench of 87dc292 at tt, 2619e30 at ss and 94c8e2a at ff, which differ in how the static codes are
+driven and in the retries at ff; `make quad` runs the last). Every row is met by hand. The bench holds
+vtune where the run without mismatch gives 6.4 GHz, and the bias's own mismatch moves the ring to 4.4 to
+7.7 GHz at tt, so most seeds are judged away from 3.2 GHz.
+
+| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
+|---|---|---|---|---|---|---|
+| Quadrature error, worst seed, degrees (row: at most 3) | 1.144 | 1.55 | 0.955 | 1.392 | 1.9 | 1.118 |
+| Lowest duty, % (row: at least 48) | 49.74 | 48.98 | 49.83 | 49.82 | 48.83 | 49.94 |
+| Highest duty, % (row: at most 52) | 50.42 | 49.90 | 50.47 | 50.65 | 50.03 | 50.70 |
+| Run time, s (CPU s) | 812 (795) | 485 (475) | 960 (953) | 762 (745) | 459 (453) | 993 (986) |
+
 ### Logic bench
 
 pll_ctrl lints clean under Verilator and yosys, and its cocotb cases against the model gave
