@@ -355,7 +355,9 @@ and 207 from 12 mV at ss. The settling run now ends 20 cycles past the model's s
 ss and 118 at ff, and the lock error was 6.75, 8.86 and 10.17 ps. At ff the transistor loop settles a
 little slower than the model and misses the row by 0.17 ps at the run's end. A tap prediction through
 the counts at taps 0, 7 and 15, or a finer preset, would shorten every settling run and is still to be
-built. The attempts at the lock row are recorded in ``doc/attempts/``.
+built. The attempts at the lock row are recorded in ``doc/attempts/``. At ff the transistor loop's phase
+error was still falling as exp(-n / 31) at cycle 118, and the same run held 6.52 ps from cycle 111, so
+the settling run now lasts at least 130 cycles, which costs no wall time beside the tt and ss runs.
 
 **Spur window one sample short.** With the transistor run on lock, the loop bench found its first spur
 window in the full run of dca4a49 and stopped at tt, ss and tt with doubled wires: the record handed to
