@@ -21,7 +21,8 @@ the UP-DN difference that the first supplies between pulses.
 
 Unless a section says otherwise, every figure below comes from the full `signoff run
 signoff/bowriq.toml` on a clean clone of commit e1bf026 (2026-12-21), run through `.ci/run` on this
-machine's eight cores. That run is not a clean timing: in its first 35 minutes the machine also ran two
+machine's eight cores: 110 minutes of wall time and 706 CPU minutes, ending SIGNOFF FAIL for the two
+time-outs below. That run is not a clean timing: in its first 35 minutes the machine also ran two
 loop-bench replays, three crossing runs and a helper's quad runs, and under that load the loop bench's
 ring table at ff ran past its 30-minute limit in both wire scales, so the loop bench gave no figures
 at ff (the limit is 60 minutes from 6d136d9). The ff loop figures below come from the loop bench of
