@@ -185,7 +185,7 @@ faults and the datasheet). Open now:
   are not in the whole run, whose time they would take past 100 minutes; the quad rows are met by hand;
 - the logic flow's slack and violations, whose bench is not written.
 
-The crossings run so far (`doc/crossings.rst`) found the ring stopping at ss and -40 C, the ring's range
+The crossings run so far (`doc/crossings.rst`) found the ring stopping at ss and -40 C and at ff with passives at 1.2, the ring's range
 moving past its rows with the passives crossed at tt, and the PFD's reset pulse at 64.5 ps at ff with
 passives at 1.2; these are listed in `signoff/pending` under corner_crossings.
 
