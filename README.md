@@ -186,7 +186,7 @@ faults and the datasheet). Open now:
 - the logic flow's slack and violations, whose bench is not written.
 
 The crossings run so far (`doc/crossings.rst`) found the ring stopping at ss and -40 C and at ff with passives at 1.2, the ring's range
-moving past its rows with the passives crossed at tt, and the PFD's reset pulse at 64.5 ps at ff with
+moving past its rows with the passives crossed at tt and ss, and the PFD's reset pulse at 64.5 ps at ff with
 passives at 1.2; these are listed in `signoff/pending` under corner_crossings.
 
 Plots: `doc/img/ring_tuning.png` (the 16 tuning curves at tt, full run of dca4a49),
