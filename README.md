@@ -100,7 +100,9 @@ spur with the ss Kvco of the full run of dca4a49, 3.25 GHz/V), and its settling-
 the full run of dca4a49, whose settling deck is the same. The ff columns come from the loop bench of
 92fd797 at ff by hand (codes, fit, preset, settling run to 118 cycles) and, for the transistor run,
 from that run's saved decks read again by the benches of 6f3ee6e (wire2x, with six cycles after the
-step) and 6d136d9 (wire_scale 1), with the transistor runs made again in ngspice.
+step) and 6d136d9 (wire_scale 1), with the transistor runs made again in ngspice. The wire_scale 1
+replay stopped after its transistor run on a settling record cut short by the replay itself, so its
+transistor-run figures are read from its saved record (spur with the fit's Kvco of 6.28 GHz/V).
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
@@ -112,14 +114,14 @@ step) and 6d136d9 (wire_scale 1), with the transistor runs made again in ngspice
 | Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.75 | 8.86 | 10.17 at 118 cycles; 6.52 over cycles 111 to 130 of that run | not run | not run | not run |
 | Model against the settling run, % (row: at most 20) | 10.29 | 15.03 | 12.37 | not run | not run | not run |
 | Transistor run: filter start shift from the first fb run, mV | 0.257 | not printed | 0.798 | -0.194 | -0.966 | 1.070 |
-| Transistor run: model's static phase error, ps | 1.963 | not printed | FF1STATIC | 2.163 | 1.791 | 2.009 |
-| Transistor run: ring against the fit, % (row: within 0.2) | -0.017 | not printed | FF1FIT | 0.007 | 0.048 | -0.091 |
-| Transistor run: phase error before the step, ps (row: at most 10) | 1.88 | 1.66 | FF1LOCKED | 2.12 | 1.77 | 1.94 |
-| Transistor run: ring cycles between feedback edges (rows: 16) | 16 | not printed | FF1COUNT | 16 | 16 | 16 |
-| Transistor run: correction of a 25 ps step right (row: 1) | 1 | error -24.1 to -20.6 ps | FF1CORR | 1 | 1 | 1 |
-| Reference spur, dBc (row: at most -35) | -93.80 | -89.6 | FF1SPUR | -87.94 | -83.75 | -91.00 |
-| Supply power over the same window, mW (row: at most 20, at tt) | 2.942 | not printed | FF1POWER | 2.990 | 2.878 | 3.520 |
-| Cost of the whole transistor deck, ms a time step | 79.7 | not printed | FF1MS | 71.8 | 71.6 | 70.2 |
+| Transistor run: model's static phase error, ps | 1.963 | not printed | not printed | 2.163 | 1.791 | 2.009 |
+| Transistor run: ring against the fit, % (row: within 0.2) | -0.017 | not printed | not printed | 0.007 | 0.048 | -0.091 |
+| Transistor run: phase error before the step, ps (row: at most 10) | 1.88 | 1.66 | 1.60 | 2.12 | 1.77 | 1.94 |
+| Transistor run: ring cycles between feedback edges (rows: 16) | 16 | not printed | 16 | 16 | 16 | 16 |
+| Transistor run: correction of a 25 ps step right (row: 1) | 1 | error -24.1 to -20.6 ps | error -24.5 to -18.3 ps, vtune -0.93 mV | 1 | 1 | 1 |
+| Reference spur, dBc (row: at most -35) | -93.80 | -89.6 | -93.7 | -87.94 | -83.75 | -91.00 |
+| Supply power over the same window, mW (row: at most 20, at tt) | 2.942 | not printed | 3.47 | 2.990 | 2.878 | 3.520 |
+| Cost of the whole transistor deck, ms a time step | 79.7 | not printed | not printed | 71.8 | 71.6 | 70.2 |
 | Run time, s | 6,548 | stopped at 6,551 | 5,924 (bench of 92fd797 by hand) | 5,306 | 4,373 | 4,843 (bench of 92fd797 by hand) |
 
 The rows of the loop bench are judged at wire_scale 1, except the spur's wire2x row. Spur and power are
