@@ -630,8 +630,8 @@ def transistor_run(where, cal, settled, locked_phase):
     fit_error = 100 * (ring_frequency / fitted - 1)
 
     # spur and power over the last run of whole locked cycles before the step
-    # The loop holds a static phase error of its own (about -7 ps at ff), so a window is judged by how far
-    # the phase error moves within it, not by its distance from zero.
+    # The loop holds a static phase error of its own (about 2 ps in the model), so a window is judged by how
+    # far the phase error moves within it, not by its distance from zero.
     window = None
     for last in range(LOCKED_CYCLES - 1, WINDOW_CYCLES - 1, -1):
         held = error[last - WINDOW_CYCLES:last + 1]

@@ -377,8 +377,9 @@ release by up to 10 ps, which put the first fb edge 9.8 ps early at ff with doub
 was only scaled, so a second fb run from the shifted start places the reference edges.
 
 **Static phase error against the spur window.** The spur window asked for four cycles within 3 ps of zero.
-The transistor loop holds a static phase error of its own (the settling run's mean over its last 20
-cycles was 5.6, -7.8 and -7.3 ps at tt, ss and ff in the full run of dca4a49), so a run started on zero
+The loop holds a static phase error of its own (about 2 ps in the model at every corner; the settling
+runs' means over their last 20 cycles, 5.6, -7.8 and -7.3 ps at tt, ss and ff in the full run of
+dca4a49, still hold some of the settling tail, which at ff was still falling), so a run started on zero
 error moves towards it and a window within 3 ps of zero need not exist. The reference edges now lead the
 fb edges by the model's own static phase error at lock, and a window is four whole cycles in which the
 phase error moves by 2 ps or less.
