@@ -247,12 +247,17 @@ def operating_point(where, cal, tap, preset, filter_volts, name):
 # Blocks at this corner
 
 def ring_table(where):
-    """Every band at the taps that the logic counts at and between them, on the settled ring."""
+    """Every band at the taps that the logic counts at and between them, on the settled ring.
+
+    Each tap is a sweep of its own through the bands, the three side by side. In one sweep the ring waited
+    out a 0.15 V vtune step twice in every band, and the table took 168 ns of ring time at tt (full run of
+    e1bf026); three sweeps of the bands alone take 146 ns in all and 50 ns each."""
     volts = [round(tap_volts(tap, where["vdd"]), 5) for tap in TABLE_TAPS]
     estimate = ring.estimator(where, volts[0], volts[-1])
-    found = ring.sweep(where, ring.gray_order({band: volts for band in range(BANDS)}), estimate=estimate,
-                       name="table")
-    return model.Ring({band: (volts, [found.frequency(band, level) for level in volts]) for band in range(BANDS)})
+    found = together(*((ring.sweep, where, ring.gray_order({band: [level] for band in range(BANDS)}), (), estimate,
+                        f"table_tap{tap}") for tap, level in zip(TABLE_TAPS, volts)))
+    return model.Ring({band: (volts, [sweep.frequency(band, level) for sweep, level in zip(found, volts)])
+                       for band in range(BANDS)})
 
 
 def divider_latency(where, band, tap):
