@@ -1,4 +1,5 @@
-"""Ring bench: tuning curves of the 16 bands, reach at the end taps, band overlap, gain and power."""
+"""Ring bench: tuning curves of the 16 bands, reach at the end taps, band overlap, gain and power; with
+doubled wire loads, the reach and overlap alone."""
 
 import sys
 import time
@@ -29,6 +30,15 @@ def schedule(vdd):
     return ring.gray_order({band: levels(band, vdd) for band in range(BANDS)})
 
 
+def reach_schedule():
+    """Every band at 0.2 V in Gray order, then at 0.5 V on the way back: the points that the reach and
+    overlap rows read, for the run with doubled wire loads. One 0.3 V step instead of sixteen bands'
+    sweeps takes 40% less ring time."""
+    low = ring.gray_order({band: [GRID[0]] for band in range(BANDS)})
+    high = ring.gray_order({band: [GRID[-1]] for band in range(BANDS)})
+    return low + high[::-1]
+
+
 def tap_value(result, band, vtune, vdd):
     """Frequency at a tap. The end bands simulate their taps. The others take the line through the
     nearest two simulated levels, which runs 0.01 V (ss) or 0.025 V (ff) past the grid."""
@@ -41,11 +51,11 @@ def tap_value(result, band, vtune, vdd):
     return f_low + (vtune - low) * (f_high - f_low) / (high - low)
 
 
-def figures(result, vdd):
+def reach(result):
+    """Reach at 0.2 and 0.5 V, the least overlap of neighbouring bands, the run's own checks."""
     at = result.frequency
-    low_tap, high_tap = taps(vdd)
-    low = np.array([at(band, 0.2) for band in range(BANDS)])
-    high = np.array([at(band, 0.5) for band in range(BANDS)])
+    low = np.array([at(band, GRID[0]) for band in range(BANDS)])
+    high = np.array([at(band, GRID[-1]) for band in range(BANDS)])
     span = high - low
     if np.any(span <= 0):
         raise SimulationError("a band does not rise with vtune")
@@ -53,6 +63,17 @@ def figures(result, vdd):
     out = {"fmin_ghz": low[0] / 1e9, "fmax_ghz": high[-1] / 1e9}
     shared = np.minimum(high[1:], high[:-1]) - np.maximum(low[1:], low[:-1])
     out["overlap_pct"] = 100 * np.min(shared / np.minimum(span[1:], span[:-1]))
+    out["tuning_min_pct"] = 100 * np.min(span / (0.5 * (high + low)))
+    out["settle_residual_pct"] = 100 * result.residual
+    ratios = np.array([point.ratio for point in result.points])
+    out["div2_wrong_points"] = int(np.count_nonzero(~(np.abs(ratios - 2) < 0.01)))
+    return out
+
+
+def figures(result, vdd):
+    at = result.frequency
+    low_tap, high_tap = taps(vdd)
+    out = reach(result)
     out["band0_tap0_ghz"] = at(0, low_tap) / 1e9
     out["band15_tap15_ghz"] = at(BANDS - 1, high_tap) / 1e9
 
@@ -63,7 +84,6 @@ def figures(result, vdd):
         for left, right in ((0.25, 0.35), (0.35, 0.45)):
             ratios.append((at(band, right) - at(band, left)) / (right - left) / secant)
     out["gain_ratio_min"], out["gain_ratio_max"] = min(ratios), max(ratios)
-    out["tuning_min_pct"] = 100 * np.min(span / (0.5 * (high + low)))
 
     # kvco on the simulated segment that holds 6.4 GHz, in the band nearest to it at 0.35 V
     band = int(np.argmin([abs(at(b, 0.35) - TARGET) for b in range(BANDS)]))
@@ -82,10 +102,6 @@ def figures(result, vdd):
     p_left, p_right = result.find(band, left).power, result.find(band, right).power
     out["ring_power_mw"] = (p_left + share * (p_right - p_left)) * 1e3
 
-    # checks on the run itself
-    out["settle_residual_pct"] = 100 * result.residual
-    ratios = np.array([point.ratio for point in result.points])
-    out["div2_wrong_points"] = int(np.count_nonzero(~(np.abs(ratios - 2) < 0.01)))
     return out
 
 
@@ -97,7 +113,7 @@ def plot(result, vdd, path):
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     colours = plt.cm.viridis(np.linspace(0, 0.9, BANDS))
     for band in range(BANDS):
-        steps = levels(band, vdd)
+        steps = sorted(point.vtune for point in result.points if point.band == band)
         axes.plot(steps, [result.frequency(band, level) / 1e9 for level in steps], color=colours[band], marker=".",
                   label=str(band) if band in (0, 5, 10, 15) else None)
     axes.set_xlabel("vtune (V)")
@@ -113,8 +129,16 @@ def plot(result, vdd, path):
 def main():
     began = time.monotonic()
     where = corner()
-    result = ring.sweep(where, schedule(where["vdd"]), estimate=ring.estimator(where, min(levels(0, where["vdd"])), max(levels(0, where["vdd"]))))
-    out = figures(result, where["vdd"])
+    estimate = ring.estimator(where, min(levels(0, where["vdd"])), max(levels(0, where["vdd"])))
+    if where["wire_scale"] == 1:
+        result = ring.sweep(where, schedule(where["vdd"]), estimate=estimate)
+        out = figures(result, where["vdd"])
+    else:
+        # Only the reach and overlap rows hold with doubled wire loads.
+        print("form: at wire_scale 2 every band runs at 0.2 and 0.5 V alone, the points of the reach and "
+              "overlap rows; the end taps, gain, Kvco and power are measured at wire_scale 1")
+        result = ring.sweep(where, reach_schedule(), estimate=estimate)
+        out = reach(result)
 
     plot(result, where["vdd"], where["folder"] / "ring_tuning.png")
     with open(where["folder"] / "ring_tuning.txt", "w") as table:

@@ -28,10 +28,12 @@ POINTS_A_CYCLE = 40
 SLOWEST = 3e9
 FASTEST = 10e9
 
-# The ring starts from rest with vbn_ring kicked by the tails' overlap capacitance, 2 to 5% off in
-# frequency, and the bias relaxes it with a time constant of 2.2 ns at ff, 4 ns at tt and 5.3 ns at ss.
-# The first segment is long enough for ss to come within 0.05%.
-FIRST = 20e-9
+# The ring starts from rest with vbn_ring kicked by the tails' overlap capacitance. With the stiffer tail
+# bias it starts under 1% fast and comes within 0.01% by 5 ns at ff, 8 ns at tt and 9 ns at ss (first
+# segments of the ring bench in the full run of e1bf026), where the slower bias before it took 20 ns.
+# TAU, which sizes the waits after large vtune steps and the bound on what is left, stays at that slower
+# bias's 5.5 ns, so the bound overstates the drift.
+FIRST = 14e-9
 TAU = 5.5e-9
 
 ROUGH_FIRST = 2e-9

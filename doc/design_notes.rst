@@ -305,8 +305,20 @@ two off devices, about a femtoamp at -40 C. Every such node is tied to a rail th
 while the block is disabled.
 
 **Tap changes joined two taps.** The tap decode was not break-before-make, so a tap change could join
-two ladder taps for a gate delay. Each select now needs the code and a copy delayed by about 150 ps to
-agree: a change opens the old tap at once and closes the new one only after the delay.
+two ladder taps for a gate delay. Each select then needed the code and a copy delayed by about 150 ps to
+agree: a change opened the old tap at once and closed the new one only after the delay.
+
+**The preset decode cost half of every settling step.** That one-hot decode (delayed code, predecode,
+sixteen three-input selects, sixteen tap switches) was 396 of the settling deck's some 810 devices, and
+a settling deck with the ladder taken out ran at 16 ms a time step against 32 ms with it (development
+runs of the tt settling deck of e1bf026's full run, 74 ns each, side by side). The settling runs at ss
+then took longer than CI allows. The taps now reach the bus through a binary tree of transmission gates,
+one level a code bit, 134 devices in the block. Each level's gates turn off through a wide device and on
+through a narrow one, so a changed bit opens its old gate within about 50 ps and closes the new one 0.15
+to 1.4 ns later, which keeps the change break-before-make. The tree is 1024 and 2048 fins a gate: at half
+those widths the preset error at ss rose from 0.69 to 0.89 mV; at these it is 0.04, 0.70 and -0.01 mV at
+tt, ss and ff, against 0.04, 0.69 and 0.03 before (development deck of vpreset and the filter, a preset
+from tap 15 to tap 6 over 16 reference cycles).
 
 Simulator at -40 C
 ------------------

@@ -207,10 +207,12 @@ the prefix FL.
        51 ps at ss and 30.4 ps at ff against its own 30 to 50 ps rows.
      - moderate
      - Both sampler clocks drive 6 fins and the near register has its own buffer; the preset enable
-       is tapered to 256 fins; each tap select waits for a 150 ps delayed copy of the code; the reset
-       pulse is a starved fall fed from a small beta multiplier (37.8, 37.4 and 39.7 ps at tt, ss and
-       ff in the PFD bench).
-     - PFD bench (``reset_pulse_ps``, ``near_wrong``) at every corner.
+       is tapered to 256 fins; each level of the tap tree turns off fast and on slowly, so a changed
+       bit's new gate closes 0.15 to 1.4 ns after its old gate opened; the reset pulse is a starved
+       fall fed from a small beta multiplier (37.8, 37.4 and 39.7 ps at tt, ss and ff in the PFD
+       bench).
+     - PFD bench (``reset_pulse_ps``, ``near_wrong``) at every corner. The tap change was run only in
+       a development deck of vpreset (code 7 to 8 at tt, ss and ff); no bench row holds it.
    * - FL-9
      - signoff shows only the first failing corner of a row, and the open list gave the ff operating
        point as the only reason for rows that also missed at tt and ss.

@@ -195,7 +195,7 @@ def test_settled_ring_passes():
     plan = ring.Plan([(0, 0.2)], flat(5e9))
     time, ck, _, _ = synthetic(plan, [5e9], [3e-3], settle=settling(0.03, 2.2e-9))
 
-    assert ring.residual(plan, VDD, time, ck) < 1e-4
+    assert ring.residual(plan, VDD, time, ck) < ring.RESIDUAL_LIMIT / 2
 
 
 def test_residual_of_known_settling():
