@@ -260,6 +260,33 @@ def ring_table(where):
                        for band in range(BANDS)})
 
 
+def search_table(where):
+    """The loop bench's table before the logic has chosen a band: every band at tap 7, where the band search
+    counts, on the settled ring. The logic counts at taps 0 and 15 in its chosen band alone, which gain_taps
+    then measures; until then each band's tap 0 and tap 15 take its tap 7 frequency scaled by the rough
+    run's ratio between the taps. The loop bench runs the logic at N = 16 only, so the whole table that the
+    model bench needs for N = 12 to 18 is not simulated here: one sweep of 16 points and one of 2 against
+    three of 16."""
+    volts = [round(tap_volts(tap, where["vdd"]), 5) for tap in TABLE_TAPS]
+    estimate = ring.estimator(where, volts[0], volts[-1])
+    mid = volts[1]
+    found = ring.sweep(where, ring.gray_order({band: [mid] for band in range(BANDS)}), estimate=estimate,
+                       name="table_tap7")
+    bands = {}
+    for band in range(BANDS):
+        centre = found.frequency(band, mid)
+        bands[band] = (volts, [centre * estimate(band, level) / estimate(band, mid) for level in volts])
+    return model.Ring(bands), estimate
+
+
+def gain_taps(where, table, estimate, band):
+    """The table with the chosen band measured at taps 0 and 15 as well, where the logic's gain step counts."""
+    volts, frequencies = table.bands[band]
+    found = ring.sweep(where, [(band, volts[0]), (band, volts[-1])], estimate=estimate, name="table_gain")
+    measured = (volts, [found.frequency(band, volts[0]), frequencies[1], found.frequency(band, volts[-1])])
+    return model.Ring(dict(table.bands) | {band: measured})
+
+
 def divider_latency(where, band, tap):
     """The first fb edge after release, less 2P ring cycles, with the ring at a preset tap and the detector in reset."""
     vdd = where["vdd"]
@@ -340,13 +367,22 @@ def together(*calls):
 def model_bench(where, loop):
     """Blocks, then the logic against the model at N = 12, 16 and 18, with the lock band's fit for the loop."""
     began = time.monotonic()
-    ring_model, latency = together((ring_table, where), (divider_latency, where, BANDS // 2, 7))
+    if loop:
+        (ring_model, estimate), latency = together((search_table, where), (divider_latency, where, BANDS // 2, 7))
+        search = logic_run(where, parameters(where, ring_model, nominal_pump(where, 16), latency), RATIO,
+                           "cosim_search")
+        ring_model = gain_taps(where, ring_model, estimate, search["codes"]["band"])
+    else:
+        ring_model, latency = together((ring_table, where), (divider_latency, where, BANDS // 2, 7))
     measured = time.monotonic()
 
     # The logic picks its codes from counts alone, so a first pass with the design's pump finds the code to
     # measure the pump at, and the band to fit for the loop.
     first = logic_run(where, parameters(where, ring_model, nominal_pump(where, 16), latency), RATIO, "cosim_first")
     picked = first["codes"]
+    if loop and picked["band"] != search["codes"]["band"]:
+        raise ngspice.SimulationError(f"the logic chose band {picked['band']} once band {search['codes']['band']} "
+                                      "was measured at taps 0 and 15")
     calls = [(measured_pump, where, picked["icp"], picked["vtune"])]
     if loop:
         calls.append((ring_fit, where, ring_model, picked["band"], picked["vtune"]))
@@ -374,9 +410,12 @@ def model_bench(where, loop):
             "seconds": seconds}
 
 
-def print_model(result):
+def print_model(result, loop=False):
     print("form: model; blocks measured at this corner (schematic), then pll_ctrl on Icarus against the "
           "edge-by-edge model")
+    if loop:
+        print("ring table: every band at tap 7 and the chosen band at taps 0 and 15; the other bands' taps 0 "
+              "and 15, which the logic does not count at, are their tap 7 frequency scaled by the rough run")
     pump_model = result["pump"]
     print(f"pump_code_measured = {pump_model.code}")
     print(f"pump_up_ua = {pump_model.up * 1e6:.4f}")
@@ -768,7 +807,7 @@ def main():
     where = ngspice.corner()
 
     result = model_bench(where, arguments.loop)
-    print_model(result)
+    print_model(result, arguments.loop)
     if arguments.loop:
         looped = loop_bench(where, result)
         print_loop(where, looped)

@@ -8,8 +8,7 @@ Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic only
 
 * preset enable drivers
 * pe and peb switch the filter nodes and the ladder itself, so the ladder draws its 1 mA only
-* while en and preset_en are both high. The tap tree follows the code alone and does not switch
-* at release. A longer taper made the operating point at ff fail.
+* while en and preset_en are both high. A longer taper made the operating point at ff fail.
 Npe1_pa pe1 preset_en vdd vdd pmos_lvt l=20n nfin=2 $ NAND of en and preset_en, light load on the inputs
 Npe1_pb pe1 en vdd vdd pmos_lvt l=20n nfin=2 $ NAND of en and preset_en
 Npe1_na pe1 en pe1m vss nmos_lvt l=20n nfin=4 $ NAND of en and preset_en
@@ -57,7 +56,7 @@ Rkeep_bot lbot vss {40k*res_scale}
 * gate of a level turns off through a wide device and on through a narrow one, so that when a bit
 * changes its old gate opens within about 50 ps and its new gate closes 0.15 to 1.4 ns after the
 * code (development deck of vpreset at tt, ss and ff): two taps are never joined. tb and tbb buffer
-* the code so that the logic drives small inputs only. 134 devices in all; the one-hot decode
+* the code so that the logic drives small inputs only. 138 devices in all; the one-hot decode
 * before it had 396, half the cost of every settling-run time step.
 Ntb0_n tb0 tap0 vss vss nmos_lvt l=20n nfin=8 $ input buffer, 16 fins of load on the code
 Ntb0_p tb0 tap0 vdd vdd pmos_lvt l=20n nfin=8 $ input buffer
@@ -110,10 +109,10 @@ Ng0p3_p g0p3 tb3 vdd vdd pmos_lvt l=20n nfin=128 $ fast off
 
 * tap tree
 * Four gates in series: 1024 fins at the ladder (about 5 ohm at mid-rail), 2048 above (about
-* 2.5 ohm), 12 ohm in all against the ladder's own 180 ohm at mid-rail. With half these widths the
-* preset error at ss rose from 0.69 to 0.89 mV (development deck of vpreset and lf at ss, a preset
-* from tap 15 to tap 6). slvt keeps them on at the ends of the ladder at ss; their leakage stays on
-* the ladder side of the node switches.
+* 2.5 ohm), 15 ohm in all with the root switch, against the ladder's own 180 ohm at mid-rail.
+* With half these widths the preset error at ss rose from 0.69 to 0.89 mV (development deck of
+* vpreset and lf at ss, a preset from tap 15 to tap 6). slvt keeps them on at the ends of the
+* ladder at ss; their leakage stays on the ladder side of the root and node switches.
 * bit 0: ladder pairs onto t1_0 .. t1_7
 Nt1_0a_n lad0 g0n0 t1_0 vss nmos_slvt l=20n nfin=1024 $ tap 0 side, about 5 ohm with its PMOS
 Nt1_0a_p lad0 g0p0 t1_0 vdd pmos_slvt l=20n nfin=1024 $ tap 0 side
@@ -173,11 +172,21 @@ Nt3_1a_n t2_2 g0n2 t3_1 vss nmos_slvt l=20n nfin=2048 $ as Nt2_0a
 Nt3_1a_p t2_2 g0p2 t3_1 vdd pmos_slvt l=20n nfin=2048 $ as Nt2_0a
 Nt3_1b_n t2_3 g1n2 t3_1 vss nmos_slvt l=20n nfin=2048 $ as Nt2_0a
 Nt3_1b_p t2_3 g1p2 t3_1 vdd pmos_slvt l=20n nfin=2048 $ as Nt2_0a
-* bit 3: onto the bus
-Nt4_a_n t3_0 g0n3 bus vss nmos_slvt l=20n nfin=2048 $ as Nt2_0a
-Nt4_a_p t3_0 g0p3 bus vdd pmos_slvt l=20n nfin=2048 $ as Nt2_0a
-Nt4_b_n t3_1 g1n3 bus vss nmos_slvt l=20n nfin=2048 $ as Nt2_0a
-Nt4_b_p t3_1 g1p3 bus vdd pmos_slvt l=20n nfin=2048 $ as Nt2_0a
+* bit 3: onto the tree's root
+Nt4_a_n t3_0 g0n3 tree vss nmos_slvt l=20n nfin=2048 $ as Nt2_0a
+Nt4_a_p t3_0 g0p3 tree vdd pmos_slvt l=20n nfin=2048 $ as Nt2_0a
+Nt4_b_n t3_1 g1n3 tree vss nmos_slvt l=20n nfin=2048 $ as Nt2_0a
+Nt4_b_p t3_1 g1p3 tree vdd pmos_slvt l=20n nfin=2048 $ as Nt2_0a
+
+* root switch
+* The tree reaches the bus only while presetting, so that with the ladder off the bus floats between
+* off switches. Held at the ladder's keeper voltage instead, the bus left the preset run with no
+* operating point at ff (filter at tap 0, -40 C; development run of the loop bench's preset deck).
+* ped follows peb, so on release the node switches open first, then the root.
+Nped_n ped peb vss vss nmos_lvt l=20n nfin=64 $ drives the 2048-fin root NMOS gate
+Nped_p ped peb vdd vdd pmos_lvt l=20n nfin=64 $ as Nped_n
+Nroot_n tree ped bus vss nmos_slvt l=20n nfin=2048 $ about 2.5 ohm with its PMOS, as a tree level
+Nroot_p tree peb bus vdd pmos_slvt l=20n nfin=2048 $ about 2.5 ohm with its NMOS
 
 * filter node switches
 Nsw_vc1_n bus pe vc1 vss nmos_lvt l=20n nfin=1536 $ about 5 ohm, lvt to keep the off leakage into C1 low
@@ -258,6 +267,8 @@ Cwt2_2 t2_2 vss {0.15f*wire_scale}
 Cwt2_3 t2_3 vss {0.15f*wire_scale}
 Cwt3_0 t3_0 vss {0.15f*wire_scale}
 Cwt3_1 t3_1 vss {0.15f*wire_scale}
+Cwtree tree vss {0.15f*wire_scale}
+Cwped ped vss {0.15f*wire_scale}
 Cwbus bus vss {0.15f*wire_scale}
 
 .ends vpreset
