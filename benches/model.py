@@ -195,14 +195,16 @@ Rfb edge fb 300
 """
 
 
-def held_start(where, cal, volts, name):
+def held_start(where, cal, volts, name, tap=None):
     """.ic cards that hold the filter at volts and the slip at zero through the transient's own operating
-    point, and .nodeset cards for every other node from the operating point with the filter held there
-    and preset_en low. With the filter left floating, the DC sweep of temperature had no sound value for
-    it, and at ff the transient's own Newton solve failed from the voltages it gave.
+    point, and .nodeset cards for every other node from the operating point with the filter held there,
+    the given tap code (the calibrated tap unless named) and preset_en low. With the filter left floating,
+    the DC sweep of temperature had no sound value for it, and at ff the transient's own Newton solve
+    failed from the voltages it gave.
     """
     text = ".ic v(xpll.xclock.slip)=0" + "".join(f" v(xpll.{node})={volts:.4f}" for node in ("vctrl", "vc1", "vtune"))
-    return text + "\n" + ngspice.nodeset(operating_point(where, cal, cal["tap"], False, volts, name))
+    tap = cal["tap"] if tap is None else tap
+    return text + "\n" + ngspice.nodeset(operating_point(where, cal, tap, False, volts, name))
 
 
 def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, start):
@@ -494,17 +496,29 @@ def refined(chosen, fit):
 
 
 def preset_run(where, cal):
-    """The ladder drives the filter from the far end of its range once preset_en rises (DR-7)."""
+    """The ladder drives the filter from the far end of its range to the tap (DR-7).
+
+    The run starts as the settling run does, the filter at the tap and preset_en low. preset_en rises with
+    the code at the far end of the ladder, which drives the filter there for PRESET_CYCLES, and the code
+    then steps back to the tap with preset_en held high, as the sequencer steps from its gain counts at
+    tap 0 or 15 to the lock tap. The filter is read PRESET_CYCLES after that step, and the pump reference
+    through the whole run from preset_en's rise. Started with the filter at the far end instead, the run
+    found no operating point at ff (-40 C, filter at tap 0; full run of 9ddd496), with the ladder's tap tree
+    in either form."""
     vdd = where["vdd"]
     rise = PRESET_RISE
-    stop = rise + PRESET_CYCLES * T_REF
-    far = tap_volts(0 if cal["tap"] > 7 else 15, vdd)
+    step = rise + PRESET_CYCLES * T_REF
+    stop = step + PRESET_CYCLES * T_REF
+    far = 0 if cal["tap"] > 7 else 15
+    static = codes(cal["band"], cal["icp"], cal["tap"])
+    changed = {f"tap{bit}": level for bit, level in enumerate(bits(cal["tap"], 4)) if level != bits(far, 4)[bit]}
     text = head(where, "preset run") + settling_top() + ring_divider_model(where, cal, 1.0) + "\n"
     text += reference([], vdd) + "\n" + rising("preset_en", rise, vdd) + falling("div_hold", 1.0, vdd) + "\n"
-    text += ties(codes(cal["band"], cal["icp"], cal["tap"])) + "\n"
+    text += "".join(rising(node, step, vdd) if level else falling(node, step, vdd) for node, level in changed.items())
+    text += ties({node: level for node, level in static.items() if node not in changed}) + "\n"
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
-    text += held_start(where, cal, far, "preset_op")
+    text += held_start(where, cal, tap_volts(cal["tap"], vdd), "preset_op", tap=far)
     text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
     text += ".control\nrun\nwrdata preset.txt v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1) v(xpll.icp_ref)\n.endc\n.end\n"
     ngspice.run(text, where["folder"], "preset")
@@ -513,6 +527,8 @@ def preset_run(where, cal):
     target = tap_volts(cal["tap"], vdd)
     found = {f"preset_error_{node}_mv": (data[-1, column] - target) * 1e3
              for node, column in (("vtune", 1), ("vctrl", 3), ("vc1", 5))}
+    at_far = data[data[:, 0] < step][-1]
+    found["preset_far_error_mv"] = (at_far[5] - tap_volts(far, vdd)) * 1e3
     icp_ref = data[:, 7]
     before = icp_ref[data[:, 0] < rise][-1]
     found["preset_icp_ref_shift_pct"] = 100 * np.max(np.abs(icp_ref[data[:, 0] >= rise] / before - 1))
@@ -758,7 +774,7 @@ def print_loop(where, result):
               "from the fitted lock voltage")
     else:
         print("settling run (behavioural ring and dividers, the rest on transistors):")
-        for name in ("preset_error_vtune_mv", "preset_error_vctrl_mv", "preset_error_vc1_mv"):
+        for name in ("preset_far_error_mv", "preset_error_vtune_mv", "preset_error_vctrl_mv", "preset_error_vc1_mv"):
             print(f"{name} = {out[name]:.3f}")
         print(f"preset_icp_ref_shift_pct = {out['preset_icp_ref_shift_pct']:.3f}")
         print(f"settle_cycles_predicted = {out['settle_cycles_predicted']}")

@@ -127,6 +127,20 @@ with 10 ps where ngspice stops with "timestep too small"; it prints a line when 
 **Bench limits under a full run.** With eight benches on eight cores, the PFD bench's ten runs did not
 finish in its 10-minute limit, although they take under 4 minutes alone. It has 30 minutes now.
 
+**The whole run passed CI's two hours.** CI of 0b0d817 stopped at its 7,200 s limit before
+``signoff run`` printed a verdict. The loop bench at ss alone needed more: its ring table took 1,300 s
+and its settling run (227 cycles at ss) some 5,000 s at about 44 ms a time step with eight benches on
+the machine (full run of e1bf026, which that bench did not finish). Four changes cut it. The preset
+ladder's one-hot decode was half of every settling step (see *The preset decode cost half of every
+settling step*); the ring table sweeps each tap on its own, side by side, where one sweep waited out a
+0.15 V vtune step twice in every band (168 ns of ring time at tt, now three sweeps of about 50 ns); the
+loop bench, which runs the logic at N = 16 alone, sweeps every band at tap 7 only and then its chosen
+band at taps 0 and 15; and every ring sweep settles its first point for 14 ns, not 20, since the stiffer
+ring bias settles within 0.01% by 9 ns at ss. The ring bench at wire_scale 2 runs only the points of
+its rows (0.2 and 0.5 V in every band), 80 ns of ring time against 136. With the first two changes the
+six loop runs, side by side on the machine with 10 to 24 ngspice processes, took 3,479 to 4,579 s, the
+loop bench at ss 4,500 s (development runs of 7736702 through ``signoff sim``).
+
 Phase-frequency detector
 ------------------------
 
@@ -313,12 +327,27 @@ sixteen three-input selects, sixteen tap switches) was 396 of the settling deck'
 a settling deck with the ladder taken out ran at 16 ms a time step against 32 ms with it (development
 runs of the tt settling deck of e1bf026's full run, 74 ns each, side by side). The settling runs at ss
 then took longer than CI allows. The taps now reach the bus through a binary tree of transmission gates,
-one level a code bit, 134 devices in the block. Each level's gates turn off through a wide device and on
-through a narrow one, so a changed bit opens its old gate within about 50 ps and closes the new one 0.15
-to 1.4 ns later, which keeps the change break-before-make. The tree is 1024 and 2048 fins a gate: at half
+one level a code bit, 138 devices in the block with its root switch. Each level's gates turn off through
+a wide device and on through a narrow one, so a changed bit opens its old gate within about 80 ps and
+closes the new one 0.1 to 0.7 ns after the code, which keeps the change break-before-make. The tree is 1024 and 2048 fins a gate: at half
 those widths the preset error at ss rose from 0.69 to 0.89 mV; at these it is 0.04, 0.70 and -0.01 mV at
 tt, ss and ff, against 0.04, 0.69 and 0.03 before (development deck of vpreset and the filter, a preset
 from tap 15 to tap 6 over 16 reference cycles).
+
+**No operating point for the preset run at ff.** With the tree's root driving the bus directly, the bus
+sat at the ladder keeper's voltage while the ladder was off, and the loop bench's preset run at ff,
+which started with the filter at tap 0 at -40 C, failed its operating point ("timestep too small" on the
+reference driver after gmin and source stepping failed; development run of 7736702). Run alone, the same
+deck failed with a smaller gmin, gear integration, a shunt on every node and the filter given as
+``.nodeset``, and converged once a root switch, closed by ped and peb as the tap switches were before,
+left the bus floating between off switches. The root switch stays, but in the full run of 9ddd496 the
+preset run at ff failed its operating point again with it. The preset run now starts as the settling
+run does, with the filter at the lock tap and the ladder off, whose operating point converges at every
+corner; preset_en rises with the code at the far end of the ladder, which drives the filter there, and
+16 cycles later the code steps back to the lock tap under preset_en, as the sequencer steps from its
+gain counts to the lock tap. The errors 16 cycles after that step are 0.09, 0.85 and 0.03 mV at tt, ss
+and ff (the preset run alone on the codes and cells of 9ddd496's full run, with the tree's slow devices
+at 4 fins), and the pump reference moves 0.016% at most.
 
 Simulator at -40 C
 ------------------

@@ -208,7 +208,7 @@ the prefix FL.
      - moderate
      - Both sampler clocks drive 6 fins and the near register has its own buffer; the preset enable
        is tapered to 256 fins; each level of the tap tree turns off fast and on slowly, so a changed
-       bit's new gate closes 0.15 to 1.4 ns after its old gate opened; the reset pulse is a starved
+       bit's new gate closes 0.1 to 0.7 ns after the code, after its old gate opened; the reset pulse is a starved
        fall fed from a small beta multiplier (37.8, 37.4 and 39.7 ps at tt, ss and ff in the PFD
        bench).
      - PFD bench (``reset_pulse_ps``, ``near_wrong``) at every corner. The tap change was run only in

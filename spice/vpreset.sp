@@ -54,8 +54,11 @@ Rkeep_bot lbot vss {40k*res_scale}
 * tap drivers
 * A binary tree of transmission gates takes tap k to the bus, one level for each code bit. Every
 * gate of a level turns off through a wide device and on through a narrow one, so that when a bit
-* changes its old gate opens within about 50 ps and its new gate closes 0.15 to 1.4 ns after the
-* code (development deck of vpreset at tt, ss and ff): two taps are never joined. tb and tbb buffer
+* changes its old gate opens within about 80 ps and its new gate closes 0.1 to 0.7 ns after the
+* code, 68 ps after the old one opened at the closest (bit 3 at ff; development deck of vpreset at
+* tt, ss and ff): two taps are never joined. With 2-fin slow devices the new gate closed up to
+* 1.4 ns late at ss, and a preset that steps the tap under preset_en came 0.97 mV short there after
+* 16 cycles against 0.85 mV with these (loop bench's preset deck at ss). tb and tbb buffer
 * the code so that the logic drives small inputs only. 138 devices in all; the one-hot decode
 * before it had 396, half the cost of every settling-run time step.
 Ntb0_n tb0 tap0 vss vss nmos_lvt l=20n nfin=8 $ input buffer, 16 fins of load on the code
@@ -63,48 +66,48 @@ Ntb0_p tb0 tap0 vdd vdd pmos_lvt l=20n nfin=8 $ input buffer
 Ntbb0_n tbb0 tb0 vss vss nmos_lvt l=20n nfin=32 $ drives two gate drivers of 132 fins
 Ntbb0_p tbb0 tb0 vdd vdd pmos_lvt l=20n nfin=32 $ as Ntbb0_n
 Ng1n0_n g1n0 tb0 vss vss nmos_lvt l=20n nfin=128 $ NMOS gates of the tap 1 side: fast off
-Ng1n0_p g1n0 tb0 vdd vdd pmos_lvt l=20n nfin=2 $ slow on
-Ng1p0_n g1p0 tbb0 vss vss nmos_lvt l=20n nfin=2 $ PMOS gates of the tap 1 side: slow on
+Ng1n0_p g1n0 tb0 vdd vdd pmos_lvt l=20n nfin=4 $ slow on
+Ng1p0_n g1p0 tbb0 vss vss nmos_lvt l=20n nfin=4 $ PMOS gates of the tap 1 side: slow on
 Ng1p0_p g1p0 tbb0 vdd vdd pmos_lvt l=20n nfin=128 $ fast off
 Ng0n0_n g0n0 tbb0 vss vss nmos_lvt l=20n nfin=128 $ NMOS gates of the tap 0 side: fast off
-Ng0n0_p g0n0 tbb0 vdd vdd pmos_lvt l=20n nfin=2 $ slow on
-Ng0p0_n g0p0 tb0 vss vss nmos_lvt l=20n nfin=2 $ PMOS gates of the tap 0 side: slow on
+Ng0n0_p g0n0 tbb0 vdd vdd pmos_lvt l=20n nfin=4 $ slow on
+Ng0p0_n g0p0 tb0 vss vss nmos_lvt l=20n nfin=4 $ PMOS gates of the tap 0 side: slow on
 Ng0p0_p g0p0 tb0 vdd vdd pmos_lvt l=20n nfin=128 $ fast off
 Ntb1_n tb1 tap1 vss vss nmos_lvt l=20n nfin=8 $ input buffer, 16 fins of load on the code
 Ntb1_p tb1 tap1 vdd vdd pmos_lvt l=20n nfin=8 $ input buffer
 Ntbb1_n tbb1 tb1 vss vss nmos_lvt l=20n nfin=32 $ drives two gate drivers of 132 fins
 Ntbb1_p tbb1 tb1 vdd vdd pmos_lvt l=20n nfin=32 $ as Ntbb1_n
 Ng1n1_n g1n1 tb1 vss vss nmos_lvt l=20n nfin=128 $ NMOS gates of the tap 1 side: fast off
-Ng1n1_p g1n1 tb1 vdd vdd pmos_lvt l=20n nfin=2 $ slow on
-Ng1p1_n g1p1 tbb1 vss vss nmos_lvt l=20n nfin=2 $ PMOS gates of the tap 1 side: slow on
+Ng1n1_p g1n1 tb1 vdd vdd pmos_lvt l=20n nfin=4 $ slow on
+Ng1p1_n g1p1 tbb1 vss vss nmos_lvt l=20n nfin=4 $ PMOS gates of the tap 1 side: slow on
 Ng1p1_p g1p1 tbb1 vdd vdd pmos_lvt l=20n nfin=128 $ fast off
 Ng0n1_n g0n1 tbb1 vss vss nmos_lvt l=20n nfin=128 $ NMOS gates of the tap 0 side: fast off
-Ng0n1_p g0n1 tbb1 vdd vdd pmos_lvt l=20n nfin=2 $ slow on
-Ng0p1_n g0p1 tb1 vss vss nmos_lvt l=20n nfin=2 $ PMOS gates of the tap 0 side: slow on
+Ng0n1_p g0n1 tbb1 vdd vdd pmos_lvt l=20n nfin=4 $ slow on
+Ng0p1_n g0p1 tb1 vss vss nmos_lvt l=20n nfin=4 $ PMOS gates of the tap 0 side: slow on
 Ng0p1_p g0p1 tb1 vdd vdd pmos_lvt l=20n nfin=128 $ fast off
 Ntb2_n tb2 tap2 vss vss nmos_lvt l=20n nfin=8 $ input buffer, 16 fins of load on the code
 Ntb2_p tb2 tap2 vdd vdd pmos_lvt l=20n nfin=8 $ input buffer
 Ntbb2_n tbb2 tb2 vss vss nmos_lvt l=20n nfin=32 $ drives two gate drivers of 132 fins
 Ntbb2_p tbb2 tb2 vdd vdd pmos_lvt l=20n nfin=32 $ as Ntbb2_n
 Ng1n2_n g1n2 tb2 vss vss nmos_lvt l=20n nfin=128 $ NMOS gates of the tap 1 side: fast off
-Ng1n2_p g1n2 tb2 vdd vdd pmos_lvt l=20n nfin=2 $ slow on
-Ng1p2_n g1p2 tbb2 vss vss nmos_lvt l=20n nfin=2 $ PMOS gates of the tap 1 side: slow on
+Ng1n2_p g1n2 tb2 vdd vdd pmos_lvt l=20n nfin=4 $ slow on
+Ng1p2_n g1p2 tbb2 vss vss nmos_lvt l=20n nfin=4 $ PMOS gates of the tap 1 side: slow on
 Ng1p2_p g1p2 tbb2 vdd vdd pmos_lvt l=20n nfin=128 $ fast off
 Ng0n2_n g0n2 tbb2 vss vss nmos_lvt l=20n nfin=128 $ NMOS gates of the tap 0 side: fast off
-Ng0n2_p g0n2 tbb2 vdd vdd pmos_lvt l=20n nfin=2 $ slow on
-Ng0p2_n g0p2 tb2 vss vss nmos_lvt l=20n nfin=2 $ PMOS gates of the tap 0 side: slow on
+Ng0n2_p g0n2 tbb2 vdd vdd pmos_lvt l=20n nfin=4 $ slow on
+Ng0p2_n g0p2 tb2 vss vss nmos_lvt l=20n nfin=4 $ PMOS gates of the tap 0 side: slow on
 Ng0p2_p g0p2 tb2 vdd vdd pmos_lvt l=20n nfin=128 $ fast off
 Ntb3_n tb3 tap3 vss vss nmos_lvt l=20n nfin=8 $ input buffer, 16 fins of load on the code
 Ntb3_p tb3 tap3 vdd vdd pmos_lvt l=20n nfin=8 $ input buffer
 Ntbb3_n tbb3 tb3 vss vss nmos_lvt l=20n nfin=32 $ drives two gate drivers of 132 fins
 Ntbb3_p tbb3 tb3 vdd vdd pmos_lvt l=20n nfin=32 $ as Ntbb3_n
 Ng1n3_n g1n3 tb3 vss vss nmos_lvt l=20n nfin=128 $ NMOS gates of the tap 1 side: fast off
-Ng1n3_p g1n3 tb3 vdd vdd pmos_lvt l=20n nfin=2 $ slow on
-Ng1p3_n g1p3 tbb3 vss vss nmos_lvt l=20n nfin=2 $ PMOS gates of the tap 1 side: slow on
+Ng1n3_p g1n3 tb3 vdd vdd pmos_lvt l=20n nfin=4 $ slow on
+Ng1p3_n g1p3 tbb3 vss vss nmos_lvt l=20n nfin=4 $ PMOS gates of the tap 1 side: slow on
 Ng1p3_p g1p3 tbb3 vdd vdd pmos_lvt l=20n nfin=128 $ fast off
 Ng0n3_n g0n3 tbb3 vss vss nmos_lvt l=20n nfin=128 $ NMOS gates of the tap 0 side: fast off
-Ng0n3_p g0n3 tbb3 vdd vdd pmos_lvt l=20n nfin=2 $ slow on
-Ng0p3_n g0p3 tb3 vss vss nmos_lvt l=20n nfin=2 $ PMOS gates of the tap 0 side: slow on
+Ng0n3_p g0n3 tbb3 vdd vdd pmos_lvt l=20n nfin=4 $ slow on
+Ng0p3_n g0p3 tb3 vss vss nmos_lvt l=20n nfin=4 $ PMOS gates of the tap 0 side: slow on
 Ng0p3_p g0p3 tb3 vdd vdd pmos_lvt l=20n nfin=128 $ fast off
 
 * tap tree

@@ -220,10 +220,10 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| ring | The ring loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and points around 6.4 GHz, 84 points in one settled transient | ring range, overlap, tap reach, gain ratio |
+| ring | The ring loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points), the points of that scale's rows | ring range, overlap, tap reach, gain ratio |
 | pfd | The PFD through kit inverters at nine phase errors, both signs | reset pulse, near decisions |
-| model | Measures the ring (three taps a band), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter |
-| loop | The model bench's blocks and the logic at N = 16, then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model |
+| model | Measures the ring (every band at taps 0, 7 and 15, one sweep a tap, side by side), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter |
+| loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model |
 | logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures |
 | pump | bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, 30 threshold-mismatch seeds; not in the whole run yet (`make pump`) | pump mismatch, Icp times R1 |
 | quad | The ring at about 6.4 GHz, div2 with divn and the three dummies, four clkbuf into 20 fF, 20 threshold-mismatch seeds; not in the whole run yet (`make quad`) | quadrature error, duty |
