@@ -403,13 +403,21 @@ def model_bench(where, loop):
     seconds = {"ring_table": measured - began, "blocks": blocks_done - began, "logic": time.monotonic() - blocks_done}
 
     # the loop bench reuses this function and has no row for jitter
-    noise = None
+    # The jitter estimate checks itself (linearity of the kicks among others). When a check fails, the
+    # estimate gives no figure at this corner and says why, and the rows of the model above still stand:
+    # at tt the tail node's half kicks came 18.7% off in the full run of 9ddd496, which lost every model
+    # row at tt.
+    noise = noise_failure = None
     if not loop:
-        noise = jitter.estimate(where, chosen, runs[RATIO]["codes"], RATIO)
-        jitter.plot(where["folder"] / "phase_noise.png", noise)
+        try:
+            noise = jitter.estimate(where, chosen, runs[RATIO]["codes"], RATIO)
+        except ngspice.SimulationError as failure:
+            noise_failure = str(failure)
+        else:
+            jitter.plot(where["folder"] / "phase_noise.png", noise)
     return {"ring": ring_model, "latency": latency, "pump": pump_model, "pump_found": pump_found,
             "parameters": chosen, "runs": runs, "loops": loops, "fit": fit[0] if fit else None, "jitter": noise,
-            "seconds": seconds}
+            "jitter_failure": noise_failure, "seconds": seconds}
 
 
 def print_model(result, loop=False):
@@ -455,6 +463,8 @@ def print_model(result, loop=False):
     print(f"vtune_lock_max_v = {max(found['codes']['vtune'] for found in runs.values()):.4f}")
     if result["jitter"] is not None:
         jitter.report(result["jitter"])
+    elif result["jitter_failure"] is not None:
+        print(f"jitter estimate: {result['jitter_failure']}; no jitter figure at this corner")
     for name, seconds in result["seconds"].items():
         print(f"{name}_seconds = {seconds:.0f}")
 

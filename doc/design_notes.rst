@@ -345,7 +345,7 @@ preset run at ff failed its operating point again with it. The preset run now st
 run does, with the filter at the lock tap and the ladder off, whose operating point converges at every
 corner; preset_en rises with the code at the far end of the ladder, which drives the filter there, and
 16 cycles later the code steps back to the lock tap under preset_en, as the sequencer steps from its
-gain counts to the lock tap. The errors 16 cycles after that step are 0.09, 0.85 and 0.03 mV at tt, ss
+gain counts to the lock tap. The errors 16 cycles after that step are 0.07, 0.85 and 0.03 mV at tt, ss
 and ff (the preset run alone on the codes and cells of 9ddd496's full run, with the tree's slow devices
 at 4 fins), and the pump reference moves 0.016% at most.
 

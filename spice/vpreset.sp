@@ -58,7 +58,7 @@ Rkeep_bot lbot vss {40k*res_scale}
 * code, 68 ps after the old one opened at the closest (bit 3 at ff; development deck of vpreset at
 * tt, ss and ff): two taps are never joined. With 2-fin slow devices the new gate closed up to
 * 1.4 ns late at ss, and a preset that steps the tap under preset_en came 0.97 mV short there after
-* 16 cycles against 0.85 mV with these (loop bench's preset deck at ss). tb and tbb buffer
+* 16 cycles against 0.85 mV with these (the loop bench's preset run at ss). tb and tbb buffer
 * the code so that the logic drives small inputs only. 138 devices in all; the one-hot decode
 * before it had 396, half the cost of every settling-run time step.
 Ntb0_n tb0 tap0 vss vss nmos_lvt l=20n nfin=8 $ input buffer, 16 fins of load on the code
