@@ -445,6 +445,15 @@ filter (0.9 to 1.0 ps) are close to their budgets. A low-pass on vbn_ring with a
 would bring the bias term under 1 ps (estimate from the tt data), at the cost of a slower bias start,
 which the ring and loop benches' start times would then have to follow. It is still to be built.
 
+**The jitter estimate's self-check took the model rows with it.** The estimate checks that the half kicks
+move the ring's phase by half as much as the full kicks. In the full run of 9ddd496 the tail node's half
+kicks came 18.7% off at tt and 14.3% off at ff against a 10% limit (6.2% and 3.9% at tt in the full run
+of e1bf026, with fit residuals near 9%: the tail node's response is small and the simulator's edge noise
+large beside it), and the failure ended the whole model bench, so every model row at tt and ff went
+unmeasured. A failed check now leaves that corner without a jitter figure and says why, and the model's
+other rows stand. The tail node's kicks still want a larger charge or more kicks for a sound figure at
+tt and ff.
+
 **Cost of the settling run.** The settling run takes 558 to 700 time steps a reference cycle, about 15 to
 20 s a cycle at tt. Half of the steps follow each reference edge through the PFD's sampling chains.
 ``trtol`` of 7, ``reltol`` of 3e-3, gear integration and 40 or 50 ps step limits all stop with "timestep

@@ -78,7 +78,7 @@ yet, it names the row of ``signoff/pending`` that keeps it open.
      - The tap is switched onto vctrl, C1's top plate and the C3 node together, each switch sized with
        the ladder's own impedance.
      - Loop bench (``preset_error_vctrl_mv``, ``preset_error_vc1_mv``, ``preset_error_vtune_mv``,
-       starting from the far end of the ladder).
+       16 cycles after the code steps from the far end of the ladder to the lock tap under preset_en).
    * - DR-8
      - The lock test was missing from the 2.3 us lock budget (2.86 us in all), it asserted with 44 to
        88 ps of phase error, and from half a band off the phase error takes about 0.93 us to fall

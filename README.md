@@ -1,7 +1,7 @@
 # BOWRIQ
 
 BOWRIQ is a 6.4 GHz integer-N charge-pump PLL with four quadrature phases at 3.2 GHz, the sampling
-clock of a four-way time-interleaved ADC. It is drawn on ASAP7 FinFETs at 0.7 V and written as
+clock of a four-way time-interleaved ADC. It is designed on ASAP7 FinFETs at 0.7 V and written as
 hand-made SPICE subcircuits, one block a file, with its calibration and lock logic (pll_ctrl) in
 SystemVerilog. A 400 MHz reference is multiplied by N = 12 to 18 in a three-stage ring oscillator with
 16 capacitor bands, and a static divide-by-two makes the four phases. The charge pump is of the
@@ -19,31 +19,41 @@ the UP-DN difference that the first supplies between pulses.
 
 ## Results
 
-Unless a section says otherwise, every figure below comes from the full `signoff run
-signoff/bowriq.toml` on a clean clone of commit e1bf026 (2026-12-21), run through `.ci/run` on this
-machine's eight cores: 110 minutes of wall time and 706 CPU minutes, ending SIGNOFF FAIL for the two
-time-outs below. That run is not a clean timing: in its first 35 minutes the machine also ran two
-loop-bench replays, three crossing runs and a helper's quad runs, and under that load the loop bench's
-ring table at ff ran past its 30-minute limit in both wire scales, so the loop bench gave no figures
-at ff (the limit is 60 minutes from 6d136d9). The ff loop figures below come from the loop bench of
-92fd797 at ff by hand and from its saved decks read again by the bench of 6d136d9, with the transistor
-run made again in ngspice (named in the table). "Schematic" means an ngspice simulation of the
-hand-written netlists (nothing analog is drawn on this kit); "model" means the edge-by-edge Python model
-fed by blocks measured on the schematic at that corner; "wire2x" means every wire load doubled
-(`wire_scale` 2), which stands in for layout. Run times are wall-clock seconds of each bench in that run,
-with the benches sharing the machine.
+Unless a column says otherwise, the figures below come from the full `signoff run
+signoff/bowriq.toml` of commit 9ddd496 (2026-12-22), run through `.ci/run` on a clean clone on this
+machine's eight cores. That run did not reach a verdict: it was stopped by hand after 105 minutes, with
+the loop bench at ff and ff wire2x still running, once it had shown two faults that later commits mend.
+The loop bench's preset run found no operating point at ff, so that bench could not give its figures
+there (mended in ae517f3: the preset run now starts at the lock tap), and the jitter estimate's own
+linearity check failed at tt and ff, which took every model row at those corners with it (mended in
+19304f8: the estimate then gives no figure at that corner, and the model rows stand). The model bench at
+tt and ff comes from 19304f8 and the loop bench at ff from ae517f3, each run by hand through `signoff
+sim`; the preset rows come from the preset run of ae517f3 alone, on the codes and cells of the full run.
+The head has not had a full run of its own.
+
+From 50 minutes in, the machine also ran those development runs (a loop bench at ff and two model
+benches), so the run times below are long; without them the six loop benches, side by side with the
+ring bench, took 3,479 to 4,579 s each (development runs of 7736702). "Schematic" means an ngspice
+simulation of the hand-written netlists (nothing analog is drawn on this kit); "model" means the
+edge-by-edge Python model fed by blocks measured on the schematic at that corner; "wire2x" means every
+wire load doubled (`wire_scale` 2), which stands in for layout. Run times are wall-clock seconds of each
+bench, with the benches sharing the machine.
 
 ### Ring bench (schematic)
 
+With doubled wire loads the bench runs every band at 0.2 and 0.5 V alone, the points of that scale's
+rows, so the gain, Kvco and power are given at wire_scale 1.
+
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
-| Band 0 at 0.2 V, GHz (row: at most 4.8) | 3.692 | 3.529 | 4.311 | 3.685 | 3.523 | 4.300 |
-| Band 15 at 0.5 V, GHz (row: at least 7.2) | 9.036 | 8.343 | 10.42 | 8.958 | 8.275 | 10.32 |
-| Least overlap of adjacent bands, % (row: at least 10) | 73.72 | 54.57 | 80.21 | 73.96 | 55.33 | 80.04 |
-| Local over tap-to-tap gain, 0.25 to 0.45 V | 0.997 to 1.035 | 0.957 to 1.068 | 0.996 to 1.031 | 0.996 to 1.033 | 0.959 to 1.070 | 0.995 to 1.029 |
-| Kvco near 6.4 GHz, GHz/V | 4.908 | 2.791 | 6.146 | 4.879 | 3.239 | 6.125 |
-| Ring power near 6.4 GHz, mW | 2.507 | 2.641 | 2.964 | 2.528 | 2.439 | 2.983 |
-| Run time, s | 1,063 | 871 | 1,350 | 996 | 815 | 1,284 |
+| Band 0 at 0.2 V, GHz (row: at most 4.8) | 3.693 | 3.529 | 4.311 | 3.685 | 3.523 | 4.301 |
+| Band 15 at 0.5 V, GHz (row: at least 7.2) | 9.037 | 8.342 | 10.42 | 8.962 | 8.274 | 10.32 |
+| Least overlap of adjacent bands, % (row: at least 10) | 73.75 | 54.55 | 80.26 | 74.09 | 55.47 | 80.08 |
+| Local over tap-to-tap gain, 0.25 to 0.45 V | 0.998 to 1.036 | 0.959 to 1.068 | 0.997 to 1.029 | not run | not run | not run |
+| Kvco near 6.4 GHz, GHz/V | 4.903 | 2.794 | 6.163 | not run | not run | not run |
+| Ring power near 6.4 GHz, mW | 2.507 | 2.641 | 2.964 | not run | not run | not run |
+| Settling left after the first segment, % (check: at most 0.1) | 0.0023 | 0.0132 | 0.0126 | 0.0099 | 0.0122 | 0.0008 |
+| Run time, s | 1,233 | 1,049 | 1,610 | 652 | 455 | 732 |
 
 ### PFD bench (schematic)
 
@@ -51,7 +61,7 @@ with the benches sharing the machine.
 |---|---|---|---|
 | Reset pulse (UP and DN overlap at zero error), ps (rows: 30 to 50) | 37.82 | 37.43 | 39.74 |
 | Wrong near decisions, -300 to +300 ps | 0 | 0 | 0 |
-| Run time, s | 200 | 203 | 259 |
+| Run time, s | 262 | 357 | 355 |
 
 ### Model bench (model, from blocks measured on the schematic)
 
@@ -60,69 +70,69 @@ over the three ratios. Jitter is an estimate at N = 16 from the ring's impulse s
 kicks of 2 fC against an unkicked run), .noise of the ring stages at 32 points through the cycle, of the
 bias and of the conducting pump, and R1 and R3, each through the model's closed loop, from 10 kHz to
 200 MHz. Reference edges are taken as noiseless, and the dividers, PFD, buffers and supply are left out.
+The estimate checks that half kicks move the phase by half as much; at tt and ff the tail node's half
+kicks came 18.7% and 14.3% off (limit 10%), so those corners have no jitter figure in these runs.
 
-| Figure | tt | ss | ff |
+| Figure | tt (19304f8 by hand) | ss | ff (19304f8 by hand) |
 |---|---|---|---|
-| Pump trim code (rows: 4 to 27) | 13 to 13 | 26 to 27 | 7 to 8 |
-| Lock voltage, V (rows: 0.2 to 0.5) | 0.327 to 0.353 | 0.288 to 0.328 | 0.301 to 0.370 |
-| Bandwidth, MHz (rows: 7 to 14) | 9.16 to 9.43 | 9.88 to 10.28 | 9.27 to 9.39 |
-| Peaking, dB (row: at most 2) | 1.199 | 0.936 | 1.589 |
-| Lock time, us (row: at most 3) | 2.171 | 2.381 | 2.234 |
-| Phase error after the lock flag, ps (row: at most 10) | 4.234 | 7.073 | 1.780 |
-| Pump at N = 16's code: UP and DN, uA | 20.01, 20.08 | 26.60, 26.68 | 19.79, 19.84 |
-| Divider latency, ps | 175.9 | 162.9 | 111.4 |
-| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 24.45, not met | 20.88, not met | 23.14, not met |
-| of which the ring's bias line (vbn_ring), ps | 24.33 | 20.78 | 23.02 |
-| of which pump, R1 and R3, ps | 0.97 | 0.86 | 0.96 |
-| Jitter estimate's own time, s (CPU s) | 290 (368) | 259 (344) | 318 (567) |
-| Run time, s | 2,115 | 1,710 | 2,192 |
+| Pump trim code (rows: 4 to 27) | 13 to 13 | 26 to 26 | 7 to 8 |
+| Lock voltage, V (rows: 0.2 to 0.5) | 0.326 to 0.353 | 0.288 to 0.328 | 0.301 to 0.370 |
+| Bandwidth, MHz (rows: 7 to 14) | 9.16 to 9.44 | 9.88 to 10.12 | 8.82 to 9.38 |
+| Peaking, dB (row: at most 2) | 1.199 | 0.936 | 1.643 |
+| Lock time, us (row: at most 3) | 2.236 | 2.384 | 2.239 |
+| Phase error after the lock flag, ps (row: at most 10) | 3.183 | 7.021 | 1.638 |
+| Pump at N = 16's code: UP and DN, uA | 20.00, 20.08 | 26.61, 26.70 | 18.56, 18.59 |
+| Divider latency, ps | 176.0 | 162.8 | 111.4 |
+| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | no figure: self-check failed | 21.28, not met | no figure: self-check failed |
+| of which the ring's bias line (vbn_ring), ps | none | 21.19 | none |
+| of which pump, R1 and R3, ps | none | 0.85 | none |
+| Run time, s | 1,350 | 891 | 1,707 |
 
-`doc/img/phase_noise_ss.png` shows the phase noise by source at ss from the same run.
+`doc/img/phase_noise_ss.png` shows the phase noise by source at ss from the full run.
 
 ### Loop bench at N = 16
 
-The loop bench measures the blocks and runs the logic at N = 16 as the model bench does, then three runs
-side by side. The preset run and the settling run keep everything but the ring and dividers on
-transistors (schematic), with those two replaced by a behavioural model fitted to the settled ring at
-that corner. The settling run lasts 20 cycles past the model's settling time, and at least 130 cycles.
-The transistor run puts the whole pll on transistors (schematic) for six locked cycles and four after a
-25 ps reference step, started from the model's locked state: the node voltages go in as `.ic` cards
-without `uic`, so ngspice solves the dividers and the devices' internal nodes. A first run of the whole
-pll up to its first fb edge measures its own ring, the filter's start is shifted by that ring's
-frequency error over Kvco, and a second such run from the shifted start gives the fb edge on which the
-reference edges are placed, less the model's static phase error and the kit driver's delay. With
-doubled wire loads only the transistor run is made.
+The loop bench measures the blocks and runs the logic at N = 16 as the model bench does, but measures
+the ring only where the logic counts: every band at tap 7, then the chosen band at taps 0 and 15. Then
+three runs go side by side. The preset run and the settling run keep everything but the ring and
+dividers on transistors (schematic), with those two replaced by a behavioural model fitted to the
+settled ring at that corner. The preset run starts at the lock tap with the ladder off, presets to the
+far end of the ladder for 16 cycles and steps the code back to the lock tap under preset_en; the errors
+are read 16 cycles after that step. The settling run lasts 20 cycles past the model's settling time,
+and at least 130 cycles. The transistor run puts the whole pll on transistors (schematic) for six locked
+cycles and four after a 25 ps reference step, started from the model's locked state: the node voltages
+go in as `.ic` cards without `uic`, so ngspice solves the dividers and the devices' internal nodes. A
+first run of the whole pll up to its first fb edge measures its own ring, the filter's start is shifted
+by that ring's frequency error over Kvco, and a second such run from the shifted start gives the fb edge
+on which the reference edges are placed, less the model's static phase error and the kit driver's delay.
+With doubled wire loads only the transistor run is made.
 
-The tt column and the tt and ss wire2x columns are the bench's own figures in that run. At ss the bench
-reached its 110-minute limit in the settling run under the extra load and printed nothing of the loop;
-the ss column's transistor-run figures are read from that run's saved record of the transistor run (the
-spur with the ss Kvco of the full run of dca4a49, 3.25 GHz/V), and its settling-run figures are those of
-the full run of dca4a49, whose settling deck is the same. The ff columns come from the loop bench of
-92fd797 at ff by hand (codes, fit, preset, settling run to 118 cycles) and, for the transistor run,
-from that run's saved decks read again by the benches of 6f3ee6e (wire2x, with six cycles after the
-step) and 6d136d9 (wire_scale 1), with the transistor runs made again in ngspice. The wire_scale 1
-replay stopped after its transistor run on a settling record cut short by the replay itself, so its
-transistor-run figures are read from its saved record (spur with the fit's Kvco of 6.28 GHz/V).
-
-| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
+| Figure | tt | ss | ff (ae517f3 by hand) | tt wire2x | ss wire2x | ff wire2x (ae517f3 by hand) |
 |---|---|---|---|---|---|---|
-| Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 6 | 7, 8, 8 | 11, 13, 7 | 12, 26, 6 | 7, 8, 8 |
-| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.92 | 0.292; 3.25 | 0.370; 6.28 | 0.335; 4.90 | 0.302; 3.23 | 0.375; 6.21 |
-| Preset error of vc1, vctrl, vtune after 16 cycles, mV (rows: within 1) | 0.040, 0.041, 0.041 | 0.685, 0.702, 0.701 | 0.034, 0.034, 0.034 | not run | not run | not run |
-| Pump reference shift through the preset step, % (row: at most 0.5) | 0.026 | 0.024 | 0.016 | not run | not run | not run |
-| Settling: cycles predicted by the model, cycles run | 150, 170 | 208, 228 | 98, 118 | not run | not run | not run |
-| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.75 | 8.86 | 10.17 at 118 cycles; 6.52 over cycles 111 to 130 of that run | not run | not run | not run |
-| Model against the settling run, % (row: at most 20) | 10.29 | 15.03 | 12.37 | not run | not run | not run |
-| Transistor run: filter start shift from the first fb run, mV | 0.257 | not printed | 0.798 | -0.194 | -0.966 | 1.070 |
-| Transistor run: model's static phase error, ps | 1.963 | not printed | not printed | 2.163 | 1.791 | 2.009 |
-| Transistor run: ring against the fit, % (row: within 0.2) | -0.017 | not printed | not printed | 0.007 | 0.048 | -0.091 |
-| Transistor run: phase error before the step, ps (row: at most 10) | 1.88 | 1.66 | 1.60 | 2.12 | 1.77 | 1.94 |
-| Transistor run: ring cycles between feedback edges (rows: 16) | 16 | not printed | 16 | 16 | 16 | 16 |
-| Transistor run: correction of a 25 ps step right (row: 1) | 1 | error -24.1 to -20.6 ps | error -24.5 to -18.3 ps, vtune -0.93 mV | 1 | 1 | 1 |
-| Reference spur, dBc (row: at most -35) | -93.80 | -89.6 | -93.7 | -87.94 | -83.75 | -91.00 |
-| Supply power over the same window, mW (row: at most 20, at tt) | 2.942 | not printed | 3.47 | 2.990 | 2.878 | 3.520 |
-| Cost of the whole transistor deck, ms a time step | 79.7 | not printed | not printed | 71.8 | 71.6 | 70.2 |
-| Run time, s | 6,548 | stopped at 6,551 | 5,924 (bench of 92fd797 by hand) | 5,306 | 4,373 | 4,843 (bench of 92fd797 by hand) |
+| Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 6 | not run | 11, 13, 7 | 12, 27, 6 | 7, 8, 8 |
+| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.93 | 0.292; 3.25 | not run | 0.335; 4.89 | 0.302; 3.24 | 0.374; 6.24 |
+| Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1; preset run alone, ae517f3) | 0.072, 0.073, 0.073 | 0.851, 0.871, 0.870 | 0.029, 0.030, 0.029 | not run | not run | not run |
+| Pump reference shift through the preset, % (row: at most 0.5; preset run alone, ae517f3) | 0.016 | 0.015 | 0.016 | not run | not run | not run |
+| Settling: cycles predicted by the model, cycles run | 150, 170 | 206, 226 | not run | not run | not run | not run |
+| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.57 | 9.10 | not run | not run | not run | not run |
+| Model against the settling run, % (row: at most 20) | 12.86 | 15.29 | not run | not run | not run | not run |
+| Transistor run: filter start shift from the first fb run, mV | 0.174 | -0.752 | not run | -0.249 | -0.974 | 0.822 |
+| Transistor run: model's static phase error, ps | 1.965 | 1.713 | not run | 2.164 | 1.790 | 1.997 |
+| Transistor run: ring against the fit, % (row: within 0.2) | -0.011 | 0.036 | not run | 0.016 | 0.046 | -0.099 |
+| Transistor run: phase error before the step, ps (row: at most 10) | 1.87 | 1.65 | not run | 2.12 | 1.76 | 2.24 |
+| Transistor run: ring cycles between feedback edges (rows: 16) | 16 to 16 | 16 to 16 | not run | 16 to 16 | 16 to 16 | 16 to 16 |
+| Transistor run: correction of a 25 ps step right (row: 1) | 1 | 1 | not run | 1 | 1 | 1 |
+| Reference spur, dBc (row: at most -35) | -93.45 | -89.17 | not run | -87.31 | -83.41 | -85.62 |
+| Supply power over the same window, mW (row: at most 20, at tt) | 2.942 | 2.834 | not run | 2.990 | 2.880 | 3.520 |
+| Cost of the whole transistor deck, ms a time step | 95.2 | 86.7 | not run | 95.6 | 88.3 | 66.7 |
+| Run time, s | 5,708 | 5,950 | not run | 5,021 | 4,045 | 5,135 |
+
+The ff column at wire_scale 1 is empty: in the full run its preset run found no operating point, and the
+loop bench of ae517f3 at ff by hand, whose preset run got through, was still in its settling run (run
+again at a 10 ps step limit after "timestep too small" at 20 ps, as at ff before) when this was
+written. The ff figures at wire_scale 1 of earlier runs (before the tap tree) are in the history of this
+file. The preset columns are the preset run alone, in the form of ae517f3, on the codes and cells of the
+full run; the full run's own preset run, in the earlier form, read 0.062 mV at tt and 0.79 mV at ss.
 
 The rows of the loop bench are judged at wire_scale 1, except the spur's wire2x row. Spur and power are
 taken over the last four whole cycles before the step in which the phase error moves by 2 ps or less.
@@ -171,7 +181,7 @@ vtune where the run without mismatch gives 6.4 GHz, and the bias's own mismatch 
 ### Logic bench
 
 pll_ctrl lints clean under Verilator and yosys, and its cocotb cases against the model gave
-`failures = 0` (34 s, no corners).
+`failures = 0` (32 s, no corners).
 
 ### Open rows
 
@@ -179,8 +189,8 @@ Every row not met stands in `signoff/pending` with its reason, and every part of
 built yet (the logic's OpenROAD flow, the divider bench, the rest of the crossings, the four planted
 faults and the datasheet). Open now:
 
-- jitter, 20.9 ps at ss against 4 ps (estimate): the bias's noise on vbn_ring (design notes, "Ring bias
-  noise sets the jitter");
+- jitter, 21.3 ps at ss against 4 ps (estimate): the bias's noise on vbn_ring (design notes, "Ring bias
+  noise sets the jitter"); no figure at tt and ff, where the estimate's linearity check failed;
 - pump mismatch, 3.0 to 31.8% by hand: EA2's loop oscillates for some seeds at tt and ff (design notes,
   "Pump amplifier loop rings with mismatch");
 - the pump and quad benches are written and were run by hand at every corner and both wire scales, but
@@ -189,12 +199,12 @@ faults and the datasheet). Open now:
 
 The crossings run so far (`doc/crossings.rst`) found the ring stopping at ss and -40 C and at ff with passives at 1.2, the ring's range
 moving past its rows with the passives crossed at tt and ss, and the PFD's reset pulse at 64.5 ps at ff with
-passives at 1.2; these are listed in `signoff/pending` under corner_crossings.
+passives at 1.2; these are listed in `signoff/pending` under corner_crossings. They were run before the
+preset ladder's tap tree (4ef9d6e).
 
-Plots: `doc/img/ring_tuning.png` (the 16 tuning curves at tt, full run of dca4a49),
-`doc/img/lock_transient.png` (phase error per reference cycle and vtune in the settling run at tt, from
-the replayed bench of the same run) and `doc/img/phase_noise_ss.png` (the jitter estimate by source at
-ss, full run of e1bf026).
+Plots, all from the full run of 9ddd496: `doc/img/ring_tuning.png` (the 16 tuning curves at tt),
+`doc/img/lock_transient.png` (phase error per reference cycle and vtune in the settling run at tt) and
+`doc/img/phase_noise_ss.png` (the jitter estimate by source at ss).
 
 ## Running it
 
