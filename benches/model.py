@@ -570,18 +570,23 @@ def settling_run(where, cal, cycles):
     stop = edges[-1] + T_REF / 2
     text = settling_deck(where, cal, edges, first - 0.2e-9, hold, first, start=tap_volts(cal["tap"], vdd))
     control = ".control\nrun\nwrdata settle.txt v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1)\n.endc\n.end\n"
+    # At -40 C the 20 ps limit has stopped with "timestep too small" just after release in every run so far
+    # (full runs of ce1803b and 9ddd496, and the loop benches at ff by hand), which cost the failed run's
+    # time on the longest bench of the sign-off; there the run starts at 10 ps.
+    limit = "10p" if where["temp"] < 0 else "20p"
     try:
-        ngspice.run(text + f".tran 1p {stop:.6e} 0 20p\n" + control, where["folder"], "settle", minutes=90)
+        # 62 minutes at ff and 10 ps beside two other benches (loop bench of ae517f3 by hand)
+        ngspice.run(text + f".tran 1p {stop:.6e} 0 {limit}\n" + control, where["folder"], "settle", minutes=110)
     except ngspice.SimulationError as failure:
         # At ff (-40 C) the run stopped 9 ns after release with "timestep too small" at a 20 ps limit,
         # after singular-matrix warnings on internal nodes of the devices whose drain and source are
         # one node (development run of the deck); with a 10 ps limit the same deck ran past that point
         # to the end of the development run, 80 ns. Elsewhere the 20 ps limit holds and costs less.
         log = where["folder"] / "settle.log"
-        if not log.exists() or "timestep too small" not in log.read_text().lower():
+        if limit == "10p" or not log.exists() or "timestep too small" not in log.read_text().lower():
             raise
         print(f"settling run: {failure}; run again with a 10 ps step limit")
-        ngspice.run(text + f".tran 1p {stop:.6e} 0 10p\n" + control, where["folder"], "settle", minutes=90)
+        ngspice.run(text + f".tran 1p {stop:.6e} 0 10p\n" + control, where["folder"], "settle", minutes=110)
     data = ngspice.read_table(where["folder"] / "settle.txt", 5)
     ngspice.check_end(data, stop, "settle")
 

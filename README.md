@@ -109,30 +109,29 @@ With doubled wire loads only the transistor run is made.
 
 | Figure | tt | ss | ff (ae517f3 by hand) | tt wire2x | ss wire2x | ff wire2x (ae517f3 by hand) |
 |---|---|---|---|---|---|---|
-| Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 6 | not run | 11, 13, 7 | 12, 27, 6 | 7, 8, 8 |
-| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.93 | 0.292; 3.25 | not run | 0.335; 4.89 | 0.302; 3.24 | 0.374; 6.24 |
+| Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 6 | 7, 7, 8 | 11, 13, 7 | 12, 27, 6 | 7, 8, 8 |
+| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.93 | 0.292; 3.25 | 0.369; 6.32 | 0.335; 4.89 | 0.302; 3.24 | 0.374; 6.24 |
 | Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1; preset run alone, ae517f3) | 0.072, 0.073, 0.073 | 0.851, 0.871, 0.870 | 0.029, 0.030, 0.029 | not run | not run | not run |
 | Pump reference shift through the preset, % (row: at most 0.5; preset run alone, ae517f3) | 0.016 | 0.015 | 0.016 | not run | not run | not run |
-| Settling: cycles predicted by the model, cycles run | 150, 170 | 206, 226 | not run | not run | not run | not run |
-| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.57 | 9.10 | not run | not run | not run | not run |
-| Model against the settling run, % (row: at most 20) | 12.86 | 15.29 | not run | not run | not run | not run |
-| Transistor run: filter start shift from the first fb run, mV | 0.174 | -0.752 | not run | -0.249 | -0.974 | 0.822 |
-| Transistor run: model's static phase error, ps | 1.965 | 1.713 | not run | 2.164 | 1.790 | 1.997 |
-| Transistor run: ring against the fit, % (row: within 0.2) | -0.011 | 0.036 | not run | 0.016 | 0.046 | -0.099 |
-| Transistor run: phase error before the step, ps (row: at most 10) | 1.87 | 1.65 | not run | 2.12 | 1.76 | 2.24 |
-| Transistor run: ring cycles between feedback edges (rows: 16) | 16 to 16 | 16 to 16 | not run | 16 to 16 | 16 to 16 | 16 to 16 |
-| Transistor run: correction of a 25 ps step right (row: 1) | 1 | 1 | not run | 1 | 1 | 1 |
-| Reference spur, dBc (row: at most -35) | -93.45 | -89.17 | not run | -87.31 | -83.41 | -85.62 |
-| Supply power over the same window, mW (row: at most 20, at tt) | 2.942 | 2.834 | not run | 2.990 | 2.880 | 3.520 |
-| Cost of the whole transistor deck, ms a time step | 95.2 | 86.7 | not run | 95.6 | 88.3 | 66.7 |
-| Run time, s | 5,708 | 5,950 | not run | 5,021 | 4,045 | 5,135 |
+| Settling: cycles predicted by the model, cycles run | 150, 170 | 206, 226 | 99, 130 | not run | not run | not run |
+| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.57 | 9.10 | 6.94 | not run | not run | not run |
+| Model against the settling run, % (row: at most 20) | 12.86 | 15.29 | 13.90 | not run | not run | not run |
+| Transistor run: filter start shift from the first fb run, mV | 0.174 | -0.752 | 0.864 | -0.249 | -0.974 | 0.822 |
+| Transistor run: model's static phase error, ps | 1.965 | 1.713 | 1.573 | 2.164 | 1.790 | 1.997 |
+| Transistor run: ring against the fit, % (row: within 0.2) | -0.011 | 0.036 | -0.091 | 0.016 | 0.046 | -0.099 |
+| Transistor run: phase error before the step, ps (row: at most 10) | 1.87 | 1.65 | 1.54 | 2.12 | 1.76 | 2.24 |
+| Transistor run: ring cycles between feedback edges (rows: 16) | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 |
+| Transistor run: correction of a 25 ps step right (row: 1) | 1 | 1 | 1 | 1 | 1 | 1 |
+| Reference spur, dBc (row: at most -35) | -93.45 | -89.17 | -93.66 | -87.31 | -83.41 | -85.62 |
+| Supply power over the same window, mW (row: at most 20, at tt) | 2.942 | 2.834 | 3.472 | 2.990 | 2.880 | 3.520 |
+| Cost of the whole transistor deck, ms a time step | 95.2 | 86.7 | 69.9 | 95.6 | 88.3 | 66.7 |
+| Run time, s | 5,708 | 5,950 | 6,241 | 5,021 | 4,045 | 5,135 |
 
-The ff column at wire_scale 1 is empty: in the full run its preset run found no operating point, and the
-loop bench of ae517f3 at ff by hand, whose preset run got through, was still in its settling run (run
-again at a 10 ps step limit after "timestep too small" at 20 ps, as at ff before) when this was
-written. The ff figures at wire_scale 1 of earlier runs (before the tap tree) are in the history of this
-file. The preset columns are the preset run alone, in the form of ae517f3, on the codes and cells of the
-full run; the full run's own preset run, in the earlier form, read 0.062 mV at tt and 0.79 mV at ss.
+The ff columns come from the loop bench of ae517f3 at ff by hand (its settling run was run again at a
+10 ps step limit after "timestep too small" at 20 ps, as at ff before; the bench now starts at 10 ps at
+-40 C); in the full run the preset run at ff found no operating point. The preset columns are the
+preset run alone, in the form of ae517f3, on the codes and cells of the full run, and at ff the bench's
+own; the full run's own preset run, in the earlier form, read 0.062 mV at tt and 0.79 mV at ss.
 
 The rows of the loop bench are judged at wire_scale 1, except the spur's wire2x row. Spur and power are
 taken over the last four whole cycles before the step in which the phase error moves by 2 ps or less.
