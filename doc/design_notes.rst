@@ -122,7 +122,10 @@ whose drain and source are one node (development run of the CI deck, and the sam
 run of ce1803b, where the 10 ps run below went on past that point). The same deck with a 10 ps step limit, or with gear integration, ran through that point to
 80 ns; ``pivtol`` of 1e-20 did not, and ``rshunt`` of 1e12 or ``reltol`` of 3e-4 lost the operating
 point. The bench keeps the 20 ps limit, which tt and ss need for their time, and runs the deck again
-with 10 ps where ngspice stops with "timestep too small"; it prints a line when it does.
+with 10 ps where ngspice stops with "timestep too small"; it prints a line when it does. At -40 C the
+20 ps run has stopped that way in every run since (the full run of 9ddd496 and the loop benches at ff by
+hand), and the failed run cost time on what is now the sign-off's longest bench (6,241 s at ff by hand
+for ae517f3, 62 minutes of it the 10 ps run), so at -40 C the run starts at 10 ps.
 
 **Bench limits under a full run.** With eight benches on eight cores, the PFD bench's ten runs did not
 finish in its 10-minute limit, although they take under 4 minutes alone. It has 30 minutes now.
