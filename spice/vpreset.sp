@@ -183,9 +183,10 @@ Nt4_b_p t3_1 g1p3 tree vdd pmos_slvt l=20n nfin=2048 $ as Nt2_0a
 
 * root switch
 * The tree reaches the bus only while presetting, so that with the ladder off the bus floats between
-* off switches. Held at the ladder's keeper voltage instead, the bus left the preset run with no
-* operating point at ff (filter at tap 0, -40 C; development run of the loop bench's preset deck).
-* ped follows peb, so on release the node switches open first, then the root.
+* off switches, as it did behind the one-hot decode's tap switches. It was added when the preset run
+* at ff (filter at tap 0, -40 C) found no operating point with the bus on the tree, but that run
+* failed again with it in the full run of 9ddd496; the preset run now starts at the lock tap instead
+* (design notes). ped follows peb, so on release the node switches open first, then the root.
 Nped_n ped peb vss vss nmos_lvt l=20n nfin=64 $ drives the 2048-fin root NMOS gate
 Nped_p ped peb vdd vdd pmos_lvt l=20n nfin=64 $ as Nped_n
 Nroot_n tree ped bus vss nmos_slvt l=20n nfin=2048 $ about 2.5 ohm with its PMOS, as a tree level
