@@ -57,6 +57,10 @@ def describe(figures):
         parts.append(f"lock flag at {figures['lock_flag_us']:.3f} us")
     if "band" in figures:
         parts.append(f"band {figures['band']}, icp {figures['icp']}, tap {figures['tap']}")
+    if figures.get("counts"):
+        parts.append("counts " + ", ".join(map(str, figures["counts"])))
+    if figures.get("vtune") is not None and figures.get("lock_time_us") is not None:
+        parts.append(f"vtune {figures['vtune']:.3f} V")
     if figures.get("cal_fail_us") is not None:
         parts.append(f"cal_fail at {figures['cal_fail_us']:.3f} us")
     return ", ".join(parts)

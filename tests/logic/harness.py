@@ -12,6 +12,7 @@ from bowriq.model import Controls, Loop, Parameters
 PERIOD_PS = 2500
 LOCK_ERROR = 10e-12
 HOLD_CYCLES = 64
+START_CYCLES = 40
 
 OUTPUTS = ("band", "icp", "ndiv", "preset_en", "preset_tap", "div_hold", "enable",
            "lock", "cal_fail", "irq", "prdata", "pready")
@@ -157,9 +158,11 @@ class Bench:
     def since_release(self):
         return [record for record in self.records if record.time_ps > self.release_ps]
 
-    def lock_time(self, records=None):
-        """Seconds from reset release to the first cycle from which the phase error stays under 10 ps."""
+    def lock_time(self, records=None, origin_ps=None):
+        """Seconds from reset release, or from origin_ps, to the first cycle from which the phase error stays
+        under 10 ps."""
         records = self.since_release() if records is None else records
+        origin_ps = self.release_ps if origin_ps is None else origin_ps
         first = None
         for index, record in enumerate(records):
             settled = record.phase_error is not None and abs(record.phase_error) < LOCK_ERROR
@@ -170,4 +173,4 @@ class Bench:
         if first is None:
             return None, 0
         held = len(records) - first
-        return (records[first].time_ps - self.release_ps) * 1e-12, held
+        return (records[first].time_ps - origin_ps) * 1e-12, held

@@ -9,7 +9,7 @@ from cocotb.triggers import Timer
 
 from harness import (BAND_OVERRIDE, CODES, CONTROL, COUNT_HIGH, COUNT_LOW, END_CHECK, FAIL, FAILED, GAIN,
                      GAIN_LOW, HOLD_CYCLES, ICP_OVERRIDE, IRQ_MASK, IRQ_STATUS, LOCK_ERROR, LOST, NDIV, OUTPUTS,
-                     OVERRIDE, PERIOD_PS, RECAL, SEARCH, START, STATUS, TRACK, Bench, level)
+                     OVERRIDE, PERIOD_PS, RECAL, SEARCH, START, START_CYCLES, STATUS, TRACK, Bench, level)
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 
@@ -178,6 +178,71 @@ def search_fail_case(name, parameters, ndiv):
 
 search_fails_n18 = search_fail_case("search_fails_n18", table("short_high"), 3)
 search_fails_n12 = search_fail_case("search_fails_n12", table("short_low"), 0)
+
+
+def bracket_fail_case(name, parameters):
+    async def run(dut):
+        checks = Checks(dut)
+        bench = Bench(dut, parameters)
+        await bench.start()
+        failed = await bench.until(lambda record: record.outputs["cal_fail"] == 1, FAIL_LIMIT)
+        await bench.cycles(8)
+        last = bench.records[-1]
+        checks.expect(failed, f"no cal_fail within {FAIL_LIMIT} cycles")
+        checks.expect(last.outputs["irq"] == 1, "irq low at the end")
+        checks.expect(all(r.outputs["lock"] == 0 for r in bench.records), "lock asserted")
+        checks.expect(await bench.read(IRQ_STATUS) == FAILED, "IRQ_STATUS does not show the failure")
+        checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+
+        figures = {"band": last.outputs["band"], "icp": last.outputs["icp"], "tap": level(dut.control.lock_tap),
+                   "counts": [await bench.read(COUNT_LOW), await bench.read(COUNT_HIGH)], "vtune": last.vtune}
+        fail_at = next((r.time_ps for r in bench.records if r.outputs["cal_fail"] == 1), None)
+        flag = next((r.time_ps for r in bench.since_release() if r.outputs["lock"] == 1), None)
+        lock_time, _ = bench.lock_time()
+        figures["cal_fail_us"] = None if fail_at is None else (fail_at - bench.release_ps) * 1e-6
+        figures["lock_time_us"] = None if lock_time is None else lock_time * 1e6
+        figures["lock_flag_us"] = None if flag is None else (flag - bench.release_ps) * 1e-6
+        dut._log.info("figures %s", figures)
+        summary(name, **figures)
+        checks.close()
+    return case(name)(run)
+
+
+gap_between_bands = bracket_fail_case("gap_between_bands", table("gap"))
+band_out_of_order = bracket_fail_case("band_out_of_order", table("droop"))
+
+
+@case("restart_at_start_end")
+async def restart_at_start_end(dut):
+    checks = Checks(dut)
+    bench = Bench(dut, table("typical"))
+    await bench.start()
+
+    # The restart pulse follows the write's access phase by one edge, so the write starts three edges early.
+    ready = await bench.until(lambda record: record.step == START and level(dut.control.timer) == START_CYCLES - 4,
+                              2 * START_CYCLES)
+    checks.expect(ready, "START never reached its fourth cycle from the end")
+    await bench.write(CONTROL, RECAL)
+    landed = (level(dut.control.restart), level(dut.control.state), level(dut.control.timer))
+    checks.expect(landed == (1, START, START_CYCLES - 1),
+                  f"restart, state and timer are {landed}, not a restart in START's last cycle")
+    first = len(bench.records)
+    searching = await bench.until(lambda record: record.step == SEARCH, 1200)
+    checks.expect(searching, "no band search within 1200 cycles of the restart")
+    if searching:
+        held = len(bench.records) - 1 - first
+        checks.expect(held == START_CYCLES, f"SEARCH began {held} cycles after the restart, not {START_CYCLES}")
+
+    locked = await bench.until(lambda record: record.outputs["lock"] == 1, LOCK_LIMIT)
+    checks.expect(locked, f"no lock within {LOCK_LIMIT} cycles of the band search")
+    await bench.cycles(HOLD_CYCLES + 16)
+    restart_ps = bench.records[first].time_ps
+    lock_time, held = bench.lock_time(bench.records[first:], restart_ps)
+    checks.expect(lock_time is not None and held >= HOLD_CYCLES and lock_time < LOCK_TIME_LIMIT,
+                  f"lock time {lock_time} s from the restart, limit {LOCK_TIME_LIMIT} s")
+    checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+    summary("restart_at_start_end", lock_time_us=None if lock_time is None else lock_time * 1e6)
+    checks.close()
 
 
 @case("no_lock_without_near")
