@@ -244,8 +244,9 @@ module sequencer #(
         end else begin
             state <= state_next;
 
-            // Every count first waits SETTLE_CYCLES, then takes its snapshot.
-            if (state_next != state || measure_done) begin
+            // Every count first waits SETTLE_CYCLES, then takes its snapshot. A restart
+            // clears the timer too, since in START it leaves the state as it is.
+            if (state_next != state || measure_done || restart) begin
                 timer <= '0;
                 counting <= 1'b0;
             end else if (measuring && !counting && timer == SETTLE_CYCLES - 10'd1) begin
