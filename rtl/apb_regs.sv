@@ -19,6 +19,7 @@ module apb_regs (
     input  logic [3:0]  lock_tap,
     input  logic [4:0]  icp,
     input  logic [9:0]  count_low,
+    input  logic [9:0]  count_mid,
     input  logic [9:0]  count_high,
     input  logic        lost_event,
     input  logic        fail_event,
@@ -42,6 +43,7 @@ module apb_regs (
     localparam logic [3:0] IRQ_MASK = 4'h7;
     localparam logic [3:0] COUNT_LOW = 4'h8;
     localparam logic [3:0] COUNT_HIGH = 4'h9;
+    localparam logic [3:0] COUNT_MID = 4'hA;
 
     logic write;
     logic [1:0] irq_status;
@@ -113,6 +115,7 @@ module apb_regs (
                 IRQ_MASK:   prdata = {14'd0, irq_mask};
                 COUNT_LOW:  prdata = {6'd0, count_low};
                 COUNT_HIGH: prdata = {6'd0, count_high};
+                COUNT_MID:  prdata = {6'd0, count_mid};
                 default:    prdata = '0;
             endcase
         end

@@ -41,7 +41,7 @@ module pll_ctrl #(
     logic [15:0] gain_k;
     logic track, lost, fail_event;
     logic [3:0] step, lock_tap;
-    logic [9:0] count_low, count_high;
+    logic [9:0] count_low, count_mid, count_high;
 
     reset_sync ref_reset (
         .clk(refclk),
@@ -81,6 +81,7 @@ module pll_ctrl #(
         .lock_tap(lock_tap),
         .icp(icp),
         .count_low(count_low),
+        .count_mid(count_mid),
         .count_high(count_high),
         .lost_event(lost),
         .fail_event(fail_event),
@@ -118,6 +119,7 @@ module pll_ctrl #(
         .step(step),
         .lock_tap(lock_tap),
         .count_low(count_low),
+        .count_mid(count_mid),
         .count_high(count_high)
     );
 

@@ -1,9 +1,10 @@
 // Calibration and lock sequencer. After reset, a restart or a loss of lock it
 // enables the ring, finds the band by a successive-approximation search on fb
 // counts at the mid tap and keeps whichever of the two bands around the target is
-// nearer. It then counts at tap 0 and tap 15, divides out the preset tap and the
-// pump code, presets the filter with the divider held, closes the loop on one
-// reference edge and waits for the lock detector until lock or time-out.
+// nearer. It then counts at taps 7, 0 and 15 and fails unless the tap 0 and tap 15
+// counts bracket the target, divides out the preset tap and the pump code, presets
+// the filter with the divider held, closes the loop on one reference edge and waits
+// for the lock detector until lock or time-out.
 module sequencer #(
     parameter int PUMP_BASE = 8
 ) (
@@ -30,6 +31,7 @@ module sequencer #(
     output logic [3:0]  step,
     output logic [3:0]  lock_tap,
     output logic [9:0]  count_low,
+    output logic [9:0]  count_mid,
     output logic [9:0]  count_high
 );
 
@@ -38,10 +40,10 @@ module sequencer #(
         SEARCH     = 4'd1,
         NEAREST    = 4'd2,
         CHOOSE     = 4'd3,
-        END_CHECK  = 4'd4,
+        GAIN_MID   = 4'd4,
         GAIN_LOW   = 4'd5,
         GAIN_HIGH  = 4'd6,
-        DIVIDE_TAP = 4'd7,
+        PREDICT    = 4'd7,
         DIVIDE_ICP = 4'd8,
         PRESET     = 4'd9,
         TRACK      = 4'd10,
@@ -64,7 +66,7 @@ module sequencer #(
     logic [9:0] target;
     logic [9:0] window_count;
     logic measure_done;
-    logic too_fast, too_slow;
+    logic too_fast;
 
     logic [1:0] search_step;
     logic [3:0] band_accepted;
@@ -75,8 +77,7 @@ module sequencer #(
     logic [9:0] distance_lower, distance_upper;
     logic choose_upper;
     logic [3:0] band_chosen;
-    logic [9:0] count_chosen;
-    logic end_needed;
+    logic bracketed;
 
     logic [10:0] difference;
     logic [12:0] tap_numerator;
@@ -90,15 +91,14 @@ module sequencer #(
 
     // count window and target
     assign window = (state == SEARCH) ? (search_step[1] ? 10'd64 : 10'd32)
-                  : (state == GAIN_LOW || state == GAIN_HIGH) ? 10'd128
+                  : (state == GAIN_MID || state == GAIN_LOW || state == GAIN_HIGH) ? 10'd128
                   : 10'd64;
 
-    assign measuring = (state == SEARCH) || (state == NEAREST) || (state == END_CHECK)
-                    || (state == GAIN_LOW) || (state == GAIN_HIGH);
+    assign measuring = (state == SEARCH) || (state == NEAREST)
+                    || (state == GAIN_MID) || (state == GAIN_LOW) || (state == GAIN_HIGH);
     assign target = {window[8:0], 1'b0};
     assign window_count = fb_count - snapshot;
     assign too_fast = window_count > target;
-    assign too_slow = window_count < target;
     assign measure_done = measuring && counting && (timer == window - 10'd1);
 
     // nearer of the two bands, ties to the upper one, whose lock point lies below mid-rail
@@ -106,16 +106,16 @@ module sequencer #(
     assign distance_upper = (count_upper > MID_TARGET) ? count_upper - MID_TARGET : MID_TARGET - count_upper;
     assign choose_upper = upper_valid && (distance_upper <= distance_lower);
     assign band_chosen = choose_upper ? band_accepted + 4'd1 : band_accepted;
-    assign count_chosen = choose_upper ? count_upper : count_lower;
-    assign end_needed = (band_chosen == 4'd0 && count_chosen > MID_TARGET)
-                     || (band_chosen == 4'd15 && count_chosen < MID_TARGET);
+
+    // The band must reach the target between tap 0 and tap 15, whatever the search found.
+    assign bracketed = (count_low <= GAIN_TARGET) && (window_count >= GAIN_TARGET) && (window_count > count_low);
 
     // preset tap and pump code from the gain counts
     assign difference = {1'b0, count_high} - {1'b0, count_low};
     assign tap_numerator = (count_low >= GAIN_TARGET) ? 13'd0 : 13'd15 * {3'b000, GAIN_TARGET - count_low};
-    assign dividend = (state == DIVIDE_TAP) ? {4'b0000, tap_numerator} + {7'b0, difference[10:1]}
+    assign dividend = (state == PREDICT) ? {4'b0000, tap_numerator} + {7'b0, difference[10:1]}
                                             : {1'b0, gain_k} + {7'b0, difference[10:1]};
-    assign divide_start = (state == DIVIDE_TAP || state == DIVIDE_ICP) && timer == 10'd0;
+    assign divide_start = (state == PREDICT || state == DIVIDE_ICP) && timer == 10'd0;
 
     assign tap_chosen = (quotient > 17'd15) ? 4'd15 : quotient[3:0];
     // The loop gain goes as (PUMP_BASE + icp) times the count difference.
@@ -140,7 +140,7 @@ module sequencer #(
             START: begin
                 if (timer == START_CYCLES - 10'd1) begin
                     if (band_override_en) begin
-                        state_next = GAIN_LOW;
+                        state_next = GAIN_MID;
                     end else begin
                         state_next = SEARCH;
                     end
@@ -161,19 +161,11 @@ module sequencer #(
                 end
             end
             CHOOSE: begin
-                if (end_needed) begin
-                    state_next = END_CHECK;
-                end else begin
-                    state_next = GAIN_LOW;
-                end
+                state_next = GAIN_MID;
             end
-            END_CHECK: begin
+            GAIN_MID: begin
                 if (measure_done) begin
-                    if ((band_trial == 4'd0) ? too_fast : too_slow) begin
-                        state_next = FAIL;
-                    end else begin
-                        state_next = GAIN_LOW;
-                    end
+                    state_next = GAIN_LOW;
                 end
             end
             GAIN_LOW: begin
@@ -183,14 +175,14 @@ module sequencer #(
             end
             GAIN_HIGH: begin
                 if (measure_done) begin
-                    if (window_count > count_low) begin
-                        state_next = DIVIDE_TAP;
+                    if (bracketed) begin
+                        state_next = PREDICT;
                     end else begin
                         state_next = FAIL;
                     end
                 end
             end
-            DIVIDE_TAP: begin
+            PREDICT: begin
                 if (divide_done) begin
                     state_next = DIVIDE_ICP;
                 end
@@ -238,6 +230,7 @@ module sequencer #(
             count_lower <= '0;
             count_upper <= '0;
             count_low <= '0;
+            count_mid <= '0;
             count_high <= '0;
             lock_tap <= MID_TAP;
             icp_calibrated <= 5'd16;
@@ -302,6 +295,12 @@ module sequencer #(
                     band_trial <= band_chosen;
                 end
 
+                GAIN_MID: begin
+                    if (measure_done) begin
+                        count_mid <= window_count;
+                    end
+                end
+
                 GAIN_LOW: begin
                     if (measure_done) begin
                         count_low <= window_count;
@@ -314,7 +313,7 @@ module sequencer #(
                     end
                 end
 
-                DIVIDE_TAP: begin
+                PREDICT: begin
                     if (divide_done) begin
                         lock_tap <= tap_chosen;
                     end
@@ -335,11 +334,10 @@ module sequencer #(
     // registered controls
     always_comb begin
         case (state)
-            END_CHECK:                        tap_next = (band_trial == 4'd0) ? 4'd0 : 4'd15;
-            GAIN_LOW:                         tap_next = 4'd0;
-            GAIN_HIGH, DIVIDE_TAP, DIVIDE_ICP: tap_next = 4'd15;
-            PRESET, TRACK:                    tap_next = lock_tap;
-            default:                          tap_next = MID_TAP;
+            GAIN_LOW:                       tap_next = 4'd0;
+            GAIN_HIGH, PREDICT, DIVIDE_ICP: tap_next = 4'd15;
+            PRESET, TRACK:                  tap_next = lock_tap;
+            default:                        tap_next = MID_TAP;
         endcase
     end
 

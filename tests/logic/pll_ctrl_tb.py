@@ -7,9 +7,10 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import (BAND_OVERRIDE, CODES, CONTROL, COUNT_HIGH, COUNT_LOW, END_CHECK, FAIL, FAILED, GAIN,
-                     GAIN_LOW, HOLD_CYCLES, ICP_OVERRIDE, IRQ_MASK, IRQ_STATUS, LOCK_ERROR, LOST, NDIV, OUTPUTS,
-                     OVERRIDE, PERIOD_PS, RECAL, SEARCH, START, START_CYCLES, STATUS, TRACK, Bench, level)
+from harness import (BAND_OVERRIDE, CODES, CONTROL, COUNT_HIGH, COUNT_LOW, COUNT_MID, DIVIDE_ICP, FAIL, FAILED,
+                     GAIN, GAIN_LOW, GAIN_STEPS, GAIN_TARGET, HOLD_CYCLES, ICP_OVERRIDE, IRQ_MASK, IRQ_STATUS,
+                     LOCK_ERROR, LOST, NDIV, OUTPUTS, OVERRIDE, PERIOD_PS, PREDICT, PRESET, RECAL, SEARCH, START,
+                     START_CYCLES, STATUS, TRACK, Bench, level)
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 
@@ -21,6 +22,8 @@ TRIM_RANGE = (4, 27)
 
 
 CASE_NAMES = []
+
+NORMAL_END = [*GAIN_STEPS, PREDICT, DIVIDE_ICP, PRESET, TRACK]
 
 
 def case(name):
@@ -64,6 +67,22 @@ def steps_seen(bench):
     return seen
 
 
+async def gain_counts(bench):
+    """COUNT_LOW, COUNT_MID and COUNT_HIGH as read through APB."""
+    return [await bench.read(address) for address in (COUNT_LOW, COUNT_MID, COUNT_HIGH)]
+
+
+def pump_code(counts, gain_k=1200):
+    """The pump code the logic derives from the gain counts, K / d - 8 rounded and clamped."""
+    difference = counts[2] - counts[0]
+    return min(max((gain_k + difference // 2) // difference - 8, 0), 31)
+
+
+def bracketed(counts):
+    low, _, high = counts
+    return None not in counts and low <= GAIN_TARGET <= high and high > low
+
+
 def lock_point_checks(checks, bench, ndiv):
     """The chosen band reaches N f_ref between tap 0 and tap 15, and vtune settles in between."""
     parameters = bench.parameters
@@ -99,13 +118,18 @@ async def calibrate_and_lock(dut, name, parameters, ndiv, checks):
     icp = last.outputs["icp"]
     checks.expect(TRIM_RANGE[0] <= icp <= TRIM_RANGE[1], f"pump code {icp} outside {TRIM_RANGE}")
     lock_point_checks(checks, bench, ndiv)
+    counts = await gain_counts(bench)
+    checks.expect(bracketed(counts), f"gain counts {counts} do not bracket {GAIN_TARGET}")
+    checks.expect(bracketed(counts) and icp == pump_code(counts), f"pump code {icp} from counts {counts}")
+    tail = steps_seen(bench)[-len(NORMAL_END):]
+    checks.expect(tail == NORMAL_END, f"steps end {tail}, not {NORMAL_END}")
 
     flag = next((r.time_ps for r in bench.since_release() if r.outputs["lock"] == 1), None)
     figures = {
         "lock_time_us": None if lock_time is None else lock_time * 1e6,
         "lock_flag_us": None if flag is None else (flag - bench.release_ps) * 1e-6,
         "band": last.outputs["band"], "icp": icp, "tap": level(dut.control.lock_tap),
-        "vtune": last.vtune,
+        "counts": counts, "vtune": last.vtune,
     }
     dut._log.info("lock time %s us, lock flag %s us, band %d, icp %d, tap %s",
                   figures["lock_time_us"], figures["lock_flag_us"], figures["band"], icp, figures["tap"])
@@ -133,7 +157,6 @@ def end_band_case(name, parameters, ndiv, band):
         checks = Checks(dut)
         bench = await calibrate_and_lock(dut, name, parameters, ndiv, checks)
         checks.expect(bench.records[-1].outputs["band"] == band, f"band {bench.records[-1].outputs['band']}")
-        checks.expect(END_CHECK in steps_seen(bench), "no end check")
         checks.close()
     return case(name)(run)
 
@@ -154,7 +177,7 @@ async def band_edge_nearest(dut):
     checks.close()
 
 
-def search_fail_case(name, parameters, ndiv):
+def bracket_fail_case(name, parameters, ndiv=2):
     async def run(dut):
         checks = Checks(dut)
         bench = Bench(dut, parameters)
@@ -165,37 +188,17 @@ def search_fail_case(name, parameters, ndiv):
         await bench.cycles(8)
         last = bench.records[-1]
         checks.expect(failed, f"no cal_fail within {FAIL_LIMIT} cycles")
-        checks.expect(last.outputs["irq"] == 1, "irq low after cal_fail")
-        checks.expect(all(r.outputs["lock"] == 0 for r in bench.records), "lock asserted")
-        checks.expect(END_CHECK in steps_seen(bench) and last.step == FAIL, "no end check before the failure")
-        checks.expect(await bench.read(IRQ_STATUS) == FAILED, "IRQ_STATUS does not show the failure")
-        checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
-        fail_at = next(r.time_ps for r in bench.records if r.outputs["cal_fail"] == 1) if failed else None
-        summary(name, cal_fail_us=None if fail_at is None else (fail_at - bench.release_ps) * 1e-6)
-        checks.close()
-    return case(name)(run)
-
-
-search_fails_n18 = search_fail_case("search_fails_n18", table("short_high"), 3)
-search_fails_n12 = search_fail_case("search_fails_n12", table("short_low"), 0)
-
-
-def bracket_fail_case(name, parameters):
-    async def run(dut):
-        checks = Checks(dut)
-        bench = Bench(dut, parameters)
-        await bench.start()
-        failed = await bench.until(lambda record: record.outputs["cal_fail"] == 1, FAIL_LIMIT)
-        await bench.cycles(8)
-        last = bench.records[-1]
-        checks.expect(failed, f"no cal_fail within {FAIL_LIMIT} cycles")
         checks.expect(last.outputs["irq"] == 1, "irq low at the end")
         checks.expect(all(r.outputs["lock"] == 0 for r in bench.records), "lock asserted")
         checks.expect(await bench.read(IRQ_STATUS) == FAILED, "IRQ_STATUS does not show the failure")
         checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+        tail = steps_seen(bench)[-4:]
+        checks.expect(tail == [*GAIN_STEPS, FAIL], f"steps end {tail}, not the gain counts and FAIL")
+        counts = await gain_counts(bench)
+        checks.expect(not bracketed(counts), f"gain counts {counts} bracket {GAIN_TARGET}, yet the case must fail")
 
         figures = {"band": last.outputs["band"], "icp": last.outputs["icp"], "tap": level(dut.control.lock_tap),
-                   "counts": [await bench.read(COUNT_LOW), await bench.read(COUNT_HIGH)], "vtune": last.vtune}
+                   "counts": counts, "vtune": last.vtune}
         fail_at = next((r.time_ps for r in bench.records if r.outputs["cal_fail"] == 1), None)
         flag = next((r.time_ps for r in bench.since_release() if r.outputs["lock"] == 1), None)
         lock_time, _ = bench.lock_time()
@@ -208,6 +211,8 @@ def bracket_fail_case(name, parameters):
     return case(name)(run)
 
 
+search_fails_n18 = bracket_fail_case("search_fails_n18", table("short_high"), 3)
+search_fails_n12 = bracket_fail_case("search_fails_n12", table("short_low"), 0)
 gap_between_bands = bracket_fail_case("gap_between_bands", table("gap"))
 band_out_of_order = bracket_fail_case("band_out_of_order", table("droop"))
 
@@ -297,7 +302,7 @@ async def registers_and_overrides(dut):
     await bench.start()
 
     # reset values
-    expected = {CONTROL: 0, NDIV: 2, OVERRIDE: 0x1008, GAIN: 1200, IRQ_STATUS: 0, IRQ_MASK: 0, 0xF: 0}
+    expected = {CONTROL: 0, NDIV: 2, OVERRIDE: 0x1008, GAIN: 1200, IRQ_STATUS: 0, IRQ_MASK: 0, COUNT_MID: 0, 0xF: 0}
     for address, value in expected.items():
         read = await bench.read(address)
         checks.expect(read == value, f"register {address:#x} reads {read}, reset value {value}")
@@ -316,24 +321,24 @@ async def registers_and_overrides(dut):
     first = len(bench.records)
     await bench.cycles(2)
     checks.expect(level(dut.control.state) == START, "recal did not restart the sequence")
-    ready = await bench.until(lambda record: record.step == TRACK, 700)
-    checks.expect(ready, "sequence did not reach the closed loop under overrides")
+
+    # Band 5 cannot reach 6.4 GHz, so the bracket test fails it.
+    failed = await bench.until(lambda record: record.outputs["cal_fail"] == 1, 900)
+    checks.expect(failed, "no cal_fail with an unreachable override band")
     during = bench.records[first + 2:]
     checks.expect(all(r.outputs["band"] == 5 and r.outputs["icp"] == 20 for r in during),
                   "band or icp left the override values")
-    checks.expect(SEARCH not in [r.step for r in during], "band search ran under a band override")
-    checks.expect(GAIN_LOW in [r.step for r in during], "no gain step under the overrides")
+    steps = steps_seen(bench)[-5:]
+    checks.expect(steps == [START, *GAIN_STEPS, FAIL], f"steps {steps} under a band override")
     codes = await bench.read(CODES)
     checks.expect(codes is not None and codes & 0xF == 5 and codes >> 8 == 20, f"CODES reads {codes}")
-    low, high = await bench.read(COUNT_LOW), await bench.read(COUNT_HIGH)
-    checks.expect(low is not None and high is not None and 0 < low < high < 256,
-                  f"gain counts {low} and {high} of band 5, which is too slow for 256")
+    counts = await gain_counts(bench)
+    checks.expect(None not in counts and 0 < counts[0] < counts[1] < counts[2] < GAIN_TARGET,
+                  f"gain counts {counts} of band 5, which is too slow for {GAIN_TARGET}")
     status = await bench.read(STATUS)
-    checks.expect(status is not None and (status >> 4) & 0xF == TRACK, f"STATUS reads {status}")
+    checks.expect(status == FAIL << 4 | 2, f"STATUS reads {status}")
 
-    # Band 5 cannot reach 6.4 GHz, so the acquisition times out into cal_fail.
-    failed = await bench.until(lambda record: record.outputs["cal_fail"] == 1, 900)
-    checks.expect(failed, "no cal_fail with an unreachable override band")
+    # interrupt mask and clear
     await bench.cycles(4)
     checks.expect(bench.records[-1].outputs["irq"] == 1, "irq low after cal_fail")
     await bench.write(IRQ_MASK, FAILED)
@@ -347,11 +352,25 @@ async def registers_and_overrides(dut):
     await bench.cycles(3)
     checks.expect(bench.records[-1].outputs["irq"] == 0, "irq high after clearing")
 
-    # overrides off: the override band stays until the next calibration picks its own
+    # Band 8 reaches 6.4 GHz, so the loop closes and locks under the overrides.
+    await bench.write(OVERRIDE, 0x1408)
+    await bench.write(CONTROL, RECAL | BAND_OVERRIDE | ICP_OVERRIDE)
+    first = len(bench.records)
+    locked = await bench.until(lambda record: record.outputs["lock"] == 1, LOCK_LIMIT)
+    checks.expect(locked, "no lock in the override band 8")
+    during = bench.records[first + 2:]
+    checks.expect(all(r.outputs["band"] == 8 and r.outputs["icp"] == 20 for r in during),
+                  "band or icp left the override values")
+    checks.expect(SEARCH not in [r.step for r in during], "band search ran under a band override")
+    status = await bench.read(STATUS)
+    checks.expect(status == TRACK << 4 | 1, f"STATUS reads {status}")
+
+    # overrides off: icp goes to the code from the counts
+    counts = await gain_counts(bench)
     await bench.write(CONTROL, 0)
     await bench.cycles(2)
-    checks.expect(bench.records[-1].outputs["icp"] != 20 or bench.records[-1].outputs["band"] != 5,
-                  "outputs still follow the overrides")
+    icp = bench.records[-1].outputs["icp"]
+    checks.expect(icp == pump_code(counts), f"icp {icp} without the override, {pump_code(counts)} from {counts}")
     checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
     checks.close()
 
