@@ -1,10 +1,11 @@
 // Calibration and lock sequencer. After reset, a restart or a loss of lock it
 // enables the ring, finds the band by a successive-approximation search on fb
-// counts at the mid tap and keeps whichever of the two bands around the target is
-// nearer. It then counts at taps 7, 0 and 15 and fails unless the tap 0 and tap 15
-// counts bracket the target, divides out the preset tap and the pump code, presets
-// the filter with the divider held, closes the loop on one reference edge and waits
-// for the lock detector until lock or time-out.
+// counts at the mid tap, keeps the nearer of the two bands around the target and
+// counts that band at taps 7, 0 and 15. It fails unless the tap 0 and tap 15 counts
+// bracket the target, and otherwise presets the filter, with the divider held, to
+// the tap where a quadratic through the three counts meets the target and sets the
+// pump code from the count difference. It then releases the divider on one
+// reference edge and waits for the lock detector until lock or time-out.
 module sequencer #(
     parameter int PUMP_BASE = 8
 ) (
@@ -56,6 +57,7 @@ module sequencer #(
     localparam logic [9:0] MID_TARGET = 10'd128;
     localparam logic [9:0] GAIN_TARGET = 10'd256;
     localparam logic [3:0] MID_TAP = 4'd7;
+    localparam int SCALED_TARGET = 840 * 256;
 
     state_t state, state_next;
     logic [9:0] timer;
@@ -79,12 +81,17 @@ module sequencer #(
     logic [3:0] band_chosen;
     logic bracketed;
 
+    logic signed [23:0] low_value, mid_value, high_value;
+    logic signed [23:0] excess_start, slope_start, curvature;
+    logic signed [23:0] excess, slope;
+    logic [23:0] miss, best_miss;
+    logic [3:0] scan_tap, best_tap;
+    logic nearer, scan_done;
+
     logic [10:0] difference;
-    logic [12:0] tap_numerator;
     logic [16:0] dividend;
     logic [16:0] quotient;
     logic divide_start, divide_done;
-    logic [3:0] tap_chosen;
     logic [4:0] icp_chosen;
     logic [4:0] icp_calibrated;
     logic [3:0] tap_next;
@@ -110,14 +117,23 @@ module sequencer #(
     // The band must reach the target between tap 0 and tap 15, whatever the search found.
     assign bracketed = (count_low <= GAIN_TARGET) && (window_count >= GAIN_TARGET) && (window_count > count_low);
 
-    // preset tap and pump code from the gain counts
-    assign difference = {1'b0, count_high} - {1'b0, count_low};
-    assign tap_numerator = (count_low >= GAIN_TARGET) ? 13'd0 : 13'd15 * {3'b000, GAIN_TARGET - count_low};
-    assign dividend = (state == PREDICT) ? {4'b0000, tap_numerator} + {7'b0, difference[10:1]}
-                                            : {1'b0, gain_k} + {7'b0, difference[10:1]};
-    assign divide_start = (state == PREDICT || state == DIVIDE_ICP) && timer == 10'd0;
+    // Preset tap: the quadratic through the three counts, times 840 so that the
+    // Lagrange weights are whole, is stepped by differences over taps 0 to 15.
+    assign low_value = 24'(count_low);
+    assign mid_value = 24'(count_mid);
+    assign high_value = 24'(count_high);
+    assign excess_start = 24'sd840 * low_value - 24'(SCALED_TARGET);
+    assign slope_start = 24'sd210 * mid_value - 24'sd168 * low_value - 24'sd42 * high_value;
+    assign curvature = 24'sd16 * low_value - 24'sd30 * mid_value + 24'sd14 * high_value;
+    assign miss = excess[23] ? 24'(-excess) : 24'(excess);
+    assign nearer = miss < best_miss;
+    assign scan_done = (state == PREDICT) && (timer == 10'd16);
 
-    assign tap_chosen = (quotient > 17'd15) ? 4'd15 : quotient[3:0];
+    // pump code
+    assign difference = {1'b0, count_high} - {1'b0, count_low};
+    assign dividend = {1'b0, gain_k} + {7'b0, difference[10:1]};
+    assign divide_start = (state == DIVIDE_ICP) && timer == 10'd0;
+
     // The loop gain goes as (PUMP_BASE + icp) times the count difference.
     assign icp_chosen = (quotient < 17'(PUMP_BASE)) ? 5'd0
                       : (quotient > 17'(PUMP_BASE + 31)) ? 5'd31
@@ -183,7 +199,7 @@ module sequencer #(
                 end
             end
             PREDICT: begin
-                if (divide_done) begin
+                if (scan_done) begin
                     state_next = DIVIDE_ICP;
                 end
             end
@@ -232,6 +248,11 @@ module sequencer #(
             count_low <= '0;
             count_mid <= '0;
             count_high <= '0;
+            excess <= '0;
+            slope <= '0;
+            best_miss <= '0;
+            scan_tap <= '0;
+            best_tap <= '0;
             lock_tap <= MID_TAP;
             icp_calibrated <= 5'd16;
         end else begin
@@ -314,8 +335,22 @@ module sequencer #(
                 end
 
                 PREDICT: begin
-                    if (divide_done) begin
-                        lock_tap <= tap_chosen;
+                    if (timer == 10'd0) begin
+                        excess <= excess_start;
+                        slope <= slope_start;
+                        best_miss <= '1;
+                        scan_tap <= '0;
+                    end else begin
+                        if (nearer) begin
+                            best_miss <= miss;
+                            best_tap <= scan_tap;
+                        end
+                        excess <= excess + slope;
+                        slope <= slope + curvature;
+                        scan_tap <= scan_tap + 4'd1;
+                    end
+                    if (scan_done) begin
+                        lock_tap <= nearer ? scan_tap : best_tap;
                     end
                 end
 

@@ -78,6 +78,15 @@ def pump_code(counts, gain_k=1200):
     return min(max((gain_k + difference // 2) // difference - 8, 0), 31)
 
 
+def predicted_tap(counts):
+    """The tap nearest where the quadratic through (0, low), (7, mid) and (15, high) reaches the target,
+    the lower tap on a tie."""
+    low, mid, high = counts
+    misses = [abs(8 * low * (t - 7) * (t - 15) - 15 * mid * t * (t - 15) + 7 * high * t * (t - 7) - 840 * GAIN_TARGET)
+              for t in range(16)]
+    return misses.index(min(misses))
+
+
 def bracketed(counts):
     low, _, high = counts
     return None not in counts and low <= GAIN_TARGET <= high and high > low
@@ -121,6 +130,10 @@ async def calibrate_and_lock(dut, name, parameters, ndiv, checks):
     counts = await gain_counts(bench)
     checks.expect(bracketed(counts), f"gain counts {counts} do not bracket {GAIN_TARGET}")
     checks.expect(bracketed(counts) and icp == pump_code(counts), f"pump code {icp} from counts {counts}")
+    codes = await bench.read(CODES)
+    tap = None if codes is None else (codes >> 4) & 0xF
+    checks.expect(None not in counts and tap == predicted_tap(counts),
+                  f"preset tap {tap} from counts {counts}, not {None not in counts and predicted_tap(counts)}")
     tail = steps_seen(bench)[-len(NORMAL_END):]
     checks.expect(tail == NORMAL_END, f"steps end {tail}, not {NORMAL_END}")
 
@@ -247,6 +260,31 @@ async def restart_at_start_end(dut):
                   f"lock time {lock_time} s from the restart, limit {LOCK_TIME_LIMIT} s")
     checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
     summary("restart_at_start_end", lock_time_us=None if lock_time is None else lock_time * 1e6)
+    checks.close()
+
+
+@case("preset_tap_prediction")
+async def preset_tap_prediction(dut):
+    # The gain counts are overwritten as the prediction starts, to reach values no ring table gives.
+    checks = Checks(dut)
+    bench = Bench(dut, table("typical"))
+    await bench.start()
+    await bench.write(OVERRIDE, 0x1008)
+    triples = [(228, 252, 275), (209, 230, 250), (256, 256, 256), (200, 300, 310), (250, 252, 400),
+               (0, 0, 1023), (0, 1023, 0), (1023, 0, 1023), (1023, 1023, 1023), (240, 180, 300)]
+    for counts in triples:
+        await bench.write(CONTROL, RECAL | BAND_OVERRIDE | ICP_OVERRIDE)
+        reached = await bench.until(lambda record: record.step == PREDICT, 700)
+        checks.expect(reached, f"no prediction step for {counts}")
+        if not reached:
+            break
+        dut.control.count_low.value = counts[0]
+        dut.control.count_mid.value = counts[1]
+        dut.control.count_high.value = counts[2]
+        done = await bench.until(lambda record: record.step == DIVIDE_ICP, 40)
+        tap = level(dut.control.lock_tap)
+        checks.expect(done and tap == predicted_tap(counts),
+                      f"preset tap {tap} from counts {counts}, not {predicted_tap(counts)}")
     checks.close()
 
 
