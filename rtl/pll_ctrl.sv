@@ -1,9 +1,11 @@
 // Control logic of the PLL in the refclk domain. The sequencer calibrates the
-// ring's band and the pump code from fb edge counts, presets the loop filter and
-// closes the loop, and the lock detector then judges fb counts and the PFD's near
-// flag. Software reaches the codes, overrides and status through the APB registers.
+// ring's band, the preset tap and the pump code from fb edge counts, with the bias
+// in its fast mode until the last count, then presets the loop filter and closes the
+// loop. The lock detector judges fb counts and the PFD's near flag, and software
+// reaches the codes, overrides and status through the APB registers.
 module pll_ctrl #(
-    parameter int PUMP_BASE = 8
+    parameter int PUMP_BASE = 8,
+    parameter int START_CYCLES = 40
 ) (
     input  logic        refclk,
     input  logic        rst_n,
@@ -22,6 +24,7 @@ module pll_ctrl #(
     output logic [3:0]  preset_tap,
     output logic        div_hold,
     output logic        enable,
+    output logic        bias_fast,
     // The port keeps the PFD's name, which Verilator flags as a C++ word.
     /* verilator lint_off SYMRSVDWORD */
     input  logic        near,
@@ -95,7 +98,7 @@ module pll_ctrl #(
         .irq(irq)
     );
 
-    sequencer #(.PUMP_BASE(PUMP_BASE)) control (
+    sequencer #(.PUMP_BASE(PUMP_BASE), .START_CYCLES(START_CYCLES)) control (
         .clk(refclk),
         .rst_n(ref_rst_n),
         .restart(restart),
@@ -108,6 +111,7 @@ module pll_ctrl #(
         .lock(lock),
         .lost(lost),
         .enable(enable),
+        .bias_fast(bias_fast),
         .band(band),
         .icp(icp),
         .preset_en(preset_en),

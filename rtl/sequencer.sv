@@ -1,13 +1,15 @@
 // Calibration and lock sequencer. After reset, a restart or a loss of lock it
 // enables the ring, finds the band by a successive-approximation search on fb
 // counts at the mid tap, keeps the nearer of the two bands around the target and
-// counts that band at taps 7, 0 and 15. It fails unless the tap 0 and tap 15 counts
-// bracket the target, and otherwise presets the filter, with the divider held, to
-// the tap where a quadratic through the three counts meets the target and sets the
-// pump code from the count difference. It then releases the divider on one
-// reference edge and waits for the lock detector until lock or time-out.
+// counts that band at taps 7, 0 and 15 with bias_fast still high. It fails unless
+// the tap 0 and tap 15 counts bracket the target, and otherwise presets the filter,
+// with the divider held, to the tap where a quadratic through the three counts
+// meets the target and sets the pump code from the count difference. It then
+// releases the divider on one reference edge and waits for the lock detector until
+// lock or time-out.
 module sequencer #(
-    parameter int PUMP_BASE = 8
+    parameter int PUMP_BASE = 8,
+    parameter int START_CYCLES = 40
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -21,6 +23,7 @@ module sequencer #(
     input  logic        lock,
     input  logic        lost,
     output logic        enable,
+    output logic        bias_fast,
     output logic [3:0]  band,
     output logic [4:0]  icp,
     output logic        preset_en,
@@ -51,7 +54,6 @@ module sequencer #(
         FAIL       = 4'd11
     } state_t;
 
-    localparam logic [9:0] START_CYCLES = 10'd40;
     localparam logic [9:0] SETTLE_CYCLES = 10'd16;
     localparam logic [9:0] TRACK_TIMEOUT = 10'd800;
     localparam logic [9:0] MID_TARGET = 10'd128;
@@ -154,7 +156,7 @@ module sequencer #(
         state_next = state;
         case (state)
             START: begin
-                if (timer == START_CYCLES - 10'd1) begin
+                if (timer == 10'(START_CYCLES - 1)) begin
                     if (band_override_en) begin
                         state_next = GAIN_MID;
                     end else begin
@@ -379,6 +381,7 @@ module sequencer #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             enable <= 1'b0;
+            bias_fast <= 1'b1;
             band <= 4'd8;
             icp <= 5'd16;
             preset_en <= 1'b1;
@@ -390,6 +393,8 @@ module sequencer #(
             step <= START;
         end else begin
             enable <= 1'b1;
+            bias_fast <= (state != PREDICT) && (state != DIVIDE_ICP) && (state != PRESET)
+                      && (state != TRACK) && (state != FAIL);
             band <= band_override_en ? band_override : band_trial;
             icp <= icp_override_en ? icp_override : icp_calibrated;
             preset_en <= (state != TRACK);

@@ -14,7 +14,7 @@ LOCK_ERROR = 10e-12
 HOLD_CYCLES = 64
 START_CYCLES = 40
 
-OUTPUTS = ("band", "icp", "ndiv", "preset_en", "preset_tap", "div_hold", "enable",
+OUTPUTS = ("band", "icp", "ndiv", "preset_en", "preset_tap", "div_hold", "enable", "bias_fast",
            "lock", "cal_fail", "irq", "prdata", "pready")
 
 # register map
@@ -26,6 +26,7 @@ LOST, FAILED = 1, 2
 START, SEARCH, NEAREST, CHOOSE, GAIN_MID, GAIN_LOW, GAIN_HIGH = range(7)
 PREDICT, DIVIDE_ICP, PRESET, TRACK, FAIL = range(7, 12)
 COUNT_STEPS = (SEARCH, NEAREST, GAIN_MID, GAIN_LOW, GAIN_HIGH)
+SLOW_STEPS = (PREDICT, DIVIDE_ICP, PRESET, TRACK, FAIL)
 GAIN_STEPS = [GAIN_MID, GAIN_LOW, GAIN_HIGH]
 GAIN_TARGET = 256
 

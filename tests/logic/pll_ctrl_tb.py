@@ -7,10 +7,10 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import (BAND_OVERRIDE, CODES, CONTROL, COUNT_HIGH, COUNT_LOW, COUNT_MID, DIVIDE_ICP, FAIL, FAILED,
-                     GAIN, GAIN_LOW, GAIN_STEPS, GAIN_TARGET, HOLD_CYCLES, ICP_OVERRIDE, IRQ_MASK, IRQ_STATUS,
-                     LOCK_ERROR, LOST, NDIV, OUTPUTS, OVERRIDE, PERIOD_PS, PREDICT, PRESET, RECAL, SEARCH, START,
-                     START_CYCLES, STATUS, TRACK, Bench, level)
+from harness import (BAND_OVERRIDE, CODES, CONTROL, COUNT_HIGH, COUNT_LOW, COUNT_MID, COUNT_STEPS, DIVIDE_ICP,
+                     FAIL, FAILED, GAIN, GAIN_LOW, GAIN_STEPS, GAIN_TARGET, HOLD_CYCLES, ICP_OVERRIDE, IRQ_MASK,
+                     IRQ_STATUS, LOCK_ERROR, LOST, NDIV, OUTPUTS, OVERRIDE, PERIOD_PS, PREDICT, PRESET, RECAL,
+                     SEARCH, SLOW_STEPS, START, START_CYCLES, STATUS, TRACK, Bench, level)
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 
@@ -67,6 +67,28 @@ def steps_seen(bench):
     return seen
 
 
+def sequence_checks(checks, bench):
+    """div_hold low and bias_fast high through every count step, bias_fast low from the step after the last
+    count, and div_hold high only after a PRESET step. Outputs follow the step of the edge before."""
+    counting = [r for r in bench.records if r.step in COUNT_STEPS]
+    held = sorted({r.step for r in counting if r.outputs["div_hold"] != 0})
+    checks.expect(not held, f"div_hold high in count steps {held}")
+    slow = sorted({r.step for r in counting if r.outputs["bias_fast"] != 1})
+    checks.expect(not slow, f"bias_fast low in count steps {slow}")
+
+    running = [(before, after) for before, after in zip(bench.records, bench.records[1:])
+               if after.outputs["enable"] == 1]
+    late = sorted({before.step for before, after in running
+                   if before.step in SLOW_STEPS and after.outputs["bias_fast"] != 0})
+    checks.expect(not late, f"bias_fast high after steps {late}")
+    restarted = [after.time_ps for before, after in running
+                 if before.step == START and after.outputs["bias_fast"] != 1]
+    checks.expect(not restarted, f"bias_fast low after START at {restarted[:3]} ps")
+    stray = sorted({before.step for before, after in running
+                    if after.outputs["div_hold"] != 0 and before.step != PRESET})
+    checks.expect(not stray, f"div_hold high after steps {stray}")
+
+
 async def gain_counts(bench):
     """COUNT_LOW, COUNT_MID and COUNT_HIGH as read through APB."""
     return [await bench.read(address) for address in (COUNT_LOW, COUNT_MID, COUNT_HIGH)]
@@ -82,8 +104,8 @@ def predicted_tap(counts):
     """The tap nearest where the quadratic through (0, low), (7, mid) and (15, high) reaches the target,
     the lower tap on a tie."""
     low, mid, high = counts
-    misses = [abs(8 * low * (t - 7) * (t - 15) - 15 * mid * t * (t - 15) + 7 * high * t * (t - 7) - 840 * GAIN_TARGET)
-              for t in range(16)]
+    misses = [abs(8 * low * (t - 7) * (t - 15) - 15 * mid * t * (t - 15) + 7 * high * t * (t - 7)
+                  - 840 * GAIN_TARGET) for t in range(16)]
     return misses.index(min(misses))
 
 
@@ -127,6 +149,7 @@ async def calibrate_and_lock(dut, name, parameters, ndiv, checks):
     icp = last.outputs["icp"]
     checks.expect(TRIM_RANGE[0] <= icp <= TRIM_RANGE[1], f"pump code {icp} outside {TRIM_RANGE}")
     lock_point_checks(checks, bench, ndiv)
+    sequence_checks(checks, bench)
     counts = await gain_counts(bench)
     checks.expect(bracketed(counts), f"gain counts {counts} do not bracket {GAIN_TARGET}")
     checks.expect(bracketed(counts) and icp == pump_code(counts), f"pump code {icp} from counts {counts}")
@@ -220,6 +243,7 @@ def bracket_fail_case(name, parameters, ndiv=2):
         figures["lock_flag_us"] = None if flag is None else (flag - bench.release_ps) * 1e-6
         dut._log.info("figures %s", figures)
         summary(name, **figures)
+        sequence_checks(checks, bench)
         checks.close()
     return case(name)(run)
 
@@ -260,6 +284,33 @@ async def restart_at_start_end(dut):
                   f"lock time {lock_time} s from the restart, limit {LOCK_TIME_LIMIT} s")
     checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
     summary("restart_at_start_end", lock_time_us=None if lock_time is None else lock_time * 1e6)
+    sequence_checks(checks, bench)
+    checks.close()
+
+
+@case("restart_in_preset_and_track")
+async def restart_in_preset_and_track(dut):
+    checks = Checks(dut)
+    bench = Bench(dut, table("typical"))
+    await bench.start()
+    for step, name in ((PRESET, "PRESET"), (TRACK, "TRACK")):
+        reached = await bench.until(lambda record: record.step == step, LOCK_LIMIT)
+        checks.expect(reached, f"{name} never reached")
+        await bench.write(CONTROL, RECAL)
+        await bench.cycles(2)
+        before, after = bench.records[-2:]
+        expected = {"div_hold": int(step == PRESET), "bias_fast": 0}
+        seen = {name: before.outputs[name] for name in expected}
+        checks.expect(before.step == START and seen == expected,
+                      f"outputs {seen} at the restart from {name}, not {expected}")
+        seen = {name: after.outputs[name] for name in expected}
+        checks.expect(seen == {"div_hold": 0, "bias_fast": 1},
+                      f"outputs {seen} one cycle into the restart from {name}")
+
+    locked = await bench.until(lambda record: record.outputs["lock"] == 1, LOCK_LIMIT)
+    checks.expect(locked, "no lock after the restarts")
+    checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+    sequence_checks(checks, bench)
     checks.close()
 
 
@@ -285,6 +336,7 @@ async def preset_tap_prediction(dut):
         tap = level(dut.control.lock_tap)
         checks.expect(done and tap == predicted_tap(counts),
                       f"preset tap {tap} from counts {counts}, not {predicted_tap(counts)}")
+    sequence_checks(checks, bench)
     checks.close()
 
 
@@ -302,6 +354,7 @@ async def no_lock_without_near(dut):
     checks.expect(failed, "no cal_fail at the acquisition time-out")
     checks.expect(bench.records[-1].outputs["irq"] == 1, "irq low after the time-out")
     checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+    sequence_checks(checks, bench)
     checks.close()
 
 
@@ -330,6 +383,7 @@ async def lock_loss_recalibrates(dut):
     checks.expect(await bench.read(IRQ_STATUS) == 0, "IRQ_STATUS not cleared by writing one")
     checks.expect(bench.records[-1].outputs["irq"] == 0, "irq still high after clearing")
     checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+    sequence_checks(checks, bench)
     checks.close()
 
 
@@ -410,6 +464,7 @@ async def registers_and_overrides(dut):
     icp = bench.records[-1].outputs["icp"]
     checks.expect(icp == pump_code(counts), f"icp {icp} without the override, {pump_code(counts)} from {counts}")
     checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+    sequence_checks(checks, bench)
     checks.close()
 
 
@@ -436,6 +491,7 @@ async def ndiv_write_restarts(dut):
     if relocked:
         lock_point_checks(checks, bench, 1)
     checks.expect(not bench.unknown, f"unknown outputs: {bench.unknown[:3]}")
+    sequence_checks(checks, bench)
     checks.close()
 
 
@@ -466,4 +522,5 @@ async def reset_no_unknowns(dut):
 
     checks.expect(len(bench.records) >= 520, f"only {len(bench.records)} edges checked")
     checks.expect(not bench.unknown, f"unknown outputs at {len(bench.unknown)} edges, first {bench.unknown[:3]}")
+    sequence_checks(checks, bench)
     checks.close()
