@@ -94,15 +94,20 @@ def main():
     try:
         from bowriq.cosim import TESTBENCH, CosimError, simulate
         sys.path.insert(0, str(TESTBENCH))
-        from pll_ctrl_tb import CASE_NAMES
+        from pll_ctrl_tb import ALONE, CASE_NAMES
     except ImportError as missing:
         print(f"logic bench could not run: {missing}", file=sys.stderr)
         sys.exit(1)
 
     summary = folder / "summary.jsonl"
     summary.unlink(missing_ok=True)
+    # The shared run takes every case but the alone ones, which run one a process.
+    others = "|".join(re.escape(name) for name in ALONE)
+    runs = [(folder, rf"\.(?!(?:{others})$)\w+$")] + [(folder / name, rf"\.{re.escape(name)}$") for name in ALONE]
+    outcome = {}
     try:
-        outcome = simulate(folder, "pll_ctrl_tb", extra_env={"LOGIC_SUMMARY": str(summary)})
+        for where, pattern in runs:
+            outcome |= simulate(where, "pll_ctrl_tb", test_filter=pattern, extra_env={"LOGIC_SUMMARY": str(summary)})
     except CosimError as failure:
         print(f"logic bench could not run: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -60,7 +60,7 @@ class Bench:
         self.release_ps = None
 
     # start-up
-    async def start(self, reset_cycles=8):
+    def hold_inputs(self):
         dut = self.dut
         dut.rst_n.value = 0
         dut.fbclk.value = 0
@@ -70,6 +70,10 @@ class Bench:
         dut.pwrite.value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
+
+    async def start(self, reset_cycles=8):
+        dut = self.dut
+        self.hold_inputs()
         cocotb.start_soon(Clock(dut.refclk, PERIOD_PS, unit="ps").start())
         cocotb.start_soon(self._drive())
         await ClockCycles(dut.refclk, reset_cycles)

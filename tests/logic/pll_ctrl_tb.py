@@ -22,13 +22,17 @@ TRIM_RANGE = (4, 27)
 
 
 CASE_NAMES = []
+ALONE = []
 
 NORMAL_END = [*GAIN_STEPS, PREDICT, DIVIDE_ICP, PRESET, TRACK]
 
 
-def case(name):
+def case(name, alone=False):
+    """Registers a case. The bench runs an alone case in an Icarus process of its own, from time zero."""
     def register(function):
         CASE_NAMES.append(name)
+        if alone:
+            ALONE.append(name)
         return cocotb.test(name=name)(function)
     return register
 
@@ -495,32 +499,61 @@ async def ndiv_write_restarts(dut):
     checks.close()
 
 
-@case("reset_no_unknowns")
-async def reset_no_unknowns(dut):
-    checks = Checks(dut)
-    bench = Bench(dut, table("typical"))
-    await bench.start(reset_cycles=16)
-    await bench.cycles(300)
+RESET_OUTPUTS = {"band": 8, "icp": 16, "ndiv": 2, "preset_en": 1, "preset_tap": 7, "div_hold": 1, "enable": 0,
+                 "bias_fast": 1, "lock": 0, "cal_fail": 0, "irq": 0, "prdata": 0, "pready": 1}
+RESET_REGISTERS = {CONTROL: 0, NDIV: 2, OVERRIDE: 0x1008, GAIN: 1200, STATUS: 0, CODES: 0x1078, IRQ_STATUS: 0,
+                   IRQ_MASK: 0, COUNT_LOW: 0, COUNT_HIGH: 0, COUNT_MID: 0}
 
-    # asynchronous assert in mid-period
+
+def reset_outputs_checks(checks, dut, when):
+    now = {name: level(getattr(dut, name)) for name in OUTPUTS}
+    for name, value in RESET_OUTPUTS.items():
+        checks.expect(now[name] == value, f"{name} is {now[name]} {when}, not {value}")
+
+
+@case("reset_values", alone=True)
+async def reset_values(dut):
+    checks = Checks(dut)
+    checks.expect(set(RESET_OUTPUTS) == set(OUTPUTS), "the case does not cover every output")
+    bench = Bench(dut, table("typical"))
+
+    # power-on, with no clock edge yet
+    bench.hold_inputs()
+    await Timer(PERIOD_PS, unit="ps")
+    reset_outputs_checks(checks, dut, "before the clock starts")
+    await bench.start(reset_cycles=16)
+    held = [r for r in bench.records if r.time_ps < bench.release_ps]
+    checks.expect(len(held) >= 8 and all(r.outputs == RESET_OUTPUTS for r in held),
+                  f"outputs left their reset values in the first reset, over {len(held)} edges")
+
+    # Non-reset values everywhere: K = 1300 moves the pump code off 16, and the mask keeps irq low.
+    for address, value in ((GAIN, 1300), (IRQ_MASK, 3), (OVERRIDE, 0x1405), (NDIV, 1)):
+        await bench.write(address, value)
+    locked = await bench.until(lambda record: record.outputs["lock"] == 1, LOCK_LIMIT)
+    checks.expect(locked, f"no lock within {LOCK_LIMIT} cycles")
+    await bench.cycles(16)
+    last = bench.records[-1].outputs
+    changed = {name for name, value in RESET_OUTPUTS.items() if last[name] != value}
+    needed = {"enable", "bias_fast", "lock", "preset_en", "div_hold", "ndiv", "icp"}
+    checks.expect(needed <= changed, f"only {sorted(changed)} differ from their reset values when locked")
+
+    # asynchronous assert in mid-period, while locked
     await Timer(PERIOD_PS // 3, unit="ps")
     dut.rst_n.value = 0
     await Timer(100, unit="ps")
-    now = {name: level(getattr(dut, name)) for name in OUTPUTS}
-    reset = {"enable": 0, "lock": 0, "cal_fail": 0, "irq": 0, "preset_en": 1, "div_hold": 1,
-             "ndiv": 2, "band": 8, "icp": 16, "preset_tap": 7, "prdata": 0, "pready": 1}
-    for name, value in reset.items():
-        checks.expect(now[name] == value, f"{name} is {now[name]} straight after reset assert, not {value}")
-    reset_edge = len(bench.records)
+    reset_outputs_checks(checks, dut, "straight after the reset assert")
+    first = len(bench.records)
     await bench.cycles(12)
-    held = bench.records[reset_edge:]
-    checks.expect(all(r.outputs[name] == value for r in held for name, value in reset.items()),
-                  "outputs left their reset values during reset")
+    held = bench.records[first:]
+    checks.expect(all(r.outputs == RESET_OUTPUTS for r in held), "outputs left their reset values during reset")
+    for address in range(16):
+        read = await bench.read(address)
+        value = RESET_REGISTERS.get(address, 0)
+        checks.expect(read == value, f"register {address:#x} reads {read} in reset, reset value {value}")
     await Timer(PERIOD_PS // 2, unit="ps")
     dut.rst_n.value = 1
     await bench.cycles(200)
 
-    checks.expect(len(bench.records) >= 520, f"only {len(bench.records)} edges checked")
     checks.expect(not bench.unknown, f"unknown outputs at {len(bench.unknown)} edges, first {bench.unknown[:3]}")
     sequence_checks(checks, bench)
     checks.close()
