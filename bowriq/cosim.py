@@ -12,7 +12,8 @@ TESTBENCH = ROOT / "tests" / "logic"
 TOP = "pll_ctrl"
 LOCK_ERROR = 10e-12
 HOLD_CYCLES = 64
-ARRAYS = ("time", "band", "icp", "preset_tap", "preset_en", "div_hold", "phase_error", "lock", "cal_fail", "vtune")
+ARRAYS = ("time", "band", "icp", "preset_tap", "preset_en", "div_hold", "bias_fast", "phase_error", "lock", "cal_fail",
+          "vtune")
 
 
 class CosimError(RuntimeError):
@@ -89,8 +90,8 @@ def run(parameters_path, ndiv, cycles, folder):
     """Runs pll_ctrl from reset against the model with these parameters for a number of reference cycles.
 
     Returns per-cycle arrays, one entry for each reference edge after the reset release: time (seconds
-    from the release), band, icp, preset_tap, preset_en, div_hold, phase_error (seconds, NaN where the
-    model gave none), lock, cal_fail and vtune. With them come lock_time (the time of the first cycle
+    from the release), band, icp, preset_tap, preset_en, div_hold, bias_fast, phase_error (seconds, NaN where
+    the model gave none), lock, cal_fail and vtune. With them come lock_time (the time of the first cycle
     from which the phase error stays under 10 ps) and lock_phase_error (the largest phase error over
     the 64 cycles from there).
     Both are None when the phase error has not stayed under 10 ps for 64 cycles by the end. Any failure

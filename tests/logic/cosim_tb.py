@@ -22,7 +22,7 @@ async def cosim(dut):
     records = bench.since_release()
     assert not bench.unknown, f"unknown outputs: {bench.unknown[:3]}"
     arrays = {name: np.array([r.outputs[name] for r in records])
-              for name in ("band", "icp", "preset_tap", "preset_en", "div_hold", "lock", "cal_fail")}
+              for name in ("band", "icp", "preset_tap", "preset_en", "div_hold", "bias_fast", "lock", "cal_fail")}
     arrays["phase_error"] = np.array([np.nan if r.phase_error is None else r.phase_error for r in records])
     arrays["vtune"] = np.array([r.vtune for r in records])
     arrays["time"] = np.array([(r.time_ps - bench.release_ps) * 1e-12 for r in records])
