@@ -59,7 +59,7 @@ module sequencer #(
     localparam logic [9:0] MID_TARGET = 10'd128;
     localparam logic [9:0] GAIN_TARGET = 10'd256;
     localparam logic [3:0] MID_TAP = 4'd7;
-    localparam int SCALED_TARGET = 840 * 256;
+    localparam int SCALED_TARGET = 840 * GAIN_TARGET;
 
     state_t state, state_next;
     logic [9:0] timer;
