@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from harness import (BAND_OVERRIDE, CODES, CONTROL, COUNT_HIGH, COUNT_LOW, COUNT_MID, COUNT_STEPS, DIVIDE_ICP,
-                     FAIL, FAILED, GAIN, GAIN_LOW, GAIN_STEPS, GAIN_TARGET, HOLD_CYCLES, ICP_OVERRIDE, IRQ_MASK,
+                     FAIL, FAILED, GAIN, GAIN_STEPS, GAIN_TARGET, HOLD_CYCLES, ICP_OVERRIDE, IRQ_MASK,
                      IRQ_STATUS, LOCK_ERROR, LOST, NDIV, OUTPUTS, OVERRIDE, PERIOD_PS, PREDICT, PRESET, RECAL,
                      SEARCH, SLOW_STEPS, START, START_CYCLES, STATUS, TRACK, Bench, level)
 
@@ -297,19 +297,19 @@ async def restart_in_preset_and_track(dut):
     checks = Checks(dut)
     bench = Bench(dut, table("typical"))
     await bench.start()
-    for step, name in ((PRESET, "PRESET"), (TRACK, "TRACK")):
+    for step, label in ((PRESET, "PRESET"), (TRACK, "TRACK")):
         reached = await bench.until(lambda record: record.step == step, LOCK_LIMIT)
-        checks.expect(reached, f"{name} never reached")
+        checks.expect(reached, f"{label} never reached")
         await bench.write(CONTROL, RECAL)
         await bench.cycles(2)
         before, after = bench.records[-2:]
         expected = {"div_hold": int(step == PRESET), "bias_fast": 0}
-        seen = {name: before.outputs[name] for name in expected}
+        seen = {key: before.outputs[key] for key in expected}
         checks.expect(before.step == START and seen == expected,
-                      f"outputs {seen} at the restart from {name}, not {expected}")
-        seen = {name: after.outputs[name] for name in expected}
+                      f"outputs {seen} at the restart from {label}, not {expected}")
+        seen = {key: after.outputs[key] for key in expected}
         checks.expect(seen == {"div_hold": 0, "bias_fast": 1},
-                      f"outputs {seen} one cycle into the restart from {name}")
+                      f"outputs {seen} one cycle into the restart from {label}")
 
     locked = await bench.until(lambda record: record.outputs["lock"] == 1, LOCK_LIMIT)
     checks.expect(locked, "no lock after the restarts")
