@@ -783,6 +783,7 @@ def print_loop(where, result):
     print(f"fit_tap = {cal['tap']}")
     print(f"fit_kvco_ghz_per_v = {cal['kvco'] / 1e9:.4f}")
     print(f"fit_vtune_lock_v = {cal['v_lock']:.4f}")
+    print(f"preset_offset_mv = {(tap_volts(cal['tap'], where['vdd']) - cal['v_lock']) * 1e3:.2f}")
     print(f"fit_residual_pct = {cal['residual'] * 100:.4f}")
     if result["settled"] is None:
         print("settling run: not run at wire_scale 2, where no row asks for it; the transistor run starts "

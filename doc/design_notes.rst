@@ -390,18 +390,27 @@ point, started from the swept voltages with ``.nodeset``.
 Open items
 ----------
 
-**Preset quantisation (FL-3).** The logic presets the filter to the tap on a straight line between the
-counts at taps 0 and 15, so the curvature of the tuning curve can leave it 10 mV or more from the lock
-voltage (12 mV at ss). From there the loop's slow pole holds the phase error over 10 ps for about 200
-cycles, which the model predicts: 19 cycles from 0 mV, 100 from 2.5 mV, 145 from 5 mV, 194 from 10 mV
-and 207 from 12 mV at ss. The settling run now ends 20 cycles past the model's settling time (at most
-240), so its length follows the prediction: in the full run of dca4a49 it ran 170 cycles at tt, 228 at
-ss and 118 at ff, and the lock error was 6.75, 8.86 and 10.17 ps. At ff the transistor loop settles a
-little slower than the model and misses the row by 0.17 ps at the run's end. A tap prediction through
-the counts at taps 0, 7 and 15, or a finer preset, would shorten every settling run and is still to be
-built. The attempts at the lock row are recorded in ``doc/attempts/``. At ff the transistor loop's phase
-error was still falling as exp(-n / 31) at cycle 118, and the same run held 6.52 ps from cycle 111, so
-the settling run now lasts at least 130 cycles, which costs no wall time beside the tt and ss runs.
+**Preset from three counts (FL-3).** The logic used to preset the filter to the tap on a straight line
+between the counts at taps 0 and 15, and the tuning curve's bend left it up to 12 mV from the lock
+voltage (tap 6 for 0.292 V at ss). It now counts the chosen band at taps 7, 0 and 15 and presets the tap
+nearest where a quadratic through the three counts meets the target. In the loop bench of 0bc8f1a at ss
+(``signoff sim``) it chose tap 5, 7.1 mV below the fitted lock voltage of 0.2921 V, and the model's
+settling time fell from 206 to 186 cycles. The lock error was 6.50 ps and the whole bench took 1,510 s
+beside its own wire2x run.
+
+The plan's budget of a preset within 3 mV and about 80 settling cycles is not met, and a count-based
+preset cannot meet it. A tap is 20 mV, so the nearest tap alone can be 10 mV off (7 mV at tt and ss, 9 mV
+at ff for the lock voltages of the full run of 9ddd496). A count of 128 cycles also resolves only 1 in
+256, which is 5.1 mV at tt's 4.9 GHz/V and 7.7 mV at ss's 3.25 GHz/V, so even a finer ladder would need
+counts four times as long, and the lock time would pass 3 us. The settling tail itself decays with the
+filter's zero (R1 C1 is 147 ns, 59 cycles, at tt and 85 cycles at ss), so each halving of the offset
+saves only about 45 cycles: the model gives 19 cycles from 0 mV, 100 from 2.5 mV, 145 from 5 mV and 194
+from 10 mV at ss. The settling run still ends 20 cycles past the model's prediction, at least 130 and
+at most 240 cycles. The budget stays open in ``signoff/pending`` as ``settling_budget``.
+
+Counting at tap 7 as well adds 144 cycles to the gain step, so lock time rose by 0.1 to 0.4 us in the
+logic bench (2.55 us at most, typical table at N = 18) and to 2.63 us at ss in the model bench (0bc8f1a
+by hand), against 3 us.
 
 **Spur window one sample short.** With the transistor run on lock, the loop bench found its first spur
 window in the full run of dca4a49 and stopped at tt, ss and tt with doubled wires: the record handed to

@@ -23,7 +23,7 @@ yet, it names the row of ``signoff/pending`` that keeps it open.
      - Bands 0 and 15 are judged at tap 0 and tap 15 before calibration fails, and the ring reaches
        3% past 4.8 and 7.2 GHz at those taps at every corner.
      - Ring bench (``band0_tap0_ghz``, ``band15_tap15_ghz``). Logic bench cases ``end_band_0`` and
-       ``end_band_15`` (lock in the end bands, judged at taps 0 and 15) and ``search_fails_n12`` and
+       ``end_band_15`` (lock in the end bands, whose counts at taps 0 and 15 bracket the target) and ``search_fails_n12`` and
        ``search_fails_n18`` (``cal_fail`` and irq where the end band falls short).
    * - DR-2
      - A search that keeps the highest band not too fast at mid tap always puts lock above mid,
@@ -158,8 +158,7 @@ the prefix FL.
      - The settling run releases the divider one latency ahead of a reference edge, so its first
        feedback edge lands on one. Its length is the model's settling time from the chosen tap plus
        the 20 cycles that the lock row reads, cut at 240 cycles for CI's time, and the bench says when
-       it was cut. A finer preset or a tap prediction through three counts is still open (design notes,
-       open items).
+       it was cut. The tap is now predicted from three counts (LR-3).
      - Loop bench (``settle_cycles_predicted``, ``settle_cycles_run``, ``lock_error_ps``) at every
        corner.
    * - FL-4
@@ -219,3 +218,95 @@ the prefix FL.
      - serious
      - Every open row names each corner at which it misses and why, from the last full run.
      - ``signoff/pending``.
+
+Second review of the logic
+--------------------------
+
+A second review read pll_ctrl against the amended plan and ran each suspicion as a case of the logic's
+own cocotb harness, with tables built as ``tests/logic/make_cases.py`` builds them. Its findings carry
+the prefix LR. Where a finding is one of the plan's own, its id is given too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - A recal or NDIV write whose restart lands in START's last cycle (timer 39) held START for
+       1,024 cycles, because the timer was cleared only on a change of step. SEARCH began 2.66 us
+       late and lock came 4.68 us after the restart.
+     - serious
+     - A restart clears the timer and the count flag, so the sequence begins from its first cycle
+       whatever step it is in. SEARCH now begins 40 cycles after that restart, and lock comes
+       2.45 us after it.
+     - Logic bench cases ``restart_at_start_end`` and ``restart_in_preset_and_track``.
+   * - LR-2 (DR-14)
+     - With a gap between bands (each 20% wide, the next starting 25% up) the logic chose band 8
+       (counts 209 and 251 at taps 0 and 15, tap 15) and asserted lock at 2.41 us with vtune at
+       0.545 V and cal_fail low. With band 8 12% below band 7 it locked at 2.49 us with vtune at
+       0.594 V. Nothing checked that the target lay between the end counts.
+     - serious
+     - The chosen band is counted at taps 7, 0 and 15, and the sequence fails (cal_fail and irq)
+       unless COUNT_LOW <= 256 <= COUNT_HIGH. This bracket test replaces the end check of bands 0
+       and 15. There is no neighbour-band retry, which would put lock past 3 us. Both cases now end
+       in cal_fail at 2.03 us with lock low.
+     - Logic bench cases ``gap_between_bands``, ``band_out_of_order``, ``search_fails_n12`` and
+       ``search_fails_n18``. Model bench ``lock_time_us`` at every corner for the longer gain step.
+   * - LR-3 (FL-3)
+     - The preset tap on a straight line between the tap 0 and tap 15 counts left the filter up to
+       12 mV from the lock voltage at ss (tap 6 for 0.292 V), which held the phase error over 10 ps
+       for about 200 cycles and made the settling run 150 to 226 cycles long.
+     - serious
+     - The tap is the one nearest where a quadratic through the counts at taps 7, 0 and 15 meets the
+       target, scanned over the 16 taps one a cycle. At ss the loop bench chose tap 5, 7.1 mV from
+       the lock voltage, and the model's settling time fell from 206 to 186 cycles (0bc8f1a by hand).
+       The plan's 3 mV and 80 cycles are out of reach of a count-based preset with 20 mV taps and
+       128-cycle counts (design notes, "Preset from three counts").
+     - Logic bench case ``preset_tap_prediction`` (the code against a Python reference for ten sets
+       of counts). Loop bench ``preset_offset_mv``, ``settle_cycles_predicted`` and
+       ``lock_error_ps`` at every corner. ``settling_budget`` in ``signoff/pending``.
+   * - LR-4 (DR-13)
+     - The plan gave only div_hold's release. Held from reset, every count would be 0, the search
+       would climb to band 15 and end in cal_fail.
+     - serious (wording)
+     - div_hold is high only in PRESET, between the last count and the release, and low after any
+       restart. The logic already did this; no case held it.
+     - Every logic bench case that calibrates checks div_hold low through every count window and
+       high only from PRESET on.
+   * - LR-5
+     - With the asynchronous reset removed from icp and cal_fail (a deliberate test bug in a scratch
+       copy), ``reset_no_unknowns`` still passed. It ran 18th of 18 in one Icarus process, its mid-run
+       reset came while 8 of 12 outputs already held their reset values, and it sampled outputs only
+       on refclk edges.
+     - moderate
+     - The reset case ``reset_values`` runs in its own Icarus process with rst_n low before the clock
+       starts and samples every output at once. It then writes GAIN, IRQ_MASK, NDIV and OVERRIDE
+       away from their reset values, waits for lock, asserts reset and compares every output and
+       register read-back with its reset value. On the scratch copy with the bug it fails (icp and
+       cal_fail unknown before the clock, icp 19 after the reset in lock); the old case run alone
+       also fails, which is why its place in the process hid the bug.
+     - Logic bench case ``reset_values``.
+   * - LR-6
+     - The README gave the pump trim as icp = K / d - 8, but the logic rounds. Each count's snapshot
+       was said to follow a 16-cycle settle.
+     - minor
+     - The register map gives icp = (K + d / 2) / d - 8. The snapshot sees fb edges from 12 cycles
+       after the band or tap output changes (outputs registered, fb count three flops behind), which
+       a probe in the logic bench confirmed. This is kept, because a tap step from 0 to 15 is within
+       a few mV after 12 cycles and the error decays within the first few cycles of a 128-cycle
+       window.
+     - README register map. Logic bench case ``preset_tap_prediction`` checks the code against a
+       Python reference.
+   * - LR-7 (DR-20)
+     - The ring reference's low-pass needs a bypass while the band search and the gain counts run,
+       and START must last long enough for the reference to settle.
+     - moderate
+     - pll_ctrl has an output ``bias_fast``, high from START through the last gain count and low from
+       PREDICT on, raised again by any restart (reset value high). START's length is the parameter
+       ``START_CYCLES``, 40 until the ring reference's bench gives its settling times.
+     - Every logic bench case that calibrates checks bias_fast high through every count and low
+       before the release. The ring reference is not built yet, so no netlist takes bias_fast.

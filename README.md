@@ -14,7 +14,7 @@ the UP-DN difference that the first supplies between pulses.
               ^ near      ^ icp[4:0]  ^ vpreset      ^ band[3:0]                  |  I (Q, IB, QB carry divn_load)
               |           bias -------+                                           v
               +------------------------------- fb 400M <---------- divn (TSPC, P = 6..9) <-- ndiv[1:0], div_hold
- pll_ctrl (APB, refclk, fbclk): band search, pump trim, preset tap, lock detect -> band, icp, tap, preset_en, div_hold
+ pll_ctrl (APB, refclk, fbclk): band search, pump trim, preset tap, lock detect -> band, icp, tap, preset_en, div_hold, bias_fast
 ```
 
 ## Results
@@ -252,13 +252,39 @@ APB, 16-bit data, 4-bit word address, no wait states.
 | 0x0 | CONTROL | bit 0 recal (write 1 restarts the sequence), bit 1 band override enable, bit 2 pump code override enable |
 | 0x1 | NDIV | bits 1:0 ndiv (N = 2 (ndiv + 6)); a write restarts the sequence; reset 2 (N = 16) |
 | 0x2 | OVERRIDE | bits 3:0 band (reset 8), bits 12:8 pump code (reset 16) |
-| 0x3 | GAIN | bits 15:0 K of the pump trim icp = K / d - 8 (reset 1200) |
-| 0x4 | STATUS | bit 0 lock, bit 1 calibration failed, bits 7:4 sequencer step (read only) |
+| 0x3 | GAIN | bits 15:0 K of the pump trim, icp = (K + d / 2) / d - 8 in whole numbers, so K / d rounded, with d = COUNT_HIGH - COUNT_LOW and the result held to 0 to 31 (reset 1200) |
+| 0x4 | STATUS | bit 0 lock, bit 1 calibration failed, bits 7:4 sequencer step (read only, table below) |
 | 0x5 | CODES | bits 3:0 band, bits 7:4 preset tap, bits 12:8 pump code (read only) |
 | 0x6 | IRQ_STATUS | bit 0 lock lost, bit 1 calibration failed; write 1 to clear |
 | 0x7 | IRQ_MASK | bits 1:0 mask the interrupts above |
 | 0x8 | COUNT_LOW | bits 9:0 feedback count at tap 0 (read only) |
 | 0x9 | COUNT_HIGH | bits 9:0 feedback count at tap 15 (read only) |
+| 0xA | COUNT_MID | bits 9:0 feedback count at tap 7 (read only) |
+
+Each gain count is taken over 128 reference cycles on both fb edges, so 256 is the target. The
+sequencer steps, as STATUS reads them:
+
+| Step | Name | What it does | Reference cycles |
+|---|---|---|---|
+| 0 | START | enable, bias_fast high, ring and bias settle (`START_CYCLES`) | 40 |
+| 1 | SEARCH | four successive-approximation counts at tap 7 | 256 |
+| 2 | NEAREST | counts band b + 1 at tap 7 and keeps the nearer band | 80 |
+| 3 | CHOOSE | sets the chosen band | 1 |
+| 4 | GAIN_MID | count at tap 7 | 144 |
+| 5 | GAIN_LOW | count at tap 0 | 144 |
+| 6 | GAIN_HIGH | count at tap 15, then the bracket test: COUNT_LOW <= 256 <= COUNT_HIGH, else FAIL | 144 |
+| 7 | PREDICT | bias_fast low; the tap nearest where a quadratic through the three counts meets 256 | 17 |
+| 8 | DIVIDE_ICP | pump code from the count difference | 18 |
+| 9 | PRESET | div_hold high, filter at the predicted tap | 16 |
+| 10 | TRACK | divider released on a reference edge, loop closed, lock detector running | |
+| 11 | FAIL | cal_fail and irq | |
+
+Writing NDIV or setting recal starts the sequence again from its first cycle, whatever step it is in.
+With the band override set, START goes straight to GAIN_MID, and the bracket test still applies. Every count's snapshot sees the fb
+edges from 12 reference cycles after the band or tap output changes, since the outputs are registered
+and the fb count crosses three flops into the refclk domain; the window itself is 128 cycles long.
+pll_ctrl's output `bias_fast` is meant for the ring reference's low-pass bypass, which is not built
+yet, so no netlist takes it today.
 
 ## Layout of the sources
 
