@@ -6,6 +6,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+from scipy.interpolate import BSpline
 from scipy.optimize import nnls
 
 from bowriq import measure, model, ngspice, pump, ring
@@ -17,28 +18,48 @@ GRID_POINTS = 401
 BOLTZMANN = 1.380649e-23
 
 # Kicks
-# 2 fC moves the phase by up to 0.03 rad, about 1% of a ring node's swing charge. At tt the half kicks'
-# shift came within 1.5% (output) and 1.3% (tail) of half the full kicks'.
+# Two runs are kicked at the same instants, one with 2 fC and one with -4 fC. 2 fC moves the phase by up
+# to 0.03 rad, about 1% of a ring node's swing charge.
 KICK_CHARGE = 2e-15
 KICK_RISE = 1e-12
 KICK_FLAT = 1e-12
 KICKS = 48
-HALF_EVERY = 5
-SLOT_CYCLES = 3
-GOLDEN = (math.sqrt(5) - 1) / 2
-START = 6e-9
-# About 100 steps a cycle keeps the two ring runs within 4 to 7 CPU-minutes. Against 1 ps steps at tt the
-# simulator's edge noise raised the ISF's rms by 6 to 8%, so the ring's share errs on the high side.
+# Kicks come 2.545 cycles apart, so each node type's phase steps by 0.09 of a cycle and sweeps the cycle
+# twice. A slow sweep still leaves no gap over 0.125 of a cycle when the period is 1% off its estimate,
+# where a golden-ratio step can fall on a handful of phases (four, with the period 0.26% off at tt).
+KICK_GAP = 2.545
+MAX_PHASE_GAP = 0.15
+# The kicks start while the ring is still 0.1% fast (tt), because the fitted edge train follows the drift.
+# Both runs are kicked, and each kick's breakpoints add time steps, so the earlier start keeps the two runs
+# to the time steps of an unkicked and a kicked run.
+START = 4e-9
+# About 100 steps a cycle keeps the two ring runs to about 4 CPU-minutes. Against 1 ps steps at tt the
+# ISF's rms and the tail's DC term moved by under 0.5%.
 MAX_STEP = 1.5e-12
 HARMONICS = 5
-HALVING_LIMIT = 0.1
+LINEARITY_LIMIT = 0.1
 
-# Kick response windows, in ring cycles from the kick
-BEFORE = (-1.0, -0.05)
-AFTER = (1.5, 2.55)
+# Kick fit, in ring cycles
+# The fit leaves out the edges from 0.05 cycles before a kick to 1.5 cycles after it, where the ring is
+# still recovering.
+QUIET = (-0.05, 1.5)
+LEAD_IN = 4
+# Every kick's breakpoints cut the time step, and trap's phase lag goes with the step, so each kick also
+# moves the simulated phase by about 3 mrad whatever its charge (tt, kicks of 2e-21 C against none). The
+# fitted edge train takes that up as a change of period, where an unkicked reference run read it as part
+# of every kick, 15% of a 2 fC kick's shift.
+KNOT_CYCLES = 8
 
-# The reference run steps a current into vbn_ring after the last kick and reads the ring's gain to it
-# against the kicked run, which has no step.
+# Static steps into one tail
+# Each run steps its own way, +TAIL_STEP or -TAIL_STEP, and is read against its own quiet cycles before
+# the step. Two quiet runs of the same ring can differ in frequency by 2e-4 with their time steps, which
+# is 10% of the step's effect, so neither run is read against the other.
+TAIL_STEP = 10e-6
+READ_CYCLES = 10
+STEP_SETTLE = 2
+
+# The small kicks' run then steps a current into vbn_ring and reads the ring's gain to it against the
+# other run, which has no step.
 VBN_STEP = 5e-6
 VBN_WAIT = 2.5e-9
 VBN_READ = 1.5e-9
@@ -56,9 +77,13 @@ NODE_TYPES = {
 }
 RECORDED = ("ck", "ckb", "xring.p1", "xring.n1", "xring.xstage1.tail", "vbn_ring")
 
+# ring run: its kicks' charge in units of KICK_CHARGE, the sign of its tail step
+RUNS = {"small": (1.0, 1.0), "large": (-2.0, -1.0)}
+
 SOURCES = ("ring_output", "ring_tail", "ring_bias", "pump", "r1", "r3")
-CAVEAT = ("estimate: from simulated sensitivities (ISF by charge kicks) and device noise (.noise at bias "
-          "points); no transient here holds device noise, and no noiseless run's jitter is given as random jitter")
+CAVEAT = ("estimate: from simulated sensitivities (ISF by charge kicks, the tail's DC term by static steps) and "
+          "device noise (.noise at bias points); no transient here holds device noise, and no noiseless run's "
+          "jitter is given as random jitter")
 
 
 # Integration
@@ -128,22 +153,15 @@ def jitter(phase_noise_integral, carrier):
 
 # Impulse sensitivity
 
-def kick_plan(start, period, count=KICKS, types=len(NODE_TYPES), slot=SLOT_CYCLES):
-    """Kick times with their charge in units of the full kick, signed, for node types taken in turn.
+def kick_plan(start, period, count=KICKS, types=len(NODE_TYPES)):
+    """Kick times with their sign, for node types taken in turn.
 
-    Phases step by the golden ratio, so that they spread over the cycle whatever the exact period and no
-    two kicks in a row come closer than slot - 0.382 cycles. Each node type's signs alternate, so that the
-    ring's phase does not wander off, and every HALF_EVERY-th kick is a half kick for the linearity check.
+    Each node type's signs alternate, so that the ring's phase does not wander off.
     """
-    if count < 2 * types or slot < 3:
-        raise ValueError("the plan needs two kicks a node type and at least 3 cycles a slot")
-    kicks = []
-    for index in range(count):
-        phase = (index * GOLDEN) % 1.0
-        sign = 1.0 if (index // types) % 2 == 0 else -1.0
-        weight = 0.5 if index % HALF_EVERY == HALF_EVERY - 1 else 1.0
-        kicks.append((start + (index * slot + phase) * period, sign * weight, index % types))
-    return kicks
+    if count < 2 * types:
+        raise ValueError("the plan needs two kicks a node type")
+    return [(start + index * KICK_GAP * period, 1.0 if (index // types) % 2 == 0 else -1.0, index % types)
+            for index in range(count)]
 
 
 def kick_source(name, node, kicks, charge):
@@ -158,63 +176,135 @@ def kick_source(name, node, kicks, charge):
     return f"I{name} 0 {node} pwl({text})\n"
 
 
-def deviation(reference, kicked, period):
-    """Lead of each kicked-run edge over the reference run's nearest edge (s), at the reference edges."""
-    reference = np.asarray(reference, dtype=float)
-    kicked = np.asarray(kicked, dtype=float)
-    for name, edges in (("reference", reference), ("kicked", kicked)):
-        if edges.ndim != 1 or len(edges) < 4:
-            raise SimulationError(f"the {name} run has {len(edges)} edges")
-        if not np.all(np.isfinite(edges)) or not np.all(np.diff(edges) > 0):
-            raise SimulationError(f"the {name} run's edges are not finite and increasing")
-    index = np.clip(np.searchsorted(kicked, reference), 1, len(kicked) - 1)
-    nearer = np.where(np.abs(kicked[index - 1] - reference) < np.abs(kicked[index] - reference), index - 1, index)
-    lead = reference - kicked[nearer]
-    inside = (reference > kicked[0] - period / 4) & (reference < kicked[-1] + period / 4)
-    if np.any(np.abs(lead[inside]) > period / 4):
-        raise SimulationError("a kicked edge lies more than a quarter cycle from the reference edge")
-    return reference[inside], lead[inside]
+def kick_shifts(runs, kicks, period, end):
+    """Phase shift (rad) of every kick in every run, their standard errors, and the edges' rms residual (s).
 
-
-def kick_responses(edges, lead, rises, kicks, charge, period):
-    """h (rad/C) and phase in the cycle (0 to 1 after a rising ck edge of the kicked run) of every kick.
-
-    edges and lead come from deviation(); a lead is a phase advance, so positive charge that advances
-    the ring gives a positive h.
+    runs holds each run's crossings as crossings() gives them, every run kicked at the same instants and
+    identical up to the first kick. Each kind of crossing follows an unkicked edge train shared by the
+    runs, a spline over the cycle count, and between two kicks a run's edges sit at a fixed offset from
+    it. A kick's shift is the change of offset, a phase advance being positive. Edges up to end are used.
     """
-    edges = np.asarray(edges, dtype=float)
-    lead = np.asarray(lead, dtype=float)
+    times = np.array([at for at, *_ in kicks])
+    if not len(runs) or not len(times):
+        raise ValueError("no runs or no kicks")
+    begin = times[0] - LEAD_IN * period
+    if not end > times[-1] + QUIET[1] * period:
+        raise ValueError("the fit ends before the last kick's edges settle")
+
+    # cycle count of every edge from the first run's first edges
+    cycles, edges, owners, kinds = [], [], [], []
+    origin = None
+    for kind in range(4):
+        first = None
+        for run, sets in enumerate(runs):
+            found = np.asarray(sets[kind], dtype=float)
+            if not np.all(np.isfinite(found)) or not np.all(np.diff(found) > 0):
+                raise SimulationError(f"run {run}: the edges are not finite and increasing")
+            if not len(found) or found[-1] < end - period:
+                raise SimulationError(f"run {run}: the record ends before the kicks' last edges")
+            found = found[(found >= begin) & (found <= end)]
+            if first is None:
+                first = found
+                origin = found[0] if origin is None else origin
+            common = min(len(found), len(first))
+            if np.any(np.abs(found[:common] - first[:common]) > period / 4):
+                raise SimulationError(f"run {run}: an edge lies more than a quarter cycle from the first run's")
+            cycles.append(round((first[0] - origin) / period, 2) + np.arange(len(found)))
+            edges.append(found)
+            owners.append(np.full(len(found), run))
+            kinds.append(np.full(len(found), kind))
+    cycles, edges, owners, kinds = map(np.concatenate, (cycles, edges, owners, kinds))
+
+    settling = np.zeros(len(edges), dtype=bool)
+    for at in times:
+        settling |= (edges > at + QUIET[0] * period) & (edges < at + QUIET[1] * period)
+    cycles, edges, owners, kinds = cycles[~settling], edges[~settling], owners[~settling], kinds[~settling]
+
+    # segment: how many kicks came before the edge
+    segments = np.searchsorted(times, edges)
+    groups = owners * (len(times) + 1) + segments
+    counts = np.bincount(groups, minlength=len(runs) * (len(times) + 1))
+    for run in range(len(runs)):
+        for index, at in enumerate(times):
+            if not (counts[run * (len(times) + 1) + index] and counts[run * (len(times) + 1) + index + 1]):
+                raise SimulationError(f"the kick at {at:.4g} s has no edges of run {run} to read before or after it")
+
+    # one spline for each kind of crossing, in cycles
+    columns = []
+    for kind in range(4):
+        mine = kinds == kind
+        low, high = cycles[mine].min(), cycles[mine].max()
+        pieces = max(1, math.ceil((high - low) / KNOT_CYCLES))
+        knots = np.concatenate([[low] * 3, np.linspace(low, high, pieces + 1), [high] * 3])
+        columns.append(BSpline.design_matrix(np.clip(cycles, low, high), knots, 3).toarray() * mine[:, None])
+    spline = np.concatenate(columns, axis=1)
+    target = (edges - origin) / period
+
+    # The offsets are group means and drop out of the fit, which keeps the solve to the spline's columns.
+    # Before the first kick the offset is zero.
+    free = (segments > 0)[:, None]
+    spline_means = np.zeros((len(counts), spline.shape[1]))
+    np.add.at(spline_means, groups, spline)
+    spline_means /= np.maximum(counts, 1)[:, None]
+    target_means = np.bincount(groups, weights=target, minlength=len(counts)) / np.maximum(counts, 1)
+    reduced = spline - np.where(free, spline_means[groups], 0.0)
+    reduced_target = target - np.where(free[:, 0], target_means[groups], 0.0)
+    solution, _, rank, _ = np.linalg.lstsq(reduced, reduced_target, rcond=None)
+    freedom = len(target) - spline.shape[1] - len(runs) * len(times)
+    if rank < spline.shape[1] or freedom < 1:
+        raise SimulationError("the kicks cannot be told apart from the unkicked edge train")
+    residual = reduced_target - reduced @ solution
+    variance = residual @ residual / freedom
+    covariance = variance * np.linalg.inv(reduced.T @ reduced)
+
+    # a run's first group is its edges before the first kick
+    unkicked = np.arange(len(counts)) % (len(times) + 1) == 0
+    offsets = np.where(unkicked, 0.0, target_means - spline_means @ solution)
+    loading = np.where(unkicked[:, None], 0.0, spline_means)
+    spread = np.where(unkicked, 0.0, variance / np.maximum(counts, 1))
+    shifts, errors = np.zeros((len(runs), len(times))), np.zeros((len(runs), len(times)))
+    for run in range(len(runs)):
+        for index in range(len(times)):
+            before, after = run * (len(times) + 1) + index, run * (len(times) + 1) + index + 1
+            difference = loading[before] - loading[after]
+            shifts[run, index] = 2 * np.pi * (offsets[before] - offsets[after])
+            errors[run, index] = 2 * np.pi * math.sqrt(spread[before] + spread[after]
+                                                       + difference @ covariance @ difference)
+    return shifts, errors, math.sqrt(variance) * period
+
+
+def kick_phases(rises, kicks, period):
+    """Phase of each kick in the cycle, 0 to 1 after the run's last rising ck edge before it."""
     rises = np.asarray(rises, dtype=float)
-    found = []
-    for at, weight, *_ in kicks:
-        before = (edges > at + BEFORE[0] * period) & (edges < at + BEFORE[1] * period)
-        after = (edges > at + AFTER[0] * period) & (edges < at + AFTER[1] * period)
-        if np.count_nonzero(before) < 1 or np.count_nonzero(after) < 1:
-            raise SimulationError(f"the kick at {at:.4g} s has no edges to read before or after it")
+    phases = []
+    for at, *_ in kicks:
         previous = rises[rises < at]
         if not len(previous):
             raise SimulationError(f"the kick at {at:.4g} s comes before the first rising edge")
-        shift = 2 * math.pi * (np.mean(lead[after]) - np.mean(lead[before])) / period
-        phase = ((at - previous[-1]) / period) % 1.0
-        found.append((phase, shift / (weight * charge), weight))
-    return found
+        phases.append(((at - previous[-1]) / period) % 1.0)
+    return np.array(phases)
 
 
-def fourier_fit(phases, values, harmonics=HARMONICS):
+def fourier_fit(phases, values, harmonics=HARMONICS, weights=None):
     """Least-squares Fourier coefficients [a0, a1, b1, a2, b2, ...] of values over phase in cycles."""
     phases = np.asarray(phases, dtype=float)
     values = np.asarray(values, dtype=float)
-    if len(phases) != len(values) or len(phases) < 2 * harmonics + 2:
+    weights = np.ones_like(values) if weights is None else np.asarray(weights, dtype=float)
+    if len(phases) != len(values) or len(weights) != len(values) or len(phases) < 2 * harmonics + 2:
         raise ValueError(f"{len(phases)} points cannot fit {harmonics} harmonics")
     if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
         raise ValueError("the ISF points hold NaN or inf")
-    coefficients, *_ = np.linalg.lstsq(_basis(phases, harmonics), values, rcond=None)
+    coefficients, *_ = np.linalg.lstsq(_basis(phases, harmonics) * weights[:, None], values * weights, rcond=None)
     return coefficients
 
 
 def fourier_value(coefficients, phases):
     harmonics = (len(coefficients) - 1) // 2
     return _basis(np.asarray(phases, dtype=float), harmonics) @ coefficients
+
+
+def fourier_rms(coefficients):
+    return float(np.sqrt(coefficients[0] ** 2 + np.sum(np.asarray(coefficients[1:]) ** 2) / 2))
 
 
 def _basis(phases, harmonics):
@@ -224,31 +314,100 @@ def _basis(phases, harmonics):
     return np.stack(columns, axis=1)
 
 
-def isf(responses):
-    """The fitted ISF of one node type from its kick responses, with its rms, DC term and linearity.
+def isf(phases, shifts, errors, charges):
+    """The fitted ISF (rad/C) of one node type from its kicks in two runs, with its rms, DC term and linearity.
 
-    Halving error: how far the half kicks' h, scaled onto the full kicks' fit by least squares, is from 1.
-    The scale averages the simulator's edge noise over the half kicks, where a point-by-point distance
-    would mostly show the fit's own error on the sharp parts of the ISF.
+    phases, shifts, their standard errors and charges hold a row for each run, the small kicks' run first.
+    Charges are signed, so positive charge that advances the ring gives a positive h. The fit weighs each
+    kick by its charge. Linearity: the small kicks' shifts, regressed through the origin on the large
+    kicks' at the same instants, should give the ratio of their charges. The slope's standard error is
+    that of the edges' noise alone, since a nonlinear node also scatters the points about the line.
     """
-    full = [(phase, value) for phase, value, weight in responses if abs(weight) == 1.0]
-    if len(full) < 2 * HARMONICS + 2:
-        raise SimulationError(f"{len(full)} full kicks cannot give the ISF")
-    phases, values = np.array(full).T
-    coefficients = fourier_fit(phases, values)
-    grid = (np.arange(256) + 0.5) / 256
-    fitted = fourier_value(coefficients, grid)
-    rms = float(np.sqrt(np.mean(fitted ** 2)))
+    phases, shifts, errors, charges = (np.asarray(values, dtype=float) for values in (phases, shifts, errors, charges))
+    if len(shifts) != 2 or any(values.shape != shifts.shape for values in (phases, errors, charges)):
+        raise ValueError("the ISF needs phases, shifts and charges of two runs alike")
+    ratios = charges[0] / charges[1]
+    if not np.allclose(ratios, ratios[0]) or not abs(ratios[0]) < 1:
+        raise ValueError("the second run's kicks must be a fixed multiple, larger, of the first run's")
+    if shifts.shape[1] < 2 * HARMONICS + 2:
+        raise SimulationError(f"{shifts.shape[1]} kicks a run cannot give the ISF")
+    spread = np.sort(phases.ravel() % 1.0)
+    gap = np.max(np.diff(np.concatenate([spread, [spread[0] + 1]])))
+    if gap > MAX_PHASE_GAP:
+        raise SimulationError(f"the kicks leave {gap:.2f} of a cycle without a kick, too wide for "
+                              f"{HARMONICS} harmonics")
+
+    coefficients = fourier_fit(phases.ravel(), (shifts / charges).ravel(), weights=np.abs(charges).ravel())
+    rms = fourier_rms(coefficients)
     if not rms > 0:
         raise SimulationError("the kicks moved the ring's phase by nothing")
-    halves = np.array([(phase, value) for phase, value, weight in responses if abs(weight) == 0.5])
-    if not len(halves):
-        raise SimulationError("no half kick to check linearity against")
-    expected = fourier_value(coefficients, halves[:, 0])
-    error = abs(float(np.dot(halves[:, 1], expected) / np.dot(expected, expected)) - 1)
-    residual = float(np.sqrt(np.mean((values - fourier_value(coefficients, phases)) ** 2)) / rms)
-    return {"coefficients": coefficients, "rms": rms, "dc": float(coefficients[0]), "halving_error": error,
-            "fit_residual": residual, "points": np.array(responses)}
+    fitted = fourier_value(coefficients, phases.ravel()).reshape(phases.shape)
+    expected = charges * fitted
+    residual = float(np.sqrt(np.sum((shifts - expected) ** 2) / np.sum(expected ** 2)))
+
+    # The runs' phases drift apart by their own kicks' shifts, so the large kicks' shifts are first moved
+    # along the fitted ISF to the small kicks' phases.
+    small = shifts[0]
+    large = shifts[1] + charges[1] * (fitted[0] - fitted[1])
+    slope = float(small @ large / (large @ large))
+    spread = math.sqrt(np.sum(large ** 2 * (errors[0] ** 2 + slope ** 2 * errors[1] ** 2))) / (large @ large)
+    ratio = float(ratios[0])
+    return {"coefficients": coefficients, "rms": rms, "dc": float(coefficients[0]), "slope": slope, "ratio": ratio,
+            "slope_error": abs(slope / ratio - 1), "slope_sigma": spread / abs(ratio), "fit_residual": residual,
+            "phases": phases, "shifts": shifts, "charges": charges}
+
+
+def fails(error, sigma, limit=LINEARITY_LIMIT):
+    """A linearity check fails only when its error is over the limit and also over 3 sigma of itself."""
+    return error > limit and error > 3 * sigma
+
+
+def read_frequency(sets, begin, end):
+    """Frequency (Hz) from every crossing between begin and end, and its standard error.
+
+    One period is fitted to the four kinds of crossing, each kind with its own offset.
+    """
+    columns, times = [], []
+    for kind, edges in enumerate(sets):
+        edges = np.asarray(edges, dtype=float)
+        if not len(edges) or edges[-1] < end:
+            raise SimulationError(f"no record of the ring up to {end:.4g} s")
+        inside = edges[(edges >= begin) & (edges <= end)]
+        for count, at in enumerate(inside):
+            row = np.zeros(5)
+            row[kind], row[4] = 1.0, count
+            columns.append(row)
+            times.append(at)
+    design, times = np.array(columns), np.array(times)
+    if len(times) < 4 * (READ_CYCLES - 1) or np.any(design[:, :4].sum(axis=0) < 2):
+        raise SimulationError(f"too few edges from {begin:.4g} to {end:.4g} s to read a frequency")
+    solution, *_ = np.linalg.lstsq(design, times, rcond=None)
+    residual = times - design @ solution
+    variance = residual @ residual / (len(times) - 5)
+    period = solution[4]
+    error = math.sqrt(variance * np.linalg.inv(design.T @ design)[4, 4])
+    return 1 / period, error / period ** 2
+
+
+def static_dc(quiet, stepped, current):
+    """DC term of the ISF (rad/C) from a +current step and a -current step into the node, with the steps'
+    asymmetry and its standard error.
+
+    quiet and stepped hold (frequency, standard error) of the +current run and the -current run in turn,
+    each run read before and after its own step. A current into the node that speeds the ring up gives a
+    positive term. Asymmetry: how far the two steps' sensitivities are apart, over their mean.
+    """
+    sensitivities, errors = [], []
+    for (before, before_error), (after, after_error), sign in zip(quiet, stepped, (1.0, -1.0)):
+        sensitivities.append(2 * np.pi * (after - before) / (sign * current))
+        errors.append(2 * np.pi * math.hypot(before_error, after_error) / current)
+    plus, minus = sensitivities
+    dc = (plus + minus) / 2
+    if not abs(dc) > 3 * math.hypot(*errors) / 2:
+        raise SimulationError(f"the steps of {current * 1e6:.3g} uA into the tail moved the ring by nothing "
+                              f"against the edges' noise")
+    return {"dc": dc, "plus": plus, "minus": minus, "current": current, "asymmetry": abs(plus - minus) / abs(dc),
+            "asymmetry_sigma": math.hypot(*errors) / abs(dc)}
 
 
 # Noise densities
@@ -281,24 +440,35 @@ def check_density(values, name):
 
 # Ring transients
 
+def timeline(kicks, period):
+    """Times of the tail steps, the vbn_ring step and the runs' end."""
+    step = kicks[-1][0] + (QUIET[1] + READ_CYCLES) * period
+    vbn = step + (STEP_SETTLE + READ_CYCLES) * period
+    return step, vbn, vbn + VBN_WAIT
+
+
 def ring_decks(where, band, vtune, frequency):
     period = 1 / frequency
     kicks = kick_plan(START, period)
-    last = kicks[-1][0] + (AFTER[1] + 0.5) * period
-    stop = last + VBN_WAIT
+    step, vbn, stop = timeline(kicks, period)
     plan = ring.Plan([(band, vtune)], estimate=lambda *_: frequency, first=stop)
     base = ring.deck(where, plan, RECORDED[1:], step=MAX_STEP)
     anchor = ".ic v(ck)="
     if base.count(anchor) != 1:
         raise SimulationError("the ring deck has no single .ic line to place the kicks before")
 
-    def with_cards(cards):
-        return base.replace(anchor, cards + anchor)
-
-    step = (f"Ivbn 0 vbn_ring pwl(0 0 {last:.9e} 0 {last + 10e-12:.9e} {VBN_STEP:.6g})\n")
-    kicked = "".join(kick_source(f"kick_{name}", node, [kick for kick in kicks if kick[2] == index], KICK_CHARGE)
-                     for index, (name, (node, *_)) in enumerate(NODE_TYPES.items()))
-    return plan, kicks, last, {"reference": with_cards(step), "kicked": with_cards(kicked)}
+    decks = {}
+    for name, (size, sign) in RUNS.items():
+        cards = "".join(kick_source(f"kick_{node_type}", node, [kick for kick in kicks if kick[2] == index],
+                                    size * KICK_CHARGE)
+                        for index, (node_type, (node, *_)) in enumerate(NODE_TYPES.items()))
+        current = sign * TAIL_STEP
+        cards += (f"Istep_tail 0 {NODE_TYPES['tail'][0]} pwl(0 0 {step:.9e} 0 {step + 10e-12:.9e} {current:.6g} "
+                  f"{vbn:.9e} {current:.6g} {vbn + 10e-12:.9e} 0)\n")
+        if name == "small":
+            cards += f"Istep_vbn 0 vbn_ring pwl(0 0 {vbn:.9e} 0 {vbn + 10e-12:.9e} {VBN_STEP:.6g})\n"
+        decks[name] = base.replace(anchor, cards + anchor)
+    return plan, kicks, (step, vbn), decks
 
 
 def run_ring(where, name, text, plan):
@@ -310,54 +480,70 @@ def run_ring(where, name, text, plan):
 
 
 def crossings(record, vdd):
-    """Every crossing of ck and ckb at half supply, in order, and ck's rising edges."""
-    found = [measure.edge_times(record["time"], record[node], vdd / 2, direction)
-             for node in ("ck", "ckb") for direction in (1, -1)]
-    return np.sort(np.concatenate(found)), found[0]
+    """Crossings of ck and ckb at half supply: ck rising, ck falling, ckb rising, ckb falling."""
+    return [measure.edge_times(record["time"], record[node], vdd / 2, direction)
+            for node in ("ck", "ckb") for direction in (1, -1)]
 
 
 def ring_sensitivity(where, band, vtune, frequency):
-    """ISF of each node type, the ring's gain to vbn_ring, and the reference run's bias points."""
+    """ISF of each node type, the ring's gain to vbn_ring, and the bias points of a quiet cycle."""
     vdd = where["vdd"]
-    plan, kicks, last, decks = ring_decks(where, band, vtune, frequency)
+    plan, kicks, (step, vbn_at), decks = ring_decks(where, band, vtune, frequency)
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run_ring, where, name, text, plan) for name, text in decks.items()}
         records = {name: future.result() for name, future in futures.items()}
-    reference, kicked = records["reference"], records["kicked"]
+    sets = {name: crossings(record, vdd) for name, record in records.items()}
+    rises = sets["large"][0]
+    period = float(np.median(np.diff(rises[rises > START])))
 
-    edges_reference, rises_reference = crossings(reference, vdd)
-    edges_kicked, rises_kicked = crossings(kicked, vdd)
-    period = float(np.median(np.diff(rises_reference[rises_reference > START])))
-    before_step = edges_reference < last
-    edges, lead = deviation(edges_reference[before_step], edges_kicked[edges_kicked < last], period)
-
+    # kicks
+    shifts, errors, edge_noise = kick_shifts([sets[name] for name in RUNS], kicks, period, step)
     found = {}
     for index, name in enumerate(NODE_TYPES):
-        own = [kick for kick in kicks if kick[2] == index]
-        found[name] = isf(kick_responses(edges, lead, rises_kicked, own, KICK_CHARGE, period))
-        found[name]["kicks"] = len(own)
-        if found[name]["halving_error"] > HALVING_LIMIT:
-            raise SimulationError(f"ISF of the {name} node: half kicks moved the phase "
-                                  f"{100 * found[name]['halving_error']:.1f}% off half the full kicks' shift")
+        own = [number for number, kick in enumerate(kicks) if kick[2] == index]
+        phases = [kick_phases(sets[run][0], [kicks[number] for number in own], period) for run in RUNS]
+        charges = [[kicks[number][1] * size * KICK_CHARGE for number in own] for size, _ in RUNS.values()]
+        found[name] = isf(phases, shifts[:, own], errors[:, own], charges)
+        shape = found[name]
+        if fails(shape["slope_error"], shape["slope_sigma"]):
+            raise SimulationError(f"ISF of the {name} node: the small kicks' shifts came "
+                                  f"{100 * shape['slope_error']:.1f}% off {shape['ratio']:.3g} times the large "
+                                  f"kicks' (standard error {100 * shape['slope_sigma']:.1f}%)")
+
+    # the tail's DC term from its static steps
+    quiet = [read_frequency(sets[name], step - READ_CYCLES * period, step) for name in RUNS]
+    stepped = [read_frequency(sets[name], step + STEP_SETTLE * period, vbn_at) for name in RUNS]
+    static = static_dc(quiet, stepped, TAIL_STEP)
+    if fails(static["asymmetry"], static["asymmetry_sigma"]):
+        raise SimulationError(f"the tail's +{TAIL_STEP * 1e6:.3g} and -{TAIL_STEP * 1e6:.3g} uA steps moved the "
+                              f"ring {100 * static['asymmetry']:.1f}% apart (standard error "
+                              f"{100 * static['asymmetry_sigma']:.1f}%)")
+    tail = found["tail"]
+    tail["kick_dc"] = tail["dc"]
+    tail["coefficients"] = tail["coefficients"].copy()
+    tail["coefficients"][0] = tail["dc"] = static["dc"]
+    tail["rms"] = fourier_rms(tail["coefficients"])
 
     # ring gain to vbn_ring over the last part of the step
-    read = (last + VBN_WAIT - VBN_READ, plan.stop)
-    stepped = ring.rate(rises_reference, *read)[1]
-    held = ring.rate(rises_kicked, *read)[1]
-    shift = ring.mean(reference["time"], reference["vbn_ring"], *read) - ring.mean(kicked["time"], kicked["vbn_ring"], *read)
-    if not (math.isfinite(stepped) and math.isfinite(held)) or abs(shift) < 1e-5:
+    small, large = records["small"], records["large"]
+    read = (plan.stop - VBN_READ, plan.stop)
+    stepped_rate = ring.rate(sets["small"][0], *read)[1]
+    held_rate = ring.rate(rises, *read)[1]
+    shift = ring.mean(small["time"], small["vbn_ring"], *read) - ring.mean(large["time"], large["vbn_ring"], *read)
+    if not (math.isfinite(stepped_rate) and math.isfinite(held_rate)) or abs(shift) < 1e-5:
         raise SimulationError(f"the vbn_ring step gave no reading (shift {shift * 1e3:.3g} mV)")
-    gain_vbn = (stepped - held) / shift
+    gain_vbn = (stepped_rate - held_rate) / shift
 
-    # bias points over the last whole cycle before the step, phase measured from a rising ck edge
-    rises = rises_reference[rises_reference < last - period]
-    begin, end = rises[-2], rises[-1]
+    # bias points over the last whole cycle of the large kicks' run before its tail step
+    before = rises[rises < step]
+    begin, end = before[-2], before[-1]
     phases = (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS
     at = begin + phases * (end - begin)
-    points = {node: np.interp(at, reference["time"], reference[node]) for node in RECORDED}
-    vbn = ring.mean(reference["time"], reference["vbn_ring"], begin, end)
-    return {"isf": found, "period": period, "frequency": 1 / period, "gain_vbn": gain_vbn,
-            "vbn_shift": shift, "phases": phases, "points": points, "vbn": vbn}
+    points = {node: np.interp(at, large["time"], large[node]) for node in RECORDED}
+    vbn = ring.mean(large["time"], large["vbn_ring"], begin, end)
+    return {"isf": found, "static": static, "edge_noise": edge_noise, "kicks": len(kicks) // len(NODE_TYPES),
+            "period": period, "frequency": 1 / period, "gain_vbn": gain_vbn, "vbn_shift": shift, "phases": phases,
+            "points": points, "vbn": vbn}
 
 
 # Device noise
@@ -542,13 +728,27 @@ def report(found):
           f"offsets {LOW / 1e3:g} kHz to {HIGH / 1e6:g} MHz, reference edges taken as noiseless")
     sensitivity = found["sensitivity"]
     print(f"jitter_ring_ghz = {sensitivity['frequency'] / 1e9:.4f}")
-    print(f"jitter_kick_charge_fc = {KICK_CHARGE * 1e15:.3g}")
+    sizes = [size * KICK_CHARGE * 1e15 for size, _ in RUNS.values()]
+    print(f"jitter_kick_charge_fc = {sizes[0]:.3g}")
+    print(f"jitter_kick_charge_large_fc = {sizes[1]:.3g}")
+    print(f"jitter_kick_phases = {sensitivity['kicks']}")
+    print(f"jitter_edge_noise_fs = {sensitivity['edge_noise'] * 1e15:.2f}")
+    print(f"linearity checks: each fails only when its error is over {LINEARITY_LIMIT * 100:g}% and over 3 "
+          "standard errors of itself")
     for name, shape in sensitivity["isf"].items():
-        print(f"isf_{name}_kicks = {shape['kicks']}")
         print(f"isf_{name}_rms_rad_per_fc = {shape['rms'] * 1e-15:.5f}")
         print(f"isf_{name}_dc_rad_per_fc = {shape['dc'] * 1e-15:.5f}")
-        print(f"isf_{name}_halving_error_pct = {shape['halving_error'] * 100:.2f}")
+        if "kick_dc" in shape:
+            print(f"isf_{name}_kick_dc_rad_per_fc = {shape['kick_dc'] * 1e-15:.5f}")
+        print(f"isf_{name}_slope_error_pct = {shape['slope_error'] * 100:.2f}")
+        print(f"isf_{name}_slope_sigma_pct = {shape['slope_sigma'] * 100:.2f}")
         print(f"isf_{name}_fit_residual_pct = {shape['fit_residual'] * 100:.2f}")
+    static = sensitivity["static"]
+    print(f"tail_step_ua = {static['current'] * 1e6:.3g}")
+    print(f"isf_tail_static_plus_rad_per_fc = {static['plus'] * 1e-15:.5f}")
+    print(f"isf_tail_static_minus_rad_per_fc = {static['minus'] * 1e-15:.5f}")
+    print(f"isf_tail_asymmetry_pct = {static['asymmetry'] * 100:.2f}")
+    print(f"isf_tail_asymmetry_sigma_pct = {static['asymmetry_sigma'] * 100:.2f}")
     for name, (white, flicker) in found["averages"].items():
         stage = found["stage"][name]
         corner = np.mean(stage["flicker"]) / np.mean(stage["white"])
