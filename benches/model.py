@@ -403,10 +403,9 @@ def model_bench(where, loop):
     seconds = {"ring_table": measured - began, "blocks": blocks_done - began, "logic": time.monotonic() - blocks_done}
 
     # the loop bench reuses this function and has no row for jitter
-    # The jitter estimate checks itself (linearity of the kicks among others). When a check fails, the
-    # estimate gives no figure at this corner and says why, and the rows of the model above still stand:
-    # at tt the tail node's half kicks came 18.7% off in the full run of 9ddd496, which lost every model
-    # row at tt.
+    # The jitter estimate checks itself (linearity of the kicks and of the tail's static steps). When a
+    # check fails, the estimate gives no figure at this corner and says why, and the rows of the model
+    # above still stand.
     noise = noise_failure = None
     if not loop:
         try:
