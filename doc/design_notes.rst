@@ -457,14 +457,30 @@ filter (0.9 to 1.0 ps) are close to their budgets. A low-pass on vbn_ring with a
 would bring the bias term under 1 ps (estimate from the tt data), at the cost of a slower bias start,
 which the ring and loop benches' start times would then have to follow. It is still to be built.
 
-**The jitter estimate's self-check took the model rows with it.** The estimate checks that the half kicks
-move the ring's phase by half as much as the full kicks. In the full run of 9ddd496 the tail node's half
-kicks came 18.7% off at tt and 14.3% off at ff against a 10% limit (6.2% and 3.9% at tt in the full run
-of e1bf026, with fit residuals near 9%: the tail node's response is small and the simulator's edge noise
-large beside it), and the failure ended the whole model bench, so every model row at tt and ff went
-unmeasured. A failed check now leaves that corner without a jitter figure and says why, and the model's
-other rows stand. The tail node's kicks still want a larger charge or more kicks for a sound figure at
-tt and ff.
+**The jitter estimate's own check.** The first estimate read 48 kicks of 2 fC, every fifth of 1 fC,
+against an unkicked run and checked that the half kicks moved the phase half as far. In the full run of
+9ddd496 the tail's half kicks came 18.7% off at tt and 14.3% off at ff against 10%, so those corners had
+no jitter figure. Edge noise alone explains much of it: with 12 fs on each edge the check failed in 49%
+of 300 seeds on a perfectly linear synthetic ring. The simulator adds a second error. Each kick's
+breakpoints cut the time step, and the trapezoidal rule's phase lag depends on the step, so every kick
+moved the simulated phase by about 2.8 mrad whatever its charge (kicks of 2e-21 C against none, at tt).
+That is 15% of a 2 fC kick's shift and 30% of a half kick's. Two quiet runs of the same ring can also
+differ in frequency by about 2e-4 for the same reason, so no run can be read against another's clock.
+The old kick plan had a third fault: its golden-ratio spacing fell on four phases per node type when the
+period was 0.26% off its estimate (development harness), and the fit then gave the tail five times its
+rms. In the benches the estimate was within 0.03%, so the old figures were hardly moved by it.
+
+We now kick two runs at the same instants, one with 2 fC and one with -4 fC, 24 phases per node type,
+2.545 cycles apart, which sweeps each node's phase in steps of 0.09 cycle and stays spread with the
+period 1% off. Each kind of crossing follows a spline fitted to both runs, which takes up the uniform
+step, and the -4 fC shifts are regressed on the 2 fC ones (slope -0.5). The tail's DC term, which carries
+the tail current's noise, comes from +10 uA and -10 uA steps into one tail after the kicks, each read over
+10 cycles against 10 quiet cycles of its own run, and the two must agree. A check fails only when its
+error is over 10% and over three standard errors of itself, taken from the edge noise. At tt the slope
+errors were 0.57% (output, sigma 0.60%) and 1.28% (tail, sigma 0.43%), the tail's static steps agreed to
+1.48%, and the static DC term was -0.00858 rad/fC against -0.00851 from the kicks (model bench of fadada0
+at tt by hand). The two runs are 28.9 ns each against 31.0 ns before. The estimate gave 24.76 ps at tt and
+23.98 ps at ff, 99% from the bias line (same runs).
 
 **Cost of the settling run.** The settling run takes 558 to 700 time steps a reference cycle, about 15 to
 20 s a cycle at tt. Half of the steps follow each reference edge through the PFD's sampling chains.

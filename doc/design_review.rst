@@ -310,3 +310,18 @@ the prefix LR. Where a finding is one of the plan's own, its id is given too.
        ``START_CYCLES``, 40 until the ring reference's bench gives its settling times.
      - Every logic bench case that calibrates checks bias_fast high through every count and low
        before the release. The ring reference is not built yet, so no netlist takes bias_fast.
+   * - LR-8
+     - On a linear synthetic ring with 12 fs of noise on each edge the half-kick check failed in 49% of
+       300 seeds (median 9.5%), which accounts for the 18.7% at tt and 14.3% at ff that left those
+       corners without a jitter figure in the full run of 9ddd496. Every kick also carried a
+       2.8 mrad numerical step from its breakpoints, which the unkicked reference read as part of
+       the kick.
+     - moderate
+     - Two runs kicked at the same instants with 2 fC and -4 fC, fitted against one shared edge
+       train, the -4 fC shifts regressed on the 2 fC ones. The tail's DC term comes from +10 and
+       -10 uA static steps, whose symmetry is that node's check. Kicks 2.545 cycles apart sweep the
+       phase, and a phase gap over 0.15 cycle is refused. A check fails only past 10% and three
+       standard errors of itself.
+     - ``tests/test_jitter.py`` (300 seeds at 12 fs all pass; a quadratic term and a saturating kick
+       are caught; the uniform step is ignored; the static symmetry and the phase spread are
+       checked). Model bench ``jitter_ps`` at every corner.
