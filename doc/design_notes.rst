@@ -144,6 +144,14 @@ its rows (0.2 and 0.5 V in every band), 80 ns of ring time against 136. With the
 six loop runs, side by side on the machine with 10 to 24 ngspice processes, took 3,479 to 4,579 s, the
 loop bench at ss 4,500 s (development runs of 7736702 through ``signoff sim``).
 
+The full run of f4eae32 through ``.ci/run`` on a clean clone, with nothing else on the machine, took
+2,934 s in all, against 6,493 s for the CI of 3e7a8e6. Its longest bench was the loop bench at ff
+(2,566 s), and the whole transistor deck cost 29 to 39 ms a time step, against 67 to 96 ms in the full
+run of 9ddd496, which shared the machine with development runs from 50 minutes in. The preset from three
+counts took 20 cycles off the settling run at ss, and the jitter estimate's two ring runs are 4 ns
+shorter than before, which together account for only a few minutes of the difference. We have not
+found what else made the CI of 3e7a8e6 slow.
+
 Phase-frequency detector
 ------------------------
 
@@ -400,17 +408,19 @@ beside its own wire2x run.
 
 The plan's budget of a preset within 3 mV and about 80 settling cycles is not met, and a count-based
 preset cannot meet it. A tap is 20 mV, so the nearest tap alone can be 10 mV off (7 mV at tt and ss, 9 mV
-at ff for the lock voltages of the full run of 9ddd496). A count of 128 cycles also resolves only 1 in
+at ff for the lock voltages of the full run of 9ddd496). The quadratic itself is close: with exact counts
+from the ring table of the loop bench of 0bc8f1a at ss it meets the target at 0.2935 V, 1.4 mV from the
+fitted 0.2921 V, where a straight line through the end counts meets it 6.5 mV off. A count of 128 cycles also resolves only 1 in
 256, which is 5.1 mV at tt's 4.9 GHz/V and 7.7 mV at ss's 3.25 GHz/V, so even a finer ladder would need
 counts four times as long, and the lock time would pass 3 us. The settling tail itself decays with the
 filter's zero (R1 C1 is 147 ns, 59 cycles, at tt and 85 cycles at ss), so each halving of the offset
 saves only about 45 cycles: the model gives 19 cycles from 0 mV, 100 from 2.5 mV, 145 from 5 mV and 194
-from 10 mV at ss. The settling run still ends 20 cycles past the model's prediction, at least 130 and
-at most 240 cycles. The budget stays open in ``signoff/pending`` as ``settling_budget``.
+from 10 mV at ss. The settling run still ends 20 cycles past the model's prediction, at least 130 and at
+most 240 cycles. The budget stays open in ``signoff/pending`` as ``settling_budget``.
 
-Counting at tap 7 as well adds 144 cycles to the gain step, so lock time rose by 0.1 to 0.4 us in the
-logic bench (2.55 us at most, typical table at N = 18) and to 2.63 us at ss in the model bench (0bc8f1a
-by hand), against 3 us.
+Counting at tap 7 as well adds 144 cycles to the gain step, so lock time rose by 0.1 to 0.4 us against
+the logic's own tables (2.55 us at most, typical table at N = 18, cosimulation of 0bc8f1a) and to 2.63 us
+at ss in the model bench (0bc8f1a by hand), against 3 us.
 
 **Spur window one sample short.** With the transistor run on lock, the loop bench found its first spur
 window in the full run of dca4a49 and stopped at tt, ss and tt with doubled wires: the record handed to

@@ -19,25 +19,13 @@ the UP-DN difference that the first supplies between pulses.
 
 ## Results
 
-Unless a column says otherwise, the figures below come from the full `signoff run
-signoff/bowriq.toml` of commit 9ddd496 (2026-12-22), run through `.ci/run` on a clean clone on this
-machine's eight cores. That run did not reach a verdict: it was stopped by hand after 105 minutes, with
-the loop bench at ff and ff wire2x still running, once it had shown two faults that later commits mend.
-The loop bench's preset run found no operating point at ff, so that bench could not give its figures
-there (mended in ae517f3: the preset run now starts at the lock tap), and the jitter estimate's own
-linearity check failed at tt and ff, which took every model row at those corners with it (mended in
-19304f8: the estimate then gives no figure at that corner, and the model rows stand). The model bench at
-tt and ff comes from 19304f8 and the loop bench at ff from ae517f3, each run by hand through `signoff
-sim`; the preset rows come from the preset run of ae517f3 alone, on the codes and cells of the full run.
-The head has not had a full run of its own.
-
-From 50 minutes in, the machine also ran those development runs (a loop bench at ff and two model
-benches), so the run times below are long; without them the six loop benches, side by side with the
-ring bench, took 3,479 to 4,579 s each (development runs of 7736702). "Schematic" means an ngspice
-simulation of the hand-written netlists (nothing analog is drawn on this kit); "model" means the
-edge-by-edge Python model fed by blocks measured on the schematic at that corner; "wire2x" means every
-wire load doubled (`wire_scale` 2), which stands in for layout. Run times are wall-clock seconds of each
-bench, with the benches sharing the machine.
+The figures below come from the full `signoff run signoff/bowriq.toml` of commit f4eae32
+(2026-12-22), run through `.ci/run` on a clean clone on this machine's eight cores with nothing else
+running. It ended `SIGNOFF OPEN` after 2,934 s in all (49 minutes, pytest included), every miss listed in
+`signoff/pending`. "Schematic" means an ngspice simulation of the hand-written netlists (nothing analog
+is drawn on this kit); "model" means the edge-by-edge Python model fed by blocks measured on the
+schematic at that corner; "wire2x" means every wire load doubled (`wire_scale` 2), which stands in for
+layout. Run times are wall-clock seconds of each bench, with the benches sharing the machine.
 
 ### Ring bench (schematic)
 
@@ -53,7 +41,7 @@ rows, so the gain, Kvco and power are given at wire_scale 1.
 | Kvco near 6.4 GHz, GHz/V | 4.903 | 2.794 | 6.163 | not run | not run | not run |
 | Ring power near 6.4 GHz, mW | 2.507 | 2.641 | 2.964 | not run | not run | not run |
 | Settling left after the first segment, % (check: at most 0.1) | 0.0023 | 0.0132 | 0.0126 | 0.0099 | 0.0122 | 0.0008 |
-| Run time, s | 1,233 | 1,049 | 1,610 | 652 | 455 | 732 |
+| Run time, s | 678 | 534 | 804 | 346 | 259 | 422 |
 
 ### PFD bench (schematic)
 
@@ -61,32 +49,38 @@ rows, so the gain, Kvco and power are given at wire_scale 1.
 |---|---|---|---|
 | Reset pulse (UP and DN overlap at zero error), ps (rows: 30 to 50) | 37.82 | 37.43 | 39.74 |
 | Wrong near decisions, -300 to +300 ps | 0 | 0 | 0 |
-| Run time, s | 262 | 357 | 355 |
+| Run time, s | 131 | 127 | 121 |
 
 ### Model bench (model, from blocks measured on the schematic)
 
 pll_ctrl runs on Icarus (cocotb) against the model at N = 12, 16 and 18; the figures are the worst
-over the three ratios. Jitter is an estimate at N = 16 from the ring's impulse sensitivity (48 charge
-kicks of 2 fC against an unkicked run), .noise of the ring stages at 32 points through the cycle, of the
-bias and of the conducting pump, and R1 and R3, each through the model's closed loop, from 10 kHz to
-200 MHz. Reference edges are taken as noiseless, and the dividers, PFD, buffers and supply are left out.
-The estimate checks that half kicks move the phase by half as much; at tt and ff the tail node's half
-kicks came 18.7% and 14.3% off (limit 10%), so those corners have no jitter figure in these runs.
+over the three ratios. Jitter is an estimate at N = 16 from the ring's impulse sensitivity, .noise of
+the ring stages at 32 points through the cycle, of the bias and of the conducting pump, and R1 and R3,
+each through the model's closed loop, from 10 kHz to 200 MHz. The sensitivity comes from two ring runs
+kicked at the same 48 instants, one with 2 fC and one with -4 fC, and the tail's DC term from +10 and
+-10 uA static steps into one tail. The -4 fC shifts must be -2 times the 2 fC ones and the two static
+steps must agree, each within 10% unless the error is within three standard errors of itself.
+Reference edges are taken as noiseless, and the dividers, PFD, buffers and supply are left out.
 
-| Figure | tt (19304f8 by hand) | ss | ff (19304f8 by hand) |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| Pump trim code (rows: 4 to 27) | 13 to 13 | 26 to 26 | 7 to 8 |
+| Pump trim code (rows: 4 to 27) | 13 to 13 | 25 to 27 | 7 to 8 |
 | Lock voltage, V (rows: 0.2 to 0.5) | 0.326 to 0.353 | 0.288 to 0.328 | 0.301 to 0.370 |
-| Bandwidth, MHz (rows: 7 to 14) | 9.16 to 9.44 | 9.88 to 10.12 | 8.82 to 9.38 |
-| Peaking, dB (row: at most 2) | 1.199 | 0.936 | 1.643 |
-| Lock time, us (row: at most 3) | 2.236 | 2.384 | 2.239 |
-| Phase error after the lock flag, ps (row: at most 10) | 3.183 | 7.021 | 1.638 |
-| Pump at N = 16's code: UP and DN, uA | 20.00, 20.08 | 26.61, 26.70 | 18.56, 18.59 |
+| Bandwidth, MHz (rows: 7 to 14) | 9.17 to 9.44 | 9.59 to 10.26 | 9.24 to 9.40 |
+| Peaking, dB (row: at most 2) | 1.199 | 0.950 | 1.591 |
+| Lock time, us (row: at most 3) | 2.531 | 2.634 | 2.429 |
+| Largest phase error from the lock flag to the end of the run, ps (row: at most 10) | 3.967 | 9.057 | 1.779 |
+| Pump at N = 16's code: UP and DN, uA | 20.00, 20.08 | 25.85, 25.93 | 19.78, 19.84 |
 | Divider latency, ps | 176.0 | 162.8 | 111.4 |
-| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | no figure: self-check failed | 21.28, not met | no figure: self-check failed |
-| of which the ring's bias line (vbn_ring), ps | none | 21.19 | none |
-| of which pump, R1 and R3, ps | none | 0.85 | none |
-| Run time, s | 1,350 | 891 | 1,707 |
+| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 24.76 | 21.33, not met | 23.27 |
+| of which the ring's bias line (vbn_ring), ps | 24.66 (99.1%) | 21.24 (99.1%) | 23.15 (99.0%) |
+| of which the ring's tail and output nodes, ps | 1.89, 0.91 | 1.61, 0.90 | 1.99, 0.89 |
+| of which pump, R1 and R3, ps | 0.97 | 0.86 | 0.96 |
+| Run time, s (of which the jitter estimate) | 583 (179) | 456 (134) | 724 (173) |
+
+The three counts at tap 7 add 144 cycles to calibration, so lock time is 0.1 to 0.3 us later than
+before (2.24 to 2.38 us in the full run of 9ddd496 and by hand at 19304f8). Lock time is taken from
+the phase error, the first cycle from which it stays under 10 ps; the lock flag rises at 2.64 to 2.66 us.
 
 `doc/img/phase_noise_ss.png` shows the phase noise by source at ss from the full run.
 
@@ -107,31 +101,31 @@ by that ring's frequency error over Kvco, and a second such run from the shifted
 on which the reference edges are placed, less the model's static phase error and the kit driver's delay.
 With doubled wire loads only the transistor run is made.
 
-| Figure | tt | ss | ff (ae517f3 by hand) | tt wire2x | ss wire2x | ff wire2x (ae517f3 by hand) |
+| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
-| Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 6 | 7, 7, 8 | 11, 13, 7 | 12, 27, 6 | 7, 8, 8 |
-| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.93 | 0.292; 3.25 | 0.369; 6.32 | 0.335; 4.89 | 0.302; 3.24 | 0.374; 6.24 |
-| Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1; preset run alone, ae517f3) | 0.072, 0.073, 0.073 | 0.851, 0.871, 0.870 | 0.029, 0.030, 0.029 | not run | not run | not run |
-| Pump reference shift through the preset, % (row: at most 0.5; preset run alone, ae517f3) | 0.016 | 0.015 | 0.016 | not run | not run | not run |
-| Settling: cycles predicted by the model, cycles run | 150, 170 | 206, 226 | 99, 130 | not run | not run | not run |
-| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.57 | 9.10 | 6.94 | not run | not run | not run |
-| Model against the settling run, % (row: at most 20) | 12.86 | 15.29 | 13.90 | not run | not run | not run |
-| Transistor run: filter start shift from the first fb run, mV | 0.174 | -0.752 | 0.864 | -0.249 | -0.974 | 0.822 |
-| Transistor run: model's static phase error, ps | 1.965 | 1.713 | 1.573 | 2.164 | 1.790 | 1.997 |
-| Transistor run: ring against the fit, % (row: within 0.2) | -0.011 | 0.036 | -0.091 | 0.016 | 0.046 | -0.099 |
-| Transistor run: phase error before the step, ps (row: at most 10) | 1.87 | 1.65 | 1.54 | 2.12 | 1.76 | 2.24 |
+| Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 5 | 7, 7, 8 | 11, 13, 7 | 12, 26, 6 | 7, 8, 8 |
+| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.93 | 0.292; 3.25 | 0.370; 6.32 | 0.335; 4.89 | 0.302; 3.24 | 0.374; 6.24 |
+| Preset tap against the fit's lock voltage, mV | -7.10 | -7.11 | 8.53 | 4.64 | 1.64 | 3.55 |
+| Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1) | 0.072, 0.073, 0.073 | 0.891, 0.912, 0.911 | 0.029, 0.030, 0.029 | not run | not run | not run |
+| Pump reference shift through the preset, % (row: at most 0.5) | 0.016 | 0.015 | 0.016 | not run | not run | not run |
+| Settling: cycles predicted by the model, cycles run | 150, 170 | 186, 206 | 99, 130 | not run | not run | not run |
+| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.57 | 6.50 | 6.94 | not run | not run | not run |
+| Model against the settling run, % (row: at most 20) | 12.87 | 9.39 | 13.90 | not run | not run | not run |
+| Transistor run: filter start shift from the first fb run, mV | 0.152 | -0.752 | 0.864 | -0.264 | -0.965 | 0.822 |
+| Transistor run: model's static phase error, ps | 1.965 | 1.806 | 1.573 | 2.164 | 1.762 | 1.997 |
+| Transistor run: ring against the fit, % (row: within 0.2) | -0.011 | 0.036 | -0.092 | 0.017 | 0.046 | -0.099 |
+| Transistor run: phase error before the step, ps (row: at most 10) | 1.88 | 1.73 | 1.54 | 2.11 | 1.74 | 2.24 |
 | Transistor run: ring cycles between feedback edges (rows: 16) | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 |
 | Transistor run: correction of a 25 ps step right (row: 1) | 1 | 1 | 1 | 1 | 1 | 1 |
-| Reference spur, dBc (row: at most -35) | -93.45 | -89.17 | -93.66 | -87.31 | -83.41 | -85.62 |
-| Supply power over the same window, mW (row: at most 20, at tt) | 2.942 | 2.834 | 3.472 | 2.990 | 2.880 | 3.520 |
-| Cost of the whole transistor deck, ms a time step | 95.2 | 86.7 | 69.9 | 95.6 | 88.3 | 66.7 |
-| Run time, s | 5,708 | 5,950 | 6,241 | 5,021 | 4,045 | 5,135 |
+| Reference spur, dBc (row: at most -35) | -93.03 | -88.92 | -93.66 | -87.26 | -83.77 | -85.62 |
+| Supply power over the same window, mW (row: at most 20, at tt) | 2.942 | 2.834 | 3.472 | 2.990 | 2.879 | 3.520 |
+| Cost of the whole transistor deck, ms a time step | 36.1 | 39.5 | 30.7 | 29.3 | 30.8 | 30.5 |
+| Run time, s | 2,316 | 2,242 | 2,566 | 2,061 | 1,738 | 2,371 |
 
-The ff columns come from the loop bench of ae517f3 at ff by hand (its settling run was run again at a
-10 ps step limit after "timestep too small" at 20 ps, as at ff before; the bench now starts at 10 ps at
--40 C); in the full run the preset run at ff found no operating point. The preset columns are the
-preset run alone, in the form of ae517f3, on the codes and cells of the full run, and at ff the bench's
-own; the full run's own preset run, in the earlier form, read 0.062 mV at tt and 0.79 mV at ss.
+The preset tap is the one nearest where a quadratic through the logic's counts at taps 0, 7 and 15
+meets the target. At ss it moved from tap 6 (12 mV from the lock voltage) to tap 5, and the settling
+run from 226 to 206 cycles. The preset rows at ss keep 9% of their 1 mV, since tap 5 is a 10-tap step
+back from the far end of the ladder.
 
 The rows of the loop bench are judged at wire_scale 1, except the spur's wire2x row. Spur and power are
 taken over the last four whole cycles before the step in which the phase error moves by 2 ps or less.
@@ -179,8 +173,15 @@ vtune where the run without mismatch gives 6.4 GHz, and the bias's own mismatch 
 
 ### Logic bench
 
-pll_ctrl lints clean under Verilator and yosys, and its cocotb cases against the model gave
-`failures = 0` (32 s, no corners).
+pll_ctrl lints clean under Verilator and yosys. Its 23 cocotb cases run against the model with tables
+made by `tests/logic/make_cases.py`: lock at N = 12 to 18 on slow and fast banks, the end bands, the
+nearer band, a search that cannot succeed at N = 12 and 18, a gap between bands and a band out of order
+(both must end in cal_fail through the bracket test), a restart in START's last cycle and in PRESET and
+TRACK, the preset tap against a Python reference of the quadratic for ten sets of counts, lock loss,
+registers and overrides, an NDIV write, and the reset case in an Icarus process of its own. Every case
+that calibrates checks that div_hold is low and bias_fast high through every count window. In the
+logic bench of 0bc8f1a by hand every case passed (`failures = 0`, 28 s, no corners); lock came at
+2.00 to 2.52 us on those tables.
 
 ### Open rows
 
@@ -188,20 +189,22 @@ Every row not met stands in `signoff/pending` with its reason, and every part of
 built yet (the logic's OpenROAD flow, the divider bench, the rest of the crossings, the four planted
 faults and the datasheet). Open now:
 
-- jitter, 21.3 ps at ss against 4 ps (estimate): the bias's noise on vbn_ring (design notes, "Ring bias
-  noise sets the jitter"); no figure at tt and ff, where the estimate's linearity check failed;
+- jitter, 21.3 ps at ss against 4 ps (estimate), and 24.8 and 23.3 ps at tt and ff: the bias's noise on
+  vbn_ring (design notes, "Ring bias noise sets the jitter");
 - pump mismatch, 3.0 to 31.8% by hand: EA2's loop oscillates for some seeds at tt and ff (design notes,
   "Pump amplifier loop rings with mismatch");
 - the pump and quad benches are written and were run by hand at every corner and both wire scales, but
-  are not in the whole run, whose time they would take past 100 minutes; the quad rows are met by hand;
-- the logic flow's slack and violations, whose bench is not written.
+  are not in the whole run yet, which needs their short fixed-seed forms; the quad rows are met by hand;
+- the logic flow's slack and violations, whose bench is not written;
+- the plan's whole-loop budget (a preset within 3 mV, settling in about 80 cycles), which a count-based
+  preset with 20 mV taps cannot reach (design notes, "Preset from three counts").
 
 The crossings run so far (`doc/crossings.rst`) found the ring stopping at ss and -40 C and at ff with passives at 1.2, the ring's range
 moving past its rows with the passives crossed at tt and ss, and the PFD's reset pulse at 64.5 ps at ff with
 passives at 1.2; these are listed in `signoff/pending` under corner_crossings. They were run before the
 preset ladder's tap tree (4ef9d6e).
 
-Plots, all from the full run of 9ddd496: `doc/img/ring_tuning.png` (the 16 tuning curves at tt),
+Plots, all from the full run of f4eae32: `doc/img/ring_tuning.png` (the 16 tuning curves at tt),
 `doc/img/lock_transient.png` (phase error per reference cycle and vtune in the settling run at tt) and
 `doc/img/phase_noise_ss.png` (the jitter estimate by source at ss).
 
