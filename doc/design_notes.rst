@@ -407,16 +407,17 @@ settling time fell from 206 to 186 cycles. The lock error was 6.50 ps and the wh
 beside its own wire2x run.
 
 The plan's budget of a preset within 3 mV and about 80 settling cycles is not met, and a count-based
-preset cannot meet it. A tap is 20 mV, so the nearest tap alone can be 10 mV off (7 mV at tt and ss, 9 mV
-at ff for the lock voltages of the full run of 9ddd496). The quadratic itself is close: with exact counts
-from the ring table of the loop bench of 0bc8f1a at ss it meets the target at 0.2935 V, 1.4 mV from the
-fitted 0.2921 V, where a straight line through the end counts meets it 6.5 mV off. A count of 128 cycles also resolves only 1 in
-256, which is 5.1 mV at tt's 4.9 GHz/V and 7.7 mV at ss's 3.25 GHz/V, so even a finer ladder would need
-counts four times as long, and the lock time would pass 3 us. The settling tail itself decays with the
-filter's zero (R1 C1 is 147 ns, 59 cycles, at tt and 85 cycles at ss), so each halving of the offset
-saves only about 45 cycles: the model gives 19 cycles from 0 mV, 100 from 2.5 mV, 145 from 5 mV and 194
-from 10 mV at ss. The settling run still ends 20 cycles past the model's prediction, at least 130 and at
-most 240 cycles. The budget stays open in ``signoff/pending`` as ``settling_budget``.
+preset cannot meet it. A tap is 20 mV, so the nearest tap alone can be 10 mV off (7 mV at tt and ss, 9
+mV at ff for the lock voltages of the full run of 9ddd496). The quadratic itself is close: with exact
+counts from the ring table of the loop bench of 0bc8f1a at ss it meets the target at 0.2935 V, 1.4 mV
+from the fitted 0.2921 V, where a straight line through the end counts meets it 6.5 mV off. A count of
+128 cycles also resolves only 1 in 256, which is 5.1 mV at tt's 4.9 GHz/V and 7.7 mV at ss's 3.25 GHz/V,
+so even a finer ladder would need counts four times as long, and the lock time would pass 3 us. The
+settling tail itself decays with the filter's zero (R1 C1 is 147 ns, 59 cycles, at tt and 85 cycles at
+ss), so each halving of the offset saves only about 45 cycles: the model gives 19 cycles from 0 mV, 100
+from 2.5 mV, 145 from 5 mV and 194 from 10 mV at ss. The settling run still ends 20 cycles past the
+model's prediction, at least 130 and at most 240 cycles. The budget stays open in ``signoff/pending`` as
+``settling_budget``.
 
 Counting at tap 7 as well adds 144 cycles to the gain step, so lock time rose by 0.1 to 0.4 us against
 the logic's own tables (2.55 us at most, typical table at N = 18, cosimulation of 0bc8f1a) and to 2.63 us
