@@ -237,8 +237,8 @@ the prefix LR. Where a finding is one of the plan's own, its id is given too.
      - Covered by
    * - LR-1
      - A recal or NDIV write whose restart lands in START's last cycle (timer 39) held START for
-       1,024 cycles, because the timer was cleared only on a change of step. SEARCH began 2.66 us
-       late and lock came 4.68 us after the restart.
+       1,024 cycles, because the timer was cleared only on a change of step. SEARCH began 1,024
+       cycles late and lock came 4.68 us after the restart.
      - serious
      - A restart clears the timer and the count flag, so the sequence begins from its first cycle
        whatever step it is in. SEARCH now begins 40 cycles after that restart, and lock comes
@@ -296,7 +296,7 @@ the prefix LR. Where a finding is one of the plan's own, its id is given too.
      - minor
      - The register map gives icp = (K + d / 2) / d - 8. The snapshot sees fb edges from 12 cycles
        after the band or tap output changes (outputs registered, fb count three flops behind), which
-       a probe in the logic bench confirmed. This is kept, because a tap step from 0 to 15 is within
+       a probe in a logic simulation showed (not kept as a case). This is kept, because a tap step from 0 to 15 is within
        a few mV after 12 cycles and the error decays within the first few cycles of a 128-cycle
        window.
      - README register map. Logic bench case ``preset_tap_prediction`` checks the code against a

@@ -78,7 +78,7 @@ Reference edges are taken as noiseless, and the dividers, PFD, buffers and suppl
 | of which pump, R1 and R3, ps | 0.97 | 0.86 | 0.96 |
 | Run time, s (of which the jitter estimate) | 583 (179) | 456 (134) | 724 (173) |
 
-The three counts at tap 7 add 144 cycles to calibration, so lock time is 0.1 to 0.3 us later than
+The count at tap 7 adds 144 cycles to calibration, so lock time is 0.2 to 0.3 us later than
 before (2.24 to 2.38 us in the full run of 9ddd496 and by hand at 19304f8). Lock time is taken from
 the phase error, the first cycle from which it stays under 10 ps; the lock flag rises at 2.64 to 2.66 us.
 
