@@ -296,9 +296,10 @@ the prefix LR. Where a finding is one of the plan's own, its id is given too.
      - minor
      - The register map gives icp = (K + d / 2) / d - 8. The snapshot sees fb edges from 12 cycles
        after the band or tap output changes (outputs registered, fb count three flops behind), which
-       a probe in a logic simulation showed (not kept as a case). This is kept, because a tap step from 0 to 15 is within
-       a few mV after 12 cycles and the error decays within the first few cycles of a 128-cycle
-       window.
+       a probe in a logic simulation showed (not kept as a case). This is kept. The preset run at ss
+       leaves 0.9 mV 16 cycles after a 10-tap step, about 3 mV after 12 cycles at the same time
+       constant (an estimate, not a run), and that error decays within the first few cycles of a
+       128-cycle window.
      - README register map. Logic bench case ``preset_tap_prediction`` checks the code against a
        Python reference.
    * - LR-7 (DR-20)
