@@ -22,7 +22,8 @@ the UP-DN difference that the first supplies between pulses.
 The figures below come from the full `signoff run signoff/bowriq.toml` of commit f4eae32
 (2026-12-22), run through `.ci/run` on a clean clone on this machine's eight cores with nothing else
 running. It ended `SIGNOFF OPEN` after 2,934 s in all (49 minutes, pytest included), every miss listed in
-`signoff/pending`. "Schematic" means an ngspice simulation of the hand-written netlists (nothing analog
+`signoff/pending`. A second such run of f0f3764, which changed only documents, gave the same figures
+in 2,589 s. "Schematic" means an ngspice simulation of the hand-written netlists (nothing analog
 is drawn on this kit); "model" means the edge-by-edge Python model fed by blocks measured on the
 schematic at that corner; "wire2x" means every wire load doubled (`wire_scale` 2), which stands in for
 layout. Run times are wall-clock seconds of each bench, with the benches sharing the machine.
