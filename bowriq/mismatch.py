@@ -13,6 +13,7 @@ SIGMA_ONE_FIN = 10e-3
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\.ends\b", re.I)
 NFIN = re.compile(r"\bnfin\s*=\s*([0-9.]+)", re.I)
+COMMENT = re.compile(r"\s[$;]")
 
 
 def sigma(nfin):
@@ -32,11 +33,14 @@ def apply(text, cells, keep=None):
             inside = found[1] if found[1] in cells else None
         elif ENDS.match(line):
             inside = None
-        elif inside and line[:1] in "Nn" and (keep is None or keep(inside, line.split()[0])):
-            fins = NFIN.search(line)
+        elif inside and line[:1].lower() == "n" and (keep is None or keep(inside, line.split()[0])):
+            # the draw goes before an inline comment, where ngspice would drop it
+            found = COMMENT.search(line)
+            device, comment = (line[:found.start()], line[found.start():]) if found else (line, "")
+            fins = NFIN.search(device)
             if fins is None:
                 raise ValueError(f"{inside}: {line.split()[0]} has no nfin, so its mismatch is unknown")
-            line += f" delvtrand={{agauss(0,{sigma(fins[1]):.6g},1)}}"
+            line = device.rstrip() + f" delvtrand={{agauss(0,{sigma(fins[1]):.6g},1)}}" + comment
             touched.add(inside)
         lines.append(line)
     missing = cells - touched

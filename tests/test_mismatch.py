@@ -41,3 +41,16 @@ def test_a_finfet_without_fins_fails():
 def test_seed_comes_before_the_header():
     text = mismatch.head({"header": "h.spice"}, "m.spice", 12, "pump")
     assert text.index(".option seed=12") < text.index("h.spice")
+
+
+def test_a_blank_line_inside_a_cell_is_kept():
+    text = mismatch.apply(NETLIST.replace("Np1", "\nNp1"), ["amp"])
+    assert text.count("delvtrand") == 2
+    assert "\n\nNp1" in text
+
+
+def test_the_draw_goes_before_an_inline_comment():
+    commented = NETLIST.replace("nfin=4\n", "nfin=4 $ input pair, nfin=99 here is only a remark\n")
+    text = mismatch.apply(commented, ["amp"])
+    assert ("Nn1 y a vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,0.005,1)} $ input pair, nfin=99 here "
+            "is only a remark") in text
