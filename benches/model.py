@@ -2,6 +2,7 @@
 """Model bench, and with --loop the loop bench: blocks measured at this corner, pll_ctrl against the model, transistor loop."""
 
 import argparse
+import dataclasses
 import re
 import sys
 import time
@@ -353,6 +354,10 @@ def logic_run(where, chosen, ratio, name):
         raise ngspice.SimulationError(f"{name}: the logic ended without lock")
     found["locked_from"] = locked[-1] + 1 if len(locked) else 0
     found["locked_error"] = float(np.max(np.abs(found["phase_error"][found["locked_from"]:])))
+    presets = np.flatnonzero(found["preset_en"])
+    if not len(presets) or presets[-1] + 1 >= len(found["time"]):
+        raise ngspice.SimulationError(f"{name}: the logic never closed the loop after a preset")
+    found["closed_at"] = float(found["time"][presets[-1] + 1])
     last = -1
     found["codes"] = {"band": int(found["band"][last]), "icp": int(found["icp"][last]),
                       "tap": int(found["preset_tap"][last]), "vtune": float(found["vtune"][last])}
@@ -385,10 +390,11 @@ def model_bench(where, loop):
     if loop and picked["band"] != search["codes"]["band"]:
         raise ngspice.SimulationError(f"the logic chose band {picked['band']} once band {search['codes']['band']} "
                                       "was measured at taps 0 and 15")
-    calls = [(measured_pump, where, picked["icp"], picked["vtune"])]
+    calls = [(measured_pump, where, picked["icp"], picked["vtune"]), (pump.startup, where, where["folder"] / "startup")]
     if loop:
         calls.append((ring_fit, where, ring_model, picked["band"], picked["vtune"]))
-    (pump_model, pump_found), *fit = together(*calls)
+    (pump_model, pump_found), startup, *fit = together(*calls)
+    pump_model = dataclasses.replace(pump_model, settle=startup["settle_s"])
     chosen = parameters(where, ring_model, pump_model, latency)
     blocks_done = time.monotonic()
 
@@ -431,6 +437,7 @@ def print_model(result, loop=False):
     print(f"pump_dn_ua = {pump_model.dn * 1e6:.4f}")
     print(f"pump_zero_charge_fc = {pump_model.zero_charge * 1e15:.4f}")
     print(f"reset_pulse_ps = {pump_model.reset_pulse * 1e12:.2f}")
+    print(f"pump_settle_us = {pump_model.settle * 1e6:.4f}")
     print(f"divider_latency_ps = {result['latency'] * 1e12:.2f}")
     for ratio, found in result["runs"].items():
         picked = found["codes"]
@@ -444,6 +451,7 @@ def print_model(result, loop=False):
         print(f"n{ratio}_lock_time_us = {found['lock_time'] * 1e6:.4f}")
         print(f"n{ratio}_lock_flag_us = {found['time'][found['locked_from']] * 1e6:.4f}")
         print(f"n{ratio}_lock_phase_error_ps = {found['locked_error'] * 1e12:.3f}")
+        print(f"n{ratio}_loop_closed_us = {found['closed_at'] * 1e6:.4f}")
     runs, loops = result["runs"], result["loops"]
     if list(runs) != list(RATIOS):
         print(f"logic runs at N = {', '.join(str(ratio) for ratio in runs)} alone, so the least and most "
@@ -455,6 +463,10 @@ def print_model(result, loop=False):
     print(f"bandwidth_max_mhz = {max(value[0] for value in loops.values()) / 1e6:.3f}")
     print(f"peaking_max_db = {max(value[1] for value in loops.values()):.3f}")
     print(f"lock_time_us = {max(found['lock_time'] for found in runs.values()) * 1e6:.4f}")
+    # the loop takes the pump's charge only from its settling time on, so a pump slower than the
+    # calibration shows here as a negative margin and in the lock time above
+    margin = min(found["closed_at"] for found in runs.values()) - pump_model.settle
+    print(f"pump_settle_margin_us = {margin * 1e6:.4f}")
     print(f"lock_phase_error_ps = {max(found['locked_error'] for found in runs.values()) * 1e12:.3f}")
     print(f"icp_code_min = {min(found['codes']['icp'] for found in runs.values())}")
     print(f"icp_code_max = {max(found['codes']['icp'] for found in runs.values())}")

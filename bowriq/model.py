@@ -157,7 +157,8 @@ class Ring:
 class Pump:
     """Pump currents measured at one trim code, with the PFD's reset pulse and the glitch residue.
 
-    The pump holds 8 fixed units beside the 5-bit trim, so Icp goes as (8 + icp).
+    The pump holds 8 fixed units beside the 5-bit trim, so Icp goes as (8 + icp). Its amplifiers need `settle`
+    seconds from enable to reach their balance, and the loop takes no charge from the pump before that.
     """
 
     code: int
@@ -166,6 +167,7 @@ class Pump:
     zero_charge: float
     reset_pulse: float
     base: int = 8
+    settle: float = 0.0
 
     def __post_init__(self):
         _code("pump code", self.code, ICP_CODES)
@@ -175,6 +177,7 @@ class Pump:
         object.__setattr__(self, "dn", _real("DN current", self.dn, 0.0, strict=True))
         object.__setattr__(self, "zero_charge", _real("zero-error charge", self.zero_charge))
         object.__setattr__(self, "reset_pulse", _real("reset pulse", self.reset_pulse, 0.0))
+        object.__setattr__(self, "settle", _real("pump settling time", self.settle, 0.0))
 
     def currents(self, code):
         scale = (self.base + _code("icp", code, ICP_CODES)) / (self.base + self.code)
@@ -334,7 +337,8 @@ class Parameters:
     def to_dict(self):
         bands = {str(band): {"vtune": list(vtune), "frequency": list(frequency)}
                  for band, (vtune, frequency) in self.ring.bands.items()}
-        pump = {name: getattr(self.pump, name) for name in ("code", "up", "dn", "zero_charge", "reset_pulse", "base")}
+        pump = {name: getattr(self.pump, name) for name in ("code", "up", "dn", "zero_charge", "reset_pulse", "base",
+                                                          "settle")}
         return {"vdd": self.vdd, "f_ref": self.f_ref, "latency": self.latency, "near_threshold": self.near_threshold,
                 "ring": bands, "pump": pump, "filter": {name: getattr(self.filter, name) for name in FILTER_ELEMENTS}}
 
@@ -461,6 +465,7 @@ class Loop:
         self._pfd_on = True
         self._preset_before = False
         self._currents = (0.0, 0.0)
+        self._enabled_for = 0.0
 
         # ring and divider
         self._curve = None
@@ -492,6 +497,7 @@ class Loop:
             raise ValueError(f"a reference shift of {ref_shift} s after {self._shift} s leaves a period of {period} s")
         self._shift = float(ref_shift)
         self._apply(controls)
+        self._enabled_for = self._enabled_for + period if controls.enable else 0.0
 
         if self._pfd_on and not self._preset_before:
             self._reference_edge(0.0)
@@ -522,6 +528,7 @@ class Loop:
             raise ValueError(f"an initial phase of {phase} s is not within half a reference period")
         if not (controls.enable and not controls.preset_en and not controls.div_hold):
             raise ValueError("close needs enable high and preset_en and div_hold low")
+        self._enabled_for = max(self._enabled_for, self.parameters.pump.settle)
         self._apply(controls)
         self._preset_before = False
         self._up = self._dn = False
@@ -560,8 +567,13 @@ class Loop:
         self._running = enable
         self._curve = parameters.ring.curve(band) if enable else None
         self._divide = DIVIDE_BASE + ndiv
-        self._currents = parameters.pump.currents(icp)
         self._blocked = 0
+
+        # an unsettled pump is held off
+        if self._enabled_for >= parameters.pump.settle:
+            self._currents = parameters.pump.currents(icp)
+        else:
+            self._currents = (0.0, 0.0)
 
         # preset ladder, with the PFD held in reset
         self._pfd_on = not preset

@@ -417,6 +417,31 @@ def test_relock_after_ring_jump():
     assert 1.1 * params.ring.frequency(band, cycles[-1].vtune) == pytest.approx(TARGET, rel=1e-4)
 
 
+
+def test_pump_held_off_until_settled():
+    """From enable the pump gives no charge for its settling time, then the loop acquires as before."""
+    params = parameters()
+    settle = 40 * T_REF
+    held = Parameters(vdd=VDD, ring=params.ring, pump=dataclasses.replace(params.pump, settle=settle),
+                      filter=params.filter, latency=LATENCY)
+    band = 7
+    quiet, acting = Loop(held), Loop(params)
+    for loop in (quiet, acting):
+        for _ in range(5):
+            loop.cycle(closed(band=band, preset=True, tap=5, hold=True))
+
+    # released from the same preset, only the held loop keeps its tap voltage
+    first = [(quiet.cycle(closed(band=band, tap=5)), acting.cycle(closed(band=band, tap=5))) for _ in range(30)]
+    assert first[-1][0].vtune == pytest.approx(params.tap_volts(5), abs=1e-12)
+    assert abs(first[-1][1].vtune - params.tap_volts(5)) > 1e-3
+    later = [quiet.cycle(closed(band=band, tap=5)) for _ in range(20)]
+    assert abs(later[-1].vtune - params.tap_volts(5)) > 1e-3
+
+    # enable low restarts the count, and the round trip through the saved form keeps the time
+    quiet.cycle(closed(band=band, enable=False, preset=True, tap=5))
+    assert Parameters.from_dict(held.to_dict()).pump.settle == settle
+
+
 # Linear loop
 
 def second_order_form(current, gain, r1, c1):
