@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+"""Divider bench: div2 and divn counted on the transistor ring, at its fastest selectable point and at 4.8 GHz."""
+
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bowriq import measure, ngspice, pump, ring  # noqa: E402
+from bowriq.ngspice import SimulationError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RATIOS = (6, 7, 8, 9)
+BANDS = 16
+TOP_BAND = BANDS - 1
+TOP_TAP = 15
+MID_TAP = 7
+LOW_TARGET = 4.8e9
+PERIODS = 8
+WORKERS = 2
+
+PLACED = {"bias": 1, "ring": 1, "div2": 1, "divn": 1, "divn_load": 3, "clkbuf": 4, "pfd": 1}
+BIAS_LOADS = ("icp_ref", "ib_amp1", "ib_amp2")
+OUTPUTS = {"fb", "near", "clk_i", "clk_q", "clk_ib", "clk_qb"}
+PHASES = ("i", "q", "ib", "qb")
+
+# Run timing. The first counted fb edge comes 2P ring cycles after the release, so div2's self-biased
+# clock inputs (100 kohm and 10 fF, 1.44 ns at ss) have settled for three time constants by then.
+EDGE = 10e-12
+RELEASE = 3e-9
+MAX_STEP = 3e-12
+POINTS_A_CYCLE = 40
+# windows are sized for a ring this much slower than its estimate
+SLOW = 0.95
+# the first fb edge comes 2P ring cycles after the first edge of I that follows the release, plus the
+# retiming delay, so two ring cycles beyond 2P are allowed before the divider is said not to start
+START_SLACK = 2
+
+# 4.8 GHz point. The ring comes within 0.05% of its settled frequency by 5 ns at tt, and the counts are
+# taken from about that time on, so the tune run measures over the same span.
+TUNE_STOP = 8e-9
+TUNE_WINDOW = 3e-9
+TUNE_TOLERANCE = 0.01
+
+# The header's chgtol of 1e-17 lets every fF node set the step. The quad bench measured 2.5 times the
+# cost at 1e-17 for no change in its figures, and a count depends on edges alone.
+OPTIONS = ".options method=trap rshunt=1e9 chgtol=1e-14\n"
+
+
+def tap_volts(tap, vdd):
+    return (2 + 3 * tap / 15) / 7 * vdd
+
+
+# Counting
+
+def cycle_counts(ck_edges, fb_edges, release, ratio, periods=PERIODS):
+    """Ring cycles from the release to the first fb edge, and in each whole fb period after it.
+
+    A divider that gives no edge within 2P + START_SLACK ring cycles of the release has not started, and a
+    record with fewer than `periods` whole fb periods after its first edge is too short; both raise, so
+    neither can pass as a count without errors.
+    """
+    ck_edges = np.asarray(ck_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    after = ck_edges[ck_edges > release]
+    if len(after) <= 2 * ratio + START_SLACK:
+        raise ValueError(f"only {len(after)} ring cycles after the release")
+    deadline = after[2 * ratio + START_SLACK]
+    fb_after = fb_edges[fb_edges > release]
+    if not len(fb_after) or fb_after[0] > deadline:
+        raise ValueError(f"divn did not start: no fb edge within {2 * ratio + START_SLACK} ring cycles of the release")
+    start = int(np.count_nonzero(after < fb_after[0]))
+    whole = len(fb_after) - 1
+    if whole < periods:
+        raise ValueError(f"{whole} whole fb periods after the first edge, at least {periods} are needed")
+    if ck_edges[-1] < fb_after[-1]:
+        raise ValueError("the ring record ends before the last fb edge")
+    counts = [int(np.count_nonzero((ck_edges >= begin) & (ck_edges < end)))
+              for begin, end in zip(fb_after[:-1], fb_after[1:])]
+    return start, counts
+
+
+def count_errors(start, counts, ratio):
+    """Periods that are not 2P ring cycles long, and a first edge that came before 2P cycles had passed."""
+    return sum(count != 2 * ratio for count in counts) + (start < 2 * ratio)
+
+
+def stop_time(frequency, ratio, periods=PERIODS):
+    """End of a run that holds `periods` + 1 whole fb periods after the start even with the ring at SLOW of
+    the given frequency."""
+    cycles = 2 * ratio + START_SLACK + 2 * ratio * (periods + 1)
+    return RELEASE + cycles / (SLOW * frequency)
+
+
+def time_step(frequency):
+    return min(MAX_STEP, 1 / (POINTS_A_CYCLE * frequency))
+
+
+# 4.8 GHz point
+
+def low_band(rough, vdd, target=LOW_TARGET):
+    """The band whose rough frequency at the mid tap is nearest the target, as the band search would choose it."""
+    mid = tap_volts(MID_TAP, vdd)
+    return min(range(BANDS), key=lambda band: abs(rough(band, mid) - target))
+
+
+def crossing(points, target):
+    """vtune at which the line through two (vtune, frequency) points reaches the target."""
+    (v_a, f_a), (v_b, f_b) = points
+    if not (f_b - f_a) * (v_b - v_a) > 0:
+        raise ValueError(f"the ring does not rise with vtune: {f_a:.4g} Hz at {v_a} V and {f_b:.4g} Hz at {v_b} V")
+    return v_a + (target - f_a) * (v_b - v_a) / (f_b - f_a)
+
+
+# Deck
+
+def placement():
+    """The clock blocks and the pfd as the pll places them, with the routed wire load of every net they touch."""
+    ports, cards = pump.top_level()
+    blocks = [line for line in cards if line[0] in "xX" and line.split()[-1] in PLACED]
+    found = {cell: sum(line.split()[-1] == cell for line in blocks) for cell in PLACED}
+    if found != PLACED:
+        raise SimulationError(f"the pll places {found}, not {PLACED}")
+    nets = {net for line in blocks for net in line.split()[1:-1]}
+    wires = [line for line in cards if line[0] in "cC" and line.split()[1] in nets]
+    return ports, blocks, wires, nets
+
+
+def inputs(band, ratio):
+    """Level of every pll input that the placed blocks use, div_hold and vtune aside."""
+    ndiv = ratio - 6
+    levels = {f"band{bit}": band >> bit & 1 for bit in range(4)}
+    levels |= {f"ndiv{bit}": ndiv >> bit & 1 for bit in range(2)}
+    # the pfd is held in reset, as during a preset, so its fb input loads the divider and nothing else moves
+    levels |= {"enable": 1, "preset_en": 1, "ref": 0}
+    return levels
+
+
+def circuit(where, band, ratio, vtune):
+    """Supplies, codes, vtune, the placed blocks and their loads, with no analysis. vtune is a level or
+    PWL text, held through the filter's output stage."""
+    ports, blocks, wires, nets = placement()
+    levels = inputs(band, ratio)
+    known = set(levels) | OUTPUTS | {"vdd", "vss", "vtune", "div_hold"}
+    unknown = sorted(net for net in nets & set(ports) if net not in known)
+    if unknown:
+        raise SimulationError(f"no source for the pll inputs {', '.join(unknown)}")
+    lf = (ROOT / "spice" / "lf.sp").read_text()
+    held = {name: next(line.split()[3] for line in lf.splitlines() if line.startswith(name + " "))
+            for name in ("R3", "C3")}
+
+    text = f'.include "{ROOT / "spice" / "ring.sp"}"\n'
+    text += "\n* Supplies, the IP's own and the hold driver's\nVdd vdd 0 {vdd}\nVss vss 0 0\nVdrive drive 0 {vdd}\n"
+    text += "\n* Static codes\n" + "".join(f"V{net} {net} 0 {'{vdd}' if level else 0}\n"
+                                             for net, level in levels.items() if net in nets)
+    text += f"\n* vtune held through the filter's output stage\nVctrl vctrl 0 {vtune}\n"
+    text += f"Rhold vctrl vtune {held['R3']}\nChold vtune vss {held['C3']}\n"
+    text += "\n* Blocks as the pll places them\n" + "\n".join(blocks + wires) + "\n"
+    text += "\n* Pump and amplifier bias loads\n" + "".join(ring.BIAS_NETS[net][1] for net in BIAS_LOADS)
+    text += "\n* Sampling switches\n" + "".join(f"Csample_{phase} clk_{phase} vss {{20f*cap_scale}}\n"
+                                                for phase in PHASES)
+    return text
+
+
+def hold(release, vdd):
+    """div_hold high until the release, through a kit inverter as pll_ctrl's output would drive it."""
+    return (f"\n* div_hold\nVdiv_hold div_hold_n 0 PWL(0 0 {release - EDGE / 2:.6e} 0 {release + EDGE / 2:.6e} {vdd})\n"
+            "Xdiv_hold_drive 0 drive div_hold_n div_hold INVx2_ASAP7_75t_R\n")
+
+
+def analysis(step, stop, name, probes):
+    text = "\n* The kick for the ring and a defined state for div2\n"
+    text += ".ic v(ck)=0 v(ckb)={vdd} v(i)=0 v(ib)={vdd} v(q)=0 v(qb)={vdd}\n" + OPTIONS
+    text += f".save {' '.join(probes)}\n.tran {step:.3e} {stop:.6e} 0 {step:.3e}\n"
+    return text + f".control\nset filetype=ascii\nrun\nwrdata {name}.txt {' '.join(probes)}\n.endc\n.end\n"
+
+
+def simulate(folder, deck, step, stop, name, probes):
+    """Run deck(step), and again at half the step if trap stalls on an edge, as it can at ff."""
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        ngspice.run(deck(step), folder, name)
+    except SimulationError as failure:
+        print(f"{name} run again at half the step after: {failure}")
+        step /= 2
+        ngspice.run(deck(step), folder, name)
+    data = ngspice.read_table(folder / f"{name}.txt", len(probes))
+    ngspice.check_end(data, stop, name)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{name}: the record holds NaN or inf")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(len(probes))]
+
+
+# Runs
+
+def ring_edges(clock, ck, begin):
+    """Rising edges of ck at the middle of its swing after begin. The ring's output stage does not swing
+    from rail to rail."""
+    after = clock > begin
+    level = 0.5 * (np.max(ck[after]) + np.min(ck[after]))
+    return measure.edge_times(clock, ck, level, +1)
+
+
+def count_run(where, point, band, vtune, guess, ratio):
+    """One release of divn at P = ratio with the ring held at band and vtune; its counts and ring frequency."""
+    vdd = where["vdd"]
+    name = f"{point}_p{ratio}"
+    stop = stop_time(guess, ratio)
+    probes = ("v(ck)", "v(fb)", "v(div_hold)")
+
+    def deck(step):
+        text = f"* BOWRIQ divider bench, {point} point, P = {ratio}\n" + ngspice.includes(where)
+        text += circuit(where, band, ratio, f"{vtune:.6f}") + hold(RELEASE, vdd)
+        return text + analysis(step, stop, name, probes)
+
+    began = time.monotonic()
+    clock, (ck, fb, held) = simulate(where["folder"] / name, deck, time_step(guess), stop, name, probes)
+    seconds = time.monotonic() - began
+
+    released = measure.edge_times(clock, held, vdd / 2, -1)
+    if len(released) != 1:
+        raise SimulationError(f"{name}: div_hold fell {len(released)} times")
+    fb_edges = measure.edge_times(clock, fb, vdd / 2, +1)
+    early = int(np.count_nonzero(fb_edges < released[0]))
+    ck_edges = ring_edges(clock, ck, released[0])
+    try:
+        start, counts = cycle_counts(ck_edges, fb_edges, released[0], ratio)
+    except ValueError as failure:
+        raise SimulationError(f"{name}: {failure}") from None
+    first, last = fb_edges[fb_edges > released[0]][[0, len(counts)]]
+    inside = ck_edges[(ck_edges >= first) & (ck_edges <= last)]
+    frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+    return {"point": point, "ratio": ratio, "band": band, "vtune": vtune, "frequency": frequency, "start": start,
+            "counts": counts, "held_edges": early, "errors": count_errors(start, counts, ratio) + early,
+            "seconds": seconds}
+
+
+def tune(where, estimate):
+    """Band and vtune for 4.8 GHz. The band and a first vtune come from the rough run. A short run of this
+    deck with divn held measures the ring there, and vtune moves by the error over the rough run's slope."""
+    vdd = where["vdd"]
+
+    def rough(band, level):
+        return estimate(band, level) / ring.SAFETY
+
+    band = low_band(rough, vdd)
+    ends = [(tap_volts(tap, vdd), rough(band, tap_volts(tap, vdd))) for tap in (0, TOP_TAP)]
+    slope = (ends[1][1] - ends[0][1]) / (ends[1][0] - ends[0][0])
+    guess = float(np.clip(crossing(ends, LOW_TARGET), ends[0][0], ends[1][0]))
+    probes = ("v(ck)",)
+    name = "tune"
+
+    def deck(step):
+        text = "* BOWRIQ divider bench, vtune for 4.8 GHz\n" + ngspice.includes(where)
+        text += circuit(where, band, RATIOS[0], f"{guess:.6f}") + hold(2 * TUNE_STOP, vdd)
+        return text + analysis(step, TUNE_STOP, name, probes)
+
+    clock, (ck,) = simulate(where["folder"] / name, deck, time_step(LOW_TARGET), TUNE_STOP, name, probes)
+    begin = TUNE_STOP - TUNE_WINDOW
+    cycles, frequency, _ = ring.rate(ring_edges(clock, ck, begin), begin, TUNE_STOP)
+    if cycles < ring.MIN_CYCLES:
+        raise SimulationError(f"tune: {cycles} ring cycles at {guess:.4f} V")
+    vtune = guess + (LOW_TARGET - frequency) / slope
+    if not tap_volts(0, vdd) <= vtune <= tap_volts(TOP_TAP, vdd):
+        raise SimulationError(f"tune: band {band} reaches 4.8 GHz at {vtune:.4f} V, outside the taps")
+    return band, vtune, (guess, frequency, slope)
+
+
+def main():
+    began = time.monotonic()
+    where = ngspice.corner()
+    vdd = where["vdd"]
+    top = tap_volts(TOP_TAP, vdd)
+    estimate = ring.estimator(where, tap_volts(0, vdd), top)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        try:
+            tuned = pool.submit(tune, where, estimate)
+            runs = [pool.submit(count_run, where, "top", TOP_BAND, top, estimate(TOP_BAND, top) / ring.SAFETY, ratio)
+                    for ratio in RATIOS]
+            band, vtune, tuned_run = tuned.result()
+            runs += [pool.submit(count_run, where, "low", band, vtune, LOW_TARGET, ratio) for ratio in RATIOS]
+            results = [run.result() for run in runs]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+    print(f"form: schematic at {where['name']}, wire_scale {where['wire_scale']:g}; ring on the bias with vtune "
+          "held through R3 and C3, div2, divn on I, three divn_load, four clkbuf into 20 fF and the pfd on fb, "
+          f"as the pll places them; divn released {RELEASE * 1e9:g} ns after the ring's start")
+    print(f"top point: band {TOP_BAND} at tap {TOP_TAP} ({top:.4f} V)")
+    guess, frequency, slope = tuned_run
+    print(f"tune run: band {band} at {guess:.4f} V holds {frequency / 1e9:.4f} GHz; the rough run's slope is "
+          f"{slope / 1e9:.3f} GHz/V")
+    print(f"low point: band {band} at {vtune:.4f} V")
+    print("point  P  band  vtune V  ring GHz  start  counts  errors  seconds")
+    for result in results:
+        counts = " ".join(str(count) for count in result["counts"])
+        held = f" (+{result['held_edges']} fb edges while held)" if result["held_edges"] else ""
+        print(f"{result['point']:>5}  {result['ratio']}  {result['band']:4d}  {result['vtune']:.4f}  "
+              f"{result['frequency'] / 1e9:8.4f}  {result['start']:5d}  {counts}  {result['errors']}{held}  "
+              f"{result['seconds']:.0f}")
+
+    low = [result for result in results if result["point"] == "low"]
+    off = [result for result in low if abs(result["frequency"] / LOW_TARGET - 1) > TUNE_TOLERANCE]
+    if off:
+        listed = ", ".join(f"P = {result['ratio']}: {result['frequency'] / 1e9:.4f} GHz" for result in off)
+        raise SimulationError(f"the 4.8 GHz point ran more than {100 * TUNE_TOLERANCE:g}% away ({listed})")
+
+    print("every P was counted with the ring at fmax_tested_ghz or faster, and at low_point_ghz or slower")
+    print(f"fmax_tested_ghz = {min(r['frequency'] for r in results if r['point'] == 'top') / 1e9:.4f}")
+    print(f"low_point_ghz = {max(r['frequency'] for r in low) / 1e9:.4f}")
+    print(f"fb_periods_min = {min(len(r['counts']) for r in results)}")
+    print(f"count_errors = {sum(r['errors'] for r in results)}")
+    print(f"bench_seconds = {time.monotonic() - began:.0f}")
+    print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError) as failure:
+        print(f"divider bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
