@@ -5,7 +5,8 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/bowriq.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop model ring pfd pump quad lint logic plots crossings clean
+.PHONY: setup test pytest signoff loop model ring pfd pump quad divider pump-sweep quad-sweep lint logic plots \
+	crossings clean
 
 setup: $(VENV)/ready
 
@@ -25,7 +26,7 @@ signoff: setup
 	cat signoff/pending
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-loop model ring pfd: setup
+loop model ring pfd pump quad divider: setup
 	$(RUN) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # pll_ctrl: Verilator and yosys lint, then the cocotb bench against the loop model
@@ -35,10 +36,11 @@ lint:
 logic: setup
 	$(RUN) python benches/logic.py
 
-# The mismatch benches are not in the whole run yet: they run from a copy of the configuration
-pump quad: setup
-	cat $(CONFIG) benches/mismatch.toml > build/mismatch.toml
-	$(RUN) signoff sim build/mismatch.toml $@ --corner $(CORNER)
+# The whole run takes the first 10 seeds of the pump and quad benches. The full sets (30 and 20 seeds) run
+# here at every corner and both wire scales, outside CI; their results are recorded in the README.
+pump-sweep quad-sweep: setup
+	sed -E 's#benches/(pump|quad)\.py"#benches/\1.py --sweep"#' $(CONFIG) > build/sweep.toml
+	$(RUN) signoff sim build/sweep.toml $(@:-sweep=) --corner tt,ss,ff --out build/$@
 
 # Each block's shortest bench at the crossings of the ranges, outside CI (hours): results in doc/crossings.rst
 crossings: setup
