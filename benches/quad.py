@@ -1,25 +1,28 @@
 #!/usr/bin/env python3
-"""Quad bench: the four phases of div2 on the transistor ring at 6.4 GHz, over fixed mismatch seeds."""
+"""Quad bench: the four phases of div2 on the transistor ring, retuned to 6.4 GHz for every mismatch seed."""
 
+import argparse
 import os
 import re
 import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bowriq import measure, mismatch, ngspice, pump, ring  # noqa: E402
+from bowriq import measure, mismatch, model, ngspice, pump, ring  # noqa: E402
 from bowriq.ngspice import SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = 6.4e9
 NDIV = 2
 PHASES = measure.PHASES
-SEEDS = tuple(range(1, 21))
+SEEDS = tuple(range(1, 11))
+SWEEP = tuple(range(1, 21))
 # signoff sim runs both wire scales at once, so a hand run sets QUAD_WORKERS=1 to keep to two ngspice
 WORKERS = int(os.environ.get("QUAD_WORKERS", "2"))
 
@@ -28,26 +31,32 @@ MISMATCH_CELLS = ("ring_stage", "ring_bank", "div2", "divn", "divn_load", "clkbu
 BIAS_LOADS = ("icp_ref", "ib_amp1", "ib_amp2")
 PROBES = ("v(ck)", *(f"v(clk_{phase})" for phase in PHASES))
 
-# Band choice from the rough ring run
+# Tuning range, the pump's matched range of vtune
 VTUNE_LOW, VTUNE_HIGH = 0.2, 0.5
 VTUNE_MID = 0.35
+TOP_BAND = 2 ** ring.BITS - 1
+
+# Retuning
+# The short runs only count ring cycles. They aim at half the tolerance, so that the measured run, which
+# settles for longer, seldom needs another try.
+AIM = 0.005
+TOLERANCE = 0.01
+SHORT_TRIES = 6
+FINAL_TRIES = 3
+SHORT_STOP = 1.6e-9
+SHORT_FROM = 0.6e-9
+SLOPE_STEP = 0.05
 
 # Start from rest. Only the clock path's state is kept from it, so it need not settle in frequency.
 REST_STOP = 3e-9
 
-# Runs from the running state. The bias is left to the operating point, because its mismatch moved
-# vbn_ring from 0.296 to 0.359 V at tt, and vbn_ring settles over several nanoseconds from a held
-# value. SETTLE covers div2's self-biased clock inputs (100 kohm and 10 fF) moving to their own trip
-# points.
+# Measured runs
+# div2 restores each clock through a coupling capacitor into a self-biased inverter, whose mean input
+# settles with that RC. At ss, started from the operating point, one run read 3.91 degrees from 2 ns and
+# 0.59 degrees from 4.5 ns, so the window opens after SETTLE_TAUS time constants of the corner.
+SETTLE_TAUS = 3
+CYCLES = 8
 STEP = 3e-12
-SETTLE = 0.9e-9
-CYCLES = 2
-TUNE_TOLERANCE = 0.01
-TUNE_TRIES = 3
-
-# vtune is held for every seed, and with vbn_ring's spread the ring ran at 0.67 to 1.19 times its
-# nominal frequency over seeds 1 to 20 at tt, so the window is sized for a ring 40% slow.
-SLOWEST = 0.6
 
 # Left to the operating point in runs from the running state: the ring tail's vtune converter
 # and its mirror, which carry DC only and move when vtune does.
@@ -90,6 +99,22 @@ def filter_output(path=ROOT / "spice" / "lf.sp"):
     return values
 
 
+def coupling_tau(res_scale, cap_scale, path=ROOT / "spice" / "div2.sp"):
+    """The longer time constant of div2's two clock couplings, R times C at the corner's scales."""
+    text = Path(path).read_text()
+    names = {"res_scale": res_scale, "cap_scale": cap_scale}
+    taus = []
+    for side in ("ck", "ckb"):
+        values = []
+        for kind in "RC":
+            found = re.search(rf"(?m)^{kind}{side}\s+\S+\s+\S+\s+(\S+)", text)
+            if found is None:
+                raise SimulationError(f"{Path(path).name} has no {kind}{side}")
+            values.append(model._spice_value(found[1], names))
+        taus.append(values[0] * values[1])
+    return max(taus)
+
+
 def static_inputs():
     """The pll's inputs that the placed blocks use, less the supplies and vtune."""
     ports, _, _, nets = placement()
@@ -119,9 +144,13 @@ def circuit(band, vtune):
     return text
 
 
-def split_state(nodes):
+def split_state(nodes, free_bank=False):
     """Node voltages of a running deck as (held, guessed): the clock path's state goes in .ic cards, and
-    the bias, vtune and the tail converters only guide the operating point."""
+    the bias, vtune and the tail converters only guide the operating point.
+
+    A run in another band than the state's also leaves the band banks to the operating point. Held from
+    the old band, a removed capacitor's plate would rise through its weak pull-up for nanoseconds.
+    """
     _, blocks, _, _ = placement()
     bias = next(line for line in blocks if line.split()[-1] == "bias").split()[1:-1]
     held, guessed = {}, {}
@@ -130,17 +159,19 @@ def split_state(nodes):
             continue
         free = (node.startswith("xbias.") or node in bias or node in ("vtune", "vctrl")
                 or (node.startswith("xring.xstage") and node.split(".")[-1] in TUNE_NODES))
+        if free_bank and node.startswith("xring.xbank"):
+            continue
         (guessed if free else held)[node] = volts
     for node in ["vdd", "vss", *static_inputs()]:
         held.pop(node, None)
     return held, guessed
 
 
-def analysis(stop, record_from, solver, state=False, step=STEP):
+def analysis(stop, record_from, solver, probes=PROBES, state=False, step=STEP):
     """Transient with the probes written from record_from on, and with state, every node voltage."""
     text = OPTIONS + (f".options {solver}\n" if solver else "")
     text += f".tran {step:.3e} {stop:.6e} {record_from:.6e} {step:.3e}\n"
-    text += ".control\nset filetype=ascii\nrun\nwrdata quad.txt " + " ".join(PROBES) + "\n"
+    text += ".control\nset filetype=ascii\nrun\nwrdata quad.txt " + " ".join(probes) + "\n"
     if state:
         text += "write state.raw\n"
     return text + ".endc\n.end\n"
@@ -153,27 +184,186 @@ def rest_deck(where, band, vtune, solver, step):
     return text + analysis(REST_STOP, REST_STOP - 2 * step, solver, state=True, step=step)
 
 
-def running_deck(head, band, vtune, nodes, stop, state=False, step=STEP):
-    held, guessed = split_state(nodes)
+def running_deck(head, band, vtune, start, stop, record_from, probes=PROBES, state=False, step=STEP):
+    held, guessed = split_state(start.nodes, free_bank=band != start.band)
     text = head + circuit(band, vtune)
     text += "\n* Running state\n" + "".join(f".ic v({node})={volts:.6g}\n" for node, volts in held.items())
     text += ngspice.nodeset(guessed)
-    return text + analysis(stop, SETTLE, FROM_RUNNING, state, step)
+    return text + analysis(stop, record_from, FROM_RUNNING, probes, state, step)
+
+
+# Tuning
+
+@dataclass
+class Start:
+    """A running state to start from, and the band it ran in."""
+
+    band: int
+    nodes: dict
+
+
+@dataclass
+class Tried:
+    kind: str
+    band: int
+    vtune: float
+    frequency: float
+
+
+@dataclass
+class Tuning:
+    """The outcome of retuning one deck: found holds the measured run, or is None for a range failure."""
+
+    band: int
+    vtune: float
+    found: dict | None
+    tried: list = field(default_factory=list)
+
+    @property
+    def in_range(self):
+        return self.found is not None
+
+
+def off(frequency):
+    return frequency / TARGET - 1
+
+
+def crossing(guess, band):
+    """vtune at which a straight line through guess(band, VTUNE_LOW) and guess(band, VTUNE_HIGH) meets TARGET."""
+    low, high = guess(band, VTUNE_LOW), guess(band, VTUNE_HIGH)
+    if not high > low:
+        raise SimulationError(f"band {band} does not tune up ({low / 1e9:.4f} to {high / 1e9:.4f} GHz)")
+    return VTUNE_LOW + (TARGET - low) * (VTUNE_HIGH - VTUNE_LOW) / (high - low)
+
+
+class Guide:
+    """The rough estimate of the ring without mismatch, with its slope corrected by that ring's own runs.
+
+    A seed's tuning slope follows its vtune converter, not its bias, so the seeds keep the slope of the
+    ring without mismatch (4.8 to 5.1 GHz/V against 4.9 at band 11 at tt), while the rough run's straight
+    line from 0.2 to 0.5 V gives 4.4 GHz/V.
+    """
+
+    def __init__(self, estimate, tried=()):
+        self.estimate = estimate
+        self.gain = 1.0
+        if tried:
+            secant = band_secant(tried)
+            if secant is not None:
+                self.gain = secant / self.slope(tried[-1].band)
+
+    def __call__(self, band, vtune):
+        return self.estimate(band, vtune) / ring.SAFETY
+
+    def slope(self, band):
+        return self.gain * (self(band, VTUNE_HIGH) - self(band, VTUNE_LOW)) / (VTUNE_HIGH - VTUNE_LOW)
+
+
+def band_secant(tried):
+    """Slope through the last two vtune levels run in the last run's band, or None."""
+    levels = {}
+    for point in tried:
+        if point.band == tried[-1].band:
+            levels.pop(round(point.vtune, 9), None)
+            levels[round(point.vtune, 9)] = point
+    if len(levels) < 2:
+        return None
+    older, newer = list(levels.values())[-2:]
+    secant = (newer.frequency - older.frequency) / (newer.vtune - older.vtune)
+    return secant if secant > 0 else None
+
+
+def first_guess(guide):
+    """The band whose estimated line meets 6.4 GHz nearest mid-range, and vtune there."""
+    band = min(range(TOP_BAND + 1), key=lambda band: abs(crossing(guide, band) - VTUNE_MID))
+    return band, float(np.clip(crossing(guide, band), VTUNE_LOW, VTUNE_HIGH))
+
+
+def next_point(tried, guide):
+    """Band and vtune for the next run, from the runs so far and the guide.
+
+    In the same band vtune moves on a secant through that band's last two levels, or else on the guide's
+    slope. If 6.4 GHz lies outside the band's range, the band moves to the one, in the direction needed,
+    where the guide scaled to the last run meets it nearest mid-range. At band 15 or band 0 vtune stops at
+    the end of its range, so a point that does not move means that the end is reached.
+    """
+    last = tried[-1]
+    slope = band_secant(tried) or guide.slope(last.band)
+    if not slope > 0:
+        raise SimulationError(f"band {last.band} does not tune up")
+    level = last.vtune + (TARGET - last.frequency) / slope
+    if VTUNE_LOW <= level <= VTUNE_HIGH:
+        return last.band, float(level)
+
+    if level > VTUNE_HIGH:
+        if last.band == TOP_BAND:
+            return TOP_BAND, VTUNE_HIGH
+        bands = range(last.band + 1, TOP_BAND + 1)
+    else:
+        if last.band == 0:
+            return 0, VTUNE_LOW
+        bands = range(0, last.band)
+    scale = last.frequency / guide(last.band, last.vtune)
+
+    def scaled(band, vtune):
+        return scale * guide(band, vtune)
+
+    band = min(bands, key=lambda band: abs(crossing(scaled, band) - VTUNE_MID))
+    return band, float(np.clip(crossing(scaled, band), VTUNE_LOW, VTUNE_HIGH))
+
+
+def retune(short, final, band, vtune, guide):
+    """Short runs until the ring is within AIM of 6.4 GHz, then the measured run, again while that misses
+    by more than TOLERANCE. A seed that would need vtune past either end of band 15 or band 0 is a range
+    failure. Running out of tries is an error, since the bench could not judge the seed.
+    """
+    tried = []
+    for _ in range(FINAL_TRIES):
+        for _ in range(SHORT_TRIES):
+            frequency = short(band, vtune)
+            tried.append(Tried("short", band, vtune, frequency))
+            if abs(off(frequency)) <= AIM:
+                break
+            following = next_point(tried, guide)
+            if following == (band, vtune):
+                if abs(off(frequency)) <= TOLERANCE:
+                    break
+                return Tuning(band, vtune, None, tried)
+            band, vtune = following
+        else:
+            raise SimulationError(f"no run came within {100 * AIM:g}% of 6.4 GHz in {SHORT_TRIES} tries "
+                                  f"({listing(tried)})")
+
+        found = final(band, vtune)
+        tried.append(Tried("final", band, vtune, found["frequency"]))
+        if abs(off(found["frequency"])) <= TOLERANCE:
+            return Tuning(band, vtune, found, tried)
+        following = next_point(tried, guide)
+        if following == (band, vtune):
+            return Tuning(band, vtune, None, tried)
+        band, vtune = following
+    raise SimulationError(f"no measured run came within {100 * TOLERANCE:g}% of 6.4 GHz in {FINAL_TRIES} "
+                          f"tries ({listing(tried)})")
+
+
+def listing(tried):
+    return ", ".join(f"{point.kind} band {point.band} at {point.vtune:.4f} V: {point.frequency / 1e9:.4f} GHz"
+                     for point in tried)
 
 
 # Runs
 
-def window(frequency):
-    """Length of a measured window: CYCLES whole output cycles even with the ring at SLOWEST of frequency."""
-    return (CYCLES + 1) * 2 / (SLOWEST * frequency)
+def window(frequency=TARGET):
+    """Length of a measured window: CYCLES whole output cycles with the ring at the tolerance's slow end."""
+    return (CYCLES + 1) * 2 / ((1 - TOLERANCE) * frequency)
 
 
-def record(folder, stop):
-    data = ngspice.read_table(Path(folder) / "quad.txt", len(PROBES))
+def record(folder, stop, probes=PROBES):
+    data = ngspice.read_table(Path(folder) / "quad.txt", len(probes))
     ngspice.check_end(data, stop, Path(folder).name)
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{Path(folder).name}: the record holds NaN or inf")
-    return data[:, 0], {probe: data[:, 2 * index + 1] for index, probe in enumerate(PROBES)}
+    return data[:, 0], {probe: data[:, 2 * index + 1] for index, probe in enumerate(probes)}
 
 
 def state(folder):
@@ -183,8 +373,15 @@ def state(folder):
     return nodes
 
 
+def ring_frequency(time_points, traces, vdd):
+    try:
+        return measure.frequency(time_points, traces["v(ck)"], vdd / 2)
+    except ValueError as failure:
+        raise SimulationError(f"ring frequency: {failure}") from None
+
+
 def figures(time_points, traces, vdd):
-    """Ring frequency, quadrature error, duty cycles and phase offsets from one record."""
+    """Quadrature error, duty cycles and phase offsets from one record."""
     level = vdd / 2
     rising = {phase: measure.edge_times(time_points, traces[f"v(clk_{phase})"], level, +1) for phase in PHASES}
     falling = {phase: measure.edge_times(time_points, traces[f"v(clk_{phase})"], level, -1) for phase in PHASES}
@@ -192,7 +389,7 @@ def figures(time_points, traces, vdd):
         raise SimulationError(f"{len(rising['i'])} rising edges of clk_i in the window, "
                               f"{CYCLES + 1} are needed")
     return {
-        "frequency": measure.frequency(time_points, traces["v(ck)"], level),
+        "cycles": len(rising["i"]) - 1,
         "error": measure.quadrature_error_deg(rising),
         "duty": measure.duty_cycles_pct(rising, falling),
         "offsets": phase_offsets_deg(rising),
@@ -245,43 +442,48 @@ def simulate(folder, deck):
         ngspice.run(deck(STEP / 2), folder, "quad")
 
 
-def nominal(where, band, vtune, start, name):
-    """A run without mismatch from a running state: the settled ring frequency and the state at its end."""
-    folder = where["folder"] / name
-    folder.mkdir(parents=True, exist_ok=True)
-    stop = SETTLE + window(TARGET)
-    head = f"* BOWRIQ quad bench, nominal at {vtune:.4f} V\n" + ngspice.includes(where)
-    simulate(folder, lambda step: running_deck(head, band, vtune, start, stop, True, step))
-    found = figures(*record(folder, stop), where["vdd"])
-    return found, state(folder)
+class Runs:
+    """The short and measured runs of one deck, each in a folder of its own, all from one running state."""
+
+    def __init__(self, where, head, start, name, settle, keep_state=False):
+        self.where, self.head, self.start, self.name = where, head, start, name
+        self.settle, self.keep_state = settle, keep_state
+        self.count = 0
+
+    def folder(self, kind):
+        self.count += 1
+        folder = self.where["folder"] / self.name / f"{self.count:02d}_{kind}"
+        folder.mkdir(parents=True, exist_ok=True)
+        return folder
+
+    def short(self, band, vtune):
+        folder = self.folder("short")
+        simulate(folder, lambda step: running_deck(self.head, band, vtune, self.start, SHORT_STOP, SHORT_FROM,
+                                                   PROBES[:1], step=step))
+        return ring_frequency(*record(folder, SHORT_STOP, PROBES[:1]), self.where["vdd"])
+
+    def final(self, band, vtune):
+        folder = self.folder("final")
+        stop = self.settle + window()
+        simulate(folder, lambda step: running_deck(self.head, band, vtune, self.start, stop, self.settle,
+                                                   state=self.keep_state, step=step))
+        time_points, traces = record(folder, stop)
+        found = {"frequency": ring_frequency(time_points, traces, self.where["vdd"])}
+        if abs(off(found["frequency"])) <= TOLERANCE:
+            found.update(figures(time_points, traces, self.where["vdd"]))
+            if self.keep_state:
+                found["state"] = Start(band, state(folder))
+        return found
 
 
-def tune(where):
-    """Band and vtune that give about 6.4 GHz, and the nominal running state there.
-
-    The band is the one whose rough tuning line crosses 6.4 GHz nearest mid-rail. vtune then follows
-    from the settled nominal ring, on the rough line's slope and after that on a secant.
-    """
-    estimate = ring.estimator(where, VTUNE_LOW, VTUNE_HIGH)
-
-    def rough(band, vtune):
-        return estimate(band, vtune) / ring.SAFETY
-
-    def crossing(band):
-        slope = (rough(band, VTUNE_HIGH) - rough(band, VTUNE_LOW)) / (VTUNE_HIGH - VTUNE_LOW)
-        return VTUNE_LOW + (TARGET - rough(band, VTUNE_LOW)) / slope, slope
-
-    band = min(range(2 ** ring.BITS), key=lambda band: abs(crossing(band)[0] - VTUNE_MID))
-    vtune, slope = crossing(band)
-    vtune = float(np.clip(vtune, VTUNE_LOW, VTUNE_HIGH))
-
+def from_rest(where, band, vtune):
     failures = []
     for solver, step in FROM_REST:
         folder = where["folder"] / f"rest{len(failures)}"
         folder.mkdir(parents=True, exist_ok=True)
         try:
             ngspice.run(rest_deck(where, band, vtune, solver, step), folder, "quad")
-            start = state(folder)
+            start = Start(band, state(folder))
             break
         except SimulationError as failure:
             failures.append(str(failure))
@@ -289,75 +491,134 @@ def tune(where):
         raise SimulationError("no start from rest converged: " + "; ".join(failures))
     for failure in failures:
         print(f"start from rest retried after: {failure}")
-
-    tried = []
-    for attempt in range(TUNE_TRIES):
-        found, end = nominal(where, band, vtune, start, f"nominal{attempt}")
-        tried.append((vtune, found["frequency"]))
-        if abs(found["frequency"] / TARGET - 1) <= TUNE_TOLERANCE:
-            return band, vtune, found, end, tried
-        if len(tried) > 1:
-            (v_a, f_a), (v_b, f_b) = tried[-2:]
-            if f_b != f_a:
-                slope = (f_b - f_a) / (v_b - v_a)
-        vtune = float(np.clip(vtune + (TARGET - found["frequency"]) / slope, VTUNE_LOW, VTUNE_HIGH))
-        start = end
-    listed = ", ".join(f"{level:.4f} V: {frequency / 1e9:.4f} GHz" for level, frequency in tried)
-    raise SimulationError(f"band {band} did not come within {100 * TUNE_TOLERANCE}% of 6.4 GHz ({listed})")
+    return start
 
 
-def seed_run(where, netlist, seed, band, vtune, start):
-    folder = where["folder"] / f"seed{seed:02d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    stop = SETTLE + window(TARGET)
+def nominal(where, guide, settle):
+    """The ring without mismatch retuned to 6.4 GHz from a start from rest, and its running state there.
+
+    The seeds take their tuning slope from this ring, so where its runs hold only one level of its band,
+    one more short run 50 mV towards mid-range gives the slope.
+    """
+    band, vtune = first_guess(guide)
+    start = from_rest(where, band, vtune)
+    head = "* BOWRIQ quad bench, no mismatch\n" + ngspice.includes(where)
+    runs = Runs(where, head, start, "nominal", settle, keep_state=True)
+    found = retune(runs.short, runs.final, band, vtune, guide)
+    if not found.in_range:
+        raise SimulationError(f"the ring without mismatch cannot reach 6.4 GHz ({listing(found.tried)})")
+    if band_secant(found.tried) is None:
+        level = found.vtune + (SLOPE_STEP if found.vtune < VTUNE_MID else -SLOPE_STEP)
+        found.tried.append(Tried("slope", found.band, level, runs.short(found.band, level)))
+    return found
+
+
+def seed_run(where, netlist, seed, start, guide, settle):
     head = mismatch.head(where, netlist, seed, "BOWRIQ quad bench")
-    simulate(folder, lambda step: running_deck(head, band, vtune, start, stop, False, step))
+    runs = Runs(where, head, start.found["state"], f"seed{seed:02d}", settle)
     try:
-        return figures(*record(folder, stop), where["vdd"])
+        return retune(runs.short, runs.final, start.band, start.vtune, guide)
     except (SimulationError, ValueError) as failure:
         raise SimulationError(f"seed {seed}: {failure}") from None
 
 
+# Report
+
+def counted(tuning, kind):
+    return sum(point.kind == kind for point in tuning.tried)
+
+
+def seed_line(seed, tuning):
+    runs = f"{counted(tuning, 'short')}+{counted(tuning, 'final')}"
+    last = tuning.tried[-1]
+    if not tuning.in_range:
+        return (f"{seed:4d}  {tuning.band:4d}  {tuning.vtune:6.4f}  {last.frequency / 1e9:8.4f}  "
+                f"{100 * off(last.frequency):+6.2f}  out of range  {runs}")
+    found = tuning.found
+    duty = " ".join(f"{found['duty'][phase]:.3f}" for phase in PHASES)
+    return (f"{seed:4d}  {tuning.band:4d}  {tuning.vtune:6.4f}  {found['frequency'] / 1e9:8.4f}  "
+            f"{100 * off(found['frequency']):+6.2f}  {found['error']:9.3f}  {duty}  {runs}")
+
+
+def seed_figures(results):
+    """Figure lines over the seeds. With a range failure the rows' own figures are left out, so that the
+    seeds in range cannot pass the rows for all of them."""
+    measured = {seed: tuning for seed, tuning in results.items() if tuning.in_range}
+    failed = [seed for seed, tuning in results.items() if not tuning.in_range]
+    lines = [f"seeds = {len(results)}", f"range_failures = {len(failed)}",
+             f"short_runs = {sum(counted(tuning, 'short') for tuning in results.values())}",
+             f"final_runs = {sum(counted(tuning, 'final') for tuning in results.values())}"]
+    if measured:
+        frequencies = [tuning.found["frequency"] for tuning in measured.values()]
+        levels = [tuning.vtune for tuning in measured.values()]
+        bands = [tuning.band for tuning in measured.values()]
+        lines += [f"retune_error_pct = {100 * max(abs(off(frequency)) for frequency in frequencies):.3f}",
+                  f"ring_min_ghz = {min(frequencies) / 1e9:.4f}",
+                  f"ring_max_ghz = {max(frequencies) / 1e9:.4f}",
+                  f"band_min = {min(bands)}",
+                  f"band_max = {max(bands)}",
+                  f"vtune_min_v = {min(levels):.4f}",
+                  f"vtune_max_v = {max(levels):.4f}",
+                  f"window_cycles_min = {min(tuning.found['cycles'] for tuning in measured.values())}"]
+    if measured and not failed:
+        worst = max(measured, key=lambda seed: measured[seed].found["error"])
+        duties = [value for tuning in measured.values() for value in tuning.found["duty"].values()]
+        lines += [f"phase_error_deg = {measured[worst].found['error']:.3f}",
+                  f"duty_min_pct = {min(duties):.3f}",
+                  f"duty_max_pct = {max(duties):.3f}",
+                  f"worst_seed = {worst}"]
+        lines += [f"worst_offset_{phase}_deg = {measured[worst].found['offsets'][phase]:.3f}" for phase in PHASES]
+    return lines, failed
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep", action="store_true", help=f"run seeds {SWEEP[0]} to {SWEEP[-1]}")
+    seeds = SWEEP if parser.parse_args().sweep else SEEDS
+
     began = time.monotonic()
     where = ngspice.corner()
-    band, vtune, reference, start, tried = tune(where)
+    tau = coupling_tau(where["res_scale"], where["cap_scale"])
+    settle = SETTLE_TAUS * tau
+    estimate = ring.estimator(where, VTUNE_LOW, VTUNE_HIGH)
+    reference = nominal(where, Guide(estimate), settle)
+    guide = Guide(estimate, reference.tried)
     netlist = mismatch.write(where, where["folder"], MISMATCH_CELLS)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {seed: pool.submit(seed_run, where, netlist, seed, band, vtune, start) for seed in SEEDS}
+        futures = {seed: pool.submit(seed_run, where, netlist, seed, reference, guide, settle)
+                   for seed in seeds}
         results = {seed: future.result() for seed, future in futures.items()}
 
     print(f"form: schematic at {where['name']}, wire_scale {where['wire_scale']:g}; "
           f"ring, div2, divn, three divn_load and four clkbuf into 20 fF, on the bias")
     print(f"mismatch: delvtrand sigma {1e3 * mismatch.SIGMA_ONE_FIN:g} mV/sqrt(nfin) on "
-          f"{', '.join(MISMATCH_CELLS)}; seeds {SEEDS[0]} to {SEEDS[-1]}")
-    for level, frequency in tried:
-        print(f"nominal ring at band {band}, vtune {level:.4f} V: {frequency / 1e9:.4f} GHz")
-    print("seed  ring GHz  error deg  duty i q ib qb %")
-    for seed, found in results.items():
-        duty = " ".join(f"{found['duty'][phase]:.3f}" for phase in PHASES)
-        print(f"{seed:4d}  {found['frequency'] / 1e9:8.4f}  {found['error']:9.3f}  {duty}")
+          f"{', '.join(MISMATCH_CELLS)}; seeds {seeds[0]} to {seeds[-1]}")
+    print(f"retuning: every seed to 6.4 GHz within {100 * TOLERANCE:g}% over band 0 to {TOP_BAND} and vtune "
+          f"{VTUNE_LOW} to {VTUNE_HIGH} V, measured from {SETTLE_TAUS} x {1e9 * tau:.3f} ns after the start "
+          f"over at least {CYCLES} output cycles")
+    for point in reference.tried:
+        print(f"nominal {point.kind} run at band {point.band}, vtune {point.vtune:.4f} V: "
+              f"{point.frequency / 1e9:.4f} GHz")
+    print("seed  band  vtune V  ring GHz  off %  error deg  duty i q ib qb %  short+final runs")
+    for seed, tuning in results.items():
+        print(seed_line(seed, tuning))
+    lines, failed = seed_figures(results)
+    for seed in failed:
+        print(f"seed {seed} cannot reach 6.4 GHz: {listing(results[seed].tried)}")
 
-    worst = max(results, key=lambda seed: results[seed]["error"])
-    duties = [value for found in results.values() for value in found["duty"].values()]
-    frequencies = [found["frequency"] for found in results.values()]
-    print(f"band = {band}")
-    print(f"vtune_v = {vtune:.4f}")
-    print(f"ring_nominal_ghz = {reference['frequency'] / 1e9:.4f}")
-    print(f"ring_min_ghz = {min(frequencies) / 1e9:.4f}")
-    print(f"ring_max_ghz = {max(frequencies) / 1e9:.4f}")
-    print(f"nominal_phase_error_deg = {reference['error']:.3f}")
-    print(f"seeds = {len(results)}")
+    print(f"band = {reference.band}")
+    print(f"vtune_v = {reference.vtune:.4f}")
+    print(f"ring_nominal_ghz = {reference.found['frequency'] / 1e9:.4f}")
+    print(f"nominal_phase_error_deg = {reference.found['error']:.3f}")
     print(f"sigma_one_fin_mv = {1e3 * mismatch.SIGMA_ONE_FIN:g}")
-    print(f"phase_error_deg = {results[worst]['error']:.3f}")
-    print(f"duty_min_pct = {min(duties):.3f}")
-    print(f"duty_max_pct = {max(duties):.3f}")
-    print(f"worst_seed = {worst}")
-    for phase in PHASES:
-        print(f"worst_offset_{phase}_deg = {results[worst]['offsets'][phase]:.3f}")
+    print(f"settle_ns = {1e9 * settle:.3f}")
+    print("\n".join(lines))
     print(f"bench_seconds = {time.monotonic() - began:.0f}")
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    if failed:
+        raise SimulationError(f"seeds {', '.join(map(str, failed))} cannot reach 6.4 GHz (range failures), "
+                              f"so the quadrature and duty rows are not judged")
 
 
 if __name__ == "__main__":

@@ -80,6 +80,190 @@ def test_garbled_edges_fail():
         quad.phase_offsets_deg(rising)
 
 
-def test_window_holds_the_cycles_with_a_slow_ring():
-    slow = quad.SLOWEST * quad.TARGET
-    assert quad.window(quad.TARGET) * slow / 2 >= quad.CYCLES + 1 - 1e-9
+# Retuning against a made-up ring: 6.4 GHz at band 11 and 0.33 V, 5 GHz/V, bands 6% apart
+
+def ring(offset=0.0, slope=5e9):
+    def frequency(band, vtune):
+        assert 0 <= band <= quad.TOP_BAND
+        assert quad.VTUNE_LOW - 1e-12 <= vtune <= quad.VTUNE_HIGH + 1e-12
+        return (6.4e9 + offset + slope * (vtune - 0.33)) * 1.06 ** (band - 11)
+    return frequency
+
+
+def rough(band, vtune):
+    """The rough estimate: slope 10% low and 5% fast, times SAFETY as ring.estimator gives it."""
+    return quad.ring.SAFETY * 1.05 * (6.4e9 + 4.5e9 * (vtune - 0.33)) * 1.06 ** (band - 11)
+
+
+def runs(frequency, final_shift=0.0):
+    """short and final callables on a ring, the final run reading final_shift apart from the short ones."""
+    def short(band, vtune):
+        return frequency(band, vtune)
+
+    def final(band, vtune):
+        found = {"frequency": frequency(band, vtune) * (1 + final_shift)}
+        if abs(quad.off(found["frequency"])) <= quad.TOLERANCE:
+            found.update(error=0.5, duty={phase: 50.0 for phase in quad.PHASES},
+                         offsets={phase: 0.0 for phase in quad.PHASES}, cycles=quad.CYCLES)
+        return found
+    return short, final
+
+
+def test_coupling_time_constant_follows_the_corner():
+    assert quad.coupling_tau(1.0, 1.0) == pytest.approx(1.0e-9)
+    assert quad.coupling_tau(1.2, 1.2) == pytest.approx(1.44e-9)
+    assert quad.coupling_tau(0.8, 0.8) == pytest.approx(0.64e-9)
+
+
+def test_coupling_without_its_resistor_fails(tmp_path):
+    path = tmp_path / "div2.sp"
+    path.write_text("Cck ck xck {10f*cap_scale}\nCckb ckb xckb {10f*cap_scale}\n")
+    with pytest.raises(quad.SimulationError, match="Rck"):
+        quad.coupling_tau(1.0, 1.0, path)
+
+
+def test_window_holds_the_cycles_at_the_slow_end():
+    slowest = (1 - quad.TOLERANCE) * quad.TARGET
+    assert quad.window() * slowest / 2 >= quad.CYCLES + 1 - 1e-9
+    assert quad.CYCLES > 5
+
+
+def test_guide_takes_the_slope_of_the_ring_without_mismatch():
+    tried = [quad.Tried("short", 11, 0.30, ring()(11, 0.30)), quad.Tried("short", 11, 0.34, ring()(11, 0.34))]
+    guide = quad.Guide(rough, tried)
+    assert guide.slope(11) == pytest.approx(5e9)
+    assert quad.Guide(rough).slope(11) == pytest.approx(1.05 * 4.5e9)
+
+
+def test_first_guess_is_the_band_nearest_mid_range():
+    # 6.4 GHz at 0.33 V in band 11 and 0.33 + 6% / 5 GHz/V in band 10
+    band, vtune = quad.first_guess(lambda band, vtune: ring()(band, vtune))
+    assert (band, vtune) == (11, pytest.approx(0.33))
+    band, vtune = quad.first_guess(quad.Guide(rough))
+    assert band == 10
+    assert quad.VTUNE_LOW < vtune < quad.VTUNE_HIGH
+
+
+def test_a_fast_seed_is_retuned_in_its_band():
+    short, final = runs(ring(offset=0.3e9))
+    found = quad.retune(short, final, 11, 0.33, quad.Guide(rough))
+    assert found.in_range and found.band == 11
+    assert abs(quad.off(found.found["frequency"])) <= quad.TOLERANCE
+    assert found.vtune == pytest.approx(0.27, abs=0.01)
+
+
+def test_a_slow_seed_moves_up_bands():
+    short, final = runs(ring(offset=-1.4e9))
+    found = quad.retune(short, final, 11, 0.33, quad.Guide(rough))
+    assert found.in_range and found.band > 11
+    assert abs(quad.off(found.found["frequency"])) <= quad.TOLERANCE
+    assert quad.VTUNE_LOW <= found.vtune <= quad.VTUNE_HIGH
+
+
+def test_a_fast_seed_moves_down_bands():
+    short, final = runs(ring(offset=1.5e9))
+    found = quad.retune(short, final, 11, 0.33, quad.Guide(rough))
+    assert found.in_range and found.band < 11
+    assert abs(quad.off(found.found["frequency"])) <= quad.TOLERANCE
+
+
+def test_a_seed_too_slow_for_band_15_is_a_range_failure():
+    slow = ring(offset=-3.5e9)
+    assert slow(15, 0.5) < 0.99 * quad.TARGET
+    short, final = runs(slow)
+    found = quad.retune(short, final, 11, 0.33, quad.Guide(rough))
+    assert not found.in_range
+    assert (found.tried[-1].band, found.tried[-1].vtune) == (15, quad.VTUNE_HIGH)
+
+
+def test_a_seed_too_fast_for_band_0_is_a_range_failure():
+    fast = ring(offset=9e9)
+    assert fast(0, 0.2) > 1.01 * quad.TARGET
+    short, final = runs(fast)
+    found = quad.retune(short, final, 11, 0.33, quad.Guide(rough))
+    assert not found.in_range
+    assert (found.tried[-1].band, found.tried[-1].vtune) == (0, quad.VTUNE_LOW)
+
+
+def test_a_seed_just_inside_the_tolerance_at_the_end_is_measured():
+    # band 15 at 0.5 V reaches 0.7% under 6.4 GHz: outside the aim, inside the tolerance
+    reach = 0.993 * quad.TARGET
+    offset = reach / 1.06 ** 4 - 6.4e9 - 5e9 * (0.5 - 0.33)
+    short, final = runs(ring(offset=offset))
+    found = quad.retune(short, final, 11, 0.33, quad.Guide(rough))
+    assert found.in_range
+    assert (found.band, found.vtune) == (15, quad.VTUNE_HIGH)
+
+
+def test_a_missed_final_run_is_retuned():
+    short, final = runs(ring(offset=0.2e9), final_shift=-0.012)
+    calls = []
+
+    def counted(band, vtune):
+        calls.append((band, vtune))
+        return final(band, vtune)
+
+    found = quad.retune(short, counted, 11, 0.33, quad.Guide(rough))
+    assert found.in_range and len(calls) == 2
+    assert abs(quad.off(found.found["frequency"])) <= quad.TOLERANCE
+
+
+def test_a_final_run_that_always_misses_fails_after_its_tries():
+    short, final = runs(ring(), final_shift=0.05)
+    with pytest.raises(quad.SimulationError, match="measured run"):
+        quad.retune(short, final, 11, 0.33, quad.Guide(rough))
+
+
+def test_a_ring_that_never_settles_fails_after_its_short_tries():
+    seen = []
+
+    def short(band, vtune):
+        seen.append(vtune)
+        return quad.TARGET * (1.02 if len(seen) % 2 else 0.98)
+
+    with pytest.raises(quad.SimulationError, match="short|tries"):
+        quad.retune(short, runs(ring())[1], 11, 0.33, quad.Guide(rough))
+    assert len(seen) == quad.SHORT_TRIES
+
+
+def test_next_point_uses_the_seed_secant():
+    frequency = ring(offset=-0.2e9, slope=6e9)
+    tried = [quad.Tried("short", 11, level, frequency(11, level)) for level in (0.33, 0.36)]
+    band, vtune = quad.next_point(tried, quad.Guide(rough))
+    assert band == 11
+    assert frequency(band, vtune) == pytest.approx(quad.TARGET, rel=1e-9)
+
+
+# Figures over the seeds
+
+def tuned(error, duty=50.0, frequency=6.41e9):
+    found = {"frequency": frequency, "error": error, "duty": {phase: duty for phase in quad.PHASES},
+             "offsets": {phase: 0.0 for phase in quad.PHASES}, "cycles": quad.CYCLES}
+    return quad.Tuning(11, 0.33, found, [quad.Tried("short", 11, 0.33, frequency),
+                                        quad.Tried("final", 11, 0.33, frequency)])
+
+
+def figures(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def test_figures_over_seeds_in_range():
+    lines, failed = quad.seed_figures({1: tuned(0.4), 2: tuned(1.2, duty=49.5, frequency=6.37e9)})
+    found = figures(lines)
+    assert failed == []
+    assert found["phase_error_deg"] == pytest.approx(1.2)
+    assert found["duty_min_pct"] == pytest.approx(49.5)
+    assert found["retune_error_pct"] == pytest.approx(0.469, abs=1e-3)
+    assert found["seeds"] == 2 and found["range_failures"] == 0
+    assert found["worst_seed"] == 2
+
+
+def test_a_range_failure_withholds_the_row_figures():
+    out = quad.Tuning(15, 0.5, None, [quad.Tried("short", 15, 0.5, 5.9e9)])
+    lines, failed = quad.seed_figures({1: tuned(0.4), 2: out})
+    found = figures(lines)
+    assert failed == [2]
+    assert found["range_failures"] == 1 and found["seeds"] == 2
+    for name in ("phase_error_deg", "duty_min_pct", "duty_max_pct"):
+        assert name not in found
+    assert "out of range" in quad.seed_line(2, out)
