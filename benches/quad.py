@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -71,6 +72,7 @@ OPTIONS = ".options method=trap rshunt=1e9 chgtol=1e-14\n"
 # default solver stopped at ff with too small a step on a tie cell's gate, so they are tried in turn.
 FROM_REST = (("", STEP), ("klu", STEP), ("", STEP / 2))
 FROM_RUNNING = "klu"
+HALVED = threading.Event()
 
 
 # Deck
@@ -434,12 +436,19 @@ def phase_offsets_deg(rising):
 
 
 def simulate(folder, deck):
-    """Run deck(step), and again at half the step if trap stops on an edge, as it did at ff (-40 C)."""
-    try:
-        ngspice.run(deck(STEP), folder, "quad")
-    except SimulationError as failure:
-        print(f"{Path(folder).name} run again at half the step after: {failure}")
-        ngspice.run(deck(STEP / 2), folder, "quad")
+    """Run deck(step), and again at half the step if trap stops on an edge, as it did at ff (-40 C).
+
+    At ff every run from the running state stopped on vtune in its first 0.3 ns, so once one run has
+    needed half the step, the later runs start with it.
+    """
+    if not HALVED.is_set():
+        try:
+            ngspice.run(deck(STEP), folder, "quad")
+            return
+        except SimulationError as failure:
+            print(f"{Path(folder).parent.name}/{Path(folder).name} run again at half the step after: {failure}")
+    HALVED.set()
+    ngspice.run(deck(STEP / 2), folder, "quad")
 
 
 class Runs:
