@@ -54,7 +54,9 @@ REST_STOP = 3e-9
 # Measured runs
 # div2 restores each clock through a coupling capacitor into a self-biased inverter, whose mean input
 # settles with that RC. At ss, started from the operating point, one run read 3.91 degrees from 2 ns and
-# 0.59 degrees from 4.5 ns, so the window opens after SETTLE_TAUS time constants of the corner.
+# 0.59 degrees from 4.5 ns, so the window opens after SETTLE_TAUS time constants of the corner. The seeds
+# start from the running state of the ring without mismatch, and there the worst seed at ss with doubled
+# wires read 1.764 degrees from 4.32 ns and 1.760 from 11 ns.
 SETTLE_TAUS = 3
 CYCLES = 8
 STEP = 3e-12
