@@ -17,7 +17,9 @@ from bowriq.ngspice import SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SEEDS = tuple(range(1, 31))
+# The whole run takes the first 10 seeds, `--sweep` all 30
+SEEDS = tuple(range(1, 11))
+SWEEP_SEEDS = tuple(range(1, 31))
 CODES = (0, 16, 31)
 LEVELS = (0.2, 0.3, 0.4, 0.5)
 ICP_R1_CODE = 16
@@ -33,12 +35,17 @@ EA1_CELL = "cp_amp_ea1"
 WIDTHS = (60e-12, 180e-12)
 EDGE = 10e-12
 LEAD = 0.25e-9
-WINDOW = 1.5e-9
 SAMPLE = 5e-9
 
-# A seed whose amplifier loop rings or oscillates shows as ripple of dump against vctrl over the quiet
-# time before a point's pulses. 2 mV is about ten times the ripple of a typical seed at tt (0.05 to
-# 0.3 mV), and the run without mismatch shows under 0.1 mV.
+# The pump keeps delivering charge for tens of ns after a pulse: nominal at icp 31 and 0.5 V read -1.49%
+# over 1.5 ns, -1.14% over 5 ns and -0.80% over 20 ns, then -0.94% from 95 to 950 ns. Each window runs
+# almost to the next pulse, and every window has the same length, so a static current cancels in the
+# difference of long and short pulses.
+WINDOW = 95e-9
+
+# A seed whose amplifier loop rings or oscillates shows as ripple of dump against vctrl or ea1_out over
+# the quiet time before a point's pulses. 2 mV is about ten times the ripple of a typical seed at tt
+# (0.05 to 0.3 mV), and the run without mismatch shows under 0.1 mV.
 QUIET = 100e-9
 RIPPLE_LIMIT = 2e-3
 
@@ -60,6 +67,12 @@ MAX_STEP = 20e-9
 RETRY_STEP = 1e-9
 
 PROBES = ("i(vvctrl)", "v(vctrl)", "v(dump)", "v(ea1_out)")
+
+# EA2's loop gain, broken by a series source at its output with EA1's loop closed
+LOOP_CODES = (0, 16, 31)
+LOOP_LEVELS = (0.2, 0.5)
+LOOP_SWEEP = "dec 20 1k 10g"
+MIN_SETTLED = 4
 
 
 # Run plan
@@ -187,6 +200,83 @@ def analysis(plan, max_step=MAX_STEP):
             ".control\nrun\nwrdata pump.txt " + " ".join(PROBES) + "\n.endc\n.end\n")
 
 
+# EA2 loop gain
+
+def static_circuit(where, netlist_path, seed, code, level, broken):
+    """Bias, pump and amplifiers at rest at one code and control voltage, every switch steering to dump.
+    With broken, a series source sits between EA2's output (vbp_amp) and the UP gate line."""
+    vdd = where["vdd"]
+    if seed is None:
+        text = f'* BOWRIQ pump loop without mismatch\n.include "{where["header"]}"\n.include "{netlist_path}"\n'
+    else:
+        text = mismatch.head(where, netlist_path, seed, "BOWRIQ pump loop")
+    text += f"\n* Supplies, the IP's own and the drivers'\nVdd vdd 0 {vdd}\nVss vss 0 0\nVdrive drive 0 {vdd}\n"
+    text += f"\n* Control voltage held by the bench\nVvctrl vctrl 0 {level:.6g}\n"
+    text += "\n* Switches and trim code through kit inverters\n"
+    for pin, high in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
+        text += driven(pin, [(0.0, high)], vdd)
+    text += "".join(driven(f"icp{bit}", [(0.0, (code >> bit) & 1)], vdd) for bit in range(5))
+    text += "Xtie_enable 0 vdd enable TIEHIx1_ASAP7_75t_R\n"
+    kept, wires = placement()
+    if broken:
+        kept = [break_output(line) if line.split()[0].lower() == "xea2" else line for line in kept]
+        text += "\n* Loop broken at EA2's output\nVloop vbp_up vbp_amp 0 AC 1\n"
+    text += "\n* Blocks as the pll places them\n" + "\n".join(kept) + "\n" + "\n".join(wires) + "\n"
+    return text
+
+
+def break_output(line):
+    """Xea2's card with its output (the fifth port of cp_amp) renamed vbp_amp."""
+    fields = line.split()
+    if len(fields) != 8 or fields[5] != "vbp_up":
+        raise SimulationError(f"Xea2 is placed as '{line}', not with its output on vbp_up")
+    fields[5] = "vbp_amp"
+    return " ".join(fields)
+
+
+def loop_analysis():
+    return (f"\n.ac {LOOP_SWEEP}\n.control\nrun\nlet gain = -v(vbp_amp)/v(vbp_up)\n"
+            "wrdata loop.txt real(gain) imag(gain)\n.endc\n.end\n")
+
+
+def phase_margin(freq, gain):
+    """Crossover frequency and phase margin (degrees) of a loop gain given as complex values over
+    frequency. With more than one crossing of unity gain the least margin is taken. A loop that never
+    crosses, starts below unity, still has gain at the top of the sweep or has positive feedback at the
+    bottom of the sweep raises."""
+    freq, gain = np.asarray(freq, dtype=float), np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or gain.shape != freq.shape or len(freq) < 2 or not np.all(np.isfinite(gain)):
+        raise SimulationError("the loop gain record is empty or holds NaN")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise SimulationError(f"the loop gain is {20 * np.log10(magnitude[0]):.1f} dB at {freq[0]:.3g} Hz, "
+                              "so it has no crossover")
+    if magnitude[-1] >= 1:
+        raise SimulationError(f"the loop gain is still {20 * np.log10(magnitude[-1]):.1f} dB at {freq[-1]:.3g} Hz")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    if abs(phase[0]) >= 90:
+        raise SimulationError(f"the loop gain's phase is {phase[0]:.0f} deg at {freq[0]:.3g} Hz: positive feedback")
+    level = np.log(magnitude)
+    found = []
+    for index in np.flatnonzero(np.sign(level[:-1]) != np.sign(level[1:])):
+        share = level[index] / (level[index] - level[index + 1])
+        crossing = np.exp(np.log(freq[index]) + share * (np.log(freq[index + 1]) - np.log(freq[index])))
+        found.append((180 + phase[index] + share * (phase[index + 1] - phase[index]), float(crossing)))
+    margin, crossing = min(found)
+    return float(crossing), float(margin)
+
+
+def loop_gain(where, netlist_path, seed, code, level, start, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    nodes = dict(start) | {"vbp_amp": start["vbp_up"]}
+    deck = static_circuit(where, netlist_path, seed, code, level, True) + ngspice.nodeset(nodes)
+    ngspice.run(deck + loop_analysis(), folder, "loop")
+    data = ngspice.read_table(folder / "loop.txt", 2)
+    crossing, margin = phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 3])
+    return {"crossover": crossing, "margin": margin}
+
+
 # Measurement
 
 def pulse_currents(record_time, current, entry):
@@ -300,14 +390,24 @@ def simulate(where, plan, netlist_path, seed, start, folder):
             "up": up, "dn": dn, "mismatch": mismatch_pct(up, dn),
             "offset": window_mean(record_time, record["v(dump)"] - record["v(vctrl)"], *entry["sample"]),
             "sense": window_mean(record_time, record["v(dump)"] - record["v(ea1_out)"], *entry["sample"]),
-            "ripple": ripple(record_time, record["v(dump)"] - record["v(vctrl)"],
-                             entry["sample"][1] - QUIET, entry["sample"][1]),
+            "ripple": max(ripple(record_time, record["v(dump)"] - record[reference],
+                                 entry["sample"][1] - QUIET, entry["sample"][1]) for reference in ("v(vctrl)", "v(ea1_out)")),
             "retried": retried,
         }
     return found
 
 
-def main():
+def loop_points():
+    return [(code, level) for code in LOOP_CODES for level in LOOP_LEVELS]
+
+
+def unstable(run, margins):
+    """A run whose amplifiers ripple before any point's pulses, or whose EA2 loop has no margin at any point."""
+    return any(item["ripple"] > RIPPLE_LIMIT for item in run.values()) or any(
+        item["margin"] <= 0 for item in margins.values())
+
+
+def main(seeds):
     began = time.monotonic()
     where = ngspice.corner()
     folder = where["folder"]
@@ -318,32 +418,27 @@ def main():
     seeded_netlist = netlist(where, folder, CELLS)
     start = ngspice.settled_nodes(circuit(where, plan, nominal_netlist, None), folder, "pump_op", where["temp"],
                                   settle=20e-9)
+    rest = {point: ngspice.settled_nodes(static_circuit(where, nominal_netlist, None, *point, False), folder,
+                                         f"loop_op_{point[0]}_{round(point[1] * 1000)}", where["temp"])
+            for point in loop_points()}
 
-    runs = [(None, nominal_netlist, folder / "nominal")]
-    runs += [(seed, seeded_netlist, folder / f"seed{seed:02d}") for seed in SEEDS]
+    names = (None,) + tuple(seeds)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(simulate, where, plan, path, seed, start, place) for seed, path, place in runs]
-        nominal, *seeded = [future.result() for future in futures]
+        settling = pool.submit(pump.startup, where, folder / "startup")
+        loops = {(name, point): pool.submit(loop_gain, where, seeded_netlist if name else nominal_netlist, name,
+                                            *point, rest[point],
+                                            folder / f"loop_{name or 'nominal'}_{point[0]}_{round(point[1] * 1000)}")
+                 for name in names for point in loop_points()}
+        transients = {name: pool.submit(simulate, where, plan, seeded_netlist if name else nominal_netlist, name,
+                                        start, folder / (f"seed{name:02d}" if name else "nominal"))
+                      for name in names}
+        started = settling.result()
+        margins = {name: {point: loops[name, point].result() for point in loop_points()} for name in names}
+        runs = {name: future.result() for name, future in transients.items()}
 
     r_sense = resistor(Path(seeded_netlist).read_text(), "cp", "Rsense", where["res_scale"])
     r1 = model.Filter.from_netlist(ROOT / "spice" / "lf.sp", where["res_scale"], where["cap_scale"]).r1
-
-    # The pieces are fitted over the seeds whose amplifiers settled, since a ringing seed has no steady offset
-    table, split = {}, {}
-    for point in points():
-        rows = [run[point] for run in seeded if run[point]["ripple"] <= RIPPLE_LIMIT]
-        table[point] = spread([run[point]["mismatch"] for run in seeded])
-        total = [row["mismatch"] for row in rows]
-        offset = [1e3 * row["offset"] for row in rows]
-        sense = [100 * row["sense"] / r_sense / ((row["up"] + row["dn"]) / 2) for row in rows]
-        if len(rows) >= 4:
-            split[point] = pieces(total, offset, sense) | {"offset": spread(offset), "sense": spread(sense)}
-        else:
-            nan = {"sigma": float("nan")}
-            split[point] = {"sources": float("nan"), "ea1": float("nan"), "ea2": float("nan"), "offset": nan,
-                            "sense": nan}
-        split[point]["settled"] = len(rows)
-    worst, figure = worst_point(table)
+    nominal = runs[None]
 
     print("form: schematic; bias, pump and both amplifiers as the pll places them with routed wire loads, vctrl "
           "held by a source, up/upb/dn/dnb from PWL sources through kit inverters; one transient a seed steps "
@@ -351,39 +446,87 @@ def main():
           f"{', '.join(str(code) for code in CODES)}, settles the amplifiers, then gives UP-only and DN-only "
           f"pulses of {WIDTHS[0] * 1e12:.0f} and {WIDTHS[1] * 1e12:.0f} ps, {GAP * 1e9:.0f} ns apart; each "
           "current is the difference of the two pulses' charges into vctrl over the difference of their widths, "
-          "so the edges' switching charge cancels")
+          f"each charge taken over {WINDOW * 1e9:g} ns from {LEAD * 1e9:g} ns before the pulse, so the edges' "
+          "switching charge and any static current cancel")
     print(f"mismatch: delvtrand with sigma 10 mV/sqrt(nfin) on every FinFET of {', '.join(CELLS)} "
-          f"(EA1 is the renamed copy {EA1_CELL}), seeds {SEEDS[0]} to {SEEDS[-1]}")
-    print(f"seeds = {len(SEEDS)}")
-    print(f"seed_first = {SEEDS[0]}")
-    print(f"seed_last = {SEEDS[-1]}")
+          f"(EA1 is the renamed copy {EA1_CELL}), seeds {seeds[0]} to {seeds[-1]}")
+    print(f"seeds = {len(seeds)}")
+    print(f"seed_first = {seeds[0]}")
+    print(f"seed_last = {seeds[-1]}")
     print(f"sigma_one_fin_mv = {mismatch.SIGMA_ONE_FIN * 1e3:g}")
-    print("pieces: from the same runs, EA1's offset is dump minus vctrl and EA2's sense error is dump minus "
+
+    # Start from enable
+    print(f"\nstart: bias, pump and amplifiers from enable at icp {pump.START_CODE}, vctrl {pump.START_LEVEL} V, "
+          "no pulses; settled when dump - vctrl and dump - ea1_out each stay within "
+          f"{pump.SETTLED * 1e3:g} mV of their settled values")
+    print(f"settle_us = {started['settle_s'] * 1e6:.3f}")
+    print(f"settled_offset_mv = {started['offset_v'] * 1e3:.3f}")
+    print(f"settled_sense_mv = {started['sense_v'] * 1e3:.3f}")
+
+    # EA2 loop
+    print(f"\nEA2 loop gain: .ac {LOOP_SWEEP} with a series source at EA2's output and EA1's loop closed, "
+          "UP and DN steering to dump; margin read where the gain crosses unity")
+    print("point              nominal deg  at MHz  least deg  seed  at MHz")
+    for point in loop_points():
+        least = min(seeds, key=lambda name: margins[name][point]["margin"])
+        print(f"icp {point[0]:2d} at {point[1]:.2f} V  {margins[None][point]['margin']:11.1f}  "
+              f"{margins[None][point]['crossover'] / 1e6:6.1f}  {margins[least][point]['margin']:9.1f}  "
+              f"{least:4d}  {margins[least][point]['crossover'] / 1e6:6.1f}")
+    worst_name, worst_loop = min(((name, point) for name in names for point in loop_points()),
+                                 key=lambda key: margins[key[0]][key[1]]["margin"])
+    worst_margin = margins[worst_name][worst_loop]
+    print(f"least margin: {'seed ' + str(worst_name) if worst_name else 'nominal'} at icp {worst_loop[0]}, "
+          f"{worst_loop[1]:.2f} V, crossover {worst_margin['crossover'] / 1e6:.1f} MHz")
+    print(f"ea2_phase_margin_deg = {worst_margin['margin']:.1f}")
+    print(f"ea2_crossover_mhz = {worst_margin['crossover'] / 1e6:.1f}")
+
+    # Stability of every run
+    print(f"\nunstable: EA2's margin at or below 0 deg at any loop point, or ripple of dump against vctrl or "
+          f"ea1_out above {RIPPLE_LIMIT * 1e3:.0f} mV over the {QUIET * 1e9:.0f} ns before any point's pulses")
+    for name in names:
+        for point, item in runs[name].items():
+            if item["ripple"] > RIPPLE_LIMIT:
+                print(f"  {'seed ' + str(name) if name else 'nominal'} at icp {point[0]}, {point[1]:.2f} V: ripple "
+                      f"{item['ripple'] * 1e3:.1f} mV")
+        for point, item in margins[name].items():
+            if item["margin"] <= 0:
+                print(f"  {'seed ' + str(name) if name else 'nominal'} at icp {point[0]}, {point[1]:.2f} V: margin "
+                      f"{item['margin']:.1f} deg")
+    settled = [name for name in seeds if not unstable(runs[name], margins[name])]
+    print(f"unstable_seeds = {len(seeds) - len(settled)}")
+    print(f"settled_seeds = {len(settled)}")
+    retried = [str(name or "nominal") for name in names if runs[name][points()[0]]["retried"]]
+    print(f"rerun with a {RETRY_STEP * 1e9:g} ns step limit after timestep too small: "
+          + (", ".join(retried) if retried else "none"))
+    print(f"rerun_seeds = {len(retried)}")
+    if unstable(nominal, margins[None]):
+        raise SimulationError("the run without mismatch is itself unstable, so no figure is taken from it")
+    if len(settled) < MIN_SETTLED:
+        raise SimulationError(f"only {len(settled)} of {len(seeds)} seeds settled, fewer than {MIN_SETTLED}, "
+                              "so mismatch_pct is not taken")
+
+    # Mismatch over the settled seeds, with its pieces
+    print("\npieces: from the same runs, EA1's offset is dump minus vctrl and EA2's sense error is dump minus "
           "ea1_out over Rsense, both sampled before the pulses; at each point the mismatch of the settled seeds "
           "is fitted to both, and the sources piece is what the fit leaves (sources, switches, bias)")
+    table, split = {}, {}
+    for point in points():
+        rows = [runs[name][point] for name in settled]
+        table[point] = spread([row["mismatch"] for row in rows])
+        total = [row["mismatch"] for row in rows]
+        offset = [1e3 * row["offset"] for row in rows]
+        sense = [100 * row["sense"] / r_sense / ((row["up"] + row["dn"]) / 2) for row in rows]
+        split[point] = pieces(total, offset, sense) | {"offset": spread(offset), "sense": spread(sense)}
+    worst, figure = worst_point(table)
 
-    print("\npoint              mean %  sigma %  worst %  seed  |mean|+3s %  nominal %  settled  EA1 mV sigma  "
+    print("\npoint              mean %  sigma %  worst %  seed  |mean|+3s %  nominal %  EA1 mV sigma  "
           "EA2 % sigma  3s: sources  EA1  EA2")
     for (code, level), item in table.items():
         parts = split[code, level]
         print(f"icp {code:2d} at {level:.2f} V  {item['mean']:+7.3f}  {item['sigma']:7.3f}  {item['worst']:+7.3f}  "
-              f"{SEEDS[item['worst_index']]:4d}  {item['bound']:11.3f}  {nominal[code, level]['mismatch']:+9.3f}  "
-              f"{parts['settled']:7d}  "
+              f"{settled[item['worst_index']]:4d}  {item['bound']:11.3f}  {nominal[code, level]['mismatch']:+9.3f}  "
               f"{parts['offset']['sigma']:12.3f}  {parts['sense']['sigma']:11.3f}  {parts['sources']:11.3f}  "
               f"{parts['ea1']:4.2f}  {parts['ea2']:4.2f}")
-
-    unsettled = [(name, point, run[point]["ripple"]) for name, run in zip(("nominal",) + SEEDS, [nominal] + seeded)
-                 for point in points() if run[point]["ripple"] > RIPPLE_LIMIT]
-    print(f"\nunsettled: ripple of dump against vctrl over the {QUIET * 1e9:.0f} ns before the pulses above "
-          f"{RIPPLE_LIMIT * 1e3:.0f} mV" + ("" if unsettled else ", none"))
-    for name, (code, level), size in unsettled:
-        print(f"  {'seed ' + str(name) if name != 'nominal' else name} at icp {code}, {level:.2f} V: "
-              f"{size * 1e3:.1f} mV")
-    print(f"unsettled_points = {len(unsettled)}")
-    retried = [str(name) for name, run in zip(("nominal",) + SEEDS, [nominal] + seeded) if run[points()[0]]["retried"]]
-    print(f"rerun with a {RETRY_STEP * 1e9:g} ns step limit after timestep too small: "
-          + (", ".join(retried) if retried else "none"))
-    print(f"rerun_seeds = {len(retried)}")
 
     code, level = worst
     parts = split[worst]
@@ -393,19 +536,13 @@ def main():
     print(f"mismatch_sigma_pct = {table[worst]['sigma']:.3f}")
     print(f"mismatch_worst_seed_pct = {table[worst]['worst']:.3f}")
     print(f"mismatch_nominal_pct = {nominal[worst]['mismatch']:.3f}")
-    print(f"settled_seeds_at_worst = {parts['settled']}")
-    if "per_mv" in parts:
-        print(f"sources_3sigma_pct = {parts['sources']:.3f}")
-        print(f"ea1_3sigma_pct = {parts['ea1']:.3f}")
-        print(f"ea2_3sigma_pct = {parts['ea2']:.3f}")
-        print(f"ea1_slope_pct_per_mv = {parts['per_mv']:.3f}")
-        print(f"ea2_slope = {parts['per_sense']:.3f}")
-    else:
-        print("pieces at the worst point: fewer than 4 seeds settled there, so no fit")
-    fitted = [item for item in split.values() if "per_mv" in item]
-    if fitted:
-        print(f"ea1_offset_sigma_mv = {max(item['offset']['sigma'] for item in fitted):.3f}")
-        print(f"ea2_sense_sigma_pct = {max(item['sense']['sigma'] for item in fitted):.3f}")
+    print(f"sources_3sigma_pct = {parts['sources']:.3f}")
+    print(f"ea1_3sigma_pct = {parts['ea1']:.3f}")
+    print(f"ea2_3sigma_pct = {parts['ea2']:.3f}")
+    print(f"ea1_slope_pct_per_mv = {parts['per_mv']:.3f}")
+    print(f"ea2_slope = {parts['per_sense']:.3f}")
+    print(f"ea1_offset_sigma_mv = {max(item['offset']['sigma'] for item in split.values()):.3f}")
+    print(f"ea2_sense_sigma_pct = {max(item['sense']['sigma'] for item in split.values()):.3f}")
 
     # Icp times R1 from the run without mismatch, at the mid code and averaged over the levels
     for code in CODES:
@@ -423,7 +560,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(SWEEP_SEEDS if "--sweep" in sys.argv[1:] else SEEDS)
     except (SimulationError, ValueError) as failure:
         print(f"pump bench: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -258,3 +258,94 @@ def measure(where, icp, vctrl, folder=None):
         "packets": {float(value): float(np.mean(charges[step & (offset == value)])) for value in np.unique(offset)},
         "seconds": time.perf_counter() - started,
     }
+
+
+# Start from enable
+
+START_LEVEL = 0.35
+START_CODE = 16
+ENABLE_AT = 20e-9
+START_STOP = 4e-6
+START_STEP = 5e-9
+SETTLED = 1e-3
+
+# The settled values are the means over the run's last stretch. The amplifiers' own offsets (2.1 mV of
+# dump against vctrl at ss without mismatch) stay, so each reading is judged against its settled value.
+START_TAIL = 0.2e-6
+START_PROBES = ("v(dump)", "v(vctrl)", "v(ea1_out)", "v(vbp_up)")
+
+
+def pin_driver(node, changes, vdd):
+    """A pin that takes the given levels (0 or 1) at the given times, from a PWL source through a kit
+    inverter. The first change is the level at time zero."""
+    (_, first), *rest = changes
+    corners = [(0.0, vdd * (1 - first))]
+    for at, level in rest:
+        corners += [(at - EDGE / 2, corners[-1][1]), (at + EDGE / 2, vdd * (1 - level))]
+    pwl = " ".join(f"{at:.9e} {volts:.4g}" for at, volts in corners)
+    return f"V{node} {node}_n 0 PWL({pwl})\nX{node}_drive 0 drive {node}_n {node} INVx2_ASAP7_75t_R\n"
+
+
+def startup_deck(where, level=START_LEVEL, code=START_CODE):
+    vdd = where["vdd"]
+    ports, cards = top_level()
+    kept, wires, _ = instances(ports, cards)
+    kept = [line for line in kept if line.split()[-1] != "pfd"]
+    nets = {net for line in kept for net in line.split()[1:-1]}
+    wires = [line for line in wires if line.split()[1] in nets]
+
+    text = "* BOWRIQ pump amplifiers from enable\n" + ngspice.includes(where)
+    text += "\n* Supplies, the IP's own and the drivers'\nVdd vdd 0 {vdd}\nVss vss 0 0\nVdrive drive 0 {vdd}\n"
+    text += f"\n* Control voltage held by the bench\nVvctrl vctrl 0 {level:.6g}\n"
+    text += "\n* Switches off, trim code and enable through kit inverters\n"
+    for pin, high in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
+        text += pin_driver(pin, [(0.0, high)], vdd)
+    for bit in range(5):
+        text += pin_driver(f"icp{bit}", [(0.0, (code >> bit) & 1)], vdd)
+    text += pin_driver("enable", [(0.0, 0), (ENABLE_AT, 1)], vdd)
+    text += "\n* Blocks as the pll places them\n" + "\n".join(kept) + "\n" + "\n".join(wires) + "\n"
+    return text
+
+
+def settle_time(time, readings, start, tolerance=SETTLED, tail=START_TAIL):
+    """Time from start until every reading stays within tolerance of its mean over the record's last
+    tail seconds. Raises if a reading is still outside at the start of that tail."""
+    time = np.asarray(time, dtype=float)
+    last = time > time[-1] - tail
+    if np.count_nonzero(last) < 2 or start >= time[-1] - tail:
+        raise SimulationError("the record is too short to judge settling")
+    outside = np.zeros_like(time, dtype=bool)
+    for values in readings:
+        values = np.asarray(values, dtype=float)
+        outside |= np.abs(values - np.mean(values[last])) > tolerance
+    outside &= time >= start
+    if not np.any(outside):
+        return 0.0
+    final = np.flatnonzero(outside)[-1]
+    if time[final + 1] >= time[-1] - tail:
+        raise SimulationError(f"not settled within {tolerance * 1e3:g} mV by {(time[-1] - tail) * 1e6:.2f} us")
+    return float(time[final + 1] - start)
+
+
+def startup(where, folder):
+    """Bias, pump and both amplifiers from enable, with vctrl held at 0.35 V and icp at 16.
+
+    Returns settle_s (enable edge to dump - vctrl and dump - ea1_out each within 1 mV of its settled
+    value for good), the settled offsets in volts and seconds of CPU. Raises if it never settles.
+    """
+    started = time.perf_counter()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = startup_deck(where)
+    text += (f"\n.options {OPTIONS}\n.tran 1p {START_STOP:.6e} 0 {START_STEP:.1e}\n"
+             ".control\nrun\nwrdata startup.txt " + " ".join(START_PROBES) + "\n.endc\n.end\n")
+    ngspice.run(text, folder, "startup")
+    data = ngspice.read_table(folder / "startup.txt", len(START_PROBES))
+    ngspice.check_end(data, START_STOP, "startup")
+    record_time = data[:, 0]
+    dump, vctrl, ea1_out = data[:, 1], data[:, 3], data[:, 5]
+    offset, sense = dump - vctrl, dump - ea1_out
+    settle = settle_time(record_time, (offset, sense), ENABLE_AT)
+    last = record_time > record_time[-1] - START_TAIL
+    return {"settle_s": settle, "offset_v": float(np.mean(offset[last])), "sense_v": float(np.mean(sense[last])),
+            "seconds": time.perf_counter() - started}

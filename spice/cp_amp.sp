@@ -41,12 +41,14 @@ Nno1 stage1 nmirror nouterm vss nmos_lvt l=20n nfin=512 $ 1:1 copy into the firs
 Nno2 nouterm nmirror vss vss nmos_lvt l=20n nfin=512 $ stacked like its diode
 
 * second stage and compensation
-* In EA2 the pump gives about 20 times the loop gain of EA1 (gm of the UP sources times Rsense),
-* so Cc is large to keep that loop well under the mirror poles. Rz stays below 1/gm of Nout
-* because a larger value rings the EA2 loop near 300 MHz at ff.
+* Cc is driven from out through a source follower, not tied to out through a zero resistor. Current
+* through Cc then never reaches out directly, so the Miller zero stays in the left half-plane whatever
+* the output stage's bias; with Rz = 3k in series, mismatch that halved Nout's current left 1/gm above
+* Rz and EA2's loop oscillated near 9 MHz. The follower's own 1/gm is the only series resistance.
 Nout out stage1 vss vss nmos_rvt l=20n nfin=8 $ carries the Nload2 current with its gate near mid-rail, where stage1 balances
-Rz stage1 zero {3k*res_scale}
-Cc zero out {12p*cap_scale}
+Nfol vdd out buf vss nmos_lvt l=20n nfin=48 $ follower, about 1.2 kOhm at 40 uA; more series resistance lets EA2's loop cross over near 100 MHz at ff
+Nsink buf ib vss vss nmos_lvt l=20n nfin=512 $ 8:1 of Nbias, 40 uA
+Cc stage1 buf {8p*cap_scale} $ EA2 keeps 59 deg at ff, icp 31 and 0.2 V; larger slows the start from enable
 
 * wire load
 Cwtailn tailn vss {0.15f*wire_scale}
@@ -65,5 +67,5 @@ Cwpouterm pouterm vss {0.15f*wire_scale}
 Cwnmirrorm nmirrorm vss {0.15f*wire_scale}
 Cwnouterm nouterm vss {0.15f*wire_scale}
 Cwstage1 stage1 vss {0.15f*wire_scale}
-Cwzero zero vss {0.15f*wire_scale}
+Cwbuf buf vss {0.15f*wire_scale}
 .ends cp_amp
