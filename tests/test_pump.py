@@ -228,3 +228,42 @@ def test_deck_ties_the_code():
     assert "Xtie_preset_en 0 vdd preset_en TIELOx1_ASAP7_75t_R" in text
     assert "Vvctrl vctrl 0 0.35" in text
     assert "Xtie_near" not in text and "Xtie_ref" not in text
+
+
+# start from enable
+
+def settling_record(delay=0.4e-6, offset=0.8e-3, ringing=0.0):
+    time = np.linspace(0.0, 3e-6, 3001)
+    after = np.clip(time - delay, 0.0, None)
+    step = offset - 0.3 * np.exp(-after / 50e-9) * (time > delay) - 0.3 * (time <= delay)
+    return time, step + ringing * np.sin(2 * np.pi * 9e6 * time)
+
+
+def test_settle_time_against_the_settled_value():
+    time, values = settling_record()
+
+    found = pump.settle_time(time, [values, np.full_like(time, -2e-3)], 20e-9)
+
+    # 0.3 V decays to 1 mV in ln(300) time constants
+    assert found == pytest.approx(0.4e-6 + 50e-9 * np.log(300) - 20e-9, abs=3e-9)
+
+
+def test_settle_time_waits_for_the_slower_reading():
+    time, fast = settling_record(delay=0.2e-6)
+    _, slow = settling_record(delay=0.9e-6)
+
+    assert pump.settle_time(time, [fast, slow], 0.0) == pytest.approx(pump.settle_time(time, [slow], 0.0))
+
+
+def test_an_oscillating_record_never_settles():
+    time, values = settling_record(ringing=5e-3)
+
+    with pytest.raises(SimulationError):
+        pump.settle_time(time, [values], 20e-9)
+
+
+def test_a_short_record_cannot_be_judged():
+    time, values = settling_record()
+
+    with pytest.raises(SimulationError):
+        pump.settle_time(time[:100], [values[:100]], 20e-9)

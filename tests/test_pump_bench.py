@@ -217,3 +217,99 @@ def test_ripple_outside_the_record_fails():
     time = np.linspace(0.0, 100e-9, 11)
     with pytest.raises(SimulationError):
         bench.ripple(time, np.zeros(11), 50e-9, 150e-9)
+
+
+# EA2 loop gain
+
+FREQ = np.logspace(3, 10, 141)
+
+
+def two_poles(gain=1e4, first=1e3, second=30e6):
+    return gain / ((1 + 1j * FREQ / first) * (1 + 1j * FREQ / second))
+
+
+def test_margin_of_two_poles():
+    crossing, margin = bench.phase_margin(FREQ, two_poles())
+
+    # |gain| = 1 solved for the square of the frequency
+    squared = np.roots([1 / (1e3 * 30e6) ** 2, 1 / 1e3 ** 2 + 1 / 30e6 ** 2, 1 - 1e4 ** 2])
+    expected = np.sqrt(squared[squared > 0][0])
+    assert crossing == pytest.approx(expected, rel=0.01)
+    assert margin == pytest.approx(180 - 90 - np.degrees(np.arctan(crossing / 30e6)), abs=0.5)
+
+
+def test_margin_of_an_oscillating_loop_is_negative():
+    delay = np.exp(-2j * np.pi * FREQ * 40e-9)
+    _, margin = bench.phase_margin(FREQ, two_poles() * delay)
+    assert margin < 0
+
+
+def test_least_margin_of_several_crossings():
+    # a resonance near 100 MHz lifts the gain back over unity after the first crossing
+    ratio = FREQ / 100e6
+    resonance = 1 / (1 - ratio ** 2 + 1j * ratio / 200)
+    found, margin = bench.phase_margin(FREQ, two_poles() * resonance)
+    assert found == pytest.approx(100e6, rel=0.05)
+    assert margin < 0
+
+
+@pytest.mark.parametrize("loop", [
+    two_poles(gain=0.5),                         # never above unity
+    np.full_like(FREQ, 10.0, dtype=complex),     # still above unity at the top
+    -two_poles(),                                # positive feedback
+])
+def test_loop_without_a_proper_crossover_fails(loop):
+    with pytest.raises(SimulationError):
+        bench.phase_margin(FREQ, loop)
+
+
+def test_loop_with_nan_fails():
+    loop = two_poles()
+    loop[5] = np.nan
+    with pytest.raises(SimulationError):
+        bench.phase_margin(FREQ, loop)
+
+
+def test_series_source_goes_on_ea2s_output():
+    assert bench.break_output("Xea2 vdd vss dump ea1_out vbp_up ib_amp2 cp_amp") == (
+        "Xea2 vdd vss dump ea1_out vbp_amp ib_amp2 cp_amp")
+    with pytest.raises(SimulationError):
+        bench.break_output("Xea2 vdd vss dump ea1_out other ib_amp2 cp_amp")
+
+
+# stability
+
+def quiet_run(ripple=0.1e-3):
+    return {point: {"ripple": ripple} for point in bench.points()}
+
+
+def margins(margin=60.0):
+    return {point: {"margin": margin, "crossover": 20e6} for point in bench.loop_points()}
+
+
+def test_a_quiet_run_with_margin_is_stable():
+    assert not bench.unstable(quiet_run(), margins())
+
+
+def test_ripple_at_one_point_makes_a_seed_unstable():
+    run = quiet_run()
+    run[bench.points()[3]]["ripple"] = 5e-3
+    assert bench.unstable(run, margins())
+
+
+def test_no_margin_at_one_point_makes_a_seed_unstable():
+    found = margins()
+    found[bench.loop_points()[-1]]["margin"] = -3.0
+    assert bench.unstable(quiet_run(), found)
+
+
+def test_the_whole_run_takes_ten_seeds_and_the_sweep_thirty():
+    assert bench.SEEDS == tuple(range(1, 11))
+    assert bench.SWEEP_SEEDS == tuple(range(1, 31))
+
+
+def test_windows_are_long_and_equal_for_both_widths():
+    plan = bench.schedule()
+    lengths = {round(stop - start, 15) for entry in plan for *_, start, stop in entry["pulses"]}
+    assert lengths == {round(bench.WINDOW, 15)}
+    assert bench.WINDOW >= 90e-9
