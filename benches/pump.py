@@ -68,10 +68,12 @@ RETRY_STEP = 1e-9
 
 PROBES = ("i(vvctrl)", "v(vctrl)", "v(dump)", "v(ea1_out)")
 
-# EA2's loop gain, broken by a series source at its output with EA1's loop closed
+# EA2's loop gain, broken by a series source at its output with EA1's loop closed. Crossovers lie under
+# 120 MHz. Above about 1 GHz the series source reads the capacitive divider of EA2's output and the UP
+# gates (up to +6 dB at 3 GHz, tt, doubled wires), not the loop, so the sweep stops at 500 MHz.
 LOOP_CODES = (0, 16, 31)
 LOOP_LEVELS = (0.2, 0.5)
-LOOP_SWEEP = "dec 20 1k 10g"
+LOOP_SWEEP = "dec 20 1k 500meg"
 MIN_SETTLED = 4
 
 
