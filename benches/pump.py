@@ -148,15 +148,22 @@ def level_source(plan):
     return f"Vvctrl vctrl 0 PWL({pwl})\n"
 
 
+def rename_cell(line, name):
+    """An X card with its subcircuit renamed, parameters kept."""
+    fields = line.split()
+    index = max(position for position, field in enumerate(fields) if "=" not in field)
+    return " ".join(fields[:index] + [name] + fields[index + 1:])
+
+
 def placement():
     """The bias, pump and both amplifiers as the pll places them, with the routed wire on their nets."""
     ports, cards = pump.top_level()
     kept, wires, _ = pump.instances(ports, cards)
-    kept = [line for line in kept if line.split()[-1] != "pfd"]
-    nets = {net for line in kept for net in line.split()[1:-1]}
+    kept = [line for line in kept if pump.cell(line) != "pfd"]
+    nets = {net for line in kept for net in pump.nodes(line)}
     wires = [line for line in wires if line.split()[1] in nets]
-    kept = [re.sub(r"\bcp_amp$", EA1_CELL, line) if line.split()[0].lower() == "xea1" else line for line in kept]
-    if not any(line.split()[-1] == EA1_CELL for line in kept):
+    kept = [rename_cell(line, EA1_CELL) if line.split()[0].lower() == "xea1" else line for line in kept]
+    if not any(pump.cell(line) == EA1_CELL for line in kept):
         raise SimulationError("the pll places no Xea1")
     return kept, wires
 
@@ -230,7 +237,7 @@ def static_circuit(where, netlist_path, seed, code, level, broken):
 def break_output(line):
     """Xea2's card with its output (the fifth port of cp_amp) renamed vbp_amp."""
     fields = line.split()
-    if len(fields) != 8 or fields[5] != "vbp_up":
+    if len(fields) < 8 or pump.cell(line) != "cp_amp" or fields[5] != "vbp_up":
         raise SimulationError(f"Xea2 is placed as '{line}', not with its output on vbp_up")
     fields[5] = "vbp_amp"
     return " ".join(fields)

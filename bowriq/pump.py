@@ -156,6 +156,17 @@ def top_level(path=ROOT / "spice" / "pll.sp"):
     return found[1].split(), [line for line in cards if line and not line.startswith("*")]
 
 
+def cell(line):
+    """The subcircuit that an X card places, past any parameters given after it."""
+    return next(field for field in reversed(line.split()) if "=" not in field)
+
+
+def nodes(line):
+    """The nets of an X card."""
+    fields = [field for field in line.split() if "=" not in field]
+    return fields[1:-1]
+
+
 def instances(ports, cards):
     """The pump's blocks as the pll places them, and the routed wire load of every net they touch.
 
@@ -163,18 +174,18 @@ def instances(ports, cards):
     nodes come along. The ladder's switches stay open because preset_en is low.
     """
     blocks = [line for line in cards if line[0] in "xX"]
-    kept = [line for line in blocks if line.split()[-1] in BLOCKS]
-    found = sorted(line.split()[-1] for line in kept)
+    kept = [line for line in blocks if cell(line) in BLOCKS]
+    found = sorted(cell(line) for line in kept)
     if found != sorted(BLOCKS + ("cp_amp",)):
         raise SimulationError(f"the pll places {found}, not one each of {BLOCKS} and two amplifiers")
 
-    bias = next(line for line in kept if line.split()[-1] == "bias")
-    fed = set(bias.split()[1:-1]) - set(SUPPLIES) - set(ports)
+    bias = next(line for line in kept if cell(line) == "bias")
+    fed = set(nodes(bias)) - set(SUPPLIES) - set(ports)
     for line in blocks:
-        if line.split()[-1] == "vpreset" and fed & set(line.split()[1:-1]):
-            kept += [line] + [other for other in blocks if other.split()[-1] == "lf"]
+        if cell(line) == "vpreset" and fed & set(nodes(line)):
+            kept += [line] + [other for other in blocks if cell(other) == "lf"]
 
-    nets = {net for line in kept for net in line.split()[1:-1]}
+    nets = {net for line in kept for net in nodes(line)}
     wires = [line for line in cards if line[0] in "cC" and line.split()[1] in nets]
     return kept, wires, nets
 
@@ -290,8 +301,8 @@ def startup_deck(where, level=START_LEVEL, code=START_CODE):
     vdd = where["vdd"]
     ports, cards = top_level()
     kept, wires, _ = instances(ports, cards)
-    kept = [line for line in kept if line.split()[-1] != "pfd"]
-    nets = {net for line in kept for net in line.split()[1:-1]}
+    kept = [line for line in kept if cell(line) != "pfd"]
+    nets = {net for line in kept for net in nodes(line)}
     wires = [line for line in wires if line.split()[1] in nets]
 
     text = "* BOWRIQ pump amplifiers from enable\n" + ngspice.includes(where)

@@ -267,3 +267,18 @@ def test_a_short_record_cannot_be_judged():
 
     with pytest.raises(SimulationError):
         pump.settle_time(time[:100], [values[:100]], 20e-9)
+
+
+# placement
+
+def test_cell_and_nets_skip_instance_parameters():
+    line = "Xea1 vdd vss vctrl dump ea1_out ib_amp1 cp_amp cc=3p"
+    assert pump.cell(line) == "cp_amp"
+    assert pump.nodes(line) == ["vdd", "vss", "vctrl", "dump", "ea1_out", "ib_amp1"]
+    assert pump.cell("Xea2 vdd vss dump ea1_out vbp_up ib_amp2 cp_amp") == "cp_amp"
+
+
+def test_the_pll_places_both_amplifiers():
+    ports, cards = pump.top_level()
+    kept, _, _ = pump.instances(ports, cards)
+    assert sorted(pump.cell(line) for line in kept if line.split()[0].lower() in ("xea1", "xea2")) == ["cp_amp"] * 2

@@ -313,3 +313,10 @@ def test_windows_are_long_and_equal_for_both_widths():
     lengths = {round(stop - start, 15) for entry in plan for *_, start, stop in entry["pulses"]}
     assert lengths == {round(bench.WINDOW, 15)}
     assert bench.WINDOW >= 90e-9
+
+
+def test_ea1_copy_keeps_its_parameters():
+    assert bench.rename_cell("Xea1 vdd vss vctrl dump ea1_out ib_amp1 cp_amp cc=3p", "cp_amp_ea1") == (
+        "Xea1 vdd vss vctrl dump ea1_out ib_amp1 cp_amp_ea1 cc=3p")
+    kept, _ = bench.placement()
+    assert any(line.split()[0] == "Xea1" and bench.pump.cell(line) == bench.EA1_CELL for line in kept)
