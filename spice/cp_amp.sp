@@ -1,6 +1,6 @@
 * Pump error amplifier, complementary inputs, two stages
 
-.subckt cp_amp vdd vss inp inn out ib params: cc=8p
+.subckt cp_amp vdd vss inp inn out ib
 
 * bias
 Nbias ib ib vss vss nmos_lvt l=20n nfin=64 $ takes the 5 uA input, wide so its copies match
@@ -48,7 +48,7 @@ Nno2 nouterm nmirror vss vss nmos_lvt l=20n nfin=512 $ stacked like its diode
 Nout out stage1 vss vss nmos_rvt l=20n nfin=8 $ carries the Nload2 current with its gate near mid-rail, where stage1 balances
 Nfol vdd out buf vss nmos_lvt l=20n nfin=48 $ follower, about 1.2 kOhm at 40 uA; more series resistance lets EA2's loop cross over near 100 MHz at ff
 Nsink buf ib vss vss nmos_lvt l=20n nfin=512 $ 8:1 of Nbias, 40 uA
-Cc stage1 buf {cc*cap_scale} $ 8 pF for EA2 (59 deg at ff, icp 31, 0.2 V), 3 pF for EA1 (67 deg at ff), whose slew sets the start from enable
+Cc stage1 buf {8p*cap_scale} $ EA2 keeps 59 deg at ff, icp 31 and 0.2 V; larger slows the start from enable, and 3 pF in EA1 alone cost EA2 20 deg
 
 * wire load
 Cwtailn tailn vss {0.15f*wire_scale}
