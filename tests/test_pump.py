@@ -228,3 +228,57 @@ def test_deck_ties_the_code():
     assert "Xtie_preset_en 0 vdd preset_en TIELOx1_ASAP7_75t_R" in text
     assert "Vvctrl vctrl 0 0.35" in text
     assert "Xtie_near" not in text and "Xtie_ref" not in text
+
+
+# start from enable
+
+def settling_record(delay=0.4e-6, offset=0.8e-3, ringing=0.0):
+    time = np.linspace(0.0, 3e-6, 3001)
+    after = np.clip(time - delay, 0.0, None)
+    step = offset - 0.3 * np.exp(-after / 50e-9) * (time > delay) - 0.3 * (time <= delay)
+    return time, step + ringing * np.sin(2 * np.pi * 9e6 * time)
+
+
+def test_settle_time_against_the_settled_value():
+    time, values = settling_record()
+
+    found = pump.settle_time(time, [values, np.full_like(time, -2e-3)], 20e-9)
+
+    # 0.3 V decays to 1 mV in ln(300) time constants
+    assert found == pytest.approx(0.4e-6 + 50e-9 * np.log(300) - 20e-9, abs=3e-9)
+
+
+def test_settle_time_waits_for_the_slower_reading():
+    time, fast = settling_record(delay=0.2e-6)
+    _, slow = settling_record(delay=0.9e-6)
+
+    assert pump.settle_time(time, [fast, slow], 0.0) == pytest.approx(pump.settle_time(time, [slow], 0.0))
+
+
+def test_an_oscillating_record_never_settles():
+    time, values = settling_record(ringing=5e-3)
+
+    with pytest.raises(SimulationError):
+        pump.settle_time(time, [values], 20e-9)
+
+
+def test_a_short_record_cannot_be_judged():
+    time, values = settling_record()
+
+    with pytest.raises(SimulationError):
+        pump.settle_time(time[:100], [values[:100]], 20e-9)
+
+
+# placement
+
+def test_cell_and_nets_skip_instance_parameters():
+    line = "Xea1 vdd vss vctrl dump ea1_out ib_amp1 cp_amp cc=3p"
+    assert pump.cell(line) == "cp_amp"
+    assert pump.nodes(line) == ["vdd", "vss", "vctrl", "dump", "ea1_out", "ib_amp1"]
+    assert pump.cell("Xea2 vdd vss dump ea1_out vbp_up ib_amp2 cp_amp") == "cp_amp"
+
+
+def test_the_pll_places_both_amplifiers():
+    ports, cards = pump.top_level()
+    kept, _, _ = pump.instances(ports, cards)
+    assert sorted(pump.cell(line) for line in kept if line.split()[0].lower() in ("xea1", "xea2")) == ["cp_amp"] * 2
