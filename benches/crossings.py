@@ -29,14 +29,13 @@ CROSSINGS = {
     "ff_large_passives": ("ff", {"res_scale": 1.2, "cap_scale": 1.2}, "ff transistors, passives at 1.2"),
 }
 
-MISMATCH_BENCHES = ("pump", "quad")
-
 # shortest bench of each block
 BENCHES = {
     "ring": "ring_stage, ring_bank",
     "pfd": "pfd",
     "pump": "cp, cp_amp, bias",
     "quad": "div2, divn_load, clkbuf",
+    "divider": "div2, divn",
     "model": "bias, vpreset, lf, divn and the loop model",
 }
 
@@ -51,13 +50,7 @@ def commit():
 def run_one(crossing, bench):
     corner, settings, _ = CROSSINGS[crossing]
     out = ROOT / "build" / "crossings" / crossing / bench
-    config = CONFIG
-    if bench in MISMATCH_BENCHES:
-        # not in the whole run yet: their entries go on a copy of the configuration, as make pump does
-        config = "build/mismatch.toml"
-        (ROOT / "build").mkdir(exist_ok=True)
-        (ROOT / config).write_text((ROOT / CONFIG).read_text() + (ROOT / "benches" / "mismatch.toml").read_text())
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
     for name, value in {**settings, "wire_scale": 1}.items():
         command += ["--at", f"{name}={value}"]
     began = time.monotonic()
