@@ -459,6 +459,32 @@ oscillates, EA2's sense error is the largest piece (1.38% at 3 sigma at icp 0, 0
 25.9% at tt, 3.0% at ss and 31.8% at ff. EA2's compensation and the systematic error at the range's
 ends are still to be redesigned.
 
+**EA2's zero crossed over with the bias.** The zero resistor of a Miller-compensated stage is only as good
+as its match to 1/gm of the output device. Seed 15 at tt halves both amplifiers' bias, 1/gm of Nout
+rises from 3.17 to 5.65 kOhm, past Rz = 3 kOhm, and EA2's loop went from 62.5 deg to -10 deg (.ac loop
+gain at icp 16 and 0.35 V). The Rsense and Cdump pole that we first blamed costs only about 15 deg at
+9 MHz. We now drive the 8 pF Miller capacitor from a source follower on the output (40 uA, about
+1.2 kOhm), so the capacitor never feeds the output forward and the zero stays in the left half-plane at
+any bias. The pump bench reads the least margin over the nominal run and 10 seeds at six points: 80.1
+deg at tt, 82.3 at ss and 59.5 at ff (c36c903 by hand). The follower costs about 56 uW for both
+amplifiers. A 3 pF capacitor in EA1 alone started the pump faster but cost EA2 20 deg at ff, and a
+60 kOhm sense resistor halved EA2's sense error but left 42.5 deg at ff, so neither was kept.
+
+**Pump start from enable.** Both amplifiers start with their outputs at the rails and slew 2.5 uA into
+the 8 pF capacitor, so the pump settles 0.84 us after enable at tt, 2.52 us at ss and 1.37 us at ff
+(pump bench of c36c903, ``settle_us``), against a project row of 1 us. The model bench runs the same
+start at its corner, and its loop takes no pump charge before it; the logic closes the loop only after
+the band search and three gain counts, about 2 us after reset, and the bench prints the margin as
+``pump_settle_margin_us``. Meeting the row needs a start-up preset of the amplifiers' internal nodes,
+which is not built.
+
+**Charge that arrives after the pulse.** The pump bench took each pulse's charge over 1.5 ns, while EA2
+still delivered part of it for tens of nanoseconds, so both currents read about 3.6% low and the
+mismatch 0.5 points off. Every window is now 95 ns, the same for the short and long pulse, so a static
+current cancels in their difference. The error that is left without mismatch (about -1.3% at icp 31 and
+0.5 V) grows with how far dump moves during a pulse and is the pump's own (attempt 2 of pump_mismatch
+under ``doc/attempts``).
+
 **Ring bias noise sets the jitter.** The first jitter estimate (model bench of 650cbac at ss by hand, schematic) gives 20.9 ps at
 ss against 4 ps, and 99% of it is the white noise of the beta multiplier's core loop on vbn_ring (about
 30 nV/sqrt(Hz) from 1 to 30 MHz, mostly from ``Nmp2`` and ``Rs`` by ngspice's own breakdown). It reaches
@@ -498,3 +524,24 @@ at tt by hand). The two runs are 28.9 ns each against 31.0 ns before. The estima
 ``trtol`` of 7, ``reltol`` of 3e-3, gear integration and 40 or 50 ps step limits all stop with "timestep
 too small" at a reference edge; only ``trtol=1`` with a 20 ps limit runs through (development decks at
 tt from the settling deck of ``benches/model.py``).
+
+Attempts at missed rows
+-----------------------
+
+Each attempt at a row that is still missed is kept as a page of its own under ``doc/attempts``, with
+what was changed, the figure and the run that made it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempts
+   * - jitter
+     - ``jitter_1`` (model bench of 650cbac at ss)
+   * - lock_every_corner
+     - ``lock_every_corner_1`` (23cc543), ``lock_every_corner_2`` (dca4a49)
+   * - lock_typical
+     - ``lock_typical_1``
+   * - pump_mismatch
+     - ``pump_mismatch_1`` (63ca764, EA2 oscillating), ``pump_mismatch_2`` (c36c903, follower-driven
+       Miller capacitor and 95 ns charge windows)

@@ -326,3 +326,113 @@ the prefix LR. Where a finding is one of the plan's own, its id is given too.
      - ``tests/test_jitter.py`` (300 seeds at 12 fs all pass; a quadratic term and a saturating kick
        are caught; the uniform step is ignored; the static symmetry and the phase spread are
        checked). Model bench ``jitter_ps`` at every corner.
+
+Review of the pump and the mismatch benches
+-------------------------------------------
+
+The pump bench read 25.9% at tt and 31.8% at ff against the 2% row, and a review traced most of that
+to the benches and to EA2's compensation rather than to mismatch. The same review looked at the quad
+bench and at the divider, which no transistor bench counted. Its findings carry the prefix PM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PM-1
+     - EA2's loop at tt, icp 16 and 0.35 V had 62.5 deg without mismatch, 20 deg for seed 24 and
+       -10 deg for seed 15, which oscillated near 9 MHz. Seed 15 halves both amplifiers' bias, so
+       1/gm of Nout rose from 3.17 to 5.65 kOhm, past Rz = 3 kOhm, and the Miller zero moved into
+       the right half-plane. A larger Cc did not help (-3 deg at 120 pF).
+     - serious
+     - Rz is gone and the Miller capacitor (8 pF) is driven from the output through a source
+       follower at about 40 uA, so no current through Cc reaches the output directly and the zero
+       stays in the left half-plane at any bias. The least margin over 10 seeds is 80.1 deg at tt,
+       82.3 at ss and 59.5 at ff (pump bench of c36c903 by hand), and 79.1 deg over 30 seeds at tt.
+     - Pump bench ``ea2_phase_margin_deg`` (.ac loop gain over the nominal run and every seed at
+       icp 0, 16 and 31 and 0.2 and 0.5 V, row at least 45 deg) and ``unstable_seeds`` (row 0), at
+       every corner and both wire scales.
+   * - PM-2
+     - From enable, dump came within 1 mV of vctrl only after 2.32 us at tt, paced by EA1's slew,
+       while the model's lock time assumed a pump that was settled from the start.
+     - serious
+     - The pump bench measures the start from enable (both amplifiers within 1 mV of their settled
+       values), and the model bench measures the same start at its corner and gives the loop no
+       pump charge before it. With the follower the start takes 0.84 us at tt, but 2.52 us at ss
+       and 1.37 us at ff, where both amplifiers slew into Cc from their disabled states. A smaller
+       EA1 capacitor starts faster but cost EA2's loop up to 20 deg. Not met at ss and ff.
+     - Pump bench ``settle_us`` (row at most 1 us, in ``signoff/pending`` for ss and ff). Model
+       bench ``pump_settle_us`` and ``pump_settle_margin_us`` (loop closing against the pump's
+       start). Model test ``test_pump_held_off_until_settled``.
+   * - PM-3
+     - An oscillating seed went into ``mismatch_pct``. The ripple test only dropped it from the
+       fit of the pieces, and ``unsettled_points`` gated nothing.
+     - serious
+     - A seed is unstable when its EA2 margin is at or below zero at any point or when dump rides
+       more than 2 mV against vctrl or ea1_out before a point's pulses. ``mismatch_pct`` is taken
+       over the settled seeds only, and the bench fails when fewer than four settle or when the
+       run without mismatch is unstable.
+     - Pump bench rows ``pump_unstable_seeds`` and ``ea2_phase_margin``. ``tests/test_pump_bench.py``.
+   * - PM-4
+     - The 1.5 ns window after a pulse cut charge that the amplifiers still delivered. Without
+       mismatch at icp 31 and 0.5 V it read -1.49%, against -0.94% from 95 ns on, and both
+       currents read about 3.6% low. The same window fed ``icp_r1_v``.
+     - serious
+     - Every pulse's window is 95 ns, equal for the short and long pulse, so static current
+       cancels. The error that remains with the new amplifier (-1.32% at that point) is the pump's
+       own. It is no history in the amplifiers (400 ns and 1 us between pulses give -1.34%), and it
+       falls to -0.51% with a 1 pF dump capacitor, which follows how far dump moves while one
+       source steers to vctrl. That capacitor cost EA2's loop its margin at ff (7.5 deg), so it is
+       kept at 0.1 pF and the bench counts the error.
+     - Pump bench ``mismatch_nominal_pct`` and ``icp_r1_v``. ``tests/test_pump_bench.py`` (window
+       lengths).
+   * - PM-5
+     - In the threshold-mismatch code a blank line inside a named cell raised IndexError, and the
+       draw was appended after a ``$`` comment, where ngspice would read it as comment. It worked
+       only because signoff strips comments first.
+     - moderate
+     - A blank line is kept as it is, and the draw goes before an inline comment.
+     - ``tests/test_mismatch.py`` (both cases fail on the old code).
+   * - PM-6
+     - The quad bench tuned band and vtune on the run without mismatch and kept them for every
+       seed, while the bias carried mismatch. Seeds ran at 0.494 to 1.328 times the nominal tail
+       current at tt and none was within 2% of 6.4 GHz, so a seed at 2.2 GHz understated its
+       spacing error by 31%.
+     - serious
+     - Each seed is retuned to 6.4 GHz by short runs (vtune, then the band where 6.4 GHz lies
+       outside 0.2 to 0.5 V), and its measured run is repeated if it lands more than 1% off. A seed
+       that needs more than band 15 at 0.5 V or less than band 0 at 0.2 V is a range failure, which
+       fails the bench. Over 20 seeds every seed landed within 0.61% (quad bench of 3b8e6af).
+     - Quad bench ``retune_error_pct`` and ``range_failures`` beside its three rows, at every corner
+       and both wire scales. ``tests/test_quad_bench.py``.
+   * - PM-7
+     - The quad bench measured 0.9 ns after its start, but div2's input coupling settles with
+       1.0 ns at tt and 1.44 ns at ss. Started from the operating point at ss, the error read 3.91
+       deg from 2 ns and 0.59 deg from 4.5 ns.
+     - serious
+     - The window opens after three time constants of the coupling, read from div2's netlist at the
+       corner's passives (3.0, 4.3 and 1.9 ns at tt, ss and ff), and spans at least 8 output
+       cycles. At ss with doubled wire loads seed 1 read 1.767 deg from 2 ns, 1.764 from 4.32 ns
+       and 1.760 from 11 ns (decks of 3b8e6af rerun by hand).
+     - Quad bench rows at every corner and both wire scales (``settle_ns`` and
+       ``window_cycles_min`` printed).
+   * - PM-8
+     - No transistor bench counted div2 and divn. A kit inverter's full swing at 12 ps edges is not
+       the ring's swing.
+     - serious
+     - The divider bench runs the transistor ring with its loads as the pll places them, at band
+       15 and tap 15 (the fastest ring the band search can select) and at 4.8 GHz, at P = 6 to 9,
+       and counts ring cycles between fb edges over at least 8 fb periods. Every period counted
+       exactly 2P at tt, ss and ff, up to 9.03, 8.29 and 10.61 GHz (bench of 8e774c9 by hand).
+     - Divider bench row ``divider_count`` (0 count errors) at every corner.
+   * - PM-9
+     - CI of 3e7a8e6 took 6,493 s of its 7,200, with neither mismatch bench in it.
+     - moderate
+     - The whole run takes the first 10 seeds of the pump and quad benches at every corner and
+       both wire scales. The full sets (30 and 20 seeds) are ``make pump-sweep`` and
+       ``make quad-sweep``, whose results are in the README.
+     - The README's bench table, with each bench's time from the last full run.
