@@ -1,6 +1,6 @@
 * Pump error amplifier, complementary inputs, two stages
 
-.subckt cp_amp vdd vss inp inn out ib
+.subckt cp_amp vdd vss inp inn out ib en
 
 * bias
 Nbias ib ib vss vss nmos_lvt l=20n nfin=64 $ takes the 5 uA input, wide so its copies match
@@ -50,6 +50,15 @@ Nfol vdd out buf vss nmos_lvt l=20n nfin=48 $ follower, about 1.2 kOhm at 40 uA;
 Nsink buf ib vss vss nmos_lvt l=20n nfin=512 $ 8:1 of Nbias, 40 uA
 Cc stage1 buf {8p*cap_scale} $ EA2 keeps 59 deg at ff, icp 31 and 0.2 V; larger slows the start from enable, and 3 pF in EA1 alone cost EA2 20 deg
 
+* start-up preset
+* While disabled, stage1 is tied to out and buf to vss, so Nout sits as a diode and Cc holds about the
+* 0.13 to 0.23 V it carries in operation. From the rails instead, both amplifiers slewed 2.5 uA into Cc
+* and the pump took 2.5 us to settle at ss.
+Nen_n enb en vss vss nmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Nen_p enb en vdd vdd pmos_rvt l=20n nfin=1 $ static inverter, minimum size
+Npre_s1 stage1 enb out vss nmos_rvt l=20n nfin=2 $ rvt keeps its leakage off stage1 in operation
+Npre_buf buf enb vss vss nmos_rvt l=20n nfin=2 $ holds buf against Nfol with no bias
+
 * wire load
 Cwtailn tailn vss {0.15f*wire_scale}
 Cwtailp tailp vss {0.15f*wire_scale}
@@ -68,4 +77,5 @@ Cwnmirrorm nmirrorm vss {0.15f*wire_scale}
 Cwnouterm nouterm vss {0.15f*wire_scale}
 Cwstage1 stage1 vss {0.15f*wire_scale}
 Cwbuf buf vss {0.15f*wire_scale}
+Cwenb enb vss {0.15f*wire_scale}
 .ends cp_amp

@@ -10,8 +10,8 @@ Xpreset vdd vss enable preset_en tap0 tap1 tap2 tap3 vctrl vc1 vtune vpreset
 * Detector, pump and filter
 Xpfd vdd vss ref fb preset_en up upb dn dnb near pfd
 Xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp_ref vctrl dump ea1_out vbp_up cp
-Xea1 vdd vss vctrl dump ea1_out ib_amp1 cp_amp
-Xea2 vdd vss dump ea1_out vbp_up ib_amp2 cp_amp
+Xea1 vdd vss vctrl dump ea1_out ib_amp1 enable cp_amp
+Xea2 vdd vss dump ea1_out vbp_up ib_amp2 enable cp_amp
 Xlf vctrl vc1 vtune vss lf
 
 * Oscillator and dividers

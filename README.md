@@ -218,11 +218,13 @@ Two commands do all the set-up (a Python virtual environment under `build/`) and
 | `make loop` | The main job: the loop bench at tt, which calibrates through pll_ctrl and the model, runs the loop and prints lock error, spur and power |
 | `make test` | The tests: pytest on the measurement code and the model, then `signoff run signoff/bowriq.toml` whole |
 
-`make model`, `make ring` and `make pfd` run one bench at tt (`CORNER=ss` picks another corner),
-`make pump` and `make quad` run the mismatch benches, which are not in the whole run yet, from a copy of
-the configuration, `make crossings` runs each block's shortest bench at the crossings of the ranges
-(hours, outside CI, results in `doc/crossings.rst`), `make logic` runs the cocotb bench of pll_ctrl,
-`make lint` lints the RTL, and `make plots` copies the plots of the last full run into `doc/img/`.
+`make model`, `make ring`, `make pfd`, `make pump`, `make quad` and `make divider` run one bench at tt
+(`CORNER=ss` picks another corner). `make pump-sweep` and `make quad-sweep` run the pump and quad benches
+with their full seed sets (30 and 20 seeds, against the first 10 in the whole run) at every corner and
+both wire scales, outside CI. `make crossings` runs each block's shortest bench at the crossings of the
+ranges (hours, outside CI, results in `doc/crossings.rst`), `make logic` runs the cocotb bench of
+pll_ctrl, `make lint` lints the RTL, and `make plots` copies the plots of the last full run into
+`doc/img/`.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice,
 the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, yosys and Python 3. `signoff run` ends with
@@ -238,8 +240,9 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 | model | Measures the ring (every band at taps 0, 7 and 15, one sweep a tap, side by side), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter |
 | loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model |
 | logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures |
-| pump | bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, 30 threshold-mismatch seeds; not in the whole run yet (`make pump`) | pump mismatch, Icp times R1 |
-| quad | The ring at about 6.4 GHz, div2 with divn and the three dummies, four clkbuf into 20 fF, 20 threshold-mismatch seeds; not in the whole run yet (`make quad`) | quadrature error, duty |
+| pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 |
+| quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty |
+| divider | The transistor ring with its loads as the pll places them at band 15 and tap 15 and at 4.8 GHz, div2 and divn counting at P = 6 to 9 over at least 8 fb periods each | count errors |
 
 Mismatch is a random threshold shift (`delvtrand`) on every FinFET of the IP, with a sigma of 10 mV for a
 single fin and 10 mV over the square root of the fin count otherwise, drawn by ngspice from the bench's
@@ -296,7 +299,7 @@ yet, so no netlist takes it today.
 |---|---|
 | `spice/` | One subcircuit a file: bias, vpreset, pfd, cp, cp_amp, lf, ring_stage, ring_bank, div2, divn, divn_load, clkbuf, and the levels ring and pll |
 | `rtl/` | pll_ctrl in SystemVerilog: sequencer, feedback counter, lock detect, APB registers |
-| `benches/` | Command benches run by signoff at each corner: ring, pfd, model (and loop as its second form), logic; the mismatch benches pump and quad with their configuration entries; the crossings script |
+| `benches/` | Command benches run by signoff at each corner: ring, pfd, pump, quad, divider, model (and loop as its second form), and logic without corners; the crossings script |
 | `bowriq/` | The edge-by-edge loop model, the ring sweep, the pump measurement, the jitter estimate, threshold mismatch, measurement code (edges, phase error, spur, quadrature), the cocotb link and the ngspice runner |
 | `tests/` | pytest on the measurement code and the model; cocotb tests of pll_ctrl in `tests/logic/`; inputs the project writes are in `tests/cases/` |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
