@@ -138,39 +138,47 @@ The model's agreement (`agreement_pct`) is the largest difference between the mo
 the settling run's, from the reference step on, as a share of the settling run's largest phase error
 over the same cycles.
 
-### Pump bench, by hand (schematic, 30 mismatch seeds)
+### Pump bench (schematic, 10 mismatch seeds)
 
-Not in the whole run yet, for its cost. Run through `signoff sim` at each corner and both wire scales
-(bench of 63ca764, which `make pump` runs); the wire_scale 1 runs at tt and ff were made with
-`python3 benches/pump.py` in the environment that `signoff sim` had set. The pump misses its row (design
-notes, "Pump amplifier loop rings with mismatch").
+PUMP_WHOLE_RUN
 
-| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
-|---|---|---|---|---|---|---|
-| Mismatch, worst seed or mean plus 3 sigma, % (row: at most 2) | 25.89 | 2.99 | 31.75 | 26.20 | 3.57 | 27.17 |
-| Worst point | icp 31, 0.3 V | icp 0, 0.5 V | icp 31, 0.4 V | icp 31, 0.3 V | icp 0, 0.5 V | icp 31, 0.4 V |
-| Without mismatch, worst point, % | -0.56 | -1.09 | -0.97 | -0.67 | -1.57 | -1.06 |
-| Points where the amplifiers had not settled | 20 | 4 | 36 | 19 | 4 | 35 |
-| Icp times R1 at icp 16, V | 0.1549 | 0.1504 | 0.1620 | 0.1551 | 0.1509 | 0.1621 |
-| Run time, s (CPU s) | 605 (1,160) | 706 (1,344) | 1,082 (2,115) | 906 (1,735) | 714 (1,407) | 887 (1,743) |
-
-The pieces at the worst point, three sigma in %: sources 0.99, EA1 0.02 and EA2 0.13 at tt; 0.95, 0.24 and
-1.38 at ss; 0.60, 0.08 and 0.23 at ff. Icp times R1 moves -2.9% at ss and +4.6% at ff against tt.
-
-### Quad bench, by hand (schematic, 20 mismatch seeds)
-
-Not in the whole run yet, for its cost. Run through `signoff sim` at each corner, both wire scales at
-once (bench of 87dc292 at tt, 2619e30 at ss and 94c8e2a at ff, which differ in how the static codes are
-driven and in the retries at ff; `make quad` runs the last). Every row is met by hand. The bench holds
-vtune where the run without mismatch gives 6.4 GHz, and the bias's own mismatch moves the ring to 4.4 to
-7.7 GHz at tt, so most seeds are judged away from 3.2 GHz.
+The full set of 30 seeds ran through `make pump-sweep` on 30c6263 (2026-12-22), before the amplifiers'
+start-up preset, which is off in operation and so changes only `settle_us`. No seed was unstable at any
+corner. The mismatch row is missed everywhere.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
-| Quadrature error, worst seed, degrees (row: at most 3) | 1.144 | 1.55 | 0.955 | 1.392 | 1.9 | 1.118 |
-| Lowest duty, % (row: at least 48) | 49.74 | 48.98 | 49.83 | 49.82 | 48.83 | 49.94 |
-| Highest duty, % (row: at most 52) | 50.42 | 49.90 | 50.47 | 50.65 | 50.03 | 50.70 |
-| Run time, s (CPU s) | 812 (795) | 485 (475) | 960 (953) | 762 (745) | 459 (453) | 993 (986) |
+| Mismatch, % (row: at most 2) | 2.261 | 3.556 | 2.968 | 2.465 | 4.266 | 2.836 |
+| Worst point | icp 0, 0.2 V | icp 0, 0.5 V | icp 31, 0.5 V | icp 31, 0.5 V | icp 0, 0.5 V | icp 31, 0.5 V |
+| Without mismatch there, % | +0.748 | -1.383 | -1.823 | -1.628 | -1.860 | -1.827 |
+| 3 sigma of sources, EA1, EA2, % | 0.52, 0.28, 1.49 | 0.61, 0.55, 1.95 | 1.00, 0.09, 0.11 | 0.72, 0.13, 0.33 | 0.88, 0.64, 2.08 | 0.87, 0.09, 0.02 |
+| EA2 phase margin, least, deg (row: at least 45) | 79.1 | 80.2 | 58.8 | 78.7 | 80.2 | 58.5 |
+| Icp times R1 at icp 16, V | 0.1614 | 0.1556 | 0.1686 | 0.1617 | 0.1561 | 0.1688 |
+| Run time, s (CPU s) | 666 (776) | 638 (724) | 710 (860) | 676 (792) | 657 (757) | 721 (864) |
+
+The six ran side by side. What is left is mostly systematic: EA2's own input offset over the 30 kOhm
+sense resistor at icp 0, and the charge lost while dump moves during a pulse at icp 31 (design notes,
+"Charge that arrives after the pulse"; attempts under `doc/attempts`).
+
+### Quad bench (schematic, 10 mismatch seeds)
+
+QUAD_WHOLE_RUN
+
+The full set of 20 seeds ran through the sweep configuration that `make quad-sweep` writes, on 3b8e6af
+(2026-12-22), at every corner and both wire scales. Every seed was retuned to within 0.61% of 6.4 GHz,
+none was a range failure, and every row is met.
+
+| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
+|---|---|---|---|---|---|---|
+| Quadrature error, worst seed, deg (row: at most 3) | 1.124 | 1.518 | 0.902 | 1.317 | 1.790 | 1.044 |
+| Lowest duty, % (row: at least 48) | 49.72 | 48.95 | 49.86 | 49.80 | 48.84 | 49.99 |
+| Highest duty, % (row: at most 52) | 50.42 | 49.92 | 50.46 | 50.65 | 50.06 | 50.69 |
+| Worst distance from 6.4 GHz, % | 0.61 | 0.45 | 0.51 | 0.57 | 0.61 | 0.49 |
+| Run time, s (CPU s) | 803 (799) | 850 (846) | 1,178 (1,173) | 783 (779) | 837 (834) | 1,173 (1,168) |
+
+### Divider bench (schematic)
+
+DIVIDER_WHOLE_RUN
 
 ### Logic bench
 
