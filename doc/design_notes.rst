@@ -470,13 +470,17 @@ deg at tt, 82.3 at ss and 59.5 at ff (c36c903 by hand). The follower costs about
 amplifiers. A 3 pF capacitor in EA1 alone started the pump faster but cost EA2 20 deg at ff, and a
 60 kOhm sense resistor halved EA2's sense error but left 42.5 deg at ff, so neither was kept.
 
-**Pump start from enable.** Both amplifiers start with their outputs at the rails and slew 2.5 uA into
-the 8 pF capacitor, so the pump settles 0.84 us after enable at tt, 2.52 us at ss and 1.37 us at ff
-(pump bench of c36c903, ``settle_us``), against a project row of 1 us. The model bench runs the same
-start at its corner, and its loop takes no pump charge before it; the logic closes the loop only after
-the band search and three gain counts, about 2 us after reset, and the bench prints the margin as
-``pump_settle_margin_us``. Meeting the row needs a start-up preset of the amplifiers' internal nodes,
-which is not built.
+**Pump start from enable.** With the follower in place, both amplifiers started with their outputs at the
+rails and slewed 2.5 uA into the 8 pF capacitor, so the pump settled 0.84 us after enable at tt, 2.52 us
+at ss and 1.37 us at ff (pump bench of c36c903, ``settle_us``). At ss that came after the logic closes
+the loop (2.16 us), and the model bench, whose loop takes no pump charge before the pump has settled,
+gave a lock time of 3.04 us against 3 us. EA2 settled only after its output had slewed down to the UP
+sources' gate voltage, and meanwhile the DN source alone pulled dump to 0.07 V and wound EA1 up. While
+disabled, each amplifier now ties stage1 to its output and holds buf at vss, so Nout sits as a diode
+and the capacitor starts near the 0.13 to 0.23 V it carries in operation. The pump settles in 0.22 us
+at tt, 0.46 us at ss and 0.05 us at ff (pump bench of e4b9f9b), and the two switches are off in
+operation (rvt, gates at vss). Shorting the capacitor alone gave 1.51 us at ss, and holding buf at vss
+alone 1.90 us (development decks from the model bench's start run at ss).
 
 **Charge that arrives after the pulse.** The pump bench took each pulse's charge over 1.5 ns, while EA2
 still delivered part of it for tens of nanoseconds, so both currents read about 3.6% low and the

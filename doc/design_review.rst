@@ -362,10 +362,11 @@ bench and at the divider, which no transistor bench counted. Its findings carry 
      - serious
      - The pump bench measures the start from enable (both amplifiers within 1 mV of their settled
        values), and the model bench measures the same start at its corner and gives the loop no
-       pump charge before it. With the follower the start takes 0.84 us at tt, but 2.52 us at ss
-       and 1.37 us at ff, where both amplifiers slew into Cc from their disabled states. A smaller
-       EA1 capacitor starts faster but cost EA2's loop up to 20 deg. Not met at ss and ff.
-     - Pump bench ``settle_us`` (row at most 1 us, in ``signoff/pending`` for ss and ff). Model
+       pump charge before it. With the follower alone the start took 2.52 us at ss, after the loop
+       closes, and the model's lock time rose to 3.04 us. While disabled, each amplifier now ties
+       stage1 to its output and buf to vss, so its capacitor starts near its working voltage. The
+       start takes 0.22, 0.46 and 0.05 us at tt, ss and ff (pump bench of e4b9f9b by hand).
+     - Pump bench ``settle_us`` (row at most 1 us) at every corner and both wire scales. Model
        bench ``pump_settle_us`` and ``pump_settle_margin_us`` (loop closing against the pump's
        start). Model test ``test_pump_held_off_until_settled``.
    * - PM-3
