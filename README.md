@@ -142,23 +142,28 @@ over the same cycles.
 
 PUMP_WHOLE_RUN
 
-The full set of 30 seeds ran through `make pump-sweep` on 30c6263 (2026-12-22), before the amplifiers'
-start-up preset, which is off in operation and so changes only `settle_us`. No seed was unstable at any
-corner. The mismatch row is missed everywhere.
+The full set of 30 seeds ran through `make pump-sweep` on 5771336 (2026-12-22, the design of the
+whole run). The mismatch row is missed everywhere. At ss seed 15 counts as unstable at both wire scales:
+after the step from icp 31 to 16 at 0.5 V, dump moved 13.6 mV and decayed without ringing, and it was
+still moving by 2.2 mV in the 100 ns before the pulses, against the ripple test's 2 mV. Its loop crosses
+over at only 1.4 MHz there, with 78.9 deg, so this is a slow settle rather than an oscillation, but the
+bench counts it, and it stays open in `signoff/pending`.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
-| Mismatch, % (row: at most 2) | 2.261 | 3.556 | 2.968 | 2.465 | 4.266 | 2.836 |
+| Mismatch, % (row: at most 2) | 2.564 | 3.696 | 2.981 | 2.543 | 4.338 | 2.881 |
 | Worst point | icp 0, 0.2 V | icp 0, 0.5 V | icp 31, 0.5 V | icp 31, 0.5 V | icp 0, 0.5 V | icp 31, 0.5 V |
-| Without mismatch there, % | +0.748 | -1.383 | -1.823 | -1.628 | -1.860 | -1.827 |
-| 3 sigma of sources, EA1, EA2, % | 0.52, 0.28, 1.49 | 0.61, 0.55, 1.95 | 1.00, 0.09, 0.11 | 0.72, 0.13, 0.33 | 0.88, 0.64, 2.08 | 0.87, 0.09, 0.02 |
-| EA2 phase margin, least, deg (row: at least 45) | 79.1 | 80.2 | 58.8 | 78.7 | 80.2 | 58.5 |
+| Without mismatch there, % | +0.755 | -1.371 | -1.819 | -1.628 | -1.857 | -1.825 |
+| 3 sigma of sources, EA1, EA2, % | 0.55, 0.26, 1.73 | 0.69, 0.50, 2.16 | 1.01, 0.09, 0.33 | 0.77, 0.12, 0.44 | 0.91, 0.59, 2.20 | 0.91, 0.09, 0.32 |
+| Unstable seeds (row: 0) | 0 | 1 | 0 | 0 | 1 | 0 |
+| EA2 phase margin, least, deg (row: at least 45) | 77.3 | 78.9 | 58.4 | 76.9 | 78.8 | 58.1 |
+| Start from enable, us (row: at most 1) | 0.222 | 0.459 | 0.049 | 0.221 | 0.461 | 0.046 |
 | Icp times R1 at icp 16, V | 0.1614 | 0.1556 | 0.1686 | 0.1617 | 0.1561 | 0.1688 |
-| Run time, s (CPU s) | 666 (776) | 638 (724) | 710 (860) | 676 (792) | 657 (757) | 721 (864) |
+| Run time, s (CPU s) | 538 (706) | 523 (673) | 575 (782) | 543 (725) | 513 (691) | 582 (791) |
 
-The six ran side by side. What is left is mostly systematic: EA2's own input offset over the 30 kOhm
-sense resistor at icp 0, and the charge lost while dump moves during a pulse at icp 31 (design notes,
-"Charge that arrives after the pulse"; attempts under `doc/attempts`).
+The six ran side by side. What is left of the mismatch is mostly systematic: EA2's own input offset over
+the 30 kOhm sense resistor at icp 0, and the charge lost while dump moves during a pulse at icp 31 (design
+notes, "Charge that arrives after the pulse"; attempts under `doc/attempts`).
 
 ### Quad bench (schematic, 10 mismatch seeds)
 
