@@ -200,15 +200,16 @@ logic bench of 0bc8f1a by hand every case passed (`failures = 0`, 28 s, no corne
 ### Open rows
 
 Every row not met stands in `signoff/pending` with its reason, and every part of the specification not
-built yet (the logic's OpenROAD flow, the divider bench, the rest of the crossings, the four planted
-faults and the datasheet). Open now:
+built yet (the logic's OpenROAD flow, the rest of the crossings, the four planted faults and the
+datasheet). Open now:
 
-- jitter, 21.3 ps at ss against 4 ps (estimate), and 24.8 and 23.3 ps at tt and ff: the bias's noise on
+- jitter, 21.3 ps at ss against 4 ps (estimate), and about 24 ps at tt and ff: the bias's noise on
   vbn_ring (design notes, "Ring bias noise sets the jitter");
-- pump mismatch, 3.0 to 31.8% by hand: EA2's loop oscillates for some seeds at tt and ff (design notes,
-  "Pump amplifier loop rings with mismatch");
-- the pump and quad benches are written and were run by hand at every corner and both wire scales, but
-  are not in the whole run yet, which needs their short fixed-seed forms; the quad rows are met by hand;
+- pump mismatch, 2.3 to 3.5% over the whole run's 10 seeds against 2%: EA2's loop is stable for every
+  seed now, and what is left is EA2's sense error and a systematic error at the range's ends (design
+  notes, "EA2's zero crossed over with the bias" and "Charge that arrives after the pulse");
+- seed 15 of the 30-seed pump sweep at ss, which settles too slowly after a code step at 0.5 V for the
+  bench's ripple test;
 - the logic flow's slack and violations, whose bench is not written;
 - the plan's whole-loop budget (a preset within 3 mV, settling in about 80 cycles), which a count-based
   preset with 20 mV taps cannot reach (design notes, "Preset from three counts").
