@@ -52,8 +52,7 @@ yet, it names the row of ``signoff/pending`` that keeps it open.
      - serious
      - The pump's unit current is a fraction of vdd from the preset ladder, forced across a resistor
        of R1's kind, so Icp times R1 follows vdd alone. The trim has 5 bits (6.25% at code 0).
-     - Pump bench (``icp_r1_v`` at every corner; run by hand, not in the whole run yet, pending
-       ``pump_bench``). The model bench prints the trim code the logic chose at every corner
+     - Pump bench (``icp_r1_v`` at every corner and both wire scales, in the whole run). The model bench prints the trim code the logic chose at every corner
        (``icp_code_min``, ``icp_code_max``, a project row within 4 to 27).
    * - DR-5
      - Main sources mirrored from a replica need over 2,000 fins a device to hold 1.5% at 3 sigma,
@@ -61,15 +60,15 @@ yet, it names the row of ``signoff/pending`` that keeps it open.
      - serious
      - No replica. The second amplifier nulls the DC current that the first supplies to the dump node
        between pulses, which is the main sources' own UP-DN difference.
-     - Pump bench, 30 seeds at icp 0, 16 and 31, both wire scales (``mismatch_pct`` and its pieces;
-       run by hand, not in the whole run yet, pending ``pump_bench`` and ``pump_mismatch``).
+     - Pump bench, 10 seeds at icp 0, 16 and 31, both wire scales (``mismatch_pct`` and its pieces;
+       missed, pending ``pump_mismatch``), and 30 seeds in ``make pump-sweep``.
    * - DR-6
      - At ss the divider input of about 1.4 fF on I alone delays I by about 3.2 ps against Q, 3.7
        degrees at 3.2 GHz, before any mismatch.
      - serious
      - Q, IB and QB each carry ``divn_load``, a copy of the divider's input.
-     - Quad bench, 20 seeds, both wire scales (``phase_error_deg``, and ``nominal_phase_error_deg``
-       without mismatch; run by hand, not in the whole run yet, pending ``quad_bench``). The ring and
+     - Quad bench, 10 seeds in the whole run and 20 in ``make quad-sweep``, both wire scales
+       (``phase_error_deg``, and ``nominal_phase_error_deg`` without mismatch). The ring and
        loop benches load the four phases the same way.
    * - DR-7
      - Preset drove vctrl only, so C1 charged through R1 and R3 with a time constant of 170 to
@@ -113,7 +112,7 @@ yet, it names the row of ``signoff/pending`` that keeps it open.
      - serious
      - A transistor bench of div2 and divn at every corner checks the count for P = 6 to 9 up to the
        highest ring frequency the search can select.
-     - Pending ``divider_bench``.
+     - Divider bench row ``divider_count`` at every corner (PM-8).
 
 Review of the first closed loop
 -------------------------------
