@@ -19,11 +19,13 @@ the UP-DN difference that the first supplies between pulses.
 
 ## Results
 
-The figures below come from the full `signoff run signoff/bowriq.toml` of commit f4eae32
+The figures below come from the full `signoff run signoff/bowriq.toml` of commit ee5e570
 (2026-12-22), run through `.ci/run` on a clean clone on this machine's eight cores with nothing else
-running. It ended `SIGNOFF OPEN` after 2,934 s in all (49 minutes, pytest included), every miss listed in
-`signoff/pending`. A second such run of f0f3764, which changed only documents, gave the same figures
-in 2,589 s. "Schematic" means an ngspice simulation of the hand-written netlists (nothing analog
+running. It ended `SIGNOFF OPEN` after 4,254 s in all (71 minutes, pytest included; the sign-off's spec
+check 4,229 s), every miss listed in `signoff/pending`. The benches ran side by side with up to 15
+ngspice processes on the eight cores, so each bench's wall time is longer than it takes alone; the
+loop bench took 1,990 to 2,922 s a corner, and the divider bench at ff (1,418 s) started last and
+ended the run. "Schematic" means an ngspice simulation of the hand-written netlists (nothing analog
 is drawn on this kit); "model" means the edge-by-edge Python model fed by blocks measured on the
 schematic at that corner; "wire2x" means every wire load doubled (`wire_scale` 2), which stands in for
 layout. Run times are wall-clock seconds of each bench, with the benches sharing the machine.
@@ -41,8 +43,8 @@ rows, so the gain, Kvco and power are given at wire_scale 1.
 | Local over tap-to-tap gain, 0.25 to 0.45 V | 0.998 to 1.036 | 0.959 to 1.068 | 0.997 to 1.029 | not run | not run | not run |
 | Kvco near 6.4 GHz, GHz/V | 4.903 | 2.794 | 6.163 | not run | not run | not run |
 | Ring power near 6.4 GHz, mW | 2.507 | 2.641 | 2.964 | not run | not run | not run |
-| Settling left after the first segment, % (check: at most 0.1) | 0.0023 | 0.0132 | 0.0126 | 0.0099 | 0.0122 | 0.0008 |
-| Run time, s | 678 | 534 | 804 | 346 | 259 | 422 |
+| Settling left after the first segment, % (check: at most 0.1) | 0.0023 | 0.0132 | 0.0126 | 0.0099 | 0.0121 | 0.0008 |
+| Run time, s | 539 | 438 | 643 | 303 | 219 | 364 |
 
 ### PFD bench (schematic)
 
@@ -50,7 +52,7 @@ rows, so the gain, Kvco and power are given at wire_scale 1.
 |---|---|---|---|
 | Reset pulse (UP and DN overlap at zero error), ps (rows: 30 to 50) | 37.82 | 37.43 | 39.74 |
 | Wrong near decisions, -300 to +300 ps | 0 | 0 | 0 |
-| Run time, s | 131 | 127 | 121 |
+| Run time, s | 149 | 114 | 134 |
 
 ### Model bench (model, from blocks measured on the schematic)
 
@@ -67,21 +69,22 @@ Reference edges are taken as noiseless, and the dividers, PFD, buffers and suppl
 |---|---|---|---|
 | Pump trim code (rows: 4 to 27) | 13 to 13 | 25 to 27 | 7 to 8 |
 | Lock voltage, V (rows: 0.2 to 0.5) | 0.326 to 0.353 | 0.288 to 0.328 | 0.301 to 0.370 |
-| Bandwidth, MHz (rows: 7 to 14) | 9.17 to 9.44 | 9.59 to 10.26 | 9.24 to 9.40 |
-| Peaking, dB (row: at most 2) | 1.199 | 0.950 | 1.591 |
-| Lock time, us (row: at most 3) | 2.531 | 2.634 | 2.429 |
-| Largest phase error from the lock flag to the end of the run, ps (row: at most 10) | 3.967 | 9.057 | 1.779 |
-| Pump at N = 16's code: UP and DN, uA | 20.00, 20.08 | 25.85, 25.93 | 19.78, 19.84 |
-| Divider latency, ps | 176.0 | 162.8 | 111.4 |
-| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 24.76 | 21.33, not met | 23.27 |
-| of which the ring's bias line (vbn_ring), ps | 24.66 (99.1%) | 21.24 (99.1%) | 23.15 (99.0%) |
-| of which the ring's tail and output nodes, ps | 1.89, 0.91 | 1.61, 0.90 | 1.99, 0.89 |
+| Bandwidth, MHz (rows: 7 to 14) | 9.07 to 9.34 | 9.54 to 10.21 | 9.18 to 9.33 |
+| Peaking, dB (row: at most 2) | 1.206 | 0.953 | 1.599 |
+| Lock time, us (row: at most 3) | 2.529 | 2.644 | 2.431 |
+| Largest phase error from the lock flag to the end of the run, ps (row: at most 10) | 4.302 | 9.263 | 1.936 |
+| Pump start from enable, us; margin to loop closing, us | 0.222; 1.937 | 0.459; 1.700 | 0.049; 2.110 |
+| Pump at N = 16's code: UP and DN, uA | 19.80, 19.91 | 25.70, 25.82 | 19.61, 19.72 |
+| Divider latency, ps | 175.9 | 162.8 | 111.4 |
+| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 24.85 | 21.37 | 23.39 |
+| of which the ring's bias line (vbn_ring), ps | 24.74 (99.1%) | 21.28 (99.1%) | 23.27 (99.0%) |
+| of which the ring's tail and output nodes, ps | 1.90, 0.92 | 1.61, 0.90 | 1.99, 0.90 |
 | of which pump, R1 and R3, ps | 0.97 | 0.86 | 0.96 |
-| Run time, s (of which the jitter estimate) | 583 (179) | 456 (134) | 724 (173) |
+| Run time, s (of which the jitter estimate) | 661 (178) | 488 (139) | 808 (207) |
 
-The count at tap 7 adds 144 cycles to calibration, so lock time is 0.2 to 0.3 us later than
-before (2.24 to 2.38 us in the full run of 9ddd496 and by hand at 19304f8). Lock time is taken from
-the phase error, the first cycle from which it stays under 10 ps; the lock flag rises at 2.64 to 2.66 us.
+Lock time is taken from the phase error, the first cycle from which it stays under 10 ps. The pump's
+start from enable is measured at each corner, and the model's loop takes no pump charge before it; the
+logic closes the loop 1.7 to 2.1 us after the pump has settled, so the start does not move the lock time.
 
 `doc/img/phase_noise_ss.png` shows the phase noise by source at ss from the full run.
 
@@ -105,27 +108,27 @@ With doubled wire loads only the transistor run is made.
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
 | Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 5 | 7, 7, 8 | 11, 13, 7 | 12, 26, 6 | 7, 8, 8 |
-| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.93 | 0.292; 3.25 | 0.370; 6.32 | 0.335; 4.89 | 0.302; 3.24 | 0.374; 6.24 |
+| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.93 | 0.292; 3.25 | 0.369; 6.32 | 0.335; 4.89 | 0.302; 3.24 | 0.374; 6.24 |
 | Preset tap against the fit's lock voltage, mV | -7.10 | -7.11 | 8.53 | 4.64 | 1.64 | 3.55 |
-| Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1) | 0.072, 0.073, 0.073 | 0.891, 0.912, 0.911 | 0.029, 0.030, 0.029 | not run | not run | not run |
-| Pump reference shift through the preset, % (row: at most 0.5) | 0.016 | 0.015 | 0.016 | not run | not run | not run |
-| Settling: cycles predicted by the model, cycles run | 150, 170 | 186, 206 | 99, 130 | not run | not run | not run |
-| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.57 | 6.50 | 6.94 | not run | not run | not run |
-| Model against the settling run, % (row: at most 20) | 12.87 | 9.39 | 13.90 | not run | not run | not run |
-| Transistor run: filter start shift from the first fb run, mV | 0.152 | -0.752 | 0.864 | -0.264 | -0.965 | 0.822 |
-| Transistor run: model's static phase error, ps | 1.965 | 1.806 | 1.573 | 2.164 | 1.762 | 1.997 |
+| Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1) | 0.071, 0.073, 0.073 | 0.891, 0.912, 0.911 | 0.030, 0.030, 0.030 | not run | not run | not run |
+| Pump reference shift through the preset, % (row: at most 0.5) | 0.015 | 0.015 | 0.015 | not run | not run | not run |
+| Settling: cycles predicted by the model, cycles run | 153, 173 | 190, 210 | 98, 130 | not run | not run | not run |
+| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.25 | 6.33 | 6.67 | not run | not run | not run |
+| Model against the settling run, % (row: at most 20) | 14.07 | 10.32 | 13.88 | not run | not run | not run |
+| Transistor run: filter start shift from the first fb run, mV | 0.159 | -0.740 | 0.822 | -0.221 | -0.956 | 0.913 |
+| Transistor run: model's static phase error, ps | 2.303 | 2.156 | 1.742 | 2.615 | 2.187 | 2.274 |
 | Transistor run: ring against the fit, % (row: within 0.2) | -0.011 | 0.036 | -0.092 | 0.017 | 0.046 | -0.099 |
-| Transistor run: phase error before the step, ps (row: at most 10) | 1.88 | 1.73 | 1.54 | 2.11 | 1.74 | 2.24 |
+| Transistor run: phase error before the step, ps (row: at most 10) | 2.27 | 2.09 | 1.73 | 2.56 | 2.17 | 2.24 |
 | Transistor run: ring cycles between feedback edges (rows: 16) | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 |
 | Transistor run: correction of a 25 ps step right (row: 1) | 1 | 1 | 1 | 1 | 1 | 1 |
-| Reference spur, dBc (row: at most -35) | -93.03 | -88.92 | -93.66 | -87.26 | -83.77 | -85.62 |
-| Supply power over the same window, mW (row: at most 20, at tt) | 2.942 | 2.834 | 3.472 | 2.990 | 2.879 | 3.520 |
-| Cost of the whole transistor deck, ms a time step | 36.1 | 39.5 | 30.7 | 29.3 | 30.8 | 30.5 |
-| Run time, s | 2,316 | 2,242 | 2,566 | 2,061 | 1,738 | 2,371 |
+| Reference spur, dBc (row: at most -35) | -91.61 | -88.26 | -90.74 | -87.25 | -83.29 | -87.55 |
+| Supply power over the same window, mW (row: at most 20, at tt) | 2.997 | 2.894 | 3.529 | 3.046 | 2.940 | 3.578 |
+| Cost of the whole transistor deck, ms a time step | 43.2 | 42.9 | 38.2 | 42.1 | 36.5 | 37.2 |
+| Run time, s | 2,799 | 2,668 | 2,922 | 2,419 | 1,990 | 2,808 |
 
 The preset tap is the one nearest where a quadratic through the logic's counts at taps 0, 7 and 15
-meets the target. At ss it moved from tap 6 (12 mV from the lock voltage) to tap 5, and the settling
-run from 226 to 206 cycles. The preset rows at ss keep 9% of their 1 mV, since tap 5 is a 10-tap step
+meets the target. At ss it chose tap 5, 7.1 mV from the lock voltage, and the settling run took 210
+cycles. The preset rows at ss keep 9% of their 1 mV, since tap 5 is a 10-tap step
 back from the far end of the ladder.
 
 The rows of the loop bench are judged at wire_scale 1, except the spur's wire2x row. Spur and power are
@@ -140,7 +143,18 @@ over the same cycles.
 
 ### Pump bench (schematic, 10 mismatch seeds)
 
-PUMP_WHOLE_RUN
+The whole run takes seeds 1 to 10 at every corner and both wire scales.
+
+| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
+|---|---|---|---|---|---|---|
+| Mismatch, % (row: at most 2) | 2.331 | 3.129 | 2.925 | 2.370 | 3.471 | 2.849 |
+| Without mismatch at the worst point, % | 0.755 | -1.371 | -1.819 | 0.737 | -1.857 | -1.825 |
+| 3 sigma of sources, EA1, EA2, % | 0.49, 0.04, 1.53 | 0.64, 0.69, 1.42 | 0.89, 0.42, 0.33 | 0.60, 0.08, 1.69 | 0.62, 0.76, 1.22 | 0.82, 0.43, 0.28 |
+| Unstable seeds (row: 0) | 0 | 0 | 0 | 0 | 0 | 0 |
+| EA2 phase margin, least, deg (row: at least 45) | 80.2 | 81.8 | 60.4 | 79.9 | 81.8 | 60.1 |
+| Start from enable, us (row: at most 1) | 0.222 | 0.459 | 0.049 | 0.221 | 0.461 | 0.046 |
+| Icp times R1 at icp 16, V | 0.1614 | 0.1556 | 0.1686 | 0.1617 | 0.1561 | 0.1688 |
+| Run time, s (CPU s) | 171 (263) | 168 (254) | 233 (312) | 211 (287) | 201 (275) | 210 (304) |
 
 The full set of 30 seeds ran through `make pump-sweep` on 5771336 (2026-12-22, the design of the
 whole run). The mismatch row is missed everywhere. At ss seed 15 counts as unstable at both wire scales:
@@ -167,7 +181,16 @@ notes, "Charge that arrives after the pulse"; attempts under `doc/attempts`).
 
 ### Quad bench (schematic, 10 mismatch seeds)
 
-QUAD_WHOLE_RUN
+The whole run takes seeds 1 to 10 at every corner and both wire scales, each retuned to 6.4 GHz.
+
+| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
+|---|---|---|---|---|---|---|
+| Quadrature error, worst seed, deg (row: at most 3) | 1.087 | 1.397 | 0.902 | 1.317 | 1.764 | 1.044 |
+| Lowest duty, % (row: at least 48) | 49.721 | 49.017 | 49.859 | 49.811 | 48.873 | 49.993 |
+| Highest duty, % (row: at most 52) | 50.298 | 49.665 | 50.425 | 50.455 | 49.697 | 50.611 |
+| Worst distance from 6.4 GHz, % | 0.389 | 0.332 | 0.507 | 0.392 | 0.307 | 0.488 |
+| Range failures | 0 | 0 | 0 | 0 | 0 | 0 |
+| Run time, s (CPU s) | 376 (406) | 401 (428) | 694 (681) | 396 (400) | 400 (407) | 775 (680) |
 
 The full set of 20 seeds ran through the sweep configuration that `make quad-sweep` writes, on 3b8e6af
 (2026-12-22), at every corner and both wire scales. Every seed was retuned to within 0.61% of 6.4 GHz,
@@ -183,7 +206,16 @@ none was a range failure, and every row is met.
 
 ### Divider bench (schematic)
 
-DIVIDER_WHOLE_RUN
+The transistor ring with its loads as the pll places them drives div2 and divn at band 15 and tap 15 and
+at 4.8 GHz, for P = 6, 7, 8 and 9, at wire_scale 1.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Count errors, P = 6 to 9 (row: 0) | 0 | 0 | 0 |
+| Fastest ring counted (band 15, tap 15), GHz | 9.0316 | 8.2867 | 10.6139 |
+| Low point, GHz | 4.7984 | 4.7889 | 4.8009 |
+| Fewest fb periods counted in a run | 9 | 9 | 9 |
+| Run time, s (CPU s) | 1,132 (1,311) | 933 (1,226) | 1,418 (2,279) |
 
 ### Logic bench
 
@@ -219,7 +251,7 @@ moving past its rows with the passives crossed at tt and ss, and the PFD's reset
 passives at 1.2; these are listed in `signoff/pending` under corner_crossings. They were run before the
 preset ladder's tap tree (4ef9d6e).
 
-Plots, all from the full run of f4eae32: `doc/img/ring_tuning.png` (the 16 tuning curves at tt),
+Plots, from the full run of f4eae32 (before this run's pump amplifier): `doc/img/ring_tuning.png` (the 16 tuning curves at tt),
 `doc/img/lock_transient.png` (phase error per reference cycle and vtune in the settling run at tt) and
 `doc/img/phase_noise_ss.png` (the jitter estimate by source at ss).
 
@@ -247,16 +279,16 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Benches
 
-| Bench | What it runs | Rows |
-|---|---|---|
-| ring | The ring loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points), the points of that scale's rows | ring range, overlap, tap reach, gain ratio |
-| pfd | The PFD through kit inverters at nine phase errors, both signs | reset pulse, near decisions |
-| model | Measures the ring (every band at taps 0, 7 and 15, one sweep a tap, side by side), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter |
-| loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model |
-| logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures |
-| pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 |
-| quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty |
-| divider | The transistor ring with its loads as the pll places them at band 15 and tap 15 and at 4.8 GHz, div2 and divn counting at P = 6 to 9 over at least 8 fb periods each | count errors |
+| Bench | What it runs | Rows | Time in the whole run of ee5e570, s |
+|---|---|---|---|
+| ring | The ring loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points), the points of that scale's rows | ring range, overlap, tap reach, gain ratio | 219 to 643 |
+| pfd | The PFD through kit inverters at nine phase errors, both signs | reset pulse, near decisions | 114 to 149 |
+| model | Measures the ring (every band at taps 0, 7 and 15, one sweep a tap, side by side), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter | 488 to 808 |
+| loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model | 1,990 to 2,922 |
+| logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures | 34 |
+| pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 | 168 to 233 |
+| quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty | 376 to 775 |
+| divider | The transistor ring with its loads as the pll places them at band 15 and tap 15 and at 4.8 GHz, div2 and divn counting at P = 6 to 9 over at least 8 fb periods each | count errors | 933 to 1,418 |
 
 Mismatch is a random threshold shift (`delvtrand`) on every FinFET of the IP, with a sigma of 10 mV for a
 single fin and 10 mV over the square root of the fin count otherwise, drawn by ngspice from the bench's
