@@ -33,7 +33,7 @@ EA1_CELL = "cp_amp_ea1"
 # The edges' switching charge depends on the seed (switch against dummy), so every run pulses both
 # widths and the current is the charge difference over the width difference.
 WIDTHS = (60e-12, 180e-12)
-EDGE = 10e-12
+EDGE = pump.EDGE
 LEAD = 0.25e-9
 SAMPLE = 5e-9
 
@@ -111,17 +111,6 @@ def schedule(order=None, level_settle=LEVEL_SETTLE, code_settle=CODE_SETTLE, gap
 
 # Deck
 
-def driven(node, changes, vdd):
-    """A pin that takes the given levels (0 or 1) at the given times, from a PWL source through a kit
-    inverter. The first change is the level at time zero."""
-    (_, first), *rest = changes
-    corners = [(0.0, vdd * (1 - first))]
-    for at, level in rest:
-        corners += [(at - EDGE / 2, corners[-1][1]), (at + EDGE / 2, vdd * (1 - level))]
-    pwl = " ".join(f"{at:.9e} {volts:.4g}" for at, volts in corners)
-    return f"V{node} {node}_n 0 PWL({pwl})\nX{node}_drive 0 drive {node}_n {node} INVx2_ASAP7_75t_R\n"
-
-
 def code_changes(plan, bit):
     changes = [(0.0, (plan[0]["code"] >> bit) & 1)]
     for before, entry in zip(plan, plan[1:]):
@@ -157,11 +146,7 @@ def rename_cell(line, name):
 
 def placement():
     """The bias, pump and both amplifiers as the pll places them, with the routed wire on their nets."""
-    ports, cards = pump.top_level()
-    kept, wires, _ = pump.instances(ports, cards)
-    kept = [line for line in kept if pump.cell(line) != "pfd"]
-    nets = {net for line in kept for net in pump.nodes(line)}
-    wires = [line for line in wires if line.split()[1] in nets]
+    kept, wires = pump.pump_blocks()
     kept = [rename_cell(line, EA1_CELL) if line.split()[0].lower() == "xea1" else line for line in kept]
     if not any(pump.cell(line) == EA1_CELL for line in kept):
         raise SimulationError("the pll places no Xea1")
@@ -194,10 +179,10 @@ def circuit(where, plan, netlist_path, seed):
     text += "\n* Control voltage held by the bench\n" + level_source(plan)
     text += "\n* Pump switches through kit inverters\n"
     for kind in ("up", "dn"):
-        text += driven(kind, pulse_changes(plan, kind, False), vdd)
-        text += driven(kind + "b", pulse_changes(plan, kind, True), vdd)
+        text += pump.pin_driver(kind, pulse_changes(plan, kind, False), vdd)
+        text += pump.pin_driver(kind + "b", pulse_changes(plan, kind, True), vdd)
     text += "\n* Trim code through kit inverters\n"
-    text += "".join(driven(f"icp{bit}", code_changes(plan, bit), vdd) for bit in range(5))
+    text += "".join(pump.pin_driver(f"icp{bit}", code_changes(plan, bit), vdd) for bit in range(5))
     text += "Xtie_enable 0 vdd enable TIEHIx1_ASAP7_75t_R\n"
     kept, wires = placement()
     text += "\n* Blocks as the pll places them\n" + "\n".join(kept) + "\n" + "\n".join(wires) + "\n"
@@ -223,8 +208,8 @@ def static_circuit(where, netlist_path, seed, code, level, broken):
     text += f"\n* Control voltage held by the bench\nVvctrl vctrl 0 {level:.6g}\n"
     text += "\n* Switches and trim code through kit inverters\n"
     for pin, high in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
-        text += driven(pin, [(0.0, high)], vdd)
-    text += "".join(driven(f"icp{bit}", [(0.0, (code >> bit) & 1)], vdd) for bit in range(5))
+        text += pump.pin_driver(pin, [(0.0, high)], vdd)
+    text += "".join(pump.pin_driver(f"icp{bit}", [(0.0, (code >> bit) & 1)], vdd) for bit in range(5))
     text += "Xtie_enable 0 vdd enable TIEHIx1_ASAP7_75t_R\n"
     kept, wires = placement()
     if broken:

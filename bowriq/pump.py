@@ -297,13 +297,19 @@ def pin_driver(node, changes, vdd):
     return f"V{node} {node}_n 0 PWL({pwl})\nX{node}_drive 0 drive {node}_n {node} INVx2_ASAP7_75t_R\n"
 
 
-def startup_deck(where, level=START_LEVEL, code=START_CODE):
-    vdd = where["vdd"]
+def pump_blocks():
+    """The bias, pump and both amplifiers as the pll places them, with the routed wire on their nets."""
     ports, cards = top_level()
     kept, wires, _ = instances(ports, cards)
     kept = [line for line in kept if cell(line) != "pfd"]
     nets = {net for line in kept for net in nodes(line)}
     wires = [line for line in wires if line.split()[1] in nets]
+    return kept, wires
+
+
+def startup_deck(where, level=START_LEVEL, code=START_CODE):
+    vdd = where["vdd"]
+    kept, wires = pump_blocks()
 
     text = "* BOWRIQ pump amplifiers from enable\n" + ngspice.includes(where)
     text += "\n* Supplies, the IP's own and the drivers'\nVdd vdd 0 {vdd}\nVss vss 0 0\nVdrive drive 0 {vdd}\n"

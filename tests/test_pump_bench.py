@@ -74,7 +74,7 @@ def test_code_bits_change_between_points():
 
 
 def test_inverter_source_is_the_complement_of_the_pin():
-    text = bench.driven("up", [(0.0, 0), (1e-9, 1)], 0.7)
+    text = bench.pump.pin_driver("up", [(0.0, 0), (1e-9, 1)], 0.7)
     assert text.startswith("Vup up_n 0 PWL(0.000000000e+00 0.7 9.950000000e-10 0.7 1.005000000e-09 0)")
     assert "INVx2_ASAP7_75t_R" in text
 
