@@ -81,14 +81,7 @@ HALVED = threading.Event()
 
 def placement():
     """The clock blocks as the pll places them, with the routed wire load of every net they touch."""
-    ports, cards = pump.top_level()
-    blocks = [line for line in cards if line[0] in "xX" and line.split()[-1] in PLACED]
-    found = {cell: sum(line.split()[-1] == cell for line in blocks) for cell in PLACED}
-    if found != PLACED:
-        raise SimulationError(f"the pll places {found}, not {PLACED}")
-    nets = {net for line in blocks for net in line.split()[1:-1]}
-    wires = [line for line in cards if line[0] in "cC" and line.split()[1] in nets]
-    return ports, blocks, wires, nets
+    return pump.placed_blocks(PLACED)
 
 
 def filter_output(path=ROOT / "spice" / "lf.sp"):

@@ -297,6 +297,19 @@ def pin_driver(node, changes, vdd):
     return f"V{node} {node}_n 0 PWL({pwl})\nX{node}_drive 0 drive {node}_n {node} INVx2_ASAP7_75t_R\n"
 
 
+def placed_blocks(expected):
+    """The pll's instances of the cells in expected (cell: count), checked against those counts, with the
+    routed wire load of every net they touch. Returns ports, instance cards, wire cards and nets."""
+    ports, cards = top_level()
+    blocks = [line for line in cards if line[0] in "xX" and line.split()[-1] in expected]
+    found = {name: sum(line.split()[-1] == name for line in blocks) for name in expected}
+    if found != expected:
+        raise SimulationError(f"the pll places {found}, not {expected}")
+    nets = {net for line in blocks for net in line.split()[1:-1]}
+    wires = [line for line in cards if line[0] in "cC" and line.split()[1] in nets]
+    return ports, blocks, wires, nets
+
+
 def pump_blocks():
     """The bias, pump and both amplifiers as the pll places them, with the routed wire on their nets."""
     ports, cards = top_level()
