@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bowriq import measure, ngspice, pump, ring  # noqa: E402
+from bowriq import measure, model, ngspice, pump, ring  # noqa: E402
 from bowriq.ngspice import SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,10 +49,6 @@ TUNE_TOLERANCE = 0.01
 # The header's chgtol of 1e-17 lets every fF node set the step. The quad bench measured 2.5 times the
 # cost at 1e-17 for no change in its figures, and a count depends on edges alone.
 OPTIONS = ".options method=trap rshunt=1e9 chgtol=1e-14\n"
-
-
-def tap_volts(tap, vdd):
-    return (2 + 3 * tap / 15) / 7 * vdd
 
 
 # Counting
@@ -104,7 +100,7 @@ def time_step(frequency):
 
 def low_band(rough, vdd, target=LOW_TARGET):
     """The band whose rough frequency at the mid tap is nearest the target, as the band search would choose it."""
-    mid = tap_volts(MID_TAP, vdd)
+    mid = model.tap_volts(MID_TAP, vdd)
     return min(range(BANDS), key=lambda band: abs(rough(band, mid) - target))
 
 
@@ -241,7 +237,7 @@ def tune(where, estimate):
         return estimate(band, level) / ring.SAFETY
 
     band = low_band(rough, vdd)
-    ends = [(tap_volts(tap, vdd), rough(band, tap_volts(tap, vdd))) for tap in (0, TOP_TAP)]
+    ends = [(model.tap_volts(tap, vdd), rough(band, model.tap_volts(tap, vdd))) for tap in (0, TOP_TAP)]
     slope = (ends[1][1] - ends[0][1]) / (ends[1][0] - ends[0][0])
     guess = float(np.clip(crossing(ends, LOW_TARGET), ends[0][0], ends[1][0]))
     probes = ("v(ck)",)
@@ -258,7 +254,7 @@ def tune(where, estimate):
     if cycles < ring.MIN_CYCLES:
         raise SimulationError(f"tune: {cycles} ring cycles at {guess:.4f} V")
     vtune = guess + (LOW_TARGET - frequency) / slope
-    if not tap_volts(0, vdd) <= vtune <= tap_volts(TOP_TAP, vdd):
+    if not model.tap_volts(0, vdd) <= vtune <= model.tap_volts(TOP_TAP, vdd):
         raise SimulationError(f"tune: band {band} reaches 4.8 GHz at {vtune:.4f} V, outside the taps")
     return band, vtune, (guess, frequency, slope)
 
@@ -267,8 +263,8 @@ def main():
     began = time.monotonic()
     where = ngspice.corner()
     vdd = where["vdd"]
-    top = tap_volts(TOP_TAP, vdd)
-    estimate = ring.estimator(where, tap_volts(0, vdd), top)
+    top = model.tap_volts(TOP_TAP, vdd)
+    estimate = ring.estimator(where, model.tap_volts(0, vdd), top)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:

@@ -64,10 +64,6 @@ CLOCK_BLOCKS = ("ring", "div2", "divn", "divn_load", "clkbuf")
 PHASES = ("i", "q", "ib", "qb")
 
 
-def tap_volts(tap, vdd):
-    return (2 + 3 * tap / 15) / 7 * vdd
-
-
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
@@ -255,7 +251,7 @@ def ring_table(where):
     Each tap is a sweep of its own through the bands, the three side by side. In one sweep the ring waited
     out a 0.15 V vtune step twice in every band, and the table took 168 ns of ring time at tt (full run of
     e1bf026); three sweeps of the bands alone take 146 ns in all and 50 ns each."""
-    volts = [round(tap_volts(tap, where["vdd"]), 5) for tap in TABLE_TAPS]
+    volts = [round(model.tap_volts(tap, where["vdd"]), 5) for tap in TABLE_TAPS]
     estimate = ring.estimator(where, volts[0], volts[-1])
     found = together(*((ring.sweep, where, ring.gray_order({band: [level] for band in range(BANDS)}), (), estimate,
                         f"table_tap{tap}") for tap, level in zip(TABLE_TAPS, volts)))
@@ -270,7 +266,7 @@ def search_table(where):
     run's ratio between the taps. The loop bench runs the logic at N = 16 only, so the whole table that the
     model bench needs for N = 12 to 18 is not simulated here: one sweep of 16 points and one of 2 against
     three of 16."""
-    volts = [round(tap_volts(tap, where["vdd"]), 5) for tap in TABLE_TAPS]
+    volts = [round(model.tap_volts(tap, where["vdd"]), 5) for tap in TABLE_TAPS]
     estimate = ring.estimator(where, volts[0], volts[-1])
     mid = volts[1]
     found = ring.sweep(where, ring.gray_order({band: [mid] for band in range(BANDS)}), estimate=estimate,
@@ -294,8 +290,8 @@ def divider_latency(where, band, tap):
     """The first fb edge after release, less 2P ring cycles, with the ring at a preset tap and the detector in reset."""
     vdd = where["vdd"]
     start = operating_point(where, {"band": band, "icp": 16, "centre": 0.0, "coefficients": [0, 0, F_REF * RATIO]},
-                            tap, True, tap_volts(tap, vdd), "latency_op")
-    volts = tap_volts(tap, vdd)
+                            tap, True, model.tap_volts(tap, vdd), "latency_op")
+    volts = model.tap_volts(tap, vdd)
     start |= {f"xpll.{node}": volts for node in ("vctrl", "vc1", "vtune")}
     release = 2e-9
     stop = release + 1.6 * T_REF
@@ -539,17 +535,17 @@ def preset_run(where, cal):
     text += ties({node: level for node, level in static.items() if node not in changed}) + "\n"
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
-    text += held_start(where, cal, tap_volts(cal["tap"], vdd), "preset_op", tap=far)
+    text += held_start(where, cal, model.tap_volts(cal["tap"], vdd), "preset_op", tap=far)
     text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
     text += ".control\nrun\nwrdata preset.txt v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1) v(xpll.icp_ref)\n.endc\n.end\n"
     ngspice.run(text, where["folder"], "preset")
     data = ngspice.read_table(where["folder"] / "preset.txt", 4)
     ngspice.check_end(data, stop, "preset")
-    target = tap_volts(cal["tap"], vdd)
+    target = model.tap_volts(cal["tap"], vdd)
     found = {f"preset_error_{node}_mv": (data[-1, column] - target) * 1e3
              for node, column in (("vtune", 1), ("vctrl", 3), ("vc1", 5))}
     at_far = data[data[:, 0] < step][-1]
-    found["preset_far_error_mv"] = (at_far[5] - tap_volts(far, vdd)) * 1e3
+    found["preset_far_error_mv"] = (at_far[5] - model.tap_volts(far, vdd)) * 1e3
     icp_ref = data[:, 7]
     before = icp_ref[data[:, 0] < rise][-1]
     found["preset_icp_ref_shift_pct"] = 100 * np.max(np.abs(icp_ref[data[:, 0] >= rise] / before - 1))
@@ -558,7 +554,7 @@ def preset_run(where, cal):
 
 def predicted_settling(chosen, cal):
     """Cycles the model needs from release to hold 10 ps, with the preset tap and the step of the settling run."""
-    start = tap_volts(cal["tap"], chosen.vdd)
+    start = model.tap_volts(cal["tap"], chosen.vdd)
     cycles = 600
     found = model.run_closed(chosen, cal["band"], cal["icp"], NDIV, start, start, start, cycles,
                              shifts={STEP_CYCLE: -PHASE_STEP})
@@ -579,7 +575,7 @@ def settling_run(where, cal, cycles):
     edges = first + T_REF * np.arange(count) - PHASE_STEP * (np.arange(count) >= STEP_CYCLE)
     hold = first - T_REF - 0.2e-9
     stop = edges[-1] + T_REF / 2
-    text = settling_deck(where, cal, edges, first - 0.2e-9, hold, first, start=tap_volts(cal["tap"], vdd))
+    text = settling_deck(where, cal, edges, first - 0.2e-9, hold, first, start=model.tap_volts(cal["tap"], vdd))
     control = ".control\nrun\nwrdata settle.txt v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1)\n.endc\n.end\n"
     # At -40 C the 20 ps limit has stopped with "timestep too small" just after release in every run so far
     # (full runs of ce1803b and 9ddd496, and the loop benches at ff by hand), which cost the failed run's
@@ -794,7 +790,7 @@ def print_loop(where, result):
     print(f"fit_tap = {cal['tap']}")
     print(f"fit_kvco_ghz_per_v = {cal['kvco'] / 1e9:.4f}")
     print(f"fit_vtune_lock_v = {cal['v_lock']:.4f}")
-    print(f"preset_offset_mv = {(tap_volts(cal['tap'], where['vdd']) - cal['v_lock']) * 1e3:.2f}")
+    print(f"preset_offset_mv = {(model.tap_volts(cal['tap'], where['vdd']) - cal['v_lock']) * 1e3:.2f}")
     print(f"fit_residual_pct = {cal['residual'] * 100:.4f}")
     if result["settled"] is None:
         print("settling run: not run at wire_scale 2, where no row asks for it; the transistor run starts "

@@ -304,6 +304,11 @@ class Filter:
         return at_vctrl / (1 + s * self.r3 * self.c3)
 
 
+def tap_volts(tap, vdd):
+    """The preset ladder's tap voltage: 2/7 to 5/7 of vdd over 16 taps."""
+    return (2 + 3 * tap / 15) / 7 * vdd
+
+
 @dataclass(frozen=True)
 class Parameters:
     """Everything the model takes from the block benches at one corner."""
@@ -332,7 +337,7 @@ class Parameters:
         return 1 / self.f_ref
 
     def tap_volts(self, tap):
-        return (2 + 3 * _code("preset tap", tap, TAPS) / 15) / 7 * self.vdd
+        return tap_volts(_code("preset tap", tap, TAPS), self.vdd)
 
     def to_dict(self):
         bands = {str(band): {"vtune": list(vtune), "frequency": list(frequency)}

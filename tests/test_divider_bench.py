@@ -110,5 +110,5 @@ def test_inputs_code_the_ratio_and_band():
 
 
 def test_tap_volts():
-    assert divider.tap_volts(0, 0.7) == pytest.approx(0.2)
-    assert divider.tap_volts(15, 0.7) == pytest.approx(0.5)
+    assert divider.model.tap_volts(0, 0.7) == pytest.approx(0.2)
+    assert divider.model.tap_volts(15, 0.7) == pytest.approx(0.5)
