@@ -10,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from bowriq.ngspice import cpu_seconds  # noqa: E402
+
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "pll_ctrl"
 
@@ -128,6 +130,7 @@ def main():
 
     print(f"failures = {failures}")
     print(f"bench_seconds = {time.monotonic() - began:.1f}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -853,6 +853,7 @@ def main():
         if looped["settled"] is not None:
             plot(where["folder"] / "lock_transient.png", looped["settled"])
     print(f"bench_seconds = {time.monotonic() - started:.0f}")
+    print(f"cpu_seconds = {ngspice.cpu_seconds():.0f}")
 
 
 def plot(path, settled):

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bowriq.measure import edge_times  # noqa: E402
-from bowriq.ngspice import SimulationError, check_end, corner, includes, read_table, run  # noqa: E402
+from bowriq.ngspice import SimulationError, check_end, corner, cpu_seconds, includes, read_table, run  # noqa: E402
 
 PERIOD = 2.5e-9
 CYCLES = 5
@@ -166,6 +166,7 @@ def main():
     print(f"rst_hold_wrong = {hold_wrong}")
     print(f"near_after_rst = {near_after}")
     print(f"bench_seconds = {monotonic() - began:.0f}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

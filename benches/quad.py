@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 import threading
 import time
@@ -619,7 +618,7 @@ def main():
     print(f"settle_ns = {1e9 * settle:.3f}")
     print("\n".join(lines))
     print(f"bench_seconds = {time.monotonic() - began:.0f}")
-    print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    print(f"cpu_seconds = {ngspice.cpu_seconds():.0f}")
     if failed:
         raise SimulationError(f"seeds {', '.join(map(str, failed))} cannot reach 6.4 GHz (range failures), "
                               f"so the quadrature and duty rows are not judged")

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bowriq import ring  # noqa: E402
-from bowriq.ngspice import SimulationError, corner  # noqa: E402
+from bowriq.ngspice import SimulationError, corner, cpu_seconds  # noqa: E402
 
 BANDS = 16
 GRID = (0.2, 0.25, 0.35, 0.45, 0.5)
@@ -147,6 +147,7 @@ def main():
             table.write(f"{point.band} {point.vtune:.4f} {point.frequency / 1e9:.5f} {point.cycles} "
                         f"{point.power * 1e3:.4f} {point.ratio:.4f}\n")
     out["bench_seconds"] = time.monotonic() - began
+    out["cpu_seconds"] = cpu_seconds()
 
     for name, value in out.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")

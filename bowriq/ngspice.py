@@ -34,6 +34,12 @@ def corner():
         raise SimulationError(f"{missing.args[0]} is not set: run the bench through signoff") from None
 
 
+def cpu_seconds():
+    """Processor time of this bench and every process it has waited for, ngspice and Icarus included."""
+    used = os.times()
+    return used.user + used.system + used.children_user + used.children_system
+
+
 def includes(where):
     return f'.include "{where["header"]}"\n.include "{where["netlist"]}"\n'
 
