@@ -32,6 +32,10 @@ PHASES = ("i", "q", "ib", "qb")
 # clock inputs (100 kohm and 10 fF, 1.44 ns at ss) have settled for three time constants by then.
 EDGE = 10e-12
 RELEASE = 3e-9
+# Between ratios div_hold is high for this many ring cycles and ndiv changes halfway through. hold gates
+# divn's first flop only, so the five-flop chain needs five input cycles (ten ring cycles) to flush.
+HOLD_CYCLES = 32
+HOLD_GRACE = 2
 MAX_STEP = 3e-12
 POINTS_A_CYCLE = 40
 # windows are sized for a ring this much slower than its estimate
@@ -85,11 +89,22 @@ def count_errors(start, counts, ratio):
     return sum(count != 2 * ratio for count in counts) + (start < 2 * ratio)
 
 
-def stop_time(frequency, ratio, periods=PERIODS):
-    """End of a run that holds `periods` + 1 whole fb periods after the start even with the ring at SLOW of
-    the given frequency."""
+def segment_time(frequency, ratio, periods=PERIODS):
+    """Time from a release to the next hold that holds `periods` + 1 whole fb periods after the start even
+    with the ring at SLOW of the given frequency."""
     cycles = 2 * ratio + START_SLACK + 2 * ratio * (periods + 1)
-    return RELEASE + cycles / (SLOW * frequency)
+    return cycles / (SLOW * frequency)
+
+
+def segments(frequency, ratios=RATIOS, periods=PERIODS):
+    """(ratio, release, end) of each ratio in one run. div_hold rises at each end but the last, ndiv takes the
+    next ratio halfway through the hold, and the next release follows HOLD_CYCLES ring cycles later."""
+    plan, release = [], RELEASE
+    for ratio in ratios:
+        end = release + segment_time(frequency, ratio, periods)
+        plan.append((ratio, float(f"{release:.6e}"), float(f"{end:.6e}")))
+        release = end + HOLD_CYCLES / (SLOW * frequency)
+    return plan
 
 
 def time_step(frequency):
@@ -119,22 +134,20 @@ def placement():
     return pump.placed_blocks(PLACED)
 
 
-def inputs(band, ratio):
-    """Level of every pll input that the placed blocks use, div_hold and vtune aside."""
-    ndiv = ratio - 6
+def inputs(band):
+    """Level of every pll input that the placed blocks use, div_hold, ndiv and vtune aside."""
     levels = {f"band{bit}": band >> bit & 1 for bit in range(4)}
-    levels |= {f"ndiv{bit}": ndiv >> bit & 1 for bit in range(2)}
     # the pfd is held in reset, as during a preset, so its fb input loads the divider and nothing else moves
     levels |= {"enable": 1, "preset_en": 1, "ref": 0}
     return levels
 
 
-def circuit(where, band, ratio, vtune):
-    """Supplies, codes, vtune, the placed blocks and their loads, with no analysis. vtune is a level or
-    PWL text, held through the filter's output stage."""
+def circuit(where, band, vtune):
+    """Supplies, static codes, vtune, the placed blocks and their loads, with no analysis. vtune is a level
+    or PWL text, held through the filter's output stage."""
     ports, blocks, wires, nets = placement()
-    levels = inputs(band, ratio)
-    known = set(levels) | OUTPUTS | {"vdd", "vss", "vtune", "div_hold"}
+    levels = inputs(band)
+    known = set(levels) | OUTPUTS | {"vdd", "vss", "vtune", "div_hold", "ndiv0", "ndiv1"}
     unknown = sorted(net for net in nets & set(ports) if net not in known)
     if unknown:
         raise SimulationError(f"no source for the pll inputs {', '.join(unknown)}")
@@ -155,10 +168,33 @@ def circuit(where, band, ratio, vtune):
     return text
 
 
-def hold(release, vdd):
-    """div_hold high until the release, through a kit inverter as pll_ctrl's output would drive it."""
-    return (f"\n* div_hold\nVdiv_hold div_hold_n 0 PWL(0 0 {release - EDGE / 2:.6e} 0 {release + EDGE / 2:.6e} {vdd})\n"
-            "Xdiv_hold_drive 0 drive div_hold_n div_hold INVx2_ASAP7_75t_R\n")
+def steps(first, changes):
+    """Source value that starts at first and takes each (time, level) of changes in a ramp of EDGE centred
+    on its time."""
+    if not changes:
+        return f"{first}"
+    points = [f"0 {first}"]
+    for moment, level in changes:
+        points += [f"{moment - EDGE / 2:.6e} {points[-1].split()[1]}", f"{moment + EDGE / 2:.6e} {level}"]
+    return f"PWL({' '.join(points)})"
+
+
+def controls(plan, vdd):
+    """div_hold through a kit inverter as pll_ctrl's output would drive it, high outside the segments of
+    the plan, and ndiv set to each segment's ratio from halfway through the hold before it."""
+    changes = [(plan[0][1], vdd)]
+    for (_, _, end), (_, release, _) in zip(plan, plan[1:]):
+        changes += [(end, 0), (release, vdd)]
+    text = f"\n* div_hold\nVdiv_hold div_hold_n 0 {steps(0, changes)}\n"
+    text += "Xdiv_hold_drive 0 drive div_hold_n div_hold INVx2_ASAP7_75t_R\n"
+
+    text += "\n* ndiv\n"
+    for bit in range(2):
+        levels = [vdd if (ratio - 6) >> bit & 1 else 0 for ratio, _, _ in plan]
+        changes = [((plan[k - 1][2] + plan[k][1]) / 2, levels[k]) for k in range(1, len(plan))
+                   if levels[k] != levels[k - 1]]
+        text += f"Vndiv{bit} ndiv{bit} 0 {steps(levels[0], changes)}\n"
+    return text
 
 
 def analysis(step, stop, name, probes):
@@ -194,38 +230,65 @@ def ring_edges(clock, ck, begin):
     return measure.edge_times(clock, ck, level, +1)
 
 
-def count_run(where, point, band, vtune, guess, ratio):
-    """One release of divn at P = ratio with the ring held at band and vtune; its counts and ring frequency."""
+def judge(ck_edges, fb_edges, releases, holds, plan):
+    """Counts of each segment of the plan from its own release, with the fb edges seen while divn was held.
+
+    releases and holds are the measured falls and rises of div_hold. A segment is counted up to the next
+    rise of div_hold, or to the last ring edge. An fb edge already on its way when div_hold rises can still
+    cross within HOLD_GRACE ring cycles, so edges there are neither counted nor taken as errors; every later
+    fb edge before the next release is one seen while held.
+    """
+    ck_edges = np.asarray(ck_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if len(releases) != len(plan) or len(holds) != len(plan) - 1:
+        raise ValueError(f"div_hold fell {len(releases)} and rose {len(holds)} times for {len(plan)} segments")
+    ends = [*holds, ck_edges[-1]]
+    found = []
+    for k, (ratio, _, _) in enumerate(plan):
+        if k:
+            later = ck_edges[ck_edges > ends[k - 1]]
+            if len(later) <= HOLD_GRACE:
+                raise ValueError(f"the ring record ends {len(later)} cycles after div_hold rose")
+            held_from = later[HOLD_GRACE - 1]
+        else:
+            held_from = -np.inf
+        early = int(np.count_nonzero((fb_edges > held_from) & (fb_edges < releases[k])))
+        inside = fb_edges[(fb_edges > releases[k]) & (fb_edges < ends[k])]
+        ring_part = ck_edges[ck_edges < ends[k]]
+        start, counts = cycle_counts(ring_part, inside, releases[k], ratio)
+        cycles = ring_part[(ring_part >= inside[0]) & (ring_part <= inside[len(counts)])]
+        frequency = (len(cycles) - 1) / (cycles[-1] - cycles[0])
+        found.append({"ratio": ratio, "frequency": frequency, "start": start, "counts": counts,
+                      "held_edges": early, "errors": count_errors(start, counts, ratio) + early})
+    return found
+
+
+def count_run(where, point, band, vtune, guess):
+    """divn released at each P in turn with the ring held at band and vtune; counts and ring frequency of
+    every P."""
     vdd = where["vdd"]
-    name = f"{point}_p{ratio}"
-    stop = stop_time(guess, ratio)
+    plan = segments(guess)
+    stop = plan[-1][2]
     probes = ("v(ck)", "v(fb)", "v(div_hold)")
 
     def deck(step):
-        text = f"* BOWRIQ divider bench, {point} point, P = {ratio}\n" + ngspice.includes(where)
-        text += circuit(where, band, ratio, f"{vtune:.6f}") + hold(RELEASE, vdd)
-        return text + analysis(step, stop, name, probes)
+        text = f"* BOWRIQ divider bench, {point} point, P = {', '.join(str(ratio) for ratio in RATIOS)}\n"
+        text += ngspice.includes(where) + circuit(where, band, f"{vtune:.6f}") + controls(plan, vdd)
+        return text + analysis(step, stop, point, probes)
 
     began = time.monotonic()
-    clock, (ck, fb, held) = simulate(where["folder"] / name, deck, time_step(guess), stop, name, probes)
+    clock, (ck, fb, held) = simulate(where["folder"] / point, deck, time_step(guess), stop, point, probes)
     seconds = time.monotonic() - began
 
-    released = measure.edge_times(clock, held, vdd / 2, -1)
-    if len(released) != 1:
-        raise SimulationError(f"{name}: div_hold fell {len(released)} times")
+    releases = measure.edge_times(clock, held, vdd / 2, -1)
+    holds = measure.edge_times(clock, held, vdd / 2, +1)
     fb_edges = measure.edge_times(clock, fb, vdd / 2, +1)
-    early = int(np.count_nonzero(fb_edges < released[0]))
-    ck_edges = ring_edges(clock, ck, released[0])
+    ck_edges = ring_edges(clock, ck, releases[0] if len(releases) else RELEASE)
     try:
-        start, counts = cycle_counts(ck_edges, fb_edges, released[0], ratio)
+        found = judge(ck_edges, fb_edges, releases, holds, plan)
     except ValueError as failure:
-        raise SimulationError(f"{name}: {failure}") from None
-    first, last = fb_edges[fb_edges > released[0]][[0, len(counts)]]
-    inside = ck_edges[(ck_edges >= first) & (ck_edges <= last)]
-    frequency = (len(inside) - 1) / (inside[-1] - inside[0])
-    return {"point": point, "ratio": ratio, "band": band, "vtune": vtune, "frequency": frequency, "start": start,
-            "counts": counts, "held_edges": early, "errors": count_errors(start, counts, ratio) + early,
-            "seconds": seconds}
+        raise SimulationError(f"{point}: {failure}") from None
+    return [result | {"point": point, "band": band, "vtune": vtune, "seconds": seconds} for result in found]
 
 
 def tune(where, estimate):
@@ -245,10 +308,12 @@ def tune(where, estimate):
 
     def deck(step):
         text = "* BOWRIQ divider bench, vtune for 4.8 GHz\n" + ngspice.includes(where)
-        text += circuit(where, band, RATIOS[0], f"{guess:.6f}") + hold(2 * TUNE_STOP, vdd)
+        text += circuit(where, band, f"{guess:.6f}") + controls([(RATIOS[0], 2 * TUNE_STOP, 3 * TUNE_STOP)], vdd)
         return text + analysis(step, TUNE_STOP, name, probes)
 
+    began = time.monotonic()
     clock, (ck,) = simulate(where["folder"] / name, deck, time_step(LOW_TARGET), TUNE_STOP, name, probes)
+    seconds = time.monotonic() - began
     begin = TUNE_STOP - TUNE_WINDOW
     cycles, frequency, _ = ring.rate(ring_edges(clock, ck, begin), begin, TUNE_STOP)
     if cycles < ring.MIN_CYCLES:
@@ -256,7 +321,7 @@ def tune(where, estimate):
     vtune = guess + (LOW_TARGET - frequency) / slope
     if not model.tap_volts(0, vdd) <= vtune <= model.tap_volts(TOP_TAP, vdd):
         raise SimulationError(f"tune: band {band} reaches 4.8 GHz at {vtune:.4f} V, outside the taps")
-    return band, vtune, (guess, frequency, slope)
+    return band, vtune, (guess, frequency, slope, seconds)
 
 
 def main():
@@ -265,34 +330,38 @@ def main():
     vdd = where["vdd"]
     top = model.tap_volts(TOP_TAP, vdd)
     estimate = ring.estimator(where, model.tap_volts(0, vdd), top)
+    rough_seconds = time.monotonic() - began
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
             tuned = pool.submit(tune, where, estimate)
-            runs = [pool.submit(count_run, where, "top", TOP_BAND, top, estimate(TOP_BAND, top) / ring.SAFETY, ratio)
-                    for ratio in RATIOS]
+            fast = pool.submit(count_run, where, "top", TOP_BAND, top, estimate(TOP_BAND, top) / ring.SAFETY)
             band, vtune, tuned_run = tuned.result()
-            runs += [pool.submit(count_run, where, "low", band, vtune, LOW_TARGET, ratio) for ratio in RATIOS]
-            results = [run.result() for run in runs]
+            results = count_run(where, "low", band, vtune, LOW_TARGET)
+            results = fast.result() + results
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
 
     print(f"form: schematic at {where['name']}, wire_scale {where['wire_scale']:g}; ring on the bias with vtune "
           "held through R3 and C3, div2, divn on I, three divn_load, four clkbuf into 20 fF and the pfd on fb, "
-          f"as the pll places them; divn released {RELEASE * 1e9:g} ns after the ring's start")
+          f"as the pll places them; one run a point, divn released at P = {', '.join(str(ratio) for ratio in RATIOS)} "
+          f"in turn, first {RELEASE * 1e9:g} ns after the ring's start, then after {HOLD_CYCLES} ring cycles held "
+          "with ndiv changed halfway")
     print(f"top point: band {TOP_BAND} at tap {TOP_TAP} ({top:.4f} V)")
-    guess, frequency, slope = tuned_run
+    guess, frequency, slope, tune_seconds = tuned_run
     print(f"tune run: band {band} at {guess:.4f} V holds {frequency / 1e9:.4f} GHz; the rough run's slope is "
           f"{slope / 1e9:.3f} GHz/V")
     print(f"low point: band {band} at {vtune:.4f} V")
-    print("point  P  band  vtune V  ring GHz  start  counts  errors  seconds")
+    print("point  P  band  vtune V  ring GHz  start  counts  errors")
     for result in results:
         counts = " ".join(str(count) for count in result["counts"])
         held = f" (+{result['held_edges']} fb edges while held)" if result["held_edges"] else ""
         print(f"{result['point']:>5}  {result['ratio']}  {result['band']:4d}  {result['vtune']:.4f}  "
-              f"{result['frequency'] / 1e9:8.4f}  {result['start']:5d}  {counts}  {result['errors']}{held}  "
-              f"{result['seconds']:.0f}")
+              f"{result['frequency'] / 1e9:8.4f}  {result['start']:5d}  {counts}  {result['errors']}{held}")
+    print(f"run seconds: rough {rough_seconds:.0f}, tune {tune_seconds:.0f}, "
+          + ", ".join(f"{point} {next(r['seconds'] for r in results if r['point'] == point):.0f}"
+                      for point in ("top", "low")))
 
     low = [result for result in results if result["point"] == "low"]
     off = [result for result in low if abs(result["frequency"] / LOW_TARGET - 1) > TUNE_TOLERANCE]

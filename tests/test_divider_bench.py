@@ -75,13 +75,126 @@ def test_ring_record_shorter_than_fb_fails():
         divider.cycle_counts(ck[ck < fb[-1] - PERIOD / 2], fb, RELEASE, 6)
 
 
-def test_stop_time_holds_enough_periods_for_a_slow_ring():
+def test_segments_hold_enough_periods_for_a_slow_ring():
     frequency = 10e9
-    for ratio in divider.RATIOS:
-        stop = divider.stop_time(frequency, ratio)
-        slow = divider.SLOW * frequency
-        whole = ((stop - divider.RELEASE) * slow - 2 * ratio - divider.START_SLACK) / (2 * ratio)
-        assert whole >= divider.PERIODS + 1 - 1e-9
+    plan = divider.segments(frequency)
+    assert [ratio for ratio, _, _ in plan] == list(divider.RATIOS)
+    assert plan[0][1] == pytest.approx(divider.RELEASE)
+    slow = divider.SLOW * frequency
+    for ratio, release, end in plan:
+        whole = ((end - release) * slow - 2 * ratio - divider.START_SLACK) / (2 * ratio)
+        assert whole >= divider.PERIODS + 1 - 1e-5
+    for (_, _, end), (_, release, _) in zip(plan, plan[1:]):
+        assert (release - end) * slow == pytest.approx(divider.HOLD_CYCLES, rel=1e-5)
+
+
+def levels_at(card, moment):
+    """Value of a V card's DC level or PWL at a time."""
+    value = card.split(None, 3)[3]
+    if not value.startswith("PWL("):
+        return float(value)
+    numbers = [float(word) for word in value[4:-1].split()]
+    return float(np.interp(moment, numbers[0::2], numbers[1::2]))
+
+
+def test_controls_hold_between_segments_and_set_ndiv_while_held():
+    plan = divider.segments(8e9)
+    text = divider.controls(plan, 0.7)
+    cards = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    for k, (ratio, release, end) in enumerate(plan):
+        middle = (release + end) / 2
+        # the kit inverter turns div_hold_n high into div_hold low
+        assert levels_at(cards["Vdiv_hold"], middle) == pytest.approx(0.7)
+        assert levels_at(cards["Vdiv_hold"], release - divider.EDGE) == 0
+        code = round(levels_at(cards["Vndiv0"], release) / 0.7) + 2 * round(levels_at(cards["Vndiv1"], release) / 0.7)
+        assert code == ratio - 6
+        if k:
+            assert levels_at(cards["Vdiv_hold"], end + divider.EDGE) == 0 or k == len(plan) - 1
+    for (_, _, end), (_, release, _) in zip(plan, plan[1:]):
+        assert levels_at(cards["Vdiv_hold"], (end + release) / 2) == 0
+
+
+def test_one_segment_has_static_ndiv():
+    text = divider.controls([(8, 16e-9, 24e-9)], 0.7)
+    assert "Vndiv0 ndiv0 0 0\n" in text and "Vndiv1 ndiv1 0 0.7\n" in text
+
+
+def segmented(ratios, lengths=None, periods=9, hold=40, extra=None):
+    """Ring edges, fb edges, releases and holds of one run of ratios in turn, each released on a ring edge
+    plus a little and divided cleanly unless lengths gives a segment's periods."""
+    ck = PERIOD * np.arange(3000)
+    fb, releases, holds, plan = [], [], [], []
+    index = 30
+    for k, ratio in enumerate(ratios):
+        release = ck[index] + 10e-12
+        releases.append(release)
+        index += 2 * ratio + 1
+        fb.append(ck[index] + 5e-12)
+        for length in (lengths or {}).get(k, [2 * ratio] * periods):
+            index += length
+            fb.append(ck[index] + 5e-12)
+        end = ck[index + ratio] + 20e-12
+        plan.append((ratio, release, end))
+        if k < len(ratios) - 1:
+            holds.append(end)
+            index += ratio + hold
+    fb += extra or []
+    ck = ck[ck < plan[-1][2]]
+    return ck, np.sort(fb), np.array(releases), np.array(holds), plan
+
+
+def test_judge_counts_each_segment_from_its_release():
+    ck, fb, releases, holds, plan = segmented(divider.RATIOS)
+    found = divider.judge(ck, fb, releases, holds, plan)
+    assert [result["ratio"] for result in found] == list(divider.RATIOS)
+    for result in found:
+        assert result["counts"] == [2 * result["ratio"]] * 9
+        assert result["start"] == 2 * result["ratio"] + 1
+        assert result["errors"] == 0 and result["held_edges"] == 0
+        assert result["frequency"] == pytest.approx(1 / PERIOD)
+
+
+def test_judge_counts_a_wrong_period_in_its_own_segment():
+    ck, fb, releases, holds, plan = segmented(divider.RATIOS, lengths={2: [16] * 4 + [17] + [16] * 4})
+    found = divider.judge(ck, fb, releases, holds, plan)
+    assert [result["errors"] for result in found] == [0, 0, 1, 0]
+
+
+def test_judge_takes_fb_edges_while_held_as_errors():
+    ck, fb, releases, holds, plan = segmented(divider.RATIOS)
+    late = holds[1] + 10 * PERIOD
+    found = divider.judge(ck, np.sort(np.append(fb, late)), releases, holds, plan)
+    assert [result["held_edges"] for result in found] == [0, 0, 1, 0]
+    assert sum(result["errors"] for result in found) == 1
+
+
+def test_judge_lets_an_edge_in_flight_at_the_hold_pass():
+    ck, fb, releases, holds, plan = segmented(divider.RATIOS)
+    in_flight = holds[0] + 0.5 * PERIOD
+    found = divider.judge(ck, np.sort(np.append(fb, in_flight)), releases, holds, plan)
+    assert sum(result["errors"] for result in found) == 0
+
+
+def test_judge_fails_a_segment_that_never_starts():
+    ck, fb, releases, holds, plan = segmented(divider.RATIOS)
+    fb = fb[(fb < releases[3])]
+    with pytest.raises(ValueError, match="did not start"):
+        divider.judge(ck, fb, releases, holds, plan)
+
+
+def test_judge_fails_a_short_segment():
+    ck, fb, releases, holds, plan = segmented(divider.RATIOS, lengths={1: [14] * 7})
+    with pytest.raises(ValueError, match="at least 8"):
+        divider.judge(ck, fb, releases, holds, plan)
+
+
+def test_judge_fails_a_run_that_ends_early():
+    ck, fb, releases, holds, plan = segmented(divider.RATIOS)
+    cut = releases[3] + 40 * PERIOD
+    with pytest.raises(ValueError):
+        divider.judge(ck[ck < cut], fb[fb < cut], releases, holds, plan)
+    with pytest.raises(ValueError, match="div_hold fell 3"):
+        divider.judge(ck[ck < cut], fb[fb < cut], releases[:3], holds, plan)
 
 
 def test_time_step():
@@ -102,10 +215,10 @@ def test_crossing():
         divider.crossing([(0.3, 5.0e9), (0.4, 4.6e9)], 4.8e9)
 
 
-def test_inputs_code_the_ratio_and_band():
-    levels = divider.inputs(5, 8)
+def test_inputs_code_the_band():
+    levels = divider.inputs(5)
     assert [levels[f"band{bit}"] for bit in range(4)] == [1, 0, 1, 0]
-    assert (levels["ndiv0"], levels["ndiv1"]) == (0, 1)
+    assert "ndiv0" not in levels and "div_hold" not in levels
     assert levels["preset_en"] == 1 and levels["enable"] == 1 and levels["ref"] == 0
 
 
