@@ -34,7 +34,9 @@ EDGE = 10e-12
 RELEASE = 3e-9
 # Between ratios div_hold is high for this many ring cycles and ndiv changes halfway through. hold gates
 # divn's first flop only, so the five-flop chain needs five input cycles (ten ring cycles) to flush.
-HOLD_CYCLES = 32
+HOLD_CYCLES = 16
+# ring cycles after the last counted fb edge, so that the edge falls inside its segment
+END_CYCLES = 4
 HOLD_GRACE = 2
 MAX_STEP = 3e-12
 POINTS_A_CYCLE = 40
@@ -46,13 +48,14 @@ START_SLACK = 2
 
 # 4.8 GHz point. The ring comes within 0.05% of its settled frequency by 5 ns at tt, and the counts are
 # taken from about that time on, so the tune run measures over the same span.
-TUNE_STOP = 8e-9
-TUNE_WINDOW = 3e-9
+TUNE_STOP = 6e-9
+TUNE_WINDOW = 2e-9
 TUNE_TOLERANCE = 0.01
 
 # The header's chgtol of 1e-17 lets every fF node set the step. The quad bench measured 2.5 times the
-# cost at 1e-17 for no change in its figures, and a count depends on edges alone.
-OPTIONS = ".options method=trap rshunt=1e9 chgtol=1e-14\n"
+# cost at 1e-17 for no change in its figures, and a count depends on edges alone. KLU gave the same time
+# points as the sparse solver for 7% less time.
+OPTIONS = ".options method=trap rshunt=1e9 chgtol=1e-14 klu\n"
 
 
 # Counting
@@ -90,9 +93,9 @@ def count_errors(start, counts, ratio):
 
 
 def segment_time(frequency, ratio, periods=PERIODS):
-    """Time from a release to the next hold that holds `periods` + 1 whole fb periods after the start even
-    with the ring at SLOW of the given frequency."""
-    cycles = 2 * ratio + START_SLACK + 2 * ratio * (periods + 1)
+    """Time from a release to the next hold that holds `periods` whole fb periods after the start even with
+    the ring at SLOW of the given frequency."""
+    cycles = 2 * ratio + START_SLACK + 2 * ratio * periods + END_CYCLES
     return cycles / (SLOW * frequency)
 
 

@@ -83,7 +83,7 @@ def test_segments_hold_enough_periods_for_a_slow_ring():
     slow = divider.SLOW * frequency
     for ratio, release, end in plan:
         whole = ((end - release) * slow - 2 * ratio - divider.START_SLACK) / (2 * ratio)
-        assert whole >= divider.PERIODS + 1 - 1e-5
+        assert divider.PERIODS < whole < divider.PERIODS + 1
     for (_, _, end), (_, release, _) in zip(plan, plan[1:]):
         assert (release - end) * slow == pytest.approx(divider.HOLD_CYCLES, rel=1e-5)
 
