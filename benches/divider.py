@@ -40,6 +40,12 @@ END_CYCLES = 4
 HOLD_GRACE = 2
 MAX_STEP = 3e-12
 POINTS_A_CYCLE = 40
+# With chgtol at 1e-14 the step sits at its limit on every fF node, and Newton fails on the ring's start
+# or its edges once the limit is too long ("timestep too small" on vtune or the bias's enb within the
+# first nanosecond). At 25 C 3 ps runs and 4.2 ps stops; at -40 C 2 ps runs and 2.4 ps already stops,
+# so cold corners start at 2 ps instead of failing and running again at half the step.
+COLD_STEP = 2e-12
+COLD = 0
 # windows are sized for a ring this much slower than its estimate
 SLOW = 0.95
 # the first fb edge comes 2P ring cycles after the first edge of I that follows the release, plus the
@@ -110,8 +116,8 @@ def segments(frequency, ratios=RATIOS, periods=PERIODS):
     return plan
 
 
-def time_step(frequency):
-    return min(MAX_STEP, 1 / (POINTS_A_CYCLE * frequency))
+def time_step(frequency, temp):
+    return min(MAX_STEP if temp > COLD else COLD_STEP, 1 / (POINTS_A_CYCLE * frequency))
 
 
 # 4.8 GHz point
@@ -208,7 +214,8 @@ def analysis(step, stop, name, probes):
 
 
 def simulate(folder, deck, step, stop, name, probes):
-    """Run deck(step), and again at half the step if trap stalls on an edge, as it can at ff."""
+    """Run deck(step), and again at half the step if trap still stalls at a corner that the step limits
+    were not measured at."""
     folder.mkdir(parents=True, exist_ok=True)
     try:
         ngspice.run(deck(step), folder, name)
@@ -280,7 +287,8 @@ def count_run(where, point, band, vtune, guess):
         return text + analysis(step, stop, point, probes)
 
     began = time.monotonic()
-    clock, (ck, fb, held) = simulate(where["folder"] / point, deck, time_step(guess), stop, point, probes)
+    clock, (ck, fb, held) = simulate(where["folder"] / point, deck, time_step(guess, where["temp"]), stop, point,
+                                      probes)
     seconds = time.monotonic() - began
 
     releases = measure.edge_times(clock, held, vdd / 2, -1)
@@ -315,7 +323,8 @@ def tune(where, estimate):
         return text + analysis(step, TUNE_STOP, name, probes)
 
     began = time.monotonic()
-    clock, (ck,) = simulate(where["folder"] / name, deck, time_step(LOW_TARGET), TUNE_STOP, name, probes)
+    clock, (ck,) = simulate(where["folder"] / name, deck, time_step(LOW_TARGET, where["temp"]), TUNE_STOP,
+                            name, probes)
     seconds = time.monotonic() - began
     begin = TUNE_STOP - TUNE_WINDOW
     cycles, frequency, _ = ring.rate(ring_edges(clock, ck, begin), begin, TUNE_STOP)

@@ -198,8 +198,10 @@ def test_judge_fails_a_run_that_ends_early():
 
 
 def test_time_step():
-    assert divider.time_step(4.8e9) == divider.MAX_STEP
-    assert divider.time_step(10e9) == pytest.approx(1 / (divider.POINTS_A_CYCLE * 10e9))
+    assert divider.time_step(4.8e9, 25) == divider.MAX_STEP
+    assert divider.time_step(10e9, 125) == pytest.approx(1 / (divider.POINTS_A_CYCLE * 10e9))
+    assert divider.time_step(4.8e9, -40) == divider.COLD_STEP
+    assert divider.time_step(14e9, -40) == pytest.approx(1 / (divider.POINTS_A_CYCLE * 14e9))
 
 
 def test_low_band_takes_the_nearest_at_mid_tap():
