@@ -45,7 +45,7 @@ POINTS_A_CYCLE = 40
 # first nanosecond). At 25 C 3 ps runs and 4.2 ps stops; at -40 C 2 ps runs and 2.4 ps already stops,
 # so cold corners start at 2 ps instead of failing and running again at half the step.
 COLD_STEP = 2e-12
-COLD = 0
+COLD_TEMP = 0
 # windows are sized for a ring this much slower than its estimate
 SLOW = 0.95
 # the first fb edge comes 2P ring cycles after the first edge of I that follows the release, plus the
@@ -117,7 +117,7 @@ def segments(frequency, ratios=RATIOS, periods=PERIODS):
 
 
 def time_step(frequency, temp):
-    return min(MAX_STEP if temp > COLD else COLD_STEP, 1 / (POINTS_A_CYCLE * frequency))
+    return min(MAX_STEP if temp > COLD_TEMP else COLD_STEP, 1 / (POINTS_A_CYCLE * frequency))
 
 
 # 4.8 GHz point
@@ -243,8 +243,9 @@ def ring_edges(clock, ck, begin):
 def judge(ck_edges, fb_edges, releases, holds, plan):
     """Counts of each segment of the plan from its own release, with the fb edges seen while divn was held.
 
-    releases and holds are the measured falls and rises of div_hold. A segment is counted up to the next
-    rise of div_hold, or to the last ring edge. An fb edge already on its way when div_hold rises can still
+    releases and holds are the measured falls and rises of div_hold. A segment's fb edges are counted up to
+    the next rise of div_hold, or to the end of the record, against every ring edge (fb lags the ring edge
+    that makes it by more than a ring cycle at the top point). An fb edge already on its way when div_hold rises can still
     cross within HOLD_GRACE ring cycles, so edges there are neither counted nor taken as errors; every later
     fb edge before the next release is one seen while held.
     """
@@ -264,9 +265,8 @@ def judge(ck_edges, fb_edges, releases, holds, plan):
             held_from = -np.inf
         early = int(np.count_nonzero((fb_edges > held_from) & (fb_edges < releases[k])))
         inside = fb_edges[(fb_edges > releases[k]) & (fb_edges < ends[k])]
-        ring_part = ck_edges[ck_edges < ends[k]]
-        start, counts = cycle_counts(ring_part, inside, releases[k], ratio)
-        cycles = ring_part[(ring_part >= inside[0]) & (ring_part <= inside[len(counts)])]
+        start, counts = cycle_counts(ck_edges, inside, releases[k], ratio)
+        cycles = ck_edges[(ck_edges >= inside[0]) & (ck_edges <= inside[len(counts)])]
         frequency = (len(cycles) - 1) / (cycles[-1] - cycles[0])
         found.append({"ratio": ratio, "frequency": frequency, "start": start, "counts": counts,
                       "held_edges": early, "errors": count_errors(start, counts, ratio) + early})

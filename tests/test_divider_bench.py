@@ -175,6 +175,14 @@ def test_judge_lets_an_edge_in_flight_at_the_hold_pass():
     assert sum(result["errors"] for result in found) == 0
 
 
+def test_judge_counts_an_fb_edge_just_before_the_hold():
+    ck, fb, releases, holds, plan = segmented(divider.RATIOS)
+    last = fb[fb < holds[0]][-1]
+    holds[0] = last + 0.2 * PERIOD
+    found = divider.judge(ck, fb, releases, holds, plan)
+    assert found[0]["counts"] == [12] * 9 and sum(result["errors"] for result in found) == 0
+
+
 def test_judge_fails_a_segment_that_never_starts():
     ck, fb, releases, holds, plan = segmented(divider.RATIOS)
     fb = fb[(fb < releases[3])]
