@@ -52,8 +52,8 @@ SLOW = 0.95
 # retiming delay, so two ring cycles beyond 2P are allowed before the divider is said not to start
 START_SLACK = 2
 
-# 4.8 GHz point. The ring comes within 0.05% of its settled frequency by 5 ns at tt, and the counts are
-# taken from about that time on, so the tune run measures over the same span.
+# 4.8 GHz point. The tune run measures the ring from 4 to 6 ns after its start. At tt that reads 0.04%
+# faster than a window from 5 to 8 ns, well inside the tolerance that the count runs are held to.
 TUNE_STOP = 6e-9
 TUNE_WINDOW = 2e-9
 TUNE_TOLERANCE = 0.01
