@@ -101,16 +101,15 @@ def test_controls_hold_between_segments_and_set_ndiv_while_held():
     plan = divider.segments(8e9)
     text = divider.controls(plan, 0.7)
     cards = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
-    for k, (ratio, release, end) in enumerate(plan):
+    for ratio, release, end in plan:
         middle = (release + end) / 2
         # the kit inverter turns div_hold_n high into div_hold low
         assert levels_at(cards["Vdiv_hold"], middle) == pytest.approx(0.7)
         assert levels_at(cards["Vdiv_hold"], release - divider.EDGE) == 0
         code = round(levels_at(cards["Vndiv0"], release) / 0.7) + 2 * round(levels_at(cards["Vndiv1"], release) / 0.7)
         assert code == ratio - 6
-        if k:
-            assert levels_at(cards["Vdiv_hold"], end + divider.EDGE) == 0 or k == len(plan) - 1
     for (_, _, end), (_, release, _) in zip(plan, plan[1:]):
+        assert levels_at(cards["Vdiv_hold"], end + divider.EDGE) == 0
         assert levels_at(cards["Vdiv_hold"], (end + release) / 2) == 0
 
 
