@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Divider bench: div2 and divn counted on the transistor ring, at its fastest selectable point and at 4.8 GHz."""
 
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -387,7 +386,7 @@ def main():
     print(f"fb_periods_min = {min(len(r['counts']) for r in results)}")
     print(f"count_errors = {sum(r['errors'] for r in results)}")
     print(f"bench_seconds = {time.monotonic() - began:.0f}")
-    print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    print(f"cpu_seconds = {ngspice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
