@@ -355,6 +355,16 @@ def resistor(text, cell, name, res_scale):
     return model._spice_value(found[1], {"res_scale": res_scale})
 
 
+def sense_resistance(text, code, res_scale):
+    """EA1's sense resistance at a trim code: Rsense in parallel with Rsense0 to Rsense4 for the bits that
+    are set. The switches' on-resistance is left out, so this reads a few percent low."""
+    conductance = 1 / resistor(text, "cp", "Rsense", res_scale)
+    for bit in range(5):
+        if (code >> bit) & 1:
+            conductance += 1 / resistor(text, "cp", f"Rsense{bit}", res_scale)
+    return 1 / conductance
+
+
 # Runs
 
 def distinct(data):
@@ -438,7 +448,8 @@ def main(seeds):
         margins = {name: {point: loops[name, point].result() for point in loop_points()} for name in names}
         runs = {name: future.result() for name, future in transients.items()}
 
-    r_sense = resistor(Path(seeded_netlist).read_text(), "cp", "Rsense", where["res_scale"])
+    seeded_text = Path(seeded_netlist).read_text()
+    r_sense = {code: sense_resistance(seeded_text, code, where["res_scale"]) for code in CODES}
     r1 = model.Filter.from_netlist(ROOT / "spice" / "lf.sp", where["res_scale"], where["cap_scale"]).r1
     nominal = runs[None]
 
@@ -509,15 +520,16 @@ def main(seeds):
 
     # Mismatch over the settled seeds, with its pieces
     print("\npieces: from the same runs, EA1's offset is dump minus vctrl and EA2's sense error is dump minus "
-          "ea1_out over Rsense, both sampled before the pulses; at each point the mismatch of the settled seeds "
+          "ea1_out over the code's sense resistance, both sampled before the pulses; at each point the mismatch of the settled seeds "
           "is fitted to both, and the sources piece is what the fit leaves (sources, switches, bias)")
     table, split = {}, {}
     for point in points():
+        code = point[0]
         rows = [runs[name][point] for name in settled]
         table[point] = spread([row["mismatch"] for row in rows])
         total = [row["mismatch"] for row in rows]
         offset = [1e3 * row["offset"] for row in rows]
-        sense = [100 * row["sense"] / r_sense / ((row["up"] + row["dn"]) / 2) for row in rows]
+        sense = [100 * row["sense"] / r_sense[code] / ((row["up"] + row["dn"]) / 2) for row in rows]
         split[point] = pieces(total, offset, sense) | {"offset": spread(offset), "sense": spread(sense)}
     worst, figure = worst_point(table)
 

@@ -121,14 +121,55 @@ Rkdnd dndfloat dump {100meg*res_scale}
 Rkup upfloat vctrl {100meg*res_scale}
 Rkupd updfloat dump {100meg*res_scale}
 
-* EA1 sense resistor. EA2 reads the UP-DN difference as 30 mV per uA, so 1 mV of EA2 offset
-* leaves 33 nA, 0.4% of the current at icp 0. A larger value rings the EA2 loop at icp 31.
-Rsense ea1_out dump {30k*res_scale}
+* sense resistor and dump capacitor, switched with the trim code
+* EA2 reads the UP-DN difference across the sense resistor, and its loop gain goes as that resistance
+* times Icp. Both are switched with icp[4:0] so that resistance times Icp stays at 0.6 V and resistance
+* times Cdump at 18 ns at every code. EA2's offset then costs the same share of Icp at every code (1 mV
+* is 0.17%, where a fixed 30k left 0.43% at icp 0), and the Rsense-Cdump pole sits where the amplifiers'
+* Rz-Cc zero cancels it.
+Rsense ea1_out dump {75k*res_scale} $ the fixed 8 uA of Icp, 0.6 V over 8 uA
+Rsense0 ea1_out rsense0 {600k*res_scale} $ icp0 adds 1 uA
+Rsense1 ea1_out rsense1 {300k*res_scale} $ icp1 adds 2 uA
+Rsense2 ea1_out rsense2 {150k*res_scale} $ icp2 adds 4 uA
+Rsense3 ea1_out rsense3 {75k*res_scale} $ icp3 adds 8 uA
+Rsense4 ea1_out rsense4 {37.5k*res_scale} $ icp4 adds 16 uA
+Nrsn0 rsense0 icp0 dump vss nmos_lvt l=20n nfin=1 $ its on-resistance is a few percent of Rsense0
+Nrsp0 rsense0 icpb0 dump vdd pmos_lvt l=20n nfin=1 $ passes the top of the vctrl range
+Nrsn1 rsense1 icp1 dump vss nmos_lvt l=20n nfin=1
+Nrsp1 rsense1 icpb1 dump vdd pmos_lvt l=20n nfin=1
+Nrsn2 rsense2 icp2 dump vss nmos_lvt l=20n nfin=1
+Nrsp2 rsense2 icpb2 dump vdd pmos_lvt l=20n nfin=1
+Nrsn3 rsense3 icp3 dump vss nmos_lvt l=20n nfin=2 $ twice the fins for half the resistor
+Nrsp3 rsense3 icpb3 dump vdd pmos_lvt l=20n nfin=2
+Nrsn4 rsense4 icp4 dump vss nmos_lvt l=20n nfin=4
+Nrsp4 rsense4 icpb4 dump vdd pmos_lvt l=20n nfin=4
 
-* While only one source steers to vctrl, the other one alone pulls on dump. Without this capacitor dump
-* moved 43 mV in 60 ps at icp 16, which cut the current of that pulse by 8% and unbalanced UP and DN
-* by 2%. A larger value rings the EA2 loop through Rsense.
-Cdump dump vss {0.1p*cap_scale}
+* While only one source steers to vctrl, the other one alone pulls on dump, and the pump lost charge in
+* proportion to how far dump moved (at 0.1 pF, 70 mV and -1.3% at icp 31 and 0.5 V). Cdump grows with
+* Icp so that a 180 ps pulse moves dump about 6 mV at every code.
+Cdump dump vss {240f*cap_scale} $ the fixed 8 uA of Icp, 30 fF a uA
+Cdump0 dump cdump0 {30f*cap_scale}
+Cdump1 dump cdump1 {60f*cap_scale}
+Cdump2 dump cdump2 {120f*cap_scale}
+Cdump3 dump cdump3 {240f*cap_scale}
+Cdump4 dump cdump4 {480f*cap_scale}
+
+* Each bottom-plate switch is wide enough that its capacitor is on dump within a pulse (16 fins for
+* every 30 fF, about 15 ps). With 4 fins for 480 fF the switched part came in only after the pulse and
+* icp 31 at 0.5 V stayed at -0.88%.
+Ncd0 cdump0 icp0 vss vss nmos_lvt l=20n nfin=16
+Ncd1 cdump1 icp1 vss vss nmos_lvt l=20n nfin=32
+Ncd2 cdump2 icp2 vss vss nmos_lvt l=20n nfin=64
+Ncd3 cdump3 icp3 vss vss nmos_lvt l=20n nfin=128
+Ncd4 cdump4 icp4 vss vss nmos_lvt l=20n nfin=256
+
+* An open switch leaves its bottom plate without a DC path, and the operating point fails, so each
+* one is held to vss through 100 MOhm.
+Rkcd0 cdump0 vss {100meg*res_scale}
+Rkcd1 cdump1 vss {100meg*res_scale}
+Rkcd2 cdump2 vss {100meg*res_scale}
+Rkcd3 cdump3 vss {100meg*res_scale}
+Rkcd4 cdump4 vss {100meg*res_scale}
 
 * wire load
 Cwrefm refm vss {0.15f*wire_scale}
@@ -179,4 +220,14 @@ Cwdnfloat dnfloat vss {0.15f*wire_scale}
 Cwdndfloat dndfloat vss {0.15f*wire_scale}
 Cwupfloat upfloat vss {0.15f*wire_scale}
 Cwupdfloat updfloat vss {0.15f*wire_scale}
+Cwrsense0 rsense0 vss {0.15f*wire_scale}
+Cwcdump0 cdump0 vss {0.15f*wire_scale}
+Cwrsense1 rsense1 vss {0.15f*wire_scale}
+Cwcdump1 cdump1 vss {0.15f*wire_scale}
+Cwrsense2 rsense2 vss {0.15f*wire_scale}
+Cwcdump2 cdump2 vss {0.15f*wire_scale}
+Cwrsense3 rsense3 vss {0.15f*wire_scale}
+Cwcdump3 cdump3 vss {0.15f*wire_scale}
+Cwrsense4 rsense4 vss {0.15f*wire_scale}
+Cwcdump4 cdump4 vss {0.15f*wire_scale}
 .ends cp

@@ -41,14 +41,16 @@ Nno1 stage1 nmirror nouterm vss nmos_lvt l=20n nfin=512 $ 1:1 copy into the firs
 Nno2 nouterm nmirror vss vss nmos_lvt l=20n nfin=512 $ stacked like its diode
 
 * second stage and compensation
-* Cc is driven from out through a source follower, not tied to out through a zero resistor. Current
-* through Cc then never reaches out directly, so the Miller zero stays in the left half-plane whatever
-* the output stage's bias; with Rz = 3k in series, mismatch that halved Nout's current left 1/gm above
-* Rz and EA2's loop oscillated near 9 MHz. The follower's own 1/gm is the only series resistance.
+* Cc is driven from out through a source follower, not tied to out directly. Current through Cc then
+* never reaches out, so the zero that Rz adds stays in the left half-plane whatever the output stage's
+* bias; with Rz = 3k from stage1 straight to out, mismatch that halved Nout's current left 1/gm above Rz
+* and EA2's loop oscillated near 9 MHz. Rz plus the follower's 1/gm times Cc is the pump's Rsense times
+* Cdump (18 ns at every code), so the zero cancels the pole that the dump node puts in both loops.
 Nout out stage1 vss vss nmos_rvt l=20n nfin=8 $ carries the Nload2 current with its gate near mid-rail, where stage1 balances
-Nfol vdd out buf vss nmos_lvt l=20n nfin=48 $ follower, about 1.2 kOhm at 40 uA; more series resistance lets EA2's loop cross over near 100 MHz at ff
+Nfol vdd out buf vss nmos_lvt l=20n nfin=48 $ follower, about 1.2 kOhm at 40 uA
 Nsink buf ib vss vss nmos_lvt l=20n nfin=512 $ 8:1 of Nbias, 40 uA
-Cc stage1 buf {8p*cap_scale} $ EA2 keeps 59 deg at ff, icp 31 and 0.2 V; larger slows the start from enable, and 3 pF in EA1 alone cost EA2 20 deg
+Cc stage1 ccz {10p*cap_scale} $ EA2 crosses over near 35 MHz at ff; 8 pF left 49 deg there
+Rz ccz buf {1.8k*res_scale}
 
 * start-up preset
 * While disabled, stage1 is tied to out and buf to vss, so Nout sits as a diode and Cc holds about the
@@ -77,5 +79,6 @@ Cwnmirrorm nmirrorm vss {0.15f*wire_scale}
 Cwnouterm nouterm vss {0.15f*wire_scale}
 Cwstage1 stage1 vss {0.15f*wire_scale}
 Cwbuf buf vss {0.15f*wire_scale}
+Cwccz ccz vss {0.15f*wire_scale}
 Cwenb enb vss {0.15f*wire_scale}
 .ends cp_amp

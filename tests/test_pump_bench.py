@@ -203,6 +203,31 @@ def test_missing_resistor_fails(cell, name):
         bench.resistor(NETLIST, cell, name, 1.0)
 
 
+SWITCHED = """.subckt cp vdd vss dump ea1_out
+Rsense ea1_out dump {80k*res_scale} $ fixed part
+Rsense0 ea1_out rsense0 {640k*res_scale}
+Rsense1 ea1_out rsense1 {320k*res_scale}
+Rsense2 ea1_out rsense2 {160k*res_scale}
+Rsense3 ea1_out rsense3 {80k*res_scale}
+Rsense4 ea1_out rsense4 {40k*res_scale}
+.ends cp
+"""
+
+
+@pytest.mark.parametrize("code", [0, 1, 5, 16, 31])
+def test_sense_resistance_follows_the_code(code):
+    # each set bit adds its conductance, so the resistance goes as 1 / (8 + code)
+    assert bench.sense_resistance(SWITCHED, code, 1.0) == pytest.approx(640e3 / (8 + code))
+    assert bench.sense_resistance(SWITCHED, code, 1.2) == pytest.approx(1.2 * 640e3 / (8 + code))
+
+
+def test_sense_resistance_needs_every_bit():
+    text = SWITCHED.replace("Rsense3 ea1_out rsense3 {80k*res_scale}\n", "")
+    assert bench.sense_resistance(text, 7, 1.0) == pytest.approx(640e3 / 15)
+    with pytest.raises(SimulationError):
+        bench.sense_resistance(text, 8, 1.0)
+
+
 # settling
 
 def test_ripple_of_a_ringing_record():
