@@ -357,7 +357,7 @@ def resistor(text, cell, name, res_scale):
 
 def sense_resistance(text, code, res_scale):
     """EA1's sense resistance at a trim code: Rsense in parallel with Rsense0 to Rsense4 for the bits that
-    are set. The switches' on-resistance is left out, so this reads a few percent low."""
+    are set. The switches' on-resistance is left out."""
     conductance = 1 / resistor(text, "cp", "Rsense", res_scale)
     for bit in range(5):
         if (code >> bit) & 1:
@@ -520,8 +520,9 @@ def main(seeds):
 
     # Mismatch over the settled seeds, with its pieces
     print("\npieces: from the same runs, EA1's offset is dump minus vctrl and EA2's sense error is dump minus "
-          "ea1_out over the code's sense resistance, both sampled before the pulses; at each point the mismatch of the settled seeds "
-          "is fitted to both, and the sources piece is what the fit leaves (sources, switches, bias)")
+          "ea1_out over the code's sense resistance, both sampled before the pulses; at each point the mismatch "
+          "of the settled seeds is fitted to both, and the sources piece is what the fit leaves (sources, "
+          "switches, bias)")
     table, split = {}, {}
     for point in points():
         code = point[0]

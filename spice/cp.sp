@@ -123,18 +123,18 @@ Rkupd updfloat dump {100meg*res_scale}
 
 * sense resistor and dump capacitor, switched with the trim code
 * EA2 reads the UP-DN difference across the sense resistor, and its loop gain goes as that resistance
-* times Icp. Both are switched with icp[4:0] so that resistance times Icp stays at 0.6 V and resistance
-* times Cdump at 18 ns at every code. EA2's offset then costs the same share of Icp at every code (1 mV
-* is 0.17%, where a fixed 30k left 0.43% at icp 0), and the Rsense-Cdump pole sits where the amplifiers'
-* Rz-Cc zero cancels it.
-Rsense ea1_out dump {75k*res_scale} $ the fixed 8 uA of Icp, 0.6 V over 8 uA
-Rsense0 ea1_out rsense0 {600k*res_scale} $ icp0 adds 1 uA
+* times Icp. Each trim bit adds a resistor in parallel and a capacitor in proportion to the current it
+* adds, so resistance times Icp stays between 0.40 V (icp 0) and 0.54 V (icp 31) and resistance times
+* Cdump between 12 and 16 ns. EA2's loop then crosses over at about the same frequency at every code,
+* and 1 mV of EA2 offset costs 0.25% of Icp at icp 0, where a fixed 30k left 0.43%.
+Rsense ea1_out dump {50k*res_scale} $ 0.6 V over 12 uA; sized for the fixed 8 uA alone it cost EA2 14 deg at ff and icp 0
+Rsense0 ea1_out rsense0 {600k*res_scale} $ icp0 adds 1 uA, 0.6 V over 1 uA
 Rsense1 ea1_out rsense1 {300k*res_scale} $ icp1 adds 2 uA
 Rsense2 ea1_out rsense2 {150k*res_scale} $ icp2 adds 4 uA
 Rsense3 ea1_out rsense3 {75k*res_scale} $ icp3 adds 8 uA
 Rsense4 ea1_out rsense4 {37.5k*res_scale} $ icp4 adds 16 uA
-Nrsn0 rsense0 icp0 dump vss nmos_lvt l=20n nfin=1 $ its on-resistance is a few percent of Rsense0
-Nrsp0 rsense0 icpb0 dump vdd pmos_lvt l=20n nfin=1 $ passes the top of the vctrl range
+Nrsn0 rsense0 icp0 dump vss nmos_lvt l=20n nfin=1 $ conducts at the bottom of the vctrl range
+Nrsp0 rsense0 icpb0 dump vdd pmos_lvt l=20n nfin=1 $ conducts at the top
 Nrsn1 rsense1 icp1 dump vss nmos_lvt l=20n nfin=1
 Nrsp1 rsense1 icpb1 dump vdd pmos_lvt l=20n nfin=1
 Nrsn2 rsense2 icp2 dump vss nmos_lvt l=20n nfin=1
@@ -154,17 +154,17 @@ Cdump2 dump cdump2 {120f*cap_scale}
 Cdump3 dump cdump3 {240f*cap_scale}
 Cdump4 dump cdump4 {480f*cap_scale}
 
-* Each bottom-plate switch is wide enough that its capacitor is on dump within a pulse (16 fins for
-* every 30 fF, about 15 ps). With 4 fins for 480 fF the switched part came in only after the pulse and
-* icp 31 at 0.5 V stayed at -0.88%.
+* Each bottom-plate switch has 16 fins for every 30 fF, so that its capacitor is on dump within a
+* pulse. With 4 fins for 480 fF the switched part came in only after the pulse, and icp 31 at 0.5 V
+* stayed at -0.88% without mismatch (tt).
 Ncd0 cdump0 icp0 vss vss nmos_lvt l=20n nfin=16
 Ncd1 cdump1 icp1 vss vss nmos_lvt l=20n nfin=32
 Ncd2 cdump2 icp2 vss vss nmos_lvt l=20n nfin=64
 Ncd3 cdump3 icp3 vss vss nmos_lvt l=20n nfin=128
 Ncd4 cdump4 icp4 vss vss nmos_lvt l=20n nfin=256
 
-* An open switch leaves its bottom plate without a DC path, and the operating point fails, so each
-* one is held to vss through 100 MOhm.
+* An open switch leaves its bottom plate with no DC path, so each one is held to vss through 100 MOhm,
+* as the dummies' floating sources are.
 Rkcd0 cdump0 vss {100meg*res_scale}
 Rkcd1 cdump1 vss {100meg*res_scale}
 Rkcd2 cdump2 vss {100meg*res_scale}

@@ -44,13 +44,14 @@ Nno2 nouterm nmirror vss vss nmos_lvt l=20n nfin=512 $ stacked like its diode
 * Cc is driven from out through a source follower, not tied to out directly. Current through Cc then
 * never reaches out, so the zero that Rz adds stays in the left half-plane whatever the output stage's
 * bias; with Rz = 3k from stage1 straight to out, mismatch that halved Nout's current left 1/gm above Rz
-* and EA2's loop oscillated near 9 MHz. Rz plus the follower's 1/gm times Cc is the pump's Rsense times
-* Cdump (18 ns at every code), so the zero cancels the pole that the dump node puts in both loops.
+* and EA2's loop oscillated near 9 MHz. Rz plus the follower's 1/gm, times Cc, is 27 ns, close to the
+* pump's Rsense times Cdump (12 to 16 ns), so the zero takes back most of the phase of the pole that
+* the dump node puts in both loops.
 Nout out stage1 vss vss nmos_rvt l=20n nfin=8 $ carries the Nload2 current with its gate near mid-rail, where stage1 balances
 Nfol vdd out buf vss nmos_lvt l=20n nfin=48 $ follower, about 1.2 kOhm at 40 uA
 Nsink buf ib vss vss nmos_lvt l=20n nfin=512 $ 8:1 of Nbias, 40 uA
-Cc stage1 ccz {10p*cap_scale} $ EA2 crosses over near 35 MHz at ff; 8 pF left 49 deg there
-Rz ccz buf {1.8k*res_scale}
+Cc stage1 ccz {8p*cap_scale} $ 10 pF with Rz 1.8k kept 5 deg more at ff but left 2.4 mV of ripple at ss after a code step
+Rz ccz buf {2.2k*res_scale} $ more raises the crossover at ff, less loses the zero's phase there
 
 * start-up preset
 * While disabled, stage1 is tied to out and buf to vss, so Nout sits as a diode and Cc holds about the
