@@ -102,16 +102,28 @@ Rdn dnout dndump {750*res_scale}
 Rup upout updump {750*res_scale}
 
 * steering switches
-Nswdn vctrl dn dnout vss nmos_lvt l=20n nfin=8 $ 37 mV drop at icp 31 (31 uA) at ss with vctrl at 0.2 V
+* Each switch is a transmission gate. With NMOS alone the DN switch had under 0.2 V of gate drive at
+* 0.5 V and ss, and its on-time followed its gate edge, so the 60 ps pulses came short: without mismatch
+* the pump read -1.2% at 0.4 and 0.5 V with doubled wire loads (ss). The PMOS halves carry DN at the
+* top of the range, and the NMOS halves of the UP switches do the same at the bottom.
+Nswdn vctrl dn dnout vss nmos_lvt l=20n nfin=8 $ alone, 37 mV drop at icp 31 (31 uA) at ss with vctrl at 0.2 V
+Npswdn vctrl dnb dnout vdd pmos_lvt l=20n nfin=8 $ conducts where Nswdn runs out of gate drive
 Nswdnd dump dnb dndump vss nmos_lvt l=20n nfin=8 $ matched to Nswdn
-Nswup vctrl upb upout vdd pmos_lvt l=20n nfin=8 $ 50 mV drop at icp 31 (31 uA) at ss with vctrl at 0.5 V
+Npswdnd dump dn dndump vdd pmos_lvt l=20n nfin=8 $ matched to Npswdn
+Nswup vctrl upb upout vdd pmos_lvt l=20n nfin=8 $ alone, 50 mV drop at icp 31 (31 uA) at ss with vctrl at 0.5 V
+Nnswup vctrl up upout vss nmos_lvt l=20n nfin=8 $ conducts where Nswup runs out of gate drive
 Nswupd dump up updump vdd pmos_lvt l=20n nfin=8 $ matched to Nswup
+Nnswupd dump upb updump vss nmos_lvt l=20n nfin=8 $ matched to Nnswup
 
 * dummies with floating sources
 Ndmdn vctrl dnb dnfloat vss nmos_lvt l=20n nfin=8 $ equal to Nswdn, cancels its gate-drain charge
+Npdmdn vctrl dn pdnfloat vdd pmos_lvt l=20n nfin=8 $ equal to Npswdn
 Ndmdnd dump dn dndfloat vss nmos_lvt l=20n nfin=8 $ equal to Nswdnd
+Npdmdnd dump dnb pdndfloat vdd pmos_lvt l=20n nfin=8 $ equal to Npswdnd
 Ndmup vctrl up upfloat vdd pmos_lvt l=20n nfin=8 $ equal to Nswup
+Nndmup vctrl upb nupfloat vss nmos_lvt l=20n nfin=8 $ equal to Nnswup
 Ndmupd dump upb updfloat vdd pmos_lvt l=20n nfin=8 $ equal to Nswupd
+Nndmupd dump up nupdfloat vss nmos_lvt l=20n nfin=8 $ equal to Nnswupd
 
 * The models give a floating source no leakage path and the operating point then fails, so each
 * floating source is kept at its drain through 100 MOhm. This carries no DC current and is open
@@ -120,6 +132,10 @@ Rkdn dnfloat vctrl {100meg*res_scale}
 Rkdnd dndfloat dump {100meg*res_scale}
 Rkup upfloat vctrl {100meg*res_scale}
 Rkupd updfloat dump {100meg*res_scale}
+Rkpdn pdnfloat vctrl {100meg*res_scale}
+Rkpdnd pdndfloat dump {100meg*res_scale}
+Rknup nupfloat vctrl {100meg*res_scale}
+Rknupd nupdfloat dump {100meg*res_scale}
 
 * sense resistor and dump capacitor, switched with the trim code
 * EA2 reads the UP-DN difference across the sense resistor, and its loop gain goes as that resistance
@@ -220,6 +236,10 @@ Cwdnfloat dnfloat vss {0.15f*wire_scale}
 Cwdndfloat dndfloat vss {0.15f*wire_scale}
 Cwupfloat upfloat vss {0.15f*wire_scale}
 Cwupdfloat updfloat vss {0.15f*wire_scale}
+Cwpdnfloat pdnfloat vss {0.15f*wire_scale}
+Cwpdndfloat pdndfloat vss {0.15f*wire_scale}
+Cwnupfloat nupfloat vss {0.15f*wire_scale}
+Cwnupdfloat nupdfloat vss {0.15f*wire_scale}
 Cwrsense0 rsense0 vss {0.15f*wire_scale}
 Cwcdump0 cdump0 vss {0.15f*wire_scale}
 Cwrsense1 rsense1 vss {0.15f*wire_scale}
