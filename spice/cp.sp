@@ -102,10 +102,10 @@ Rdn dnout dndump {750*res_scale}
 Rup upout updump {750*res_scale}
 
 * steering switches
-* Each switch is a transmission gate. With NMOS alone the DN switch had under 0.2 V of gate drive at
-* 0.5 V and ss, and its on-time followed its gate edge, so the 60 ps pulses came short: without mismatch
-* the pump read -1.2% at 0.4 and 0.5 V with doubled wire loads (ss). The PMOS halves carry DN at the
-* top of the range, and the NMOS halves of the UP switches do the same at the bottom.
+* Each switch is a transmission gate. With NMOS alone the DN switch has under 0.2 V of gate drive at
+* 0.5 V and ss, and without mismatch the pump read -1.2% at 0.4 and 0.5 V with doubled wire loads on
+* its gates (ss), against -0.2 to +0.4% at 0.5 V now. The PMOS halves carry DN at the top of the range,
+* and the NMOS halves of the UP switches do the same at the bottom.
 Nswdn vctrl dn dnout vss nmos_lvt l=20n nfin=8 $ alone, 37 mV drop at icp 31 (31 uA) at ss with vctrl at 0.2 V
 Npswdn vctrl dnb dnout vdd pmos_lvt l=20n nfin=8 $ conducts where Nswdn runs out of gate drive
 Nswdnd dump dnb dndump vss nmos_lvt l=20n nfin=8 $ matched to Nswdn
