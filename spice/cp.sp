@@ -143,7 +143,7 @@ Rknupd nupdfloat dump {100meg*res_scale}
 * adds, so resistance times Icp stays between 0.40 V (icp 0) and 0.54 V (icp 31) and resistance times
 * Cdump between 12 and 16 ns. EA2's loop then crosses over at about the same frequency at every code,
 * and 1 mV of EA2 offset costs 0.25% of Icp at icp 0, where a fixed 30k left 0.43%.
-Rsense ea1_out dump {50k*res_scale} $ 0.6 V over 12 uA; sized for the fixed 8 uA alone it cost EA2 14 deg at ff and icp 0
+Rsense ea1_out dump {50k*res_scale} $ 0.6 V over 12 uA; sized for the fixed 8 uA alone it cost EA2 14 deg at ff and icp 0 (nominal)
 Rsense0 ea1_out rsense0 {600k*res_scale} $ icp0 adds 1 uA, 0.6 V over 1 uA
 Rsense1 ea1_out rsense1 {300k*res_scale} $ icp1 adds 2 uA
 Rsense2 ea1_out rsense2 {150k*res_scale} $ icp2 adds 4 uA

@@ -50,7 +50,7 @@ Nno2 nouterm nmirror vss vss nmos_lvt l=20n nfin=512 $ stacked like its diode
 Nout out stage1 vss vss nmos_rvt l=20n nfin=8 $ carries the Nload2 current with its gate near mid-rail, where stage1 balances
 Nfol vdd out buf vss nmos_lvt l=20n nfin=48 $ follower, about 1.2 kOhm at 40 uA
 Nsink buf ib vss vss nmos_lvt l=20n nfin=512 $ 8:1 of Nbias, 40 uA
-Cc stage1 ccz {8p*cap_scale} $ 10 pF with Rz 1.8k kept 5 deg more at ff but left 2.4 mV of ripple at ss after a code step
+Cc stage1 ccz {8p*cap_scale} $ 10 pF with Rz 1.8k kept 5 deg more at ff but left 2.5 mV of ripple at ss after a code step (seed 2)
 Rz ccz buf {2.2k*res_scale} $ more raises the crossover at ff, less loses the zero's phase there
 
 * start-up preset
