@@ -102,16 +102,28 @@ Rdn dnout dndump {750*res_scale}
 Rup upout updump {750*res_scale}
 
 * steering switches
-Nswdn vctrl dn dnout vss nmos_lvt l=20n nfin=8 $ 37 mV drop at icp 31 (31 uA) at ss with vctrl at 0.2 V
+* Each switch is a transmission gate. With NMOS alone the DN switch has under 0.2 V of gate drive at
+* 0.5 V and ss, and without mismatch the pump read -1.2% at 0.4 and 0.5 V with doubled wire loads on
+* its gates (ss), against -0.2 to +0.4% at 0.5 V now. The PMOS halves carry DN at the top of the range,
+* and the NMOS halves of the UP switches do the same at the bottom.
+Nswdn vctrl dn dnout vss nmos_lvt l=20n nfin=8 $ alone, 37 mV drop at icp 31 (31 uA) at ss with vctrl at 0.2 V
+Npswdn vctrl dnb dnout vdd pmos_lvt l=20n nfin=8 $ conducts where Nswdn runs out of gate drive
 Nswdnd dump dnb dndump vss nmos_lvt l=20n nfin=8 $ matched to Nswdn
-Nswup vctrl upb upout vdd pmos_lvt l=20n nfin=8 $ 50 mV drop at icp 31 (31 uA) at ss with vctrl at 0.5 V
+Npswdnd dump dn dndump vdd pmos_lvt l=20n nfin=8 $ matched to Npswdn
+Nswup vctrl upb upout vdd pmos_lvt l=20n nfin=8 $ alone, 50 mV drop at icp 31 (31 uA) at ss with vctrl at 0.5 V
+Nnswup vctrl up upout vss nmos_lvt l=20n nfin=8 $ conducts where Nswup runs out of gate drive
 Nswupd dump up updump vdd pmos_lvt l=20n nfin=8 $ matched to Nswup
+Nnswupd dump upb updump vss nmos_lvt l=20n nfin=8 $ matched to Nnswup
 
 * dummies with floating sources
 Ndmdn vctrl dnb dnfloat vss nmos_lvt l=20n nfin=8 $ equal to Nswdn, cancels its gate-drain charge
+Npdmdn vctrl dn pdnfloat vdd pmos_lvt l=20n nfin=8 $ equal to Npswdn
 Ndmdnd dump dn dndfloat vss nmos_lvt l=20n nfin=8 $ equal to Nswdnd
+Npdmdnd dump dnb pdndfloat vdd pmos_lvt l=20n nfin=8 $ equal to Npswdnd
 Ndmup vctrl up upfloat vdd pmos_lvt l=20n nfin=8 $ equal to Nswup
+Nndmup vctrl upb nupfloat vss nmos_lvt l=20n nfin=8 $ equal to Nnswup
 Ndmupd dump upb updfloat vdd pmos_lvt l=20n nfin=8 $ equal to Nswupd
+Nndmupd dump up nupdfloat vss nmos_lvt l=20n nfin=8 $ equal to Nnswupd
 
 * The models give a floating source no leakage path and the operating point then fails, so each
 * floating source is kept at its drain through 100 MOhm. This carries no DC current and is open
@@ -120,15 +132,60 @@ Rkdn dnfloat vctrl {100meg*res_scale}
 Rkdnd dndfloat dump {100meg*res_scale}
 Rkup upfloat vctrl {100meg*res_scale}
 Rkupd updfloat dump {100meg*res_scale}
+Rkpdn pdnfloat vctrl {100meg*res_scale}
+Rkpdnd pdndfloat dump {100meg*res_scale}
+Rknup nupfloat vctrl {100meg*res_scale}
+Rknupd nupdfloat dump {100meg*res_scale}
 
-* EA1 sense resistor. EA2 reads the UP-DN difference as 30 mV per uA, so 1 mV of EA2 offset
-* leaves 33 nA, 0.4% of the current at icp 0. A larger value rings the EA2 loop at icp 31.
-Rsense ea1_out dump {30k*res_scale}
+* sense resistor and dump capacitor, switched with the trim code
+* EA2 reads the UP-DN difference across the sense resistor, and its loop gain goes as that resistance
+* times Icp. Each trim bit adds a resistor in parallel and a capacitor in proportion to the current it
+* adds, so resistance times Icp stays between 0.40 V (icp 0) and 0.54 V (icp 31) and resistance times
+* Cdump between 12 and 16 ns. EA2's loop then crosses over at about the same frequency at every code,
+* and 1 mV of EA2 offset costs 0.25% of Icp at icp 0, where a fixed 30k left 0.43%.
+Rsense ea1_out dump {50k*res_scale} $ 0.6 V over 12 uA; sized for the fixed 8 uA alone it cost EA2 14 deg at ff and icp 0 (nominal)
+Rsense0 ea1_out rsense0 {600k*res_scale} $ icp0 adds 1 uA, 0.6 V over 1 uA
+Rsense1 ea1_out rsense1 {300k*res_scale} $ icp1 adds 2 uA
+Rsense2 ea1_out rsense2 {150k*res_scale} $ icp2 adds 4 uA
+Rsense3 ea1_out rsense3 {75k*res_scale} $ icp3 adds 8 uA
+Rsense4 ea1_out rsense4 {37.5k*res_scale} $ icp4 adds 16 uA
+Nrsn0 rsense0 icp0 dump vss nmos_lvt l=20n nfin=1 $ conducts at the bottom of the vctrl range
+Nrsp0 rsense0 icpb0 dump vdd pmos_lvt l=20n nfin=1 $ conducts at the top
+Nrsn1 rsense1 icp1 dump vss nmos_lvt l=20n nfin=1
+Nrsp1 rsense1 icpb1 dump vdd pmos_lvt l=20n nfin=1
+Nrsn2 rsense2 icp2 dump vss nmos_lvt l=20n nfin=1
+Nrsp2 rsense2 icpb2 dump vdd pmos_lvt l=20n nfin=1
+Nrsn3 rsense3 icp3 dump vss nmos_lvt l=20n nfin=2 $ twice the fins for half the resistor
+Nrsp3 rsense3 icpb3 dump vdd pmos_lvt l=20n nfin=2
+Nrsn4 rsense4 icp4 dump vss nmos_lvt l=20n nfin=4
+Nrsp4 rsense4 icpb4 dump vdd pmos_lvt l=20n nfin=4
 
-* While only one source steers to vctrl, the other one alone pulls on dump. Without this capacitor dump
-* moved 43 mV in 60 ps at icp 16, which cut the current of that pulse by 8% and unbalanced UP and DN
-* by 2%. A larger value rings the EA2 loop through Rsense.
-Cdump dump vss {0.1p*cap_scale}
+* While only one source steers to vctrl, the other one alone pulls on dump, and the pump lost charge in
+* proportion to how far dump moved (at 0.1 pF, 70 mV and -1.3% at icp 31 and 0.5 V). Cdump grows with
+* Icp so that a 180 ps pulse moves dump about 6 mV at every code.
+Cdump dump vss {240f*cap_scale} $ the fixed 8 uA of Icp, 30 fF a uA
+Cdump0 dump cdump0 {30f*cap_scale}
+Cdump1 dump cdump1 {60f*cap_scale}
+Cdump2 dump cdump2 {120f*cap_scale}
+Cdump3 dump cdump3 {240f*cap_scale}
+Cdump4 dump cdump4 {480f*cap_scale}
+
+* Each bottom-plate switch has 16 fins for every 30 fF, so that its capacitor is on dump within a
+* pulse. With 4 fins for 480 fF the switched part came in only after the pulse, and icp 31 at 0.5 V
+* stayed at -0.88% without mismatch (tt).
+Ncd0 cdump0 icp0 vss vss nmos_lvt l=20n nfin=16
+Ncd1 cdump1 icp1 vss vss nmos_lvt l=20n nfin=32
+Ncd2 cdump2 icp2 vss vss nmos_lvt l=20n nfin=64
+Ncd3 cdump3 icp3 vss vss nmos_lvt l=20n nfin=128
+Ncd4 cdump4 icp4 vss vss nmos_lvt l=20n nfin=256
+
+* An open switch leaves its bottom plate with no DC path, so each one is held to vss through 100 MOhm,
+* as the dummies' floating sources are.
+Rkcd0 cdump0 vss {100meg*res_scale}
+Rkcd1 cdump1 vss {100meg*res_scale}
+Rkcd2 cdump2 vss {100meg*res_scale}
+Rkcd3 cdump3 vss {100meg*res_scale}
+Rkcd4 cdump4 vss {100meg*res_scale}
 
 * wire load
 Cwrefm refm vss {0.15f*wire_scale}
@@ -179,4 +236,18 @@ Cwdnfloat dnfloat vss {0.15f*wire_scale}
 Cwdndfloat dndfloat vss {0.15f*wire_scale}
 Cwupfloat upfloat vss {0.15f*wire_scale}
 Cwupdfloat updfloat vss {0.15f*wire_scale}
+Cwpdnfloat pdnfloat vss {0.15f*wire_scale}
+Cwpdndfloat pdndfloat vss {0.15f*wire_scale}
+Cwnupfloat nupfloat vss {0.15f*wire_scale}
+Cwnupdfloat nupdfloat vss {0.15f*wire_scale}
+Cwrsense0 rsense0 vss {0.15f*wire_scale}
+Cwcdump0 cdump0 vss {0.15f*wire_scale}
+Cwrsense1 rsense1 vss {0.15f*wire_scale}
+Cwcdump1 cdump1 vss {0.15f*wire_scale}
+Cwrsense2 rsense2 vss {0.15f*wire_scale}
+Cwcdump2 cdump2 vss {0.15f*wire_scale}
+Cwrsense3 rsense3 vss {0.15f*wire_scale}
+Cwcdump3 cdump3 vss {0.15f*wire_scale}
+Cwrsense4 rsense4 vss {0.15f*wire_scale}
+Cwcdump4 cdump4 vss {0.15f*wire_scale}
 .ends cp
