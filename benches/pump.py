@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Pump bench: UP/DN matching with threshold mismatch at icp 0, 16 and 31 over 0.2 to 0.5 V of vctrl."""
 
-import os
 import re
 import sys
 import time
@@ -568,9 +567,8 @@ def main(seeds):
     print(f"r1_kohm = {r1 / 1e3:.3f}")
     print(f"icp_r1_v = {icp_r1:.4f}")
 
-    cpu = os.times()
     print(f"bench_seconds = {time.monotonic() - began:.0f}")
-    print(f"cpu_seconds = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.0f}")
+    print(f"cpu_seconds = {ngspice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
