@@ -19,8 +19,8 @@ sign-off configuration. A 20 ns PFD run then takes 1,148 steps with a 20 ps limi
 Charge pump and amplifiers
 --------------------------
 
-These come from the pump's own design benches at tt, ss and ff (schematic, wire_scale 1), which are
-development decks outside the repository. The pump bench with mismatch seeds is still to be written.
+The first notes come from the pump's own design decks at tt, ss and ff (schematic, wire_scale 1), which
+are outside the repository. Later ones name the pump bench run that showed them.
 
 **Floating dummy sources.** The dummy switches of the glitch-suppressed pump have floating sources, and
 the operating point failed because the models give such a node no leakage path. Each dummy source is
@@ -58,7 +58,7 @@ part 8 fins a half. The logic sets icp = K / d - 8 from the gain count d.
 dump node, whose 33 fF moved 43 mV in 60 ps at icp 16 (tt). The pulse current sagged from 28 to 21 uA,
 slopes over 60 ps came out 8% below the DC current and UP and DN differed by 1.9%. A 1 pF capacitor
 restored the currents but rang the EA2 loop at about 8 MHz with 17% overshoot, because the sense
-resistor and the dump capacitance add a pole to that loop. Cdump is 0.1 pF and Rsense 30 kOhm now: -0.68%
+resistor and the dump capacitance add a pole to that loop. Cdump was set to 0.1 pF and Rsense to 30 kOhm: -0.68%
 at 60 ps at tt, icp 16, and EA2 overshoots at most 9.0% (tt, icp 31).
 
 **Static fb offsets upset EA2.** A fixed offset leaves one source on vctrl for longer every cycle, and
@@ -489,6 +489,26 @@ current cancels in their difference. The error that is left without mismatch (ab
 0.5 V) grows with how far dump moves during a pulse and is the pump's own (attempt 2 of pump_mismatch
 under ``doc/attempts``).
 
+**Sense resistor and dump capacitor fixed across the trim.** With 30 kOhm and 0.1 pF the pump missed
+its 2% row at every corner (2.33, 3.13 and 2.93% over 10 seeds, full run of ee5e570). EA2's offset over
+the sense resistor cost about 1.5% at three sigma at icp 0, and at icp 31 dump moved up to 70 mV
+during an isolated pulse, which cost -1.3% at 0.5 V. Neither part could grow, because EA2's loop gain
+goes as the sense resistance times Icp, so its crossover spread 3 to 1 over the codes, and the Rsense
+times Cdump pole sat inside that loop. Both are now switched with the trim bits, so resistance times
+Icp stays between 0.40 and 0.54 V and resistance times Cdump between 12 and 16 ns at every code, and a
+2.2 kOhm resistor in series with the 8 pF capacitor, behind the follower, puts a zero near that pole.
+The capacitors' bottom-plate switches need 16 fins for every 30 fF: with 4 fins for 480 fF the switched
+part came in only after the pulse and icp 31 at 0.5 V stayed at -0.88% (tt, without mismatch).
+
+**DN switch out of gate drive.** The switched sense and dump parts alone left 2.33% at ss with doubled
+wire loads, -1.21% of it without mismatch at 0.4 to 0.5 V. There the NMOS DN switch has under 0.2 V of
+gate drive, and a wider switch made the error larger. Every steering switch and its dummy is now a
+transmission gate, which took that case to between -0.29 and +0.41% and the whole to 0.99, 1.55 and
+1.00% at tt, ss and ff, and 1.13, 1.81 and 0.96% with doubled wire loads (pump bench of 1fd3cf0 by
+hand, attempt 3 of pump_mismatch). The pump's currents rose by 0.3 to 0.9%, as pulses no longer lose
+charge in a weak switch. Each switch pin now loads the PFD with 1.09 to 1.19 fF (.ac at 1 GHz, tt,
+pin low and high), against 0.33 to 0.79 fF before, still under the 1.5 fF the PFD bench puts on it.
+
 **Ring bias noise sets the jitter.** The first jitter estimate (model bench of 650cbac at ss by hand, schematic) gives 20.9 ps at
 ss against 4 ps, and 99% of it is the white noise of the beta multiplier's core loop on vbn_ring (about
 30 nV/sqrt(Hz) from 1 to 30 MHz, mostly from ``Nmp2`` and ``Rs`` by ngspice's own breakdown). It reaches
@@ -548,4 +568,5 @@ what was changed, the figure and the run that made it:
      - ``lock_typical_1``
    * - pump_mismatch
      - ``pump_mismatch_1`` (63ca764, EA2 oscillating), ``pump_mismatch_2`` (c36c903, follower-driven
-       Miller capacitor and 95 ns charge windows)
+       Miller capacitor and 95 ns charge windows), ``pump_mismatch_3`` (1fd3cf0, sense resistor and
+       dump capacitor switched with the trim code, transmission-gate switches; met with 10 seeds)

@@ -332,6 +332,7 @@ Review of the pump and the mismatch benches
 The pump bench read 25.9% at tt and 31.8% at ff against the 2% row, and a review traced most of that
 to the benches and to EA2's compensation rather than to mismatch. The same review looked at the quad
 bench and at the divider, which no transistor bench counted. Its findings carry the prefix PM.
+PM-10 to PM-12 came later, from the benches that this review asked for.
 
 .. list-table::
    :header-rows: 1
@@ -386,8 +387,8 @@ bench and at the divider, which no transistor bench counted. Its findings carry 
        cancels. The error that remains with the new amplifier (-1.32% at that point) is the pump's
        own. It is no history in the amplifiers (400 ns and 1 us between pulses give -1.34%), and it
        falls to -0.51% with a 1 pF dump capacitor, which follows how far dump moves while one
-       source steers to vctrl. That capacitor cost EA2's loop its margin at ff (7.5 deg), so it is
-       kept at 0.1 pF and the bench counts the error.
+       source steers to vctrl. That capacitor cost EA2's loop its margin at ff (7.5 deg), so it
+       stayed at 0.1 pF until PM-10 scaled it with the trim code.
      - Pump bench ``mismatch_nominal_pct`` and ``icp_r1_v``. ``tests/test_pump_bench.py`` (window
        lengths).
    * - PM-5
@@ -436,3 +437,38 @@ bench and at the divider, which no transistor bench counted. Its findings carry 
        both wire scales. The full sets (30 and 20 seeds) are ``make pump-sweep`` and
        ``make quad-sweep``, whose results are in the README.
      - The README's bench table, with each bench's time from the last full run.
+   * - PM-10
+     - With the loop stable the pump still read 2.33, 3.13 and 2.93% at tt, ss and ff over 10 seeds
+       (full run of ee5e570). EA2's offset over the fixed 30 kOhm sense resistor cost about 1.5% at
+       three sigma at icp 0, and dump moved up to 70 mV during an isolated pulse at icp 31, -1.3% at
+       0.5 V. A larger resistor or capacitor cost EA2 its margin at ff, because its loop gain goes as
+       the sense resistance times Icp and the Rsense times Cdump pole sits inside its loop.
+     - serious
+     - The sense resistor and the dump capacitor are switched with the trim bits, so resistance times
+       Icp (0.40 to 0.54 V) and resistance times Cdump (12 to 16 ns) hold at every code, and a 2.2 kOhm
+       resistor in series with EA2's capacitor, behind the follower, puts a zero near that pole.
+       Attempt 3 of pump_mismatch under ``doc/attempts`` lists the variants.
+     - Pump bench rows ``pump_mismatch`` and ``pump_mismatch_wire2x`` at every corner, with
+       ``ea2_phase_margin`` and ``pump_unstable_seeds``; ``make pump-sweep`` for 30 seeds.
+       ``tests/test_pump_bench.py`` (sense resistance by code).
+   * - PM-11
+     - With PM-10 alone the pump read 2.33% at ss with doubled wire loads, -1.21% of it without
+       mismatch at 0.4 and 0.5 V, where the NMOS DN switch has under 0.2 V of gate drive.
+     - serious
+     - Every steering switch and its dummy is a transmission gate. Each switch pin then loads the
+       PFD with 1.09 to 1.19 fF (.ac at tt, pin low and high), under the 1.5 fF that the PFD bench
+       puts on it, and the pump's currents rose by 0.3 to 0.9%.
+     - Pump bench rows at ss with doubled wire loads; the PFD bench's reset pulse rows; the model
+       and loop benches, which place the PFD on the pump.
+   * - PM-12
+     - The divider bench took 1,311, 1,226 and 2,279 CPU-s at tt, ss and ff in the full run of
+       ee5e570, ran ff twice after trap stalled at its first step limit, and ended that run.
+     - moderate
+     - One run for each frequency, in which div_hold is raised, ndiv changed and divn released again
+       for each P in turn, as the logic does on an NDIV write, with every segment judged from its own
+       release; segments sized for 8 whole fb periods; a 6 ns tune run; a 2 ps step limit below
+       0 C, where 2.4 ps stalled. 905, 865 and 1,157 CPU-s (bench of 8ecdcc5 and 9ac82b0 by hand),
+       the same counts as the eight separate runs at tt, and no rerun. Every bench now prints
+       ``cpu_seconds``, and the README sums them against the 36,000 CPU-s of 75 minutes on 8 cores.
+     - Divider bench row ``divider_count``; ``tests/test_divider_bench.py`` (segments, holds, early
+       edges); the README's bench table.

@@ -156,28 +156,29 @@ The whole run takes seeds 1 to 10 at every corner and both wire scales.
 | Icp times R1 at icp 16, V | 0.1614 | 0.1556 | 0.1686 | 0.1617 | 0.1561 | 0.1688 |
 | Run time, s (CPU s) | 171 (263) | 168 (254) | 233 (312) | 211 (287) | 201 (275) | 210 (304) |
 
-The full set of 30 seeds ran through `make pump-sweep` on 5771336 (2026-12-22, the design of the
-whole run). The mismatch row is missed everywhere. At ss seed 15 counts as unstable at both wire scales:
-after the step from icp 31 to 16 at 0.5 V, dump moved 13.6 mV and decayed without ringing, and it was
-still moving by 2.2 mV in the 100 ns before the pulses, against the ripple test's 2 mV. Its loop crosses
-over at only 1.4 MHz there, with 78.9 deg, so this is a slow settle rather than an oscillation, but the
-bench counts it, and it stays open in `signoff/pending`.
+The full set of 30 seeds ran through `make pump-sweep` on e379d23 (2026-12-23, the design of the
+whole run), all six side by side. The mismatch row is met everywhere. At ss seeds 11 and 15 count as
+unstable at both wire scales: after a code step at 0.5 V dump decayed without ringing and was still
+moving by 2.1 mV in the 100 ns before the pulses, against the ripple test's 2 mV. EA2 crosses over at
+2.6 MHz at ss and 69 MHz at ff, so this is a slow settle at the slow corner rather than an oscillation,
+but the bench counts it, and it stays open in `signoff/pending`.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
-| Mismatch, % (row: at most 2) | 2.564 | 3.696 | 2.981 | 2.543 | 4.338 | 2.881 |
-| Worst point | icp 0, 0.2 V | icp 0, 0.5 V | icp 31, 0.5 V | icp 31, 0.5 V | icp 0, 0.5 V | icp 31, 0.5 V |
-| Without mismatch there, % | +0.755 | -1.371 | -1.819 | -1.628 | -1.857 | -1.825 |
-| 3 sigma of sources, EA1, EA2, % | 0.55, 0.26, 1.73 | 0.69, 0.50, 2.16 | 1.01, 0.09, 0.33 | 0.77, 0.12, 0.44 | 0.91, 0.59, 2.20 | 0.91, 0.09, 0.32 |
-| Unstable seeds (row: 0) | 0 | 1 | 0 | 0 | 1 | 0 |
-| EA2 phase margin, least, deg (row: at least 45) | 77.3 | 78.9 | 58.4 | 76.9 | 78.8 | 58.1 |
-| Start from enable, us (row: at most 1) | 0.222 | 0.459 | 0.049 | 0.221 | 0.461 | 0.046 |
-| Icp times R1 at icp 16, V | 0.1614 | 0.1556 | 0.1686 | 0.1617 | 0.1561 | 0.1688 |
-| Run time, s (CPU s) | 538 (706) | 523 (673) | 575 (782) | 543 (725) | 513 (691) | 582 (791) |
+| Mismatch, % (row: at most 2) | 1.036 | 1.715 | 1.042 | 1.216 | 1.907 | 1.075 |
+| Worst point | icp 31, 0.5 V | icp 0, 0.3 V | icp 31, 0.5 V | icp 31, 0.5 V | icp 0, 0.5 V | icp 31, 0.5 V |
+| Without mismatch there, % | -0.362 | -0.723 | -0.399 | -0.505 | +0.410 | -0.451 |
+| 3 sigma of sources, EA1, EA2, % | 0.30, 0.52, 0.55 | 0.41, 0.24, 0.94 | 0.37, 0.41, 0.47 | 0.31, 0.53, 0.57 | 1.04, 0.80, 0.55 | 0.34, 0.38, 0.48 |
+| Unstable seeds (row: 0) | 0 | 2 | 0 | 0 | 2 | 0 |
+| EA2 phase margin, least, deg (row: at least 45) | 71.0 | 82.5 | 48.2 | 71.0 | 82.4 | 48.1 |
+| Start from enable, us (row: at most 1) | 0.169 | 0.503 | 0.113 | 0.168 | 0.504 | 0.112 |
+| Icp times R1 at icp 16, V | 0.1630 | 0.1571 | 0.1703 | 0.1633 | 0.1576 | 0.1704 |
+| Run time, s (CPU s) | 660 (784) | 645 (730) | 723 (893) | 699 (813) | 645 (744) | 734 (904) |
 
-The six ran side by side. What is left of the mismatch is mostly systematic: EA2's own input offset over
-the 30 kOhm sense resistor at icp 0, and the charge lost while dump moves during a pulse at icp 31 (design
-notes, "Charge that arrives after the pulse"; attempts under `doc/attempts`).
+The sense resistor and the dump capacitor are switched with the trim code and the steering switches
+are transmission gates (design notes, "Sense resistor and dump capacitor fixed across the trim" and
+"DN switch out of gate drive"; three attempts under `doc/attempts`). What is left is spread fairly
+evenly over the sources, EA1's offset and EA2's sense.
 
 ### Quad bench (schematic, 10 mismatch seeds)
 
@@ -237,11 +238,8 @@ datasheet). Open now:
 
 - jitter, 21.3 ps at ss against 4 ps (estimate), and about 24 ps at tt and ff: the bias's noise on
   vbn_ring (design notes, "Ring bias noise sets the jitter");
-- pump mismatch, 2.3 to 3.5% over the whole run's 10 seeds against 2%: EA2's loop is stable for every
-  seed now, and what is left is EA2's sense error and a systematic error at the range's ends (design
-  notes, "EA2's zero crossed over with the bias" and "Charge that arrives after the pulse");
-- seed 15 of the 30-seed pump sweep at ss, which settles too slowly after a code step at 0.5 V for the
-  bench's ripple test;
+- seeds 11 and 15 of the 30-seed pump sweep at ss, which settle too slowly after a code step at 0.5 V
+  for the bench's ripple test;
 - the logic flow's slack and violations, whose bench is not written;
 - the plan's whole-loop budget (a preset within 3 mV, settling in about 80 cycles), which a count-based
   preset with 20 mV taps cannot reach (design notes, "Preset from three counts").
