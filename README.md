@@ -208,7 +208,8 @@ none was a range failure, and every row is met.
 ### Divider bench (schematic)
 
 The transistor ring with its loads as the pll places them drives div2 and divn at band 15 and tap 15 and
-at 4.8 GHz, for P = 6, 7, 8 and 9, at wire_scale 1.
+at 4.8 GHz, at wire_scale 1. Each point is one run, in which divn is held for 16 ring cycles, set and
+released for P = 6, 7, 8 and 9 in turn, and each ratio is judged from its own release.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -286,7 +287,7 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 | logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures | 34 |
 | pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 | 168 to 233 |
 | quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty | 376 to 775 |
-| divider | The transistor ring with its loads as the pll places them at band 15 and tap 15 and at 4.8 GHz, div2 and divn counting at P = 6 to 9 over at least 8 fb periods each | count errors | 933 to 1,418 |
+| divider | The transistor ring with its loads as the pll places them, one run at band 15 and tap 15 and one at 4.8 GHz; in each, divn is held, set and released for P = 6 to 9 in turn, as the logic does on an NDIV write, and div2 and divn count over at least 8 fb periods a ratio | count errors | 933 to 1,418 |
 
 Mismatch is a random threshold shift (`delvtrand`) on every FinFET of the IP, with a sigma of 10 mV for a
 single fin and 10 mV over the square root of the fin count otherwise, drawn by ngspice from the bench's
