@@ -137,7 +137,8 @@ def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start)
     bias and its clock pair) are .ic cards without uic: ngspice holds those nodes while it solves the rest,
     the dividers and the models' internal nodes, and lets go at the first step. Started with uic instead,
     the internal nodes of the vc1 switch and its dummies begin at zero and draw about 60 fC from C1 in the
-    first 50 ps (vc1 fell 2.9 mV at tt), which the loop then has to win back.
+    first 50 ps (vc1 fell 2.9 mV at tt), which the loop then has to win back. The kit drivers and ties
+    around the pll get .nodeset cards from the same operating point (outside_nodes).
     """
     vdd = where["vdd"]
     static = codes(band, icp, tap)
@@ -152,7 +153,30 @@ def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start)
     text += "Xpll vdd 0 " + " ".join(pll_ports()[2:]) + " pll\n"
     text += "".join(f"Cadc_{phase} clk_{phase} 0 20f\n" for phase in PHASES) + "\n"
     start = start | {"xpll.ck": 0.0, "xpll.ckb": vdd}
-    return text + "".join(f".ic v({node})={volts:.6g}\n" for node, volts in start.items())
+    text += "".join(f".ic v({node})={volts:.6g}\n" for node, volts in start.items() if node.startswith("xpll."))
+    text += ngspice.nodeset(outside_nodes(text, start))
+    # KLU: at ff (-40 C) the default solver found no operating point for the latency deck from these
+    # cards (gmin, source stepping and the transient op all failed; full run of 37a42bf), and KLU found
+    # it in 102 s with the same latency to 0.1 ps. On the first 3 ns of the transistor run at tt it gave
+    # the same time points to 3 in 2,030 for 23% less time.
+    return text + ".options klu\n"
+
+
+def run_klu(text, folder, name, minutes=30):
+    """One deck with KLU, and where KLU finds no operating point, again with the default sparse solver.
+
+    At ff (-40 C) each solver has a deck whose operating point only the other finds: the default one
+    failed on the latency deck, and KLU on the preset and settling decks (loop bench at ff of the
+    KLU change, by hand), each failing in seconds. The bench's output says when the second one ran."""
+    try:
+        return ngspice.run(text, folder, name, minutes)
+    except ngspice.SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if not log.exists() or "operating point could not be simulated" not in log.read_text():
+            raise
+    print(f"{name}: no operating point with KLU; run again with the default solver")
+    text = re.sub(r"(?m)^\.options klu\n", "", text)
+    return ngspice.run(re.sub(r"(?m)^(\.options[^\n]*?) klu\b", r"\1", text), folder, name, minutes)
 
 
 def settling_top(held=()):
@@ -192,16 +216,33 @@ Rfb edge fb 300
 """
 
 
-def held_start(where, cal, volts, name, tap=None):
+def held_start(where, cal, volts, name, deck, tap=None):
     """.ic cards that hold the filter at volts and the slip at zero through the transient's own operating
     point, and .nodeset cards for every other node from the operating point with the filter held there,
     the given tap code (the calibrated tap unless named) and preset_en low. With the filter left floating,
     the DC sweep of temperature had no sound value for it, and at ff the transient's own Newton solve
-    failed from the voltages it gave.
+    failed from the voltages it gave. The drivers and ties that the deck shares with the operating point
+    get .nodeset cards too (see outside_nodes).
     """
     text = ".ic v(xpll.xclock.slip)=0" + "".join(f" v(xpll.{node})={volts:.4f}" for node in ("vctrl", "vc1", "vtune"))
     tap = cal["tap"] if tap is None else tap
-    return text + "\n" + ngspice.nodeset(operating_point(where, cal, tap, False, volts, name))
+    nodes = operating_point(where, cal, tap, False, volts, name)
+    inner = {node: level for node, level in nodes.items() if node.startswith("xpll.")}
+    return text + "\n" + ngspice.nodeset(inner) + ngspice.nodeset(outside_nodes(deck, nodes))
+
+
+def outside_nodes(deck, nodes):
+    """Those of the given node voltages outside the pll that the deck has: its own nets, and the inner
+    nodes of the kit drivers and ties that it places under the same names as the operating point did.
+
+    At ff (-40 C) the settling deck found no operating point with either solver while these nodes started
+    from zero, "timestep too small" on the reference driver's inner node; with them it found one in 3 s
+    (loop bench deck at ff of the KLU change, by hand)."""
+    lines = [line for line in deck.lower().splitlines() if line.strip() and line[0] not in "*.+"]
+    instances = {line.split()[0] for line in lines if line[0] == "x"}
+    nets = {net for line in lines for net in line.split()[1:]}
+    return {node: volts for node, volts in nodes.items() if not node.startswith("xpll.")
+            and (node.split(".")[0] in instances if "." in node else node in nets)}
 
 
 def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, start):
@@ -212,13 +253,16 @@ def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, s
     text += ties(codes(cal["band"], cal["icp"], cal["tap"])) + "\n"
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
-    text += held_start(where, cal, start, "settle_op")
+    text += held_start(where, cal, start, "settle_op", text)
     # With the default truncation tolerance the step grows past a reference edge and Newton fails there.
-    return text + "\n.options trtol=1\n"
+    # KLU took 40 s against 134 s for the first 30 ns of the settling run at tt, on the same time points,
+    # with vtune within 9 uV and vc1 within 27 uV of the default solver's (loop bench deck of 37a42bf).
+    return text + "\n.options trtol=1 klu\n"
 
 
 def operating_point(where, cal, tap, preset, filter_volts, name):
-    """Every node voltage of the pll without its clock blocks, with the filter held at the given voltage.
+    """Every node voltage of the pll without its clock blocks, with the filter held at the given voltage,
+    and of the drivers and ties around it.
 
     A source holds the three filter nodes, so the pump's amplifiers settle around the voltage that the
     run starts from; the filter nodes themselves are not in the result."""
@@ -236,10 +280,10 @@ def operating_point(where, cal, tap, preset, filter_volts, name):
     text += "Xpll vdd 0 " + " ".join(ports[2:] + ["filter"] * len(held)) + " pll_settle\n"
     text += f"Vfilter filter 0 {filter_volts:.6f}\n"
     nodes = ngspice.settled_nodes(text, where["folder"], name, where["temp"], settle=OP_SETTLE)
-    nodes = {node: volts for node, volts in nodes.items()
-             if node.startswith("xpll.") and not node.startswith("xpll.xclock.")}
-    if len(nodes) < 50:
-        raise ngspice.SimulationError(f"{name}: the operating point gave {len(nodes)} node voltages")
+    nodes = {node: volts for node, volts in nodes.items() if node != "filter" and not node.startswith("xpll.xclock.")}
+    inner = sum(node.startswith("xpll.") for node in nodes)
+    if inner < 50:
+        raise ngspice.SimulationError(f"{name}: the operating point gave {inner} node voltages in the pll")
     return nodes
 
 
@@ -298,7 +342,7 @@ def divider_latency(where, band, tap):
     text = transistor_deck(where, band, 16, tap, [], True, release, start)
     text += f".tran 1p {stop:.6e} 0 2p\n"
     text += ".control\nrun\nwrdata latency.txt v(xpll.ck) v(fb) v(div_hold)\n.endc\n.end\n"
-    ngspice.run(text, where["folder"], "latency")
+    run_klu(text, where["folder"], "latency")
     data = ngspice.read_table(where["folder"] / "latency.txt", 3)
     ngspice.check_end(data, stop, "latency")
     released = measure.edge_times(data[:, 4], data[:, 5], vdd / 2, -1)
@@ -535,10 +579,10 @@ def preset_run(where, cal):
     text += ties({node: level for node, level in static.items() if node not in changed}) + "\n"
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
-    text += held_start(where, cal, model.tap_volts(cal["tap"], vdd), "preset_op", tap=far)
-    text += f"\n.options trtol=1\n.tran 1p {stop:.6e} 0 20p\n"
+    text += held_start(where, cal, model.tap_volts(cal["tap"], vdd), "preset_op", text, tap=far)
+    text += f"\n.options trtol=1 klu\n.tran 1p {stop:.6e} 0 20p\n"
     text += ".control\nrun\nwrdata preset.txt v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1) v(xpll.icp_ref)\n.endc\n.end\n"
-    ngspice.run(text, where["folder"], "preset")
+    run_klu(text, where["folder"], "preset")
     data = ngspice.read_table(where["folder"] / "preset.txt", 4)
     ngspice.check_end(data, stop, "preset")
     target = model.tap_volts(cal["tap"], vdd)
@@ -583,7 +627,7 @@ def settling_run(where, cal, cycles):
     limit = "10p" if where["temp"] < 0 else "20p"
     try:
         # 62 minutes at ff and 10 ps beside two other benches (loop bench of ae517f3 by hand)
-        ngspice.run(text + f".tran 1p {stop:.6e} 0 {limit}\n" + control, where["folder"], "settle", minutes=110)
+        run_klu(text + f".tran 1p {stop:.6e} 0 {limit}\n" + control, where["folder"], "settle", minutes=110)
     except ngspice.SimulationError as failure:
         # At ff (-40 C) the run stopped 9 ns after release with "timestep too small" at a 20 ps limit,
         # after singular-matrix warnings on internal nodes of the devices whose drain and source are
@@ -593,7 +637,7 @@ def settling_run(where, cal, cycles):
         if limit == "10p" or not log.exists() or "timestep too small" not in log.read_text().lower():
             raise
         print(f"settling run: {failure}; run again with a 10 ps step limit")
-        ngspice.run(text + f".tran 1p {stop:.6e} 0 10p\n" + control, where["folder"], "settle", minutes=110)
+        run_klu(text + f".tran 1p {stop:.6e} 0 10p\n" + control, where["folder"], "settle", minutes=110)
     data = ngspice.read_table(where["folder"] / "settle.txt", 5)
     ngspice.check_end(data, stop, "settle")
 
@@ -642,7 +686,7 @@ def first_feedback(where, cal, start, hold_fall, name):
     text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], [], False, hold_fall, start)
     text += f".tran 1p {stop:.6e} 0 2p\n"
     text += f".control\nrun\nwrdata {name}.txt v(fb) v(xpll.ck)\n.endc\n.end\n"
-    ngspice.run(text, where["folder"], name)
+    run_klu(text, where["folder"], name)
     data = ngspice.read_table(where["folder"] / f"{name}.txt", 2)
     ngspice.check_end(data, stop, name)
     edges = measure.edge_times(data[:, 0], data[:, 1], vdd / 2)
@@ -687,7 +731,7 @@ def transistor_run(where, cal, settled, locked_phase):
     text += "print length(time)\n.endc\n.end\n"
     began = time.monotonic()
     # 40 minutes at ff beside three other benches (loop bench of 92fd797 at ff by hand)
-    log = ngspice.run(text, where["folder"], "transistors", minutes=70)
+    log = run_klu(text, where["folder"], "transistors", minutes=70)
     seconds = time.monotonic() - began
     data = ngspice.read_table(where["folder"] / "transistors.txt", 5)
     ngspice.check_end(data, stop, "transistors")

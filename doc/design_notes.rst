@@ -395,6 +395,23 @@ runs of ``bowriq/pump.py``). In a full run that charge set a 12 ps static phase 
 and ff, and the model bench failed. The pump, preset and settling runs now solve their own operating
 point, started from the swept voltages with ``.nodeset``.
 
+**No operating point for the latency deck at ff.** In the full run of 37a42bf (after the pump's
+transmission-gate switches) the model and loop benches both stopped at ff at the divider's latency: the
+whole-pll deck, started from its ``.ic`` cards, found no operating point at -40 C (gmin stepping, source
+stepping and the transient operating point all failed, "timestep too small" on the reference driver's
+inner node), while the same deck at ff with doubled wire loads converged. ``gminsteps`` and ``srcsteps``
+of 50, ``gmin`` 1e-11, ``gshunt`` 1e-12 and ``.nodeset`` in place of ``.ic`` all failed on the failing
+deck; ``rshunt`` 1e9 and KLU both found it, KLU in 102 s, with the same latency to 0.1 ps (111.3 ps).
+With KLU on every deck, the loop bench at ff then stopped at the preset and settling runs, whose
+operating points KLU did not find; the default solver found the preset run's, and neither the settling
+run's. The cause was the kit inverters and ties that drive the pll's inputs: their nodes had no start
+value, and at -40 C Newton from zero fails. They now get ``.nodeset`` cards from the same operating
+point as the pll (``outside_nodes`` in the model bench), and the settling deck at ff converged in 3 s
+with either solver. The whole-pll decks, the settling run and the preset run use KLU, which on the tt
+decks of 37a42bf gave the same time points for 23% less time on the transistor run and 30% of the time
+on the settling run, and run again with the default solver where KLU finds no operating point; the bench
+says when it does. The circuit is not changed for this.
+
 Open items
 ----------
 

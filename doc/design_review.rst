@@ -332,7 +332,7 @@ Review of the pump and the mismatch benches
 The pump bench read 25.9% at tt and 31.8% at ff against the 2% row, and a review traced most of that
 to the benches and to EA2's compensation rather than to mismatch. The same review looked at the quad
 bench and at the divider, which no transistor bench counted. Its findings carry the prefix PM.
-PM-10 to PM-12 came later, from the benches that this review asked for.
+PM-10 to PM-13 came later, from the benches that this review asked for.
 
 .. list-table::
    :header-rows: 1
@@ -472,3 +472,18 @@ PM-10 to PM-12 came later, from the benches that this review asked for.
        ``cpu_seconds``, and the README sums them against the 36,000 CPU-s of 75 minutes on 8 cores.
      - Divider bench row ``divider_count``; ``tests/test_divider_bench.py`` (segments, holds, early
        edges); the README's bench table.
+   * - PM-13
+     - After PM-11's transmission gates, the model and loop benches stopped at ff in the full run of
+       37a42bf: the divider latency's whole-pll deck found no operating point at -40 C from its
+       ``.ic`` cards, so ten rows had no value at ff and the run failed. The loop bench also took
+       2,662 to 3,552 s a run, over its 45 minutes in four of the five that ended, with the settling
+       run the longest branch at tt.
+     - serious
+     - Start values for the kit drivers and ties around the pll, from the same operating point as
+       the pll's own; KLU on the whole-pll decks, the settling run and the preset run, with the
+       default solver where KLU finds no operating point. KLU finds the failing deck's operating
+       point with the same latency to 0.1 ps, and on the tt decks of that run gives the same time
+       points for 23% less time on the transistor run and 30% of the time on the settling run
+       (design notes, "No operating point for the latency deck at ff").
+     - Model and loop benches at ff in the whole run; ``tests/test_model_bench.py`` (the solver's
+       second run, the drivers' start values); the loop bench's run times in the README.

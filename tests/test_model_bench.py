@@ -1,0 +1,65 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model  # noqa: E402
+
+from bowriq import ngspice  # noqa: E402
+
+DECK = "* deck\n.options klu\n.options trtol=1 klu\n.tran 1p 1n\n.end\n"
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """ngspice.run stood in for by one log text a call; a log that says the operating point failed raises."""
+    decks = []
+
+    def run(text, folder, name, minutes=30):
+        decks.append(text)
+        log = logs[len(decks) - 1]
+        (Path(folder) / f"{name}.log").write_text(log)
+        if "could not be simulated" in log or "exited" in log:
+            raise ngspice.SimulationError(f"{name}: ngspice exited with 1")
+        return log
+
+    monkeypatch.setattr(ngspice, "run", run)
+    return decks
+
+
+def test_klu_deck_runs_once_when_it_converges(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["done"])
+    assert model.run_klu(DECK, tmp_path, "deck") == "done"
+    assert decks == [DECK]
+
+
+def test_failed_klu_operating_point_runs_the_default_solver(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully.\n"
+    decks = fake_runs(monkeypatch, tmp_path, [failed, "done"])
+    assert model.run_klu(DECK, tmp_path, "deck") == "done"
+    assert len(decks) == 2
+    assert "klu" not in decks[1]
+    assert ".options trtol=1\n" in decks[1] and ".tran 1p 1n\n" in decks[1]
+
+
+def test_other_failures_are_not_rerun(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["ngspice exited: timestep too small at 3 ns\n", "done"])
+    with pytest.raises(ngspice.SimulationError):
+        model.run_klu(DECK, tmp_path, "deck")
+    assert len(decks) == 1
+
+
+def test_default_solver_failure_still_fails(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully.\n"
+    decks = fake_runs(monkeypatch, tmp_path, [failed, failed])
+    with pytest.raises(ngspice.SimulationError):
+        model.run_klu(DECK, tmp_path, "deck")
+    assert len(decks) == 2
+
+
+def test_outside_nodes_keeps_what_the_deck_has():
+    deck = ("* deck\nVref ref_n 0 0.7\nXref_drive 0 drive ref_n ref INVx2_ASAP7_75t_R\n"
+            "Xpll vdd 0 ref fb pll\n.ic v(xpll.vctrl)=0.3\n")
+    nodes = {"xpll.vctrl": 0.3, "ref": 0.0, "ref_n": 0.7, "xref_drive.n_m0_d": 0.01,
+             "xtie_preset_en.n_y": 0.0, "filter": 0.3, "preset_en_n": 0.7}
+    assert model.outside_nodes(deck, nodes) == {"ref": 0.0, "ref_n": 0.7, "xref_drive.n_m0_d": 0.01}
