@@ -43,8 +43,12 @@ LAST_CYCLES = 20
 SETTLE_LIMIT = 240
 # At ff the transistor loop settles more slowly than the model: its phase error still fell as
 # exp(-n / 31) at cycle 118, 20 cycles past the model's 98, and read 10.17 ps over the last 20 (run of
-# 92fd797's loop bench at ff). A run of at least 130 cycles costs no wall time, since tt and ss run longer.
-SETTLE_LEAST = 130
+# 92fd797's loop bench at ff). With the transmission-gate pump of PM-11 the tail at ff falls as
+# exp(-n / 46): -12.6 ps at cycle 106, three cycles before the model's 109, and -7.5 ps at cycle 130,
+# so a 130-cycle run read 11.03 ps over its last 20 (loop bench at ff of 70310eb by hand). At 150 cycles
+# the last 20 start from about -7.5 ps. tt runs 150 cycles and ss more, so only ff runs longer, by 20
+# cycles at its 10 ps step, about 4 minutes alone.
+SETTLE_LEAST = 150
 LOCK_ERROR = 10e-12
 RELEASE = 1.5e-9
 RING_START = 10e-9

@@ -412,6 +412,12 @@ decks of 37a42bf gave the same time points for 23% less time on the transistor r
 on the settling run, and run again with the default solver where KLU finds no operating point; the bench
 says when it does. The circuit is not changed for this.
 
+**Settling run too short at ff.** The same loop bench at ff then read 11.03 ps over the last 20 cycles of its
+130-cycle settling run, against the 10 ps of the lock rows. The run had not settled: the phase error swung
+to -170 ps after release, as before, and its tail fell as exp(-n / 46), -12.6 ps at cycle 106, three cycles
+before the model's prediction of 109, and -7.5 ps at cycle 130. The settling run now lasts at least 150
+cycles, as tt's already did; only ff runs longer, by 20 cycles.
+
 Open items
 ----------
 
@@ -433,7 +439,7 @@ so even a finer ladder would need counts four times as long, and the lock time w
 settling tail itself decays with the filter's zero (R1 C1 is 147 ns, 59 cycles, at tt and 85 cycles at
 ss), so each halving of the offset saves only about 45 cycles: the model gives 19 cycles from 0 mV, 100
 from 2.5 mV, 145 from 5 mV and 194 from 10 mV at ss. The settling run still ends 20 cycles past the
-model's prediction, at least 130 and at most 240 cycles. The budget stays open in ``signoff/pending`` as
+model's prediction, at least 150 and at most 240 cycles. The budget stays open in ``signoff/pending`` as
 ``settling_budget``.
 
 Counting at tap 7 as well adds 144 cycles to the gain step, so lock time rose by 0.1 to 0.4 us against

@@ -44,7 +44,7 @@ rows, so the gain, Kvco and power are given at wire_scale 1.
 | Kvco near 6.4 GHz, GHz/V | 4.903 | 2.794 | 6.163 | not run | not run | not run |
 | Ring power near 6.4 GHz, mW | 2.507 | 2.641 | 2.964 | not run | not run | not run |
 | Settling left after the first segment, % (check: at most 0.1) | 0.0023 | 0.0132 | 0.0126 | 0.0099 | 0.0121 | 0.0008 |
-| Run time, s | 539 | 438 | 643 | 303 | 219 | 364 |
+| Run time, s (CPU s) | 597 (468) | 497 (382) | 763 (562) | 325 (260) | 252 (206) | 391 (311) |
 
 ### PFD bench (schematic)
 
@@ -97,7 +97,7 @@ dividers on transistors (schematic), with those two replaced by a behavioural mo
 settled ring at that corner. The preset run starts at the lock tap with the ladder off, presets to the
 far end of the ladder for 16 cycles and steps the code back to the lock tap under preset_en; the errors
 are read 16 cycles after that step. The settling run lasts 20 cycles past the model's settling time,
-and at least 130 cycles. The transistor run puts the whole pll on transistors (schematic) for six locked
+and at least 150 cycles. The transistor run puts the whole pll on transistors (schematic) for six locked
 cycles and four after a 25 ps reference step, started from the model's locked state: the node voltages
 go in as `.ic` cards without `uic`, so ngspice solves the dividers and the devices' internal nodes. A
 first run of the whole pll up to its first fb edge measures its own ring, the filter's start is shifted
@@ -147,14 +147,15 @@ The whole run takes seeds 1 to 10 at every corner and both wire scales.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
-| Mismatch, % (row: at most 2) | 2.331 | 3.129 | 2.925 | 2.370 | 3.471 | 2.849 |
-| Without mismatch at the worst point, % | 0.755 | -1.371 | -1.819 | 0.737 | -1.857 | -1.825 |
-| 3 sigma of sources, EA1, EA2, % | 0.49, 0.04, 1.53 | 0.64, 0.69, 1.42 | 0.89, 0.42, 0.33 | 0.60, 0.08, 1.69 | 0.62, 0.76, 1.22 | 0.82, 0.43, 0.28 |
+| Mismatch, % (row: at most 2) | 0.986 | 1.551 | 0.997 | 1.127 | 1.811 | 0.963 |
+| Worst point | icp 0, 0.4 V | icp 31, 0.5 V | icp 0, 0.4 V | icp 0, 0.4 V | icp 0, 0.5 V | icp 0, 0.4 V |
+| Without mismatch there, % | +0.509 | -0.023 | +0.022 | +0.483 | +0.410 | +0.133 |
+| 3 sigma of sources, EA1, EA2, % | 0.26, 0.08, 0.53 | 0.63, 1.18, 0.04 | 0.50, 0.17, 0.70 | 0.25, 0.23, 0.70 | 0.94, 0.52, 0.28 | 0.47, 0.09, 0.73 |
 | Unstable seeds (row: 0) | 0 | 0 | 0 | 0 | 0 | 0 |
-| EA2 phase margin, least, deg (row: at least 45) | 80.2 | 81.8 | 60.4 | 79.9 | 81.8 | 60.1 |
-| Start from enable, us (row: at most 1) | 0.222 | 0.459 | 0.049 | 0.221 | 0.461 | 0.046 |
-| Icp times R1 at icp 16, V | 0.1614 | 0.1556 | 0.1686 | 0.1617 | 0.1561 | 0.1688 |
-| Run time, s (CPU s) | 171 (263) | 168 (254) | 233 (312) | 211 (287) | 201 (275) | 210 (304) |
+| EA2 phase margin, least, deg (row: at least 45) | 71.8 | 87.1 | 51.1 | 71.8 | 87.0 | 51.0 |
+| Start from enable, us (row: at most 1) | 0.169 | 0.503 | 0.113 | 0.168 | 0.504 | 0.112 |
+| Icp times R1 at icp 16, V | 0.1630 | 0.1571 | 0.1703 | 0.1633 | 0.1576 | 0.1704 |
+| Run time, s (CPU s) | 215 (330) | 203 (306) | 278 (392) | 284 (363) | 259 (336) | 307 (426) |
 
 The full set of 30 seeds ran through `make pump-sweep` on e379d23 (2026-12-23, the design of the
 whole run), all six side by side. The mismatch row is met everywhere. At ss seeds 11 and 15 count as
@@ -191,7 +192,7 @@ The whole run takes seeds 1 to 10 at every corner and both wire scales, each ret
 | Highest duty, % (row: at most 52) | 50.298 | 49.665 | 50.425 | 50.455 | 49.697 | 50.611 |
 | Worst distance from 6.4 GHz, % | 0.389 | 0.332 | 0.507 | 0.392 | 0.307 | 0.488 |
 | Range failures | 0 | 0 | 0 | 0 | 0 | 0 |
-| Run time, s (CPU s) | 376 (406) | 401 (428) | 694 (681) | 396 (400) | 400 (407) | 775 (680) |
+| Run time, s (CPU s) | 493 (521) | 529 (561) | 914 (866) | 512 (515) | 525 (542) | 957 (845) |
 
 The full set of 20 seeds ran through the sweep configuration that `make quad-sweep` writes, on 3b8e6af
 (2026-12-22), at every corner and both wire scales. Every seed was retuned to within 0.61% of 6.4 GHz,
