@@ -167,18 +167,20 @@ def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start)
 
 
 def run_klu(text, folder, name, minutes=30):
-    """One deck with KLU, and where KLU finds no operating point, again with the default sparse solver.
+    """One deck with KLU, and where the KLU run fails in ngspice, again with the default sparse solver.
 
-    At ff (-40 C) each solver has a deck whose operating point only the other finds: the default one
-    failed on the latency deck, and KLU on the preset and settling decks (loop bench at ff of the
-    KLU change, by hand), each failing in seconds. The bench's output says when the second one ran."""
+    Each solver has decks that only the other runs. At ff (-40 C) the default one found no operating
+    point for the latency deck (full run of 37a42bf). With KLU, the preset run at tt stopped 0.17 ns in
+    at "timestep too small" on the reference driver after its operating point (full run of 5984763),
+    where the default solver had run it in every earlier full run. A run past its time is not repeated.
+    The bench's output says when the second one ran."""
     try:
         return ngspice.run(text, folder, name, minutes)
-    except ngspice.SimulationError:
+    except ngspice.SimulationError as failure:
         log = Path(folder) / f"{name}.log"
-        if not log.exists() or "operating point could not be simulated" not in log.read_text():
+        if "ran past" in str(failure) or not log.exists() or "klu" not in text:
             raise
-    print(f"{name}: no operating point with KLU; run again with the default solver")
+        print(f"{name}: {failure}; run again with the default solver")
     text = re.sub(r"(?m)^\.options klu\n", "", text)
     return ngspice.run(re.sub(r"(?m)^(\.options[^\n]*?) klu\b", r"\1", text), folder, name, minutes)
 

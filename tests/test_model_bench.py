@@ -42,10 +42,31 @@ def test_failed_klu_operating_point_runs_the_default_solver(monkeypatch, tmp_pat
     assert ".options trtol=1\n" in decks[1] and ".tran 1p 1n\n" in decks[1]
 
 
-def test_other_failures_are_not_rerun(monkeypatch, tmp_path):
-    decks = fake_runs(monkeypatch, tmp_path, ["ngspice exited: timestep too small at 3 ns\n", "done"])
+def test_failed_klu_transient_runs_the_default_solver(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["ngspice exited: timestep too small at 0.17 ns\n", "done"])
+    assert model.run_klu(DECK, tmp_path, "deck") == "done"
+    assert len(decks) == 2 and "klu" not in decks[1]
+
+
+def test_time_out_is_not_rerun(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, minutes=30):
+        decks.append(text)
+        (Path(folder) / f"{name}.log").write_text("")
+        raise ngspice.SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+
+    monkeypatch.setattr(ngspice, "run", run)
     with pytest.raises(ngspice.SimulationError):
         model.run_klu(DECK, tmp_path, "deck")
+    assert len(decks) == 1
+
+
+def test_deck_without_klu_is_not_rerun(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully.\n"
+    decks = fake_runs(monkeypatch, tmp_path, [failed, "done"])
+    with pytest.raises(ngspice.SimulationError):
+        model.run_klu("* deck\n.tran 1p 1n\n.end\n", tmp_path, "deck")
     assert len(decks) == 1
 
 
