@@ -19,16 +19,21 @@ the UP-DN difference that the first supplies between pulses.
 
 ## Results
 
-The figures below come from the full `signoff run signoff/bowriq.toml` of commit ee5e570
-(2026-12-22), run through `.ci/run` on a clean clone on this machine's eight cores with nothing else
-running. It ended `SIGNOFF OPEN` after 4,254 s in all (71 minutes, pytest included; the sign-off's spec
-check 4,229 s), every miss listed in `signoff/pending`. The benches ran side by side with up to 15
-ngspice processes on the eight cores, so each bench's wall time is longer than it takes alone; the
-loop bench took 1,990 to 2,922 s a corner, and the divider bench at ff (1,418 s) started last and
-ended the run. "Schematic" means an ngspice simulation of the hand-written netlists (nothing analog
-is drawn on this kit); "model" means the edge-by-edge Python model fed by blocks measured on the
-schematic at that corner; "wire2x" means every wire load doubled (`wire_scale` 2), which stands in for
-layout. Run times are wall-clock seconds of each bench, with the benches sharing the machine.
+The figures below come from the full `signoff run signoff/bowriq.toml` of commit 5984763
+(2026-12-23), run through `.ci/run` on a clean clone on this machine's eight cores with nothing else
+running, except the loop bench's tt column (see below). That run took 4,287 s in all (71 minutes,
+pytest included; the sign-off's spec check 4,246 s) and ended `SIGNOFF FAIL`: the loop bench at tt
+stopped in its preset run, which KLU could not step past 0.17 ns ("timestep too small"), so the loop
+rows had no value at tt. Commit 6e59375 runs a deck that fails under KLU again with the default
+solver, as every full run before 5984763 ran that deck; the loop bench's tt column comes from that
+bench at tt (both wire scales, side by side, nothing else running) of 6e59375 by hand. A full run of
+the benches of 6e59375 is the one that CI makes when this work lands; it has not been run here. Every other miss is listed in
+`signoff/pending`. The benches ran side by side on the eight cores, so each bench's wall time is
+longer than it takes alone. "Schematic" means an ngspice simulation of the hand-written netlists
+(nothing analog is drawn on this kit); "model" means the edge-by-edge Python model fed by blocks
+measured on the schematic at that corner; "wire2x" means every wire load doubled (`wire_scale` 2),
+which stands in for layout. Run times are wall-clock seconds of each bench, and CPU seconds of the
+bench and every process it waited for. The loop bench's tt run by hand took 1,328 s at wire_scale 1.
 
 ### Ring bench (schematic)
 
@@ -44,7 +49,7 @@ rows, so the gain, Kvco and power are given at wire_scale 1.
 | Kvco near 6.4 GHz, GHz/V | 4.903 | 2.794 | 6.163 | not run | not run | not run |
 | Ring power near 6.4 GHz, mW | 2.507 | 2.641 | 2.964 | not run | not run | not run |
 | Settling left after the first segment, % (check: at most 0.1) | 0.0023 | 0.0132 | 0.0126 | 0.0099 | 0.0121 | 0.0008 |
-| Run time, s (CPU s) | 597 (468) | 497 (382) | 763 (562) | 325 (260) | 252 (206) | 391 (311) |
+| Run time, s (CPU s) | 700 (529) | 565 (437) | 836 (614) | 377 (300) | 275 (234) | 455 (360) |
 
 ### PFD bench (schematic)
 
@@ -52,7 +57,7 @@ rows, so the gain, Kvco and power are given at wire_scale 1.
 |---|---|---|---|
 | Reset pulse (UP and DN overlap at zero error), ps (rows: 30 to 50) | 37.82 | 37.43 | 39.74 |
 | Wrong near decisions, -300 to +300 ps | 0 | 0 | 0 |
-| Run time, s | 149 | 114 | 134 |
+| Run time, s (CPU s) | 150 (92) | 152 (91) | 138 (104) |
 
 ### Model bench (model, from blocks measured on the schematic)
 
@@ -69,22 +74,22 @@ Reference edges are taken as noiseless, and the dividers, PFD, buffers and suppl
 |---|---|---|---|
 | Pump trim code (rows: 4 to 27) | 13 to 13 | 25 to 27 | 7 to 8 |
 | Lock voltage, V (rows: 0.2 to 0.5) | 0.326 to 0.353 | 0.288 to 0.328 | 0.301 to 0.370 |
-| Bandwidth, MHz (rows: 7 to 14) | 9.07 to 9.34 | 9.54 to 10.21 | 9.18 to 9.33 |
-| Peaking, dB (row: at most 2) | 1.206 | 0.953 | 1.599 |
-| Lock time, us (row: at most 3) | 2.529 | 2.644 | 2.431 |
-| Largest phase error from the lock flag to the end of the run, ps (row: at most 10) | 4.302 | 9.263 | 1.936 |
-| Pump start from enable, us; margin to loop closing, us | 0.222; 1.937 | 0.459; 1.700 | 0.049; 2.110 |
-| Pump at N = 16's code: UP and DN, uA | 19.80, 19.91 | 25.70, 25.82 | 19.61, 19.72 |
-| Divider latency, ps | 175.9 | 162.8 | 111.4 |
-| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 24.85 | 21.37 | 23.39 |
-| of which the ring's bias line (vbn_ring), ps | 24.74 (99.1%) | 21.28 (99.1%) | 23.27 (99.0%) |
-| of which the ring's tail and output nodes, ps | 1.90, 0.92 | 1.61, 0.90 | 1.99, 0.90 |
-| of which pump, R1 and R3, ps | 0.97 | 0.86 | 0.96 |
-| Run time, s (of which the jitter estimate) | 661 (178) | 488 (139) | 808 (207) |
+| Bandwidth, MHz (rows: 7 to 14) | 9.60 to 9.89 | 10.08 to 10.77 | 9.58 to 9.74 |
+| Peaking, dB (row: at most 2) | 1.166 | 0.927 | 1.554 |
+| Lock time, us (row: at most 3) | 2.574 | 2.564 | 2.434 |
+| Largest phase error from the lock flag to the end of the run, ps (row: at most 10) | 6.078 | 6.025 | 2.783 |
+| Pump start from enable, us; margin to loop closing, us | 0.169; 1.990 | 0.503; 1.656 | 0.113; 2.045 |
+| Pump at N = 16's code: UP and DN, uA | 20.94, 20.91 | 27.22, 27.14 | 20.51, 20.55 |
+| Divider latency, ps | 175.9 | 162.9 | 111.2 |
+| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 24.33 | 20.93 | 22.95 |
+| of which the ring's bias line (vbn_ring), ps | 24.22 (99.1%) | 20.83 (99.1%) | 22.84 (99.0%) |
+| of which the ring's tail and output nodes, ps | 1.86, 0.90 | 1.58, 0.88 | 1.94, 0.88 |
+| of which pump, R1 and R3, ps | 0.95 | 0.84 | 0.94 |
+| Run time, s (CPU s; of which the jitter estimate, s) | 703 (988; 229) | 560 (769; 179) | 960 (1,319; 247) |
 
 Lock time is taken from the phase error, the first cycle from which it stays under 10 ps. The pump's
 start from enable is measured at each corner, and the model's loop takes no pump charge before it; the
-logic closes the loop 1.7 to 2.1 us after the pump has settled, so the start does not move the lock time.
+logic closes the loop 1.7 to 2.0 us after the pump has settled, so the start does not move the lock time.
 
 `doc/img/phase_noise_ss.png` shows the phase noise by source at ss from the full run.
 
@@ -110,24 +115,24 @@ With doubled wire loads only the transistor run is made.
 | Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 5 | 7, 7, 8 | 11, 13, 7 | 12, 26, 6 | 7, 8, 8 |
 | Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.93 | 0.292; 3.25 | 0.369; 6.32 | 0.335; 4.89 | 0.302; 3.24 | 0.374; 6.24 |
 | Preset tap against the fit's lock voltage, mV | -7.10 | -7.11 | 8.53 | 4.64 | 1.64 | 3.55 |
-| Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1) | 0.071, 0.073, 0.073 | 0.891, 0.912, 0.911 | 0.030, 0.030, 0.030 | not run | not run | not run |
-| Pump reference shift through the preset, % (row: at most 0.5) | 0.015 | 0.015 | 0.015 | not run | not run | not run |
-| Settling: cycles predicted by the model, cycles run | 153, 173 | 190, 210 | 98, 130 | not run | not run | not run |
-| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.25 | 6.33 | 6.67 | not run | not run | not run |
-| Model against the settling run, % (row: at most 20) | 14.07 | 10.32 | 13.88 | not run | not run | not run |
-| Transistor run: filter start shift from the first fb run, mV | 0.159 | -0.740 | 0.822 | -0.221 | -0.956 | 0.913 |
-| Transistor run: model's static phase error, ps | 2.303 | 2.156 | 1.742 | 2.615 | 2.187 | 2.274 |
-| Transistor run: ring against the fit, % (row: within 0.2) | -0.011 | 0.036 | -0.092 | 0.017 | 0.046 | -0.099 |
-| Transistor run: phase error before the step, ps (row: at most 10) | 2.27 | 2.09 | 1.73 | 2.56 | 2.17 | 2.24 |
+| Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1) | 0.071, 0.073, 0.073 | 0.891, 0.911, 0.911 | 0.029, 0.030, 0.029 | not run | not run | not run |
+| Pump reference shift through the preset, % (row: at most 0.5) | 0.015 | 0.014 | 0.015 | not run | not run | not run |
+| Settling: cycles predicted by the model, cycles run | 130, 150 | 158, 178 | 109, 150 | not run | not run | not run |
+| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.29 | 6.46 | 7.39 | not run | not run | not run |
+| Model against the settling run, % (row: at most 20) | 8.23 | 5.15 | 13.49 | not run | not run | not run |
+| Transistor run: filter start shift from the first fb run, mV | 0.158 | -0.735 | 0.849 | -0.274 | -0.955 | 0.947 |
+| Transistor run: model's static phase error, ps | -1.882 | -1.259 | -2.834 | -1.134 | -0.231 | -1.800 |
+| Transistor run: ring against the fit, % (row: within 0.2) | -0.011 | 0.036 | -0.091 | 0.018 | 0.047 | -0.102 |
+| Transistor run: phase error before the step, ps (row: at most 10) | 2.35 | 1.83 | 3.32 | 1.71 | 1.25 | 2.35 |
 | Transistor run: ring cycles between feedback edges (rows: 16) | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 |
 | Transistor run: correction of a 25 ps step right (row: 1) | 1 | 1 | 1 | 1 | 1 | 1 |
-| Reference spur, dBc (row: at most -35) | -91.61 | -88.26 | -90.74 | -87.25 | -83.29 | -87.55 |
-| Supply power over the same window, mW (row: at most 20, at tt) | 2.997 | 2.894 | 3.529 | 3.046 | 2.940 | 3.578 |
-| Cost of the whole transistor deck, ms a time step | 43.2 | 42.9 | 38.2 | 42.1 | 36.5 | 37.2 |
-| Run time, s | 2,799 | 2,668 | 2,922 | 2,419 | 1,990 | 2,808 |
+| Reference spur, dBc (row: at most -35) | -93.64 | -90.62 | -94.95 | -88.32 | -84.32 | -90.75 |
+| Supply power over the same window, mW (row: at most 20, at tt) | 2.997 | 2.895 | 3.530 | 3.046 | 2.941 | 3.579 |
+| Cost of the whole transistor deck, ms a time step | 23.9 | 46.0 | 37.3 | 24.1 | 42.2 | 35.7 |
+| Run time, s (CPU s) | 1,328 (2,597) | 2,600 (2,866) | 3,296 (4,145) | 1,273 (1,426) | 2,089 (1,420) | 2,900 (2,227) |
 
 The preset tap is the one nearest where a quadratic through the logic's counts at taps 0, 7 and 15
-meets the target. At ss it chose tap 5, 7.1 mV from the lock voltage, and the settling run took 210
+meets the target. At ss it chose tap 5, 7.1 mV from the lock voltage, and the settling run took 178
 cycles. The preset rows at ss keep 9% of their 1 mV, since tap 5 is a 10-tap step
 back from the far end of the ladder.
 
@@ -155,7 +160,7 @@ The whole run takes seeds 1 to 10 at every corner and both wire scales.
 | EA2 phase margin, least, deg (row: at least 45) | 71.8 | 87.1 | 51.1 | 71.8 | 87.0 | 51.0 |
 | Start from enable, us (row: at most 1) | 0.169 | 0.503 | 0.113 | 0.168 | 0.504 | 0.112 |
 | Icp times R1 at icp 16, V | 0.1630 | 0.1571 | 0.1703 | 0.1633 | 0.1576 | 0.1704 |
-| Run time, s (CPU s) | 215 (330) | 203 (306) | 278 (392) | 284 (363) | 259 (336) | 307 (426) |
+| Run time, s (CPU s) | 265 (395) | 242 (373) | 335 (435) | 302 (403) | 280 (368) | 348 (465) |
 
 The full set of 30 seeds ran through `make pump-sweep` on e379d23 (2026-12-23, the design of the
 whole run), all six side by side. The mismatch row is met everywhere. At ss seeds 11 and 15 count as
@@ -192,10 +197,10 @@ The whole run takes seeds 1 to 10 at every corner and both wire scales, each ret
 | Highest duty, % (row: at most 52) | 50.298 | 49.665 | 50.425 | 50.455 | 49.697 | 50.611 |
 | Worst distance from 6.4 GHz, % | 0.389 | 0.332 | 0.507 | 0.392 | 0.307 | 0.488 |
 | Range failures | 0 | 0 | 0 | 0 | 0 | 0 |
-| Run time, s (CPU s) | 493 (521) | 529 (561) | 914 (866) | 512 (515) | 525 (542) | 957 (845) |
+| Run time, s (CPU s) | 479 (524) | 502 (536) | 872 (833) | 457 (477) | 479 (508) | 855 (798) |
 
 The full set of 20 seeds ran through the sweep configuration that `make quad-sweep` writes, on 3b8e6af
-(2026-12-22), at every corner and both wire scales. Every seed was retuned to within 0.61% of 6.4 GHz,
+(2026-12-22; the ring, dividers, buffers and bias are unchanged since), at every corner and both wire scales. Every seed was retuned to within 0.61% of 6.4 GHz,
 none was a range failure, and every row is met.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
@@ -215,10 +220,10 @@ released for P = 6, 7, 8 and 9 in turn, and each ratio is judged from its own re
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Count errors, P = 6 to 9 (row: 0) | 0 | 0 | 0 |
-| Fastest ring counted (band 15, tap 15), GHz | 9.0316 | 8.2867 | 10.6139 |
-| Low point, GHz | 4.7984 | 4.7889 | 4.8009 |
-| Fewest fb periods counted in a run | 9 | 9 | 9 |
-| Run time, s (CPU s) | 1,132 (1,311) | 933 (1,226) | 1,418 (2,279) |
+| Fastest ring counted (band 15, tap 15), GHz | 9.0313 | 8.2861 | 10.6071 |
+| Low point, GHz | 4.7966 | 4.7865 | 4.8004 |
+| Fewest fb periods counted for a ratio | 8 | 8 | 8 |
+| Run time, s (CPU s) | 1,082 (1,207) | 845 (1,089) | 1,096 (1,466) |
 
 ### Logic bench
 
@@ -238,7 +243,7 @@ Every row not met stands in `signoff/pending` with its reason, and every part of
 built yet (the logic's OpenROAD flow, the rest of the crossings, the four planted faults and the
 datasheet). Open now:
 
-- jitter, 21.3 ps at ss against 4 ps (estimate), and about 24 ps at tt and ff: the bias's noise on
+- jitter, 20.9 ps at ss against 4 ps (estimate), 24.3 ps at tt and 23.0 ps at ff: the bias's noise on
   vbn_ring (design notes, "Ring bias noise sets the jitter");
 - seeds 11 and 15 of the 30-seed pump sweep at ss, which settle too slowly after a code step at 0.5 V
   for the bench's ripple test;
@@ -279,16 +284,37 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Benches
 
-| Bench | What it runs | Rows | Time in the whole run of ee5e570, s |
+| Bench | What it runs | Rows | Time a run in the whole run of 5984763, s |
 |---|---|---|---|
-| ring | The ring loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points), the points of that scale's rows | ring range, overlap, tap reach, gain ratio | 219 to 643 |
-| pfd | The PFD through kit inverters at nine phase errors, both signs | reset pulse, near decisions | 114 to 149 |
-| model | Measures the ring (every band at taps 0, 7 and 15, one sweep a tap, side by side), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter | 488 to 808 |
-| loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model | 1,990 to 2,922 |
-| logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures | 34 |
-| pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 | 168 to 233 |
-| quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty | 376 to 775 |
-| divider | The transistor ring with its loads as the pll places them, one run at band 15 and tap 15 and one at 4.8 GHz; in each, divn is held, set and released for P = 6 to 9 in turn, as the logic does on an NDIV write, and div2 and divn count over at least 8 fb periods a ratio | count errors | 933 to 1,418 |
+| ring | The ring loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points), the points of that scale's rows | ring range, overlap, tap reach, gain ratio | 275 to 836 |
+| pfd | The PFD through kit inverters at nine phase errors, both signs | reset pulse, near decisions | 138 to 152 |
+| model | Measures the ring (every band at taps 0, 7 and 15, one sweep a tap, side by side), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter | 560 to 960 |
+| loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model | 2,089 to 3,296 |
+| logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures | 37 |
+| pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 | 242 to 348 |
+| quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty | 457 to 872 |
+| divider | The transistor ring with its loads as the pll places them, one run at band 15 and tap 15 and one at 4.8 GHz; in each, divn is held, set and released for P = 6 to 9 in turn, as the logic does on an NDIV write, and div2 and divn count over at least 8 fb periods a ratio | count errors | 845 to 1,096 |
+
+In the whole run of 5984763 the benches took, in CPU seconds of each bench and every process it waited
+for (the loop bench at tt stopped after 2,853 s without printing its own, so it is not in the sum):
+
+| Bench | Runs | Wall time a run, s | CPU time, all runs, s |
+|---|---|---|---|
+| ring | 6 | 275 to 836 | 2,475 |
+| pfd | 3 | 138 to 152 | 287 |
+| model | 3 | 560 to 960 | 3,076 |
+| loop | 5 of 6 | 2,089 to 3,296 | 12,459 |
+| logic | 1 | 37 | 22 |
+| pump | 6 | 242 to 348 | 2,439 |
+| quad | 6 | 457 to 872 | 3,676 |
+| divider | 3 | 845 to 1,096 | 3,762 |
+| all | 33 of 34 | | 28,196 |
+
+Against the 36,000 CPU-s of 75 minutes on 8 cores, that is 78% before the loop bench at tt, which took
+3,448 s and 4,336 CPU-s in the run of 37a42bf. The spec check took 4,246 s, within 75 minutes; the loop
+bench took more than its 45 minutes at ff (3,296 s, where the settling run steps at 10 ps through 150
+cycles) and at tt (2,853 s to its stop), and 2,089 to 2,900 s elsewhere. The bias issue's changes are
+not in this run.
 
 Mismatch is a random threshold shift (`delvtrand`) on every FinFET of the IP, with a sigma of 10 mV for a
 single fin and 10 mV over the square root of the fin count otherwise, drawn by ngspice from the bench's
