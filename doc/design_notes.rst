@@ -409,8 +409,9 @@ value, and at -40 C Newton from zero fails. They now get ``.nodeset`` cards from
 point as the pll (``outside_nodes`` in the model bench), and the settling deck at ff converged in 3 s
 with either solver. The whole-pll decks, the settling run and the preset run use KLU, which on the tt
 decks of 37a42bf gave the same time points for 23% less time on the transistor run and 30% of the time
-on the settling run, and run again with the default solver where KLU finds no operating point; the bench
-says when it does. The circuit is not changed for this.
+on the settling run, and run again with the default solver where a KLU run fails (in the full run of
+5984763 KLU stopped the preset run at tt 0.17 ns in, at "timestep too small", a deck that the default
+solver runs in 29 s); the bench says when it does. The circuit is not changed for this.
 
 **Settling run too short at ff.** The same loop bench at ff then read 11.03 ps over the last 20 cycles of its
 130-cycle settling run, against the 10 ps of the lock rows. The run had not settled: the phase error swung

@@ -481,9 +481,11 @@ PM-10 to PM-13 came later, from the benches that this review asked for.
      - serious
      - Start values for the kit drivers and ties around the pll, from the same operating point as
        the pll's own; KLU on the whole-pll decks, the settling run and the preset run, with the
-       default solver where KLU finds no operating point. KLU finds the failing deck's operating
+       default solver where a KLU run fails. KLU finds the failing deck's operating
        point with the same latency to 0.1 ps, and on the tt decks of that run gives the same time
        points for 23% less time on the transistor run and 30% of the time on the settling run
-       (design notes, "No operating point for the latency deck at ff").
+       (design notes, "No operating point for the latency deck at ff"). In the full run of
+       5984763 KLU stopped the preset run at tt 0.17 ns in; the default solver runs that deck in
+       29 s, and the loop bench at tt of 6e59375 met every row.
      - Model and loop benches at ff in the whole run; ``tests/test_model_bench.py`` (the solver's
        second run, the drivers' start values); the loop bench's run times in the README.
