@@ -50,6 +50,8 @@ SETTLE_LIMIT = 240
 # cycles at its 10 ps step, about 4 minutes alone.
 SETTLE_LEAST = 150
 LOCK_ERROR = 10e-12
+# The one card that turns KLU on in a deck, and that run_klu takes out for the default solver.
+KLU = ".options klu\n"
 RELEASE = 1.5e-9
 RING_START = 10e-9
 OP_SETTLE = 20e-9
@@ -163,7 +165,7 @@ def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start)
     # cards (gmin, source stepping and the transient op all failed; full run of 37a42bf), and KLU found
     # it in 102 s with the same latency to 0.1 ps. On the first 3 ns of the transistor run at tt it gave
     # the same time points to 3 in 2,030 for 23% less time.
-    return text + ".options klu\n"
+    return text + KLU
 
 
 def run_klu(text, folder, name, minutes=30):
@@ -178,11 +180,10 @@ def run_klu(text, folder, name, minutes=30):
         return ngspice.run(text, folder, name, minutes)
     except ngspice.SimulationError as failure:
         log = Path(folder) / f"{name}.log"
-        if "ran past" in str(failure) or not log.exists() or "klu" not in text:
+        if "ran past" in str(failure) or not log.exists() or KLU not in text:
             raise
         print(f"{name}: {failure}; run again with the default solver")
-    text = re.sub(r"(?m)^\.options klu\n", "", text)
-    return ngspice.run(re.sub(r"(?m)^(\.options[^\n]*?) klu\b", r"\1", text), folder, name, minutes)
+    return ngspice.run(text.replace(KLU, ""), folder, name, minutes)
 
 
 def settling_top(held=()):
@@ -263,7 +264,7 @@ def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, s
     # With the default truncation tolerance the step grows past a reference edge and Newton fails there.
     # KLU took 40 s against 134 s for the first 30 ns of the settling run at tt, on the same time points,
     # with vtune within 9 uV and vc1 within 27 uV of the default solver's (loop bench deck of 37a42bf).
-    return text + "\n.options trtol=1 klu\n"
+    return text + "\n.options trtol=1\n" + KLU
 
 
 def operating_point(where, cal, tap, preset, filter_volts, name):
@@ -586,7 +587,7 @@ def preset_run(where, cal):
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
     text += held_start(where, cal, model.tap_volts(cal["tap"], vdd), "preset_op", text, tap=far)
-    text += f"\n.options trtol=1 klu\n.tran 1p {stop:.6e} 0 20p\n"
+    text += f"\n.options trtol=1\n{KLU}.tran 1p {stop:.6e} 0 20p\n"
     text += ".control\nrun\nwrdata preset.txt v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1) v(xpll.icp_ref)\n.endc\n.end\n"
     run_klu(text, where["folder"], "preset")
     data = ngspice.read_table(where["folder"] / "preset.txt", 4)

@@ -8,7 +8,7 @@ import model  # noqa: E402
 
 from bowriq import ngspice  # noqa: E402
 
-DECK = "* deck\n.options klu\n.options trtol=1 klu\n.tran 1p 1n\n.end\n"
+DECK = "* deck\n.options trtol=1\n" + model.KLU + ".tran 1p 1n\n.end\n"
 
 
 def fake_runs(monkeypatch, tmp_path, logs):
