@@ -1,6 +1,7 @@
 """Ring bench: tuning curves of the 16 bands, reach at the end taps, band overlap, gain and power; with
-doubled wire loads, the reach and overlap alone."""
+doubled wire loads, the reach and overlap alone; with --reach, the end bands' reach alone."""
 
+import argparse
 import sys
 import time
 from pathlib import Path
@@ -39,6 +40,15 @@ def reach_schedule():
     return low + high[::-1]
 
 
+def reach_points(vdd):
+    """Band 0 at 0.2 V and its low tap, band 15 at 0.2 V, its high tap and 0.5 V, then band 0 at 0.5 V.
+    The order takes one vtune step of more than 0.1 V, where band 0 climbing and band 15 falling would take two."""
+    low_tap, high_tap = taps(vdd)
+    first = [(0, level) for level in sorted({GRID[0], low_tap})]
+    last = [(BANDS - 1, level) for level in sorted({GRID[0], high_tap, GRID[-1]})]
+    return first + last + [(0, GRID[-1])]
+
+
 def tap_value(result, band, vtune, vdd):
     """Frequency at a tap. The end bands simulate their taps. The others take the line through the
     nearest two simulated levels, which runs 0.01 V (ss) or 0.025 V (ff) past the grid."""
@@ -51,6 +61,23 @@ def tap_value(result, band, vtune, vdd):
     return f_low + (vtune - low) * (f_high - f_low) / (high - low)
 
 
+def ends(result):
+    """Band 0 at 0.2 V and band 15 at 0.5 V, and the run's own checks."""
+    ratios = np.array([point.ratio for point in result.points])
+    return {
+        "fmin_ghz": result.frequency(0, GRID[0]) / 1e9,
+        "fmax_ghz": result.frequency(BANDS - 1, GRID[-1]) / 1e9,
+        "settle_residual_pct": 100 * result.residual,
+        "div2_wrong_points": int(np.count_nonzero(~(np.abs(ratios - 2) < 0.01))),
+    }
+
+
+def tap_reach(result, vdd):
+    low_tap, high_tap = taps(vdd)
+    return {"band0_tap0_ghz": result.frequency(0, low_tap) / 1e9,
+            "band15_tap15_ghz": result.frequency(BANDS - 1, high_tap) / 1e9}
+
+
 def reach(result):
     """Reach at 0.2 and 0.5 V, the least overlap of neighbouring bands, the run's own checks."""
     at = result.frequency
@@ -60,22 +87,50 @@ def reach(result):
     if np.any(span <= 0):
         raise SimulationError("a band does not rise with vtune")
 
-    out = {"fmin_ghz": low[0] / 1e9, "fmax_ghz": high[-1] / 1e9}
+    out = ends(result)
     shared = np.minimum(high[1:], high[:-1]) - np.maximum(low[1:], low[:-1])
     out["overlap_pct"] = 100 * np.min(shared / np.minimum(span[1:], span[:-1]))
     out["tuning_min_pct"] = 100 * np.min(span / (0.5 * (high + low)))
-    out["settle_residual_pct"] = 100 * result.residual
-    ratios = np.array([point.ratio for point in result.points])
-    out["div2_wrong_points"] = int(np.count_nonzero(~(np.abs(ratios - 2) < 0.01)))
+    return out
+
+
+def at_target(result):
+    """Kvco, vtune and ring power at 6.4 GHz, on the simulated segment that holds it, in the band nearest
+    to it at 0.35 V of those that hold it."""
+    at = result.frequency
+    holding = {}
+    for band in range(BANDS):
+        for left, right in zip(GRID[:-1], GRID[1:]):
+            if at(band, left) <= TARGET <= at(band, right):
+                holding[band] = (left, right)
+                break
+    if not holding:
+        every = [at(band, level) for band in range(BANDS) for level in GRID]
+        if max(every) < TARGET:
+            why = f"the ring is too slow, {max(every) / 1e9:.3f} GHz at most"
+        elif min(every) > TARGET:
+            why = f"the ring is too fast, {min(every) / 1e9:.3f} GHz at least"
+        else:
+            why = "6.4 GHz falls between the bands"
+        raise SimulationError(f"no band holds 6.4 GHz between {GRID[0]} and {GRID[-1]} V, {why}")
+
+    band = min(holding, key=lambda band: abs(at(band, 0.35) - TARGET))
+    left, right = holding[band]
+    f_left, f_right = at(band, left), at(band, right)
+    share = (TARGET - f_left) / (f_right - f_left)
+    out = {"kvco_ghz_per_v": (f_right - f_left) / (right - left) / 1e9, "band_6g4": band,
+           "vtune_6g4_v": left + share * (right - left)}
+
+    # ring power at the two simulated points around 6.4 GHz, taken at 6.4 GHz
+    p_left, p_right = result.find(band, left).power, result.find(band, right).power
+    out["ring_power_mw"] = (p_left + share * (p_right - p_left)) * 1e3
     return out
 
 
 def figures(result, vdd):
     at = result.frequency
     low_tap, high_tap = taps(vdd)
-    out = reach(result)
-    out["band0_tap0_ghz"] = at(0, low_tap) / 1e9
-    out["band15_tap15_ghz"] = at(BANDS - 1, high_tap) / 1e9
+    out = reach(result) | tap_reach(result, vdd)
 
     # local slopes on the 0.25, 0.35 and 0.45 V points against the tap to tap secant
     ratios = []
@@ -85,23 +140,13 @@ def figures(result, vdd):
             ratios.append((at(band, right) - at(band, left)) / (right - left) / secant)
     out["gain_ratio_min"], out["gain_ratio_max"] = min(ratios), max(ratios)
 
-    # kvco on the simulated segment that holds 6.4 GHz, in the band nearest to it at 0.35 V
-    band = int(np.argmin([abs(at(b, 0.35) - TARGET) for b in range(BANDS)]))
-    for left, right in zip(GRID[:-1], GRID[1:]):
-        f_left, f_right = at(band, left), at(band, right)
-        if f_left <= TARGET <= f_right:
-            break
-    else:
-        raise SimulationError(f"band {band} does not reach 6.4 GHz between 0.2 and 0.5 V")
-    share = (TARGET - f_left) / (f_right - f_left)
-    out["kvco_ghz_per_v"] = (f_right - f_left) / (right - left) / 1e9
-    out["band_6g4"] = band
-    out["vtune_6g4_v"] = left + share * (right - left)
-
-    # ring power at the two simulated points around 6.4 GHz, taken at 6.4 GHz
-    p_left, p_right = result.find(band, left).power, result.find(band, right).power
-    out["ring_power_mw"] = (p_left + share * (p_right - p_left)) * 1e3
-
+    # A ring that misses 6.4 GHz still reports its reach. Only the figures at 6.4 GHz are left out and the
+    # bench exits 0, because signoff drops every figure of a command that exits non-zero.
+    try:
+        out |= at_target(result)
+    except SimulationError as failure:
+        print(f"ring bench: kvco_ghz_per_v, band_6g4, vtune_6g4_v and ring_power_mw not measured, since {failure}",
+              file=sys.stderr)
     return out
 
 
@@ -110,15 +155,16 @@ def plot(result, vdd, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    bands = sorted({point.band for point in result.points})
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     colours = plt.cm.viridis(np.linspace(0, 0.9, BANDS))
-    for band in range(BANDS):
+    for band in bands:
         steps = sorted(point.vtune for point in result.points if point.band == band)
         axes.plot(steps, [result.frequency(band, level) / 1e9 for level in steps], color=colours[band], marker=".",
                   label=str(band) if band in (0, 5, 10, 15) else None)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning, 16 bands")
+    axes.set_title(f"Ring tuning, {len(bands)} bands")
     axes.grid(alpha=0.3)
     axes.legend(title="band", fontsize=8)
     figure.tight_layout()
@@ -126,21 +172,32 @@ def plot(result, vdd, path):
     plt.close(figure)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--reach", action="store_true", help="bands 0 and 15 at 0.2 V, 0.5 V and their end taps only")
+    arguments = parser.parse_args(argv)
     began = time.monotonic()
     where = corner()
-    estimate = ring.estimator(where, min(levels(0, where["vdd"])), max(levels(0, where["vdd"])))
-    if where["wire_scale"] == 1:
-        result = ring.sweep(where, schedule(where["vdd"]), estimate=estimate)
-        out = figures(result, where["vdd"])
-    else:
-        # Only the reach and overlap rows hold with doubled wire loads.
-        print("form: at wire_scale 2 every band runs at 0.2 and 0.5 V alone, the points of the reach and "
-              "overlap rows; the end taps, gain, Kvco and power are measured at wire_scale 1")
-        result = ring.sweep(where, reach_schedule(), estimate=estimate)
-        out = reach(result)
+    vdd = where["vdd"]
 
-    plot(result, where["vdd"], where["folder"] / "ring_tuning.png")
+    if arguments.reach:
+        # Without an estimate every window is sized for SLOWEST, so the rough run is not needed.
+        print("form: reach only, bands 0 and 15 at 0.2 V, 0.5 V and their end taps in one run")
+        result = ring.sweep(where, reach_points(vdd))
+        out = ends(result) | tap_reach(result, vdd)
+    else:
+        estimate = ring.estimator(where, min(levels(0, vdd)), max(levels(0, vdd)))
+        if where["wire_scale"] == 1:
+            result = ring.sweep(where, schedule(vdd), estimate=estimate)
+            out = figures(result, vdd)
+        else:
+            # Only the reach and overlap rows hold with doubled wire loads.
+            print("form: at wire_scale 2 every band runs at 0.2 and 0.5 V alone, the points of the reach and "
+                  "overlap rows; the end taps, gain, Kvco and power are measured at wire_scale 1")
+            result = ring.sweep(where, reach_schedule(), estimate=estimate)
+            out = reach(result)
+
+    plot(result, vdd, where["folder"] / "ring_tuning.png")
     with open(where["folder"] / "ring_tuning.txt", "w") as table:
         table.write("# band vtune_v frequency_ghz cycles ring_power_mw div2_ratio\n")
         for point in sorted(result.points, key=lambda point: (point.band, point.vtune)):

@@ -25,8 +25,11 @@ SETTLE_CYCLES = 2
 WINDOW_CYCLES = 5
 MIN_CYCLES = 4
 POINTS_A_CYCLE = 40
-SLOWEST = 3e9
 FASTEST = 10e9
+
+# Band 0 at 0.19 V runs at 1.87 GHz at ss and -40 C, so a plan without an estimate sizes its windows
+# for a ring down to 1 GHz. Its time step still follows FASTEST.
+SLOWEST = 1e9
 
 # The ring starts from rest with vbn_ring kicked by the tails' overlap capacitance. With the stiffer tail
 # bias it starts under 1% fast and comes within 0.01% by 5 ns at ff, 8 ns at tt and 9 ns at ss (first
@@ -36,7 +39,8 @@ FASTEST = 10e9
 FIRST = 14e-9
 TAU = 5.5e-9
 
-ROUGH_FIRST = 2e-9
+# The rough run's first window, 3 cycles at SLOWEST, opens 5 ns from rest.
+ROUGH_FIRST = 8e-9
 SAFETY = 0.9
 
 # The last two spans of the first segment are compared, and the drift between them bounds what is left.
@@ -333,7 +337,7 @@ def estimator(where, low, high):
 
 
 def rough(where, points, name="rough"):
-    """Frequencies 2 ns from rest, a few percent fast. They only size the windows of a sweep."""
+    """Frequencies 5 ns from rest, which may run a little fast. They only size the windows of a sweep."""
     plan = Plan(points, first=ROUGH_FIRST, settle=1, window=3, slow=False)
     time, (ck, current, phase_i) = simulate(where, plan, (), name)
     found = measure(plan, where["vdd"], time, ck, current, phase_i, least=2)

@@ -1,5 +1,6 @@
 """Ring sweep plan and per-point measurement against synthetic waveforms with known answers."""
 
+import importlib.util
 import math
 from pathlib import Path
 from types import SimpleNamespace
@@ -12,6 +13,10 @@ from bowriq.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
+
+spec = importlib.util.spec_from_file_location("ring_bench", Path(__file__).parent.parent / "benches" / "ring.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 
 def flat(frequency):
@@ -74,6 +79,26 @@ def test_plan_without_estimate_is_sized_for_the_slowest_ring():
     plan = ring.Plan([(3, 0.3), (4, 0.3)])
 
     assert plan.segments[1].end - plan.segments[1].start == pytest.approx(ring.WINDOW_CYCLES / ring.SLOWEST)
+    assert plan.step == pytest.approx(min(ring.MAX_STEP, 1 / (ring.POINTS_A_CYCLE * ring.FASTEST)))
+
+
+def test_windows_at_slowest_hold_a_1_ghz_ring():
+    assert ring.SLOWEST <= 1e9
+    plan = ring.Plan([(0, 0.2), (0, 0.25), (15, 0.25)])
+
+    for segment in plan.segments:
+        assert segment.end - segment.start == pytest.approx(ring.WINDOW_CYCLES / ring.SLOWEST)
+    assert plan.segments[0].end == pytest.approx(ring.FIRST)
+
+
+def test_rough_plan_holds_a_1_ghz_ring():
+    plan = ring.Plan([(0, 0.2), (0, 0.5), (15, 0.5), (15, 0.2)], first=ring.ROUGH_FIRST, settle=1, window=3, slow=False)
+    first = plan.segments[0]
+
+    assert first.end == pytest.approx(ring.ROUGH_FIRST)
+    assert first.end - first.start == pytest.approx(3 / ring.SLOWEST)
+    for segment in plan.segments:
+        assert segment.end - segment.start == pytest.approx(3 / ring.SLOWEST)
     assert plan.step == pytest.approx(min(ring.MAX_STEP, 1 / (ring.POINTS_A_CYCLE * ring.FASTEST)))
 
 
@@ -156,6 +181,29 @@ def test_measure_skips_the_settling_cycles():
     found = ring.measure(plan, VDD, *shifted)
 
     assert found[1].frequency == pytest.approx(6e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("frequency", [1.05e9, 1.2e9, 1.87e9])
+def test_slow_ring_in_every_window(frequency):
+    points = [(0, 0.19), (0, 0.2), (15, 0.2), (15, 0.475)]
+    rough = ring.Plan(points, first=ring.ROUGH_FIRST, settle=1, window=3, slow=False)
+    full = ring.Plan(points)
+    guessed = ring.Plan(points, flat(ring.SAFETY * frequency))
+
+    # the rough run reads no divider ratio, and its 3-cycle windows hold too few divided edges for one
+    for plan, least, divided in ((rough, 2, False), (full, ring.MIN_CYCLES, True), (guessed, ring.MIN_CYCLES, True)):
+        found = ring.measure(plan, VDD, *synthetic(plan, [frequency] * 4, [1e-3] * 4, step=5e-12), least=least)
+        for point in found:
+            assert point.frequency == pytest.approx(frequency, rel=1e-4)
+            assert point.cycles >= least
+            assert not divided or point.ratio == pytest.approx(2, rel=1e-3)
+
+
+def test_slow_ring_settling_is_bounded():
+    plan = ring.Plan([(0, 0.2)], flat(ring.SAFETY * 1.2e9))
+    time, ck, _, _ = synthetic(plan, [1.2e9], [1e-3], settle=settling(0.03, 2.2e-9), step=5e-12)
+
+    assert ring.residual(plan, VDD, time, ck) < ring.RESIDUAL_LIMIT
 
 
 def test_too_few_cycles_raise():
@@ -259,3 +307,113 @@ def test_bias_instance_from_either_port_list():
 def test_unknown_bias_port_raises():
     with pytest.raises(SimulationError, match="ib_amp3"):
         ring.bias_instance(ring.bias_ports(CASES / "bias_ports_unknown.sp"))
+
+
+# Bench figures
+
+def tuning(band, vtune, scale=1.0):
+    """A ring of 16 bands that overlap, 4 to 9.6 GHz at 0.2 and 0.5 V when scale is 1, linear in vtune."""
+    low = 4e9 * 1.06 ** band
+    return scale * low * (1 + (vtune - 0.2) / 0.3 * 0.4)
+
+
+def swept(points, scale=1.0):
+    found = [ring.Point(band, vtune, tuning(band, vtune, scale), 5, 1e-3 * (1 + vtune), 2.0) for band, vtune in points]
+    return ring.Sweep(found, {}, 2e-5)
+
+
+@pytest.mark.parametrize("vdd", [0.665, 0.7, 0.735])
+def test_reach_points(vdd):
+    low_tap, high_tap = bench.taps(vdd)
+    points = bench.reach_points(vdd)
+
+    assert {band for band, _ in points} == {0, bench.BANDS - 1}
+    assert {vtune for band, vtune in points if band == 0} == {0.2, 0.5, low_tap}
+    assert {vtune for band, vtune in points if band == bench.BANDS - 1} == {0.2, 0.5, high_tap}
+    assert len(set(points)) == len(points)
+    steps = [abs(after[1] - before[1]) for before, after in zip(points, points[1:])]
+    assert sum(step > ring.STEP_KICK for step in steps) == 1
+
+    for segment in ring.Plan(points).segments:
+        assert segment.end - segment.start == pytest.approx(ring.WINDOW_CYCLES / ring.SLOWEST)
+
+
+def test_full_figures_at_6g4():
+    result = swept(bench.schedule(VDD))
+
+    out = bench.figures(result, VDD)
+
+    assert out["fmin_ghz"] == pytest.approx(4.0)
+    assert out["fmax_ghz"] == pytest.approx(tuning(15, 0.5) / 1e9)
+    band = out["band_6g4"]
+    assert tuning(band, 0.2) <= bench.TARGET <= tuning(band, 0.5)
+    assert tuning(band, out["vtune_6g4_v"]) == pytest.approx(bench.TARGET)
+    assert out["kvco_ghz_per_v"] == pytest.approx(tuning(band, 0.2) * 0.4 / 0.3 / 1e9)
+    assert out["ring_power_mw"] == pytest.approx(1 + out["vtune_6g4_v"])
+
+
+@pytest.mark.parametrize("scale, why", [(0.4, "too slow"), (2.0, "too fast")])
+def test_ring_without_6g4_keeps_its_reach(capsys, scale, why):
+    result = swept(bench.schedule(VDD), scale)
+
+    out = bench.figures(result, VDD)
+
+    assert out["fmin_ghz"] == pytest.approx(4.0 * scale)
+    assert out["band0_tap0_ghz"] == pytest.approx(tuning(0, 0.2, scale) / 1e9)
+    assert out["band15_tap15_ghz"] == pytest.approx(tuning(15, 0.5, scale) / 1e9)
+    assert {"fmax_ghz", "overlap_pct", "gain_ratio_min", "settle_residual_pct"} <= out.keys()
+    assert not {"kvco_ghz_per_v", "band_6g4", "vtune_6g4_v", "ring_power_mw"} & out.keys()
+    message = capsys.readouterr().err
+    assert "kvco_ghz_per_v" in message and why in message
+    assert "=" not in message and not message.lower().startswith("error")
+
+
+@pytest.fixture
+def where(tmp_path, monkeypatch):
+    place = {"name": "ss", "folder": tmp_path, "vdd": 0.665, "wire_scale": 1}
+    monkeypatch.setattr(bench, "corner", lambda: place)
+    monkeypatch.setattr(bench, "plot", lambda *arguments: None)
+    return place
+
+
+def printed(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_bench_without_6g4_exits_with_its_reach(where, monkeypatch, capsys):
+    monkeypatch.setattr(ring, "estimator", lambda *arguments: flat(1e9))
+    monkeypatch.setattr(ring, "sweep", lambda place, points, **options: swept(points, 0.4))
+
+    bench.main([])
+
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert figures["fmin_ghz"] == pytest.approx(1.6)
+    assert {"fmax_ghz", "band0_tap0_ghz", "band15_tap15_ghz", "bench_seconds", "cpu_seconds"} <= figures.keys()
+    assert "kvco_ghz_per_v" not in figures and "ring_power_mw" not in figures
+    assert "too slow" in output.err
+
+
+def test_reach_form_runs_one_sweep(where, monkeypatch, capsys):
+    runs = []
+
+    def sweep(place, points, **options):
+        runs.append((points, options))
+        return swept(points)
+
+    def estimator(*arguments):
+        raise AssertionError("the reach form takes no rough run")
+
+    monkeypatch.setattr(ring, "estimator", estimator)
+    monkeypatch.setattr(ring, "sweep", sweep)
+
+    bench.main(["--reach"])
+
+    assert runs == [(bench.reach_points(0.665), {})]
+    figures = printed(capsys.readouterr().out)
+    assert figures.keys() == {"fmin_ghz", "fmax_ghz", "band0_tap0_ghz", "band15_tap15_ghz", "settle_residual_pct",
+                              "div2_wrong_points", "bench_seconds", "cpu_seconds"}
+    assert figures["fmin_ghz"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["band0_tap0_ghz"] == pytest.approx(tuning(0, 0.19) / 1e9, rel=1e-3)
+    assert figures["band15_tap15_ghz"] == pytest.approx(tuning(15, 0.475) / 1e9, rel=1e-3)
+    assert (where["folder"] / "ring_tuning.txt").read_text().count("\n") == 1 + len(runs[0][0])

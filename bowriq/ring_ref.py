@@ -1,0 +1,178 @@
+"""ring_ref in the benches: its settled state from one transient from rest, and its DC stand-in."""
+
+import re
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+from bowriq import ngspice
+from bowriq.ngspice import SimulationError
+
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+PORTS = ("vdd", "vss", "en", "ref", "bias_fast", "ib_ref", "vbn_ring", "ib_pfd")
+
+# Reference clock
+F_REF = 400e6
+T_REF = 1 / F_REF
+SLEW = 20e-12
+REF_DELAY = 1e-9
+
+# One run from rest, enabled at ENABLE with the bypass closed. It ends late in a low half of ref, with
+# Cs joined to x, so that a bench whose ref starts low takes the state without a step.
+ENABLE = 0.5e-9
+SETTLE_CYCLES = 200
+END_BEFORE_EDGE = 0.1e-9
+MAX_STEP = 20e-12
+DRIFT_CYCLES = 16
+DRIFT_LIMIT = 1e-4
+
+# The port nets whose charge is held with the block's own nodes
+HELD_PORTS = ("vbn_ring",)
+
+# Loads in the settling run: the three ring tails and the pfd's diode
+LOADS = (
+    "* ring tails and pfd diode\n"
+    ".subckt ring_ref_tail d g\n"
+    "N1 d g m 0 nmos_lvt l=20n nfin=380\nN2 m g 0 0 nmos_lvt l=20n nfin=380\n"
+    ".ends ring_ref_tail\n"
+    "Vtail_drain tail_drain 0 {0.35*vdd}\n"
+    "Xtail1 tail_drain vbn_ring ring_ref_tail\nXtail2 tail_drain vbn_ring ring_ref_tail\n"
+    "Xtail3 tail_drain vbn_ring ring_ref_tail\n"
+    "Npfd_diode ib_pfd ib_pfd 0 0 nmos_lvt l=20n nfin=4\n"
+)
+
+BIAS_LOADS = {
+    "vdd": ("vdd", ""),
+    "vss": ("0", ""),
+    "en": ("vdd", ""),
+    "icp_ref": ("icp_ref", "Nicp icp_ref icp_ref 0 0 nmos_lvt l=20n nfin=4\n"),
+    "ib_amp1": ("ib_amp1", "Namp1 ib_amp1 ib_amp1 0 0 nmos_lvt l=20n nfin=2\n"),
+    "ib_amp2": ("ib_amp2", "Namp2 ib_amp2 ib_amp2 0 0 nmos_lvt l=20n nfin=2\n"),
+    "ib_ref": ("ib_ref", ""),
+}
+
+
+def clock(node="ref", delay=REF_DELAY):
+    """ref through a kit inverter, low until delay and then at F_REF."""
+    return (f"V{node} {node}_source 0 pulse({{vdd}} 0 {delay:.4e} {SLEW:.1e} {SLEW:.1e} "
+            f"{T_REF / 2 - SLEW:.4e} {T_REF:.4e})\n"
+            f"X{node}_drive 0 vdd {node}_source {node} INVx2_ASAP7_75t_R\n")
+
+
+def subckt_ports(name, path):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.search(rf"(?mi)^\.subckt\s+{name}\s+(.*)$", text)
+    if not found:
+        raise SimulationError(f"no .subckt {name} line in {path}")
+    return found[1].split()
+
+
+def bias_instance():
+    """bias.sp with its outputs loaded as the blocks load them, ib_ref left to ring_ref."""
+    text, nets = "", []
+    for port in subckt_ports("bias", SPICE / "bias.sp"):
+        if port not in BIAS_LOADS:
+            raise SimulationError(f"the bias port {port} has no load in the ring_ref deck")
+        net, load = BIAS_LOADS[port]
+        nets.append(net)
+        text += load
+    return "Xbias " + " ".join(nets) + " bias\n" + text
+
+
+def settle_end(cycles=SETTLE_CYCLES):
+    return REF_DELAY + cycles * T_REF - END_BEFORE_EDGE
+
+
+def settle_deck(where, cycles=SETTLE_CYCLES):
+    end = settle_end(cycles)
+    record = end - (2 * DRIFT_CYCLES + 1) * T_REF
+    text = "* ring_ref from rest\n" + ngspice.includes(where)
+    text += f'.include "{SPICE / "bias.sp"}"\n.include "{SPICE / "ring_ref.sp"}"\n'
+    text += "Vdd vdd 0 {vdd}\nVfast bias_fast 0 {vdd}\n"
+    text += f"Ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + SLEW:.4e} {{vdd}})\n"
+    text += clock()
+    text += bias_instance()
+    text += "Xring_ref vdd 0 en ref bias_fast ib_ref vbn_ring ib_pfd ring_ref\n"
+    text += LOADS
+    text += ".options method=trap rshunt=1e9\n"
+    text += f".tran {MAX_STEP:.3e} {end:.9e} {record:.9e} {MAX_STEP:.3e}\n"
+    text += (".control\nset filetype=ascii\nrun\nwrdata ring_ref_vbn.txt v(vbn_ring)\n"
+             "write ring_ref_settle.raw\n.endc\n.end\n")
+    return text, end
+
+
+def drift(time_points, values, end):
+    """Relative change of vbn_ring's mean between the last two spans of DRIFT_CYCLES."""
+    span = DRIFT_CYCLES * T_REF
+    late = mean(time_points, values, end - span, end)
+    early = mean(time_points, values, end - 2 * span, end - span)
+    return (late - early) / late
+
+
+def mean(time_points, values, begin, end):
+    inside = (time_points > begin) & (time_points < end)
+    grid = np.concatenate([[begin], time_points[inside], [end]])
+    samples = np.interp(grid, time_points, values)
+    return float(np.trapezoid(samples, grid) / (end - begin))
+
+
+def settle(where, folder=None):
+    """Node voltages of ring_ref, relative to its instance, and of its held ports, at the end of the run."""
+    folder = Path(folder or Path(where["folder"]) / "ring_ref_settle")
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    print(f"ring_ref: settling from rest for {SETTLE_CYCLES} reference cycles", flush=True)
+    text, end = settle_deck(where)
+    ngspice.run(text, folder, "ring_ref_settle")
+    data = ngspice.read_table(folder / "ring_ref_vbn.txt", 1)
+    ngspice.check_end(data, end, "ring_ref_settle")
+    moved = drift(data[:, 0], data[:, 1], end)
+    if abs(moved) > DRIFT_LIMIT:
+        raise SimulationError(f"ring_ref_settle: vbn_ring still moves by {moved * 100:.3g}% over "
+                              f"{DRIFT_CYCLES} cycles after {SETTLE_CYCLES}")
+    found = ngspice.voltages(ngspice.read_raw(folder / "ring_ref_settle.raw"))
+    nodes = {node[len("xring_ref."):]: volts for node, volts in found.items() if node.startswith("xring_ref.")}
+    nodes.update({port: found[port] for port in HELD_PORTS})
+    print(f"ring_ref: settled, vbn_ring {found['vbn_ring'] * 1e3:.2f} mV, drift {moved * 100:.2g}% over "
+          f"the last {DRIFT_CYCLES} cycles, {time.time() - started:.0f} s", flush=True)
+    return nodes
+
+
+_cache = {}
+_lock = threading.Lock()
+
+
+def settled(where):
+    """settle() once a corner in this process, shared by every deck of the bench."""
+    key = str(where["folder"])
+    with _lock:
+        if key not in _cache:
+            _cache[key] = settle(where)
+        return _cache[key]
+
+
+def ic(nodes, instance="xring_ref", nets=None):
+    """.ic cards that hold ring_ref's settled state while the deck solves its operating point.
+
+    nets maps each held port to its net in the deck (vbn_ring by default)."""
+    nets = nets or {}
+    cards = []
+    for node, volts in nodes.items():
+        if node in HELD_PORTS:
+            cards.append(f"v({nets.get(node, node)})={volts:.6g}")
+        else:
+            cards.append(f"v({instance}.{node})={volts:.6g}")
+    return "".join(f".ic {card}\n" for card in cards)
+
+
+def stand_in(path=None):
+    """ring_ref.sp for DC analyses: the switched capacitor becomes its resistor 1/(Cs*f_ref), an estimate."""
+    text = Path(path or SPICE / "ring_ref.sp").read_text()
+    found = re.search(r"(?m)^Cs\s+cs\s+vss\s+\{([^}]*)\}.*$", text)
+    if not found:
+        raise SimulationError("ring_ref.sp has no Cs line to replace")
+    text = text.replace(found[0], f"Rsc x vss {{1/(({found[1]})*{F_REF:g})}} $ stand-in for Cs at f_ref")
+    text = re.sub(r"(?m)^Ns[12](_[np])?\s.*\n", "", text)
+    return text
