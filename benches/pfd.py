@@ -34,6 +34,11 @@ def clock(name, delay):
             f"X{name} 0 vdd {name}_source {name} INVx2_ASAP7_75t_R\n")
 
 
+def reference_current(where):
+    """ib_pfd as ring_ref will source it, for now an ideal source that goes as vdd and cap_scale."""
+    return "Iib_pfd vdd ib_pfd {10u*cap_scale*vdd/0.7}\n"
+
+
 def deck(where, offset, hold):
     text = "* pfd bench\n" + includes(where) + "Vdd vdd 0 {vdd}\n"
     text += clock("ref", FIRST_EDGE) + clock("fb", FIRST_EDGE + offset * 1e-12)
@@ -42,7 +47,8 @@ def deck(where, offset, hold):
                  "Xrst 0 vdd rst_source rst INVx2_ASAP7_75t_R\n")
     else:
         text += "Vrst rst 0 0\n"
-    text += "Xpfd vdd 0 ref fb rst up upb dn dnb near pfd\n"
+    text += reference_current(where)
+    text += "Xpfd vdd 0 ref fb rst ib_pfd up upb dn dnb near pfd\n"
 
     # routed wire on every pin, pump switch gates on the drivers, a logic input on near
     text += "".join(f"Cw{net} {net} 0 {{1f*wire_scale}}\n" for net in ("ref", "fb", "rst"))

@@ -1,6 +1,6 @@
 * Tri-state phase-frequency detector with near-lock flag
 
-.subckt pfd vdd vss ref fb rst up upb dn dnb near
+.subckt pfd vdd vss ref fb rst ib_pfd up upb dn dnb near
 
 * input inverters
 Nrefin_n ref_b ref vss vss nmos_lvt l=20n nfin=2 $ two fins, a light load on the kit inverter that drives ref
@@ -14,19 +14,11 @@ Nfbck_p fb_clk fb_b vdd vdd pmos_lvt l=20n nfin=3 $ same as the reference side
 
 * reset bias
 * Plain gates are 1.7 times slower at ss than at ff, more than the 30 to 50 ps window allows, so the
-* reset pulse and most of the sampling delay come from stages starved by this beta multiplier. Its
-* current moves by only 5% over the corners, since at ss the lower mobility at 125 C offsets the larger resistor.
-Nbias_n1 nbias nbias vss vss nmos_lvt l=20n nfin=1 $ mirror unit for the nmos starved stages
-Nbias_n2 pbias nbias bias_src vss nmos_lvt l=20n nfin=8 $ eight times the diode, 14 uA at tt in moderate inversion
-Rbias bias_src vss {10k*res_scale} $ sets the current, smaller values make it fall at ss
-Nbias_p1 pbias pbias vdd vdd pmos_lvt l=20n nfin=2 $ pmos mirror of the multiplier
-Nbias_p2 nbias pbias vdd vdd pmos_lvt l=20n nfin=2 $ same as the diode
-Nbias_nc vss nbias vss vss nmos_lvt l=20n nfin=4 $ holds nbias against the kicks of the starved stages
-
-* start-up
-Nstart_p start nbias vdd vdd pmos_rvt l=20n nfin=1 $ weak, so start falls well below nbias in operation
-Nstart_n start nbias vss vss nmos_lvt l=20n nfin=2 $ strong, same reason
-Nstart_kick pbias start vss vss nmos_lvt l=20n nfin=1 $ pulls pbias down while the multiplier is off
+* reset pulse and most of the sampling delay come from stages starved by ib_pfd. That current goes as
+* vdd times a capacitor of our own kind over the reference period, so each starved delay is a ratio of
+* capacitors and holds over corners and passive crossings alike.
+Nbias_diode ib_pfd ib_pfd vss vss nmos_lvt l=20n nfin=1 $ mirror unit, 10 uA at tt
+Nbias_nc vss ib_pfd vss vss nmos_lvt l=20n nfin=4 $ holds the mirror gate against the kicks of the starved stages
 
 * UP flop, data tied high
 Nupr_p up_pull reset vdd vdd pmos_lvt l=20n nfin=2 $ cuts the precharge path during reset to avoid a fight
@@ -73,10 +65,10 @@ Nboth_nu both up_qb vss vss nmos_lvt l=20n nfin=1 $ minimum, the release is not 
 Nboth_nd both dn_qb vss vss nmos_lvt l=20n nfin=1 $ minimum, the release is not timing critical
 Nrstb_pr reset_bp rst vdd vdd pmos_lvt l=20n nfin=2 $ series pull-up of the NOR, releases reset
 Nrstb_pb reset_b both reset_bp vdd pmos_lvt l=20n nfin=2 $ series pull-up of the NOR, releases reset
-Nrstb_nb reset_b both reset_tail vss nmos_lvt l=20n nfin=2 $ switch, twice the starving fins so it does not limit
-Nrstb_ns reset_tail nbias vss vss nmos_lvt l=20n nfin=1 $ starved pull-down, sets the reset pulse
+Nrstb_nb reset_b both reset_tail vss nmos_lvt l=20n nfin=6 $ switch, wider than the starved device so it does not limit
+Nrstb_ns reset_tail ib_pfd vss vss nmos_lvt l=20n nfin=4 $ starved pull-down, four times ib_pfd, sets the reset pulse
 Nrstb_nr reset_b rst vss vss nmos_lvt l=20n nfin=1 $ static, not timing critical
-Nrstb_c vss reset_b vss vss nmos_lvt l=20n nfin=5 $ gate load, so the wire is a small part of the starved node
+Crstb reset_b vss {2.1f*cap_scale} $ sets the reset pulse with the starving current
 Nreset_n reset reset_b vss vss nmos_lvt l=20n nfin=3 $ drives the reset fins of both flops and output NORs
 Nreset_p reset reset_b vdd vdd pmos_lvt l=20n nfin=5 $ drives the reset fins of both flops and output NORs
 
@@ -108,16 +100,16 @@ Ndnbd_p dnb dn_pass vdd vdd pmos_lvt l=20n nfin=4 $ same as the UP drivers
 * both are off, and at ff (-40 C) ngspice then finds no operating point.
 Nrefd1_n ref_d1 ref_b vss vss nmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
 Nrefd1_p ref_d1 ref_b vdd vdd pmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
-Nrefd2_n ref_d2 ref_d1 ref_t2 vss nmos_lvt l=20n nfin=1 $ switch of the starved pull-down
-Nrefd2_s ref_t2 nbias vss vss nmos_lvt l=20n nfin=1 $ starved pull-down, for the rising ref edge
+Nrefd2_n ref_d2 ref_d1 ref_t2 vss nmos_lvt l=20n nfin=4 $ switch of the starved pull-down
+Nrefd2_s ref_t2 ib_pfd vss vss nmos_lvt l=20n nfin=2 $ starved pull-down, for the rising ref edge
 Nrefd2_p ref_d2 ref_d1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nrefd2_c vss ref_d2 vss vss nmos_lvt l=20n nfin=9 $ gate load, sets the stage delay with the starving fins
+Crefd2 ref_d2 vss {1.0f*cap_scale} $ sets the stage delay with the starving current
 Nrefd3_n ref_d3 ref_d2 vss vss nmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
 Nrefd3_p ref_d3 ref_d2 vdd vdd pmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
-Nrefd4_n ref_d4 ref_d3 ref_t4 vss nmos_lvt l=20n nfin=1 $ switch of the starved pull-down
-Nrefd4_s ref_t4 nbias vss vss nmos_lvt l=20n nfin=1 $ starved pull-down, for the rising ref edge
+Nrefd4_n ref_d4 ref_d3 ref_t4 vss nmos_lvt l=20n nfin=4 $ switch of the starved pull-down
+Nrefd4_s ref_t4 ib_pfd vss vss nmos_lvt l=20n nfin=2 $ starved pull-down, for the rising ref edge
 Nrefd4_p ref_d4 ref_d3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nrefd4_c vss ref_d4 vss vss nmos_lvt l=20n nfin=9 $ gate load, sets the stage delay with the starving fins
+Crefd4 ref_d4 vss {1.0f*cap_scale} $ sets the stage delay with the starving current
 Nrefd5_n ref_d5 ref_d4 vss vss nmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
 Nrefd5_p ref_d5 ref_d4 vdd vdd pmos_lvt l=20n nfin=2 $ two fins, so the wire is a small part of its load
 Nrefd6_n ref_d6 ref_d5 vss vss nmos_lvt l=20n nfin=2 $ plain gate delay, tracks clock-to-Q and the sampler setup
@@ -134,16 +126,16 @@ Nrefd9_p ref_late ref_d8 vdd vdd pmos_lvt l=20n nfin=2 $ two fins, so the wire i
 * sampling delay, fb side
 Nfbd1_n fb_d1 fb_b vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
 Nfbd1_p fb_d1 fb_b vdd vdd pmos_lvt l=20n nfin=2 $ same as the ref side
-Nfbd2_n fb_d2 fb_d1 fb_t2 vss nmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd2_s fb_t2 nbias vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
+Nfbd2_n fb_d2 fb_d1 fb_t2 vss nmos_lvt l=20n nfin=4 $ same as the ref side
+Nfbd2_s fb_t2 ib_pfd vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
 Nfbd2_p fb_d2 fb_d1 vdd vdd pmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd2_c vss fb_d2 vss vss nmos_lvt l=20n nfin=9 $ same as the ref side
+Cfbd2 fb_d2 vss {1.0f*cap_scale} $ same as the ref side
 Nfbd3_n fb_d3 fb_d2 vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
 Nfbd3_p fb_d3 fb_d2 vdd vdd pmos_lvt l=20n nfin=2 $ same as the ref side
-Nfbd4_n fb_d4 fb_d3 fb_t4 vss nmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd4_s fb_t4 nbias vss vss nmos_lvt l=20n nfin=1 $ same as the ref side
+Nfbd4_n fb_d4 fb_d3 fb_t4 vss nmos_lvt l=20n nfin=4 $ same as the ref side
+Nfbd4_s fb_t4 ib_pfd vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
 Nfbd4_p fb_d4 fb_d3 vdd vdd pmos_lvt l=20n nfin=1 $ same as the ref side
-Nfbd4_c vss fb_d4 vss vss nmos_lvt l=20n nfin=9 $ same as the ref side
+Cfbd4 fb_d4 vss {1.0f*cap_scale} $ same as the ref side
 Nfbd5_n fb_d5 fb_d4 vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
 Nfbd5_p fb_d5 fb_d4 vdd vdd pmos_lvt l=20n nfin=2 $ same as the ref side
 Nfbd6_n fb_d6 fb_d5 vss vss nmos_lvt l=20n nfin=2 $ same as the ref side
@@ -251,10 +243,7 @@ Cwref_b ref_b vss {0.15f*wire_scale}
 Cwref_clk ref_clk vss {0.15f*wire_scale}
 Cwfb_b fb_b vss {0.15f*wire_scale}
 Cwfb_clk fb_clk vss {0.15f*wire_scale}
-Cwnbias nbias vss {0.15f*wire_scale}
-Cwpbias pbias vss {0.15f*wire_scale}
-Cwbias_src bias_src vss {0.15f*wire_scale}
-Cwstart start vss {0.15f*wire_scale}
+Cwib_pfd ib_pfd vss {0.15f*wire_scale}
 Cwup_pull up_pull vss {0.15f*wire_scale}
 Cwreset reset vss {0.15f*wire_scale}
 Cwup_pre up_pre vss {0.15f*wire_scale}
