@@ -9,7 +9,7 @@ import numpy as np
 from scipy.interpolate import BSpline
 from scipy.optimize import nnls
 
-from bowriq import measure, model, ngspice, pump, ring
+from bowriq import measure, model, ngspice, pump, ring, ring_ref
 from bowriq.ngspice import SimulationError
 
 LOW = 10e3
@@ -605,10 +605,18 @@ def stage_noise(where, sensitivity, vtune):
 
 
 def bias_noise(where):
-    """Noise voltage on vbn_ring from the bias block, loaded as in the ring deck."""
+    """Noise voltage on vbn_ring from the bias block and ring_ref, loaded as in the ring deck.
+
+    The switched capacitor is open at DC, so ring_ref's stand-in takes its place, with Cs as a resistor of
+    1/(Cs f_ref). Its 4kT/R stands in for the sampled kT/C noise, so this term is an estimate. The bypass
+    is open (bias_fast low), as in lock.
+    """
     folder = where["folder"] / "jitter_noise"
     folder.mkdir(parents=True, exist_ok=True)
     instance, routed = ring.bias_instance(ring.bias_ports())
+    instance += ring_ref.stand_in() + f"Xring_ref vdd 0 vdd 0 0 ib_ref vbn_ring ib_pfd {ring_ref.STAND_IN}\n"
+    instance += "Npfd_diode ib_pfd ib_pfd 0 0 nmos_lvt l=20n nfin=1\n"
+    routed += ["vbn_ring", "ib_pfd"]
     circuit = "* bias noise on vbn_ring\n" + ngspice.includes(where) + "Vdd vdd 0 dc {vdd} ac 1\n" + instance
     circuit += "".join(f"Cw{net} {net} 0 {{1f*wire_scale}}\n" for net in routed)
     start = ngspice.settled_nodes(circuit, folder, "bias_op", where["temp"])

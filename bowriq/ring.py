@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from bowriq import ring_ref
 from bowriq.measure import edge_times
 from bowriq.ngspice import SimulationError, check_end, includes, read_table, run
 
@@ -71,7 +72,7 @@ BIAS_NETS = {
     "icp_ref": ("icp_ref", "Nicp icp_ref icp_ref 0 0 nmos_lvt l=20n nfin=4\n"),
     "ib_amp1": ("ib_amp1", "Namp1 ib_amp1 ib_amp1 0 0 nmos_lvt l=20n nfin=2\n"),
     "ib_amp2": ("ib_amp2", "Namp2 ib_amp2 ib_amp2 0 0 nmos_lvt l=20n nfin=2\n"),
-    "vbn_ring": ("vbn_ring", ""),
+    "ib_ref": ("ib_ref", ""),
 }
 LOCAL = ("vdd", "0")
 
@@ -186,6 +187,7 @@ def deck(where, plan, nodes=(), step=None):
     vdd = where["vdd"]
     step = step or plan.step
     text = "* ring on its bias, loaded by div2\n" + includes(where) + f'.include "{SPICE / "ring.sp"}"\n'
+    settled = ring_ref.settled(where)
 
     # supplies, the ring on its own to measure its power
     text += "Vdd vdd 0 {vdd}\nVring vdd_ring 0 {vdd}\n"
@@ -198,6 +200,10 @@ def deck(where, plan, nodes=(), step=None):
     # bias, ring, div2 and the loads of its phases
     bias, routed = bias_instance(bias_ports())
     text += bias
+    text += ring_ref.clock() + "Vfast bias_fast 0 {vdd}\n"
+    text += "Xring_ref vdd 0 vdd ref bias_fast ib_ref vbn_ring ib_pfd ring_ref\n"
+    text += "Npfd_diode ib_pfd ib_pfd 0 0 nmos_lvt l=20n nfin=1\n"
+    routed += ["ref", "bias_fast", "vbn_ring", "ib_pfd"]
     text += "Xring vdd_ring 0 vtune vbn_ring " + " ".join(f"band{bit}" for bit in range(BITS)) + " ck ckb ring\n"
     text += "Xdiv2 vdd 0 ck ckb " + " ".join(PHASES) + " div2\n"
     for phase in PHASES:
@@ -211,6 +217,7 @@ def deck(where, plan, nodes=(), step=None):
 
     # The kick for the ring and a defined state for div2. The bias finds its own operating point.
     text += ".ic v(ck)=0 v(ckb)={vdd} v(i)=0 v(ib)={vdd} v(q)=0 v(qb)={vdd}\n"
+    text += ring_ref.ic(settled)
     text += OPTIONS
     vectors = " ".join(["v(ck)", "i(Vring)", "v(i)", *(f"v({node})" for node in nodes)])
     text += f".save {vectors}\n"

@@ -28,6 +28,8 @@ MAX_STEP = 20e-12
 DRIFT_CYCLES = 16
 DRIFT_LIMIT = 1e-4
 
+STAND_IN = "ring_ref_dc"
+
 # The port nets whose charge is held with the block's own nodes
 HELD_PORTS = ("vbn_ring",)
 
@@ -89,7 +91,6 @@ def settle_deck(where, cycles=SETTLE_CYCLES):
     end = settle_end(cycles)
     record = end - (2 * DRIFT_CYCLES + 1) * T_REF
     text = "* ring_ref from rest\n" + ngspice.includes(where)
-    text += f'.include "{SPICE / "bias.sp"}"\n.include "{SPICE / "ring_ref.sp"}"\n'
     text += "Vdd vdd 0 {vdd}\nVfast bias_fast 0 {vdd}\n"
     text += f"Ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + SLEW:.4e} {{vdd}})\n"
     text += clock()
@@ -175,4 +176,4 @@ def stand_in(path=None):
         raise SimulationError("ring_ref.sp has no Cs line to replace")
     text = text.replace(found[0], f"Rsc x vss {{1/(({found[1]})*{F_REF:g})}} $ stand-in for Cs at f_ref")
     text = re.sub(r"(?m)^Ns[12](_[np])?\s.*\n", "", text)
-    return text
+    return re.sub(r"(?m)^(\.subckt|\.ends)\s+ring_ref\b", rf"\1 {STAND_IN}", text)

@@ -1,14 +1,15 @@
 * BOWRIQ top level: the leaf blocks and the routed nets between them
 
 .subckt pll vdd vss ref clk_i clk_q clk_ib clk_qb fb band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4
-+ ndiv0 ndiv1 preset_en tap0 tap1 tap2 tap3 div_hold near enable
++ ndiv0 ndiv1 preset_en tap0 tap1 tap2 tap3 div_hold near enable bias_fast
 
-* Bias and preset
-Xbias vdd vss enable icp_ref ib_amp1 ib_amp2 vbn_ring bias
+* Bias, ring reference and preset
+Xbias vdd vss enable icp_ref ib_amp1 ib_amp2 ib_ref bias
+Xring_ref vdd vss enable ref bias_fast ib_ref vbn_ring ib_pfd ring_ref
 Xpreset vdd vss enable preset_en tap0 tap1 tap2 tap3 vctrl vc1 vtune vpreset
 
 * Detector, pump and filter
-Xpfd vdd vss ref fb preset_en up upb dn dnb near pfd
+Xpfd vdd vss ref fb preset_en ib_pfd up upb dn dnb near pfd
 Xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp_ref vctrl dump ea1_out vbp_up cp
 Xea1 vdd vss vctrl dump ea1_out ib_amp1 enable cp_amp
 Xea2 vdd vss dump ea1_out vbp_up ib_amp2 enable cp_amp
@@ -46,6 +47,9 @@ Cw_icp_ref icp_ref vss {1f*wire_scale}
 Cw_ib_amp1 ib_amp1 vss {1f*wire_scale}
 Cw_ib_amp2 ib_amp2 vss {1f*wire_scale}
 Cw_vbn_ring vbn_ring vss {1f*wire_scale}
+Cw_ib_ref ib_ref vss {1f*wire_scale}
+Cw_ib_pfd ib_pfd vss {1f*wire_scale}
+Cw_bias_fast bias_fast vss {1f*wire_scale}
 Cw_ck ck vss {1f*wire_scale}
 Cw_ckb ckb vss {1f*wire_scale}
 Cw_i i vss {1f*wire_scale}

@@ -17,16 +17,16 @@ Ndrv_p3 on3 b3 vdd vdd pmos_rvt l=20n nfin=1 $ as Ndrv_p0
 * plate swings below vss with the node and turns its own switch back on. The weak
 * pull-up takes up to 4 ns at ss to lift the plate of bit 3, well inside the 16
 * reference cycles that calibration waits after a band change.
-C0 node plate0 {8.1f*cap_scale} $ a band step of about 6% at ss against 13% of tuning, so adjacent bands overlap by half
+C0 node plate0 {9.7f*cap_scale} $ a bank ratio near 2.9 to 1, so both ends keep their margin under 3 sigma of the tail current
 Nsw0 plate0 on0 vss vss nmos_lvt l=20n nfin=13 $ about 350 ohm, Q near 9 with 8.1 fF at 6.4 GHz
 Npull0 plate0 on0 vdd vdd pmos_rvt l=20n nfin=1 $ weak, many times the capacitor's impedance
-C1 node plate1 {16.2f*cap_scale} $ binary
+C1 node plate1 {19.4f*cap_scale} $ binary
 Nsw1 plate1 on1 vss vss nmos_lvt l=20n nfin=26 $ scaled with the capacitor for equal Q
 Npull1 plate1 on1 vdd vdd pmos_rvt l=20n nfin=1 $ as Npull0
-C2 node plate2 {32.4f*cap_scale} $ binary
+C2 node plate2 {38.8f*cap_scale} $ binary
 Nsw2 plate2 on2 vss vss nmos_lvt l=20n nfin=52 $ scaled with the capacitor for equal Q
 Npull2 plate2 on2 vdd vdd pmos_rvt l=20n nfin=1 $ as Npull0
-C3 node plate3 {64.8f*cap_scale} $ binary
+C3 node plate3 {77.6f*cap_scale} $ binary
 Nsw3 plate3 on3 vss vss nmos_lvt l=20n nfin=104 $ scaled with the capacitor for equal Q
 Npull3 plate3 on3 vdd vdd pmos_rvt l=20n nfin=1 $ as Npull0
 

@@ -34,8 +34,8 @@ Ntune1 tail ngate tunem vss nmos_lvt l=20n nfin=88 $ 11 times the converter, 0.1
 Ntune2 tunem ngate vss vss nmos_lvt l=20n nfin=88 $ lower half of the stack
 
 * load
-Cload_p outp vss {60f*cap_scale} $ band 0 at tap 0 to 4.36 GHz at ff, 6% under the 4.66 GHz reach
-Cload_n outn vss {60f*cap_scale} $ as Cload_p
+Cload_p outp vss {50f*cap_scale} $ with the larger bank, centres both ends on the ring_ref tail current
+Cload_n outn vss {50f*cap_scale} $ as Cload_p
 
 * wire load
 Cwtail tail vss {0.15f*wire_scale}
