@@ -5,7 +5,7 @@
 // reaches the codes, overrides and status through the APB registers.
 module pll_ctrl #(
     parameter int PUMP_BASE = 8,
-    parameter int START_CYCLES = 40
+    parameter int START_CYCLES = 100
 ) (
     input  logic        refclk,
     input  logic        rst_n,

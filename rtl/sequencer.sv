@@ -9,7 +9,7 @@
 // lock or time-out.
 module sequencer #(
     parameter int PUMP_BASE = 8,
-    parameter int START_CYCLES = 40
+    parameter int START_CYCLES = 100
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -12,7 +12,7 @@ from bowriq.model import Controls, Loop, Parameters
 PERIOD_PS = 2500
 LOCK_ERROR = 10e-12
 HOLD_CYCLES = 64
-START_CYCLES = 40
+START_CYCLES = 100
 
 OUTPUTS = ("band", "icp", "ndiv", "preset_en", "preset_tap", "div_hold", "enable", "bias_fast",
            "lock", "cal_fail", "irq", "prdata", "pready")
