@@ -31,6 +31,7 @@ CROSSINGS = {
 
 # shortest bench of each block
 BENCHES = {
+    "ring_reach": "ring_ref, ring_stage, ring_bank",
     "ring": "ring_stage, ring_bank",
     "pfd": "pfd",
     "pump": "cp, cp_amp, bias",
@@ -38,6 +39,9 @@ BENCHES = {
     "divider": "div2, divn",
     "model": "bias, vpreset, lf, divn and the loop model",
 }
+
+# what make crossings runs unless told otherwise; the rest wait on the pump issue's changes
+DEFAULT = ("ring_reach", "pfd", "model")
 
 
 def commit():
@@ -47,10 +51,28 @@ def commit():
     return found.stdout.strip() + ("+changes" if dirty else "")
 
 
+def config(crossing):
+    """The configuration less the rows held to the other crossings.
+
+    signoff sim puts --at into every row's at, so another crossing's row would run here at a mixture of
+    both crossings' settings.
+    """
+    others = tuple(f'_{key}"' for key in CROSSINGS if key != crossing)
+    text = (ROOT / CONFIG).read_text()
+    blocks = text.split("\n[[")
+    kept = [block for block in blocks
+            if not (block.startswith("spec]]") and block.split("\n")[1].endswith(others))]
+    path = ROOT / "build" / "crossings" / f"{crossing}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    body = "\n[[".join(kept).replace('include = "signoff/', f'include = "{ROOT}/signoff/')
+    path.write_text(body)
+    return str(path)
+
+
 def run_one(crossing, bench):
     corner, settings, _ = CROSSINGS[crossing]
     out = ROOT / "build" / "crossings" / crossing / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", config(crossing), bench, "--corner", corner, "--out", str(out)]
     for name, value in {**settings, "wire_scale": 1}.items():
         command += ["--at", f"{name}={value}"]
     began = time.monotonic()
@@ -115,7 +137,7 @@ def render(results):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--crossing", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
-    parser.add_argument("--bench", nargs="*", default=list(BENCHES), choices=list(BENCHES))
+    parser.add_argument("--bench", nargs="*", default=list(DEFAULT), choices=list(BENCHES))
     arguments = parser.parse_args()
     results = json.loads(RESULTS.read_text()) if RESULTS.exists() else {}
     results.pop("generated_by", None)

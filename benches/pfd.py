@@ -7,6 +7,7 @@ from time import monotonic
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bowriq import ring_ref  # noqa: E402
 from bowriq.measure import edge_times  # noqa: E402
 from bowriq.ngspice import SimulationError, check_end, corner, cpu_seconds, includes, read_table, run  # noqa: E402
 
@@ -35,8 +36,10 @@ def clock(name, delay):
 
 
 def reference_current(where):
-    """ib_pfd as ring_ref will source it, for now an ideal source that goes as vdd and cap_scale."""
-    return "Iib_pfd vdd ib_pfd {10u*cap_scale*vdd/0.7}\n"
+    """ib_pfd from ring_ref on the bias block, held at ring_ref's settled state, the same for every case."""
+    text = "* ring_ref and its bias, bypass closed\n" + ring_ref.bias_instance() + "Vfast bias_fast 0 {vdd}\n"
+    text += "Xring_ref vdd 0 vdd ref bias_fast ib_ref vbn_ring ib_pfd ring_ref\n"
+    return text + ring_ref.ic(ring_ref.settled(where, FIRST_EDGE))
 
 
 def deck(where, offset, hold):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bowriq import ring  # noqa: E402
+from bowriq import ring, ring_ref, spread  # noqa: E402
 from bowriq.ngspice import SimulationError, corner, cpu_seconds  # noqa: E402
 
 BANDS = 16
@@ -190,10 +190,16 @@ def main(argv=None):
         if where["wire_scale"] == 1:
             result = ring.sweep(where, schedule(vdd), estimate=estimate)
             out = figures(result, vdd)
+            try:
+                out |= spread.measure(where, *taps(vdd))
+            except (SimulationError, ValueError, KeyError) as failure:
+                print(f"ring bench: the tail spread and 3-sigma reach figures not measured, since {failure}",
+                      file=sys.stderr)
         else:
             # Only the reach and overlap rows hold with doubled wire loads.
             print("form: at wire_scale 2 every band runs at 0.2 and 0.5 V alone, the points of the reach and "
                   "overlap rows; the end taps, gain, Kvco and power are measured at wire_scale 1")
+            print("ring bench: the tail spread and 3-sigma reach run at wire_scale 1 only", file=sys.stderr)
             result = ring.sweep(where, reach_schedule(), estimate=estimate)
             out = reach(result)
 
@@ -203,6 +209,9 @@ def main(argv=None):
         for point in sorted(result.points, key=lambda point: (point.band, point.vtune)):
             table.write(f"{point.band} {point.vtune:.4f} {point.frequency / 1e9:.5f} {point.cycles} "
                         f"{point.power * 1e3:.4f} {point.ratio:.4f}\n")
+    settling = ring_ref.SETTLING[str(where["folder"])]
+    out["ring_ref_settle_1pct_ns"] = settling["1pct"] * 1e9
+    out["ring_ref_settle_0p1pct_ns"] = settling["0p1pct"] * 1e9
     out["bench_seconds"] = time.monotonic() - began
     out["cpu_seconds"] = cpu_seconds()
 

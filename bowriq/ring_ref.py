@@ -19,12 +19,16 @@ T_REF = 1 / F_REF
 SLEW = 20e-12
 REF_DELAY = 1e-9
 
-# One run from rest, enabled at ENABLE with the bypass closed. It ends late in a low half of ref, with
-# Cs joined to x, so that a bench whose ref starts low takes the state without a step.
+# One run from rest, enabled at ENABLE with the bypass closed. It ends as far before a rising edge of ref
+# as the bench's own first edge comes after its start, so that the bench picks up the same phase. Any
+# other phase leaves x off by Cs's share of a cycle, and the amplifier takes over 15 ns to recover
+# (a 0.9 ns slip moved the ring by 0.66% at tt).
 ENABLE = 0.5e-9
 SETTLE_CYCLES = 200
-END_BEFORE_EDGE = 0.1e-9
+LATEST_FIRST_EDGE = T_REF / 2 - 2 * SLEW
 MAX_STEP = 20e-12
+# Output is interpolated onto this grid, ten points a reference cycle, to keep every node's record small
+GRID = 0.25e-9
 DRIFT_CYCLES = 16
 DRIFT_LIMIT = 1e-4
 
@@ -83,13 +87,15 @@ def bias_instance():
     return "Xbias " + " ".join(nets) + " bias\n" + text
 
 
-def settle_end(cycles=SETTLE_CYCLES):
-    return REF_DELAY + cycles * T_REF - END_BEFORE_EDGE
+def settle_end(first_edge, cycles=SETTLE_CYCLES):
+    if not 0 < first_edge <= LATEST_FIRST_EDGE:
+        raise SimulationError(f"ref's first rising edge at {first_edge:.3g} s is outside the low half that "
+                              f"ring_ref's settled state can start from (0 to {LATEST_FIRST_EDGE:.3g} s)")
+    return REF_DELAY + cycles * T_REF - first_edge
 
 
-def settle_deck(where, cycles=SETTLE_CYCLES):
-    end = settle_end(cycles)
-    record = end - (2 * DRIFT_CYCLES + 1) * T_REF
+def settle_deck(where, first_edge=REF_DELAY, cycles=SETTLE_CYCLES):
+    end = settle_end(first_edge, cycles)
     text = "* ring_ref from rest\n" + ngspice.includes(where)
     text += "Vdd vdd 0 {vdd}\nVfast bias_fast 0 {vdd}\n"
     text += f"Ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + SLEW:.4e} {{vdd}})\n"
@@ -97,11 +103,36 @@ def settle_deck(where, cycles=SETTLE_CYCLES):
     text += bias_instance()
     text += "Xring_ref vdd 0 en ref bias_fast ib_ref vbn_ring ib_pfd ring_ref\n"
     text += LOADS
-    text += ".options method=trap rshunt=1e9\n"
-    text += f".tran {MAX_STEP:.3e} {end:.9e} {record:.9e} {MAX_STEP:.3e}\n"
+    saved = ["v(vbn_ring)", *(f"v(xring_ref.{net})" for net in internal_nodes())]
+    text += ".options method=trap rshunt=1e9 interp\n.save " + " ".join(saved) + "\n"
+    text += f".tran {GRID:.3e} {end:.9e} 0 {MAX_STEP:.3e}\n"
     text += (".control\nset filetype=ascii\nrun\nwrdata ring_ref_vbn.txt v(vbn_ring)\n"
              "write ring_ref_settle.raw\n.endc\n.end\n")
     return text, end
+
+
+def internal_nodes(path=None):
+    """Nets of ring_ref.sp other than its ports."""
+    text = re.sub(r"\n\+", " ", Path(path or SPICE / "ring_ref.sp").read_text())
+    ports = set(subckt_ports("ring_ref", path or SPICE / "ring_ref.sp"))
+    nets = []
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0][0].upper() not in "NRC":
+            continue
+        count = 4 if fields[0][0].upper() == "N" else 2
+        nets += [net for net in fields[1:1 + count] if net not in ports and net != "0"]
+    return list(dict.fromkeys(nets))
+
+
+def settling_times(time_points, values, end):
+    """Times from enable after which vbn_ring stays within 1% and within 0.1% of its final mean."""
+    final = mean(time_points, values, end - DRIFT_CYCLES * T_REF, end)
+    times = {}
+    for name, tolerance in (("1pct", 1e-2), ("0p1pct", 1e-3)):
+        outside = time_points[np.abs(values - final) > tolerance * abs(final)]
+        times[name] = (outside.max() if len(outside) else ENABLE) - ENABLE
+    return times
 
 
 def drift(time_points, values, end):
@@ -119,13 +150,15 @@ def mean(time_points, values, begin, end):
     return float(np.trapezoid(samples, grid) / (end - begin))
 
 
-def settle(where, folder=None):
-    """Node voltages of ring_ref, relative to its instance, and of its held ports, at the end of the run."""
-    folder = Path(folder or Path(where["folder"]) / "ring_ref_settle")
+def settle(where, first_edge=REF_DELAY, folder=None):
+    """Node voltages of ring_ref, relative to its instance, and of its held ports, at the end of the run.
+
+    first_edge is the time of the first rising edge of ref in the deck that takes the state."""
+    folder = Path(folder or Path(where["folder"]) / f"ring_ref_settle_{first_edge * 1e12:.0f}ps")
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
     print(f"ring_ref: settling from rest for {SETTLE_CYCLES} reference cycles", flush=True)
-    text, end = settle_deck(where)
+    text, end = settle_deck(where, first_edge)
     ngspice.run(text, folder, "ring_ref_settle")
     data = ngspice.read_table(folder / "ring_ref_vbn.txt", 1)
     ngspice.check_end(data, end, "ring_ref_settle")
@@ -136,21 +169,26 @@ def settle(where, folder=None):
     found = ngspice.voltages(ngspice.read_raw(folder / "ring_ref_settle.raw"))
     nodes = {node[len("xring_ref."):]: volts for node, volts in found.items() if node.startswith("xring_ref.")}
     nodes.update({port: found[port] for port in HELD_PORTS})
+    times = settling_times(data[:, 0], data[:, 1], end)
+    SETTLING[str(where["folder"])] = times
+    print(f"ring_ref: vbn_ring within 1% {times['1pct'] * 1e9:.1f} ns and within 0.1% "
+          f"{times['0p1pct'] * 1e9:.1f} ns after enable", flush=True)
     print(f"ring_ref: settled, vbn_ring {found['vbn_ring'] * 1e3:.2f} mV, drift {moved * 100:.2g}% over "
           f"the last {DRIFT_CYCLES} cycles, {time.time() - started:.0f} s", flush=True)
     return nodes
 
 
+SETTLING = {}
 _cache = {}
 _lock = threading.Lock()
 
 
-def settled(where):
-    """settle() once a corner in this process, shared by every deck of the bench."""
-    key = str(where["folder"])
+def settled(where, first_edge=REF_DELAY):
+    """settle() once a corner and first edge in this process, shared by every deck of the bench."""
+    key = (str(where["folder"]), round(first_edge * 1e15))
     with _lock:
         if key not in _cache:
-            _cache[key] = settle(where)
+            _cache[key] = settle(where, first_edge)
         return _cache[key]
 
 

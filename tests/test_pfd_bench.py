@@ -15,16 +15,18 @@ def subckt_ports():
     raise AssertionError("no pfd subckt")
 
 
-def test_instance_matches_ports():
+def test_instance_matches_ports(monkeypatch):
+    monkeypatch.setattr(pfd.ring_ref, "settled", lambda where, first_edge=None: {"g": 0.38})
     text = pfd.deck(WHERE, 0, hold=False)
     instance = next(line for line in text.splitlines() if line.startswith("Xpfd "))
     assert len(instance.split()) - 2 == len(subckt_ports())
     assert instance.split()[1 + subckt_ports().index("ib_pfd")] == "ib_pfd"
 
 
-def test_reference_current_feeds_ib_pfd():
+def test_reference_current_feeds_ib_pfd(monkeypatch):
+    monkeypatch.setattr(pfd.ring_ref, "settled", lambda where, first_edge=None: {"g": 0.38, "vbn_ring": 0.34})
     text = pfd.reference_current(WHERE)
-    name, plus, minus, value = text.split()
-    assert (plus, minus) == ("vdd", "ib_pfd")
-    assert "cap_scale" in value and "vdd" in value
+    instance = next(line for line in text.splitlines() if line.startswith("Xring_ref "))
+    assert instance.split()[4] == "ref" and instance.split()[-2] == "ib_pfd"
+    assert ".ic v(xring_ref.g)=0.38" in text and ".ic v(vbn_ring)=0.34" in text
     assert text in pfd.deck(WHERE, 40, hold=True)

@@ -297,9 +297,9 @@ def test_bias_instance_from_either_port_list():
     first = ring.bias_instance(ring.bias_ports(CASES / "bias_ports_first_loop.sp"))
     second = ring.bias_instance(ring.bias_ports(CASES / "bias_ports_no_vlad.sp"))
 
-    assert first[0].startswith("Xbias vdd 0 vdd vlad icp_ref ib_amp1 ib_amp2 vbn_ring bias\n")
+    assert first[0].startswith("Xbias vdd 0 vdd vlad icp_ref ib_amp1 ib_amp2 ib_ref bias\n")
     assert "Vlad vlad" in first[0] and "vlad" in first[1]
-    assert second[0].startswith("Xbias vdd 0 vdd icp_ref ib_amp1 ib_amp2 vbn_ring bias\n")
+    assert second[0].startswith("Xbias vdd 0 vdd icp_ref ib_amp1 ib_amp2 ib_ref bias\n")
     assert "vlad" not in second[0] and "vlad" not in second[1]
     assert "vdd" not in second[1] and "0" not in second[1]
 
@@ -373,6 +373,7 @@ def where(tmp_path, monkeypatch):
     place = {"name": "ss", "folder": tmp_path, "vdd": 0.665, "wire_scale": 1}
     monkeypatch.setattr(bench, "corner", lambda: place)
     monkeypatch.setattr(bench, "plot", lambda *arguments: None)
+    monkeypatch.setitem(bench.ring_ref.SETTLING, str(tmp_path), {"1pct": 50e-9, "0p1pct": 100e-9})
     return place
 
 
@@ -412,7 +413,8 @@ def test_reach_form_runs_one_sweep(where, monkeypatch, capsys):
     assert runs == [(bench.reach_points(0.665), {})]
     figures = printed(capsys.readouterr().out)
     assert figures.keys() == {"fmin_ghz", "fmax_ghz", "band0_tap0_ghz", "band15_tap15_ghz", "settle_residual_pct",
-                              "div2_wrong_points", "bench_seconds", "cpu_seconds"}
+                              "div2_wrong_points", "ring_ref_settle_1pct_ns", "ring_ref_settle_0p1pct_ns",
+                              "bench_seconds", "cpu_seconds"}
     assert figures["fmin_ghz"] == pytest.approx(4.0, rel=1e-3)
     assert figures["band0_tap0_ghz"] == pytest.approx(tuning(0, 0.19) / 1e9, rel=1e-3)
     assert figures["band15_tap15_ghz"] == pytest.approx(tuning(15, 0.475) / 1e9, rel=1e-3)
