@@ -213,5 +213,5 @@ def stand_in(path=None):
     if not found:
         raise SimulationError("ring_ref.sp has no Cs line to replace")
     text = text.replace(found[0], f"Rsc x vss {{1/(({found[1]})*{F_REF:g})}} $ stand-in for Cs at f_ref")
-    text = re.sub(r"(?m)^Ns[12](_[np])?\s.*\n", "", text)
+    text = re.sub(r"(?m)^(Ns[12](_[np])?|Cwcs)\s.*\n", "", text)
     return re.sub(r"(?m)^(\.subckt|\.ends)\s+ring_ref\b", rf"\1 {STAND_IN}", text)

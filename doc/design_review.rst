@@ -489,3 +489,97 @@ PM-10 to PM-13 came later, from the benches that this review asked for.
        29 s, and the loop bench at tt of 6e59375 met every row.
      - Model and loop benches at ff in the whole run; ``tests/test_model_bench.py`` (the solver's
        second run, the drivers' start values); the loop bench's run times in the README.
+
+Review of the ring reference
+----------------------------
+
+The crossings run of 3e7a8e6 showed the ring running from 1.87 to 14.67 GHz across the
+specification's ranges, because the ring's tail reference came from a beta multiplier that the
+corners' pairing of heat with large passives had hidden. The plan gained ring_ref, a reference that
+follows the reference clock, and went to a second review. DR-17 to DR-19 come from the measurement,
+DR-20 to DR-23 from that review, and DR-12 from the first review, whose fix is carried out here. The
+figures of the last column are in the README, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - A DC Monte Carlo of the bias block alone (500 seeds, one ring tail stack as the probe) gave a
+       tail current spread of 21.7% at tt, 13.8% at ss and 28.1% at ff, from a 2-fin core whose copies
+       multiplied it 20 times. With the 3 sigma shifts, band 0 at 0.2 V ran at 7.13 GHz at ff and
+       band 15 at 0.5 V at 6.58 GHz at ss.
+     - serious
+     - The beta multiplier's core and every copy are stacks of wide devices (12 slvt PMOS of 12 fins,
+       8 lvt NMOS of 32 and 256 fins), so that no copy multiplies a 2-fin device. The ring's current
+       comes from ring_ref, whose source, copies and tail diode run hundreds of fins.
+     - Ring bench rows ``ring_tail_sigma`` (at most 1.75%) and ``amp_bias_sigma`` (at most 5%), a DC
+       Monte Carlo of bias, ring_ref's stand-in and the three stages' tail mirrors over seeds 1 to
+       200, and ``ring_low_end_3sigma`` and ``ring_high_end_3sigma``.
+   * - DR-17
+     - The reference stayed within 100 to 108 uA at the corners but ran from 61.6 uA (ss, -40 C) to
+       168 uA (125 C, passives 0.8) at the crossings, so that no band reached 6.4 GHz at three of them.
+     - serious
+     - ring_ref forces 4/7 of vdd across a capacitor switched at f_ref, so the tail current goes as
+       vdd C f_ref and the ring as f_ref times a ratio of capacitors. The bank grew by 1.2 and the
+       stage loads fell from 60 to 50 fF to centre both ends on it.
+     - ``ring_reach`` bench (``benches/ring.py --reach``), rows ``ring_low_end_*`` and
+       ``ring_high_end_*`` at the six crossings, each held to its one corner.
+   * - DR-18
+     - At ff with passives at 1.2 the pfd's reset pulse was 64.5 ps with two wrong near decisions,
+       since its own beta multiplier held over the corners only by the same pairing.
+     - serious
+     - The pfd's starved stages take ib_pfd, a 10 uA copy from ring_ref, and load ideal capacitors on
+       cap_scale (2.1 fF on reset_b, 1.0 fF on each chain stage), so each delay is a ratio of
+       capacitors over the reference period.
+     - pfd rows ``near_both_signs_*``, ``pfd_reset_pulse_short_*`` and ``pfd_reset_pulse_long_*`` at
+       the six crossings, and ``tests/test_pfd_bench.py``.
+   * - DR-19
+     - At ss and -40 C band 0 at 0.19 V ran at 1.87 GHz and the ring bench stopped with one cycle in
+       a window, and at ff, 125 C and 0.665 V it lost its measured reach rows because no band held
+       6.4 GHz.
+     - moderate
+     - Windows sized for rings down to 1 GHz (an 8 ns first rough segment). Where no band holds
+       6.4 GHz the bench prints the reach figures and leaves Kvco out, with the reason on stderr.
+     - ``tests/test_ring.py`` (rings of 1.05 to 1.87 GHz, the bench without a 6.4 GHz band); row
+       ``ring_kvco``, which fails plainly when Kvco is missing.
+   * - DR-20
+     - With the 20 pF low-pass on the diode, settling to 0.1% would need 52 to 62 START cycles at
+       100 uA and 220 to 260 at 20 uA.
+     - moderate
+     - The diode runs at 400 uA, the low-pass is bypassed while bias_fast is high, and START lasts 100
+       reference cycles, so vbn_ring is within 1% at the first search count and within 0.1% at the
+       first gain count.
+     - Ring bench figures ``ring_ref_settle_1pct_ns`` and ``ring_ref_settle_0p1pct_ns`` at every corner
+       and crossing it runs at; logic bench (``START_CYCLES`` = 100).
+   * - DR-21
+     - Band 15 at tap 15 7% above 7.2 GHz with a 2% sigma gives 7.14 GHz after doubled wire loads and
+       the model's error, and a Monte Carlo of ring_ref alone leaves out the stages' tune mirrors.
+     - serious
+     - The Monte Carlo takes bias, ring_ref's stand-in and the three stages' converter and tail
+       mirrors. The ring is then run with the tail current 3 sigma high at band 0 and tap 0, and 3
+       sigma low at band 15 and tap 15.
+     - Ring bench rows ``ring_tail_sigma``, ``ring_low_end_3sigma`` and ``ring_high_end_3sigma``.
+   * - DR-22
+     - The switched capacitor is open at DC, so an operating point finds ring_ref off. The Monte
+       Carlo would give no sigma, .noise would see an unbiased diode, and a transient from an
+       operating point would start with the ring's fixed tails off.
+     - serious
+     - DC analyses use a stand-in with Cs replaced by 1/(Cs f_ref), and their figures are called
+       estimates. Every transient holds ring_ref's nodes with ``.ic`` cards from one transient of the
+       block from rest at that corner, taken at the phase of ref at which the deck starts.
+     - ``bowriq/ring_ref.py`` (settled state and stand-in); loop bench figure ``vbn_ring_drift_uv``
+       with row ``vbn_ring_drift`` (at most 40 uV); the jitter estimate's bias-line term on the
+       stand-in.
+   * - DR-23
+     - Every deck that held ring_ref would pay its start-up of at least 100 ns, and the pfd bench's
+       ten cases alone would take 2,600 to 3,600 s a corner.
+     - serious
+     - One settling run a bench and corner, shared by every deck of that bench (the pfd's cases
+       share one), and each crossing row held to its one corner.
+     - The README's bench-time table, with a CPU column summed against 36,000 CPU-s.

@@ -384,6 +384,7 @@ def printed(text):
 def test_bench_without_6g4_exits_with_its_reach(where, monkeypatch, capsys):
     monkeypatch.setattr(ring, "estimator", lambda *arguments: flat(1e9))
     monkeypatch.setattr(ring, "sweep", lambda place, points, **options: swept(points, 0.4))
+    monkeypatch.setattr(bench.spread, "measure", lambda *arguments: {"tail_sigma_pct": 1.0})
 
     bench.main([])
 
@@ -393,6 +394,7 @@ def test_bench_without_6g4_exits_with_its_reach(where, monkeypatch, capsys):
     assert {"fmax_ghz", "band0_tap0_ghz", "band15_tap15_ghz", "bench_seconds", "cpu_seconds"} <= figures.keys()
     assert "kvco_ghz_per_v" not in figures and "ring_power_mw" not in figures
     assert "too slow" in output.err
+    assert figures["tail_sigma_pct"] == pytest.approx(1.0)
 
 
 def test_reach_form_runs_one_sweep(where, monkeypatch, capsys):
