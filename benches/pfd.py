@@ -36,10 +36,16 @@ def clock(name, delay):
 
 
 def reference_current(where):
-    """ib_pfd from ring_ref on the bias block, held at ring_ref's settled state, the same for every case."""
-    text = "* ring_ref and its bias, bypass closed\n" + ring_ref.bias_instance() + "Vfast bias_fast 0 {vdd}\n"
+    """ib_pfd from ring_ref, held at its settled state, the same for every case.
+
+    ib_ref is an ideal source of the bias block's current at this corner, as in ring_ref's settling run,
+    because the bias block would take most of each case's time.
+    """
+    nodes = ring_ref.settled(where, FIRST_EDGE)
+    text = f"* ring_ref, bypass closed\nIib_ref vdd ib_ref {ring_ref.IB_REF[str(where['folder'])]:.6e}\n"
+    text += "Vfast bias_fast 0 {vdd}\n"
     text += "Xring_ref vdd 0 vdd ref bias_fast ib_ref vbn_ring ib_pfd ring_ref\n"
-    return text + ring_ref.ic(ring_ref.settled(where, FIRST_EDGE))
+    return text + ring_ref.ic(nodes)
 
 
 def deck(where, offset, hold):

@@ -59,6 +59,10 @@ BIAS_LOADS = {
     "ib_ref": ("ib_ref", ""),
 }
 
+# ib_ref's load for reading the bias block's current: ring_ref's own 8-fin diode behind a sense resistor
+SENSE = 1e3
+REFERENCE_LOAD = f"Rsense ib_ref ib_sense {SENSE:g}\nNib_load ib_sense ib_sense 0 0 nmos_lvt l=20n nfin=8\n"
+
 
 def clock(node="ref", delay=REF_DELAY):
     """ref through a kit inverter, low until delay and then at F_REF."""
@@ -87,6 +91,17 @@ def bias_instance():
     return "Xbias " + " ".join(nets) + " bias\n" + text
 
 
+def reference_current(where, folder):
+    """ib_ref as the bias block gives it at this corner, from its operating point."""
+    circuit = "* bias block's ib_ref\n" + ngspice.includes(where) + "Vdd vdd 0 {vdd}\n"
+    circuit += bias_instance() + REFERENCE_LOAD + ".options rshunt=1e9\n"
+    nodes = ngspice.settled_nodes(circuit, folder, "ib_ref_op", where["temp"])
+    current = (nodes["ib_ref"] - nodes["ib_sense"]) / SENSE
+    if not 1e-6 < current < 20e-6:
+        raise SimulationError(f"ib_ref_op: the bias block gives {current * 1e6:.3g} uA on ib_ref")
+    return current
+
+
 def settle_end(first_edge, cycles=SETTLE_CYCLES):
     if not 0 < first_edge <= LATEST_FIRST_EDGE:
         raise SimulationError(f"ref's first rising edge at {first_edge:.3g} s is outside the low half that "
@@ -94,13 +109,18 @@ def settle_end(first_edge, cycles=SETTLE_CYCLES):
     return REF_DELAY + cycles * T_REF - first_edge
 
 
-def settle_deck(where, first_edge=REF_DELAY, cycles=SETTLE_CYCLES):
+def settle_deck(where, current, first_edge=REF_DELAY, cycles=SETTLE_CYCLES):
+    """ring_ref from rest, with ib_ref an ideal source of the bias block's current at this corner.
+
+    The bias block itself would take three quarters of the run's time, and ring_ref's current does not
+    follow ib_ref, which feeds only a part of its amplifier's tail and the start kick.
+    """
     end = settle_end(first_edge, cycles)
     text = "* ring_ref from rest\n" + ngspice.includes(where)
     text += "Vdd vdd 0 {vdd}\nVfast bias_fast 0 {vdd}\n"
     text += f"Ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + SLEW:.4e} {{vdd}})\n"
     text += clock()
-    text += bias_instance()
+    text += f"Iib_ref vdd ib_ref {current:.6e}\n"
     text += "Xring_ref vdd 0 en ref bias_fast ib_ref vbn_ring ib_pfd ring_ref\n"
     text += LOADS
     saved = ["v(vbn_ring)", *(f"v(xring_ref.{net})" for net in internal_nodes())]
@@ -158,7 +178,10 @@ def settle(where, first_edge=REF_DELAY, folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
     print(f"ring_ref: settling from rest for {SETTLE_CYCLES} reference cycles", flush=True)
-    text, end = settle_deck(where, first_edge)
+    current = reference_current(where, folder)
+    IB_REF[str(where["folder"])] = current
+    print(f"ring_ref: ib_ref from the bias block {current * 1e6:.3f} uA", flush=True)
+    text, end = settle_deck(where, current, first_edge)
     ngspice.run(text, folder, "ring_ref_settle")
     data = ngspice.read_table(folder / "ring_ref_vbn.txt", 1)
     ngspice.check_end(data, end, "ring_ref_settle")
@@ -179,6 +202,7 @@ def settle(where, first_edge=REF_DELAY, folder=None):
 
 
 SETTLING = {}
+IB_REF = {}
 _cache = {}
 _lock = threading.Lock()
 
