@@ -3,6 +3,7 @@
 
 import argparse
 import dataclasses
+import os
 import re
 import sys
 import time
@@ -13,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bowriq import cosim, jitter, measure, model, ngspice, pump, ring  # noqa: E402
+from bowriq import cosim, jitter, measure, model, ngspice, pump, ring, ring_ref  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 400e6
@@ -69,6 +70,22 @@ FIT_ERROR = 0.2
 CLOCK_BLOCKS = ("ring", "div2", "divn", "divn_load", "clkbuf")
 PHASES = ("i", "q", "ib", "qb")
 
+# ring_ref in the loop decks
+# Its switched capacitor needs ref from the first nanosecond, but a reference edge at the PFD before the
+# divider's first fb edge turns UP on until that edge: 2.5 ns of pump current moves vctrl by I*R1, about
+# 0.16 V. So ring_ref takes its clock from ref_ring, which starts at CLOCK_FIRST, the first edge that its
+# settled state was taken for, and the PFD gets ref only where the bench places its edges. A run whose
+# reference grid falls on CLOCK_FIRST's shares it; the transistor runs' grid follows the first fb edge, so
+# there ref_ring keeps its own phase.
+CLOCK_FIRST = ring_ref.REF_DELAY
+RING_REF_HELD = ("xpll.vbn_ring", "xpll.ib_pfd")
+
+# bias_fast step on the ring alone, at a fixed vtune
+STEP_OPEN = 20e-9
+STEP_WINDOW = 6e-9
+STEP_GAP = 1e-9
+FAST_EARLIEST = 2e-9
+
 
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
@@ -76,17 +93,29 @@ def bits(value, count):
 
 # Deck pieces
 
-def reference(edges, vdd):
+def reference(edges, vdd, node="ref"):
     """Rising edges at the given times, from a PWL source through a kit inverter."""
     if not len(edges):
-        text = f"Vref ref_n 0 {vdd}\n"
+        text = f"V{node} {node}_n 0 {vdd}\n"
     else:
         points = [(0.0, vdd)]
         for edge in edges:
             points += [(edge - EDGE / 2, vdd), (edge + EDGE / 2, 0.0),
                        (edge + T_REF / 2 - EDGE / 2, 0.0), (edge + T_REF / 2 + EDGE / 2, vdd)]
-        text = "Vref ref_n 0 PWL(" + " ".join(f"{at:.6e} {level:.4g}" for at, level in points) + ")\n"
-    return "* Reference through a kit inverter\n" + text + "Xref_drive 0 drive ref_n ref INVx2_ASAP7_75t_R\n"
+        text = f"V{node} {node}_n 0 PWL(" + " ".join(f"{at:.6e} {level:.4g}" for at, level in points) + ")\n"
+    return (f"* {node} through a kit inverter\n" + text
+            + f"X{node}_drive 0 drive {node}_n {node} INVx2_ASAP7_75t_R\n")
+
+
+def ring_clock(edges, stop, vdd):
+    """ref_ring from CLOCK_FIRST to stop: the given reference edges where they fall on its grid."""
+    places = (np.asarray(edges) - CLOCK_FIRST) / T_REF
+    if not len(edges) or abs(places[0] - round(places[0])) > 1e-3 or places[0] < -1e-3:
+        edges = [CLOCK_FIRST]
+    anchor = edges[0]
+    before = anchor - T_REF * np.arange(round((anchor - CLOCK_FIRST) / T_REF), 0, -1)
+    after = edges[-1] + T_REF * np.arange(1, int((stop - edges[-1]) / T_REF) + 2)
+    return reference(np.concatenate([before, edges, after]), vdd, "ref_ring")
 
 
 def falling(node, at, vdd):
@@ -117,18 +146,47 @@ def ties(codes):
     return "\n".join(lines) + "\n"
 
 
-def codes(band, icp, tap, ndiv=NDIV):
+def codes(band, icp, tap, ndiv=NDIV, bias_fast=0):
     found = {f"band{index}": bit for index, bit in enumerate(bits(band, 4))}
     found |= {f"icp{index}": bit for index, bit in enumerate(bits(icp, 5))}
     found |= {f"ndiv{index}": bit for index, bit in enumerate(bits(ndiv, 2))}
     found |= {f"tap{index}": bit for index, bit in enumerate(bits(tap, 4))}
     found["enable"] = 1
+    found["bias_fast"] = bias_fast
     return found
 
 
-def pll_ports():
+def pll_source():
+    """pll.sp's subcircuit with ring_ref clocked from a port of its own, ref_ring."""
     text = (ROOT / "spice" / "pll.sp").read_text().replace("\n+", " ")
-    return re.search(r"(?m)^\.subckt pll (.*)$", text)[1].split()
+    body = re.search(r"(?ms)^\.subckt pll .*?^\.ends.*?$", text)[0]
+    lines = body.split("\n")
+    placed = [index for index, line in enumerate(lines) if line.split()[-1:] == ["ring_ref"]]
+    if len(placed) != 1:
+        raise ngspice.SimulationError(f"pll.sp places ring_ref {len(placed)} times, not once")
+    fields = lines[placed[0]].split()
+    ports = ring_ref.subckt_ports("ring_ref", ROOT / "spice" / "ring_ref.sp")
+    if len(fields) != len(ports) + 2:
+        raise ngspice.SimulationError(f"pll.sp places ring_ref with {len(fields) - 2} nets, not {len(ports)}")
+    fields[1 + ports.index("ref")] = "ref_ring"
+    lines[placed[0]] = " ".join(fields)
+    lines[0] += " ref_ring"
+    return "\n".join(lines) + "\n"
+
+
+def pll_ports():
+    return re.search(r"(?m)^\.subckt pll (.*)$", pll_source())[1].split()
+
+
+def ring_ref_held(where):
+    """.ic cards that hold ring_ref inside the pll at its settled state."""
+    return ring_ref.ic(ring_ref.settled(where), instance="xpll.xring_ref", nets={"vbn_ring": "xpll.vbn_ring"})
+
+
+def without_ring_ref(nodes):
+    """The node voltages less ring_ref's own and the nets it drives, which its .ic cards settle."""
+    return {node: volts for node, volts in nodes.items()
+            if not node.startswith("xpll.xring_ref.") and node not in RING_REF_HELD}
 
 
 def head(where, title):
@@ -136,7 +194,7 @@ def head(where, title):
     return text + "\n* Supplies, the IP's own and the drivers'\nVdd vdd 0 {vdd}\nVdrive drive 0 {vdd}\n\n"
 
 
-def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start):
+def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start, stop):
     """The whole pll on transistors, each sampling clock loaded by 20 fF, started from the given node voltages.
 
     The given voltages (the operating point of the pll without its clock blocks, the filter, the ring's tail
@@ -144,13 +202,14 @@ def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start)
     the dividers and the models' internal nodes, and lets go at the first step. Started with uic instead,
     the internal nodes of the vc1 switch and its dummies begin at zero and draw about 60 fC from C1 in the
     first 50 ps (vc1 fell 2.9 mV at tt), which the loop then has to win back. The kit drivers and ties
-    around the pll get .nodeset cards from the same operating point (outside_nodes).
+    around the pll get .nodeset cards from the same operating point (outside_nodes). ring_ref is held at its
+    own settled state instead, and bias_fast is low, as in lock.
     """
     vdd = where["vdd"]
     static = codes(band, icp, tap)
     text = head(where, "whole loop on transistors")
-    text += f'.include "{ROOT / "spice" / "ring.sp"}"\n.include "{ROOT / "spice" / "pll.sp"}"\n\n'
-    text += reference(ref_edges, vdd) + "\n"
+    text += f'.include "{ROOT / "spice" / "ring.sp"}"\n' + pll_source() + "\n"
+    text += reference(ref_edges, vdd) + ring_clock(ref_edges, stop, vdd) + "\n"
     if preset:
         static["preset_en"] = 1
     else:
@@ -158,8 +217,9 @@ def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start)
     text += falling("div_hold", hold_until, vdd) + "\n" + ties(static) + "\n"
     text += "Xpll vdd 0 " + " ".join(pll_ports()[2:]) + " pll\n"
     text += "".join(f"Cadc_{phase} clk_{phase} 0 20f\n" for phase in PHASES) + "\n"
-    start = start | {"xpll.ck": 0.0, "xpll.ckb": vdd}
+    start = without_ring_ref(start) | {"xpll.ck": 0.0, "xpll.ckb": vdd}
     text += "".join(f".ic v({node})={volts:.6g}\n" for node, volts in start.items() if node.startswith("xpll."))
+    text += ring_ref_held(where)
     text += ngspice.nodeset(outside_nodes(text, start))
     # KLU: at ff (-40 C) the default solver found no operating point for the latency deck from these
     # cards (gmin, source stepping and the transient op all failed; full run of 37a42bf), and KLU found
@@ -186,34 +246,41 @@ def run_klu(text, folder, name, minutes=30):
     return ngspice.run(text.replace(KLU, ""), folder, name, minutes)
 
 
-def settling_top(held=()):
+def settling_top(held=(), stand_in=False):
     """pll.sp with the ring, the dividers and the buffers taken out, for the behavioural model to stand in.
 
-    Nodes named in held become ports, for a source to hold them."""
-    text = (ROOT / "spice" / "pll.sp").read_text().replace("\n+", " ")
-    body = re.search(r"(?ms)^\.subckt pll .*?^\.ends", text)[0].split("\n")[1:-1]
+    Nodes named in held become ports, for a source to hold them. With stand_in, ring_ref is its DC stand-in,
+    for the operating point."""
+    body = pll_source().split("\n")[1:-2]
     cards = [line.strip() for line in body if line.strip() and not line.startswith("*")]
     kept = [line for line in cards if not (line[0] in "xX" and line.split()[-1] in CLOCK_BLOCKS)]
     used = " ".join(line for line in kept if line[0] not in "cC")
     kept = [line for line in kept if not (line[0] in "cC" and f" {line.split()[1]} " not in f" {used} ")]
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
-    kept.append("Xclock vtune div_hold fb vss ring_divider_model")
-    return "\n".join([".subckt pll_settle " + " ".join(ports + list(held)), *kept, ".ends pll_settle"]) + "\n"
+    kept.append("Xclock vtune div_hold fb vss bias_fast ring_divider_model")
+    text = "\n".join([".subckt pll_settle " + " ".join(ports + list(held)), *kept, ".ends pll_settle"]) + "\n"
+    if stand_in:
+        # The stand-in keeps the wire load of Cs's node, which then floats at DC, so it goes too.
+        dc = re.sub(r"(?m)^Cwcs\s+cs\s.*\n", "", ring_ref.stand_in())
+        text = re.sub(r"(?m)^(X\S+ .*) ring_ref$", rf"\1 {ring_ref.STAND_IN}", text) + dc
+    return text
 
 
-def ring_divider_model(where, fit, first_edge):
+def ring_divider_model(where, fit, first_edge, step=0.0):
     """The ring divided by N, as the slip of the feedback phase against the reference grid.
 
-    The frequency is the quadratic fitted to the settled ring around the lock point. Slip holds at zero while
-    div_hold is high, and the first edge comes at first_edge once hold has fallen a period before it.
+    The frequency is the quadratic fitted to the settled ring around the lock point, with the bypass of
+    ring_ref closed as in the ring bench, and (1 + step) times that once bias_fast has fallen. Slip holds at
+    zero while div_hold is high, and the first edge comes at first_edge once hold has fallen a period before it.
     """
     vdd = where["vdd"]
     centre, coefficients = fit["centre"], fit["coefficients"]
+    opened = f"0.5*(1 + tanh(200*({vdd / 2:.4f} - v(fast))))"
     frequency = (f"({coefficients[2]:.9e} + {coefficients[1]:.9e}*(v(vtune)-{centre:.6f})"
-                 f" + {coefficients[0]:.9e}*(v(vtune)-{centre:.6f})^2)")
+                 f" + {coefficients[0]:.9e}*(v(vtune)-{centre:.6f})^2)*(1 + {step:.6e}*{opened})")
     running = f"0.5*(1 + tanh(200*({vdd / 2:.4f} - v(hold))))"
     return f"""
-.subckt ring_divider_model vtune hold fb vss
+.subckt ring_divider_model vtune hold fb vss fast
 Bslip vss slip I='{running} * ({frequency}/{RATIO} - {F_REF:.6e}) - (1 - {running}) * v(slip) * 1e10'
 Cslip slip vss 1
 Bfb edge vss V='{vdd:.4f} * {running} * 0.5*(1 + tanh(1e13*(time - {first_edge - T_REF / 4:.6e})))
@@ -229,13 +296,14 @@ def held_start(where, cal, volts, name, deck, tap=None):
     the given tap code (the calibrated tap unless named) and preset_en low. With the filter left floating,
     the DC sweep of temperature had no sound value for it, and at ff the transient's own Newton solve
     failed from the voltages it gave. The drivers and ties that the deck shares with the operating point
-    get .nodeset cards too (see outside_nodes).
+    get .nodeset cards too (see outside_nodes). ring_ref is held at its settled state.
     """
     text = ".ic v(xpll.xclock.slip)=0" + "".join(f" v(xpll.{node})={volts:.4f}" for node in ("vctrl", "vc1", "vtune"))
     tap = cal["tap"] if tap is None else tap
     nodes = operating_point(where, cal, tap, False, volts, name)
-    inner = {node: level for node, level in nodes.items() if node.startswith("xpll.")}
-    return text + "\n" + ngspice.nodeset(inner) + ngspice.nodeset(outside_nodes(deck, nodes))
+    inner = {node: level for node, level in without_ring_ref(nodes).items() if node.startswith("xpll.")}
+    return (text + "\n" + ring_ref_held(where) + ngspice.nodeset(inner)
+            + ngspice.nodeset(outside_nodes(deck, nodes)))
 
 
 def outside_nodes(deck, nodes):
@@ -252,12 +320,16 @@ def outside_nodes(deck, nodes):
             and (node.split(".")[0] in instances if "." in node else node in nets)}
 
 
-def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, start):
+def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, start, fast_until, stop):
     vdd = where["vdd"]
-    text = head(where, "settling run") + settling_top() + ring_divider_model(where, cal, first_edge) + "\n"
-    text += reference(ref_edges, vdd) + "\n"
-    text += pulse("preset_en", PRESET_RISE, preset_until, vdd) + falling("div_hold", hold_until, vdd) + "\n"
-    text += ties(codes(cal["band"], cal["icp"], cal["tap"])) + "\n"
+    text = head(where, "settling run") + settling_top()
+    text += ring_divider_model(where, cal, first_edge, cal["bias_fast_step"]) + "\n"
+    text += reference(ref_edges, vdd) + ring_clock(ref_edges, stop, vdd) + "\n"
+    text += pulse("preset_en", PRESET_RISE, preset_until, vdd) + falling("div_hold", hold_until, vdd)
+    text += falling("bias_fast", fast_until, vdd) + "\n"
+    static = codes(cal["band"], cal["icp"], cal["tap"])
+    del static["bias_fast"]
+    text += ties(static) + "\n"
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
     text += held_start(where, cal, start, "settle_op", text)
@@ -272,11 +344,14 @@ def operating_point(where, cal, tap, preset, filter_volts, name):
     and of the drivers and ties around it.
 
     A source holds the three filter nodes, so the pump's amplifiers settle around the voltage that the
-    run starts from; the filter nodes themselves are not in the result."""
+    run starts from; the filter nodes themselves are not in the result. The switched capacitor of ring_ref
+    is open at DC, so ring_ref is its stand-in here, and the transients hold the real block at its settled
+    state instead (without_ring_ref and ring_ref_held)."""
     vdd = where["vdd"]
     held = ("vctrl", "vc1", "vtune")
-    text = head(where, "operating point") + settling_top(held) + ring_divider_model(where, cal, 1.0) + "\n"
-    text += reference([], vdd) + "\n" + falling("div_hold", 1.0, vdd)
+    text = head(where, "operating point") + settling_top(held, stand_in=True)
+    text += ring_divider_model(where, cal, 1.0) + "\n"
+    text += reference([], vdd) + reference([], vdd, "ref_ring") + "\n" + falling("div_hold", 1.0, vdd)
     static = codes(cal["band"], cal["icp"], tap)
     if preset:
         text += falling("preset_en", 1.0, vdd)
@@ -346,7 +421,7 @@ def divider_latency(where, band, tap):
     start |= {f"xpll.{node}": volts for node in ("vctrl", "vc1", "vtune")}
     release = 2e-9
     stop = release + 1.6 * T_REF
-    text = transistor_deck(where, band, 16, tap, [], True, release, start)
+    text = transistor_deck(where, band, 16, tap, [], True, release, start, stop)
     text += f".tran 1p {stop:.6e} 0 2p\n"
     text += ".control\nrun\nwrdata latency.txt v(xpll.ck) v(fb) v(div_hold)\n.endc\n.end\n"
     run_klu(text, where["folder"], "latency")
@@ -365,11 +440,61 @@ def divider_latency(where, band, tap):
     return latency
 
 
+def bias_fast_step(where, band, vtune):
+    """The ring's frequency step as ring_ref's bypass opens, on the ring deck of the ring bench with vtune held.
+
+    bias_fast falls at STEP_OPEN, well after the ring has settled from rest, and the ring's frequency over
+    STEP_WINDOW just after the opening is compared with that just before. The window before that one gives
+    the ring's own drift, which the step includes."""
+    vdd = where["vdd"]
+    folder = where["folder"] / "bias_fast_step"
+    folder.mkdir(parents=True, exist_ok=True)
+    plan = ring.Plan([(band, round(vtune, 4))], first=STEP_OPEN + STEP_GAP + STEP_WINDOW)
+    text = ring.deck(where, plan, nodes=("vbn_ring",))
+    fixed = "Vfast bias_fast 0 {vdd}\n"
+    if fixed not in text:
+        raise ngspice.SimulationError("the ring deck no longer holds bias_fast with one source")
+    text = text.replace(fixed, f"Vfast bias_fast 0 pwl(0 {vdd} {STEP_OPEN:.6e} {vdd} {STEP_OPEN + EDGE:.6e} 0)\n")
+    ngspice.run(text, folder, "ring")
+    time_axis, (ck, _, _, vbn) = ring.record(folder / "ring.txt", plan, ("vbn_ring",), "bias_fast_step")
+    edges = measure.edge_times(time_axis, ck, vdd / 2)
+    windows = {"early": (STEP_OPEN - 2 * STEP_WINDOW, STEP_OPEN - STEP_WINDOW),
+               "before": (STEP_OPEN - STEP_WINDOW, STEP_OPEN),
+               "after": (STEP_OPEN + STEP_GAP, STEP_OPEN + STEP_GAP + STEP_WINDOW)}
+    rates, levels = {}, {}
+    for name, (begin, end) in windows.items():
+        cycles, rates[name], _ = ring.rate(edges, begin, end)
+        if cycles < 8:
+            raise ngspice.SimulationError(f"bias_fast_step: {cycles} ring cycles in the {name} window")
+        levels[name] = ring.mean(time_axis, vbn, begin, end)
+    return {"step": rates["after"] / rates["before"] - 1, "drift": rates["before"] / rates["early"] - 1,
+            "vbn_step": levels["after"] - levels["before"], "frequency": rates["before"]}
+
+
 def nominal_pump(where, code):
     """The design's pump, for the first pass of the logic before the pump is measured at its code."""
     unit = ICP_UNIT * where["vdd"] / 0.7 / where["res_scale"]
     current = (ICP_BASE + code) * unit
     return model.Pump(code=code, up=current, dn=current, zero_charge=0.0, reset_pulse=40e-12, base=ICP_BASE)
+
+
+def pump_deck(where, icp, vctrl):
+    """pump.deck with ring_ref's DC stand-in feeding ib_pfd.
+
+    pump.deck places the pfd, pump and bias as the pll does but not ring_ref, so ib_pfd floats and the pfd
+    never ends its reset (UP 3 nA and DN -0.9 uA at code 16, tt). Its operating point and its transient
+    share one circuit, so the stand-in serves both, and the pfd's current is the stand-in's estimate."""
+    text = PUMP_DECK(where, icp, vctrl)
+    if "ring_ref" in text or " ib_pfd " not in text:
+        return text
+    dc = re.sub(r"(?m)^Cwcs\s+cs\s.*\n", "", ring_ref.stand_in())
+    return (text + "\n* ring_ref for the pfd's bias current\n" + dc
+            + f"Xring_ref vdd vss enable ref bias_fast ib_ref vbn_ring ib_pfd {ring_ref.STAND_IN}\n"
+            + "Xtie_bias_fast 0 vdd bias_fast TIELOx1_ASAP7_75t_R\n")
+
+
+PUMP_DECK = pump.deck
+pump.deck = pump_deck
 
 
 def measured_pump(where, code, vctrl):
@@ -381,10 +506,10 @@ def measured_pump(where, code, vctrl):
                       reset_pulse=found["reset_pulse"], base=ICP_BASE), found
 
 
-def parameters(where, ring_model, pump_model, latency):
+def parameters(where, ring_model, pump_model, latency, step=0.0):
     lf = model.Filter.from_netlist(ROOT / "spice" / "lf.sp", where["res_scale"], where["cap_scale"])
     return model.Parameters(vdd=where["vdd"], ring=ring_model, pump=pump_model, filter=lf, latency=latency,
-                            f_ref=F_REF)
+                            f_ref=F_REF, bias_fast_step=step)
 
 
 def logic_run(where, chosen, ratio, name):
@@ -405,6 +530,11 @@ def logic_run(where, chosen, ratio, name):
     if not len(presets) or presets[-1] + 1 >= len(found["time"]):
         raise ngspice.SimulationError(f"{name}: the logic never closed the loop after a preset")
     found["closed_at"] = float(found["time"][presets[-1] + 1])
+    closed = presets[-1] + 1
+    rises = np.flatnonzero(found["bias_fast"][:closed])
+    if not len(rises) or rises[-1] + 1 >= closed:
+        raise ngspice.SimulationError(f"{name}: bias_fast was still high when the loop closed")
+    found["bypass_cycles"] = int(closed - rises[-1] - 1)
     last = -1
     found["codes"] = {"band": int(found["band"][last]), "icp": int(found["icp"][last]),
                       "tap": int(found["preset_tap"][last]), "vtune": float(found["vtune"][last])}
@@ -412,8 +542,11 @@ def logic_run(where, chosen, ratio, name):
 
 
 def together(*calls):
-    """Each (function, arguments...) on a thread of its own, so that their ngspice runs go side by side."""
-    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+    """Each (function, arguments...) on a thread of its own, so that their ngspice runs go side by side.
+
+    MODEL_BENCH_WORKERS, where set, caps the threads, for a machine shared with other runs."""
+    workers = min(len(calls), int(os.environ.get("MODEL_BENCH_WORKERS", len(calls))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(call, *arguments) for call, *arguments in calls]
         return [future.result() for future in futures]
 
@@ -437,12 +570,14 @@ def model_bench(where, loop):
     if loop and picked["band"] != search["codes"]["band"]:
         raise ngspice.SimulationError(f"the logic chose band {picked['band']} once band {search['codes']['band']} "
                                       "was measured at taps 0 and 15")
-    calls = [(measured_pump, where, picked["icp"], picked["vtune"]), (pump.startup, where, where["folder"] / "startup")]
+    # The first pass runs without the bias_fast step, which the step deck then measures in the chosen band.
+    calls = [(measured_pump, where, picked["icp"], picked["vtune"]), (pump.startup, where, where["folder"] / "startup"),
+             (bias_fast_step, where, picked["band"], picked["vtune"])]
     if loop:
         calls.append((ring_fit, where, ring_model, picked["band"], picked["vtune"]))
-    (pump_model, pump_found), startup, *fit = together(*calls)
+    (pump_model, pump_found), startup, step, *fit = together(*calls)
     pump_model = dataclasses.replace(pump_model, settle=startup["settle_s"])
-    chosen = parameters(where, ring_model, pump_model, latency)
+    chosen = parameters(where, ring_model, pump_model, latency, step["step"])
     blocks_done = time.monotonic()
 
     # The loop bench needs only N = 16, and the model bench prints the other ratios at the same corner.
@@ -467,7 +602,7 @@ def model_bench(where, loop):
             noise_failure = str(failure)
         else:
             jitter.plot(where["folder"] / "phase_noise.png", noise)
-    return {"ring": ring_model, "latency": latency, "pump": pump_model, "pump_found": pump_found,
+    return {"ring": ring_model, "latency": latency, "pump": pump_model, "pump_found": pump_found, "step": step,
             "parameters": chosen, "runs": runs, "loops": loops, "fit": fit[0] if fit else None, "jitter": noise,
             "jitter_failure": noise_failure, "seconds": seconds}
 
@@ -486,6 +621,11 @@ def print_model(result, loop=False):
     print(f"reset_pulse_ps = {pump_model.reset_pulse * 1e12:.2f}")
     print(f"pump_settle_us = {pump_model.settle * 1e6:.4f}")
     print(f"divider_latency_ps = {result['latency'] * 1e12:.2f}")
+    step = result["step"]
+    print(f"bias_fast_ring_ghz = {step['frequency'] / 1e9:.5f}")
+    print(f"bias_fast_step_pct = {step['step'] * 100:.4f}")
+    print(f"bias_fast_drift_before_pct = {step['drift'] * 100:.4f}")
+    print(f"bias_fast_vbn_step_uv = {step['vbn_step'] * 1e6:.2f}")
     for ratio, found in result["runs"].items():
         picked = found["codes"]
         bandwidth, peaking = result["loops"][ratio]
@@ -560,7 +700,8 @@ def refined(chosen, fit):
     points |= {round(level, 4): value for level, value in fit["points"].items()}
     bands = dict(chosen.ring.bands) | {fit["band"]: (sorted(points), [points[level] for level in sorted(points)])}
     return model.Parameters(vdd=chosen.vdd, ring=model.Ring(bands), pump=chosen.pump, filter=chosen.filter,
-                            latency=chosen.latency, f_ref=chosen.f_ref, near_threshold=chosen.near_threshold)
+                            latency=chosen.latency, f_ref=chosen.f_ref, near_threshold=chosen.near_threshold,
+                            bias_fast_step=chosen.bias_fast_step)
 
 
 def preset_run(where, cal):
@@ -581,7 +722,8 @@ def preset_run(where, cal):
     static = codes(cal["band"], cal["icp"], cal["tap"])
     changed = {f"tap{bit}": level for bit, level in enumerate(bits(cal["tap"], 4)) if level != bits(far, 4)[bit]}
     text = head(where, "preset run") + settling_top() + ring_divider_model(where, cal, 1.0) + "\n"
-    text += reference([], vdd) + "\n" + rising("preset_en", rise, vdd) + falling("div_hold", 1.0, vdd) + "\n"
+    text += reference([], vdd) + ring_clock([], stop, vdd) + "\n"
+    text += rising("preset_en", rise, vdd) + falling("div_hold", 1.0, vdd) + "\n"
     text += "".join(rising(node, step, vdd) if level else falling(node, step, vdd) for node, level in changed.items())
     text += ties({node: level for node, level in static.items() if node not in changed}) + "\n"
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
@@ -619,14 +761,20 @@ def settling_run(where, cal, cycles):
     """From the preset tap through release, with the first fb edge on a reference edge, and a reference step.
 
     The filter starts at the tap with preset_en low, as the sequencer leaves it, and the ladder holds it
-    there for PRESET_CYCLES before release."""
+    there for PRESET_CYCLES before release. bias_fast falls as many cycles before release as the sequencer
+    drops it in the logic's run at N = 16, so the run starts earlier where that is longer."""
     vdd = where["vdd"]
-    first = PRESET_RISE + RELEASE + PRESET_CYCLES * T_REF
+    opened = cal["bypass_cycles"] * T_REF
+    first = max(PRESET_RISE + RELEASE + PRESET_CYCLES * T_REF, FAST_EARLIEST + opened + 0.2e-9)
+    first = CLOCK_FIRST + T_REF * np.ceil((first - CLOCK_FIRST) / T_REF)
     count = cycles + 1
     edges = first + T_REF * np.arange(count) - PHASE_STEP * (np.arange(count) >= STEP_CYCLE)
     hold = first - T_REF - 0.2e-9
     stop = edges[-1] + T_REF / 2
-    text = settling_deck(where, cal, edges, first - 0.2e-9, hold, first, start=model.tap_volts(cal["tap"], vdd))
+    print(f"settling run: {cycles} cycles after release, bias_fast falls {cal['bypass_cycles']} cycles before it; "
+          f"ngspice writes {where['folder'] / 'settle.log'} when it ends", flush=True)
+    text = settling_deck(where, cal, edges, first - 0.2e-9, hold, first, model.tap_volts(cal["tap"], vdd),
+                         first - 0.2e-9 - opened, stop)
     control = ".control\nrun\nwrdata settle.txt v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1)\n.endc\n.end\n"
     # At -40 C the 20 ps limit has stopped with "timestep too small" just after release in every run so far
     # (full runs of ce1803b and 9ddd496, and the loop benches at ff by hand), which cost the failed run's
@@ -690,7 +838,7 @@ def first_feedback(where, cal, start, hold_fall, name):
     and the ring's frequency over the cycles before it."""
     vdd = where["vdd"]
     stop = hold_fall + T_REF + 0.5e-9
-    text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], [], False, hold_fall, start)
+    text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], [], False, hold_fall, start, stop)
     text += f".tran 1p {stop:.6e} 0 2p\n"
     text += f".control\nrun\nwrdata {name}.txt v(fb) v(xpll.ck)\n.endc\n.end\n"
     run_klu(text, where["folder"], name)
@@ -732,15 +880,15 @@ def transistor_run(where, cal, settled, locked_phase):
     count = LOCKED_CYCLES + CHECK_CYCLES + 1
     edges = first_edge - locked_phase - driver + T_REF * np.arange(count) + CHECK_STEP * (np.arange(count) >= LOCKED_CYCLES)
     stop = edges[-1] + T_REF / 2
-    text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], edges, False, hold_fall, start)
+    text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], edges, False, hold_fall, start, stop)
     text += f".tran 1p {stop:.6e} 0 2p\n"
-    text += ".control\nrun\nwrdata transistors.txt v(ref) v(fb) v(xpll.vtune) v(xpll.ck) i(vdd)\n"
+    text += ".control\nrun\nwrdata transistors.txt v(ref) v(fb) v(xpll.vtune) v(xpll.ck) i(vdd) v(xpll.vbn_ring)\n"
     text += "print length(time)\n.endc\n.end\n"
     began = time.monotonic()
     # 40 minutes at ff beside three other benches (loop bench of 92fd797 at ff by hand)
     log = run_klu(text, where["folder"], "transistors", minutes=70)
     seconds = time.monotonic() - began
-    data = ngspice.read_table(where["folder"] / "transistors.txt", 5)
+    data = ngspice.read_table(where["folder"] / "transistors.txt", 6)
     ngspice.check_end(data, stop, "transistors")
     steps = float(re.search(r"length\(time\)\s*=\s*(\S+)", log)[1])
 
@@ -781,12 +929,16 @@ def transistor_run(where, cal, settled, locked_phase):
         span = time_axis[inside][-1] - time_axis[inside][0]
         power = vdd * np.trapezoid(-data[inside, 9], time_axis[inside]) / span
 
+    # vbn_ring over every whole reference cycle of the run
+    means = [ring.mean(time_axis, data[:, 11], begin, end) for begin, end in zip(ref[:-1], ref[1:])]
+    vbn_drift = max(means) - min(means)
+
     stepped = error[LOCKED_CYCLES:]
     before = (time_axis >= ref[0]) & (time_axis <= ref[LOCKED_CYCLES - 1])
     after = time_axis >= ref[-3]
     return {"error": error, "counts": counts, "spur": spur, "power": power, "window": window, "stepped": stepped,
             "driver": driver, "first_ring": first_ring, "shift": shift, "shifted_ring": shifted_ring,
-            "locked_phase": locked_phase,
+            "locked_phase": locked_phase, "vbn_drift": vbn_drift,
             "fit_error": fit_error, "ring_frequency": ring_frequency,
             "vtune_change": np.mean(data[after, 5]) - np.mean(data[before, 5]), "seconds": seconds, "steps": steps}
 
@@ -806,7 +958,8 @@ def loop_bench(where, result):
     if fit["band"] != result["runs"][RATIO]["codes"]["band"]:
         raise ngspice.SimulationError("the logic chose another band once the pump was measured")
     chosen = refined(result["parameters"], fit)
-    cal = {**result["runs"][RATIO]["codes"], **fit}
+    cal = {**result["runs"][RATIO]["codes"], **fit, "bias_fast_step": chosen.bias_fast_step,
+           "bypass_cycles": result["runs"][RATIO]["bypass_cycles"]}
     cycles, predicted = predicted_settling(chosen, cal)
     # The transistor run starts from the model's locked state, which its own locked_error checks.
     start = {node: float(predicted[node][-1]) for node in ("vtune", "vctrl", "vc1")}
@@ -851,6 +1004,7 @@ def print_loop(where, result):
         for name in ("preset_far_error_mv", "preset_error_vtune_mv", "preset_error_vctrl_mv", "preset_error_vc1_mv"):
             print(f"{name} = {out[name]:.3f}")
         print(f"preset_icp_ref_shift_pct = {out['preset_icp_ref_shift_pct']:.3f}")
+        print(f"bias_fast_open_cycles = {cal['bypass_cycles']}")
         print(f"settle_cycles_predicted = {out['settle_cycles_predicted']}")
         print(f"settle_cycles_run = {out['settle_cycles_run']}")
         if out["settle_cycles_run"] < out["settle_cycles_predicted"] + LAST_CYCLES:
@@ -865,6 +1019,7 @@ def print_loop(where, result):
     print(f"start_shift_mv = {locked['shift'] * 1e3:.3f}")
     print(f"first_fb_shifted_ring_ghz = {locked['shifted_ring'] / 1e9:.5f}")
     print(f"model_static_phase_error_ps = {locked['locked_phase'] * 1e12:.3f}")
+    print(f"vbn_ring_drift_uv = {locked['vbn_drift'] * 1e6:.2f}")
     print(f"ring_ghz = {locked['ring_frequency'] / 1e9:.5f}")
     print(f"fit_error_pct = {locked['fit_error']:.4f}")
     print(f"locked_error_ps = {np.max(np.abs(locked['error'][:LOCKED_CYCLES])) * 1e12:.3f}")

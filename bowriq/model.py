@@ -311,7 +311,11 @@ def tap_volts(tap, vdd):
 
 @dataclass(frozen=True)
 class Parameters:
-    """Everything the model takes from the block benches at one corner."""
+    """Everything the model takes from the block benches at one corner.
+
+    bias_fast_step is the ring's relative frequency change when ring_ref's bypass opens (bias_fast falls).
+    The ring table is measured with the bypass closed, so the loop runs the ring that much off it from then on.
+    """
 
     vdd: float
     ring: Ring
@@ -320,6 +324,7 @@ class Parameters:
     latency: float
     f_ref: float = 400e6
     near_threshold: float = 20e-12
+    bias_fast_step: float = 0.0
 
     def __post_init__(self):
         for name, kind in (("ring", Ring), ("pump", Pump), ("filter", Filter)):
@@ -329,6 +334,9 @@ class Parameters:
         object.__setattr__(self, "f_ref", _real("f_ref", self.f_ref, 0.0, strict=True))
         object.__setattr__(self, "latency", _real("divider latency", self.latency, 0.0))
         object.__setattr__(self, "near_threshold", _real("near threshold", self.near_threshold, 0.0, strict=True))
+        object.__setattr__(self, "bias_fast_step", _real("bias_fast step", self.bias_fast_step))
+        if abs(self.bias_fast_step) >= 0.5:
+            raise ValueError(f"a bias_fast step of {self.bias_fast_step} is not a small relative change")
         if self.latency >= self.period:
             raise ValueError(f"divider latency {self.latency} s is not under a reference period")
 
@@ -345,14 +353,16 @@ class Parameters:
         pump = {name: getattr(self.pump, name) for name in ("code", "up", "dn", "zero_charge", "reset_pulse", "base",
                                                           "settle")}
         return {"vdd": self.vdd, "f_ref": self.f_ref, "latency": self.latency, "near_threshold": self.near_threshold,
-                "ring": bands, "pump": pump, "filter": {name: getattr(self.filter, name) for name in FILTER_ELEMENTS}}
+                "bias_fast_step": self.bias_fast_step, "ring": bands, "pump": pump, "filter": {name: getattr(self.filter, name) for name in FILTER_ELEMENTS}}
 
     @classmethod
     def from_dict(cls, data):
         expected = {"vdd", "f_ref", "latency", "near_threshold", "ring", "pump", "filter"}
-        if not isinstance(data, dict) or set(data) != expected:
+        optional = {"bias_fast_step"}
+        if not isinstance(data, dict) or not expected <= set(data) <= expected | optional:
             found = set(data) if isinstance(data, dict) else type(data).__name__
-            raise ValueError(f"parameters need exactly {sorted(expected)}, found {found}")
+            raise ValueError(f"parameters need exactly {sorted(expected)} and may add {sorted(optional)}, "
+                             f"found {found}")
         try:
             bands = {}
             for key, points in data["ring"].items():
@@ -360,7 +370,8 @@ class Parameters:
                     raise ValueError(f"ring band {key!r} is garbled")
                 bands[int(key)] = (points["vtune"], points["frequency"])
             return cls(vdd=data["vdd"], ring=Ring(bands), pump=Pump(**data["pump"]), filter=Filter(**data["filter"]),
-                       latency=data["latency"], f_ref=data["f_ref"], near_threshold=data["near_threshold"])
+                       latency=data["latency"], f_ref=data["f_ref"], near_threshold=data["near_threshold"],
+                       bias_fast_step=data.get("bias_fast_step", 0.0))
         except (TypeError, AttributeError) as error:
             raise ValueError(f"garbled parameters: {error}") from None
 
@@ -389,6 +400,7 @@ class Controls:
     preset_en: bool
     preset_tap: int
     div_hold: bool
+    bias_fast: bool | None = None
 
 
 @dataclass
@@ -451,6 +463,10 @@ class Loop:
     held with fb low, so the first cycle with div_hold low releases it. The controls of a cycle take effect at
     its own reference edge, which the PFD ignores while preset_en is high and in the cycle that releases it.
     A test can set ring_scale to move the ring's frequency by that factor from the next cycle on.
+
+    While bias_fast is low the ring runs at (1 + bias_fast_step) times its table. Controls that leave bias_fast
+    unset (the cosim harness) take it from the sequence as pll_ctrl drives it, low from the PRESET step
+    (div_hold and preset_en high) until preset_en is high again with div_hold low.
     """
 
     def __init__(self, parameters, vc1=None, vctrl=None, vtune=None):
@@ -483,6 +499,7 @@ class Loop:
         self._pending = []
         self._last_rise = None
         self._shift = 0.0
+        self._bias_fast = True
 
     @property
     def volts(self):
@@ -540,7 +557,7 @@ class Loop:
         self._reset_at = None
 
         # the rising edge's own divider event lies the latency before it
-        frequency = self._curve.value(self.volts[2]) * self.ring_scale
+        frequency = self._curve.value(self.volts[2]) * self._scale()
         latency = self.parameters.latency
         start = min(phase, 0.0)
         self._held = False
@@ -569,6 +586,16 @@ class Loop:
         tap = _code("preset_tap", controls.preset_tap, TAPS)
         hold = _flag("div_hold", controls.div_hold)
 
+        # bias_fast, inferred where not given
+        # PREDICT and DIVIDE_ICP already have bias_fast low but look like a count step here. The ring is
+        # neither counted nor compared there, so taking the step from PRESET on gives the same result.
+        if controls.bias_fast is not None:
+            self._bias_fast = _flag("bias_fast", controls.bias_fast)
+        elif enable and preset and hold:
+            self._bias_fast = False
+        elif not enable or (preset and not hold):
+            self._bias_fast = True
+
         self._running = enable
         self._curve = parameters.ring.curve(band) if enable else None
         self._divide = DIVIDE_BASE + ndiv
@@ -595,6 +622,9 @@ class Loop:
             self._held = False
             self._remaining = 2.0 * self._divide
             self._next_level = 1
+
+    def _scale(self):
+        return self.ring_scale * (1.0 if self._bias_fast else 1.0 + self.parameters.bias_fast_step)
 
     # PFD
 
@@ -710,7 +740,7 @@ class Loop:
         rates = modes.rates
         row = modes.to_volts[2]
         curve = self._curve
-        scale = self.ring_scale
+        scale = self._scale()
         start = sum(row[mode] * state[mode] for mode in range(3))
         frequency, slope = curve.value_and_slope(start)
         if frequency <= 0:
@@ -783,7 +813,8 @@ def run_closed(parameters, band, icp, ndiv, vc1, vctrl, vtune, cycles, phase=0.0
     another entry changes it; a positive shift is a later reference. Arrays hold one entry per cycle: the phase
     error of that cycle's reference edge (NaN where fb was missing) and the filter at its end.
     """
-    controls = Controls(enable=True, band=band, icp=icp, ndiv=ndiv, preset_en=False, preset_tap=0, div_hold=False)
+    controls = Controls(enable=True, band=band, icp=icp, ndiv=ndiv, preset_en=False, preset_tap=0, div_hold=False,
+                        bias_fast=False)
     shifts = dict(shifts or {})
     for cycle, shift in shifts.items():
         if isinstance(cycle, bool) or not isinstance(cycle, numbers.Integral) or cycle < 1:

@@ -211,6 +211,16 @@ so UPB crossed 1.8 ps early. With 2 n-fins and 1 p-fin the skew was 0.4 ps at tt
 **PFD bench time.** A 5 ps step limit changes the overlap and skews by under 0.1 ps against 1 ps and runs
 about four times faster. The bench takes about 1.5 to 2 minutes a corner alone.
 
+**Reset pulse over the crossings.** The reset and sampling delays were stages starved by the pfd's
+own beta multiplier, whose current went as a PTAT quantity over a resistor. The corners hid that, and
+at ff with passives at 1.2 the pulse was 64.5 ps with two wrong near decisions (crossings run of
+4ef9d6e). The stages now mirror ib_pfd, a 10 uA copy from ring_ref, and load ideal capacitors on
+cap_scale (2.1 fF on reset_b, 1.0 fF on each starved chain stage), so each delay is a ratio of
+capacitors over the reference period. With an ideal source in ring_ref's place the pulse held at 35.8
+to 40.9 ps over the three corners and six crossings with no wrong decision (pfd bench by hand on the
+tree before ring_ref was placed), and with ring_ref itself it is 37.21 ps at tt (pfd bench by hand on
+c417562 with the real ring_ref placed, 536 s). 1.25 fF on the chains left near on up to 25 to 30 ps, so they are 1.0 fF.
+
 Ring and div2
 -------------
 
@@ -252,6 +262,12 @@ eight benches sharing the machine. The bench now runs one transient of 84 points
 settling and a 5-cycle window at a step of at most 3 ps (40 points a cycle of the fastest point), after
 a 6 ns rough run that sizes the windows. Going from 6-cycle to 5-cycle windows moved no figure by more
 than 0.01%. A run took 453 to 663 s alone.
+
+**Slow ring at a crossing.** At ss and -40 C band 0 at 0.19 V ran at 1.87 GHz, and the ring bench
+stopped with one cycle in a window, because its rough run sized every window for a ring of 3 GHz. The
+windows made without an estimate are now sized for 1 GHz, with an 8 ns first segment in the rough run.
+Where no band holds 6.4 GHz the bench still prints its reach figures, leaves out Kvco, the 6.4 GHz band,
+its vtune and the power there, and gives the reason on stderr, so that only ``ring_kvco`` fails.
 
 Feedback divider
 ----------------
@@ -359,6 +375,64 @@ corner; preset_en rises with the code at the far end of the ladder, which drives
 gain counts to the lock tap. The errors 16 cycles after that step are 0.07, 0.85 and 0.03 mV at tt, ss
 and ff (the preset run alone on the codes and cells of 9ddd496's full run, with the tree's slow devices
 at 4 fins), and the pump reference moves 0.016% at most.
+
+**Bias spread.** The beta multiplier's 2-fin core spread the ring's tail current by 14 to 28% (1 sigma)
+and the amplifiers' bias with it. The core and every copy are now stacks of wide devices in series, 12
+slvt PMOS of 12 fins and 8 lvt NMOS of 32 and 256 fins. Our mismatch model's spread falls only with the
+fin count, and the length keeps the copies out of weak inversion. Over seeds 1 to 200 (bias block alone,
+by hand) ib_amp spreads by 2.5, 1.8 and 3.2% at tt, ss and ff. Every stack node has a tie for the
+disabled state, because the operating point at -40 C fails without them, and the block has 209 devices.
+
+Ring reference
+--------------
+
+ring_ref sets the ring's tail current from the reference clock. A capacitor Cs of 156 fF is switched
+at f_ref by two non-overlapping phases of ref, and an amplifier holds the node it is emptied from at
+4/7 of vdd, so the source carries vdd C f_ref (25 uA at tt). Copies of the source give the ring's tail
+diode 400 uA and the pfd 10 uA. The ring then runs at f_ref times a ratio of capacitors of one kind,
+which the corners and their crossings move together. These notes come from development decks of the
+block alone, with three ring tail stacks and a pfd diode as loads, and from the ring and pfd benches at
+tt by hand, as each says.
+
+**Reference divider too slow.** The 4/7 divider (150 and 200 kOhm) first had 2 pF across its lower leg,
+a time constant of 172 ns. After 400 ns from enable at tt it still sat at 0.352 V instead of 0.4 V, and
+the tail current with it. The noise it was meant to filter reaches the tails only through the 100 kOhm
+and 20 pF low-pass, so 0.2 pF (17 ns) is enough, and vbn_ring is then within 1% 49 ns and within 0.1%
+100 ns after enable at tt.
+
+**Settled state taken at the wrong phase of ref.** The first settling run ended 0.1 ns before a rising
+edge of ref, while the ring bench's ref rises 1 ns into its run. Cs stayed joined to x for 0.9 ns more
+than in any steady cycle, x rose by 70 mV, and the amplifier took over 15 ns to bring g back, so the
+ring drifted by 0.25% every 1.5 ns and the ring bench stopped with 0.66% left to settle at tt. The
+settling run now ends as long before a rising edge as the bench's own first edge comes after its start,
+and each bench asks for the state at its own first edge. The same deck then holds g within 0.7 mV and
+the ring within 0.15% from the first cycle, and what is left is the ring's own start kick on vbn_ring,
+which relaxes in about 6 ns as before.
+
+**Bias block in the settling run.** With the bias block in it, the settling run took 190 s at tt, 140 s
+of them in the bias's 209 devices. ring_ref's current does not follow ib_ref, which feeds only 1.25 of
+the amplifier's 10 uA of tail and the start kick, so the run and the pfd bench's cases take ib_ref as an
+ideal source of the bias block's current at that corner, read from the bias block's own operating
+point. The run then takes 60 s at tt.
+
+**Amplifier tail out of range at ff.** In an earlier build the amplifier's whole tail came from ib_ref.
+At ff, 125 C and 0.665 V the pair then left its range on 4 of 200 seeds, and the tail current spread by
+7.3%. Most of the tail (8.75 of 10 uA) now comes from a copy of the source itself, so the pair's bias
+follows the current it has to carry, and 1.25 uA from ib_ref keeps the amplifier alive at start.
+
+**Start kick that waited on x.** The first start kick tied g to its replica until x reached the
+divider, and at ss and -40 C x never got there, so the kick held on. The kick now lasts a fixed time
+from enable (250 kOhm and 200 fF, about 35 ns), in which g is tied to a diode that carries four times
+the source current, so g starts near its final level.
+
+**Cs not emptied at ss.** With 8-fin switches Cs did not settle within a half period at ss and 0.665 V,
+so the current fell short of vdd C f_ref. The switch to x is a transmission gate of 24 and 24 fins and
+the one to vss 12 fins.
+
+**No operating point.** Cs is open at DC, so an operating point finds ring_ref with its output off.
+DC analyses (the Monte Carlo, the bias-line .noise) use a stand-in in which Cs and its switches become
+one resistor of 1/(Cs f_ref), and their figures are estimates. Every transient holds ring_ref's nodes
+with ``.ic`` cards from the settling run of that bench and corner.
 
 Simulator at -40 C
 ------------------

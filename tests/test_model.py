@@ -418,6 +418,40 @@ def test_relock_after_ring_jump():
 
 
 
+def test_bias_fast_step_from_preset_on():
+    """The ring runs bias_fast_step off its table from the PRESET step on, and on its table while counting."""
+    plain = parameters()
+    stepped = dataclasses.replace(plain, bias_fast_step=0.01)
+    band = 7
+    loops = [Loop(plain), Loop(stepped)]
+    counting = [[loop.cycle(closed(band=band, preset=True, tap=7)).fb_edges for _ in range(20)] for loop in loops]
+    assert counting[0] == counting[1]
+
+    for loop in loops:
+        for _ in range(5):
+            loop.cycle(closed(band=band, preset=True, tap=7, hold=True))
+    last = [[loop.cycle(closed(band=band)) for _ in range(1500)][-1] for loop in loops]
+    assert all(cycle.near for cycle in last)
+    assert plain.ring.frequency(band, last[0].vtune) == pytest.approx(TARGET, rel=1e-4)
+    assert 1.01 * plain.ring.frequency(band, last[1].vtune) == pytest.approx(TARGET, rel=1e-4)
+
+    # bias_fast given in the controls wins over the sequence
+    held = Loop(stepped, *[lock_volts(plain, band)] * 3)
+    held.close(closed(band=band), 0.0)
+    cycles = [held.cycle(dataclasses.replace(closed(band=band), bias_fast=True)) for _ in range(300)]
+    assert all(cycle.near for cycle in cycles[-50:])
+
+
+def test_bias_fast_step_saved_and_optional():
+    stepped = dataclasses.replace(parameters(), bias_fast_step=-2e-3)
+    assert Parameters.from_dict(stepped.to_dict()).bias_fast_step == -2e-3
+    data = parameters().to_dict()
+    del data["bias_fast_step"]
+    assert Parameters.from_dict(data).bias_fast_step == 0.0
+    with pytest.raises(ValueError):
+        dataclasses.replace(parameters(), bias_fast_step=0.6)
+
+
 def test_pump_held_off_until_settled():
     """From enable the pump gives no charge for its settling time, then the loop acquires as before."""
     params = parameters()

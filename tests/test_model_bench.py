@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -84,3 +85,27 @@ def test_outside_nodes_keeps_what_the_deck_has():
     nodes = {"xpll.vctrl": 0.3, "ref": 0.0, "ref_n": 0.7, "xref_drive.n_m0_d": 0.01,
              "xtie_preset_en.n_y": 0.0, "filter": 0.3, "preset_en_n": 0.7}
     assert model.outside_nodes(deck, nodes) == {"ref": 0.0, "ref_n": 0.7, "xref_drive.n_m0_d": 0.01}
+
+
+def test_ring_ref_takes_its_own_clock_port():
+    source = model.pll_source()
+    assert source.split("\n")[0].endswith(" bias_fast ref_ring")
+    placed = [line for line in source.split("\n") if line.endswith(" ring_ref")]
+    assert len(placed) == 1 and placed[0].split()[4] == "ref_ring"
+    assert any(line.startswith("Xpfd ") and line.split()[3] == "ref" for line in source.split("\n"))
+
+
+def test_ring_clock_follows_edges_on_its_grid():
+    grid = model.CLOCK_FIRST + model.T_REF * np.arange(4, 7)
+
+    def rising(text):
+        values = text.split("PWL(")[1].split(")")[0].split()
+        points = list(zip(map(float, values[::2]), map(float, values[1::2])))
+        return [(a + b) / 2 for (a, high), (b, low) in zip(points, points[1:]) if high > 0 and low == 0]
+
+    on_grid = rising(model.ring_clock(grid - 50e-12 * (np.arange(3) == 2), 20e-9, 0.7))
+    assert on_grid[0] == pytest.approx(model.CLOCK_FIRST, abs=1e-15)
+    assert on_grid[6] == pytest.approx(grid[2] - 50e-12, abs=1e-15)
+    off_grid = rising(model.ring_clock(grid + 0.3e-9, 20e-9, 0.7))
+    np.testing.assert_allclose(np.diff(off_grid), model.T_REF, rtol=1e-9)
+    assert off_grid[0] == pytest.approx(model.CLOCK_FIRST, abs=1e-15)
