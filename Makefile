@@ -6,7 +6,7 @@ CONFIG := signoff/bowriq.toml
 CORNER ?= tt
 
 .PHONY: setup test pytest signoff loop model ring pfd pump quad divider pump-sweep quad-sweep lint logic plots \
-	crossings clean
+	crossings results clean
 
 setup: $(VENV)/ready
 
@@ -45,6 +45,10 @@ pump-sweep quad-sweep: setup
 # Each block's shortest bench at the crossings of the ranges, outside CI (hours): results in doc/crossings.rst
 crossings: setup
 	$(RUN) python benches/crossings.py
+
+# Every row's figure and every bench's time from the last full run, into doc/results.rst
+results:
+	python3 benches/results.py
 
 # Copy the plots of the last full run into the documentation
 plots:
