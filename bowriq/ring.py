@@ -197,9 +197,11 @@ def deck(where, plan, nodes=(), step=None):
     for bit in range(BITS):
         text += f"Vband{bit} band{bit} 0 pwl({plan.pwl(lambda band, vtune: vdd if band >> bit & 1 else 0)})\n"
 
-    # bias, ring, div2 and the loads of its phases
-    bias, routed = bias_instance(bias_ports())
-    text += bias
+    # ring_ref, ring, div2 and the loads of its phases
+    # ib_ref is the bias block's current at this corner, as in ring_ref's settling run. The bias block's
+    # 209 devices would take a third of every step, and the ring does not follow ib_ref.
+    text += f"Iib_ref vdd ib_ref {ring_ref.IB_REF[str(where['folder'])]:.6e}\n"
+    routed = []
     text += ring_ref.clock() + "Vfast bias_fast 0 {vdd}\n"
     text += "Xring_ref vdd 0 vdd ref bias_fast ib_ref vbn_ring ib_pfd ring_ref\n"
     text += "Npfd_diode ib_pfd ib_pfd 0 0 nmos_lvt l=20n nfin=1\n"
