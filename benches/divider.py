@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bowriq import measure, model, ngspice, pump, ring  # noqa: E402
+from bowriq import measure, model, ngspice, pump, ring, ring_ref  # noqa: E402
 from bowriq.ngspice import SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +22,7 @@ LOW_TARGET = 4.8e9
 PERIODS = 8
 WORKERS = 2
 
-PLACED = {"bias": 1, "ring": 1, "div2": 1, "divn": 1, "divn_load": 3, "clkbuf": 4, "pfd": 1}
+PLACED = {"bias": 1, "ring_ref": 1, "ring": 1, "div2": 1, "divn": 1, "divn_load": 3, "clkbuf": 4, "pfd": 1}
 BIAS_LOADS = ("icp_ref", "ib_amp1", "ib_amp2")
 OUTPUTS = {"fb", "near", "clk_i", "clk_q", "clk_ib", "clk_qb"}
 PHASES = ("i", "q", "ib", "qb")
@@ -145,17 +145,17 @@ def placement():
 def inputs(band):
     """Level of every pll input that the placed blocks use, div_hold, ndiv and vtune aside."""
     levels = {f"band{bit}": band >> bit & 1 for bit in range(4)}
-    # the pfd is held in reset, as during a preset, so its fb input loads the divider and nothing else moves
-    levels |= {"enable": 1, "preset_en": 1, "ref": 0}
+    # The pfd is held in reset, as during a preset, so fb only loads the divider while ref clocks ring_ref.
+    levels |= {"enable": 1, "preset_en": 1, "bias_fast": 1}
     return levels
 
 
-def circuit(where, band, vtune):
-    """Supplies, static codes, vtune, the placed blocks and their loads, with no analysis. vtune is a level
-    or PWL text, held through the filter's output stage."""
+def circuit(where, band, vtune, ring_ref_state):
+    """Supplies, ref, static codes, vtune, the placed blocks and their loads, and ring_ref held at its
+    settled state, with no analysis. vtune is a level or PWL text, held through the filter's output stage."""
     ports, blocks, wires, nets = placement()
     levels = inputs(band)
-    known = set(levels) | OUTPUTS | {"vdd", "vss", "vtune", "div_hold", "ndiv0", "ndiv1"}
+    known = set(levels) | OUTPUTS | {"vdd", "vss", "vtune", "div_hold", "ndiv0", "ndiv1", "ref"}
     unknown = sorted(net for net in nets & set(ports) if net not in known)
     if unknown:
         raise SimulationError(f"no source for the pll inputs {', '.join(unknown)}")
@@ -165,6 +165,7 @@ def circuit(where, band, vtune):
 
     text = f'.include "{ROOT / "spice" / "ring.sp"}"\n'
     text += "\n* Supplies, the IP's own and the hold driver's\nVdd vdd 0 {vdd}\nVss vss 0 0\nVdrive drive 0 {vdd}\n"
+    text += "\n* Reference clock\n" + ring_ref.clock()
     text += "\n* Static codes\n" + "".join(f"V{net} {net} 0 {'{vdd}' if level else 0}\n"
                                              for net, level in levels.items() if net in nets)
     text += f"\n* vtune held through the filter's output stage\nVctrl vctrl 0 {vtune}\n"
@@ -173,6 +174,7 @@ def circuit(where, band, vtune):
     text += "\n* Pump and amplifier bias loads\n" + "".join(ring.BIAS_NETS[net][1] for net in BIAS_LOADS)
     text += "\n* Sampling switches\n" + "".join(f"Csample_{phase} clk_{phase} vss {{20f*cap_scale}}\n"
                                                 for phase in PHASES)
+    text += "\n* ring_ref at its settled state\n" + ring_ref.ic(ring_ref_state)
     return text
 
 
@@ -272,7 +274,7 @@ def judge(ck_edges, fb_edges, releases, holds, plan):
     return found
 
 
-def count_run(where, point, band, vtune, guess):
+def count_run(where, point, band, vtune, guess, ring_ref_state):
     """divn released at each P in turn with the ring held at band and vtune; counts and ring frequency of
     every P."""
     vdd = where["vdd"]
@@ -282,7 +284,8 @@ def count_run(where, point, band, vtune, guess):
 
     def deck(step):
         text = f"* BOWRIQ divider bench, {point} point, P = {', '.join(str(ratio) for ratio in RATIOS)}\n"
-        text += ngspice.includes(where) + circuit(where, band, f"{vtune:.6f}") + controls(plan, vdd)
+        text += ngspice.includes(where) + circuit(where, band, f"{vtune:.6f}", ring_ref_state)
+        text += controls(plan, vdd)
         return text + analysis(step, stop, point, probes)
 
     began = time.monotonic()
@@ -301,7 +304,7 @@ def count_run(where, point, band, vtune, guess):
     return [result | {"point": point, "band": band, "vtune": vtune, "seconds": seconds} for result in found]
 
 
-def tune(where, estimate):
+def tune(where, estimate, ring_ref_state):
     """Band and vtune for 4.8 GHz. The band and a first vtune come from the rough run. A short run of this
     deck with divn held measures the ring there, and vtune moves by the error over the rough run's slope."""
     vdd = where["vdd"]
@@ -318,7 +321,8 @@ def tune(where, estimate):
 
     def deck(step):
         text = "* BOWRIQ divider bench, vtune for 4.8 GHz\n" + ngspice.includes(where)
-        text += circuit(where, band, f"{guess:.6f}") + controls([(RATIOS[0], 2 * TUNE_STOP, 3 * TUNE_STOP)], vdd)
+        text += circuit(where, band, f"{guess:.6f}", ring_ref_state)
+        text += controls([(RATIOS[0], 2 * TUNE_STOP, 3 * TUNE_STOP)], vdd)
         return text + analysis(step, TUNE_STOP, name, probes)
 
     began = time.monotonic()
@@ -340,21 +344,25 @@ def main():
     where = ngspice.corner()
     vdd = where["vdd"]
     top = model.tap_volts(TOP_TAP, vdd)
+    ring_ref_state = ring_ref.settled(where)
+    settle_seconds = time.monotonic() - began
     estimate = ring.estimator(where, model.tap_volts(0, vdd), top)
-    rough_seconds = time.monotonic() - began
+    rough_seconds = time.monotonic() - began - settle_seconds
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
-            tuned = pool.submit(tune, where, estimate)
-            fast = pool.submit(count_run, where, "top", TOP_BAND, top, estimate(TOP_BAND, top) / ring.SAFETY)
+            tuned = pool.submit(tune, where, estimate, ring_ref_state)
+            fast = pool.submit(count_run, where, "top", TOP_BAND, top, estimate(TOP_BAND, top) / ring.SAFETY,
+                               ring_ref_state)
             band, vtune, tuned_run = tuned.result()
-            results = count_run(where, "low", band, vtune, LOW_TARGET)
+            results = count_run(where, "low", band, vtune, LOW_TARGET, ring_ref_state)
             results = fast.result() + results
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
 
-    print(f"form: schematic at {where['name']}, wire_scale {where['wire_scale']:g}; ring on the bias with vtune "
+    print(f"form: schematic at {where['name']}, wire_scale {where['wire_scale']:g}; ring on the bias and "
+          f"ring_ref (ref at {ring_ref.F_REF / 1e6:g} MHz, bias_fast high, started from its settled state) with vtune "
           "held through R3 and C3, div2, divn on I, three divn_load, four clkbuf into 20 fF and the pfd on fb, "
           f"as the pll places them; one run a point, divn released at P = {', '.join(str(ratio) for ratio in RATIOS)} "
           f"in turn, first {RELEASE * 1e9:g} ns after the ring's start, then after {HOLD_CYCLES} ring cycles held "
@@ -370,7 +378,7 @@ def main():
         held = f" (+{result['held_edges']} fb edges while held)" if result["held_edges"] else ""
         print(f"{result['point']:>5}  {result['ratio']}  {result['band']:4d}  {result['vtune']:.4f}  "
               f"{result['frequency'] / 1e9:8.4f}  {result['start']:5d}  {counts}  {result['errors']}{held}")
-    print(f"run seconds: rough {rough_seconds:.0f}, tune {tune_seconds:.0f}, "
+    print(f"run seconds: ring_ref {settle_seconds:.0f}, rough {rough_seconds:.0f}, tune {tune_seconds:.0f}, "
           + ", ".join(f"{point} {next(r['seconds'] for r in results if r['point'] == point):.0f}"
                       for point in ("top", "low")))
 

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bowriq import measure, mismatch, model, ngspice, pump, ring  # noqa: E402
+from bowriq import measure, mismatch, model, ngspice, pump, ring, ring_ref  # noqa: E402
 from bowriq.ngspice import SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,9 +26,15 @@ SWEEP = tuple(range(1, 21))
 # signoff sim runs both wire scales at once, so a hand run sets QUAD_WORKERS=1 to keep to two ngspice
 WORKERS = int(os.environ.get("QUAD_WORKERS", "2"))
 
-PLACED = {"bias": 1, "ring": 1, "div2": 1, "divn": 1, "divn_load": 3, "clkbuf": 4}
-MISMATCH_CELLS = ("ring_stage", "ring_bank", "div2", "divn", "divn_load", "clkbuf", "bias")
+PLACED = {"bias": 1, "ring_ref": 1, "ring": 1, "div2": 1, "divn": 1, "divn_load": 3, "clkbuf": 4}
+MISMATCH_CELLS = ("ring_stage", "ring_bank", "div2", "divn", "divn_load", "clkbuf", "bias", "ring_ref")
 BIAS_LOADS = ("icp_ref", "ib_amp1", "ib_amp2")
+PFD_LOAD = "Npfd_diode ib_pfd ib_pfd vss vss nmos_lvt l=20n nfin=1\n"
+
+# ring_ref and the clock that drives it. Every deck holds them at ring_ref's settled state, never at the
+# running state of an earlier deck, because that deck ended at another phase of ref.
+REFERENCE_PREFIXES = ("xring_ref.", "xref_drive.")
+REFERENCE_NETS = ("ref", "ref_source", "ib_pfd", *ring_ref.HELD_PORTS)
 PROBES = ("v(ck)", *(f"v(clk_{phase})" for phase in PHASES))
 
 # Tuning range, the pump's matched range of vtune
@@ -112,22 +118,24 @@ def coupling_tau(res_scale, cap_scale, path=ROOT / "spice" / "div2.sp"):
 
 
 def static_inputs():
-    """The pll's inputs that the placed blocks use, less the supplies and vtune."""
+    """The pll's inputs that the placed blocks use, less the supplies, vtune and ref."""
     ports, _, _, nets = placement()
-    skipped = {"vdd", "vss", "vtune", "fb"} | {f"clk_{phase}" for phase in PHASES}
+    skipped = {"vdd", "vss", "vtune", "fb", "ref"} | {f"clk_{phase}" for phase in PHASES}
     return [port for port in ports if port in nets and port not in skipped]
 
 
-def circuit(band, vtune):
-    """Supplies, static codes, the vtune hold, the placed blocks and their loads, with no analysis."""
+def circuit(band, vtune, ring_ref_state):
+    """Supplies, ref, static codes, the vtune hold, the placed blocks and their loads, and ring_ref held at
+    its settled state, with no analysis."""
     _, blocks, wires, _ = placement()
     high = {f"band{bit}" for bit in range(4) if band >> bit & 1}
-    high |= {f"ndiv{bit}" for bit in range(2) if NDIV >> bit & 1} | {"enable"}
+    high |= {f"ndiv{bit}" for bit in range(2) if NDIV >> bit & 1} | {"enable", "bias_fast"}
     tied = static_inputs()
     held = filter_output()
 
     text = ".include \"" + str(ROOT / "spice" / "ring.sp") + "\"\n"
     text += "\n* Supplies\nVdd vdd 0 {vdd}\nVss vss 0 0\n"
+    text += "\n* Reference clock\n" + ring_ref.clock()
     # The static codes come from the supplies, as in the ring bench. With the kit's tie cells in
     # their place trap stopped at ff just as it did without them, so they were not the cause.
     text += "\n* Static codes\n" + "".join(f"V{port} {port} 0 {'{vdd}' if port in high else 0}\n" for port in tied)
@@ -135,14 +143,17 @@ def circuit(band, vtune):
     text += f"Rhold vctrl vtune {held['R3']}\nChold vtune vss {held['C3']}\n"
     text += "\n* Blocks as the pll places them\n" + "\n".join(blocks + wires) + "\n"
     text += "\n* Pump and amplifier bias loads\n" + "".join(ring.BIAS_NETS[net][1] for net in BIAS_LOADS)
+    text += "\n* pfd mirror diode\n" + PFD_LOAD
     text += "\n* Sampling switches\n" + "".join(f"Csample_{phase} clk_{phase} vss {{20f*cap_scale}}\n"
                                                 for phase in PHASES)
+    text += "\n* ring_ref at its settled state\n" + ring_ref.ic(ring_ref_state)
     return text
 
 
 def split_state(nodes, free_bank=False):
     """Node voltages of a running deck as (held, guessed): the clock path's state goes in .ic cards, and
-    the bias, vtune and the tail converters only guide the operating point.
+    the bias, vtune and the tail converters only guide the operating point. ring_ref, ref and ib_pfd are
+    left out, since circuit() holds ring_ref at its settled state.
 
     A run in another band than the state's also leaves the band banks to the operating point. Held from
     the old band, a removed capacitor's plate would rise through its weak pull-up for nanoseconds.
@@ -151,7 +162,7 @@ def split_state(nodes, free_bank=False):
     bias = next(line for line in blocks if line.split()[-1] == "bias").split()[1:-1]
     held, guessed = {}, {}
     for node, volts in nodes.items():
-        if node.startswith("xtie_"):
+        if node.startswith(("xtie_", *REFERENCE_PREFIXES)) or node in REFERENCE_NETS:
             continue
         free = (node.startswith("xbias.") or node in bias or node in ("vtune", "vctrl")
                 or (node.startswith("xring.xstage") and node.split(".")[-1] in TUNE_NODES))
@@ -173,16 +184,17 @@ def analysis(stop, record_from, solver, probes=PROBES, state=False, step=STEP):
     return text + ".endc\n.end\n"
 
 
-def rest_deck(where, band, vtune, solver, step):
-    text = "* BOWRIQ quad bench, from rest\n" + ngspice.includes(where) + circuit(band, vtune)
+def rest_deck(where, band, vtune, solver, step, ring_ref_state):
+    text = "* BOWRIQ quad bench, from rest\n" + ngspice.includes(where) + circuit(band, vtune, ring_ref_state)
     text += "\n* A kick for the ring and a defined state for div2\n"
     text += ".ic v(ck)=0 v(ckb)={vdd} v(i)=0 v(ib)={vdd} v(q)=0 v(qb)={vdd}\n"
     return text + analysis(REST_STOP, REST_STOP - 2 * step, solver, state=True, step=step)
 
 
-def running_deck(head, band, vtune, start, stop, record_from, probes=PROBES, state=False, step=STEP):
+def running_deck(head, band, vtune, start, stop, record_from, ring_ref_state, probes=PROBES, state=False,
+                 step=STEP):
     held, guessed = split_state(start.nodes, free_bank=band != start.band)
-    text = head + circuit(band, vtune)
+    text = head + circuit(band, vtune, ring_ref_state)
     text += "\n* Running state\n" + "".join(f".ic v({node})={volts:.6g}\n" for node, volts in held.items())
     text += ngspice.nodeset(guessed)
     return text + analysis(stop, record_from, FROM_RUNNING, probes, state, step)
@@ -448,9 +460,9 @@ def simulate(folder, deck):
 class Runs:
     """The short and measured runs of one deck, each in a folder of its own, all from one running state."""
 
-    def __init__(self, where, head, start, name, settle, keep_state=False):
+    def __init__(self, where, head, start, name, settle, ring_ref_state, keep_state=False):
         self.where, self.head, self.start, self.name = where, head, start, name
-        self.settle, self.keep_state = settle, keep_state
+        self.settle, self.ring_ref_state, self.keep_state = settle, ring_ref_state, keep_state
         self.count = 0
 
     def folder(self, kind):
@@ -462,14 +474,14 @@ class Runs:
     def short(self, band, vtune):
         folder = self.folder("short")
         simulate(folder, lambda step: running_deck(self.head, band, vtune, self.start, SHORT_STOP, SHORT_FROM,
-                                                   PROBES[:1], step=step))
+                                                   self.ring_ref_state, PROBES[:1], step=step))
         return ring_frequency(*record(folder, SHORT_STOP, PROBES[:1]), self.where["vdd"])
 
     def final(self, band, vtune):
         folder = self.folder("final")
         stop = self.settle + window()
         simulate(folder, lambda step: running_deck(self.head, band, vtune, self.start, stop, self.settle,
-                                                   state=self.keep_state, step=step))
+                                                   self.ring_ref_state, state=self.keep_state, step=step))
         time_points, traces = record(folder, stop)
         found = {"frequency": ring_frequency(time_points, traces, self.where["vdd"])}
         if abs(off(found["frequency"])) <= TOLERANCE:
@@ -479,13 +491,13 @@ class Runs:
         return found
 
 
-def from_rest(where, band, vtune):
+def from_rest(where, band, vtune, ring_ref_state):
     failures = []
     for solver, step in FROM_REST:
         folder = where["folder"] / f"rest{len(failures)}"
         folder.mkdir(parents=True, exist_ok=True)
         try:
-            ngspice.run(rest_deck(where, band, vtune, solver, step), folder, "quad")
+            ngspice.run(rest_deck(where, band, vtune, solver, step, ring_ref_state), folder, "quad")
             start = Start(band, state(folder))
             break
         except SimulationError as failure:
@@ -497,16 +509,16 @@ def from_rest(where, band, vtune):
     return start
 
 
-def nominal(where, guide, settle):
+def nominal(where, guide, settle, ring_ref_state):
     """The ring without mismatch retuned to 6.4 GHz from a start from rest, and its running state there.
 
     The seeds take their tuning slope from this ring, so where its runs hold only one level of its band,
     one more short run 50 mV towards mid-range gives the slope.
     """
     band, vtune = first_guess(guide)
-    start = from_rest(where, band, vtune)
+    start = from_rest(where, band, vtune, ring_ref_state)
     head = "* BOWRIQ quad bench, no mismatch\n" + ngspice.includes(where)
-    runs = Runs(where, head, start, "nominal", settle, keep_state=True)
+    runs = Runs(where, head, start, "nominal", settle, ring_ref_state, keep_state=True)
     found = retune(runs.short, runs.final, band, vtune, guide)
     if not found.in_range:
         raise SimulationError(f"the ring without mismatch cannot reach 6.4 GHz ({listing(found.tried)})")
@@ -516,9 +528,9 @@ def nominal(where, guide, settle):
     return found
 
 
-def seed_run(where, netlist, seed, start, guide, settle):
+def seed_run(where, netlist, seed, start, guide, settle, ring_ref_state):
     head = mismatch.head(where, netlist, seed, "BOWRIQ quad bench")
-    runs = Runs(where, head, start.found["state"], f"seed{seed:02d}", settle)
+    runs = Runs(where, head, start.found["state"], f"seed{seed:02d}", settle, ring_ref_state)
     try:
         return retune(runs.short, runs.final, start.band, start.vtune, guide)
     except (SimulationError, ValueError) as failure:
@@ -583,18 +595,23 @@ def main():
     where = ngspice.corner()
     tau = coupling_tau(where["res_scale"], where["cap_scale"])
     settle = SETTLE_TAUS * tau
+    ring_ref_state = ring_ref.settled(where)
+    settle_seconds = time.monotonic() - began
     estimate = ring.estimator(where, VTUNE_LOW, VTUNE_HIGH)
-    reference = nominal(where, Guide(estimate), settle)
+    reference = nominal(where, Guide(estimate), settle, ring_ref_state)
     guide = Guide(estimate, reference.tried)
     netlist = mismatch.write(where, where["folder"], MISMATCH_CELLS)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {seed: pool.submit(seed_run, where, netlist, seed, reference, guide, settle)
+        futures = {seed: pool.submit(seed_run, where, netlist, seed, reference, guide, settle, ring_ref_state)
                    for seed in seeds}
         results = {seed: future.result() for seed, future in futures.items()}
 
     print(f"form: schematic at {where['name']}, wire_scale {where['wire_scale']:g}; "
-          f"ring, div2, divn, three divn_load and four clkbuf into 20 fF, on the bias")
+          f"ring, div2, divn, three divn_load and four clkbuf into 20 fF, on the bias and ring_ref with "
+          f"bias_fast high and ref at {ring_ref.F_REF / 1e6:g} MHz")
+    print(f"ring_ref: every run starts from its settled state without mismatch, taken in {settle_seconds:.0f} s "
+          f"over {ring_ref.SETTLE_CYCLES} reference cycles")
     print(f"mismatch: delvtrand sigma {1e3 * mismatch.SIGMA_ONE_FIN:g} mV/sqrt(nfin) on "
           f"{', '.join(MISMATCH_CELLS)}; seeds {seeds[0]} to {seeds[-1]}")
     print(f"retuning: every seed to 6.4 GHz within {100 * TOLERANCE:g}% over band 0 to {TOP_BAND} and vtune "

@@ -228,7 +228,34 @@ def test_inputs_code_the_band():
     levels = divider.inputs(5)
     assert [levels[f"band{bit}"] for bit in range(4)] == [1, 0, 1, 0]
     assert "ndiv0" not in levels and "div_hold" not in levels
-    assert levels["preset_en"] == 1 and levels["enable"] == 1 and levels["ref"] == 0
+    assert levels["preset_en"] == 1 and levels["enable"] == 1 and levels["bias_fast"] == 1
+    assert "ref" not in levels
+
+
+SETTLED = {"g": 0.312, "x": 0.4, "vbn_ring": 0.305}
+
+
+def test_circuit_places_ring_ref_on_the_pfd():
+    text = divider.circuit({}, 5, "0.350000", SETTLED)
+    assert "Xring_ref vdd vss enable ref bias_fast ib_ref vbn_ring ib_pfd ring_ref" in text
+    assert "Xpfd vdd vss ref fb preset_en ib_pfd up upb dn dnb near pfd" in text
+    assert divider.ring_ref.clock() in text
+    assert "Vbias_fast bias_fast 0 {vdd}\n" in text and "Vpreset_en preset_en 0 {vdd}\n" in text
+    assert not any(line.startswith("Vref ref ") for line in text.splitlines())
+
+
+def test_circuit_holds_ring_ref_at_its_settled_state():
+    text = divider.circuit({}, 5, "0.350000", SETTLED)
+    assert divider.ring_ref.ic(SETTLED) in text
+    assert ".ic v(xring_ref.g)=0.312\n" in text and ".ic v(vbn_ring)=0.305\n" in text
+
+
+def test_ref_starts_low_with_its_first_edge_after_the_start():
+    card = divider.ring_ref.clock().splitlines()[0]
+    # the source is inverted by the kit cell, so a high source at t=0 is ref low
+    assert card.startswith("Vref ref_source 0 pulse({vdd} 0 ")
+    assert float(card.split()[5]) > 0
+    assert float(card.split()[-1].rstrip(")")) == pytest.approx(2.5e-9)
 
 
 def test_tap_volts():

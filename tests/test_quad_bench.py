@@ -267,3 +267,74 @@ def test_a_range_failure_withholds_the_row_figures():
     for name in ("phase_error_deg", "duty_min_pct", "duty_max_pct"):
         assert name not in found
     assert "out of range" in quad.seed_line(2, out)
+
+
+# ring_ref in the decks
+
+SETTLED = {"g": 0.312, "x": 0.4, "cs": 0.4, "vbn_ring": 0.305}
+
+
+def running_nodes():
+    """A running state as state.raw gives it, ring_ref and its clock at another phase of ref."""
+    return {"vdd": 0.7, "vss": 0.0, "enable": 0.7, "bias_fast": 0.7, "ck": 0.1, "xring.xstage1.out": 0.5,
+            "xring.xstage1.pgate": 0.2, "xdiv2.xck": 0.35, "xbias.vbp": 0.45, "ib_ref": 0.3, "vtune": 0.33,
+            "xring_ref.g": 0.2, "xring_ref.cs": 0.0, "vbn_ring": 0.29, "ib_pfd": 0.25, "ref": 0.7,
+            "ref_source": 0.0, "xref_drive.n_m0_d": 0.1, "xtie_a.x": 0.7}
+
+
+def test_ring_ref_is_placed_and_clocked():
+    text = quad.circuit(11, 0.33, SETTLED)
+    assert "Xring_ref vdd vss enable ref bias_fast ib_ref vbn_ring ib_pfd ring_ref" in text
+    assert quad.ring_ref.clock() in text
+    assert "Vbias_fast bias_fast 0 {vdd}\n" in text
+    assert quad.PFD_LOAD in text
+    assert not any(line.startswith(("Vref ref ", "Vib_pfd")) for line in text.splitlines())
+    assert "ref" not in quad.static_inputs()
+
+
+def test_ring_ref_is_held_at_its_settled_state():
+    text = quad.circuit(11, 0.33, SETTLED)
+    assert ".ic v(xring_ref.g)=0.312\n" in text
+    assert ".ic v(xring_ref.cs)=0.4\n" in text
+    assert ".ic v(vbn_ring)=0.305\n" in text
+
+
+def test_split_state_leaves_ring_ref_and_its_clock_out():
+    held, guessed = quad.split_state(running_nodes())
+    kept = set(held) | set(guessed)
+    for node in ("xring_ref.g", "xring_ref.cs", "vbn_ring", "ib_pfd", "ref", "ref_source", "xref_drive.n_m0_d",
+                 "xtie_a.x", "bias_fast"):
+        assert node not in kept
+    assert set(held) == {"ck", "xring.xstage1.out", "xdiv2.xck"}
+    assert {"xring.xstage1.pgate", "xbias.vbp", "ib_ref", "vtune"} <= set(guessed)
+
+
+def test_running_deck_takes_ring_ref_from_the_settled_state():
+    start = quad.Start(11, running_nodes())
+    text = quad.running_deck("* head\n", 11, 0.33, start, 2e-9, 1e-9, SETTLED)
+    cards = [line for line in text.splitlines() if line.startswith((".ic", ".nodeset"))]
+    assert ".ic v(xring_ref.g)=0.312" in cards and ".ic v(vbn_ring)=0.305" in cards
+    assert ".ic v(ck)=0.1" in cards
+    reference = [card for card in cards if "ring_ref" in card or "vbn_ring" in card]
+    assert sorted(reference) == sorted(quad.ring_ref.ic(SETTLED).splitlines())
+    assert not any(word in card for card in cards for word in ("v(ref)", "ib_pfd", "xref_drive"))
+    assert "uic" not in text
+
+
+def test_rest_deck_holds_ring_ref():
+    where = {"header": "header.sp", "netlist": "netlist.sp"}
+    text = quad.rest_deck(where, 11, 0.33, "", quad.STEP, SETTLED)
+    assert ".ic v(xring_ref.g)=0.312\n" in text and "uic" not in text
+
+
+def test_mismatch_reaches_ring_ref():
+    spice = Path(quad.ROOT) / "spice"
+    names = {"ring_stage", "ring_bank", "div2", "divn", "divn_load", "clkbuf", "bias", "ring_ref"}
+    assert set(quad.MISMATCH_CELLS) == names
+    text = "".join((spice / f"{name}.sp").read_text() + "\n" for name in sorted(names))
+    drawn = quad.mismatch.apply(text, quad.MISMATCH_CELLS)
+    inside = drawn.split(".subckt ring_ref", 1)[1].split(".ends", 1)[0]
+    devices = [line for line in inside.splitlines() if line[:1] == "N"]
+    assert devices and all("delvtrand={agauss(0," in line for line in devices)
+    copy = next(line for line in devices if line.startswith("Ncopy_a "))
+    assert f"agauss(0,{quad.mismatch.sigma(2560):.6g},1)" in copy
