@@ -7,12 +7,14 @@ SystemVerilog. A 400 MHz reference is multiplied by N = 12 to 18 in a three-stag
 16 capacitor bands, and a static divide-by-two makes the four phases. The charge pump is of the
 glitch-suppressed kind: each source is split in two halves joined by a resistor, dummy switches cancel
 the gate-drain charge, one amplifier holds the dump node at the control voltage, and a second one nulls
-the UP-DN difference that the first supplies between pulses.
+the UP-DN difference that the first supplies between pulses. The ring's tail current comes from
+ring_ref, which forces 4/7 of vdd across a capacitor switched at the reference frequency, so the ring
+runs at f_ref times a ratio of capacitors of one kind over temperature, supply and passive spread.
 
 ```
  ref 400M -> pfd -UP/DN-> cp -> lf --vtune--> ring (3 stages, 16 bands) -ck/ckb-> div2 -I,Q,IB,QB-> 4 x clkbuf -> ADC (20 fF each)
               ^ near      ^ icp[4:0]  ^ vpreset      ^ band[3:0]                  |  I (Q, IB, QB carry divn_load)
-              |           bias -------+                                           v
+              |           bias -------+          ring_ref (ref, bias_fast) -> vbn_ring, ib_pfd    v
               +------------------------------- fb 400M <---------- divn (TSPC, P = 6..9) <-- ndiv[1:0], div_hold
  pll_ctrl (APB, refclk, fbclk): band search, pump trim, preset tap, lock detect -> band, icp, tap, preset_en, div_hold, bias_fast
 ```
@@ -345,7 +347,7 @@ sequencer steps, as STATUS reads them:
 
 | Step | Name | What it does | Reference cycles |
 |---|---|---|---|
-| 0 | START | enable, bias_fast high, ring and bias settle (`START_CYCLES`) | 40 |
+| 0 | START | enable, bias_fast high, bias, ring_ref and ring settle (`START_CYCLES`) | 100 |
 | 1 | SEARCH | four successive-approximation counts at tap 7 | 256 |
 | 2 | NEAREST | counts band b + 1 at tap 7 and keeps the nearer band | 80 |
 | 3 | CHOOSE | sets the chosen band | 1 |
@@ -362,17 +364,20 @@ Writing NDIV or setting recal starts the sequence again from its first cycle, wh
 With the band override set, START goes straight to GAIN_MID, and the bracket test still applies. Every count's snapshot sees the fb
 edges from 12 reference cycles after the band or tap output changes, since the outputs are registered
 and the fb count crosses three flops into the refclk domain; the window itself is 128 cycles long.
-pll_ctrl's output `bias_fast` is meant for the ring reference's low-pass bypass, which is not built
-yet, so no netlist takes it today.
+pll_ctrl's output `bias_fast` closes the bypass of ring_ref's low-pass on vbn_ring (100 kOhm and 20 pF),
+so that the tail current settles inside START and the counts see the settled ring. START lasts 100
+cycles (250 ns) because ring_ref is within 1% of its final tail current 49 ns after enable at tt and
+121 ns at ss and -40 C, and within 0.1% 100 ns and 169 ns after (ring bench at tt by hand on 9131d0b,
+and ring_reach at ss and -40 C by hand on ca910b7 through `make crossings`). The bypass opens in PREDICT, before acquisition.
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One subcircuit a file: bias, vpreset, pfd, cp, cp_amp, lf, ring_stage, ring_bank, div2, divn, divn_load, clkbuf, and the levels ring and pll |
+| `spice/` | One subcircuit a file: bias, ring_ref, vpreset, pfd, cp, cp_amp, lf, ring_stage, ring_bank, div2, divn, divn_load, clkbuf, and the levels ring and pll |
 | `rtl/` | pll_ctrl in SystemVerilog: sequencer, feedback counter, lock detect, APB registers |
-| `benches/` | Command benches run by signoff at each corner: ring, pfd, pump, quad, divider, model (and loop as its second form), and logic without corners; the crossings script |
-| `bowriq/` | The edge-by-edge loop model, the ring sweep, the pump measurement, the jitter estimate, threshold mismatch, measurement code (edges, phase error, spur, quadrature), the cocotb link and the ngspice runner |
+| `benches/` | Command benches run by signoff at each corner: ring (and ring_reach as its reach-only form at the crossings), pfd, pump, quad, divider, model (and loop as its second form), and logic without corners; the crossings script and the results page's generator |
+| `bowriq/` | The edge-by-edge loop model, ring_ref's settled state and DC stand-in, the DC Monte Carlo and the tail spread, the ring sweep, the pump measurement, the jitter estimate, threshold mismatch, measurement code (edges, phase error, spur, quadrature), the cocotb link and the ngspice runner |
 | `tests/` | pytest on the measurement code and the model; cocotb tests of pll_ctrl in `tests/logic/`; inputs the project writes are in `tests/cases/` |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `doc/` | The design review table, design notes, attempts at missed rows, and plots |
