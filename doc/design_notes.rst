@@ -434,6 +434,29 @@ DC analyses (the Monte Carlo, the bias-line .noise) use a stand-in in which Cs a
 one resistor of 1/(Cs f_ref), and their figures are estimates. Every transient holds ring_ref's nodes
 with ``.ic`` cards from the settling run of that bench and corner.
 
+**ring_ref's clock in the whole-pll decks.** The loop bench places the PFD's reference edges where the
+run needs them, and before the first one ref stays low. Given ring_ref's ref, the PFD then saw edges
+before the first fb edge and held UP until it came, which moved vctrl by about 0.16 V. In the bench's
+copy of the pll, ring_ref takes its clock from a port of its own (ref_ring), a 400 MHz clock from the
+first edge that its settled state was taken for. The settling run's reference grid is aligned with it,
+so there both are one clock. In the transistor run, whose grid follows the first fb edge, ring_ref runs
+at another phase of the same frequency. That is a departure from the pll, where one ref drives both: it
+moves the phase of ring_ref's ripple against the PFD's edges, which the low-pass on vbn_ring takes
+down to the spur row's share. The operating point helpers of those decks use the DC stand-in, since the
+temperature sweep that finds them at -40 C does not hold ``.ic`` cards.
+
+**Bypass step smaller than the drift.** ``bias_fast_step_pct`` reads the ring across the opening of the
+bypass in the ring bench's deck at the chosen band and vtune. In the loop bench at tt (by hand on
+ca910b7's tree, the model part) it read -0.0136%, while the ring still drifted by -0.0175% every 6 ns
+before the opening, from the ring's start kick on vbn_ring. Corrected for that drift the step is about
++0.005%. Both are far inside the 0.2% that 3 mV of preset is worth, so the deck was left as it is.
+
+**Quad seeds on a nominal ring_ref.** Each mismatch seed of the quad bench starts from ring_ref's
+settled state without mismatch, and ring_ref then relaxes to its own state. Between the short and the
+final window the ring slowed by 0.13 to 0.24% on seeds 1, 6 and 7 at tt, so the retune error rose to
+0.72% (against 0.39% before ring_ref), inside the bench's 1% tolerance (quad bench at tt by hand on
+the tree of 2b60831). A settling run for each seed would cost more than the seed itself.
+
 Simulator at -40 C
 ------------------
 
