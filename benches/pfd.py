@@ -65,7 +65,9 @@ def deck(where, offset, hold):
     text += "Clnear near 0 {1f+1f*wire_scale}\n"
 
     # A 5 ps step limit moves the overlap and skews by under 0.1 ps against 1 ps and runs four times faster.
-    text += ".options method=trap\n"
+    # The held rst case found no operating point at ss and -40 C with ring_ref in the deck, until every
+    # node had a 1 GOhm shunt (0.7 nA at most), as in the ring deck.
+    text += ".options method=trap rshunt=1e9\n"
     text += f".tran 0.5p {STOP:.4e} 0 5p\n"
     text += ".control\nrun\n"
     text += "wrdata waves.txt " + " ".join(f"v({net})" for net in NETS) + "\n"
