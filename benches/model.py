@@ -821,7 +821,8 @@ def reference_delay(where):
     edge = 1e-9
     stop = edge + 0.5e-9
     text = head(where, "reference driver delay") + reference([edge], vdd) + "\n"
-    text += "Vfb fb 0 0\nVrst rst 0 0\nXpfd vdd 0 ref fb rst up upb dn dnb near pfd\nCw_ref ref 0 {1f*wire_scale}\n"
+    text += "Vfb fb 0 0\nVrst rst 0 0\nIib_pfd vdd ib_pfd 10u\nXpfd vdd 0 ref fb rst ib_pfd up upb dn dnb near pfd\n"
+    text += "Cw_ref ref 0 {1f*wire_scale}\n"
     text += f".tran 1p {stop:.6e} 0 1p\n.control\nrun\nwrdata refdelay.txt v(ref)\n.endc\n.end\n"
     ngspice.run(text, where["folder"], "refdelay")
     data = ngspice.read_table(where["folder"] / "refdelay.txt", 1)
