@@ -39,27 +39,69 @@ bench and every process it waited for. The loop bench's tt run by hand took 1,32
 
 ### Ring bench (schematic)
 
-With doubled wire loads the bench runs every band at 0.2 and 0.5 V alone, the points of that scale's
-rows, so the gain, Kvco and power are given at wire_scale 1.
+The ring runs on ring_ref, clocked by ref at 400 MHz with the bypass closed and started from its
+settled state. With doubled wire loads the bench runs every band at 0.2 and 0.5 V alone, the points of
+that scale's rows, so the gain, Kvco, power and the spread are given at wire_scale 1. The spread comes
+from a DC Monte Carlo (seeds 1 to 200) of the bias block, ring_ref's stand-in (Cs as a resistor of
+1/(Cs f_ref)) and the three stages' converter and tail mirrors, so those four rows are estimates. The
+3 sigma points shift ring_ref's tail diode (Ndio_a and Ndio_b) by the threshold that moves the three
+tails' mean current by 3 sigma, settle ring_ref again and run the ring at that one point.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
-| Band 0 at 0.2 V, GHz (row: at most 4.8) | 3.693 | 3.529 | 4.311 | 3.685 | 3.523 | 4.301 |
-| Band 15 at 0.5 V, GHz (row: at least 7.2) | 9.037 | 8.342 | 10.42 | 8.962 | 8.274 | 10.32 |
-| Least overlap of adjacent bands, % (row: at least 10) | 73.75 | 54.55 | 80.26 | 74.09 | 55.47 | 80.08 |
-| Local over tap-to-tap gain, 0.25 to 0.45 V | 0.998 to 1.036 | 0.959 to 1.068 | 0.997 to 1.029 | not run | not run | not run |
-| Kvco near 6.4 GHz, GHz/V | 4.903 | 2.794 | 6.163 | not run | not run | not run |
-| Ring power near 6.4 GHz, mW | 2.507 | 2.641 | 2.964 | not run | not run | not run |
-| Settling left after the first segment, % (check: at most 0.1) | 0.0023 | 0.0132 | 0.0126 | 0.0099 | 0.0121 | 0.0008 |
-| Run time, s (CPU s) | 700 (529) | 565 (437) | 836 (614) | 377 (300) | 275 (234) | 455 (360) |
+| Band 0 at 0.2 V and tap 0, GHz (row: at most 4.8) | 3.472 | 3.366 | 3.550 | 3.467 | 3.361 | 3.544 |
+| Band 15 at 0.5 V and tap 15, GHz (row: at least 7.2) | 9.832 | 9.243 | 10.30 | 9.749 | 9.154 | 10.19 |
+| Least overlap of adjacent bands, % (row: at least 10) | 67.61 | 43.39 | 80.17 | 68.10 | 44.88 | 80.21 |
+| Local over tap-to-tap gain, 0.25 to 0.45 V | 0.994 to 1.031 | 0.957 to 1.068 | 0.992 to 1.036 | not run | not run | not run |
+| Kvco near 6.4 GHz, GHz/V (row: at least 1) | 4.702 | 3.317 | 7.406 | not run | not run | not run |
+| Ring power near 6.4 GHz, mW | 2.604 | 2.474 | 2.461 | not run | not run | not run |
+| Tail current spread, sigma, % (row: at most 1.75; estimate) | 1.058 | 0.827 | 1.428 | not run | not run | not run |
+| ib_amp1 and ib_amp2 spread, sigma, % (row: at most 5; estimate) | 2.488 | 1.776 | 3.237 | not run | not run | not run |
+| Band 0 at tap 0, tail 3 sigma high, GHz (row: at most 4.8) | 3.572 | 3.414 | 3.753 | not run | not run | not run |
+| Band 15 at tap 15, tail 3 sigma low, GHz (row: at least 7.2) | 9.644 | 9.059 | 10.24 | not run | not run | not run |
+| ring_ref within 1% and 0.1% of its tail current after enable, ns | 48.8, 99.8 | 109.8, 173.0 | 43.5, 101.5 | 48.8, 100.0 | 109.8, 173.0 | 43.5, 101.2 |
+| Settling left after the first segment, % (check: at most 0.1) | 0.0234 | 0.0181 | 0.0231 | 0.0300 | 0.0184 | 0.0250 |
+| Run time, s (CPU s) | 1,641 (1,028) | 1,313 (839) | 2,045 (1,196) | 822 (488) | 651 (393) | 902 (555) |
+
+The lowest margin of either end is 26% (band 0 at ff under 3 sigma), against the 0.75 times 3 sigma
+plus 3% (6.2% at ff's 1.43%) that the plan asks for. The run times are longer than their CPU times
+because the runs shared the eight cores with other benches and, for the first 50 minutes, with the
+crossings run below.
+
+### Ring at the crossings (schematic, reach-only form)
+
+`make crossings` ran `benches/ring.py --reach` and the pfd bench at each crossing, one at a time beside
+the whole run (ca910b7 to b3c5d46, doc/crossings.rst). The same rows gate the whole run at each
+crossing's own corner.
+
+| Crossing | Band 0 at 0.2 V and tap 0, GHz (row: at most 4.8) | Band 15 at 0.5 V and tap 15, GHz (row: at least 7.2) |
+|---|---|---|
+| ss at -40 C | 2.809 | 8.344 |
+| ff at 125 C and 0.665 V | 4.440 | 11.61 |
+| tt, passives 0.8 | 3.606 | 10.36 |
+| tt, passives 1.2 | 3.379 | 9.525 |
+| ss, passives 0.8 | 3.756 | 10.10 |
+| ff, passives 1.2 | 3.447 | 9.656 |
+
+The tightest point is band 0 at ff, 125 C and 0.665 V, 7.5% under its row. Before ring_ref the same
+crossings ran from 1.87 to 14.67 GHz and three of them could not hold 6.4 GHz.
 
 ### PFD bench (schematic)
 
+The starved reset and sampling stages take ib_pfd from ring_ref, held at its settled state, with ib_ref
+an ideal source of the bias block's current at that corner.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reset pulse (UP and DN overlap at zero error), ps (rows: 30 to 50) | 37.82 | 37.43 | 39.74 |
+| Reset pulse (UP and DN overlap at zero error), ps (rows: 30 to 50) | 36.91 | 37.67 | 36.97 |
 | Wrong near decisions, -300 to +300 ps | 0 | 0 | 0 |
-| Run time, s (CPU s) | 150 (92) | 152 (91) | 138 (104) |
+| Run time, s (CPU s) | 230 (161) | 214 (151) | 217 (172) |
+
+At the six crossings (`make crossings`, ca910b7 to b3c5d46) the pulse is 35.2 to 40.7 ps with no wrong
+near decision: 40.72 ps at ss and -40 C, 36.34 ps at ff, 125 C and 0.665 V, 37.75 ps at tt with passives
+at 0.8, 36.55 ps at tt with 1.2, 37.23 ps at ss with 0.8 and 35.16 ps at ff with 1.2. Before ring_ref the pulse was 64.5 ps at ff with passives at 1.2. The whole
+run of 2b60831 found no operating point for the held rst case at ss and -40 C; b3c5d46 gives the pfd
+decks a 1 GOhm shunt on every node, as the ring deck has, and that crossing then ran through.
 
 ### Model bench (model, from blocks measured on the schematic)
 
@@ -74,26 +116,31 @@ Reference edges are taken as noiseless, and the dividers, PFD, buffers and suppl
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Pump trim code (rows: 4 to 27) | 13 to 13 | 25 to 27 | 7 to 8 |
-| Lock voltage, V (rows: 0.2 to 0.5) | 0.326 to 0.353 | 0.288 to 0.328 | 0.301 to 0.370 |
-| Bandwidth, MHz (rows: 7 to 14) | 9.60 to 9.89 | 10.08 to 10.77 | 9.58 to 9.74 |
-| Peaking, dB (row: at most 2) | 1.166 | 0.927 | 1.554 |
-| Lock time, us (row: at most 3) | 2.574 | 2.564 | 2.434 |
-| Largest phase error from the lock flag to the end of the run, ps (row: at most 10) | 6.078 | 6.025 | 2.783 |
-| Pump start from enable, us; margin to loop closing, us | 0.169; 1.990 | 0.503; 1.656 | 0.113; 2.045 |
-| Pump at N = 16's code: UP and DN, uA | 20.94, 20.91 | 27.22, 27.14 | 20.51, 20.55 |
-| Divider latency, ps | 175.9 | 162.9 | 111.2 |
-| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 24.33 | 20.93 | 22.95 |
-| of which the ring's bias line (vbn_ring), ps | 24.22 (99.1%) | 20.83 (99.1%) | 22.84 (99.0%) |
-| of which the ring's tail and output nodes, ps | 1.86, 0.90 | 1.58, 0.88 | 1.94, 0.88 |
-| of which pump, R1 and R3, ps | 0.95 | 0.84 | 0.94 |
-| Run time, s (CPU s; of which the jitter estimate, s) | 703 (988; 229) | 560 (769; 179) | 960 (1,319; 247) |
+| Pump trim code (rows: 4 to 27) | 13 to 13 | 25 to 26 | 5 to 5 |
+| Lock voltage, V (rows: 0.2 to 0.5) | 0.348 to 0.370 | 0.266 to 0.340 | 0.330 to 0.375 |
+| Bandwidth, MHz (rows: 7 to 14) | 9.76 to 10.13 | 10.49 to 11.20 | 9.04 to 9.29 |
+| Peaking, dB (row: at most 2) | 1.154 | 0.911 | 1.616 |
+| Lock time, us (row: at most 3) | 2.711 | 2.811 | 2.564 |
+| Largest phase error from the lock flag to the end of the run, ps (row: at most 10) | 4.055 | 6.315 | 1.495 |
+| Pump start from enable, us; margin to loop closing, us | 0.168; 2.141 | 0.631; 1.678 | 0.158; 2.151 |
+| Bypass step of vbn_ring at acquisition, % of the ring's frequency | -0.0124 | -0.0067 | -0.0434 |
+| Divider latency, ps | 205.1 | 145.8 | 45.7 |
+| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 2.428 | 2.142 | no figure |
+| of which the ring's bias line (vbn_ring, bias and ring_ref's stand-in), ps | 0.834 (11.8%) | 0.604 (8.0%) | |
+| of which the ring's tail and output nodes, ps | 1.879, 0.900 | 1.643, 0.900 | |
+| of which pump, R1 and R3, ps | 0.417, 0.608, 0.563 | 0.460, 0.515, 0.487 | |
+| Run time, s (CPU s; of which the jitter estimate, s) | 1,348 (1,562; 261) | 940 (1,023; 169) | 1,029 (1,567; none) |
+
+At ff the jitter estimate gave no figure: the tail's +10 and -10 uA static steps moved the ring 23.5%
+apart (standard error 1.3%), past the check that both must agree within 10%. The row sits at ss, where
+the estimate is 2.14 ps, and the figure at ff belongs only to a stretch row; it stays open in
+`signoff/pending`.
 
 Lock time is taken from the phase error, the first cycle from which it stays under 10 ps. The pump's
 start from enable is measured at each corner, and the model's loop takes no pump charge before it; the
 logic closes the loop 1.7 to 2.0 us after the pump has settled, so the start does not move the lock time.
 
-`doc/img/phase_noise_ss.png` shows the phase noise by source at ss from the full run.
+`doc/img/phase_noise_ss.png` shows the phase noise by source at ss from the whole run of 2b60831.
 
 ### Loop bench at N = 16
 
@@ -245,22 +292,21 @@ Every row not met stands in `signoff/pending` with its reason, and every part of
 built yet (the logic's OpenROAD flow, the rest of the crossings, the four planted faults and the
 datasheet). Open now:
 
-- jitter, 20.9 ps at ss against 4 ps (estimate), 24.3 ps at tt and 23.0 ps at ff: the bias's noise on
-  vbn_ring (design notes, "Ring bias noise sets the jitter");
+- the jitter estimate at ff, a stretch row's figure, which the static tail steps' check withheld;
 - seeds 11 and 15 of the 30-seed pump sweep at ss, which settle too slowly after a code step at 0.5 V
-  for the bench's ripple test;
+  for the bench's ripple test (the pump issue);
 - the logic flow's slack and violations, whose bench is not written;
 - the plan's whole-loop budget (a preset within 3 mV, settling in about 80 cycles), which a count-based
-  preset with 20 mV taps cannot reach (design notes, "Preset from three counts").
+  preset with 20 mV taps cannot reach (design notes, "Preset from three counts");
+- the ring bench's full form and the pump, quad, divider and model benches at the crossings.
 
-The crossings run so far (`doc/crossings.rst`) found the ring stopping at ss and -40 C and at ff with passives at 1.2, the ring's range
-moving past its rows with the passives crossed at tt and ss, and the PFD's reset pulse at 64.5 ps at ff with
-passives at 1.2; these are listed in `signoff/pending` under corner_crossings. They were run before the
-preset ladder's tap tree (4ef9d6e).
+The jitter row at ss, open since the first closed loop at 20.9 ps, is met at 2.14 ps with ring_ref's
+low-pass on vbn_ring (estimate, whole run of 2b60831).
 
-Plots, from the full run of f4eae32 (before this run's pump amplifier): `doc/img/ring_tuning.png` (the 16 tuning curves at tt),
-`doc/img/lock_transient.png` (phase error per reference cycle and vtune in the settling run at tt) and
-`doc/img/phase_noise_ss.png` (the jitter estimate by source at ss).
+Plots: `doc/img/ring_tuning.png` (the 16 tuning curves at tt) and `doc/img/phase_noise_ss.png` (the
+jitter estimate by source at ss) from the whole run of 2b60831, and `doc/img/lock_transient.png` (phase
+error per reference cycle and vtune in the settling run at tt) from the full run of f4eae32, before
+ring_ref.
 
 ## Running it
 
