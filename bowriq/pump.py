@@ -317,6 +317,10 @@ def pump_blocks():
     kept = [line for line in kept if cell(line) != "pfd"]
     nets = {net for line in kept for net in nodes(line)}
     wires = [line for line in wires if line.split()[1] in nets]
+    # ring_ref's input diode on ib_ref. Left open, the bias block's ib_ref stack gave the EA2 loop deck
+    # no operating point at ff and -40 C.
+    if "ib_ref" in nets:
+        kept.append("Nib_ref_load ib_ref ib_ref vss vss nmos_lvt l=20n nfin=8")
     return kept, wires
 
 
