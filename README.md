@@ -332,37 +332,45 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Benches
 
-| Bench | What it runs | Rows | Time a run in the whole run of 5984763, s |
+| Bench | What it runs | Rows | Time a run in the whole run of 2b60831, s |
 |---|---|---|---|
-| ring | The ring loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points), the points of that scale's rows | ring range, overlap, tap reach, gain ratio | 275 to 836 |
-| pfd | The PFD through kit inverters at nine phase errors, both signs | reset pulse, near decisions | 138 to 152 |
-| model | Measures the ring (every band at taps 0, 7 and 15, one sweep a tap, side by side), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter | 560 to 960 |
-| loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model | 2,089 to 3,296 |
-| logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures | 37 |
-| pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 | 242 to 348 |
-| quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty | 457 to 872 |
-| divider | The transistor ring with its loads as the pll places them, one run at band 15 and tap 15 and one at 4.8 GHz; in each, divn is held, set and released for P = 6 to 9 in turn, as the logic does on an NDIV write, and div2 and divn count over at least 8 fb periods a ratio | count errors | 845 to 1,096 |
+| ring | ring_ref's settling run from rest, then the ring on ring_ref loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points); at wire_scale 1 the DC Monte Carlo of the tail current (200 seeds) and the two 3 sigma points | ring range, overlap, tap reach, gain ratio, Kvco, tail and amplifier bias spread, 3 sigma reach | 651 to 2,045 |
+| ring_reach | The same ring at bands 0 and 15, at 0.2 and 0.5 V and their end taps, in one transient, at the six crossings | ring range at each crossing | 375 to 480 |
+| pfd | ring_ref's settling run, then the PFD on ib_pfd through kit inverters at nine phase errors, both signs, every case from the same settled state | reset pulse, near decisions | 214 to 364 |
+| model | Measures the ring (every band at taps 0, 7 and 15, one sweep a tap, side by side), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter | 940 to 1,348 |
+| loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model | stopped by hand |
+| logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures | 31 |
+| pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 | 563 to 607 (ff: no times) |
+| quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty | 858 to 1,791 |
+| divider | The transistor ring with its loads as the pll places them, one run at band 15 and tap 15 and one at 4.8 GHz; in each, divn is held, set and released for P = 6 to 9 in turn, as the logic does on an NDIV write, and div2 and divn count over at least 8 fb periods a ratio | count errors | 1,385 to 1,485 (ff: stopped) |
 
-In the whole run of 5984763 the benches took, in CPU seconds of each bench and every process it waited
-for (the loop bench at tt stopped after 2,853 s without printing its own, so it is not in the sum):
+In the whole run of 2b60831 (through `.ci/run` on a clean clone, by hand) the benches took, in CPU
+seconds of each bench and every process it waited for (doc/results.rst has every run):
 
-| Bench | Runs | Wall time a run, s | CPU time, all runs, s |
+| Bench | Runs with times | Wall time a run, s | CPU time, all runs, s |
 |---|---|---|---|
-| ring | 6 | 275 to 836 | 2,475 |
-| pfd | 3 | 138 to 152 | 287 |
-| model | 3 | 560 to 960 | 3,076 |
-| loop | 5 of 6 | 2,089 to 3,296 | 12,459 |
-| logic | 1 | 37 | 22 |
-| pump | 6 | 242 to 348 | 2,439 |
-| quad | 6 | 457 to 872 | 3,676 |
-| divider | 3 | 845 to 1,096 | 3,762 |
-| all | 33 of 34 | | 28,196 |
+| ring | 6 of 6 | 651 to 2,045 | 4,499 |
+| ring_reach | 6 of 6 | 375 to 480 | 1,509 |
+| pfd | 8 of 9 | 214 to 364 | 1,367 |
+| model | 3 of 3 | 940 to 1,348 | 4,152 |
+| loop | 0 of 6 | stopped by hand | not known |
+| logic | 1 of 1 | 31 | 23 |
+| pump | 4 of 6 | 563 to 607 | 2,520 |
+| quad | 6 of 6 | 858 to 1,791 | 6,933 |
+| divider | 2 of 3 | 1,385 to 1,485 | 3,034 |
+| all | 36 of 45 | | 24,037 |
 
-Against the 36,000 CPU-s of 75 minutes on 8 cores, that is 78% before the loop bench at tt, which took
-3,448 s and 4,336 CPU-s in the run of 37a42bf. The spec check took 4,246 s, within 75 minutes; the loop
-bench took more than its 45 minutes at ff (3,296 s, where the settling run steps at 10 ps through 150
-cycles) and at tt (2,853 s to its stop), and 2,089 to 2,900 s elsewhere. The bias issue's changes are
-not in this run.
+That run took 7,612 s in all (pytest included, the sign-off's spec check 7,573 s) and ended
+`SIGNOFF FAIL`. Its loop runs would all have failed in their reference delay deck, which still placed
+the pfd with its old port list, so they were stopped by hand after about an hour; the pump bench at ff
+found no operating point for its EA2 loop deck; the pfd's held rst case found none at ss and -40 C; and
+the divider's low run at ff stopped with "timestep too small" and its rerun at half the step ran past
+its 30 minutes. The first three are mended (1fc4917, 08afc21, b3c5d46) and checked by one bench each
+by hand; the divider at ff is open in `signoff/pending`. For the first 50 minutes the crossings run and
+hand runs shared the machine, so wall times are long. Without the loop bench the run used 24,037 CPU-s,
+67% of the 36,000 CPU-s of 75 minutes on 8 cores; the loop bench took 12,459 CPU-s in five runs before
+ring_ref, and with the bias block's 209 devices and ring_ref in every whole-pll deck it will take more,
+so the whole run is expected near 100 minutes, over the 75-minute aim and inside CI's 120.
 
 Mismatch is a random threshold shift (`delvtrand`) on every FinFET of the IP, with a sigma of 10 mV for a
 single fin and 10 mV over the square root of the fin count otherwise, drawn by ngspice from the bench's
