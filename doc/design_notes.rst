@@ -457,6 +457,17 @@ final window the ring slowed by 0.13 to 0.24% on seeds 1, 6 and 7 at tt, so the 
 0.72% (against 0.39% before ring_ref), inside the bench's 1% tolerance (quad bench at tt by hand on
 the tree of 2b60831). A settling run for each seed would cost more than the seed itself.
 
+**Faults found by the whole run of 2b60831.** Four decks failed in the first whole run with ring_ref
+placed. The loop bench's reference delay deck still placed the pfd with its old port list, so every
+loop run would have stopped at its transistor run; it now feeds ib_pfd from a 10 uA source (1fc4917).
+The pump bench left the bias block's ib_ref open, and at ff and -40 C its EA2 loop deck found no
+operating point; the pump's decks now load ib_ref with ring_ref's 8-fin input diode, and the pump bench
+at ff then read 1.174% and 50.4 deg (08afc21 by hand). The pfd's held rst case found no operating point
+at ss and -40 C until every node had a 1 GOhm shunt, as the ring deck has (b3c5d46, that crossing then
+read 40.72 ps). The divider's low run at ff stopped with "timestep too small" on the ndiv1 source at
+the cold corners' 2 ps step, and its rerun at 1 ps ran past 30 minutes on the loaded machine; that one
+is still open.
+
 Simulator at -40 C
 ------------------
 
