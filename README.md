@@ -159,6 +159,17 @@ by that ring's frequency error over Kvco, and a second such run from the shifted
 on which the reference edges are placed, less the model's static phase error and the kit driver's delay.
 With doubled wire loads only the transistor run is made.
 
+On ring_ref the loop bench has run to its end at tt only, by hand on 1fc4917 (both wire scales side by
+side, 3,250 s and 4,811 CPU-s at wire_scale 1, 2,964 s at wire_scale 2). The logic chose band 10, pump
+code 13 and tap 9, 10.5 mV from the fitted lock voltage of 0.3763 V (Kvco 4.72 GHz/V). The settling run
+(177 cycles, the model predicting 157) held 13.06 ps of lock error in its last 20 cycles, against the
+row's 10, so lock_typical misses at tt. Every other loop row is met: preset errors -0.093, -0.094 and
+-0.094 mV and the pump reference 0.009%, model agreement 13.6%, ring against the fit 0.052%, locked
+error 1.24 ps, 16 ring cycles between fb edges and the right correction, spur -83.15 dBc (-81.41 with
+doubled wire loads), power 3.33 mW, vbn_ring drift 4 uV over the transistor run (5.6 uV wire2x) and a
+bypass step of -0.0124% (-0.0157% wire2x). The table below is from the bias before ring_ref (whole
+run of 5984763, and the tt column from 6e59375 by hand).
+
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
 | Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 5 | 7, 7, 8 | 11, 13, 7 | 12, 26, 6 | 7, 8, 8 |
