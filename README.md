@@ -21,21 +21,17 @@ runs at f_ref times a ratio of capacitors of one kind over temperature, supply a
 
 ## Results
 
-The figures below come from the full `signoff run signoff/bowriq.toml` of commit 5984763
-(2026-12-23), run through `.ci/run` on a clean clone on this machine's eight cores with nothing else
-running, except the loop bench's tt column (see below). That run took 4,287 s in all (71 minutes,
-pytest included; the sign-off's spec check 4,246 s) and ended `SIGNOFF FAIL`: the loop bench at tt
-stopped in its preset run, which KLU could not step past 0.17 ns ("timestep too small"), so the loop
-rows had no value at tt. Commit 6e59375 runs a deck that fails under KLU again with the default
-solver, as every full run before 5984763 ran that deck; the loop bench's tt column comes from that
-bench at tt (both wire scales, side by side, nothing else running) of 6e59375 by hand. A full run of
-the benches of 6e59375 is the one that CI makes when this work lands; it has not been run here. Every other miss is listed in
-`signoff/pending`. The benches ran side by side on the eight cores, so each bench's wall time is
-longer than it takes alone. "Schematic" means an ngspice simulation of the hand-written netlists
-(nothing analog is drawn on this kit); "model" means the edge-by-edge Python model fed by blocks
-measured on the schematic at that corner; "wire2x" means every wire load doubled (`wire_scale` 2),
-which stands in for layout. Run times are wall-clock seconds of each bench, and CPU seconds of the
-bench and every process it waited for. The loop bench's tt run by hand took 1,328 s at wire_scale 1.
+The ring, pfd and model tables below come from the whole `signoff run signoff/bowriq.toml` of commit
+2b60831 (2026-12-23), run through `.ci/run` on a clean clone on this machine's eight cores, the first
+whole run with ring_ref. It ended `SIGNOFF FAIL`, with the faults listed under "Benches" below; every
+row's figure at every place is in `doc/results.rst`, generated from that run by `make results`. The
+loop bench figures on ring_ref come from tt by hand. The pump, quad and divider tables further down
+are from the full run of 5984763, before ring_ref, and say so; their figures on ring_ref are in
+`doc/results.rst`. Every miss is listed in `signoff/pending`. "Schematic" means an ngspice simulation
+of the hand-written netlists (nothing analog is drawn on this kit); "model" means the edge-by-edge
+Python model fed by blocks measured on the schematic at that corner; "wire2x" means every wire load
+doubled (`wire_scale` 2), which stands in for layout. Run times are wall-clock seconds of each bench,
+and CPU seconds of the bench and every process it waited for.
 
 ### Ring bench (schematic)
 
@@ -208,6 +204,10 @@ over the same cycles.
 
 ### Pump bench (schematic, 10 mismatch seeds)
 
+The tables of this section are from the full run of 5984763, before ring_ref and the bias block's new
+core. On 2b60831 the pump's mismatch reads 1.251% at tt, 2.266% at ss (a miss) and, on 08afc21 by hand,
+1.174% at ff; EA2's least margin is 72.5, 86.8 and 50.4 deg.
+
 The whole run takes seeds 1 to 10 at every corner and both wire scales.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
@@ -248,6 +248,9 @@ evenly over the sources, EA1's offset and EA2's sense.
 
 ### Quad bench (schematic, 10 mismatch seeds)
 
+The tables of this section are from the full run of 5984763, before ring_ref. On 2b60831 every quad row
+is met at every corner and both wire scales (doc/results.rst).
+
 The whole run takes seeds 1 to 10 at every corner and both wire scales, each retuned to 6.4 GHz.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
@@ -272,6 +275,9 @@ none was a range failure, and every row is met.
 | Run time, s (CPU s) | 803 (799) | 850 (846) | 1,178 (1,173) | 783 (779) | 837 (834) | 1,173 (1,168) |
 
 ### Divider bench (schematic)
+
+The tables of this section are from the full run of 5984763, before ring_ref. On 2b60831 the divider
+counts with no error at tt and ss (fastest 9.83 and 9.18 GHz), and its run at ff stopped.
 
 The transistor ring with its loads as the pll places them drives div2 and divn at band 15 and tap 15 and
 at 4.8 GHz, at wire_scale 1. Each point is one run, in which divn is held for 16 ring cycles, set and
@@ -303,6 +309,11 @@ Every row not met stands in `signoff/pending` with its reason, and every part of
 built yet (the logic's OpenROAD flow, the rest of the crossings, the four planted faults and the
 datasheet). Open now:
 
+- pump mismatch at ss, 2.27% (2.43% with doubled wire loads) against 2%, since the bias block's new
+  core moved the amplifiers' bias (the pump issue);
+- the lock error at tt, 13.06 ps against 10 ps, after a preset 10.5 mV from the lock voltage, and the
+  loop bench at ss and ff, which has not run to its end on ring_ref;
+- the divider bench at ff, whose low run stopped in the whole run of 2b60831;
 - the jitter estimate at ff, a stretch row's figure, which the static tail steps' check withheld;
 - seeds 11 and 15 of the 30-seed pump sweep at ss, which settle too slowly after a code step at 0.5 V
   for the bench's ripple test (the pump issue);
