@@ -49,16 +49,6 @@ LOADS = (
     "Npfd_diode ib_pfd ib_pfd 0 0 nmos_lvt l=20n nfin=4\n"
 )
 
-BIAS_LOADS = {
-    "vdd": ("vdd", ""),
-    "vss": ("0", ""),
-    "en": ("vdd", ""),
-    "icp_ref": ("icp_ref", "Nicp icp_ref icp_ref 0 0 nmos_lvt l=20n nfin=4\n"),
-    "ib_amp1": ("ib_amp1", "Namp1 ib_amp1 ib_amp1 0 0 nmos_lvt l=20n nfin=2\n"),
-    "ib_amp2": ("ib_amp2", "Namp2 ib_amp2 ib_amp2 0 0 nmos_lvt l=20n nfin=2\n"),
-    "ib_ref": ("ib_ref", ""),
-}
-
 # ib_ref's load for reading the bias block's current: ring_ref's own 8-fin diode behind a sense resistor
 SENSE = 1e3
 REFERENCE_LOAD = f"Rsense ib_ref ib_sense {SENSE:g}\nNib_load ib_sense ib_sense 0 0 nmos_lvt l=20n nfin=8\n"
@@ -80,15 +70,10 @@ def subckt_ports(name, path):
 
 
 def bias_instance():
-    """bias.sp with its outputs loaded as the blocks load them, ib_ref left to ring_ref."""
-    text, nets = "", []
-    for port in subckt_ports("bias", SPICE / "bias.sp"):
-        if port not in BIAS_LOADS:
-            raise SimulationError(f"the bias port {port} has no load in the ring_ref deck")
-        net, load = BIAS_LOADS[port]
-        nets.append(net)
-        text += load
-    return "Xbias " + " ".join(nets) + " bias\n" + text
+    """bias.sp with its outputs loaded as the ring deck loads them, ib_ref left to ring_ref."""
+    from bowriq import ring  # ring imports this module
+
+    return ring.bias_instance(ring.bias_ports())[0]
 
 
 def reference_current(where, folder):
