@@ -6,7 +6,7 @@ CONFIG := signoff/bowriq.toml
 CORNER ?= tt
 
 .PHONY: setup test pytest signoff loop model ring pfd pump quad divider pump-sweep quad-sweep lint logic plots \
-	crossings results clean
+	crossings results ring-spread-fresh clean
 
 setup: $(VENV)/ready
 
@@ -41,6 +41,18 @@ logic: setup
 pump-sweep quad-sweep: setup
 	sed -E 's#benches/(pump|quad)\.py"#benches/\1.py --sweep"#' $(CONFIG) > build/sweep.toml
 	$(RUN) signoff sim build/sweep.toml $(@:-sweep=) --corner tt,ss,ff --out build/$@
+
+# The ring's tail spread on 200 seeds that no other run uses (7001 to 7200), at every corner, outside CI;
+# its figures are recorded in the README beside the whole run's seeds 1 to 200. This form prints the two
+# spread rows alone, so signoff sim reads the ring's other rows as not measured and exits 1; the target
+# passes when both spread rows are met at all three corners.
+ring-spread-fresh: setup
+	sed -E 's#benches/ring\.py"#benches/ring.py --spread-seeds 7001"#' $(CONFIG) > build/spread.toml
+	-$(RUN) signoff sim build/spread.toml ring --corner tt,ss,ff --at wire_scale=1 --out build/ring-spread-fresh \
+		> build/ring-spread-fresh.log
+	cat build/ring-spread-fresh.log
+	grep -q '^row ring_tail_sigma, met ' build/ring-spread-fresh.log
+	grep -q '^row amp_bias_sigma, met ' build/ring-spread-fresh.log
 
 # Each block's shortest bench at the crossings of the ranges, outside CI (hours): results in doc/crossings.rst
 crossings: setup

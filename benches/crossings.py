@@ -9,6 +9,7 @@ import argparse
 import csv
 import datetime
 import json
+import re
 import subprocess
 import time
 from pathlib import Path
@@ -39,6 +40,8 @@ BENCHES = {
     "divider": "div2, divn",
     "model": "bias, vpreset, lf, divn and the loop model",
 }
+
+STOPPED = re.compile(r"(?<![\w])error\b|failed|exited with", re.I)
 
 # what make crossings runs unless told otherwise; the rest wait on the pump issue's changes
 DEFAULT = ("ring_reach", "pfd", "model")
@@ -75,6 +78,8 @@ def run_one(crossing, bench):
     command = ["signoff", "sim", config(crossing), bench, "--corner", corner, "--out", str(out)]
     for name, value in {**settings, "wire_scale": 1}.items():
         command += ["--at", f"{name}={value}"]
+    # the tree the run starts from; it may be committed on while the run goes on
+    tree = commit()
     began = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - began
@@ -91,9 +96,10 @@ def run_one(crossing, bench):
     for line in (done.stdout + done.stderr).splitlines():
         if line.startswith("row ") and ", met " not in line:
             missed.append(line.strip())
+    # a figure's name such as lock_phase_error is not a failure
     failed = [line.strip() for line in (done.stdout + done.stderr).splitlines()
-              if "error" in line.lower() or "failed" in line.lower()][:3]
-    return {"commit": commit(), "date": datetime.date.today().isoformat(), "exit": done.returncode,
+              if STOPPED.search(line)][:3]
+    return {"commit": tree, "date": datetime.date.today().isoformat(), "exit": done.returncode,
             "seconds": round(seconds), "rows": rows, "missed": missed, "failed": failed}
 
 

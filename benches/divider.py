@@ -22,8 +22,7 @@ LOW_TARGET = 4.8e9
 PERIODS = 8
 WORKERS = 2
 
-PLACED = {"bias": 1, "ring_ref": 1, "ring": 1, "div2": 1, "divn": 1, "divn_load": 3, "clkbuf": 4, "pfd": 1}
-BIAS_LOADS = ("icp_ref", "ib_amp1", "ib_amp2")
+PLACED = {"ring_ref": 1, "ring": 1, "div2": 1, "divn": 1, "divn_load": 3, "clkbuf": 4, "pfd": 1}
 OUTPUTS = {"fb", "near", "clk_i", "clk_q", "clk_ib", "clk_qb"}
 PHASES = ("i", "q", "ib", "qb")
 
@@ -38,6 +37,7 @@ HOLD_CYCLES = 16
 END_CYCLES = 4
 HOLD_GRACE = 2
 MAX_STEP = 3e-12
+STATIC_SOURCE_OHMS = 1e3
 POINTS_A_CYCLE = 40
 # With chgtol at 1e-14 the step sits at its limit on every fF node, and Newton fails on the ring's start
 # or its edges once the limit is too long ("timestep too small" on vtune or the bias's enb within the
@@ -166,15 +166,20 @@ def circuit(where, band, vtune, ring_ref_state):
     text = f'.include "{ROOT / "spice" / "ring.sp"}"\n'
     text += "\n* Supplies, the IP's own and the hold driver's\nVdd vdd 0 {vdd}\nVss vss 0 0\nVdrive drive 0 {vdd}\n"
     text += "\n* Reference clock\n" + ring_ref.clock()
-    text += "\n* Static codes\n" + "".join(f"V{net} {net} 0 {'{vdd}' if level else 0}\n"
+    # Each static code through 1 kOhm, about a tie cell's output. Straight from ideal sources, the low run
+    # at ff stalled where div_hold rises under both trap and gear (development decks at ff).
+    text += "\n* Static codes\n" + "".join(f"V{net} {net}_source 0 {'{vdd}' if level else 0}\n"
+                                             f"R{net} {net}_source {net} {STATIC_SOURCE_OHMS:g}\n"
                                              for net, level in levels.items() if net in nets)
     text += f"\n* vtune held through the filter's output stage\nVctrl vctrl 0 {vtune}\n"
     text += f"Rhold vctrl vtune {held['R3']}\nChold vtune vss {held['C3']}\n"
     text += "\n* Blocks as the pll places them\n" + "\n".join(blocks + wires) + "\n"
-    text += "\n* Pump and amplifier bias loads\n" + "".join(ring.BIAS_NETS[net][1] for net in BIAS_LOADS)
+    # ib_ref as the bias block gives it at this corner, as in the ring bench. The count does not follow
+    # ib_ref, and the bias block's devices took a third of every step.
+    text += "\n* ib_ref\n" + ring_ref.reference_source(ring_ref_state.ib_ref)
     text += "\n* Sampling switches\n" + "".join(f"Csample_{phase} clk_{phase} vss {{20f*cap_scale}}\n"
                                                 for phase in PHASES)
-    text += "\n* ring_ref at its settled state\n" + ring_ref.ic(ring_ref_state)
+    text += "\n* ring_ref at its settled state\n" + ring_ref.ic(ring_ref_state.nodes)
     return text
 
 
@@ -198,12 +203,16 @@ def controls(plan, vdd):
     text = f"\n* div_hold\nVdiv_hold div_hold_n 0 {steps(0, changes)}\n"
     text += "Xdiv_hold_drive 0 drive div_hold_n div_hold INVx2_ASAP7_75t_R\n"
 
-    text += "\n* ndiv\n"
+    # ndiv through kit inverters as well, as pll_ctrl's register outputs drive it. A 10 ps source ramp
+    # straight onto divn's gates stopped the run at ff with "timestep too small" on Vndiv1 (whole run of
+    # 2b60831); the inverter gives the edge the slope and source resistance of a real driver.
+    text += "\n* ndiv, each bit through a kit inverter from its complement\n"
     for bit in range(2):
-        levels = [vdd if (ratio - 6) >> bit & 1 else 0 for ratio, _, _ in plan]
+        levels = [0 if (ratio - 6) >> bit & 1 else vdd for ratio, _, _ in plan]
         changes = [((plan[k - 1][2] + plan[k][1]) / 2, levels[k]) for k in range(1, len(plan))
                    if levels[k] != levels[k - 1]]
-        text += f"Vndiv{bit} ndiv{bit} 0 {steps(levels[0], changes)}\n"
+        text += f"Vndiv{bit} ndiv{bit}_n 0 {steps(levels[0], changes)}\n"
+        text += f"Xndiv{bit}_drive 0 drive ndiv{bit}_n ndiv{bit} INVx2_ASAP7_75t_R\n"
     return text
 
 
@@ -215,16 +224,23 @@ def analysis(step, stop, name, probes):
 
 
 def simulate(folder, deck, step, stop, name, probes):
-    """Run deck(step), and again at half the step if trap still stalls at a corner that the step limits
-    were not measured at."""
+    """Run deck(step), and again with gear integration if trap still stalls at a corner that the step
+    limits were not measured at."""
     folder.mkdir(parents=True, exist_ok=True)
     try:
         ngspice.run(deck(step), folder, name)
     except SimulationError as failure:
-        print(f"{name} run again at half the step after: {failure}")
-        step /= 2
-        ngspice.run(deck(step), folder, name)
+        # At ff the low run stalled at 28 ns, where div_hold rises, at 2 ps and again at 1 ps after 30
+        # minutes (whole run of 2b60831). Gear, with the static codes through 1 kOhm, got through at 2 ps
+        # with the ring 0.03% slower and the same counts (development deck at ff), and wrote ten points
+        # at one time where it stepped back there.
+        print(f"{name} run again with gear integration after: {failure}")
+        text = deck(step)
+        if "method=trap" not in text:
+            raise
+        ngspice.run(text.replace("method=trap", "method=gear"), folder, name)
     data = ngspice.read_table(folder / f"{name}.txt", len(probes))
+    data = data[np.concatenate([[True], np.diff(data[:, 0]) > 0])]
     ngspice.check_end(data, stop, name)
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{name}: the record holds NaN or inf")
@@ -344,7 +360,7 @@ def main():
     where = ngspice.corner()
     vdd = where["vdd"]
     top = model.tap_volts(TOP_TAP, vdd)
-    ring_ref_state = ring_ref.settled(where)
+    ring_ref_state = ring_ref.held(where)
     settle_seconds = time.monotonic() - began
     estimate = ring.estimator(where, model.tap_volts(0, vdd), top)
     rough_seconds = time.monotonic() - began - settle_seconds
@@ -361,8 +377,8 @@ def main():
             pool.shutdown(cancel_futures=True)
             raise
 
-    print(f"form: schematic at {where['name']}, wire_scale {where['wire_scale']:g}; ring on the bias and "
-          f"ring_ref (ref at {ring_ref.F_REF / 1e6:g} MHz, bias_fast high, started from its settled state) with vtune "
+    print(f"form: schematic at {where['name']}, wire_scale {where['wire_scale']:g}; ring on "
+          f"ring_ref (ib_ref at the bias block's current, ref at {ring_ref.F_REF / 1e6:g} MHz, bias_fast high, started from its settled state) with vtune "
           "held through R3 and C3, div2, divn on I, three divn_load, four clkbuf into 20 fF and the pfd on fb, "
           f"as the pll places them; one run a point, divn released at P = {', '.join(str(ratio) for ratio in RATIOS)} "
           f"in turn, first {RELEASE * 1e9:g} ns after the ring's start, then after {HOLD_CYCLES} ring cycles held "

@@ -41,6 +41,11 @@ LAST_CYCLES = 20
 # The settling run ends LAST_CYCLES past the model's settling time, with no margin beyond, to keep the
 # whole sign-off inside CI's time: at ss the transistor loop ran a little ahead of the model (10.03 ps
 # at cycle 200 against 208 predicted, full run of 23cc543). SETTLE_LIMIT stops a longer prediction.
+# On ring_ref the settling run ends on a static phase error of -6.7 to -8.6 ps, against 1.3 to 2.9 ps in
+# the model, so 20 cycles past the model's settling time it read 13.06 ps at tt (1fc4917 by hand). Run
+# until the model held 5 ps it met the row at every corner (8.75, 9.49 and 7.29 ps), but those runs took
+# the whole sign-off to 8,064 s, past CI's 120 minutes (5411237 by hand), so the run keeps this length
+# and lock_typical and lock_every_corner stay open.
 SETTLE_LIMIT = 240
 # At ff the transistor loop settles more slowly than the model: its phase error still fell as
 # exp(-n / 31) at cycle 118, 20 cycles past the model's 98, and read 10.17 ps over the last 20 (run of
@@ -51,6 +56,7 @@ SETTLE_LIMIT = 240
 # cycles at its 10 ps step, about 4 minutes alone.
 SETTLE_LEAST = 150
 LOCK_ERROR = 10e-12
+VTUNE_NUDGE = 1e-4
 # The one card that turns KLU on in a deck, and that run_klu takes out for the default solver.
 KLU = ".options klu\n"
 RELEASE = 1.5e-9
@@ -422,9 +428,18 @@ def divider_latency(where, band, tap):
     release = 2e-9
     stop = release + 1.6 * T_REF
     text = transistor_deck(where, band, 16, tap, [], True, release, start, stop)
-    text += f".tran 1p {stop:.6e} 0 2p\n"
-    text += ".control\nrun\nwrdata latency.txt v(xpll.ck) v(fb) v(div_hold)\n.endc\n.end\n"
-    run_klu(text, where["folder"], "latency")
+    control = ".control\nrun\nwrdata latency.txt v(xpll.ck) v(fb) v(div_hold)\n.endc\n.end\n"
+    try:
+        run_klu(text + f".tran 1p {stop:.6e} 0 2p\n" + control, where["folder"], "latency")
+    except ngspice.SimulationError as failure:
+        # At ss and -40 C neither solver found the deck's operating point, "timestep too small" on the
+        # reference driver's inner node (make crossings on 70e3fda). Started with uic from the same cards
+        # it ran, and gave 82 ps there. The nodes left at zero settle within the 2 ns before the release,
+        # and only the dividers' edges are read.
+        if "ran past" in str(failure):
+            raise
+        print(f"latency: {failure}; run again from the .ic cards with uic", flush=True)
+        ngspice.run(text.replace(KLU, "") + f".tran 1p {stop:.6e} 0 2p uic\n" + control, where["folder"], "latency")
     data = ngspice.read_table(where["folder"] / "latency.txt", 3)
     ngspice.check_end(data, stop, "latency")
     released = measure.edge_times(data[:, 4], data[:, 5], vdd / 2, -1)
@@ -449,13 +464,23 @@ def bias_fast_step(where, band, vtune):
     vdd = where["vdd"]
     folder = where["folder"] / "bias_fast_step"
     folder.mkdir(parents=True, exist_ok=True)
-    plan = ring.Plan([(band, round(vtune, 4))], first=STEP_OPEN + STEP_GAP + STEP_WINDOW)
-    text = ring.deck(where, plan, nodes=("vbn_ring",))
-    fixed = "Vfast bias_fast 0 {vdd}\n"
-    if fixed not in text:
-        raise ngspice.SimulationError("the ring deck no longer holds bias_fast with one source")
-    text = text.replace(fixed, f"Vfast bias_fast 0 pwl(0 {vdd} {STEP_OPEN:.6e} {vdd} {STEP_OPEN + EDGE:.6e} 0)\n")
-    ngspice.run(text, folder, "ring")
+    opening = f"pwl(0 {vdd} {STEP_OPEN:.6e} {vdd} {STEP_OPEN + EDGE:.6e} 0)"
+
+    def plan_at(level):
+        return ring.Plan([(band, level)], first=STEP_OPEN + STEP_GAP + STEP_WINDOW)
+
+    # At tt with passives at 1.2, band 11 and 0.323 V, the first time point failed on div2's s1p at the
+    # deck's step and at half of it, and ran at 0.3231 V (make crossings on 70e3fda). The retry moves vtune
+    # by 0.1 mV, about 0.01% of the ring, against a step that is read as a ratio.
+    level = round(vtune, 4)
+    plan = plan_at(level)
+    try:
+        ngspice.run(ring.with_bias_fast(ring.deck(where, plan, nodes=("vbn_ring",)), opening), folder, "ring")
+    except ngspice.SimulationError as failure:
+        level += VTUNE_NUDGE
+        plan = plan_at(level)
+        print(f"bias_fast_step: {failure}; run again at {level:.4f} V", flush=True)
+        ngspice.run(ring.with_bias_fast(ring.deck(where, plan, nodes=("vbn_ring",)), opening), folder, "ring")
     time_axis, (ck, _, _, vbn) = ring.record(folder / "ring.txt", plan, ("vbn_ring",), "bias_fast_step")
     edges = measure.edge_times(time_axis, ck, vdd / 2)
     windows = {"early": (STEP_OPEN - 2 * STEP_WINDOW, STEP_OPEN - STEP_WINDOW),
@@ -1051,6 +1076,15 @@ def main():
     arguments = parser.parse_args()
     started = time.monotonic()
     where = ngspice.corner()
+
+    # The loop bench with doubled wire loads is left out of the whole run. Its three runs took 10,394
+    # CPU-s of the 60,086 in the whole run of 5411237, which ran 8,064 s, past CI's 120 minutes; the one
+    # row that needs them (reference_spur_wire2x) read -81.41, -74.10 and -80.79 dBc there and stands in
+    # signoff/pending until the loop bench is cut.
+    if arguments.loop and where["wire_scale"] != 1 and not os.environ.get("BOWRIQ_LOOP_WIRE2X"):
+        print("loop bench: not run with doubled wire loads in the whole run, to keep it inside CI's time; "
+              "BOWRIQ_LOOP_WIRE2X=1 runs it", file=sys.stderr)
+        sys.exit(1)
 
     result = model_bench(where, arguments.loop)
     print_model(result, arguments.loop)

@@ -42,7 +42,7 @@ def reference_current(where):
     because the bias block would take most of each case's time.
     """
     nodes = ring_ref.settled(where, FIRST_EDGE)
-    text = f"* ring_ref, bypass closed\nIib_ref vdd ib_ref {ring_ref.IB_REF[str(where['folder'])]:.6e}\n"
+    text = "* ring_ref, bypass closed\n" + ring_ref.reference_source(ring_ref.IB_REF[str(where["folder"])])
     text += "Vfast bias_fast 0 {vdd}\n"
     text += "Xring_ref vdd 0 vdd ref bias_fast ib_ref vbn_ring ib_pfd ring_ref\n"
     return text + ring_ref.ic(nodes)

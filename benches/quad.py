@@ -26,9 +26,8 @@ SWEEP = tuple(range(1, 21))
 # signoff sim runs both wire scales at once, so a hand run sets QUAD_WORKERS=1 to keep to two ngspice
 WORKERS = int(os.environ.get("QUAD_WORKERS", "2"))
 
-PLACED = {"bias": 1, "ring_ref": 1, "ring": 1, "div2": 1, "divn": 1, "divn_load": 3, "clkbuf": 4}
-MISMATCH_CELLS = ("ring_stage", "ring_bank", "div2", "divn", "divn_load", "clkbuf", "bias", "ring_ref")
-BIAS_LOADS = ("icp_ref", "ib_amp1", "ib_amp2")
+PLACED = {"ring_ref": 1, "ring": 1, "div2": 1, "divn": 1, "divn_load": 3, "clkbuf": 4}
+MISMATCH_CELLS = ("ring_stage", "ring_bank", "div2", "divn", "divn_load", "clkbuf", "ring_ref")
 PFD_LOAD = "Npfd_diode ib_pfd ib_pfd vss vss nmos_lvt l=20n nfin=1\n"
 
 # ring_ref and the clock that drives it. Every deck holds them at ring_ref's settled state, never at the
@@ -142,29 +141,28 @@ def circuit(band, vtune, ring_ref_state):
     text += f"\n* vtune held through the filter's output stage\nVctrl vctrl 0 {vtune:.6f}\n"
     text += f"Rhold vctrl vtune {held['R3']}\nChold vtune vss {held['C3']}\n"
     text += "\n* Blocks as the pll places them\n" + "\n".join(blocks + wires) + "\n"
-    text += "\n* Pump and amplifier bias loads\n" + "".join(ring.BIAS_NETS[net][1] for net in BIAS_LOADS)
-    text += "\n* pfd mirror diode\n" + PFD_LOAD
+    # ib_ref as the bias block gives it at this corner, as in the ring bench. The clock path does not
+    # follow ib_ref, and the bias block's devices took a third of every step.
+    text += "\n* ib_ref and the pfd's mirror diode\n" + ring_ref.reference_source(ring_ref_state.ib_ref) + PFD_LOAD
     text += "\n* Sampling switches\n" + "".join(f"Csample_{phase} clk_{phase} vss {{20f*cap_scale}}\n"
                                                 for phase in PHASES)
-    text += "\n* ring_ref at its settled state\n" + ring_ref.ic(ring_ref_state)
+    text += "\n* ring_ref at its settled state\n" + ring_ref.ic(ring_ref_state.nodes)
     return text
 
 
 def split_state(nodes, free_bank=False):
     """Node voltages of a running deck as (held, guessed): the clock path's state goes in .ic cards, and
-    the bias, vtune and the tail converters only guide the operating point. ring_ref, ref and ib_pfd are
+    ib_ref, vtune and the tail converters only guide the operating point. ring_ref, ref and ib_pfd are
     left out, since circuit() holds ring_ref at its settled state.
 
     A run in another band than the state's also leaves the band banks to the operating point. Held from
     the old band, a removed capacitor's plate would rise through its weak pull-up for nanoseconds.
     """
-    _, blocks, _, _ = placement()
-    bias = next(line for line in blocks if line.split()[-1] == "bias").split()[1:-1]
     held, guessed = {}, {}
     for node, volts in nodes.items():
         if node.startswith(("xtie_", *REFERENCE_PREFIXES)) or node in REFERENCE_NETS:
             continue
-        free = (node.startswith("xbias.") or node in bias or node in ("vtune", "vctrl")
+        free = (node in ("ib_ref", "vtune", "vctrl")
                 or (node.startswith("xring.xstage") and node.split(".")[-1] in TUNE_NODES))
         if free_bank and node.startswith("xring.xbank"):
             continue
@@ -595,7 +593,7 @@ def main():
     where = ngspice.corner()
     tau = coupling_tau(where["res_scale"], where["cap_scale"])
     settle = SETTLE_TAUS * tau
-    ring_ref_state = ring_ref.settled(where)
+    ring_ref_state = ring_ref.held(where)
     settle_seconds = time.monotonic() - began
     estimate = ring.estimator(where, VTUNE_LOW, VTUNE_HIGH)
     reference = nominal(where, Guide(estimate), settle, ring_ref_state)
@@ -608,8 +606,8 @@ def main():
         results = {seed: future.result() for seed, future in futures.items()}
 
     print(f"form: schematic at {where['name']}, wire_scale {where['wire_scale']:g}; "
-          f"ring, div2, divn, three divn_load and four clkbuf into 20 fF, on the bias and ring_ref with "
-          f"bias_fast high and ref at {ring_ref.F_REF / 1e6:g} MHz")
+          f"ring, div2, divn, three divn_load and four clkbuf into 20 fF, on ring_ref with "
+          f"ib_ref at the bias block's current, bias_fast high and ref at {ring_ref.F_REF / 1e6:g} MHz")
     print(f"ring_ref: every run starts from its settled state without mismatch, taken in {settle_seconds:.0f} s "
           f"over {ring_ref.SETTLE_CYCLES} reference cycles")
     print(f"mismatch: delvtrand sigma {1e3 * mismatch.SIGMA_ONE_FIN:g} mV/sqrt(nfin) on "

@@ -175,10 +175,25 @@ def plot(result, vdd, path):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--reach", action="store_true", help="bands 0 and 15 at 0.2 V, 0.5 V and their end taps only")
+    parser.add_argument("--spread-seeds", type=int, metavar="FIRST",
+                        help="only the tail spread's DC Monte Carlo, on as many seeds as the bench's own set, "
+                             "from FIRST on")
     arguments = parser.parse_args(argv)
     began = time.monotonic()
     where = corner()
     vdd = where["vdd"]
+
+    if arguments.spread_seeds is not None:
+        # A seed set of its own for the spread rows, outside CI (make ring-spread-fresh)
+        seeds = tuple(range(arguments.spread_seeds, arguments.spread_seeds + len(spread.SEEDS)))
+        print(f"form: the tail spread alone, seeds {seeds[0]} to {seeds[-1]}, at wire_scale {where['wire_scale']:g}")
+        found = spread.tail_spread(where, seeds)
+        out = {"tail_sigma_pct": found["tail_sigma_pct"], "amp_bias_sigma_pct": found["amp_bias_sigma_pct"],
+               "tail_nominal_ua": found["tail_nominal_ua"], "bench_seconds": time.monotonic() - began,
+               "cpu_seconds": cpu_seconds()}
+        for name, value in out.items():
+            print(f"{name} = {value:.4g}")
+        return
 
     if arguments.reach:
         # Without an estimate every window is sized for SLOWEST, so the rough run is not needed.

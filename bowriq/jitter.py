@@ -57,6 +57,10 @@ KNOT_CYCLES = 8
 TAIL_STEP = 10e-6
 READ_CYCLES = 10
 STEP_SETTLE = 2
+# Each window spans at least one reference period, so what is left of ring_ref's ripple at f_ref averages
+# out. With the bypass closed that ripple moved both runs the same way by up to 400 ppm over windows of
+# 10 ring cycles, which read as the steps' asymmetry (23.5% at ff, whole run of 2b60831).
+READ_SPAN = ring_ref.T_REF
 
 # The small kicks' run then steps a current into vbn_ring and reads the ring's gain to it against the
 # other run, which has no step.
@@ -440,10 +444,15 @@ def check_density(values, name):
 
 # Ring transients
 
+def read_window(period):
+    """Length of each window the tail steps are read over."""
+    return max(READ_SPAN, READ_CYCLES * period)
+
+
 def timeline(kicks, period):
     """Times of the tail steps, the vbn_ring step and the runs' end."""
-    step = kicks[-1][0] + (QUIET[1] + READ_CYCLES) * period
-    vbn = step + (STEP_SETTLE + READ_CYCLES) * period
+    step = kicks[-1][0] + QUIET[1] * period + read_window(period)
+    vbn = step + STEP_SETTLE * period + read_window(period)
     return step, vbn, vbn + VBN_WAIT
 
 
@@ -453,6 +462,10 @@ def ring_decks(where, band, vtune, frequency):
     step, vbn, stop = timeline(kicks, period)
     plan = ring.Plan([(band, vtune)], estimate=lambda *_: frequency, first=stop)
     base = ring.deck(where, plan, RECORDED[1:], step=MAX_STEP)
+
+    # ring_ref's bypass open, as in lock. Closed, its ripple at f_ref moved the ring by 400 ppm at ff and
+    # set off the checks of the kicks and of the tail steps (model bench at ff on bb55d41).
+    base = ring.with_bias_fast(base, 0)
     anchor = ".ic v(ck)="
     if base.count(anchor) != 1:
         raise SimulationError("the ring deck has no single .ic line to place the kicks before")
@@ -511,7 +524,7 @@ def ring_sensitivity(where, band, vtune, frequency):
                                   f"kicks' (standard error {100 * shape['slope_sigma']:.1f}%)")
 
     # the tail's DC term from its static steps
-    quiet = [read_frequency(sets[name], step - READ_CYCLES * period, step) for name in RUNS]
+    quiet = [read_frequency(sets[name], step - read_window(period), step) for name in RUNS]
     stepped = [read_frequency(sets[name], step + STEP_SETTLE * period, vbn_at) for name in RUNS]
     static = static_dc(quiet, stepped, TAIL_STEP)
     if fails(static["asymmetry"], static["asymmetry_sigma"]):

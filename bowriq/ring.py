@@ -75,6 +75,8 @@ BIAS_NETS = {
     "ib_ref": ("ib_ref", ""),
 }
 LOCAL = ("vdd", "0")
+# ring_ref's bypass closed, as during calibration
+BIAS_FAST = "Vfast bias_fast 0 {vdd}\n"
 
 
 @dataclass
@@ -183,6 +185,13 @@ def bias_instance(ports):
     return "Xbias " + " ".join(nets) + " bias\n" + text, routed
 
 
+def with_bias_fast(text, value):
+    """A ring deck with its one bias_fast source set to value (a level or a PWL) in place of vdd."""
+    if text.count(BIAS_FAST) != 1:
+        raise SimulationError("the ring deck no longer holds bias_fast with one source")
+    return text.replace(BIAS_FAST, f"Vfast bias_fast 0 {value}\n")
+
+
 def deck(where, plan, nodes=(), step=None):
     vdd = where["vdd"]
     step = step or plan.step
@@ -200,9 +209,9 @@ def deck(where, plan, nodes=(), step=None):
     # ring_ref, ring, div2 and the loads of its phases
     # ib_ref is the bias block's current at this corner, as in ring_ref's settling run. The bias block's
     # 209 devices would take a third of every step, and the ring does not follow ib_ref.
-    text += f"Iib_ref vdd ib_ref {ring_ref.IB_REF[str(where['folder'])]:.6e}\n"
+    text += ring_ref.reference_source(ring_ref.IB_REF[str(where["folder"])])
     routed = []
-    text += ring_ref.clock() + "Vfast bias_fast 0 {vdd}\n"
+    text += ring_ref.clock() + BIAS_FAST
     text += "Xring_ref vdd 0 vdd ref bias_fast ib_ref vbn_ring ib_pfd ring_ref\n"
     text += "Npfd_diode ib_pfd ib_pfd 0 0 nmos_lvt l=20n nfin=1\n"
     routed += ["ref", "bias_fast", "vbn_ring", "ib_pfd"]

@@ -4,6 +4,7 @@ import re
 import threading
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -105,7 +106,7 @@ def settle_deck(where, current, first_edge=REF_DELAY, cycles=SETTLE_CYCLES):
     text += "Vdd vdd 0 {vdd}\nVfast bias_fast 0 {vdd}\n"
     text += f"Ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + SLEW:.4e} {{vdd}})\n"
     text += clock()
-    text += f"Iib_ref vdd ib_ref {current:.6e}\n"
+    text += reference_source(current)
     text += "Xring_ref vdd 0 en ref bias_fast ib_ref vbn_ring ib_pfd ring_ref\n"
     text += LOADS
     saved = ["v(vbn_ring)", *(f"v(xring_ref.{net})" for net in internal_nodes())]
@@ -199,6 +200,21 @@ def settled(where, first_edge=REF_DELAY):
         if key not in _cache:
             _cache[key] = settle(where, first_edge)
         return _cache[key]
+
+
+class Held(NamedTuple):
+    """ring_ref's settled state and the bias block's ib_ref at the corner it was taken at."""
+    nodes: dict
+    ib_ref: float
+
+
+def held(where, first_edge=REF_DELAY):
+    return Held(settled(where, first_edge), IB_REF[str(where["folder"])])
+
+
+def reference_source(current):
+    """ib_ref as an ideal source of the bias block's current, for a bench whose subject does not follow it."""
+    return f"Iib_ref vdd ib_ref {current:.6e}\n"
 
 
 def ic(nodes, instance="xring_ref", nets=None):

@@ -106,7 +106,8 @@ def test_controls_hold_between_segments_and_set_ndiv_while_held():
         # the kit inverter turns div_hold_n high into div_hold low
         assert levels_at(cards["Vdiv_hold"], middle) == pytest.approx(0.7)
         assert levels_at(cards["Vdiv_hold"], release - divider.EDGE) == 0
-        code = round(levels_at(cards["Vndiv0"], release) / 0.7) + 2 * round(levels_at(cards["Vndiv1"], release) / 0.7)
+        # each ndiv bit is the kit inverter's output of its complement
+        code = (1 - round(levels_at(cards["Vndiv0"], release) / 0.7)) + 2 * (1 - round(levels_at(cards["Vndiv1"], release) / 0.7))
         assert code == ratio - 6
     for (_, _, end), (_, release, _) in zip(plan, plan[1:]):
         assert levels_at(cards["Vdiv_hold"], end + divider.EDGE) == 0
@@ -115,7 +116,8 @@ def test_controls_hold_between_segments_and_set_ndiv_while_held():
 
 def test_one_segment_has_static_ndiv():
     text = divider.controls([(8, 16e-9, 24e-9)], 0.7)
-    assert "Vndiv0 ndiv0 0 0\n" in text and "Vndiv1 ndiv1 0 0.7\n" in text
+    assert "Vndiv0 ndiv0_n 0 0.7\n" in text and "Vndiv1 ndiv1_n 0 0\n" in text
+    assert "Xndiv0_drive 0 drive ndiv0_n ndiv0 INVx2_ASAP7_75t_R\n" in text
 
 
 def segmented(ratios, lengths=None, periods=9, hold=40, extra=None):
@@ -232,21 +234,24 @@ def test_inputs_code_the_band():
     assert "ref" not in levels
 
 
-SETTLED = {"g": 0.312, "x": 0.4, "vbn_ring": 0.305}
+NODES = {"g": 0.312, "x": 0.4, "vbn_ring": 0.305}
+SETTLED = divider.ring_ref.Held(NODES, 5.2e-6)
 
 
 def test_circuit_places_ring_ref_on_the_pfd():
     text = divider.circuit({}, 5, "0.350000", SETTLED)
     assert "Xring_ref vdd vss enable ref bias_fast ib_ref vbn_ring ib_pfd ring_ref" in text
     assert "Xpfd vdd vss ref fb preset_en ib_pfd up upb dn dnb near pfd" in text
+    assert "Iib_ref vdd ib_ref 5.200000e-06\n" in text
     assert divider.ring_ref.clock() in text
-    assert "Vbias_fast bias_fast 0 {vdd}\n" in text and "Vpreset_en preset_en 0 {vdd}\n" in text
+    assert "Vbias_fast bias_fast_source 0 {vdd}\nRbias_fast bias_fast_source bias_fast 1000\n" in text
+    assert "Vpreset_en preset_en_source 0 {vdd}\n" in text
     assert not any(line.startswith("Vref ref ") for line in text.splitlines())
 
 
 def test_circuit_holds_ring_ref_at_its_settled_state():
     text = divider.circuit({}, 5, "0.350000", SETTLED)
-    assert divider.ring_ref.ic(SETTLED) in text
+    assert divider.ring_ref.ic(NODES) in text
     assert ".ic v(xring_ref.g)=0.312\n" in text and ".ic v(vbn_ring)=0.305\n" in text
 
 

@@ -104,7 +104,7 @@ def synthetic_runs(sensitivities, response=None, uniform=0.0, noise=0.0, seed=0,
 
 
 def extract(kicks, runs):
-    end = kicks[-1][0] + (jitter.QUIET[1] + jitter.READ_CYCLES) * PERIOD
+    end = kicks[-1][0] + jitter.QUIET[1] * PERIOD + jitter.read_window(PERIOD)
     shifts, errors, _ = jitter.kick_shifts(runs, kicks, PERIOD, end)
     found = []
     for kind in sorted({kick[2] for kick in kicks}):

@@ -271,13 +271,14 @@ def test_a_range_failure_withholds_the_row_figures():
 
 # ring_ref in the decks
 
-SETTLED = {"g": 0.312, "x": 0.4, "cs": 0.4, "vbn_ring": 0.305}
+NODES = {"g": 0.312, "x": 0.4, "cs": 0.4, "vbn_ring": 0.305}
+SETTLED = quad.ring_ref.Held(NODES, 5.2e-6)
 
 
 def running_nodes():
     """A running state as state.raw gives it, ring_ref and its clock at another phase of ref."""
     return {"vdd": 0.7, "vss": 0.0, "enable": 0.7, "bias_fast": 0.7, "ck": 0.1, "xring.xstage1.out": 0.5,
-            "xring.xstage1.pgate": 0.2, "xdiv2.xck": 0.35, "xbias.vbp": 0.45, "ib_ref": 0.3, "vtune": 0.33,
+            "xring.xstage1.pgate": 0.2, "xdiv2.xck": 0.35, "ib_ref": 0.3, "vtune": 0.33,
             "xring_ref.g": 0.2, "xring_ref.cs": 0.0, "vbn_ring": 0.29, "ib_pfd": 0.25, "ref": 0.7,
             "ref_source": 0.0, "xref_drive.n_m0_d": 0.1, "xtie_a.x": 0.7}
 
@@ -288,6 +289,8 @@ def test_ring_ref_is_placed_and_clocked():
     assert quad.ring_ref.clock() in text
     assert "Vbias_fast bias_fast 0 {vdd}\n" in text
     assert quad.PFD_LOAD in text
+    assert "Iib_ref vdd ib_ref 5.200000e-06\n" in text
+    assert not any(line.split()[-1] == "bias" for line in text.splitlines() if line.startswith("X"))
     assert not any(line.startswith(("Vref ref ", "Vib_pfd")) for line in text.splitlines())
     assert "ref" not in quad.static_inputs()
 
@@ -306,7 +309,7 @@ def test_split_state_leaves_ring_ref_and_its_clock_out():
                  "xtie_a.x", "bias_fast"):
         assert node not in kept
     assert set(held) == {"ck", "xring.xstage1.out", "xdiv2.xck"}
-    assert {"xring.xstage1.pgate", "xbias.vbp", "ib_ref", "vtune"} <= set(guessed)
+    assert {"xring.xstage1.pgate", "ib_ref", "vtune"} <= set(guessed)
 
 
 def test_running_deck_takes_ring_ref_from_the_settled_state():
@@ -316,7 +319,7 @@ def test_running_deck_takes_ring_ref_from_the_settled_state():
     assert ".ic v(xring_ref.g)=0.312" in cards and ".ic v(vbn_ring)=0.305" in cards
     assert ".ic v(ck)=0.1" in cards
     reference = [card for card in cards if "ring_ref" in card or "vbn_ring" in card]
-    assert sorted(reference) == sorted(quad.ring_ref.ic(SETTLED).splitlines())
+    assert sorted(reference) == sorted(quad.ring_ref.ic(NODES).splitlines())
     assert not any(word in card for card in cards for word in ("v(ref)", "ib_pfd", "xref_drive"))
     assert "uic" not in text
 
@@ -329,7 +332,7 @@ def test_rest_deck_holds_ring_ref():
 
 def test_mismatch_reaches_ring_ref():
     spice = Path(quad.ROOT) / "spice"
-    names = {"ring_stage", "ring_bank", "div2", "divn", "divn_load", "clkbuf", "bias", "ring_ref"}
+    names = {"ring_stage", "ring_bank", "div2", "divn", "divn_load", "clkbuf", "ring_ref"}
     assert set(quad.MISMATCH_CELLS) == names
     text = "".join((spice / f"{name}.sp").read_text() + "\n" for name in sorted(names))
     drawn = quad.mismatch.apply(text, quad.MISMATCH_CELLS)
