@@ -152,6 +152,23 @@ counts took 20 cycles off the settling run at ss, and the jitter estimate's two 
 shorter than before, which together account for only a few minutes of the difference. We have not
 found what else made the CI of 3e7a8e6 slow.
 
+**Lock error at tt on ring_ref.** The loop bench at tt by hand on 1fc4917 met every loop row but
+lock_typical: the logic chose tap 9, 10.5 mV from the fitted lock voltage, the model held 10 ps from
+cycle 157, and the run of 177 cycles still read 13.06 ps over its last 20. In the whole run of 5411237
+the settling runs end on a static phase error of -7.82, -8.63 and -6.72 ps at tt, ss and ff, against
+1.27, 2.93 and -1.43 ps in the model, so most of the row's 10 ps goes to an offset that the model does
+not have, and the whole-transistor run started in lock reads only 1.2 to 2.8 ps. Run until the model
+held 5 ps (205, 240 and 150 cycles) the row read 8.75, 9.49 and 7.29 ps, but that cost the whole run its
+place inside CI's 120 minutes (8,064 s by hand), so the run is back to 20 cycles past the model's
+settling time and both lock rows stay open. The offset's source is not found yet.
+
+**Whole run past CI's time.** The whole run of 5411237 took 8,064 s and 60,086 CPU-s, more than the
+57,600 CPU-s of 120 minutes on eight cores. The loop bench took 32,522 of them. Its six runs start
+behind the ring, pump and quad benches, which come first in the row order, and each ran 3,444 to
+6,578 s beside the others. The whole run now leaves out the loop bench with doubled wire loads (10,394
+CPU-s, one row) and keeps the shorter settling runs, about 12,400 CPU-s less in all. That form has not
+been run whole. The bench itself still has to be made cheaper.
+
 Phase-frequency detector
 ------------------------
 
@@ -288,6 +305,20 @@ keepers on the dynamic nodes.
 **Parasitic counter cycles.** A plain Johnson counter has extra cycles at P = 6, 8 and 9 that persist
 unless hold is asserted. Self-correcting feedback terms, found by enumerating all 32 states, make every
 state fall into the P-cycle.
+
+**Count run that stalls at ff.** In the whole run of 2b60831 the low run at ff stopped with "timestep
+too small" 28 ns in, where div_hold rises after the first segment, at the cold corners' 2 ps step, and
+its rerun at 1 ps ran past 30 minutes on the loaded machine. Driving ndiv through kit inverters, as
+pll_ctrl's outputs would, moved the complaint from the ndiv source to bias_fast's, and 1 kOhm in series
+with every static source moved it to the hold driver's supply, but the run still stopped at the same
+instant, and so it did with the hold edge widened to 30 ps. Gear integration with the series resistors
+got through at the same 2 ps step, with the ring 0.03% slower than under trap and 12 ring cycles in
+every fb cycle as before, where gear alone had stopped there too (development decks at ff cut at 34 ns).
+The bench now feeds every static code through 1 kOhm, about a tie cell's output resistance, and keeps
+the ndiv inverters, and with them the whole low run at ff went through under trap at 2 ps with no count
+error (divider bench at ff by hand on bf43cf6, 1,157 s). A count run that still stalls runs again with
+gear instead of at half the step, and the bench drops the repeated points that gear writes where it
+steps back.
 
 **Release spread.** The first fb edge comes P input cycles after the first input edge of either sense
 that follows the release, plus 43 to 46 ps at tt. Counting from the rising edge only would spread the
@@ -457,6 +488,13 @@ final window the ring slowed by 0.13 to 0.24% on seeds 1, 6 and 7 at tt, so the 
 0.72% (against 0.39% before ring_ref), inside the bench's 1% tolerance (quad bench at tt by hand on
 the tree of 2b60831). A settling run for each seed would cost more than the seed itself.
 
+**Bias block in the quad and divider decks.** With ring_ref placed, the quad and divider benches
+carried the whole bias block as well, and each run cost about twice its CPU time before ring_ref (quad
+6,933 CPU-s over six runs, divider about 1,500 a run, whole run of 2b60831). Neither bench's figures
+follow ib_ref, so both now take it as an ideal source of the bias block's current at that corner, as the
+ring bench and ring_ref's settling run do. The quad bench at ff then took 616 CPU-s and met its rows
+(0.665 deg, duty 49.95 to 50.45%; by hand on 70e3fda).
+
 **Faults found by the whole run of 2b60831.** Four decks failed in the first whole run with ring_ref
 placed. The loop bench's reference delay deck still placed the pfd with its old port list, so every
 loop run would have stopped at its transistor run; it now feeds ib_pfd from a 10 uA source (1fc4917).
@@ -526,6 +564,18 @@ solver runs in 29 s); the bench says when it does. The circuit is not changed fo
 to -170 ps after release, as before, and its tail fell as exp(-n / 46), -12.6 ps at cycle 106, three cycles
 before the model's prediction of 109, and -7.5 ps at cycle 130. The settling run now lasts at least 150
 cycles, as tt's already did; only ff runs longer, by 20 cycles.
+
+**Latency deck at ss and -40 C.** At that crossing neither solver found the operating point of the
+model bench's latency deck, "timestep too small" on the reference driver's inner node, though every
+node of the pll had its ``.ic`` card and the drivers their ``.nodeset`` cards (make crossings on
+70e3fda). Started from the same cards with ``uic`` it ran and gave 82 ps. Only the dividers' edges are
+read there, and the nodes left at zero settle in the 2 ns before the release, so the bench now runs
+that deck with ``uic`` where both solvers fail, and says so.
+
+**First time point of the bypass-step deck.** At tt with passives at 1.2 the deck that reads the ring
+across the bypass's opening (band 11, 0.323 V) stopped at its first time point, "timestep too small"
+on div2's s1p, at its step and at half of it, and ran at 0.3231 V (make crossings on 96e3be9, deck by
+hand). Its retry now moves vtune by 0.1 mV, about 0.01% of the ring, against a step read as a ratio.
 
 Open items
 ----------
@@ -674,6 +724,17 @@ errors were 0.57% (output, sigma 0.60%) and 1.28% (tail, sigma 0.43%), the tail'
 1.48%, and the static DC term was -0.00858 rad/fC against -0.00851 from the kicks (model bench of fadada0
 at tt by hand). The two runs are 28.9 ns each against 31.0 ns before. The estimate gave 24.76 ps at tt and
 23.98 ps at ff, 99% from the bias line (same runs).
+
+**ring_ref's ripple in the sensitivity runs.** In the whole run of 2b60831 the tail's +10 and -10 uA
+steps came 23.5% apart at ff, so that corner had no jitter figure, and 9.2% apart at tt. The two runs
+were read over 10 ring cycles before and after the step, and the bypass was closed (bias_fast high), so
+ring_ref's ripple at f_ref reached the tails unfiltered. vbn_ring rippled by 50 uV peak to peak at ff
+with a 2.5 ns period, and between the windows both runs moved by the same 300 to 400 ppm, which reads
+as asymmetry. Read over one reference period (bb55d41) the steps passed, but the tail's kick check then failed at
+ff (11.3% against 10%), since the ripple also moves the kicks' phases. The sensitivity runs now open the
+bypass, as in lock, and read each window over at least one reference period. The asymmetry fell to
+1.33% at ss and 3.39% at ff, and the estimate reads 2.14 ps at ss, as before, and 3.00 ps at ff (model
+bench at ss and ff by hand on 2400b28).
 
 **Cost of the settling run.** The settling run takes 558 to 700 time steps a reference cycle, about 15 to
 20 s a cycle at tt. Half of the steps follow each reference edge through the PFD's sampling chains.

@@ -21,13 +21,14 @@ runs at f_ref times a ratio of capacitors of one kind over temperature, supply a
 
 ## Results
 
-The ring, pfd and model tables below come from the whole `signoff run signoff/bowriq.toml` of commit
-2b60831 (2026-12-23), run through `.ci/run` on a clean clone on this machine's eight cores, the first
-whole run with ring_ref. It ended `SIGNOFF FAIL`, with the faults listed under "Benches" below; every
-row's figure at every place is in `doc/results.rst`, generated from that run by `make results`. The
-loop bench figures on ring_ref come from tt by hand. The pump, quad and divider tables further down
-are from the full run of 5984763, before ring_ref, and say so; their figures on ring_ref are in
-`doc/results.rst`. Every miss is listed in `signoff/pending`. "Schematic" means an ngspice simulation
+The tables below come from the whole `signoff run signoff/bowriq.toml` of commit 5411237
+(2026-12-24), run through `.ci/run` on a clean clone on this machine's eight cores, by hand, the
+first whole run in which every bench ran to its end on ring_ref. It took 8,064 s, over CI's 120
+minutes, and ended `SIGNOFF FAIL`: every row was met but the pump's mismatch at ss and the logic
+flow's rows, which are listed, and the rows that `signoff/pending` still listed from before, which
+that run met and which have since left it. Every row's figure at every place is in
+`doc/results.rst`, generated from that run by `make results`. Tables marked with an older run say
+so. "Schematic" means an ngspice simulation
 of the hand-written netlists (nothing analog is drawn on this kit); "model" means the edge-by-edge
 Python model fed by blocks measured on the schematic at that corner; "wire2x" means every wire load
 doubled (`wire_scale` 2), which stands in for layout. Run times are wall-clock seconds of each bench,
@@ -57,12 +58,18 @@ tails' mean current by 3 sigma, settle ring_ref again and run the ring at that o
 | Band 15 at tap 15, tail 3 sigma low, GHz (row: at least 7.2) | 9.644 | 9.059 | 10.24 | not run | not run | not run |
 | ring_ref within 1% and 0.1% of its tail current after enable, ns | 48.8, 99.8 | 109.8, 173.0 | 43.5, 101.5 | 48.8, 100.0 | 109.8, 173.0 | 43.5, 101.2 |
 | Settling left after the first segment, % (check: at most 0.1) | 0.0234 | 0.0181 | 0.0231 | 0.0300 | 0.0184 | 0.0250 |
-| Run time, s (CPU s) | 1,641 (1,028) | 1,313 (839) | 2,045 (1,196) | 822 (488) | 651 (393) | 902 (555) |
+| Run time, s (CPU s) | 1,292 (1,041) | 1,101 (874) | 1,583 (1,220) | 647 (526) | 506 (424) | 734 (587) |
 
 The lowest margin of either end is 26% (band 0 at ff under 3 sigma), against the 0.75 times 3 sigma
 plus 3% (6.2% at ff's 1.43%) that the plan asks for. The run times are longer than their CPU times
 because the runs shared the eight cores with other benches and, for the first 50 minutes, with the
 crossings run below.
+
+The spread was drawn once more on seeds 7001 to 7200, which no other run uses (`make ring-spread-fresh`
+on 6a86362, 28 to 45 s a corner). The tail current's sigma reads 1.074, 0.797 and 1.458% at tt, ss and
+ff (row: at most 1.75), and the amplifier bias's 2.69, 1.92 and 3.48% (row: at most 5). The two sets
+differ by at most 8%, about what two draws of 200 seeds give (a sigma's standard error is 5%). At ff
+the tail row keeps 17% of margin and the amplifier row 30%.
 
 ### Ring at the crossings (schematic, reach-only form)
 
@@ -89,9 +96,9 @@ an ideal source of the bias block's current at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reset pulse (UP and DN overlap at zero error), ps (rows: 30 to 50) | 36.91 | 37.67 | 36.97 |
+| Reset pulse (UP and DN overlap at zero error), ps (rows: 30 to 50) | 37.00 | 37.74 | 37.04 |
 | Wrong near decisions, -300 to +300 ps | 0 | 0 | 0 |
-| Run time, s (CPU s) | 230 (161) | 214 (151) | 217 (172) |
+| Run time, s (CPU s) | 431 (260) | 330 (201) | 322 (218) |
 
 At the six crossings (`make crossings`, ca910b7 to b3c5d46) the pulse is 35.2 to 40.7 ps with no wrong
 near decision: 40.72 ps at ss and -40 C, 36.34 ps at ff, 125 C and 0.665 V, 37.75 ps at tt with passives
@@ -121,22 +128,33 @@ Reference edges are taken as noiseless, and the dividers, PFD, buffers and suppl
 | Pump start from enable, us; margin to loop closing, us | 0.168; 2.141 | 0.631; 1.678 | 0.158; 2.151 |
 | Bypass step of vbn_ring at acquisition, % of the ring's frequency | -0.0124 | -0.0067 | -0.0434 |
 | Divider latency, ps | 205.1 | 145.8 | 45.7 |
-| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 2.428 | 2.142 | no figure |
-| of which the ring's bias line (vbn_ring, bias and ring_ref's stand-in), ps | 0.834 (11.8%) | 0.604 (8.0%) | |
-| of which the ring's tail and output nodes, ps | 1.879, 0.900 | 1.643, 0.900 | |
-| of which pump, R1 and R3, ps | 0.417, 0.608, 0.563 | 0.460, 0.515, 0.487 | |
-| Run time, s (CPU s; of which the jitter estimate, s) | 1,348 (1,562; 261) | 940 (1,023; 169) | 1,029 (1,567; none) |
+| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 2.426 | 2.142 | 2.999 |
+| of which the ring's bias line (vbn_ring, bias and ring_ref's stand-in), ps | 0.839 (12.0%) | 0.624 (8.5%) | 1.209 (16.3%) |
+| of which the ring's tail and output nodes, ps | 1.880, 0.887 | 1.638, 0.897 | 2.285, 1.045 |
+| of which pump, R1 and R3, ps | 0.417, 0.608, 0.563 | 0.460, 0.515, 0.487 | 0.394, 0.761, 0.694 |
+| Run time, s (CPU s; of which the jitter estimate, s) | 1,657 (1,876; 400) | 1,445 (1,529; 353) | 1,549 (2,302; 358) |
 
-At ff the jitter estimate gave no figure: the tail's +10 and -10 uA static steps moved the ring 23.5%
-apart (standard error 1.3%), past the check that both must agree within 10%. The row sits at ss, where
-the estimate is 2.14 ps, and the figure at ff belongs only to a stretch row; it stays open in
-`signoff/pending`.
+The estimate reads 2.14 ps at ss, where the row sits, and 3.00 ps at ff, which meets the stretch row of
+4 ps at every corner and misses the one of 2 ps. The sensitivity runs open ring_ref's bypass, as in lock
+(design notes, "ring_ref's ripple in the sensitivity runs").
 
 Lock time is taken from the phase error, the first cycle from which it stays under 10 ps. The pump's
 start from enable is measured at each corner, and the model's loop takes no pump charge before it; the
 logic closes the loop 1.7 to 2.0 us after the pump has settled, so the start does not move the lock time.
 
-`doc/img/phase_noise_ss.png` shows the phase noise by source at ss from the whole run of 2b60831.
+`doc/img/phase_noise_ss.png` shows the phase noise by source at ss from the whole run of 5411237.
+
+At the crossings (`make crossings` on fefe122, doc/crossings.rst) the model bench met every row but the
+stretch row of 2 ps at five of the six. At ss and -40 C it gave no figure, since the pump's start-up
+deck ran past its 30 minutes beside the whole run, and that crossing stays open in `signoff/pending`.
+
+| Crossing | Pump codes | Bandwidth, MHz | Peaking, dB | Lock time, us | Jitter at N = 16, ps (estimate) |
+|---|---|---|---|---|---|
+| ff at 125 C and 0.665 V | 11 to 12 | 9.94 to 10.71 | 1.516 | 2.546 | 2.619 |
+| tt, passives 0.8 | 7 to 8 | 9.33 to 9.56 | 1.581 | 2.569 | 2.787 |
+| tt, passives 1.2 | 19 | 10.19 to 10.45 | 0.923 | 2.681 | 2.251 |
+| ss, passives 0.8 | 13 to 14 | 9.50 to 9.69 | 1.562 | 2.551 | 2.423 |
+| ff, passives 1.2 | 16 | 9.65 to 10.39 | 0.947 | 2.639 | 2.387 |
 
 ### Loop bench at N = 16
 
@@ -147,50 +165,51 @@ dividers on transistors (schematic), with those two replaced by a behavioural mo
 settled ring at that corner. The preset run starts at the lock tap with the ladder off, presets to the
 far end of the ladder for 16 cycles and steps the code back to the lock tap under preset_en; the errors
 are read 16 cycles after that step. The settling run lasts 20 cycles past the model's settling time,
-and at least 150 cycles. The transistor run puts the whole pll on transistors (schematic) for six locked
+with at least 150 and at most 240 cycles. The transistor run puts the whole pll on transistors (schematic) for six locked
 cycles and four after a 25 ps reference step, started from the model's locked state: the node voltages
 go in as `.ic` cards without `uic`, so ngspice solves the dividers and the devices' internal nodes. A
 first run of the whole pll up to its first fb edge measures its own ring, the filter's start is shifted
 by that ring's frequency error over Kvco, and a second such run from the shifted start gives the fb edge
 on which the reference edges are placed, less the model's static phase error and the kit driver's delay.
-With doubled wire loads only the transistor run is made.
+With doubled wire loads only the transistor run is made, and the whole run leaves that form out to stay
+inside CI's time (`BOWRIQ_LOOP_WIRE2X=1` runs it by hand); its spur row stands in `signoff/pending`
+with the figures of the whole run of 5411237.
 
-On ring_ref the loop bench has run to its end at tt only, by hand on 1fc4917 (both wire scales side by
-side, 3,250 s and 4,811 CPU-s at wire_scale 1, 2,964 s at wire_scale 2). The logic chose band 10, pump
-code 13 and tap 9, 10.5 mV from the fitted lock voltage of 0.3763 V (Kvco 4.72 GHz/V). The settling run
-(177 cycles, the model predicting 157) held 13.06 ps of lock error in its last 20 cycles, against the
-row's 10, so lock_typical misses at tt. Every other loop row is met: preset errors -0.093, -0.094 and
--0.094 mV and the pump reference 0.009%, model agreement 13.6%, ring against the fit 0.052%, locked
-error 1.24 ps, 16 ring cycles between fb edges and the right correction, spur -83.15 dBc (-81.41 with
-doubled wire loads), power 3.33 mW, vbn_ring drift 4 uV over the transistor run (5.6 uV wire2x) and a
-bypass step of -0.0124% (-0.0157% wire2x). The table below is from the bias before ring_ref (whole
-run of 5984763, and the tt column from 6e59375 by hand).
+The table is from the whole run of 5411237, where every loop row was met at every corner. In that run
+the settling run lasted until the model held 5 ps, half the row. That took the whole run past CI's
+120 minutes, so the bench is back to 20 cycles past the model's settling time, where the lock error
+read 13.06 ps at tt (1fc4917 by hand), and lock_typical and lock_every_corner stay open.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
-| Logic's codes: band, pump code, preset tap | 11, 13, 6 | 12, 26, 5 | 7, 7, 8 | 11, 13, 7 | 12, 26, 6 | 7, 8, 8 |
-| Lock voltage of the fit, V; Kvco, GHz/V | 0.327; 4.93 | 0.292; 3.25 | 0.369; 6.32 | 0.335; 4.89 | 0.302; 3.24 | 0.374; 6.24 |
-| Preset tap against the fit's lock voltage, mV | -7.10 | -7.11 | 8.53 | 4.64 | 1.64 | 3.55 |
-| Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1) | 0.071, 0.073, 0.073 | 0.891, 0.911, 0.911 | 0.029, 0.030, 0.029 | not run | not run | not run |
-| Pump reference shift through the preset, % (row: at most 0.5) | 0.015 | 0.014 | 0.015 | not run | not run | not run |
-| Settling: cycles predicted by the model, cycles run | 130, 150 | 158, 178 | 109, 150 | not run | not run | not run |
-| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 6.29 | 6.46 | 7.39 | not run | not run | not run |
-| Model against the settling run, % (row: at most 20) | 8.23 | 5.15 | 13.49 | not run | not run | not run |
-| Transistor run: filter start shift from the first fb run, mV | 0.158 | -0.735 | 0.849 | -0.274 | -0.955 | 0.947 |
-| Transistor run: model's static phase error, ps | -1.882 | -1.259 | -2.834 | -1.134 | -0.231 | -1.800 |
-| Transistor run: ring against the fit, % (row: within 0.2) | -0.011 | 0.036 | -0.091 | 0.018 | 0.047 | -0.102 |
-| Transistor run: phase error before the step, ps (row: at most 10) | 2.35 | 1.83 | 3.32 | 1.71 | 1.25 | 2.35 |
+| Logic's codes: band, pump code, preset tap | 10, 13, 9 | 11, 26, 7 | 10, 5, 6 | 10, 13, 9 | 11, 26, 7 | 10, 5, 6 |
+| Lock voltage of the fit, V; Kvco, GHz/V | 0.370; 4.76 | 0.312; 3.30 | 0.331; 7.43 | 0.376; 4.72 | 0.323; 3.27 | 0.335; 7.38 |
+| Preset tap against the fit's lock voltage, mV | 10.54 | 11.45 | 5.16 | 3.73 | -0.40 | 1.03 |
+| Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1) | -0.093, -0.094, -0.094 | 0.721, 0.737, 0.737 | -0.004, -0.005, -0.004 | not run | not run | not run |
+| Pump reference shift through the preset, % (row: at most 0.5) | 0.009 | 0.008 | 0.010 | not run | not run | not run |
+| Settling: cycles for the model to hold 10 ps and 5 ps, cycles run | 157, 185, 205 | 192, 228, 240 | 97, 116, 150 | not run | not run | not run |
+| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 8.753 | 9.494 | 7.289 | not run | not run | not run |
+| Static phase error over those cycles, ps | -7.824 | -8.629 | -6.720 | not run | not run | not run |
+| Model against the settling run, % (row: at most 20) | 13.60 | 16.03 | 14.09 | not run | not run | not run |
+| Bypass step at acquisition, % of the ring (rows: within 0.2) | -0.0124 | -0.0067 | -0.0434 | -0.0157 | -0.0066 | -0.0370 |
+| Transistor run: filter start shift from the first fb run, mV | -0.799 | -1.190 | -0.486 | -1.156 | -1.539 | -0.324 |
+| Transistor run: model's static phase error, ps | 1.273 | 2.932 | -1.432 | 1.741 | 4.541 | -0.560 |
+| Transistor run: ring against the fit, % (row: within 0.2) | 0.052 | 0.055 | -0.003 | 0.076 | 0.066 | -0.016 |
+| Transistor run: phase error before the step, ps (row: at most 10) | 1.24 | 2.85 | 2.36 | 1.70 | 4.55 | 2.01 |
 | Transistor run: ring cycles between feedback edges (rows: 16) | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 |
 | Transistor run: correction of a 25 ps step right (row: 1) | 1 | 1 | 1 | 1 | 1 | 1 |
-| Reference spur, dBc (row: at most -35) | -93.64 | -90.62 | -94.95 | -88.32 | -84.32 | -90.75 |
-| Supply power over the same window, mW (row: at most 20, at tt) | 2.997 | 2.895 | 3.530 | 3.046 | 2.941 | 3.579 |
-| Cost of the whole transistor deck, ms a time step | 23.9 | 46.0 | 37.3 | 24.1 | 42.2 | 35.7 |
-| Run time, s (CPU s) | 1,328 (2,597) | 2,600 (2,866) | 3,296 (4,145) | 1,273 (1,426) | 2,089 (1,420) | 2,900 (2,227) |
+| Transistor run: vbn_ring drift, uV (row: at most 40) | 4.00 | 2.91 | 0.12 | 5.64 | 2.02 | 0.17 |
+| Reference spur, dBc (row: at most -35) | -83.15 | -80.13 | -81.48 | -81.41 | -74.10 | -80.79 |
+| Supply power over the same window, mW (row: at most 20, at tt) | 3.330 | 3.210 | 3.215 | 3.376 | 3.260 | 3.261 |
+| Cost of the whole transistor deck, ms a time step | 60.6 | 65.8 | 60.0 | 72.0 | 55.0 | 58.5 |
+| Run time, s (CPU s) | 6,578 (7,384) | 6,272 (6,506) | 6,570 (8,238) | 5,641 (4,155) | 3,444 (2,332) | 5,070 (3,907) |
+
+The settling runs end on a static phase error of -6.7 to -8.6 ps, which the model does not have (1.3
+to 2.9 ps), so most of the lock error row goes to it (design notes, "Lock error at tt on ring_ref").
 
 The preset tap is the one nearest where a quadratic through the logic's counts at taps 0, 7 and 15
-meets the target. At ss it chose tap 5, 7.1 mV from the lock voltage, and the settling run took 178
-cycles. The preset rows at ss keep 9% of their 1 mV, since tap 5 is a 10-tap step
-back from the far end of the ladder.
+meets the target. At ss it chose tap 7, 11.5 mV from the fitted lock voltage, and the preset rows
+there keep 26% of their 1 mV after the step back from the far end of the ladder.
 
 The rows of the loop bench are judged at wire_scale 1, except the spur's wire2x row. Spur and power are
 taken over the last four whole cycles before the step in which the phase error moves by 2 ps or less.
@@ -204,11 +223,24 @@ over the same cycles.
 
 ### Pump bench (schematic, 10 mismatch seeds)
 
-The tables of this section are from the full run of 5984763, before ring_ref and the bias block's new
-core. On 2b60831 the pump's mismatch reads 1.251% at tt, 2.266% at ss (a miss) and, on 08afc21 by hand,
-1.174% at ff; EA2's least margin is 72.5, 86.8 and 50.4 deg.
+The first table is from the whole run of 5411237 through `.ci/run` on a clean clone, by hand. The whole run takes seeds 1 to 10 at every corner and both wire
+scales. The bias block's new core raised EA2's share of 3 sigma at ss, and the row misses there; the
+pump issue takes the pump's margin.
 
-The whole run takes seeds 1 to 10 at every corner and both wire scales.
+| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
+|---|---|---|---|---|---|---|
+| Mismatch, % (row: at most 2) | 1.256 | **2.268** | 1.174 | 1.416 | **2.428** | 1.233 |
+| Worst point | icp 31, 0.5 V | icp 0, 0.3 V | icp 0, 0.4 V | icp 31, 0.5 V | icp 0, 0.2 V | icp 31, 0.5 V |
+| Without mismatch there, % | -0.354 | -0.564 | +0.008 | -0.506 | -0.486 | -0.449 |
+| 3 sigma of sources, EA1, EA2, % | 0.22, 0.42, 0.73 | 0.05, 0.47, 1.36 | 0.42, 0.01, 0.92 | 0.27, 0.45, 0.71 | 0.16, 0.97, 1.42 | 0.18, 0.32, 0.69 |
+| Unstable seeds (row: 0) | 0 | 0 | 0 | 0 | 0 | 0 |
+| EA2 phase margin, least, deg (row: at least 45) | 72.4 | 86.7 | 50.4 | 72.4 | 86.7 | 50.4 |
+| EA2 crossover, MHz | 30.5 | 2.8 | 57.7 | 30.3 | 2.8 | 57.5 |
+| Start from enable, us (row: at most 1) | 0.167 | 0.633 | 0.159 | 0.165 | 0.633 | 0.160 |
+| Icp times R1 at icp 16, V | 0.1635 | 0.1587 | 0.1706 | 0.1638 | 0.1592 | 0.1707 |
+| Run time, s (CPU s) | 457 (696) | 448 (659) | 520 (691) | 478 (622) | 457 (588) | 503 (683) |
+
+The second table is from the full run of 5984763, before ring_ref and the bias block's new core.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
@@ -248,10 +280,21 @@ evenly over the sources, EA1's offset and EA2's sense.
 
 ### Quad bench (schematic, 10 mismatch seeds)
 
-The tables of this section are from the full run of 5984763, before ring_ref. On 2b60831 every quad row
-is met at every corner and both wire scales (doc/results.rst).
+The whole run takes seeds 1 to 10 at every corner and both wire scales, each retuned to 6.4 GHz. The
+ring runs on ring_ref, held at its settled state, with ib_ref an ideal source of the bias block's
+current at that corner, as in the ring bench. The first table is from the whole run of 5411237 through
+`.ci/run` on a clean clone, by hand.
 
-The whole run takes seeds 1 to 10 at every corner and both wire scales, each retuned to 6.4 GHz.
+| Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
+|---|---|---|---|---|---|---|
+| Quadrature error, worst seed, deg (row: at most 3) | 0.793 | 1.099 | 0.665 | 1.014 | 1.317 | 0.745 |
+| Lowest duty, % (row: at least 48) | 49.748 | 48.868 | 49.947 | 49.758 | 48.694 | 50.050 |
+| Highest duty, % (row: at most 52) | 50.406 | 49.802 | 50.449 | 50.597 | 49.901 | 50.668 |
+| Worst distance from 6.4 GHz, % | 0.743 | 0.519 | 0.664 | 0.771 | 0.511 | 0.457 |
+| Range failures | 0 | 0 | 0 | 0 | 0 | 0 |
+| Run time, s (CPU s) | 528 (575) | 523 (622) | 820 (820) | 506 (571) | 578 (581) | 965 (881) |
+
+The second table is from the full run of 5984763, before ring_ref.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
@@ -263,7 +306,7 @@ The whole run takes seeds 1 to 10 at every corner and both wire scales, each ret
 | Run time, s (CPU s) | 479 (524) | 502 (536) | 872 (833) | 457 (477) | 479 (508) | 855 (798) |
 
 The full set of 20 seeds ran through the sweep configuration that `make quad-sweep` writes, on 3b8e6af
-(2026-12-22; the ring, dividers, buffers and bias are unchanged since), at every corner and both wire scales. Every seed was retuned to within 0.61% of 6.4 GHz,
+(2026-12-22, before ring_ref; it has not run since), at every corner and both wire scales. Every seed was retuned to within 0.61% of 6.4 GHz,
 none was a range failure, and every row is met.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
@@ -276,20 +319,21 @@ none was a range failure, and every row is met.
 
 ### Divider bench (schematic)
 
-The tables of this section are from the full run of 5984763, before ring_ref. On 2b60831 the divider
-counts with no error at tt and ss (fastest 9.83 and 9.18 GHz), and its run at ff stopped.
+The table is from the whole run of 5411237. At ff the low run now goes through under trap (design
+notes, "Count run that stalls at ff").
 
 The transistor ring with its loads as the pll places them drives div2 and divn at band 15 and tap 15 and
-at 4.8 GHz, at wire_scale 1. Each point is one run, in which divn is held for 16 ring cycles, set and
+at 4.8 GHz, at wire_scale 1. The ring runs on ring_ref with ib_ref as in the quad bench, div_hold and
+ndiv come through kit inverters, and every static code through 1 kOhm. Each point is one run, in which divn is held for 16 ring cycles, set and
 released for P = 6, 7, 8 and 9 in turn, and each ratio is judged from its own release.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Count errors, P = 6 to 9 (row: 0) | 0 | 0 | 0 |
-| Fastest ring counted (band 15, tap 15), GHz | 9.0313 | 8.2861 | 10.6071 |
-| Low point, GHz | 4.7966 | 4.7865 | 4.8004 |
+| Fastest ring counted (band 15, tap 15), GHz | 9.8282 | 9.1779 | 10.5056 |
+| Low point, GHz | 4.7964 | 4.7836 | 4.7988 |
 | Fewest fb periods counted for a ratio | 8 | 8 | 8 |
-| Run time, s (CPU s) | 1,082 (1,207) | 845 (1,089) | 1,096 (1,466) |
+| Run time, s (CPU s) | 1,498 (1,564) | 1,384 (1,491) | 1,928 (2,087) |
 
 ### Logic bench
 
@@ -311,24 +355,22 @@ datasheet). Open now:
 
 - pump mismatch at ss, 2.27% (2.43% with doubled wire loads) against 2%, since the bias block's new
   core moved the amplifiers' bias (the pump issue);
-- the lock error at tt, 13.06 ps against 10 ps, after a preset 10.5 mV from the lock voltage, and the
-  loop bench at ss and ff, which has not run to its end on ring_ref;
-- the divider bench at ff, whose low run stopped in the whole run of 2b60831;
-- the jitter estimate at ff, a stretch row's figure, which the static tail steps' check withheld;
+- the whole run's time, 8,064 s, over CI's 120 minutes, set by the six loop benches (below);
+- the lock error rows, met only with a settling run longer than CI's time allows;
 - seeds 11 and 15 of the 30-seed pump sweep at ss, which settle too slowly after a code step at 0.5 V
   for the bench's ripple test (the pump issue);
 - the logic flow's slack and violations, whose bench is not written;
 - the plan's whole-loop budget (a preset within 3 mV, settling in about 80 cycles), which a count-based
   preset with 20 mV taps cannot reach (design notes, "Preset from three counts");
-- the ring bench's full form and the pump, quad, divider and model benches at the crossings.
+- the model bench at ss and -40 C, and the ring bench's full form and the pump, quad and divider
+  benches at the crossings.
 
 The jitter row at ss, open since the first closed loop at 20.9 ps, is met at 2.14 ps with ring_ref's
-low-pass on vbn_ring (estimate, whole run of 2b60831).
+low-pass on vbn_ring (estimate, whole run of 5411237).
 
 Plots: `doc/img/ring_tuning.png` (the 16 tuning curves at tt) and `doc/img/phase_noise_ss.png` (the
-jitter estimate by source at ss) from the whole run of 2b60831, and `doc/img/lock_transient.png` (phase
-error per reference cycle and vtune in the settling run at tt) from the full run of f4eae32, before
-ring_ref.
+jitter estimate by source at ss) from the whole run of 5411237, and `doc/img/lock_transient.png` (phase
+error per reference cycle and vtune in the settling run at tt) from the same run.
 
 ## Running it
 
@@ -354,45 +396,45 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Benches
 
-| Bench | What it runs | Rows | Time a run in the whole run of 2b60831, s |
+| Bench | What it runs | Rows | Time a run in the whole run of 5411237, s |
 |---|---|---|---|
-| ring | ring_ref's settling run from rest, then the ring on ring_ref loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points); at wire_scale 1 the DC Monte Carlo of the tail current (200 seeds) and the two 3 sigma points | ring range, overlap, tap reach, gain ratio, Kvco, tail and amplifier bias spread, 3 sigma reach | 651 to 2,045 |
-| ring_reach | The same ring at bands 0 and 15, at 0.2 and 0.5 V and their end taps, in one transient, at the six crossings | ring range at each crossing | 375 to 480 |
-| pfd | ring_ref's settling run, then the PFD on ib_pfd through kit inverters at nine phase errors, both signs, every case from the same settled state | reset pulse, near decisions | 214 to 364 |
-| model | Measures the ring (every band at taps 0, 7 and 15, one sweep a tap, side by side), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter | 940 to 1,348 |
-| loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model | stopped by hand |
-| logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures | 31 |
-| pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 | 563 to 607 (ff: no times) |
-| quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty | 858 to 1,791 |
-| divider | The transistor ring with its loads as the pll places them, one run at band 15 and tap 15 and one at 4.8 GHz; in each, divn is held, set and released for P = 6 to 9 in turn, as the logic does on an NDIV write, and div2 and divn count over at least 8 fb periods a ratio | count errors | 1,385 to 1,485 (ff: stopped) |
+| ring | ring_ref's settling run from rest, then the ring on ring_ref loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points); at wire_scale 1 the DC Monte Carlo of the tail current (200 seeds) and the two 3 sigma points | ring range, overlap, tap reach, gain ratio, Kvco, tail and amplifier bias spread, 3 sigma reach | 506 to 1,583 |
+| ring_reach | The same ring at bands 0 and 15, at 0.2 and 0.5 V and their end taps, in one transient, at the six crossings | ring range at each crossing | 298 to 431 |
+| pfd | ring_ref's settling run, then the PFD on ib_pfd through kit inverters at nine phase errors, both signs, every case from the same settled state | reset pulse, near decisions | 194 to 431 |
+| model | Measures the ring (every band at taps 0, 7 and 15, one sweep a tap, side by side), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter | 1,445 to 1,657 |
+| loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model | 3,444 to 6,578 |
+| logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures | 51 |
+| pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 | 448 to 520 |
+| quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty | 506 to 965 |
+| divider | The transistor ring with its loads as the pll places them, one run at band 15 and tap 15 and one at 4.8 GHz; in each, divn is held, set and released for P = 6 to 9 in turn, as the logic does on an NDIV write, and div2 and divn count over at least 8 fb periods a ratio | count errors | 1,384 to 1,928 |
 
-In the whole run of 2b60831 (through `.ci/run` on a clean clone, by hand) the benches took, in CPU
-seconds of each bench and every process it waited for (doc/results.rst has every run):
+In the whole run of 5411237 (through `.ci/run` on a clean clone, by hand, with nothing else on the
+machine) the benches took, in CPU seconds of each bench and every process it waited for
+(doc/results.rst has every run):
 
 | Bench | Runs with times | Wall time a run, s | CPU time, all runs, s |
 |---|---|---|---|
-| ring | 6 of 6 | 651 to 2,045 | 4,499 |
-| ring_reach | 6 of 6 | 375 to 480 | 1,509 |
-| pfd | 8 of 9 | 214 to 364 | 1,367 |
-| model | 3 of 3 | 940 to 1,348 | 4,152 |
-| loop | 0 of 6 | stopped by hand | not known |
-| logic | 1 of 1 | 31 | 23 |
-| pump | 4 of 6 | 563 to 607 | 2,520 |
-| quad | 6 of 6 | 858 to 1,791 | 6,933 |
-| divider | 2 of 3 | 1,385 to 1,485 | 3,034 |
-| all | 36 of 45 | | 24,037 |
+| ring | 6 of 6 | 506 to 1,583 | 4,673 |
+| ring_reach | 6 of 6 | 298 to 431 | 1,985 |
+| pfd | 9 of 9 | 194 to 431 | 2,034 |
+| model | 3 of 3 | 1,445 to 1,657 | 5,707 |
+| loop | 6 of 6 | 3,444 to 6,578 | 32,522 |
+| logic | 1 of 1 | 51 | 35 |
+| pump | 6 of 6 | 448 to 520 | 3,939 |
+| quad | 6 of 6 | 506 to 965 | 4,050 |
+| divider | 3 of 3 | 1,384 to 1,928 | 5,142 |
+| all | 46 of 46 | | 60,086 |
 
-That run took 7,612 s in all (pytest included, the sign-off's spec check 7,573 s) and ended
-`SIGNOFF FAIL`. Its loop runs would all have failed in their reference delay deck, which still placed
-the pfd with its old port list, so they were stopped by hand after about an hour; the pump bench at ff
-found no operating point for its EA2 loop deck; the pfd's held rst case found none at ss and -40 C; and
-the divider's low run at ff stopped with "timestep too small" and its rerun at half the step ran past
-its 30 minutes. The first three are mended (1fc4917, 08afc21, b3c5d46) and checked by one bench each
-by hand; the divider at ff is open in `signoff/pending`. For the first 50 minutes the crossings run and
-hand runs shared the machine, so wall times are long. Without the loop bench the run used 24,037 CPU-s,
-67% of the 36,000 CPU-s of 75 minutes on 8 cores; the loop bench took 12,459 CPU-s in five runs before
-ring_ref, and with the bias block's 209 devices and ring_ref in every whole-pll deck it will take more,
-so the whole run is expected near 100 minutes, over the 75-minute aim and inside CI's 120.
+That run took 8,064 s in all (the sign-off's spec check 8,032 s), over CI's 120 minutes. The 60,086
+CPU-s are 167% of the 36,000 CPU-s of 75 minutes on 8 cores, and more than the 57,600 of 120 minutes,
+so the run cannot fit CI's time as it stands. The loop bench takes 54% of it. Its six runs started 20
+to 33 minutes in, behind the ring, pump and quad benches, and each took 3,444 to 6,578 s, of which the
+settling runs (205, 240 and 150 cycles at tt, ss and ff, at 558 to 700 time steps a cycle) are the
+longest chains. The quad and divider decks now take ib_ref as an ideal source of the bias block's
+current, which took a third of their cost off (6,933 to 4,050 CPU-s for the quad bench). Cutting the
+loop bench is the first open item. Until then the whole run leaves out the loop bench with doubled
+wire loads (10,394 CPU-s there) and the settling runs are back to 20 cycles past the model's settling
+time, which together take about 12,400 CPU-s off; that form has not been run whole.
 
 Mismatch is a random threshold shift (`delvtrand`) on every FinFET of the IP, with a sigma of 10 mV for a
 single fin and 10 mV over the square root of the fin count otherwise, drawn by ngspice from the bench's
