@@ -1,5 +1,9 @@
 """ring_ref in the benches: its settled state from one transient from rest, and its DC stand-in."""
 
+import fcntl
+import hashlib
+import json
+import os
 import re
 import threading
 import time
@@ -12,6 +16,12 @@ from bowriq import ngspice
 from bowriq.ngspice import SimulationError
 
 SPICE = Path(__file__).resolve().parent.parent / "spice"
+# Every bench at a corner settles the same block from rest in the same deck, one process a run. The first
+# to get there runs it; the others wait on its lock and read its state. The key is the deck's text without
+# its include lines, with the corner's header and the netlists of the cells it places, so a change to any
+# of them makes a new key. A clean clone has no such folder.
+STATES = Path(__file__).resolve().parent.parent / "build" / "ring_ref_states"
+SHARED_CELLS = ("ring_ref", "bias")
 PORTS = ("vdd", "vss", "en", "ref", "bias_fast", "ib_ref", "vbn_ring", "ib_pfd")
 
 # Reference clock
@@ -156,6 +166,55 @@ def mean(time_points, values, begin, end):
     return float(np.trapezoid(samples, grid) / (end - begin))
 
 
+def cell_text(netlist, name):
+    """The .subckt block of one cell in a netlist, for the key of a shared settled state."""
+    found = re.search(rf"(?msi)^\.subckt\s+{name}\s.*?^\.ends\b", Path(netlist).read_text())
+    if not found:
+        raise SimulationError(f"{netlist} holds no .subckt {name}")
+    return found[0]
+
+
+def state_key(where, text):
+    parts = [Path(where["header"]).read_text().split("\n", 1)[-1], re.sub(r"(?mi)^\.include .*$", "", text)]
+    parts += [cell_text(where["netlist"], name) for name in SHARED_CELLS]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:20]
+
+
+def settle_run(where, text, end, folder):
+    """One run of the settle deck: ring_ref's and its held ports' node voltages at its end, its settling
+    times and its drift over the last DRIFT_CYCLES."""
+    ngspice.run(text, folder, "ring_ref_settle")
+    data = ngspice.read_table(folder / "ring_ref_vbn.txt", 1)
+    ngspice.check_end(data, end, "ring_ref_settle")
+    moved = drift(data[:, 0], data[:, 1], end)
+    if abs(moved) > DRIFT_LIMIT:
+        raise SimulationError(f"ring_ref_settle: vbn_ring still moves by {moved * 100:.3g}% over "
+                              f"{DRIFT_CYCLES} cycles after {SETTLE_CYCLES}")
+    found = ngspice.voltages(ngspice.read_raw(folder / "ring_ref_settle.raw"))
+    nodes = {node[len("xring_ref."):]: volts for node, volts in found.items() if node.startswith("xring_ref.")}
+    nodes.update({port: found[port] for port in HELD_PORTS})
+    return {"nodes": nodes, "times": settling_times(data[:, 0], data[:, 1], end), "drift": moved,
+            "vbn_ring": found["vbn_ring"], "run": str(folder)}
+
+
+def shared_run(where, text, end, folder):
+    """settle_run once for every bench that asks with the same key; the others read its state."""
+    STATES.mkdir(parents=True, exist_ok=True)
+    key = state_key(where, text)
+    path = STATES / f"{key}.json"
+    with open(STATES / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            state = json.loads(path.read_text())
+            print(f"ring_ref: state {key} taken from the same deck's run in {state['run']}", flush=True)
+            return state
+        state = settle_run(where, text, end, folder)
+        partial = path.with_suffix(f".{os.getpid()}")
+        partial.write_text(json.dumps(state))
+        partial.replace(path)
+        return state
+
+
 def settle(where, first_edge=REF_DELAY, folder=None):
     """Node voltages of ring_ref, relative to its instance, and of its held ports, at the end of the run.
 
@@ -168,23 +227,14 @@ def settle(where, first_edge=REF_DELAY, folder=None):
     IB_REF[str(where["folder"])] = current
     print(f"ring_ref: ib_ref from the bias block {current * 1e6:.3f} uA", flush=True)
     text, end = settle_deck(where, current, first_edge)
-    ngspice.run(text, folder, "ring_ref_settle")
-    data = ngspice.read_table(folder / "ring_ref_vbn.txt", 1)
-    ngspice.check_end(data, end, "ring_ref_settle")
-    moved = drift(data[:, 0], data[:, 1], end)
-    if abs(moved) > DRIFT_LIMIT:
-        raise SimulationError(f"ring_ref_settle: vbn_ring still moves by {moved * 100:.3g}% over "
-                              f"{DRIFT_CYCLES} cycles after {SETTLE_CYCLES}")
-    found = ngspice.voltages(ngspice.read_raw(folder / "ring_ref_settle.raw"))
-    nodes = {node[len("xring_ref."):]: volts for node, volts in found.items() if node.startswith("xring_ref.")}
-    nodes.update({port: found[port] for port in HELD_PORTS})
-    times = settling_times(data[:, 0], data[:, 1], end)
+    state = shared_run(where, text, end, folder)
+    times = state["times"]
     SETTLING[str(where["folder"])] = times
     print(f"ring_ref: vbn_ring within 1% {times['1pct'] * 1e9:.1f} ns and within 0.1% "
           f"{times['0p1pct'] * 1e9:.1f} ns after enable", flush=True)
-    print(f"ring_ref: settled, vbn_ring {found['vbn_ring'] * 1e3:.2f} mV, drift {moved * 100:.2g}% over "
+    print(f"ring_ref: settled, vbn_ring {state['vbn_ring'] * 1e3:.2f} mV, drift {state['drift'] * 100:.2g}% over "
           f"the last {DRIFT_CYCLES} cycles, {time.time() - started:.0f} s", flush=True)
-    return nodes
+    return state["nodes"]
 
 
 SETTLING = {}
