@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bowriq import mismatch
+from bowriq import mismatch, ngspice
 from bowriq.ngspice import SimulationError
 
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
@@ -105,7 +105,7 @@ def run(where, folder, body, probes, seeds, cells, keep=None, name="montecarlo",
     path.write_text(deck(where, folder, body, probes, seeds, cells, keep))
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+                              timeout=minutes * 60, preexec_fn=ngspice.lowered(ngspice.NICE))
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr

@@ -44,15 +44,31 @@ def includes(where):
     return f'.include "{where["header"]}"\n.include "{where["netlist"]}"\n'
 
 
-def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode. Returns the log. An error, an early stop or a time-out raises."""
+# The whole sign-off runs eight benches at once, several decks each, and the loop bench's settling run is
+# its longest chain. That chain runs at the normal priority and every other deck YIELD steps lower, which
+# changes no result, only which deck waits while every core is taken. A bench on the chain sets NICE to 0.
+YIELD = 5
+NICE = YIELD
+
+
+def lowered(steps):
+    """A preexec_fn that lowers the child's priority by steps, or None for none."""
+    if not steps:
+        return None
+    return lambda: os.nice(steps)
+
+
+def run(deck, folder, name, minutes=30, nice=None):
+    """Run one deck in batch mode. Returns the log. An error, an early stop or a time-out raises.
+
+    nice is the deck's priority below normal, NICE unless given."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+                              timeout=minutes * 60, preexec_fn=lowered(NICE if nice is None else nice))
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr

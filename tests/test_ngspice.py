@@ -26,3 +26,8 @@ def test_broken_raw_raises(name):
 def test_nodeset_cards_name_every_node():
     cards = ngspice.nodeset({"a": 0.35, "xb.c": 0.1})
     assert cards == ".nodeset v(a)=0.35\n.nodeset v(xb.c)=0.1\n"
+
+
+def test_priority_is_lowered_only_when_asked():
+    assert ngspice.lowered(0) is None
+    assert callable(ngspice.lowered(ngspice.YIELD))
