@@ -160,7 +160,11 @@ the settling runs end on a static phase error of -7.82, -8.63 and -6.72 ps at tt
 not have, and the whole-transistor run started in lock reads only 1.2 to 2.8 ps. Run until the model
 held 5 ps (205, 240 and 150 cycles) the row read 8.75, 9.49 and 7.29 ps, but that cost the whole run its
 place inside CI's 120 minutes (8,064 s by hand), so the run is back to 20 cycles past the model's
-settling time and both lock rows stay open. The offset's source is not found yet.
+settling time and both lock rows stay open. The offset's source is not found yet. One part of it is the
+settling run's own feedback edge: with the pfd, pump, amplifiers and bias at tt (code 13, vctrl held at
+0.370 V, ten cycles at zero offset, by hand), fb driven as the behavioural divider drives it (a tanh edge
+through 300 Ohm) gives no net charge with fb 2.56 ps ahead of ref at the pins, and fb through a kit
+inverter as the pump bench drives it 0.57 ps ahead, so the behavioural edge alone accounts for about 2 ps.
 
 **Whole run past CI's time.** The whole run of 5411237 took 8,064 s and 60,086 CPU-s, more than the
 57,600 CPU-s of 120 minutes on eight cores. The loop bench took 32,522 of them. Its six runs start
@@ -168,6 +172,26 @@ behind the ring, pump and quad benches, which come first in the row order, and e
 6,578 s beside the others. The whole run now leaves out the loop bench with doubled wire loads (10,394
 CPU-s, one row) and keeps the shorter settling runs, about 12,400 CPU-s less in all. That form has not
 been run whole. The bench itself still has to be made cheaper.
+
+**The settling run's cost a cycle.** The settling deck at tt by hand (band 10, pump code 13, tap 9, on a
+machine otherwise idle, 37134d7's parent) takes about 10 s and 800 time steps for each reference cycle
+after release, against 17 to 25 CPU-s a cycle in the whole run of 5411237, where eight benches and their
+decks shared the cores. About 370 of the steps fall within 200 ps of the rising edges and 315 around the
+falling ones, and with ring_ref's clock held still the deck took a third fewer steps, so ring_ref's
+switched capacitor sets a third of the cost; it stays, since it feeds the pfd's ib_pfd. A looser
+truncation tolerance would take fewer steps, but with trtol at 2, 3 or 7, in trapezoidal or second-order
+Gear, and with cshunt 1e-17 or rshunt 1e9 beside trtol 7, every run stopped with "timestep too small" on
+the reference driver's inner node at the first falling edge of ref after release, with KLU and with the
+default solver; Gear at trtol 1 took 31% more steps. So the deck keeps trapezoidal integration at trtol
+1, and two changes go to the schedule instead: every deck off the loop bench's chain (its blocks, logic
+and settling run) runs five steps lower in priority, which changes no result, and the benches of one
+corner share one settling run of ring_ref from rest (next note).
+
+**One settling run of ring_ref a corner.** Each bench took ring_ref's settled state from its own run from
+rest, about 50 s alone at tt, in each of the 30 to 40 runs of the whole sign-off. The state is now kept
+under build/ring_ref_states, keyed by the settle deck without its include lines, the corner's header and
+the netlists of ring_ref and bias; the first bench at a corner runs it under a lock and the others read it.
+Two processes at tt by hand gave the same 46 node voltages, one from its run and one from the file.
 
 Phase-frequency detector
 ------------------------
