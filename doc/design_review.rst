@@ -580,6 +580,9 @@ figures of the last column are in the README, each with the run that made it.
      - Every deck that held ring_ref would pay its start-up of at least 100 ns, and the pfd bench's
        ten cases alone would take 2,600 to 3,600 s a corner.
      - serious
-     - One settling run a bench and corner, shared by every deck of that bench (the pfd's cases
-       share one), and each crossing row held to its one corner.
-     - The README's bench-time table, with a CPU column summed against 36,000 CPU-s.
+     - One settling run a corner and starting phase, shared by every deck of every bench that starts
+       at that phase (the pfd's cases share one; the others share theirs through
+       build/ring_ref_states, keyed by the deck, the corner's header and the cells' netlists), and
+       each crossing row held to its one corner.
+     - ``tests/test_ring_ref.py`` (the key), and the README's bench-time table, with a CPU column
+       summed against 36,000 CPU-s.
