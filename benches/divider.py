@@ -357,6 +357,10 @@ def tune(where, estimate, ring_ref_state):
 
 def main():
     began = time.monotonic()
+    # The divider's two runs are the second longest chain of the whole sign-off after the loop bench, and
+    # start late in it. Run five steps lower beside the loop bench, the low run at ff went past its 30
+    # minutes and the bench past its 45 (whole run of 25fd3ab), so they keep the normal priority too.
+    ngspice.NICE = 0
     where = ngspice.corner()
     vdd = where["vdd"]
     top = model.tap_volts(TOP_TAP, vdd)

@@ -756,7 +756,7 @@ def preset_run(where, cal):
     text += held_start(where, cal, model.tap_volts(cal["tap"], vdd), "preset_op", text, tap=far)
     text += f"\n.options trtol=1\n{KLU}.tran 1p {stop:.6e} 0 20p\n"
     text += ".control\nrun\nwrdata preset.txt v(xpll.vtune) v(xpll.vctrl) v(xpll.vc1) v(xpll.icp_ref)\n.endc\n.end\n"
-    run_klu(text, where["folder"], "preset", nice=ngspice.YIELD)
+    run_klu(text, where["folder"], "preset")
     data = ngspice.read_table(where["folder"] / "preset.txt", 4)
     ngspice.check_end(data, stop, "preset")
     target = model.tap_volts(cal["tap"], vdd)
@@ -849,7 +849,7 @@ def reference_delay(where):
     text += "Vfb fb 0 0\nVrst rst 0 0\nIib_pfd vdd ib_pfd 10u\nXpfd vdd 0 ref fb rst ib_pfd up upb dn dnb near pfd\n"
     text += "Cw_ref ref 0 {1f*wire_scale}\n"
     text += f".tran 1p {stop:.6e} 0 1p\n.control\nrun\nwrdata refdelay.txt v(ref)\n.endc\n.end\n"
-    ngspice.run(text, where["folder"], "refdelay", nice=ngspice.YIELD)
+    ngspice.run(text, where["folder"], "refdelay")
     data = ngspice.read_table(where["folder"] / "refdelay.txt", 1)
     ngspice.check_end(data, stop, "refdelay")
     crossed = measure.edge_times(data[:, 0], data[:, 1], vdd / 2)
@@ -867,7 +867,7 @@ def first_feedback(where, cal, start, hold_fall, name):
     text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], [], False, hold_fall, start, stop)
     text += f".tran 1p {stop:.6e} 0 2p\n"
     text += f".control\nrun\nwrdata {name}.txt v(fb) v(xpll.ck)\n.endc\n.end\n"
-    run_klu(text, where["folder"], name, nice=ngspice.YIELD)
+    run_klu(text, where["folder"], name)
     data = ngspice.read_table(where["folder"] / f"{name}.txt", 2)
     ngspice.check_end(data, stop, name)
     edges = measure.edge_times(data[:, 0], data[:, 1], vdd / 2)
@@ -912,7 +912,7 @@ def transistor_run(where, cal, settled, locked_phase):
     text += "print length(time)\n.endc\n.end\n"
     began = time.monotonic()
     # 40 minutes at ff beside three other benches (loop bench of 92fd797 at ff by hand)
-    log = run_klu(text, where["folder"], "transistors", minutes=70, nice=ngspice.YIELD)
+    log = run_klu(text, where["folder"], "transistors", minutes=70)
     seconds = time.monotonic() - began
     data = ngspice.read_table(where["folder"] / "transistors.txt", 6)
     ngspice.check_end(data, stop, "transistors")
@@ -1087,7 +1087,7 @@ def main():
         sys.exit(1)
 
     if arguments.loop:
-        # the longest chain of the whole sign-off: its blocks, the logic and the settling run
+        # the longest chain of the whole sign-off: every deck of this bench keeps the normal priority
         ngspice.NICE = 0
     result = model_bench(where, arguments.loop)
     print_model(result, arguments.loop)

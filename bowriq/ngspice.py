@@ -44,9 +44,9 @@ def includes(where):
     return f'.include "{where["header"]}"\n.include "{where["netlist"]}"\n'
 
 
-# The whole sign-off runs eight benches at once, several decks each, and the loop bench's settling run is
-# its longest chain. That chain runs at the normal priority and every other deck YIELD steps lower, which
-# changes no result, only which deck waits while every core is taken. A bench on the chain sets NICE to 0.
+# The whole sign-off runs eight benches at once, several decks each, and the loop and divider benches are
+# its longest chains. Their decks run at the normal priority and every other deck YIELD steps lower, which
+# changes no result, only which deck waits while every core is taken. Those two benches set NICE to 0.
 YIELD = 5
 NICE = YIELD
 

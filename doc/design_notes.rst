@@ -183,9 +183,14 @@ truncation tolerance would take fewer steps, but with trtol at 2, 3 or 7, in tra
 Gear, and with cshunt 1e-17 or rshunt 1e9 beside trtol 7, every run stopped with "timestep too small" on
 the reference driver's inner node at the first falling edge of ref after release, with KLU and with the
 default solver; Gear at trtol 1 took 31% more steps. So the deck keeps trapezoidal integration at trtol
-1, and two changes go to the schedule instead: every deck off the loop bench's chain (its blocks, logic
-and settling run) runs five steps lower in priority, which changes no result, and the benches of one
-corner share one settling run of ring_ref from rest (next note).
+1, and two changes go to the schedule instead: the benches of one corner share one settling run of
+ring_ref from rest (next note), and decks run at two priorities, which changes no result. In the whole
+run of 25fd3ab through .ci/run on a clean clone (6,046 s, against 8,064 s for 5411237), only the loop
+bench's settling runs kept the normal priority, and every other deck ran five steps lower. The settling
+runs then took 90 to 99% of a core, but the loop bench's transistor runs, at the lower priority, ended up
+to 25 minutes after them, and the divider bench at ff, which starts 59 minutes in, ran its low run past
+its 30 minutes, went on in Gear and was stopped at its 45, so divider_count had no value at ff. Every deck
+of the loop and divider benches now keeps the normal priority, and the rest run five steps lower.
 
 **One settling run of ring_ref a corner.** Each bench took ring_ref's settled state from its own run from
 rest, about 50 s alone at tt, in each of the 30 to 40 runs of the whole sign-off. The state is now kept
