@@ -155,12 +155,16 @@ found what else made the CI of 3e7a8e6 slow.
 **Lock error at tt on ring_ref.** The loop bench at tt by hand on 1fc4917 met every loop row but
 lock_typical: the logic chose tap 9, 10.5 mV from the fitted lock voltage, the model held 10 ps from
 cycle 157, and the run of 177 cycles still read 13.06 ps over its last 20. In the whole run of 5411237
-the settling runs end on a static phase error of -7.82, -8.63 and -6.72 ps at tt, ss and ff, against
-1.27, 2.93 and -1.43 ps in the model, so most of the row's 10 ps goes to an offset that the model does
-not have, and the whole-transistor run started in lock reads only 1.2 to 2.8 ps. Run until the model
+the settling runs end with a mean error of -7.82, -8.63 and -6.72 ps over their last 20 cycles at tt, ss
+and ff, against a static phase error of 1.27, 2.93 and -1.43 ps in the model, and the whole-transistor
+run started in lock reads only 1.2 to 2.8 ps. Run until the model
 held 5 ps (205, 240 and 150 cycles) the row read 8.75, 9.49 and 7.29 ps, but that cost the whole run its
 place inside CI's 120 minutes (8,064 s by hand), so the run is back to 20 cycles past the model's
-settling time and both lock rows stay open. The offset's source is not found yet. One part of it is the
+settling time and both lock rows stay open. In the whole run of 25fd3ab, at that length, the mean over the
+last 20 cycles was -11.35 ps at tt (177 cycles) and -11.63 ps at ss (212), against -7.82 and -8.63 ps
+after 205 and 240 cycles, so most of it is a tail that is still decaying, slower in the transistor loop
+than in the model, and not a static offset. Why the tail is slower is not found yet. One part of the
+error is the
 settling run's own feedback edge: with the pfd, pump, amplifiers and bias at tt (code 13, vctrl held at
 0.370 V, ten cycles at zero offset, by hand), fb driven as the behavioural divider drives it (a tanh edge
 through 300 Ohm) gives no net charge with fb 2.56 ps ahead of ref at the pins, and fb through a kit
@@ -170,8 +174,10 @@ inverter as the pump bench drives it 0.57 ps ahead, so the behavioural edge alon
 57,600 CPU-s of 120 minutes on eight cores. The loop bench took 32,522 of them. Its six runs start
 behind the ring, pump and quad benches, which come first in the row order, and each ran 3,444 to
 6,578 s beside the others. The whole run now leaves out the loop bench with doubled wire loads (10,394
-CPU-s, one row) and keeps the shorter settling runs, about 12,400 CPU-s less in all. That form has not
-been run whole. The bench itself still has to be made cheaper.
+CPU-s, one row) and keeps the shorter settling runs, about 12,400 CPU-s less in all. With the two
+schedule changes of the next two notes, the whole run of 25fd3ab took 6,046 s through .ci/run on a clean
+clone, with the divider bench at ff stopped at its 45 minutes (below). The bench itself still has to be
+made cheaper.
 
 **The settling run's cost a cycle.** The settling deck at tt by hand (band 10, pump code 13, tap 9, on a
 machine otherwise idle, 37134d7's parent) takes about 10 s and 800 time steps for each reference cycle
