@@ -175,10 +175,11 @@ With doubled wire loads only the transistor run is made, and the whole run leave
 inside CI's time (`BOWRIQ_LOOP_WIRE2X=1` runs it by hand); its spur row stands in `signoff/pending`
 with the figures of the whole run of 5411237.
 
-The table is from the whole run of 5411237, where every loop row was met at every corner. In that run
-the settling run lasted until the model held 5 ps, half the row. That took the whole run past CI's
-120 minutes, so the bench is back to 20 cycles past the model's settling time, where the lock error
-read 13.06 ps at tt (1fc4917 by hand), and lock_typical and lock_every_corner stay open.
+The table's first three columns are from the whole run of 25fd3ab through `.ci/run` on a clean clone,
+where the settling runs lasted 177, 212 and 150 cycles; the wire2x columns and the figures in brackets
+are from the whole run of 5411237, where the settling run lasted until the model held 5 ps, half the
+row, and met it at every corner. That length took the whole run past CI's 120 minutes, so lock_typical
+and lock_every_corner stay open with the shorter runs.
 
 | Figure | tt | ss | ff | tt wire2x | ss wire2x | ff wire2x |
 |---|---|---|---|---|---|---|
@@ -187,9 +188,9 @@ read 13.06 ps at tt (1fc4917 by hand), and lock_typical and lock_every_corner st
 | Preset tap against the fit's lock voltage, mV | 10.54 | 11.45 | 5.16 | 3.73 | -0.40 | 1.03 |
 | Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1) | -0.093, -0.094, -0.094 | 0.721, 0.737, 0.737 | -0.004, -0.005, -0.004 | not run | not run | not run |
 | Pump reference shift through the preset, % (row: at most 0.5) | 0.009 | 0.008 | 0.010 | not run | not run | not run |
-| Settling: cycles for the model to hold 10 ps and 5 ps, cycles run | 157, 185, 205 | 192, 228, 240 | 97, 116, 150 | not run | not run | not run |
-| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | 8.753 | 9.494 | 7.289 | not run | not run | not run |
-| Static phase error over those cycles, ps | -7.824 | -8.629 | -6.720 | not run | not run | not run |
+| Settling: cycles for the model to hold 10 ps, cycles run (5 ps and its run length in 5411237) | 157, 177 (185, 205) | 192, 212 (228, 240) | 97, 150 (116, 150) | not run | not run | not run |
+| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | **13.06** (8.753) | **12.91** (9.494) | 7.289 (7.289) | not run | not run | not run |
+| Mean error over those cycles, ps | -11.35 (-7.824) | -11.63 (-8.629) | -6.720 (-6.720) | not run | not run | not run |
 | Model against the settling run, % (row: at most 20) | 13.60 | 16.03 | 14.09 | not run | not run | not run |
 | Bypass step at acquisition, % of the ring (rows: within 0.2) | -0.0124 | -0.0067 | -0.0434 | -0.0157 | -0.0066 | -0.0370 |
 | Transistor run: filter start shift from the first fb run, mV | -0.799 | -1.190 | -0.486 | -1.156 | -1.539 | -0.324 |
@@ -202,10 +203,11 @@ read 13.06 ps at tt (1fc4917 by hand), and lock_typical and lock_every_corner st
 | Reference spur, dBc (row: at most -35) | -83.15 | -80.13 | -81.48 | -81.41 | -74.10 | -80.79 |
 | Supply power over the same window, mW (row: at most 20, at tt) | 3.330 | 3.210 | 3.215 | 3.376 | 3.260 | 3.261 |
 | Cost of the whole transistor deck, ms a time step | 60.6 | 65.8 | 60.0 | 72.0 | 55.0 | 58.5 |
-| Run time, s (CPU s) | 6,578 (7,384) | 6,272 (6,506) | 6,570 (8,238) | 5,641 (4,155) | 3,444 (2,332) | 5,070 (3,907) |
+| Run time, s (CPU s) | 4,326 (6,215) | 3,635 (5,171) | 4,564 (7,382) | 5,641 (4,155) | 3,444 (2,332) | 5,070 (3,907) |
 
-The settling runs end on a static phase error of -6.7 to -8.6 ps, which the model does not have (1.3
-to 2.9 ps), so most of the lock error row goes to it (design notes, "Lock error at tt on ring_ref").
+The settling runs end with a mean error of -6.7 to -11.6 ps that is still shrinking, against a static
+phase error of 1.3 to 2.9 ps in the model: the transistor loop's tail is slower than the model's
+(design notes, "Lock error at tt on ring_ref").
 
 The preset tap is the one nearest where a quadratic through the logic's counts at taps 0, 7 and 15
 meets the target. At ss it chose tap 7, 11.5 mV from the fitted lock voltage, and the preset rows
