@@ -21,13 +21,16 @@ runs at f_ref times a ratio of capacitors of one kind over temperature, supply a
 
 ## Results
 
-The tables below come from the whole `signoff run signoff/bowriq.toml` of commit 5411237
-(2026-12-24), run through `.ci/run` on a clean clone on this machine's eight cores, by hand, the
-first whole run in which every bench ran to its end on ring_ref. It took 8,064 s, over CI's 120
+The bench times below come from the whole run of 78ff46a through `.ci/run` on a clean clone by hand
+(5,690 s, `SIGNOFF OPEN`, every miss on `signoff/pending`); the loop bench's settling figures from the
+whole run of 25fd3ab, which gave the same figures. The other tables come from the whole
+`signoff run signoff/bowriq.toml` of commit 5411237 (2026-12-24), run through `.ci/run` on a clean
+clone on this machine's eight cores, by hand, the first whole run in which every bench ran to its end
+on ring_ref. It took 8,064 s, over CI's 120
 minutes, and ended `SIGNOFF FAIL`: every row was met but the pump's mismatch at ss and the logic
 flow's rows, which are listed, and the rows that `signoff/pending` still listed from before, which
 that run met and which have since left it. Every row's figure at every place is in
-`doc/results.rst`, generated from that run by `make results`. Tables marked with an older run say
+`doc/results.rst`, generated from the whole run of 78ff46a by `make results`. Tables marked with an older run say
 so. "Schematic" means an ngspice simulation
 of the hand-written netlists (nothing analog is drawn on this kit); "model" means the edge-by-edge
 Python model fed by blocks measured on the schematic at that corner; "wire2x" means every wire load
@@ -410,33 +413,31 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 | quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty | 506 to 965 |
 | divider | The transistor ring with its loads as the pll places them, one run at band 15 and tap 15 and one at 4.8 GHz; in each, divn is held, set and released for P = 6 to 9 in turn, as the logic does on an NDIV write, and div2 and divn count over at least 8 fb periods a ratio | count errors | 1,384 to 1,928 |
 
-In the whole run of 5411237 (through `.ci/run` on a clean clone, by hand, with nothing else on the
-machine) the benches took, in CPU seconds of each bench and every process it waited for
-(doc/results.rst has every run):
+In the whole run of 78ff46a (through `.ci/run` on a clean clone, by hand, with nothing else on the machine) the
+benches took, in CPU seconds of each bench and every process it waited for (doc/results.rst has every
+run; the loop bench's three runs with doubled wire loads exit at once and print no times):
 
 | Bench | Runs with times | Wall time a run, s | CPU time, all runs, s |
 |---|---|---|---|
-| ring | 6 of 6 | 506 to 1,583 | 4,673 |
-| ring_reach | 6 of 6 | 298 to 431 | 1,985 |
-| pfd | 9 of 9 | 194 to 431 | 2,034 |
-| model | 3 of 3 | 1,445 to 1,657 | 5,707 |
-| loop | 6 of 6 | 3,444 to 6,578 | 32,522 |
-| logic | 1 of 1 | 51 | 35 |
-| pump | 6 of 6 | 448 to 520 | 3,939 |
-| quad | 6 of 6 | 506 to 965 | 4,050 |
-| divider | 3 of 3 | 1,384 to 1,928 | 5,142 |
-| all | 46 of 46 | | 60,086 |
+| ring | 6 of 6 | 439 to 1,694 | 4,462 |
+| ring_reach | 6 of 6 | 230 to 926 | 1,631 |
+| pfd | 9 of 9 | 173 to 797 | 1,720 |
+| model | 3 of 3 | 1,662 to 2,780 | 4,327 |
+| loop | 3 of 6 | 3,476 to 4,210 | 16,541 |
+| logic | 1 of 1 | 42 | 27 |
+| pump | 6 of 6 | 384 to 559 | 4,010 |
+| quad | 6 of 6 | 465 to 1,574 | 3,663 |
+| divider | 3 of 3 | 937 to 1,287 | 3,963 |
+| all | 43 of 46 | | 40,344 |
 
-That run took 8,064 s in all (the sign-off's spec check 8,032 s), over CI's 120 minutes. The 60,086
-CPU-s are 167% of the 36,000 CPU-s of 75 minutes on 8 cores, and more than the 57,600 of 120 minutes,
-so the run cannot fit CI's time as it stands. The loop bench takes 54% of it. Its six runs started 20
-to 33 minutes in, behind the ring, pump and quad benches, and each took 3,444 to 6,578 s, of which the
-settling runs (205, 240 and 150 cycles at tt, ss and ff, at 558 to 700 time steps a cycle) are the
-longest chains. The quad and divider decks now take ib_ref as an ideal source of the bias block's
-current, which took a third of their cost off (6,933 to 4,050 CPU-s for the quad bench). Cutting the
-loop bench is the first open item. Until then the whole run leaves out the loop bench with doubled
-wire loads (10,394 CPU-s there) and the settling runs are back to 20 cycles past the model's settling
-time, which together take about 12,400 CPU-s off; that form has not been run whole.
+That run took 5,690 s in all and ended `SIGNOFF OPEN`. The 40,344 CPU-s are 112% of the
+36,000 CPU-s of 75 minutes on 8 cores. The loop bench is the longest chain: its three runs start 23 to
+27 minutes in, behind the ring, pump and quad benches, which come first in the row order, and its
+settling runs (177, 212 and 150 cycles at tt, ss and ff) take most of each. Every deck of the loop and
+divider benches runs at the normal priority and every other deck five steps lower, and the benches of one
+corner share one settling run of ring_ref from rest (design notes, "The settling run's cost a cycle").
+The whole run leaves out the loop bench with doubled wire loads (10,394 CPU-s in the whole run of
+5411237, one row, which stands in `signoff/pending`).
 
 Mismatch is a random threshold shift (`delvtrand`) on every FinFET of the IP, with a sigma of 10 mV for a
 single fin and 10 mV over the square root of the fin count otherwise, drawn by ngspice from the bench's
