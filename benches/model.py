@@ -234,7 +234,7 @@ def transistor_deck(where, band, icp, tap, ref_edges, preset, hold_until, start,
     return text + KLU
 
 
-def run_klu(text, folder, name, minutes=30, nice=None):
+def run_klu(text, folder, name, minutes=30):
     """One deck with KLU, and where the KLU run fails in ngspice, again with the default sparse solver.
 
     Each solver has decks that only the other runs. At ff (-40 C) the default one found no operating
@@ -243,13 +243,13 @@ def run_klu(text, folder, name, minutes=30, nice=None):
     where the default solver had run it in every earlier full run. A run past its time is not repeated.
     The bench's output says when the second one ran."""
     try:
-        return ngspice.run(text, folder, name, minutes, nice)
+        return ngspice.run(text, folder, name, minutes)
     except ngspice.SimulationError as failure:
         log = Path(folder) / f"{name}.log"
         if "ran past" in str(failure) or not log.exists() or KLU not in text:
             raise
         print(f"{name}: {failure}; run again with the default solver")
-    return ngspice.run(text.replace(KLU, ""), folder, name, minutes, nice)
+    return ngspice.run(text.replace(KLU, ""), folder, name, minutes)
 
 
 def settling_top(held=(), stand_in=False):

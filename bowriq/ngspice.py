@@ -58,17 +58,16 @@ def lowered(steps):
     return lambda: os.nice(steps)
 
 
-def run(deck, folder, name, minutes=30, nice=None):
-    """Run one deck in batch mode. Returns the log. An error, an early stop or a time-out raises.
-
-    nice is the deck's priority below normal, NICE unless given."""
+def run(deck, folder, name, minutes=30):
+    """Run one deck in batch mode, NICE steps below the normal priority. Returns the log. An error, an early
+    stop or a time-out raises."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, preexec_fn=lowered(NICE if nice is None else nice))
+                              timeout=minutes * 60, preexec_fn=lowered(NICE))
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr

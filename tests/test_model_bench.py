@@ -16,7 +16,7 @@ def fake_runs(monkeypatch, tmp_path, logs):
     """ngspice.run stood in for by one log text a call; a log that says the operating point failed raises."""
     decks = []
 
-    def run(text, folder, name, minutes=30, nice=None):
+    def run(text, folder, name, minutes=30):
         decks.append(text)
         log = logs[len(decks) - 1]
         (Path(folder) / f"{name}.log").write_text(log)
@@ -52,7 +52,7 @@ def test_failed_klu_transient_runs_the_default_solver(monkeypatch, tmp_path):
 def test_time_out_is_not_rerun(monkeypatch, tmp_path):
     decks = []
 
-    def run(text, folder, name, minutes=30, nice=None):
+    def run(text, folder, name, minutes=30):
         decks.append(text)
         (Path(folder) / f"{name}.log").write_text("")
         raise ngspice.SimulationError(f"{name}: ngspice ran past {minutes} minutes")

@@ -431,8 +431,8 @@ run; the loop bench's three runs with doubled wire loads exit at once and print 
 | all | 43 of 46 | | 40,344 |
 
 That run took 5,690 s in all and ended `SIGNOFF OPEN`. The 40,344 CPU-s are 112% of the
-36,000 CPU-s of 75 minutes on 8 cores. The loop bench is the longest chain: its three runs start 23 to
-27 minutes in, behind the ring, pump and quad benches, which come first in the row order, and its
+36,000 CPU-s of 75 minutes on 8 cores. The loop bench is the longest chain: its three runs start 21 to
+25 minutes in, behind the ring, pump and quad benches, which come first in the row order, and its
 settling runs (177, 212 and 150 cycles at tt, ss and ff) take most of each. Every deck of the loop and
 divider benches runs at the normal priority and every other deck five steps lower, and the benches of one
 corner share one settling run of ring_ref from rest (design notes, "The settling run's cost a cycle").
