@@ -45,6 +45,11 @@ POINTS_A_CYCLE = 40
 # so cold corners start at 2 ps instead of failing and running again at half the step.
 COLD_STEP = 2e-12
 COLD_TEMP = 0
+# The low run at ff (-40 C, 2 ps, 69,362 time points) took 29 minutes of one core beside four other
+# ngspice runs (c6f7f0c's deck by hand), and ran past 30 minutes in the whole runs of 25fd3ab and
+# c6f7f0c, where eight benches share the cores. Gear at 3 ps stopped at 1.8 ns with "timestep too small"
+# on the ref driver (same deck), so the step stays and the run gets the time.
+COUNT_MINUTES = 70
 # windows are sized for a ring this much slower than its estimate
 SLOW = 0.95
 # the first fb edge comes 2P ring cycles after the first edge of I that follows the release, plus the
@@ -225,11 +230,14 @@ def analysis(step, stop, name, probes):
 
 def simulate(folder, deck, step, stop, name, probes):
     """Run deck(step), and again with gear integration if trap still stalls at a corner that the step
-    limits were not measured at."""
+    limits were not measured at. A run past its time is not repeated: its cause is the machine's speed,
+    and a second run would only repeat it."""
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        ngspice.run(deck(step), folder, name)
+        ngspice.run(deck(step), folder, name, COUNT_MINUTES)
     except SimulationError as failure:
+        if isinstance(failure, ngspice.TimedOut):
+            raise
         # At ff the low run stalled at 28 ns, where div_hold rises, at 2 ps and again at 1 ps after 30
         # minutes (whole run of 2b60831). Gear, with the static codes through 1 kOhm, got through at 2 ps
         # with the ring 0.03% slower and the same counts (development deck at ff), and wrote ten points
@@ -238,7 +246,7 @@ def simulate(folder, deck, step, stop, name, probes):
         text = deck(step)
         if "method=trap" not in text:
             raise
-        ngspice.run(text.replace("method=trap", "method=gear"), folder, name)
+        ngspice.run(text.replace("method=trap", "method=gear"), folder, name, COUNT_MINUTES)
     data = ngspice.read_table(folder / f"{name}.txt", len(probes))
     data = data[np.concatenate([[True], np.diff(data[:, 0]) > 0])]
     ngspice.check_end(data, stop, name)
@@ -305,6 +313,8 @@ def count_run(where, point, band, vtune, guess, ring_ref_state):
         return text + analysis(step, stop, point, probes)
 
     began = time.monotonic()
+    print(f"{point} run: starts, band {band} at {vtune:.4f} V, P = {', '.join(str(ratio) for ratio in RATIOS)} "
+          f"in {stop * 1e9:.0f} ns", flush=True)
     clock, (ck, fb, held) = simulate(where["folder"] / point, deck, time_step(guess, where["temp"]), stop, point,
                                       probes)
     seconds = time.monotonic() - began

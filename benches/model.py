@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bowriq import cosim, jitter, measure, model, ngspice, pump, ring, ring_ref  # noqa: E402
+from bowriq import bias, cosim, jitter, measure, model, ngspice, pump, ring, ring_ref  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 400e6
@@ -60,7 +60,11 @@ VTUNE_NUDGE = 1e-4
 # The one card that turns KLU on in a deck, and that run_klu takes out for the default solver.
 KLU = ".options klu\n"
 RELEASE = 1.5e-9
-RING_START = 10e-9
+# The transistor runs hold the divider this long from rest. On the whole pll at tt (band 10, code 13) the
+# ring's frequency over 2.5 to 5 ns was 6.40386 GHz and over the 16 cycles after release at 10 ns
+# 6.40377 GHz (loop bench of 22f1c4d at tt by hand), so 5 ns is enough; 10 ns cost the three runs of the
+# chain 15 ns of whole-pll time.
+RING_START = 5e-9
 OP_SETTLE = 20e-9
 # preset_en rises only after the time in which an operating point may have been taken from a transient
 # of the same deck: with the ladder on, the DC sweep of temperature stops short of -40 C at ff.
@@ -184,9 +188,13 @@ def pll_ports():
     return re.search(r"(?m)^\.subckt pll (.*)$", pll_source())[1].split()
 
 
-def ring_ref_held(where):
-    """.ic cards that hold ring_ref inside the pll at its settled state."""
-    return ring_ref.ic(ring_ref.settled(where), instance="xpll.xring_ref", nets={"vbn_ring": "xpll.vbn_ring"})
+def ring_ref_held(where, held_form=False):
+    """.ic cards that hold ring_ref inside the pll at its settled state; with held_form, those of the nodes
+    that ring_ref's held form keeps."""
+    nodes = ring_ref.settled(where)
+    if held_form:
+        nodes = ring_ref.held_nodes(nodes)
+    return ring_ref.ic(nodes, instance="xpll.xring_ref", nets={"vbn_ring": "xpll.vbn_ring"})
 
 
 def without_ring_ref(nodes):
@@ -246,17 +254,20 @@ def run_klu(text, folder, name, minutes=30):
         return ngspice.run(text, folder, name, minutes)
     except ngspice.SimulationError as failure:
         log = Path(folder) / f"{name}.log"
-        if "ran past" in str(failure) or not log.exists() or KLU not in text:
+        if isinstance(failure, ngspice.TimedOut) or not log.exists() or KLU not in text:
             raise
         print(f"{name}: {failure}; run again with the default solver")
     return ngspice.run(text.replace(KLU, ""), folder, name, minutes)
 
 
-def settling_top(held=(), stand_in=False):
+def settling_top(held=(), stand_in=False, settled=None, bias_nodes=None):
     """pll.sp with the ring, the dividers and the buffers taken out, for the behavioural model to stand in.
 
     Nodes named in held become ports, for a source to hold them. With stand_in, ring_ref is its DC stand-in,
-    for the operating point."""
+    for the operating point. Given ring_ref's settled state, ring_ref is its held form at that state: the
+    settling deck's ring is behavioural and reads only vtune, so ring_ref's part in it is ib_pfd alone,
+    which the held form gives from the same copy at the settled g. Given the bias block's node voltages,
+    the bias block is its held form at them (bowriq/bias.py)."""
     body = pll_source().split("\n")[1:-2]
     cards = [line.strip() for line in body if line.strip() and not line.startswith("*")]
     kept = [line for line in cards if not (line[0] in "xX" and line.split()[-1] in CLOCK_BLOCKS)]
@@ -269,6 +280,13 @@ def settling_top(held=(), stand_in=False):
         # The stand-in keeps the wire load of Cs's node, which then floats at DC, so it goes too.
         dc = re.sub(r"(?m)^Cwcs\s+cs\s.*\n", "", ring_ref.stand_in())
         text = re.sub(r"(?m)^(X\S+ .*) ring_ref$", rf"\1 {ring_ref.STAND_IN}", text) + dc
+    elif settled is not None:
+        text = re.sub(r"(?m)^(X\S+ .*) ring_ref$", rf"\1 {ring_ref.HELD}", text) + ring_ref.held_cell(settled)
+    if bias_nodes is not None:
+        text, placed = re.subn(r"(?m)^(X\S+ .*) bias$", rf"\1 {bias.HELD}", text)
+        if placed != 1:
+            raise ngspice.SimulationError(f"pll.sp places bias {placed} times, not once")
+        text += bias.held_cell(bias_nodes)
     return text
 
 
@@ -296,19 +314,31 @@ Rfb edge fb 300
 """
 
 
-def held_start(where, cal, volts, name, deck, tap=None):
+def bias_state(nodes):
+    """The bias block's own node voltages in an operating point of the pll."""
+    prefix = "xpll.xbias."
+    return {node[len(prefix):]: volts for node, volts in nodes.items() if node.startswith(prefix)}
+
+
+def held_start(where, cal, volts, name, deck, tap=None, nodes=None, held_bias=False):
     """.ic cards that hold the filter at volts and the slip at zero through the transient's own operating
     point, and .nodeset cards for every other node from the operating point with the filter held there,
     the given tap code (the calibrated tap unless named) and preset_en low. With the filter left floating,
     the DC sweep of temperature had no sound value for it, and at ff the transient's own Newton solve
     failed from the voltages it gave. The drivers and ties that the deck shares with the operating point
-    get .nodeset cards too (see outside_nodes). ring_ref is held at its settled state.
+    get .nodeset cards too (see outside_nodes). ring_ref is held at its settled state, and with held_bias
+    the bias block's nodes are those of its held form. nodes is that operating point where the caller
+    has taken it already.
     """
     text = ".ic v(xpll.xclock.slip)=0" + "".join(f" v(xpll.{node})={volts:.4f}" for node in ("vctrl", "vc1", "vtune"))
     tap = cal["tap"] if tap is None else tap
-    nodes = operating_point(where, cal, tap, False, volts, name)
+    if nodes is None:
+        nodes = operating_point(where, cal, tap, False, volts, name)
     inner = {node: level for node, level in without_ring_ref(nodes).items() if node.startswith("xpll.")}
-    return (text + "\n" + ring_ref_held(where) + ngspice.nodeset(inner)
+    if held_bias:
+        kept = {f"xpll.xbias.{node}" for node in bias.held_nodes(bias_state(nodes))}
+        inner = {node: level for node, level in inner.items() if not node.startswith("xpll.xbias.") or node in kept}
+    return (text + "\n" + ring_ref_held(where, held_form=True) + ngspice.nodeset(inner)
             + ngspice.nodeset(outside_nodes(deck, nodes)))
 
 
@@ -327,10 +357,16 @@ def outside_nodes(deck, nodes):
 
 
 def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, start, fast_until, stop):
+    """The settling run's deck. The bias block is its held form at the operating point's voltages: with the
+    whole block the first ten cycles after release at tt took 23% more time, and gave the same phase error
+    a cycle to 0.007 ps and filter voltages to 0.1 uV (design notes, "The bias block held in the settling
+    deck"). The preset run keeps the whole block, for preset_icp_ref_shift_pct."""
     vdd = where["vdd"]
-    text = head(where, "settling run") + settling_top()
+    nodes = operating_point(where, cal, cal["tap"], False, start, "settle_op")
+    text = head(where, "settling run") + settling_top(settled=ring_ref.settled(where), bias_nodes=bias_state(nodes))
     text += ring_divider_model(where, cal, first_edge, cal["bias_fast_step"]) + "\n"
-    text += reference(ref_edges, vdd) + ring_clock(ref_edges, stop, vdd) + "\n"
+    # ring_ref's held form has no switched capacitor, so ref_ring holds still
+    text += reference(ref_edges, vdd) + reference([], vdd, "ref_ring") + "\n"
     text += pulse("preset_en", PRESET_RISE, preset_until, vdd) + falling("div_hold", hold_until, vdd)
     text += falling("bias_fast", fast_until, vdd) + "\n"
     static = codes(cal["band"], cal["icp"], cal["tap"])
@@ -338,7 +374,7 @@ def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, s
     text += ties(static) + "\n"
     ports = [port for port in pll_ports() if not port.startswith("clk_")]
     text += "Xpll vdd 0 " + " ".join(ports[2:]) + " pll_settle\n"
-    text += held_start(where, cal, start, "settle_op", text)
+    text += held_start(where, cal, start, "settle_op", text, nodes=nodes, held_bias=True)
     # With the default truncation tolerance the step grows past a reference edge and Newton fails there.
     # KLU took 40 s against 134 s for the first 30 ns of the settling run at tt, on the same time points,
     # with vtune within 9 uV and vc1 within 27 uV of the default solver's (loop bench deck of 37a42bf).
@@ -436,7 +472,7 @@ def divider_latency(where, band, tap):
         # reference driver's inner node (make crossings on 70e3fda). Started with uic from the same cards
         # it ran, and gave 82 ps there. The nodes left at zero settle within the 2 ns before the release,
         # and only the dividers' edges are read.
-        if "ran past" in str(failure):
+        if isinstance(failure, ngspice.TimedOut):
             raise
         print(f"latency: {failure}; run again from the .ic cards with uic", flush=True)
         ngspice.run(text.replace(KLU, "") + f".tran 1p {stop:.6e} 0 2p uic\n" + control, where["folder"], "latency")
@@ -566,6 +602,11 @@ def logic_run(where, chosen, ratio, name):
     return found
 
 
+def stage(text):
+    """Says which stage of the bench starts, as it starts: the whole bench runs for an hour or more."""
+    print(f"stage: {text}", flush=True)
+
+
 def together(*calls):
     """Each (function, arguments...) on a thread of its own, so that their ngspice runs go side by side.
 
@@ -579,8 +620,10 @@ def together(*calls):
 def model_bench(where, loop):
     """Blocks, then the logic against the model at N = 12, 16 and 18, with the lock band's fit for the loop."""
     began = time.monotonic()
+    stage("the ring table and the divider's latency")
     if loop:
         (ring_model, estimate), latency = together((search_table, where), (divider_latency, where, BANDS // 2, 7))
+        stage("pll_ctrl's band search at N = 16, then the chosen band at taps 0 and 15")
         search = logic_run(where, parameters(where, ring_model, nominal_pump(where, 16), latency), RATIO,
                            "cosim_search")
         ring_model = gain_taps(where, ring_model, estimate, search["codes"]["band"])
@@ -590,6 +633,7 @@ def model_bench(where, loop):
 
     # The logic picks its codes from counts alone, so a first pass with the design's pump finds the code to
     # measure the pump at, and the band to fit for the loop.
+    stage("pll_ctrl's first pass at N = 16 with the design's pump")
     first = logic_run(where, parameters(where, ring_model, nominal_pump(where, 16), latency), RATIO, "cosim_first")
     picked = first["codes"]
     if loop and picked["band"] != search["codes"]["band"]:
@@ -600,6 +644,8 @@ def model_bench(where, loop):
              (bias_fast_step, where, picked["band"], picked["vtune"])]
     if loop:
         calls.append((ring_fit, where, ring_model, picked["band"], picked["vtune"]))
+    stage(f"the pump at code {picked['icp']}, its start from enable and the bypass step"
+          + (", and the ring fitted around the lock voltage" if loop else ""))
     (pump_model, pump_found), startup, step, *fit = together(*calls)
     pump_model = dataclasses.replace(pump_model, settle=startup["settle_s"])
     chosen = parameters(where, ring_model, pump_model, latency, step["step"])
@@ -607,6 +653,7 @@ def model_bench(where, loop):
 
     # The loop bench needs only N = 16, and the model bench prints the other ratios at the same corner.
     ratios = (RATIO,) if loop else RATIOS
+    stage(f"pll_ctrl against the model at N = {', '.join(str(ratio) for ratio in ratios)}")
     runs = {ratio: logic_run(where, chosen, ratio, f"cosim_n{ratio}") for ratio in ratios}
     loops = {}
     for ratio, found in runs.items():
@@ -621,6 +668,7 @@ def model_bench(where, loop):
     # above still stand.
     noise = noise_failure = None
     if not loop:
+        stage("the jitter estimate at N = 16")
         try:
             noise = jitter.estimate(where, chosen, runs[RATIO]["codes"], RATIO)
         except ngspice.SimulationError as failure:
@@ -746,8 +794,9 @@ def preset_run(where, cal):
     far = 0 if cal["tap"] > 7 else 15
     static = codes(cal["band"], cal["icp"], cal["tap"])
     changed = {f"tap{bit}": level for bit, level in enumerate(bits(cal["tap"], 4)) if level != bits(far, 4)[bit]}
-    text = head(where, "preset run") + settling_top() + ring_divider_model(where, cal, 1.0) + "\n"
-    text += reference([], vdd) + ring_clock([], stop, vdd) + "\n"
+    text = head(where, "preset run") + settling_top(settled=ring_ref.settled(where))
+    text += ring_divider_model(where, cal, 1.0) + "\n"
+    text += reference([], vdd) + reference([], vdd, "ref_ring") + "\n"
     text += rising("preset_en", rise, vdd) + falling("div_hold", 1.0, vdd) + "\n"
     text += "".join(rising(node, step, vdd) if level else falling(node, step, vdd) for node, level in changed.items())
     text += ties({node: level for node, level in static.items() if node not in changed}) + "\n"
@@ -818,7 +867,7 @@ def settling_run(where, cal, cycles):
             raise
         print(f"settling run: {failure}; run again with a 10 ps step limit")
         run_klu(text + f".tran 1p {stop:.6e} 0 10p\n" + control, where["folder"], "settle", minutes=110)
-    data = ngspice.read_table(where["folder"] / "settle.txt", 5)
+    data = ngspice.distinct(ngspice.read_table(where["folder"] / "settle.txt", 5))
     ngspice.check_end(data, stop, "settle")
 
     time_axis = data[:, 0]
@@ -859,17 +908,24 @@ def reference_delay(where):
     return crossed[0] - edge
 
 
+def unreferenced_run(where, cal, start, hold_fall, stop, name, vectors):
+    """The whole pll on transistors from rest to stop with no reference edges, the divider released at
+    hold_fall, and the given vectors as wrdata writes them."""
+    text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], [], False, hold_fall, start, stop)
+    text += f".tran 1p {stop:.6e} 0 2p\n"
+    text += f".control\nrun\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n"
+    run_klu(text, where["folder"], name)
+    data = ngspice.read_table(where["folder"] / f"{name}.txt", len(vectors))
+    ngspice.check_end(data, stop, name)
+    return data
+
+
 def first_feedback(where, cal, start, hold_fall, name):
     """The whole pll on transistors up to its first fb edge, with no reference edges yet. Returns that edge
     and the ring's frequency over the cycles before it."""
     vdd = where["vdd"]
     stop = hold_fall + T_REF + 0.5e-9
-    text = transistor_deck(where, cal["band"], cal["icp"], cal["tap"], [], False, hold_fall, start, stop)
-    text += f".tran 1p {stop:.6e} 0 2p\n"
-    text += f".control\nrun\nwrdata {name}.txt v(fb) v(xpll.ck)\n.endc\n.end\n"
-    run_klu(text, where["folder"], name)
-    data = ngspice.read_table(where["folder"] / f"{name}.txt", 2)
-    ngspice.check_end(data, stop, name)
+    data = unreferenced_run(where, cal, start, hold_fall, stop, name, ("v(fb)", "v(xpll.ck)"))
     edges = measure.edge_times(data[:, 0], data[:, 1], vdd / 2)
     edges = edges[edges > hold_fall]
     if not len(edges):
@@ -881,22 +937,40 @@ def first_feedback(where, cal, start, hold_fall, name):
     return edges[0], (len(ck) - 1) / (ck[-1] - ck[0])
 
 
+def free_ring(where, cal, start, name):
+    """The whole pll on transistors from rest to RING_START, the divider held throughout. Returns the ring's
+    frequency over the last reference cycle, and its change between that cycle's halves in percent."""
+    stop = RING_START
+    data = unreferenced_run(where, cal, start, stop + T_REF, stop, name, ("v(xpll.ck)",))
+    ck = measure.edge_times(data[:, 0], data[:, 1], where["vdd"] / 2)
+    _, frequency, ck = ring.rate(ck, stop - T_REF, stop)
+    if len(ck) < RATIO // 2:
+        raise ngspice.SimulationError(f"{name}: only {len(ck)} ring cycles in the last reference cycle")
+    middle = len(ck) // 2
+    _, early, _ = ring.rate(ck, ck[0], ck[middle])
+    _, late, _ = ring.rate(ck, ck[middle], ck[-1])
+    return frequency, 100 * (late / early - 1)
+
+
 def transistor_run(where, cal, settled, locked_phase):
     """The whole pll on transistors, started in lock: its filter at the model's locked voltages, and its
     reference edges placed on the fb edges it gives alone, less the model's static phase error."""
     vdd = where["vdd"]
     start = transistor_start(where, cal, settled, "locked_op")
     # The ring starts from rest: its tail bias and vtune are kicked and settle over a few ns before release.
+    # Its frequency is read before release, with the divider held, in a run that ends there.
     hold_fall = RING_START
-    first_edge, first_ring = first_feedback(where, cal, start, hold_fall, "first_fb")
+    stage("transistor chain: the whole pll from rest to release, for the ring's frequency")
+    first_ring, ring_drift = free_ring(where, cal, start, "first_ring")
 
     # The whole pll's ring runs up to a tenth of a percent off the fit of the ring alone, and the loop is
     # too slow to take that out within the run: at ff the phase error drifted 2 ps a cycle and no spur
     # window was found (full run of dca4a49). So the filter starts shifted by the frequency error over
-    # Kvco. The ring's phase at release moves with it by up to 10 ps, which can move the divider's first
+    # Kvco. The ring's phase at release moves with it by up to 5 ps, which can move the divider's first
     # counted edge, so the first fb edge is taken from a second run from the shifted start.
     shift = (RATIO * F_REF - first_ring) / cal["kvco"]
     start = start | {f"xpll.{node}": start[f"xpll.{node}"] + shift for node in ("vtune", "vctrl", "vc1")}
+    stage("transistor chain: the whole pll from the shifted start to its first fb edge")
     first_edge, shifted_ring = first_feedback(where, cal, start, hold_fall, "first_fb_shifted")
 
     # The source's edges lead the ref pin by the kit inverter's delay; without this the run at ss began
@@ -911,10 +985,11 @@ def transistor_run(where, cal, settled, locked_phase):
     text += ".control\nrun\nwrdata transistors.txt v(ref) v(fb) v(xpll.vtune) v(xpll.ck) i(vdd) v(xpll.vbn_ring)\n"
     text += "print length(time)\n.endc\n.end\n"
     began = time.monotonic()
+    stage(f"transistor chain: the whole pll in lock, {count} reference cycles")
     # 40 minutes at ff beside three other benches (loop bench of 92fd797 at ff by hand)
     log = run_klu(text, where["folder"], "transistors", minutes=70)
     seconds = time.monotonic() - began
-    data = ngspice.read_table(where["folder"] / "transistors.txt", 6)
+    data = ngspice.distinct(ngspice.read_table(where["folder"] / "transistors.txt", 6))
     ngspice.check_end(data, stop, "transistors")
     steps = float(re.search(r"length\(time\)\s*=\s*(\S+)", log)[1])
 
@@ -963,7 +1038,8 @@ def transistor_run(where, cal, settled, locked_phase):
     before = (time_axis >= ref[0]) & (time_axis <= ref[LOCKED_CYCLES - 1])
     after = time_axis >= ref[-3]
     return {"error": error, "counts": counts, "spur": spur, "power": power, "window": window, "stepped": stepped,
-            "driver": driver, "first_ring": first_ring, "shift": shift, "shifted_ring": shifted_ring,
+            "driver": driver, "first_ring": first_ring, "ring_drift": ring_drift, "shift": shift,
+            "shifted_ring": shifted_ring,
             "locked_phase": locked_phase, "vbn_drift": vbn_drift,
             "fit_error": fit_error, "ring_frequency": ring_frequency,
             "vtune_change": np.mean(data[after, 5]) - np.mean(data[before, 5]), "seconds": seconds, "steps": steps}
@@ -996,6 +1072,7 @@ def loop_bench(where, result):
     if where["wire_scale"] == 1:
         # The run's length follows the model's prediction, up to a count that keeps CI inside its time.
         run_length = min(max(cycles + LAST_CYCLES, SETTLE_LEAST), SETTLE_LIMIT)
+        stage("the preset run, the settling run and the transistor chain, side by side")
         preset, settled, locked = together((preset_run, where, cal), (settling_run, where, cal, run_length),
                                            (transistor_run, where, cal, start, locked_phase))
         out.update(preset)
@@ -1006,6 +1083,7 @@ def loop_bench(where, result):
         out["static_phase_error_ps"] = np.mean(last) * 1e12
         out["agreement_pct"] = agreement(settled, predicted)
     else:
+        stage("the transistor chain")
         locked = transistor_run(where, cal, start, locked_phase)
     return {"cal": cal, "out": out, "settled": settled, "locked": locked, "start": start,
             "seconds": {"loop_runs": time.monotonic() - began, "transistors": locked["seconds"]}}
@@ -1041,7 +1119,8 @@ def print_loop(where, result):
         print(f"agreement_pct = {out['agreement_pct']:.2f}")
     print("transistor run (whole loop on transistors, started in lock):")
     print(f"reference_driver_ps = {locked['driver'] * 1e12:.2f}")
-    print(f"first_fb_ring_ghz = {locked['first_ring'] / 1e9:.5f}")
+    print(f"first_ring_ghz = {locked['first_ring'] / 1e9:.5f}")
+    print(f"first_ring_drift_pct = {locked['ring_drift']:.4f}")
     print(f"start_shift_mv = {locked['shift'] * 1e3:.3f}")
     print(f"first_fb_shifted_ring_ghz = {locked['shifted_ring'] / 1e9:.5f}")
     print(f"model_static_phase_error_ps = {locked['locked_phase'] * 1e12:.3f}")

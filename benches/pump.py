@@ -366,13 +366,6 @@ def sense_resistance(text, code, res_scale):
 
 # Runs
 
-def distinct(data):
-    """The rows of a wrdata table less all but the last of any run of equal times, which ngspice writes
-    now and then after a rejected step (seed 27 at tt). Times that go back are left for the check."""
-    keep = np.concatenate([data[1:, 0] != data[:-1, 0], [True]])
-    return data[keep]
-
-
 def simulate(where, plan, netlist_path, seed, start, folder):
     """One run: the amplifiers' readings and the currents at every point of the plan."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -389,7 +382,7 @@ def simulate(where, plan, netlist_path, seed, start, folder):
         retried = True
     data = ngspice.read_table(folder / "pump.txt", len(PROBES))
     ngspice.check_end(data, plan[-1]["end"], f"{folder.name}/pump")
-    data = distinct(data)
+    data = ngspice.distinct(data)
     record_time = data[:, 0]
     record = {probe: data[:, 2 * index + 1] for index, probe in enumerate(PROBES)}
     pump.check_record(record_time, record["i(vvctrl)"])

@@ -107,7 +107,7 @@ def run(where, folder, body, probes, seeds, cells, keep=None, name="montecarlo",
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60, preexec_fn=ngspice.lowered(ngspice.NICE))
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+        raise ngspice.TimedOut(f"{name}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
     if done.returncode != 0:

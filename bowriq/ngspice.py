@@ -1,7 +1,10 @@
 """Running ngspice decks for the command benches."""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,6 +13,10 @@ import numpy as np
 
 class SimulationError(RuntimeError):
     pass
+
+
+class TimedOut(SimulationError):
+    """A run stopped at its time-out, which a second run would only repeat."""
 
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -58,24 +65,97 @@ def lowered(steps):
     return lambda: os.nice(steps)
 
 
+# The benches of one corner run some decks that are the same to the byte: the loop and model benches both
+# take the rough ring run, the table at tap 7, the divider's latency and the pump's start, for example.
+# Every deck runs once a build, in a folder of its own here; the first bench to get there runs it, the
+# others wait on its lock, and each gets a copy of what it wrote. The key is the deck's text with every
+# included file's text in place of its path, so the corner's header, its cells and the project's
+# netlists are in it. ngspice runs a deck the same way each time (one thread, fixed seeds), so a copy is
+# what a run of its own would give. A run that fails is not kept, and the next bench runs it again. A
+# clean clone has no such folder.
+RUNS = Path(__file__).resolve().parent.parent / "build" / "decks"
+
+
+def deck_key(deck, folder):
+    """A digest of the deck's text less its comment lines, with each .include line's file read in its place,
+    nested ones too."""
+    digest = hashlib.sha256()
+
+    def add(text, base):
+        for line in text.splitlines():
+            if line.startswith("*"):
+                continue  # a comment, or a deck's title: signoff names the bench in its cells' first line
+            found = re.match(r"(?i)^\s*\.include\s+\"?([^\"\s]+)\"?", line)
+            if not found:
+                digest.update(line.encode() + b"\n")
+                continue
+            path = Path(found[1]) if Path(found[1]).is_absolute() else base / found[1]
+            if not path.exists():
+                raise SimulationError(f"the deck includes {path}, which does not exist")
+            if path.suffix in (".pm", ".lib", ".mod"):
+                # the kit's model files: the path names the corner, and nothing here changes them
+                digest.update(str(path).encode() + b"\n")
+            else:
+                add(path.read_text(), path.parent)
+
+    add(deck, Path(folder))
+    return digest.hexdigest()[:24]
+
+
 def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode, NICE steps below the normal priority. Returns the log. An error, an early
-    stop or a time-out raises."""
+    """Run one deck in batch mode, NICE steps below the normal priority, or take the files of the same deck's
+    run in this build. Returns the log. An error, an early stop or a time-out raises."""
     folder = Path(folder)
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
+    key = deck_key(deck, folder)
+    RUNS.mkdir(parents=True, exist_ok=True)
+    shared = RUNS / key
+    with open(RUNS / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (shared / "done").exists():
+            print(f"{name}: the same deck ran in {(shared / 'done').read_text().strip()}; its files are taken",
+                  flush=True)
+            text = (shared / "ngspice.log").read_text()
+            take(shared, folder, name)
+            return text
+        if shared.exists():
+            shutil.rmtree(shared)
+        shared.mkdir()
+        try:
+            text = run_in(deck, shared, name, minutes, folder / f"{name}.log")
+        except SimulationError:
+            take(shared, folder, name)
+            shutil.rmtree(shared)
+            raise
+        (shared / "done").write_text(f"{folder / name}.sp\n")
+        take(shared, folder, name)
+        return text
+
+
+def take(shared, folder, name):
+    """Every file of a shared run into the bench's folder, its deck and log under the bench's name."""
+    for path in shared.iterdir():
+        if path.name == "done" or not path.is_file():
+            continue
+        target = {"ngspice.sp": f"{name}.sp", "ngspice.log": f"{name}.log"}.get(path.name, path.name)
+        shutil.copyfile(path, folder / target)
+
+
+def run_in(deck, folder, name, minutes, shown):
+    """The run itself, in folder; shown is where the bench will find its log."""
+    path = folder / "ngspice.sp"
+    log = folder / "ngspice.log"
     path.write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60, preexec_fn=lowered(NICE))
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+        raise TimedOut(f"{name}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {shown}")
     if found := ERROR.search(text):
-        raise SimulationError(f"{name}: ngspice reported '{found[0].strip()}'; see {log}")
+        raise SimulationError(f"{name}: ngspice reported '{found[0].strip()}'; see {shown}")
     return text
 
 
@@ -92,6 +172,14 @@ def read_table(path, columns):
         raise SimulationError(f"{path.name} has {data.shape[1]} columns and {len(data)} rows, "
                               f"not {2 * columns} columns")
     return data
+
+
+def distinct(data):
+    """The rows of a wrdata table less all but the last of any run of equal times, which ngspice writes
+    now and then after a rejected step (the pump bench's seed 27 at tt; the settling run at ss of
+    c6f7f0c's whole run, three rows at 433.445 ns). Times that go back are left for the check."""
+    keep = np.concatenate([data[1:, 0] != data[:-1, 0], [True]])
+    return data[keep]
 
 
 def check_end(data, stop_time, name):

@@ -12,6 +12,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from bowriq import held as held_form
 from bowriq import ngspice
 from bowriq.ngspice import SimulationError
 
@@ -73,11 +74,7 @@ def clock(node="ref", delay=REF_DELAY):
 
 
 def subckt_ports(name, path):
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    found = re.search(rf"(?mi)^\.subckt\s+{name}\s+(.*)$", text)
-    if not found:
-        raise SimulationError(f"no .subckt {name} line in {path}")
-    return found[1].split()
+    return held_form.ports(name, path)
 
 
 def bias_instance():
@@ -279,6 +276,35 @@ def ic(nodes, instance="xring_ref", nets=None):
         else:
             cards.append(f"v({instance}.{node})={volts:.6g}")
     return "".join(f".ic {card}\n" for card in cards)
+
+
+# ring_ref with g held, for the loop's settling and preset decks: the copies that carry its outputs, their
+# low-pass and bypass, and the enable and off-state devices on those nets. The switched capacitor, its
+# phases, the amplifier and the kick go, and a source holds g at its settled voltage.
+HELD = "ring_ref_held"
+HELD_DEVICES = ("Nen_n", "Nen_p", "Ncopy_a", "Ncopy_b", "Rcopy", "Ndio_a", "Ndio_b", "Npfd_a", "Npfd_b", "Rpfd",
+                "Rlp", "Clp", "Nfb_n", "Nfb_p", "Nbyp_n", "Nbyp_p", "Npd_dio", "Npd_vbn", "Ntie_copym", "Ntie_pfdm",
+                "Ntie_diom")
+
+
+HELD_KEEP = "|".join(HELD_DEVICES)
+
+
+def held_cell(nodes, path=None):
+    """ring_ref.sp as HELD: its output copies with g held at nodes["g"], the settled state's voltage.
+
+    Cc holds g within its ripple from one reference cycle to the next, so the copies give the settled
+    block's currents without its switched capacitor, whose edges cost the settling deck a third of its
+    time steps (design notes, "The settling run's cost a cycle")."""
+    if "g" not in nodes:
+        raise SimulationError("ring_ref's settled state has no voltage for g")
+    return held_form.cell(path or SPICE / "ring_ref.sp", "ring_ref", HELD, HELD_KEEP, {"g": nodes["g"]},
+                          len(HELD_DEVICES))
+
+
+def held_nodes(nodes, path=None):
+    """Those of ring_ref's settled node voltages that the held form has, less g, which its source sets."""
+    return held_form.nodes(path or SPICE / "ring_ref.sp", HELD_KEEP, nodes, ("g",), len(HELD_DEVICES))
 
 
 def stand_in(path=None):

@@ -184,7 +184,7 @@ machine otherwise idle, 37134d7's parent) takes about 10 s and 800 time steps fo
 after release, against 17 to 25 CPU-s a cycle in the whole run of 5411237, where eight benches and their
 decks shared the cores. About 370 of the steps fall within 200 ps of the rising edges and 315 around the
 falling ones, and with ring_ref's clock held still the deck took a third fewer steps, so ring_ref's
-switched capacitor sets a third of the cost; it stays, since it feeds the pfd's ib_pfd. A looser
+switched capacitor sets a third of the cost. A looser
 truncation tolerance would take fewer steps, but with trtol at 2, 3 or 7, in trapezoidal or second-order
 Gear, and with cshunt 1e-17 or rshunt 1e9 beside trtol 7, every run stopped with "timestep too small" on
 the reference driver's inner node at the first falling edge of ref after release, with KLU and with the
@@ -197,6 +197,74 @@ runs then took 90 to 99% of a core, but the loop bench's transistor runs, at the
 to 25 minutes after them, and the divider bench at ff, which starts 59 minutes in, ran its low run past
 its 30 minutes, went on in Gear and was stopped at its 45, so divider_count had no value at ff. Every deck
 of the loop and divider benches now keeps the normal priority, and the rest run five steps lower.
+
+**ring_ref held in the settling and preset decks.** In those two decks the ring is behavioural and reads
+vtune alone, so ring_ref's only part in them is the pfd's ib_pfd. They now place ring_ref's held form
+(``ring_ref.held_cell``): its output copies, low-pass, bypass and enable devices, with g held by a source
+at its settled voltage, and ref_ring still. The loop bench at tt by hand on this change (band 10, code 13,
+tap 9, 177 cycles, beside the model bench) gave each cycle's phase error within 0.02 ps of the same bench
+on 22f1c4d with the switched block, and the same lock error (13.063 against 13.06 ps), static error,
+agreement and preset errors. The settling run took 122,222 time points against 148,100, 51.8 minutes
+against about 68, and the preset run 1.7 minutes against 6.1. The transistor run keeps the whole block.
+
+In the whole run of c6f7f0c the settling run at ss wrote three rows at 433.445 ns, the same time to the
+ten digits that ngspice prints, after a rejected step, and the loop bench stopped on "time is not
+strictly increasing". The loop bench now drops all but the last row of such a run of equal times in the
+settling and transistor records, as the pump bench did already (``ngspice.distinct``). Read so, that
+run's record gives 12.900 ps over its last 20 cycles (mean -11.621 ps), against 12.91 and -11.63 ps with
+the switched block in the whole run of 25fd3ab.
+
+**The bias block held in the settling deck.** The settling deck's subject is the loop, and the bias block
+only sets the pump's reference and the two amplifiers' tails, each through a stack of output devices from
+vbp or vbpr. The deck now places the block's held form (``bowriq/bias.py``): those stacks, the ties on
+their nets and their wire loads, with vbp, vbpr and enb held by sources at the voltages of the deck's own
+operating point; 133 of the block's 209 devices go. On c6f7f0c's settling deck at tt cut 10 cycles after
+release, by hand, the held form took 214 s against 279 s for the whole block, and gave every cycle's
+phase error within 0.007 ps and the filter's end voltages within 0.1 uV. The preset run keeps the whole
+block, since its preset_icp_ref row reads the block's output through the preset.
+The loop bench at tt by hand on e53325b (band 10, code 13, tap 9, 177 cycles) gave every cycle's phase
+error within 0.01 ps of the whole run of c6f7f0c at tt, with the whole block: lock error 13.068 against
+13.063 ps, mean -11.350 against -11.348 ps, and the filter's end voltages within 0.07 uV, in 122,166 time
+points against 122,222.
+In the whole run of b825d7e at ss (212 cycles) every cycle was within 0.023 ps of c6f7f0c's run at ss,
+read with ``ngspice.distinct``: lock error 12.911 against 12.900 ps, the filter within 0.16 uV.
+At ff (150 cycles, default solver) every cycle was within 0.017 ps: lock error 7.298 against 7.300 ps.
+The loop bench there took 5,679, 5,278 and 6,176 s at tt, ss and ff, on a day slower than c6f7f0c's.
+
+**Time-outs on a slow day.** The whole run of b825d7e through .ci/run on a clean clone by hand ran on a
+day when the pump bench took 1.0 to 1.4 times its time in the whole run of c6f7f0c. Three benches were
+stopped at their time-outs, so their rows had no value there: the ring bench at ff at 60 minutes, in its
+3 sigma runs after 32 minutes of its main ring deck; the quad bench at ff with doubled wire loads at 40;
+and the model bench at tt at 60, in its jitter estimate. The divider bench at ff started 108 minutes in,
+behind the loop and model benches, which held every slot. A time-out is a failure and never a pass; the
+model and ring benches now get 90 minutes, quad 60, and pfd, pump and ring_reach 45. That cannot bring
+the whole run inside CI's 120 minutes on such a day: only less work can.
+
+**KLU at ff in the settling and preset decks.** At ff (-40 C) KLU finds no operating point for either deck,
+and both run on the default solver, which found it by dynamic gmin stepping (whole run of c6f7f0c). On
+c6f7f0c's settling deck at ff cut to 2 ns, by hand, KLU alone gave NaN in its first iteration, and with
+noopiter, gminsteps=20, rshunt at 1e9 or 1e12 Ohm, gmin=1e-15, pivrel at 0.1 or 0.5 or pivtol=1e-20 it
+went through gmin and source stepping and stopped in the transient operating point with "timestep too
+small". The held bias block did not change that. Not found yet; the decks keep the fallback.
+
+**The first run of the transistor chain.** The transistor run waits on two runs of the whole pll from
+rest: one that reads the ring's frequency and one from the filter shifted by that frequency's error,
+which gives the first fb edge. The first read the ring between release and its first fb edge, 13 ns of
+whole-pll time, though only the frequency was used. It now ends at the release with the divider held and
+reads the last reference cycle before it (``first_ring_ghz``), and the ring runs 5 ns before release, not
+10 ns. On 22f1c4d at tt the ring read 6.40386 GHz over 2.5 to 5 ns and 6.40377 GHz over the cycles after
+release at 10 ns, and the change between the window's halves is printed (``first_ring_drift_pct``,
+0.0026% at tt). The loop bench at tt by hand then gave the same transistor-run figures to within 0.31 dB
+of spur, 0.003 ps of locked error and 0.0012% of fit error, and its chain of three runs took 29 minutes
+against 37.
+
+**Shared runs of one deck.** The loop and model benches of a corner each ran the rough ring run, the
+table at tap 7, the divider's latency and its operating point, the pump's start and the bypass step,
+the same decks to the byte. Each deck now runs once a build: ``ngspice.run`` keys it by its text less
+comment lines, with every included file read in place (the corner's header, the bench's cells and the
+project's netlists), runs it under build/decks with a lock, and gives each bench that asks a copy of what
+it wrote. A run that fails is not kept. The loop and model benches at tt by hand, started together, took
+seven decks from each other's runs; the model bench took 961 s and 1,705 CPU-s.
 
 **One settling run of ring_ref a corner.** Each bench took ring_ref's settled state from its own run from
 rest, about 50 s alone at tt, in each of the 30 to 40 runs of the whole sign-off. The state is now kept
@@ -355,6 +423,14 @@ error (divider bench at ff by hand on bf43cf6, 1,157 s). A count run that still 
 gear instead of at half the step, and the bench drops the repeated points that gear writes where it
 steps back.
 
+In the whole runs of 25fd3ab and c6f7f0c the low run at ff went past its 30 minutes under trap, ran
+again in gear and the bench stopped at its 45. c6f7f0c's low deck at ff ran through under trap by hand
+(69,362 time points) in 29 minutes of one core beside four other runs, with no count error at P = 6
+to 9 and the ring at 4.7988 GHz, so it was slow, not stalled. A
+count run past its time now fails without a second run, the count runs get 70 minutes and the bench 90.
+Gear at a 3 ps step on the same deck stopped at 1.8 ns with "timestep too small" on the ref driver, so
+the 2 ps step stays.
+
 **Release spread.** The first fb edge comes P input cycles after the first input edge of either sense
 that follows the release, plus 43 to 46 ps at tt. Counting from the rising edge only would spread the
 first edge over a whole input cycle, so the release is also sampled on the falling edge.
@@ -404,7 +480,7 @@ overlap capacitance into vbn_ring, whose 20 uA diode and 1 pF relaxed it with a 
 4 ns at tt (design review FL-1). The diode now runs at 100 uA with 2 pF, which cuts the time constant
 to about a nanosecond for 80 uA more. vtune's 5 mV sag at start is not mended in the circuit: it comes
 from the same start of the ring, which the IP goes through once, and relaxes through R3 C3 (1.5 ns at
-tt) long before calibration counts. The loop bench's transistor run lets the ring run 10 ns before the
+tt) long before calibration counts. The loop bench's transistor run lets the ring run 5 ns before the
 divider is released, so that both have settled when the first reference edge comes.
 
 **Stacks floating when disabled.** With ``en`` low, the stacked PMOS sources' middle nodes sat between
@@ -455,8 +531,9 @@ Ring reference
 ring_ref sets the ring's tail current from the reference clock. A capacitor Cs of 156 fF is switched
 at f_ref by two non-overlapping phases of ref, and an amplifier holds the node it is emptied from at
 4/7 of vdd, so the source carries vdd C f_ref (25 uA at tt). Copies of the source give the ring's tail
-diode 400 uA and the pfd 10 uA. The ring then runs at f_ref times a ratio of capacitors of one kind,
-which the corners and their crossings move together. These notes come from development decks of the
+diode 400 uA and the pfd 10 uA. The tail current then follows f_ref, vdd and a capacitor of the ring's
+own kind, which the corners and their crossings move together. The ring's frequency at fixed codes
+still moves with temperature and supply. These notes come from development decks of the
 block alone, with three ring tail stacks and a pfd diode as loads, and from the ring and pfd benches at
 tt by hand, as each says.
 

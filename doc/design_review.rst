@@ -137,7 +137,7 @@ the prefix FL.
      - serious
      - The ring's tail diode in the bias runs at 100 uA with 2 pF, a time constant of about 1 ns. The
        behavioural ring is fitted to the settled ring (a 20 ns first segment, checked to 0.1%), the
-       fit's settled tail nodes start the transistor run, and that run lets the ring run 10 ns before
+       fit's settled tail nodes start the transistor run, and that run lets the ring run 5 ns before
        the divider is released. The transistor run starts from ``.ic`` cards without ``uic`` (with
        ``uic`` the vc1 switch's internal nodes took about 60 fC from C1), and its reference edges lead
        the first run's fb edges by the kit driver's measured delay.
@@ -526,8 +526,8 @@ figures of the last column are in the README, each with the run that made it.
        168 uA (125 C, passives 0.8) at the crossings, so that no band reached 6.4 GHz at three of them.
      - serious
      - ring_ref forces 4/7 of vdd across a capacitor switched at f_ref, so the tail current goes as
-       vdd C f_ref and the ring as f_ref times a ratio of capacitors. The bank grew by 1.2 and the
-       stage loads fell from 60 to 50 fF to centre both ends on it.
+       vdd C f_ref, with C of the ring's own kind. The bank grew by 1.2 and the stage loads fell
+       from 60 to 50 fF to centre both ends on that current.
      - ``ring_reach`` bench (``benches/ring.py --reach``), rows ``ring_low_end_*`` and
        ``ring_high_end_*`` at the six crossings, each held to its one corner.
    * - DR-18
@@ -583,6 +583,12 @@ figures of the last column are in the README, each with the run that made it.
      - One settling run a corner and starting phase, shared by every deck of every bench that starts
        at that phase (the pfd's cases share one; the others share theirs through
        build/ring_ref_states, keyed by the deck, the corner's header and the cells' netlists), and
-       each crossing row held to its one corner.
-     - ``tests/test_ring_ref.py`` (the key), and the README's bench-time table, with a CPU column
+       each crossing row held to its one corner. Any other deck that two benches of a corner run alike
+       runs once under build/decks.
+     - ``tests/test_ring_ref.py`` (the key), ``tests/test_ngspice.py`` (the shared runs), and the README's bench-time table, with a CPU column
        summed against 36,000 CPU-s.
+   * - DR-24
+     - Codes calibrated at tt and 25 C put 6.4 GHz below the held band at 125 C.
+     - moderate
+     - README states the drift, the relock on lost lock, and recal.
+     - Logic bench case ``lock_loss_recalibrates``.

@@ -266,3 +266,29 @@ def test_ref_starts_low_with_its_first_edge_after_the_start():
 def test_tap_volts():
     assert divider.model.tap_volts(0, 0.7) == pytest.approx(0.2)
     assert divider.model.tap_volts(15, 0.7) == pytest.approx(0.5)
+
+
+def stalled_runs(monkeypatch, failure, kind=divider.SimulationError):
+    """ngspice.run stood in for: every run fails with the given message; returns the decks it was given."""
+    decks = []
+
+    def run(text, folder, name, minutes=30):
+        decks.append((text, minutes))
+        raise kind(f"{name}: {failure}")
+
+    monkeypatch.setattr(divider.ngspice, "run", run)
+    return decks
+
+
+def test_a_run_past_its_time_is_not_repeated(monkeypatch, tmp_path):
+    decks = stalled_runs(monkeypatch, f"ngspice ran past {divider.COUNT_MINUTES} minutes", divider.ngspice.TimedOut)
+    with pytest.raises(divider.SimulationError, match="ran past"):
+        divider.simulate(tmp_path, lambda step: ".options method=trap\n", 2e-12, 1e-9, "low", ("v(ck)",))
+    assert decks == [(".options method=trap\n", divider.COUNT_MINUTES)]
+
+
+def test_a_stalled_trap_run_runs_again_in_gear(monkeypatch, tmp_path):
+    decks = stalled_runs(monkeypatch, "ngspice exited with 1")
+    with pytest.raises(divider.SimulationError):
+        divider.simulate(tmp_path, lambda step: ".options method=trap\n", 2e-12, 1e-9, "low", ("v(ck)",))
+    assert [text for text, _ in decks] == [".options method=trap\n", ".options method=gear\n"]

@@ -55,7 +55,7 @@ def test_time_out_is_not_rerun(monkeypatch, tmp_path):
     def run(text, folder, name, minutes=30):
         decks.append(text)
         (Path(folder) / f"{name}.log").write_text("")
-        raise ngspice.SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+        raise ngspice.TimedOut(f"{name}: ngspice ran past {minutes} minutes")
 
     monkeypatch.setattr(ngspice, "run", run)
     with pytest.raises(ngspice.SimulationError):
@@ -109,3 +109,23 @@ def test_ring_clock_follows_edges_on_its_grid():
     off_grid = rising(model.ring_clock(grid + 0.3e-9, 20e-9, 0.7))
     np.testing.assert_allclose(np.diff(off_grid), model.T_REF, rtol=1e-9)
     assert off_grid[0] == pytest.approx(model.CLOCK_FIRST, abs=1e-15)
+
+
+def test_settling_top_places_the_held_bias_block():
+    nodes = {"vbp": 0.39, "vbpr": 0.38, "enb": 0.0}
+    text = model.settling_top(bias_nodes=nodes)
+    placed = [line for line in text.splitlines() if line.startswith("Xbias ")]
+    assert len(placed) == 1 and placed[0].endswith(f" {model.bias.HELD}")
+    assert f".subckt {model.bias.HELD} " in text
+    assert model.bias.HELD not in model.settling_top()
+
+
+def test_held_start_keeps_only_the_held_bias_nodes(monkeypatch):
+    monkeypatch.setattr(model, "ring_ref_held", lambda where, held_form=False: "")
+    nodes = {"xpll.xbias.vbp": 0.39, "xpll.xbias.ia1_3": 0.5, "xpll.xbias.mp1_1": 0.2, "xpll.xcp.x": 0.1}
+    cal = {"tap": 7}
+    text = model.held_start({}, cal, 0.35, "op", "", nodes=nodes, held_bias=True)
+    assert "xpll.xbias.ia1_3" in text and "xpll.xcp.x" in text
+    assert "xpll.xbias.mp1_1" not in text and "xpll.xbias.vbp" not in text
+    whole = model.held_start({}, cal, 0.35, "op", "", nodes=nodes)
+    assert "xpll.xbias.mp1_1" in whole

@@ -345,10 +345,3 @@ def test_ea1_copy_keeps_its_parameters():
         "Xea1 vdd vss vctrl dump ea1_out ib_amp1 cp_amp_ea1 cc=3p")
     kept, _ = bench.placement()
     assert any(line.split()[0] == "Xea1" and bench.pump.cell(line) == bench.EA1_CELL for line in kept)
-
-
-def test_repeated_times_keep_their_last_row():
-    data = np.array([[0.0, 1.0], [1.0, 2.0], [1.0, 3.0], [2.0, 4.0]])
-    assert bench.distinct(data).tolist() == [[0.0, 1.0], [1.0, 3.0], [2.0, 4.0]]
-    backwards = np.array([[0.0, 1.0], [2.0, 2.0], [1.0, 3.0]])
-    assert len(bench.distinct(backwards)) == 3

@@ -1,6 +1,9 @@
-"""The key under which the benches of one corner share ring_ref's settled state."""
+"""The key under which the benches of one corner share ring_ref's settled state, and its held form."""
+
+import pytest
 
 from bowriq import ring_ref
+from bowriq.ngspice import SimulationError
 
 NETLIST = """* cells
 .subckt ring_ref vdd vss en ref bias_fast ib_ref vbn_ring ib_pfd
@@ -49,3 +52,19 @@ def test_a_netlist_without_the_cell_cannot_give_a_key(tmp_path):
 
     with pytest.raises(ring_ref.SimulationError):
         ring_ref.state_key(corner(tmp_path, netlist=NETLIST.replace("subckt bias", "subckt biasx")), DECK)
+
+
+def test_held_form_keeps_the_copies_and_holds_g():
+    nodes = {"g": 0.31, "vdio": 0.3, "x": 0.4, "cs": 0.2, "vbn_ring": 0.33}
+    text = ring_ref.held_cell(nodes)
+    cards = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert text.startswith(f".subckt {ring_ref.HELD} ")
+    assert set(ring_ref.HELD_DEVICES) <= set(cards)
+    assert "Vhold_g" in cards and "Cs" not in cards and "Nsrc_a" not in cards
+    assert "Vhold_g g vss 0.31" in text
+    assert ring_ref.held_nodes(nodes) == {"vdio": 0.3, "vbn_ring": 0.33}
+
+
+def test_held_form_needs_a_settled_g():
+    with pytest.raises(SimulationError):
+        ring_ref.held_cell({"vdio": 0.3})

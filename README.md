@@ -8,8 +8,11 @@ SystemVerilog. A 400 MHz reference is multiplied by N = 12 to 18 in a three-stag
 glitch-suppressed kind: each source is split in two halves joined by a resistor, dummy switches cancel
 the gate-drain charge, one amplifier holds the dump node at the control voltage, and a second one nulls
 the UP-DN difference that the first supplies between pulses. The ring's tail current comes from
-ring_ref, which forces 4/7 of vdd across a capacitor switched at the reference frequency, so the ring
-runs at f_ref times a ratio of capacitors of one kind over temperature, supply and passive spread.
+ring_ref, which forces 4/7 of vdd across a capacitor switched at the reference frequency, so the ring's
+tail current follows f_ref, vdd and a capacitor of the ring's own kind. The ring's frequency at fixed
+codes still moves with temperature and supply: band 0 at 0.2 V runs about 17% slower at ss and -40 C
+than at ss and 125 C (2.809 against 3.366 GHz on the schematic, from `make crossings` and the whole
+run of 5411237, ring tables below).
 
 ```
  ref 400M -> pfd -UP/DN-> cp -> lf --vtune--> ring (3 stages, 16 bands) -ck/ckb-> div2 -I,Q,IB,QB-> 4 x clkbuf -> ADC (20 fF each)
@@ -165,15 +168,19 @@ The loop bench measures the blocks and runs the logic at N = 16 as the model ben
 the ring only where the logic counts: every band at tap 7, then the chosen band at taps 0 and 15. Then
 three runs go side by side. The preset run and the settling run keep everything but the ring and
 dividers on transistors (schematic), with those two replaced by a behavioural model fitted to the
-settled ring at that corner. The preset run starts at the lock tap with the ladder off, presets to the
+settled ring at that corner, and ring_ref in its held form, its output copies at their settled gate
+voltage, which feeds the pfd's ib_pfd as the whole block does. In the settling run the bias block is
+its held form too, its output stacks at the operating point's gate voltages; the preset run keeps the
+whole block, whose pump reference it reads. The preset run starts at the lock tap with the ladder off, presets to the
 far end of the ladder for 16 cycles and steps the code back to the lock tap under preset_en; the errors
 are read 16 cycles after that step. The settling run lasts 20 cycles past the model's settling time,
 with at least 150 and at most 240 cycles. The transistor run puts the whole pll on transistors (schematic) for six locked
 cycles and four after a 25 ps reference step, started from the model's locked state: the node voltages
 go in as `.ic` cards without `uic`, so ngspice solves the dividers and the devices' internal nodes. A
-first run of the whole pll up to its first fb edge measures its own ring, the filter's start is shifted
-by that ring's frequency error over Kvco, and a second such run from the shifted start gives the fb edge
-on which the reference edges are placed, less the model's static phase error and the kit driver's delay.
+first run of the whole pll with the divider held measures its own ring over the last reference cycle
+of the 5 ns before release, the filter's start is shifted
+by that ring's frequency error over Kvco, and a second run from the shifted start, with the divider
+released at 5 ns, gives the first fb edge, on which the reference edges are placed, less the model's static phase error and the kit driver's delay.
 With doubled wire loads only the transistor run is made, and the whole run leaves that form out to stay
 inside CI's time (`BOWRIQ_LOOP_WIRE2X=1` runs it by hand); its spur row stands in `signoff/pending`
 with the figures of the whole run of 5411237.
@@ -436,7 +443,23 @@ That run took 5,690 s in all and ended `SIGNOFF OPEN`. The 40,344 CPU-s are 112%
 settling runs (177, 212 and 150 cycles at tt, ss and ff) take most of each. Every deck of the loop and
 divider benches runs at the normal priority and every other deck five steps lower, and the benches of one
 corner share one settling run of ring_ref from rest (design notes, "The settling run's cost a cycle").
-The whole run leaves out the loop bench with doubled wire loads (10,394 CPU-s in the whole run of
+Since that run, any deck that two benches of a corner run alike runs once a build (the loop and model
+benches share seven at tt), the settling and preset decks hold ring_ref at its settled g, and the
+transistor chain's first run ends at the release; by hand at tt the loop bench took 3,999 s and 6,061
+CPU-s against 5,066 s and 8,198 CPU-s for the same bench on 22f1c4d the same day, with the same figures
+(design notes, "ring_ref held in the settling and preset decks", "The first run of the transistor chain"
+and "Shared runs of one deck"). The whole run of c6f7f0c through `.ci/run` on a clean clone by hand took
+8,412 s, past CI's 120 minutes, on a day when the pump and divider benches took 1.6 to 1.9 times the
+CPU-s of 78ff46a for the same decks. It ended `SIGNOFF FAIL`: the loop bench at ss stopped on repeated
+time rows, which fb41071 drops, and the divider bench at ff was stopped at its 45 minutes. The loop bench
+took 5,200 s at tt and 5,974 s at ff there; the tables here are still those of the runs they name. The
+whole run of b825d7e, with the bias block in its held form in the settling deck (design notes, "The bias
+block held in the settling deck"), took 9,003 s through `.ci/run` on a clean clone by hand on a day
+slower still, and ended `SIGNOFF FAIL` with every failure a time-out: the ring bench at ff at 60 minutes,
+the quad bench at ff with doubled wire loads at 40 and the model bench at tt and ff at 60 (design notes,
+"Time-outs on a slow day"). Its runs with times used 60,823 CPU-s; the loop bench took 5,679, 5,278 and
+6,176 s at tt, ss and ff, with lock errors of 13.068, 12.911 and 7.298 ps, and the divider bench at ff
+2,059 s with no count error. The whole run leaves out the loop bench with doubled wire loads (10,394 CPU-s in the whole run of
 5411237, one row, which stands in `signoff/pending`).
 
 Mismatch is a random threshold shift (`delvtrand`) on every FinFET of the IP, with a sigma of 10 mV for a
@@ -482,6 +505,10 @@ sequencer steps, as STATUS reads them:
 | 11 | FAIL | cal_fail and irq | |
 
 Writing NDIV or setting recal starts the sequence again from its first cycle, whatever step it is in.
+The codes of one calibration do not hold lock over the whole range of temperature and supply. After a
+large change of either, the lock voltage can leave 0.2 to 0.5 V and the loop can lose lock. IRQ_STATUS
+bit 0 is then set and the sequence runs again from START, and the clock is not locked until it reaches
+TRACK. Software that must choose that moment writes recal after a change of temperature or supply.
 With the band override set, START goes straight to GAIN_MID, and the bracket test still applies. Every count's snapshot sees the fb
 edges from 12 reference cycles after the band or tap output changes, since the outputs are registered
 and the fb count crosses three flops into the refclk domain; the window itself is 128 cycles long.
