@@ -413,27 +413,13 @@ def operating_point(where, cal, tap, preset, filter_volts, name):
 
 # Blocks at this corner
 
-def ring_table(where):
-    """Every band at the taps that the logic counts at and between them, on the settled ring.
-
-    Each tap is a sweep of its own through the bands, the three side by side. In one sweep the ring waited
-    out a 0.15 V vtune step twice in every band, and the table took 168 ns of ring time at tt (full run of
-    e1bf026); three sweeps of the bands alone take 146 ns in all and 50 ns each."""
-    volts = [round(model.tap_volts(tap, where["vdd"]), 5) for tap in TABLE_TAPS]
-    estimate = ring.estimator(where, volts[0], volts[-1])
-    found = together(*((ring.sweep, where, ring.gray_order({band: [level] for band in range(BANDS)}), (), estimate,
-                        f"table_tap{tap}") for tap, level in zip(TABLE_TAPS, volts)))
-    return model.Ring({band: (volts, [sweep.frequency(band, level) for sweep, level in zip(found, volts)])
-                       for band in range(BANDS)})
-
-
 def search_table(where):
-    """The loop bench's table before the logic has chosen a band: every band at tap 7, where the band search
-    counts, on the settled ring. The logic counts at taps 0 and 15 in its chosen band alone, which gain_taps
-    then measures; until then each band's tap 0 and tap 15 take its tap 7 frequency scaled by the rough
-    run's ratio between the taps. The loop bench runs the logic at N = 16 only, so the whole table that the
-    model bench needs for N = 12 to 18 is not simulated here: one sweep of 16 points and one of 2 against
-    three of 16."""
+    """The table before the logic has chosen a band: every band at tap 7, where the band search counts, on
+    the settled ring. The logic counts at taps 0 and 15 in its chosen band alone, which gain_taps then
+    measures; until then each band's tap 0 and tap 15 take its tap 7 frequency scaled by the rough run's
+    ratio between the taps. So the table is one sweep of 16 points and one of 2 for each chosen band,
+    against three sweeps of 16 for every band at every tap: in the whole run of c6f7f0c the model bench's
+    three sweeps took 10,578 s of ngspice time over the three corners."""
     volts = [round(model.tap_volts(tap, where["vdd"]), 5) for tap in TABLE_TAPS]
     estimate = ring.estimator(where, volts[0], volts[-1])
     mid = volts[1]
@@ -446,12 +432,38 @@ def search_table(where):
     return model.Ring(bands), estimate
 
 
-def gain_taps(where, table, estimate, band):
-    """The table with the chosen band measured at taps 0 and 15 as well, where the logic's gain step counts."""
-    volts, frequencies = table.bands[band]
-    found = ring.sweep(where, [(band, volts[0]), (band, volts[-1])], estimate=estimate, name="table_gain")
-    measured = (volts, [found.frequency(band, volts[0]), frequencies[1], found.frequency(band, volts[-1])])
-    return model.Ring(dict(table.bands) | {band: measured})
+def gain_taps(where, table, estimate, bands):
+    """The table with the chosen bands measured at taps 0 and 15 as well, where the logic's gain step counts,
+    in one sweep. For one band the sweep is that band at tap 0 and then tap 15, as the loop bench has run it."""
+    bands = sorted(set(bands))
+    ends = {band: (table.bands[band][0][0], table.bands[band][0][-1]) for band in bands}
+    found = ring.sweep(where, ring.gray_order({band: list(levels) for band, levels in ends.items()}),
+                       estimate=estimate, name="table_gain")
+    measured = {}
+    for band in bands:
+        volts, frequencies = table.bands[band]
+        measured[band] = (volts, [found.frequency(band, volts[0]), frequencies[1], found.frequency(band, volts[-1])])
+    return model.Ring(dict(table.bands) | measured)
+
+
+def logic_on_measured(where, table, estimate, measured, make, ratios, name):
+    """pll_ctrl at each ratio against the model made from the table; where it ends in a band not yet measured
+    at taps 0 and 15, that band is measured and the ratios run again on the new table, once. Returns the
+    runs, the table and the set of measured bands."""
+    runs = {ratio: logic_run(where, make(table), ratio, name.format(ratio=ratio)) for ratio in ratios}
+    missing = {found["codes"]["band"] for found in runs.values()} - measured
+    if not missing:
+        return runs, table, measured
+    print(f"{name.format(ratio='')}: the logic chose band {', '.join(str(band) for band in sorted(missing))}, "
+          "not measured at taps 0 and 15; measured now, and the logic runs again", flush=True)
+    table = gain_taps(where, table, estimate, missing)
+    measured = measured | missing
+    runs = {ratio: logic_run(where, make(table), ratio, name.format(ratio=ratio) + "_again") for ratio in ratios}
+    missing = {found["codes"]["band"] for found in runs.values()} - measured
+    if missing:
+        raise ngspice.SimulationError(f"the logic chose band {sorted(missing)} once the bands it chose before "
+                                      "were measured at taps 0 and 15")
+    return runs, table, measured
 
 
 def divider_latency(where, band, tap):
@@ -620,25 +632,35 @@ def together(*calls):
 def model_bench(where, loop):
     """Blocks, then the logic against the model at N = 12, 16 and 18, with the lock band's fit for the loop."""
     began = time.monotonic()
-    stage("the ring table and the divider's latency")
-    if loop:
-        (ring_model, estimate), latency = together((search_table, where), (divider_latency, where, BANDS // 2, 7))
-        stage("pll_ctrl's band search at N = 16, then the chosen band at taps 0 and 15")
-        search = logic_run(where, parameters(where, ring_model, nominal_pump(where, 16), latency), RATIO,
-                           "cosim_search")
-        ring_model = gain_taps(where, ring_model, estimate, search["codes"]["band"])
-    else:
-        ring_model, latency = together((ring_table, where), (divider_latency, where, BANDS // 2, 7))
+    stage("the ring table at tap 7 and the divider's latency")
+    (ring_model, estimate), latency = together((search_table, where), (divider_latency, where, BANDS // 2, 7))
+    # The loop bench needs only N = 16, and the model bench prints the other ratios at the same corner.
+    ratios = (RATIO,) if loop else RATIOS
+    stage(f"pll_ctrl's band search at N = {', '.join(str(ratio) for ratio in ratios)}, then the chosen "
+          "bands at taps 0 and 15")
+
+    def nominal(table):
+        return parameters(where, table, nominal_pump(where, 16), latency)
+
+    search = {ratio: logic_run(where, nominal(ring_model), ratio, "cosim_search" if loop else f"cosim_search_n{ratio}")
+              for ratio in ratios}
+    measured_bands = {found["codes"]["band"] for found in search.values()}
+    ring_model = gain_taps(where, ring_model, estimate, measured_bands)
     measured = time.monotonic()
 
     # The logic picks its codes from counts alone, so a first pass with the design's pump finds the code to
     # measure the pump at, and the band to fit for the loop.
     stage("pll_ctrl's first pass at N = 16 with the design's pump")
-    first = logic_run(where, parameters(where, ring_model, nominal_pump(where, 16), latency), RATIO, "cosim_first")
+    if loop:
+        first = logic_run(where, nominal(ring_model), RATIO, "cosim_first")
+        if first["codes"]["band"] not in measured_bands:
+            raise ngspice.SimulationError(f"the logic chose band {first['codes']['band']} once band "
+                                          f"{search[RATIO]['codes']['band']} was measured at taps 0 and 15")
+    else:
+        found, ring_model, measured_bands = logic_on_measured(where, ring_model, estimate, measured_bands, nominal,
+                                                              (RATIO,), "cosim_first")
+        first = found[RATIO]
     picked = first["codes"]
-    if loop and picked["band"] != search["codes"]["band"]:
-        raise ngspice.SimulationError(f"the logic chose band {picked['band']} once band {search['codes']['band']} "
-                                      "was measured at taps 0 and 15")
     # The first pass runs without the bias_fast step, which the step deck then measures in the chosen band.
     calls = [(measured_pump, where, picked["icp"], picked["vtune"]), (pump.startup, where, where["folder"] / "startup"),
              (bias_fast_step, where, picked["band"], picked["vtune"])]
@@ -651,10 +673,16 @@ def model_bench(where, loop):
     chosen = parameters(where, ring_model, pump_model, latency, step["step"])
     blocks_done = time.monotonic()
 
-    # The loop bench needs only N = 16, and the model bench prints the other ratios at the same corner.
-    ratios = (RATIO,) if loop else RATIOS
     stage(f"pll_ctrl against the model at N = {', '.join(str(ratio) for ratio in ratios)}")
-    runs = {ratio: logic_run(where, chosen, ratio, f"cosim_n{ratio}") for ratio in ratios}
+    if loop:
+        runs = {ratio: logic_run(where, chosen, ratio, f"cosim_n{ratio}") for ratio in ratios}
+    else:
+        def measured_model(table):
+            return parameters(where, table, pump_model, latency, step["step"])
+
+        runs, ring_model, measured_bands = logic_on_measured(where, ring_model, estimate, measured_bands,
+                                                             measured_model, ratios, "cosim_n{ratio}")
+        chosen = measured_model(ring_model)
     loops = {}
     for ratio, found in runs.items():
         codes_found = found["codes"]
@@ -683,9 +711,8 @@ def model_bench(where, loop):
 def print_model(result, loop=False):
     print("form: model; blocks measured at this corner (schematic), then pll_ctrl on Icarus against the "
           "edge-by-edge model")
-    if loop:
-        print("ring table: every band at tap 7 and the chosen band at taps 0 and 15; the other bands' taps 0 "
-              "and 15, which the logic does not count at, are their tap 7 frequency scaled by the rough run")
+    print("ring table: every band at tap 7 and each chosen band at taps 0 and 15; the other bands' taps 0 "
+          "and 15, which the logic does not count at, are their tap 7 frequency scaled by the rough run")
     pump_model = result["pump"]
     print(f"pump_code_measured = {pump_model.code}")
     print(f"pump_up_ua = {pump_model.up * 1e6:.4f}")

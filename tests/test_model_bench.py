@@ -129,3 +129,78 @@ def test_held_start_keeps_only_the_held_bias_nodes(monkeypatch):
     assert "xpll.xbias.mp1_1" not in text and "xpll.xbias.vbp" not in text
     whole = model.held_start({}, cal, 0.35, "op", "", nodes=nodes)
     assert "xpll.xbias.mp1_1" in whole
+
+
+def ring_table(bands):
+    volts = [0.2, 0.35, 0.5]
+    return model.model.Ring({band: (volts, [1e9 * (band + 3), 1e9 * (band + 4), 1e9 * (band + 5)]) for band in bands})
+
+
+class FakeSweep:
+    def __init__(self, points):
+        self.points = points
+
+    def frequency(self, band, level):
+        return 1e9 * (band + 3 + (level - 0.2) * 20 / 3) + 1.0
+
+
+def test_gain_taps_for_one_band_is_the_loop_benchs_sweep(monkeypatch):
+    swept = []
+    monkeypatch.setattr(model.ring, "sweep", lambda where, points, estimate, name: swept.append((points, name))
+                        or FakeSweep(points))
+    table = model.gain_taps({}, ring_table(range(16)), None, {5})
+    assert swept == [([(5, 0.2), (5, 0.5)], "table_gain")]
+    assert list(table.bands[5][1]) == [8e9 + 1, 9e9, 10e9 + 1]
+    assert table.bands[6] == ring_table(range(16)).bands[6]
+
+
+def test_gain_taps_measures_every_chosen_band_in_one_sweep(monkeypatch):
+    swept = []
+    monkeypatch.setattr(model.ring, "sweep", lambda where, points, estimate, name: swept.append(points)
+                        or FakeSweep(points))
+    table = model.gain_taps({}, ring_table(range(16)), None, [9, 3, 12])
+    assert len(swept) == 1 and sorted(swept[0]) == [(3, 0.2), (3, 0.5), (9, 0.2), (9, 0.5), (12, 0.2), (12, 0.5)]
+    assert all(table.bands[band][1][0] == 1e9 * (band + 3) + 1 for band in (3, 9, 12))
+
+
+def fake_logic(monkeypatch, bands):
+    """logic_run stood in for: each call ends in the next band of the list."""
+    names = []
+
+    def logic_run(where, chosen, ratio, name):
+        names.append(name)
+        return {"codes": {"band": bands[len(names) - 1]}}
+
+    monkeypatch.setattr(model, "logic_run", logic_run)
+    return names
+
+
+def test_logic_on_measured_bands_runs_once(monkeypatch):
+    names = fake_logic(monkeypatch, [4, 7, 9])
+    monkeypatch.setattr(model, "gain_taps", lambda *arguments: pytest.fail("no band to measure"))
+    runs, _, measured = model.logic_on_measured({}, None, None, {4, 7, 9}, lambda table: None, (12, 16, 18),
+                                                "cosim_n{ratio}")
+    assert names == ["cosim_n12", "cosim_n16", "cosim_n18"]
+    assert {ratio: found["codes"]["band"] for ratio, found in runs.items()} == {12: 4, 16: 7, 18: 9}
+    assert measured == {4, 7, 9}
+
+
+def test_logic_on_a_band_not_measured_measures_it_and_runs_again(monkeypatch):
+    names = fake_logic(monkeypatch, [4, 8, 9, 4, 8, 9])
+    gained = []
+    monkeypatch.setattr(model, "gain_taps", lambda where, table, estimate, bands: gained.append(set(bands)) or table)
+    runs, _, measured = model.logic_on_measured({}, None, None, {4, 7, 9}, lambda table: None, (12, 16, 18),
+                                                "cosim_n{ratio}")
+    assert gained == [{8}]
+    assert names[3:] == ["cosim_n12_again", "cosim_n16_again", "cosim_n18_again"]
+    assert runs[16]["codes"]["band"] == 8 and measured == {4, 7, 8, 9}
+
+
+def test_logic_on_measured_runs_again_once(monkeypatch):
+    names = fake_logic(monkeypatch, [4, 8, 9, 4, 8, 10])
+    gained = []
+    monkeypatch.setattr(model, "gain_taps", lambda where, table, estimate, bands: gained.append(set(bands)) or table)
+    with pytest.raises(ngspice.SimulationError, match="10"):
+        model.logic_on_measured({}, None, None, {4, 7, 9}, lambda table: None, (12, 16, 18), "cosim_n{ratio}")
+    assert gained == [{8}]
+    assert names == ["cosim_n12", "cosim_n16", "cosim_n18", "cosim_n12_again", "cosim_n16_again", "cosim_n18_again"]
