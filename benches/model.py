@@ -56,6 +56,14 @@ SETTLE_LIMIT = 240
 # cycles at its 10 ps step, about 4 minutes alone.
 SETTLE_LEAST = 150
 LOCK_ERROR = 10e-12
+# The settling deck's charge tolerance. At the header's 1e-17 every fF node of the kit drivers and the
+# pfd sets the step around each reference edge, rising and falling, about 600 of the 700 time points a
+# cycle at tt. At 1e-16 the first 40 cycles after release took 36% fewer points and 43% less time, with
+# the phase error within 0.047 ps of 1e-17's every cycle and the filter within 1.1 uV at the end; at
+# 1e-15 the run stopped at the first reference edge, "timestep too small" on the driver's inner node
+# (settling deck of the loop bench at tt on 85afe45, by hand). Where it stops, the run goes again at
+# the header's tolerance.
+SETTLE_CHGTOL = 1e-16
 VTUNE_NUDGE = 1e-4
 # The one card that turns KLU on in a deck, and that run_klu takes out for the default solver.
 KLU = ".options klu\n"
@@ -378,7 +386,7 @@ def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, s
     # With the default truncation tolerance the step grows past a reference edge and Newton fails there.
     # KLU took 40 s against 134 s for the first 30 ns of the settling run at tt, on the same time points,
     # with vtune within 9 uV and vc1 within 27 uV of the default solver's (loop bench deck of 37a42bf).
-    return text + "\n.options trtol=1\n" + KLU
+    return text + f"\n.options trtol=1 chgtol={SETTLE_CHGTOL:g}\n" + KLU
 
 
 def operating_point(where, cal, tap, preset, filter_volts, name):
@@ -881,19 +889,25 @@ def settling_run(where, cal, cycles):
     # (full runs of ce1803b and 9ddd496, and the loop benches at ff by hand), which cost the failed run's
     # time on the longest bench of the sign-off; there the run starts at 10 ps.
     limit = "10p" if where["temp"] < 0 else "20p"
-    try:
-        # 62 minutes at ff and 10 ps beside two other benches (loop bench of ae517f3 by hand)
-        run_klu(text + f".tran 1p {stop:.6e} 0 {limit}\n" + control, where["folder"], "settle", minutes=110)
-    except ngspice.SimulationError as failure:
-        # At ff (-40 C) the run stopped 9 ns after release with "timestep too small" at a 20 ps limit,
-        # after singular-matrix warnings on internal nodes of the devices whose drain and source are
-        # one node (development run of the deck); with a 10 ps limit the same deck ran past that point
-        # to the end of the development run, 80 ns. Elsewhere the 20 ps limit holds and costs less.
-        log = where["folder"] / "settle.log"
-        if limit == "10p" or not log.exists() or "timestep too small" not in log.read_text().lower():
-            raise
-        print(f"settling run: {failure}; run again with a 10 ps step limit")
-        run_klu(text + f".tran 1p {stop:.6e} 0 10p\n" + control, where["folder"], "settle", minutes=110)
+    # A run that stops with "timestep too small" goes again at the header's charge tolerance, and then
+    # from 20 ps at 10 ps: at ff a 20 ps run stopped 9 ns after release, after singular-matrix warnings on
+    # internal nodes of the devices whose drain and source are one node, and a 10 ps run of the same deck
+    # went on past that point (development run of the deck).
+    tries = [(limit, True), (limit, False)] + ([("10p", False)] if limit == "20p" else [])
+    relaxed = f" chgtol={SETTLE_CHGTOL:g}"
+    for count, (step, loose) in enumerate(tries, 1):
+        deck = text if loose else text.replace(relaxed, "")
+        try:
+            # 62 minutes at ff and 10 ps beside two other benches (loop bench of ae517f3 by hand)
+            run_klu(deck + f".tran 1p {stop:.6e} 0 {step}\n" + control, where["folder"], "settle", minutes=110)
+            break
+        except ngspice.SimulationError as failure:
+            log = where["folder"] / "settle.log"
+            if count == len(tries) or not log.exists() or "timestep too small" not in log.read_text().lower():
+                raise
+            again = tries[count]
+            print(f"settling run: {failure}; run again with a {again[0]}s step limit and chgtol "
+                  f"{SETTLE_CHGTOL if again[1] else 'of the header'}", flush=True)
     data = ngspice.distinct(ngspice.read_table(where["folder"] / "settle.txt", 5))
     ngspice.check_end(data, stop, "settle")
 

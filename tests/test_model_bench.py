@@ -204,3 +204,51 @@ def test_logic_on_measured_runs_again_once(monkeypatch):
         model.logic_on_measured({}, None, None, {4, 7, 9}, lambda table: None, (12, 16, 18), "cosim_n{ratio}")
     assert gained == [{8}]
     assert names == ["cosim_n12", "cosim_n16", "cosim_n18", "cosim_n12_again", "cosim_n16_again", "cosim_n18_again"]
+
+
+class Stop(Exception):
+    pass
+
+
+def test_settling_run_goes_again_at_the_header_tolerance_then_at_10_ps(monkeypatch, tmp_path):
+    where = {"vdd": 0.7, "temp": 25.0, "folder": tmp_path}
+    cal = {"bypass_cycles": 4, "tap": 7}
+    monkeypatch.setattr(model, "settling_deck", lambda *arguments: "* deck\n"
+                        f".options trtol=1 chgtol={model.SETTLE_CHGTOL:g}\n" + model.KLU)
+    decks = []
+
+    def run_klu(text, folder, name, minutes=30):
+        decks.append(text)
+        if len(decks) < 3:
+            (tmp_path / "settle.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.3e-07")
+            raise ngspice.SimulationError("settle: ngspice reported 'timestep too small'")
+        return ""
+
+    def read_table(*arguments):
+        raise Stop
+
+    monkeypatch.setattr(model, "run_klu", run_klu)
+    monkeypatch.setattr(model.ngspice, "read_table", read_table)
+    with pytest.raises(Stop):
+        model.settling_run(where, cal, 150)
+    assert "chgtol=1e-16" in decks[0] and " 0 20p\n" in decks[0]
+    assert "chgtol" not in decks[1] and " 0 20p\n" in decks[1]
+    assert "chgtol" not in decks[2] and " 0 10p\n" in decks[2]
+
+
+def test_settling_run_at_ff_starts_at_10_ps_and_fails_after_its_two_tries(monkeypatch, tmp_path):
+    where = {"vdd": 0.7, "temp": -40.0, "folder": tmp_path}
+    monkeypatch.setattr(model, "settling_deck", lambda *arguments: "* deck\n"
+                        f".options trtol=1 chgtol={model.SETTLE_CHGTOL:g}\n" + model.KLU)
+    decks = []
+
+    def run_klu(text, folder, name, minutes=30):
+        decks.append(text)
+        (tmp_path / "settle.log").write_text("Timestep too small")
+        raise ngspice.SimulationError("settle: ngspice reported 'timestep too small'")
+
+    monkeypatch.setattr(model, "run_klu", run_klu)
+    with pytest.raises(ngspice.SimulationError):
+        model.settling_run(where, {"bypass_cycles": 4, "tap": 7}, 150)
+    assert len(decks) == 2 and all(" 0 10p\n" in deck for deck in decks)
+    assert "chgtol=1e-16" in decks[0] and "chgtol" not in decks[1]
