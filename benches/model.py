@@ -442,11 +442,13 @@ def search_table(where):
 
 def gain_taps(where, table, estimate, bands):
     """The table with the chosen bands measured at taps 0 and 15 as well, where the logic's gain step counts,
-    in one sweep. For one band the sweep is that band at tap 0 and then tap 15, as the loop bench has run it."""
+    in one sweep: every band at tap 0 in Gray order, then at tap 15 on the way back, so that the sweep takes
+    one vtune step of 0.3 V however many bands it holds. For one band the sweep is that band at tap 0 and
+    then tap 15, as the loop bench has run it."""
     bands = sorted(set(bands))
-    ends = {band: (table.bands[band][0][0], table.bands[band][0][-1]) for band in bands}
-    found = ring.sweep(where, ring.gray_order({band: list(levels) for band, levels in ends.items()}),
-                       estimate=estimate, name="table_gain")
+    low, high = table.bands[bands[0]][0][0], table.bands[bands[0]][0][-1]
+    points = ring.gray_order({band: [low] for band in bands}) + ring.gray_order({band: [high] for band in bands})[::-1]
+    found = ring.sweep(where, points, estimate=estimate, name="table_gain")
     measured = {}
     for band in bands:
         volts, frequencies = table.bands[band]

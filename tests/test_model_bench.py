@@ -159,7 +159,7 @@ def test_gain_taps_measures_every_chosen_band_in_one_sweep(monkeypatch):
     monkeypatch.setattr(model.ring, "sweep", lambda where, points, estimate, name: swept.append(points)
                         or FakeSweep(points))
     table = model.gain_taps({}, ring_table(range(16)), None, [9, 3, 12])
-    assert len(swept) == 1 and sorted(swept[0]) == [(3, 0.2), (3, 0.5), (9, 0.2), (9, 0.5), (12, 0.2), (12, 0.5)]
+    assert swept == [[(3, 0.2), (12, 0.2), (9, 0.2), (9, 0.5), (12, 0.5), (3, 0.5)]]
     assert all(table.bands[band][1][0] == 1e9 * (band + 3) + 1 for band in (3, 9, 12))
 
 
