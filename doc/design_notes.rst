@@ -240,6 +240,19 @@ behind the loop and model benches, which held every slot. A time-out is a failur
 model and ring benches now get 90 minutes, quad 60, and pfd, pump and ring_reach 45. That cannot bring
 the whole run inside CI's 120 minutes on such a day: only less work can.
 
+**The model bench's ring table.** The model bench measured every band at taps 0, 7 and 15, three sweeps
+of 16 points side by side, though the logic counts at tap 7 in its band search and at taps 0 and 15 in
+its chosen band alone; in the whole run of c6f7f0c its ring decks took 10,578 s of ngspice time over the
+three corners. It now takes the table as the loop bench does: every band at tap 7, the band search at
+N = 12, 16 and 18, and the chosen bands at taps 0 and 15 in one sweep, with a band measured once more
+where a later run of the logic ends in one not measured yet. On 682720a by hand (tt, ss and ff side by
+side, beside the loop bench at tt and the divider bench), against the whole run of 78ff46a, the pump
+codes were the same, the lock voltages within 1.3 mV, the lock times within 0.0003 us, the lock phase
+errors within 0.007 ps and the jitter estimates within 0.004 ps; the bandwidths moved by up to 0.2% at
+tt and ff, and the most at ss read 11.01 against 11.20 MHz, each of the three bands there having taken
+its own 0.3 V vtune step within the sweep. The sweep now takes the chosen bands at tap 0 and then at
+tap 15, one 0.3 V step; the whole run below is its run at every corner.
+
 **KLU at ff in the settling and preset decks.** At ff (-40 C) KLU finds no operating point for either deck,
 and both run on the default solver, which found it by dynamic gmin stepping (whole run of c6f7f0c). On
 c6f7f0c's settling deck at ff cut to 2 ns, by hand, KLU alone gave NaN in its first iteration, and with
@@ -430,6 +443,19 @@ to 9 and the ring at 4.7988 GHz, so it was slow, not stalled. A
 count run past its time now fails without a second run, the count runs get 70 minutes and the bench 90.
 Gear at a 3 ps step on the same deck stopped at 1.8 ns with "timestep too small" on the ref driver, so
 the 2 ps step stays.
+
+**The divider bench on ring_ref's held form.** The count runs placed ring_ref whole, clocked at f_ref
+through a kit inverter, and the pfd whole for its load on fb, held in reset: 250 devices beside the
+ring and dividers that a count never reads. The count runs now place ring_ref's held form (its output
+copies with g held at the settled voltage, no switched capacitor and no reference clock) and the pfd as
+its fb input inverter and the two stages it drives, 6 of its 179 devices, with their wire loads. Every
+P counted 2P ring cycles at tt, ss and ff with no count error, the fastest ring at 9.8151, 9.1723 and
+10.4812 GHz against 9.8282, 9.1779 and 10.5056 (without ring_ref's ripple the ring runs up to 0.2%
+slower), and the bench took 987, 900 and 1,192 s (1,241, 1,147 and 1,478 CPU-s) beside the model bench at
+three corners and the loop bench at tt, against 1,498, 1,384 and 1,928 s (1,564, 1,491 and 2,087 CPU-s) in the whole run of 78ff46a
+(divider bench of the held forms by hand, tt and ss together, ff alone). Without the reference driver
+a 3 ps step at ff still stopped, at 0.8 ns with "timestep too small" on band0, and gear at 3 ps at
+2 ns on the same node, so the cold corners keep 2 ps.
 
 **Release spread.** The first fb edge comes P input cycles after the first input edge of either sense
 that follows the release, plus 43 to 46 ps at tt. Counting from the rising edge only would spread the
@@ -849,10 +875,17 @@ bypass, as in lock, and read each window over at least one reference period. The
 bench at ss and ff by hand on 2400b28).
 
 **Cost of the settling run.** The settling run takes 558 to 700 time steps a reference cycle, about 15 to
-20 s a cycle at tt. Half of the steps follow each reference edge through the PFD's sampling chains.
-``trtol`` of 7, ``reltol`` of 3e-3, gear integration and 40 or 50 ps step limits all stop with "timestep
-too small" at a reference edge; only ``trtol=1`` with a 20 ps limit runs through (development decks at
-tt from the settling deck of ``benches/model.py``).
+20 s a cycle at tt. ``trtol`` of 7, ``reltol`` of 3e-3, gear integration and 40 or 50 ps step limits all
+stop with "timestep too small" at a reference edge; only ``trtol=1`` with a 20 ps limit runs through
+(development decks at tt from the settling deck of ``benches/model.py``). In the settling deck at tt of
+85afe45, cut 10 cycles after release, 697 points fell in each cycle after release: about 330 within
+200 ps of the rising reference edge, about 280 within 200 ps of the falling one, and the rest at the
+20 ps limit, with a median step of 0.69 ps. ``trtol`` of 3 and of 7 and gear at ``trtol`` 7 stopped at
+the first reference edges on the reference driver's inner node ``xref_drive.n_m0_d``, and so did a
+charge tolerance ``chgtol`` of 1e-15. At 1e-16 against the header's 1e-17 the first 40 cycles after
+release took 24,198 points against 37,636 and 406 against 706 CPU-s, with the phase error within
+0.047 ps every cycle and the filter's three nodes within 1.1 uV at the end. The settling deck now runs
+at 1e-16, and a run that stops with "timestep too small" goes again at the header's tolerance.
 
 Attempts at missed rows
 -----------------------

@@ -164,14 +164,16 @@ deck ran past its 30 minutes beside the whole run, and that crossing stays open 
 
 ### Loop bench at N = 16
 
-The loop bench measures the blocks and runs the logic at N = 16 as the model bench does, but measures
-the ring only where the logic counts: every band at tap 7, then the chosen band at taps 0 and 15. Then
+The loop bench measures the blocks and runs the logic at N = 16 as the model bench does, the ring
+where the logic counts: every band at tap 7, then the chosen band at taps 0 and 15. Then
 three runs go side by side. The preset run and the settling run keep everything but the ring and
 dividers on transistors (schematic), with those two replaced by a behavioural model fitted to the
 settled ring at that corner, and ring_ref in its held form, its output copies at their settled gate
 voltage, which feeds the pfd's ib_pfd as the whole block does. In the settling run the bias block is
 its held form too, its output stacks at the operating point's gate voltages; the preset run keeps the
-whole block, whose pump reference it reads. The preset run starts at the lock tap with the ladder off, presets to the
+whole block, whose pump reference it reads. The settling run takes a charge tolerance of 1e-16
+against the header's 1e-17, which cuts its time points around each reference edge by a third with the
+phase error within 0.05 ps (design notes, "Cost of the settling run"). The preset run starts at the lock tap with the ladder off, presets to the
 far end of the ladder for 16 cycles and steps the code back to the lock tap under preset_en; the errors
 are read 16 cycles after that step. The settling run lasts 20 cycles past the model's settling time,
 with at least 150 and at most 240 cycles. The transistor run puts the whole pll on transistors (schematic) for six locked
@@ -335,8 +337,10 @@ The table is from the whole run of 5411237. At ff the low run now goes through u
 notes, "Count run that stalls at ff").
 
 The transistor ring with its loads as the pll places them drives div2 and divn at band 15 and tap 15 and
-at 4.8 GHz, at wire_scale 1. The ring runs on ring_ref with ib_ref as in the quad bench, div_hold and
-ndiv come through kit inverters, and every static code through 1 kOhm. Each point is one run, in which divn is held for 16 ring cycles, set and
+at 4.8 GHz, at wire_scale 1. The ring runs on ring_ref's held form (its output copies, with g held at
+the settled voltage and no reference clock) with ib_ref as in the quad bench, the pfd is placed as its
+fb input stages, div_hold and ndiv come through kit inverters, and every static code through 1 kOhm
+(design notes, "The divider bench on ring_ref's held form"). Each point is one run, in which divn is held for 16 ring cycles, set and
 released for P = 6, 7, 8 and 9 in turn, and each ratio is judged from its own release.
 
 | Figure | tt | ss | ff |
@@ -413,7 +417,7 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 | ring | ring_ref's settling run from rest, then the ring on ring_ref loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points); at wire_scale 1 the DC Monte Carlo of the tail current (200 seeds) and the two 3 sigma points | ring range, overlap, tap reach, gain ratio, Kvco, tail and amplifier bias spread, 3 sigma reach | 506 to 1,583 |
 | ring_reach | The same ring at bands 0 and 15, at 0.2 and 0.5 V and their end taps, in one transient, at the six crossings | ring range at each crossing | 298 to 431 |
 | pfd | ring_ref's settling run, then the PFD on ib_pfd through kit inverters at nine phase errors, both signs, every case from the same settled state | reset pulse, near decisions | 194 to 431 |
-| model | Measures the ring (every band at taps 0, 7 and 15, one sweep a tap, side by side), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter | 1,445 to 1,657 |
+| model | Measures the ring (every band at tap 7, then the bands that the logic chose at N = 12, 16 and 18 at taps 0 and 15, the only points it counts at), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter | 1,445 to 1,657 |
 | loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model | 3,444 to 6,578 |
 | logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures | 51 |
 | pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 | 448 to 520 |
