@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bowriq import measure, model, ngspice, pump, ring, ring_ref  # noqa: E402
+from bowriq import held, measure, model, ngspice, pump, ring, ring_ref  # noqa: E402
 from bowriq.ngspice import SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +24,12 @@ WORKERS = 2
 
 PLACED = {"ring_ref": 1, "ring": 1, "div2": 1, "divn": 1, "divn_load": 3, "clkbuf": 4, "pfd": 1}
 OUTPUTS = {"fb", "near", "clk_i", "clk_q", "clk_ib", "clk_qb"}
+# The pfd is placed for its load on fb alone: its fb input inverter and the two stages that inverter
+# drives, with their wire loads. The other 173 of its 179 devices took a quarter of every time step and
+# never touch fb.
+PFD_HELD = "pfd_fb_load"
+PFD_KEEP = r"Nfb(in|ck|d1)_[np]"
+PFD_KEPT = 6
 PHASES = ("i", "q", "ib", "qb")
 
 # Run timing. The first counted fb edge comes 2P ring cycles after the release, so div2's self-biased
@@ -150,14 +156,20 @@ def placement():
 def inputs(band):
     """Level of every pll input that the placed blocks use, div_hold, ndiv and vtune aside."""
     levels = {f"band{bit}": band >> bit & 1 for bit in range(4)}
-    # The pfd is held in reset, as during a preset, so fb only loads the divider while ref clocks ring_ref.
+    # preset_en high, as during a preset; the pfd's held form has no device on it.
     levels |= {"enable": 1, "preset_en": 1, "bias_fast": 1}
     return levels
 
 
 def circuit(where, band, vtune, ring_ref_state):
-    """Supplies, ref, static codes, vtune, the placed blocks and their loads, and ring_ref held at its
-    settled state, with no analysis. vtune is a level or PWL text, held through the filter's output stage."""
+    """Supplies, static codes, vtune, the placed blocks and their loads, ring_ref in its held form at its
+    settled state and the pfd as its load on fb, with no analysis. vtune is a level or PWL text, held
+    through the filter's output stage.
+
+    The count follows the ring's edges alone. ring_ref's held form gives the ring its tail from g held at
+    the settled voltage, so the reference clock, its kit driver and the switched capacitor go: the driver's
+    inner node at -40 C was where the count runs' steps stalled (design notes, "The divider bench on
+    ring_ref's held form")."""
     ports, blocks, wires, nets = placement()
     levels = inputs(band)
     known = set(levels) | OUTPUTS | {"vdd", "vss", "vtune", "div_hold", "ndiv0", "ndiv1", "ref"}
@@ -165,27 +177,42 @@ def circuit(where, band, vtune, ring_ref_state):
     if unknown:
         raise SimulationError(f"no source for the pll inputs {', '.join(unknown)}")
     lf = (ROOT / "spice" / "lf.sp").read_text()
-    held = {name: next(line.split()[3] for line in lf.splitlines() if line.startswith(name + " "))
+    hold = {name: next(line.split()[3] for line in lf.splitlines() if line.startswith(name + " "))
             for name in ("R3", "C3")}
+    blocks = [held_block(line) for line in blocks]
 
     text = f'.include "{ROOT / "spice" / "ring.sp"}"\n'
     text += "\n* Supplies, the IP's own and the hold driver's\nVdd vdd 0 {vdd}\nVss vss 0 0\nVdrive drive 0 {vdd}\n"
-    text += "\n* Reference clock\n" + ring_ref.clock()
+    text += "\n* ref, which neither held form uses, low\nVref ref 0 0\n"
     # Each static code through 1 kOhm, about a tie cell's output. Straight from ideal sources, the low run
     # at ff stalled where div_hold rises under both trap and gear (development decks at ff).
     text += "\n* Static codes\n" + "".join(f"V{net} {net}_source 0 {'{vdd}' if level else 0}\n"
                                              f"R{net} {net}_source {net} {STATIC_SOURCE_OHMS:g}\n"
                                              for net, level in levels.items() if net in nets)
     text += f"\n* vtune held through the filter's output stage\nVctrl vctrl 0 {vtune}\n"
-    text += f"Rhold vctrl vtune {held['R3']}\nChold vtune vss {held['C3']}\n"
+    text += f"Rhold vctrl vtune {hold['R3']}\nChold vtune vss {hold['C3']}\n"
     text += "\n* Blocks as the pll places them\n" + "\n".join(blocks + wires) + "\n"
     # ib_ref as the bias block gives it at this corner, as in the ring bench. The count does not follow
     # ib_ref, and the bias block's devices took a third of every step.
     text += "\n* ib_ref\n" + ring_ref.reference_source(ring_ref_state.ib_ref)
     text += "\n* Sampling switches\n" + "".join(f"Csample_{phase} clk_{phase} vss {{20f*cap_scale}}\n"
                                                 for phase in PHASES)
-    text += "\n* ring_ref at its settled state\n" + ring_ref.ic(ring_ref_state.nodes)
+    text += "\n* ring_ref held at its settled state, and the pfd's load on fb\n"
+    text += ring_ref.held_cell(ring_ref_state.nodes) + pfd_load()
+    text += ring_ref.ic(ring_ref.held_nodes(ring_ref_state.nodes))
     return text
+
+
+def held_block(line):
+    """The placed instance of ring_ref or the pfd as its held form; any other line as it is."""
+    cell = line.split()[-1]
+    form = {"ring_ref": ring_ref.HELD, "pfd": PFD_HELD}.get(cell)
+    return line if form is None else line[:len(line) - len(cell)] + form
+
+
+def pfd_load(path=ROOT / "spice" / "pfd.sp"):
+    """pfd.sp as PFD_HELD: the fb input inverter and the stages it drives, with their wire loads."""
+    return held.cell(path, "pfd", PFD_HELD, PFD_KEEP, {}, PFD_KEPT)
 
 
 def steps(first, changes):
@@ -392,8 +419,9 @@ def main():
             raise
 
     print(f"form: schematic at {where['name']}, wire_scale {where['wire_scale']:g}; ring on "
-          f"ring_ref (ib_ref at the bias block's current, ref at {ring_ref.F_REF / 1e6:g} MHz, bias_fast high, started from its settled state) with vtune "
-          "held through R3 and C3, div2, divn on I, three divn_load, four clkbuf into 20 fF and the pfd on fb, "
+          f"ring_ref's held form (ib_ref at the bias block's current, g held at its settled state, bias_fast high) "
+          "with vtune held through R3 and C3, div2, divn on I, three divn_load, four clkbuf into 20 fF and the "
+          "pfd's fb input stages on fb, "
           f"as the pll places them; one run a point, divn released at P = {', '.join(str(ratio) for ratio in RATIOS)} "
           f"in turn, first {RELEASE * 1e9:g} ns after the ring's start, then after {HOLD_CYCLES} ring cycles held "
           "with ndiv changed halfway")

@@ -238,21 +238,19 @@ NODES = {"g": 0.312, "x": 0.4, "vbn_ring": 0.305}
 SETTLED = divider.ring_ref.Held(NODES, 5.2e-6)
 
 
-def test_circuit_places_ring_ref_on_the_pfd():
+def test_circuit_places_ring_ref_and_the_pfd_as_the_pll_does():
     text = divider.circuit({}, 5, "0.350000", SETTLED)
-    assert "Xring_ref vdd vss enable ref bias_fast ib_ref vbn_ring ib_pfd ring_ref" in text
-    assert "Xpfd vdd vss ref fb preset_en ib_pfd up upb dn dnb near pfd" in text
+    assert "Xring_ref vdd vss enable ref bias_fast ib_ref vbn_ring ib_pfd ring_ref_held" in text
+    assert "Xpfd vdd vss ref fb preset_en ib_pfd up upb dn dnb near pfd_fb_load" in text
     assert "Iib_ref vdd ib_ref 5.200000e-06\n" in text
-    assert divider.ring_ref.clock() in text
     assert "Vbias_fast bias_fast_source 0 {vdd}\nRbias_fast bias_fast_source bias_fast 1000\n" in text
     assert "Vpreset_en preset_en_source 0 {vdd}\n" in text
-    assert not any(line.startswith("Vref ref ") for line in text.splitlines())
 
 
 def test_circuit_holds_ring_ref_at_its_settled_state():
     text = divider.circuit({}, 5, "0.350000", SETTLED)
-    assert divider.ring_ref.ic(NODES) in text
-    assert ".ic v(xring_ref.g)=0.312\n" in text and ".ic v(vbn_ring)=0.305\n" in text
+    assert divider.ring_ref.ic(divider.ring_ref.held_nodes(NODES)) in text
+    assert "Vhold_g g vss 0.312" in text and ".ic v(vbn_ring)=0.305\n" in text
 
 
 def test_ref_starts_low_with_its_first_edge_after_the_start():
@@ -292,3 +290,17 @@ def test_a_stalled_trap_run_runs_again_in_gear(monkeypatch, tmp_path):
     with pytest.raises(divider.SimulationError):
         divider.simulate(tmp_path, lambda step: ".options method=trap\n", 2e-12, 1e-9, "low", ("v(ck)",))
     assert [text for text, _ in decks] == [".options method=trap\n", ".options method=gear\n"]
+
+
+def test_pfd_load_keeps_the_fb_input_stages():
+    text = divider.pfd_load()
+    devices = [line.split()[0] for line in text.splitlines() if line.startswith("N")]
+    assert sorted(devices) == ["Nfbck_n", "Nfbck_p", "Nfbd1_n", "Nfbd1_p", "Nfbin_n", "Nfbin_p"]
+    assert text.startswith(".subckt pfd_fb_load vdd vss ref fb rst ib_pfd up upb dn dnb near")
+    assert "Cwfb_b fb_b" in text
+
+
+def test_circuit_has_no_reference_clock():
+    text = divider.circuit({}, 15, "0.45", SETTLED)
+    assert "Vref ref 0 0\n" in text and "ref_source" not in text
+    assert not any(line.split()[-1:] == ["ring_ref"] or line.split()[-1:] == ["pfd"] for line in text.splitlines())
