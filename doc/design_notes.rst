@@ -884,8 +884,14 @@ stop with "timestep too small" at a reference edge; only ``trtol=1`` with a 20 p
 the first reference edges on the reference driver's inner node ``xref_drive.n_m0_d``, and so did a
 charge tolerance ``chgtol`` of 1e-15. At 1e-16 against the header's 1e-17 the first 40 cycles after
 release took 24,198 points against 37,636 and 406 against 706 CPU-s, with the phase error within
-0.047 ps every cycle and the filter's three nodes within 1.1 uV at the end. The settling deck now runs
-at 1e-16, and a run that stops with "timestep too small" goes again at the header's tolerance.
+0.047 ps every cycle and the filter's three nodes within 1.1 uV at the end. Over the whole 177 cycles
+of that deck the run at 1e-16 took 72,883 points against 122,166 (1,734 CPU-s beside other runs) and
+gave a lock error of 12.963 against 13.068 ps and a mean over the last 20 cycles of -11.266 against
+-11.350 ps, every cycle within 0.107 ps, the largest differences in the tail, where the static error
+rests on the pump's charge balance (loop bench of 85afe45 at tt and its settling deck at 1e-16, by
+hand). The settling deck now runs at 1e-16, and a run that stops with "timestep too small" goes again
+at the header's tolerance. Its lock figures carry that 0.11 ps, against a row of 10 ps that they miss
+by 3 ps at tt and ss.
 
 Attempts at missed rows
 -----------------------

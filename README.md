@@ -172,8 +172,8 @@ settled ring at that corner, and ring_ref in its held form, its output copies at
 voltage, which feeds the pfd's ib_pfd as the whole block does. In the settling run the bias block is
 its held form too, its output stacks at the operating point's gate voltages; the preset run keeps the
 whole block, whose pump reference it reads. The settling run takes a charge tolerance of 1e-16
-against the header's 1e-17, which cuts its time points around each reference edge by a third with the
-phase error within 0.05 ps (design notes, "Cost of the settling run"). The preset run starts at the lock tap with the ladder off, presets to the
+against the header's 1e-17, which cut its time points by 40% at tt and moved each cycle's phase error
+by at most 0.11 ps, the lock error from 13.068 to 12.963 ps (design notes, "Cost of the settling run"). The preset run starts at the lock tap with the ladder off, presets to the
 far end of the ladder for 16 cycles and steps the code back to the lock tap under preset_en; the errors
 are read 16 cycles after that step. The settling run lasts 20 cycles past the model's settling time,
 with at least 150 and at most 240 cycles. The transistor run puts the whole pll on transistors (schematic) for six locked
