@@ -60,7 +60,7 @@ def render(spec, run):
         "",
     ]
     lines += table(("Row", "Where", "Figure"),
-                   [(name, where, value) for name, places in sorted(found.items())
+                   [(name, f"``{where}``", value) for name, places in sorted(found.items())
                     for where, value in sorted(places.items())])
 
     runs = times(spec)
@@ -82,7 +82,7 @@ def render(spec, run):
               "stopped before printing its times is counted in the second column and left out of the sum.", ""]
     lines += table(("Bench", "Runs with times", "Wall time a run, s", "CPU time, all runs, s"), summary)
     lines += table(("Bench", "Run", "Wall, s", "CPU, s"),
-                   [(bench, place, "not printed" if wall is None else f"{wall:,.0f}",
+                   [(bench, f"``{place}``", "not printed" if wall is None else f"{wall:,.0f}",
                      "not printed" if cpu is None else f"{cpu:,.0f}") for bench, place, wall, cpu in runs])
     return "\n".join(lines)
 

@@ -251,7 +251,12 @@ codes were the same, the lock voltages within 1.3 mV, the lock times within 0.00
 errors within 0.007 ps and the jitter estimates within 0.004 ps; the bandwidths moved by up to 0.2% at
 tt and ff, and the most at ss read 11.01 against 11.20 MHz, each of the three bands there having taken
 its own 0.3 V vtune step within the sweep. The sweep now takes the chosen bands at tap 0 and then at
-tap 15, one 0.3 V step; the whole run below is its run at every corner.
+tap 15, one 0.3 V step. In the whole run of 9d23866 that form gave at ss the most bandwidth 10.76 MHz
+and pump codes 24 to 26, and band 11 at N = 16 read 10.55 MHz in the model bench against 10.79 MHz in
+the loop bench's two-point sweep of the same band in the same run: the order of a sweep moves the
+local gain at the lock voltage by about 2% at ss, inside the rows' 7 to 14 MHz. At tt and ff the whole
+run's bandwidths are within 0.3% of 78ff46a's. The model bench took 1,906, 2,307 and 3,028 s there, and
+820, 874 and 1,531 CPU-s, the decks it shared with the loop bench of its corner counted in the loop's.
 
 **KLU at ff in the settling and preset decks.** At ff (-40 C) KLU finds no operating point for either deck,
 and both run on the default solver, which found it by dynamic gmin stepping (whole run of c6f7f0c). On
@@ -450,10 +455,12 @@ ring and dividers that a count never reads. The count runs now place ring_ref's 
 copies with g held at the settled voltage, no switched capacitor and no reference clock) and the pfd as
 its fb input inverter and the two stages it drives, 6 of its 179 devices, with their wire loads. Every
 P counted 2P ring cycles at tt, ss and ff with no count error, the fastest ring at 9.8151, 9.1723 and
-10.4812 GHz against 9.8282, 9.1779 and 10.5056 (without ring_ref's ripple the ring runs up to 0.2%
-slower), and the bench took 987, 900 and 1,192 s (1,241, 1,147 and 1,478 CPU-s) beside the model bench at
-three corners and the loop bench at tt, against 1,498, 1,384 and 1,928 s (1,564, 1,491 and 2,087 CPU-s) in the whole run of 78ff46a
-(divider bench of the held forms by hand, tt and ss together, ff alone). Without the reference driver
+10.4812 GHz against 9.8282, 9.1779 and 10.5056 in the whole run of 5411237 (without ring_ref's ripple
+the ring runs up to 0.2% slower), and the bench took 987, 900 and 1,192 s (1,241, 1,147 and 1,478
+CPU-s) beside the model bench at three corners and the loop bench at tt (divider bench of the held
+forms by hand, tt and ss together, ff alone). In the whole run of 9d23866 it took 1,198, 1,093 and
+1,510 s and 4,934 CPU-s in all, against 937 to 1,287 s and 3,963 CPU-s in the whole run of 78ff46a and
+8,289 CPU-s in that of b825d7e, on a day when the pump bench took 1.39 and 0.69 times their CPU time. Without the reference driver
 a 3 ps step at ff still stopped, at 0.8 ns with "timestep too small" on band0, and gear at 3 ps at
 2 ns on the same node, so the cold corners keep 2 ps.
 
@@ -891,7 +898,10 @@ gave a lock error of 12.963 against 13.068 ps and a mean over the last 20 cycles
 rests on the pump's charge balance (loop bench of 85afe45 at tt and its settling deck at 1e-16, by
 hand). The settling deck now runs at 1e-16, and a run that stops with "timestep too small" goes again
 at the header's tolerance. Its lock figures carry that 0.11 ps, against a row of 10 ps that they miss
-by 3 ps at tt and ss.
+by 3 ps at tt and ss. In the whole run of 9d23866 every settling run went through at 1e-16 without a
+second run: lock errors 12.963, 12.808 and 7.236 ps at tt, ss and ff against 13.068, 12.911 and 7.298
+in the whole run of b825d7e at 1e-17, and the loop bench took 3,115, 2,927 and 3,917 s against 5,679,
+5,278 and 6,176.
 
 Attempts at missed rows
 -----------------------

@@ -24,16 +24,16 @@ run of 5411237, ring tables below).
 
 ## Results
 
-The bench times below come from the whole run of 78ff46a through `.ci/run` on a clean clone by hand
-(5,690 s, `SIGNOFF OPEN`, every miss on `signoff/pending`); the loop bench's settling figures from the
-whole run of 25fd3ab, which gave the same figures. The other tables come from the whole
+The bench times below, and the loop, model and divider benches' tables, come from the whole run of
+9d23866 through `.ci/run` on a clean clone by hand (6,152 s, `SIGNOFF OPEN`, every miss on
+`signoff/pending`). The other tables come from the whole
 `signoff run signoff/bowriq.toml` of commit 5411237 (2026-12-24), run through `.ci/run` on a clean
 clone on this machine's eight cores, by hand, the first whole run in which every bench ran to its end
 on ring_ref. It took 8,064 s, over CI's 120
 minutes, and ended `SIGNOFF FAIL`: every row was met but the pump's mismatch at ss and the logic
 flow's rows, which are listed, and the rows that `signoff/pending` still listed from before, which
 that run met and which have since left it. Every row's figure at every place is in
-`doc/results.rst`, generated from the whole run of 78ff46a by `make results`. Tables marked with an older run say
+`doc/results.rst`, generated from the whole run of 9d23866 by `make results`. Tables marked with an older run say
 so. "Schematic" means an ngspice simulation
 of the hand-written netlists (nothing analog is drawn on this kit); "model" means the edge-by-edge
 Python model fed by blocks measured on the schematic at that corner; "wire2x" means every wire load
@@ -123,22 +123,29 @@ kicked at the same 48 instants, one with 2 fC and one with -4 fC, and the tail's
 steps must agree, each within 10% unless the error is within three standard errors of itself.
 Reference edges are taken as noiseless, and the dividers, PFD, buffers and supply are left out.
 
+The table is from the whole run of 9d23866 through `.ci/run` on a clean clone. The model bench's CPU
+time there leaves out the decks that the loop bench of the same corner ran first and it took: the rough
+ring run, the tap 7 table, the divider's latency, the pump's start and the bypass step, and at tt the
+pump at its code. The ring table now measures taps 0 and 15 only in the chosen bands, and at ss that
+moved the most bandwidth over the ratios from 11.20 MHz (whole run of 78ff46a, every band at each tap)
+to 10.76 MHz, and the least pump code from 25 to 24 (design notes, "The model bench's ring table").
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Pump trim code (rows: 4 to 27) | 13 to 13 | 25 to 26 | 5 to 5 |
-| Lock voltage, V (rows: 0.2 to 0.5) | 0.348 to 0.370 | 0.266 to 0.340 | 0.330 to 0.375 |
-| Bandwidth, MHz (rows: 7 to 14) | 9.76 to 10.13 | 10.49 to 11.20 | 9.04 to 9.29 |
-| Peaking, dB (row: at most 2) | 1.154 | 0.911 | 1.616 |
-| Lock time, us (row: at most 3) | 2.711 | 2.811 | 2.564 |
-| Largest phase error from the lock flag to the end of the run, ps (row: at most 10) | 4.055 | 6.315 | 1.495 |
-| Pump start from enable, us; margin to loop closing, us | 0.168; 2.141 | 0.631; 1.678 | 0.158; 2.151 |
+| Pump trim code (rows: 4 to 27) | 13 to 13 | 24 to 26 | 5 to 5 |
+| Lock voltage, V (rows: 0.2 to 0.5) | 0.348 to 0.370 | 0.267 to 0.340 | 0.330 to 0.375 |
+| Bandwidth, MHz (rows: 7 to 14) | 9.74 to 10.12 | 10.55 to 10.76 | 9.06 to 9.30 |
+| Peaking, dB (row: at most 2) | 1.156 | 0.909 | 1.613 |
+| Lock time, us (row: at most 3) | 2.711 | 2.809 | 2.564 |
+| Largest phase error from the lock flag to the end of the run, ps (row: at most 10) | 4.053 | 6.275 | 1.494 |
+| Pump start from enable, us; margin to loop closing, us | 0.167; 2.142 | 0.633; 1.676 | 0.159; 2.150 |
 | Bypass step of vbn_ring at acquisition, % of the ring's frequency | -0.0124 | -0.0067 | -0.0434 |
 | Divider latency, ps | 205.1 | 145.8 | 45.7 |
-| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 2.426 | 2.142 | 2.999 |
-| of which the ring's bias line (vbn_ring, bias and ring_ref's stand-in), ps | 0.839 (12.0%) | 0.624 (8.5%) | 1.209 (16.3%) |
-| of which the ring's tail and output nodes, ps | 1.880, 0.887 | 1.638, 0.897 | 2.285, 1.045 |
-| of which pump, R1 and R3, ps | 0.417, 0.608, 0.563 | 0.460, 0.515, 0.487 | 0.394, 0.761, 0.694 |
-| Run time, s (CPU s; of which the jitter estimate, s) | 1,657 (1,876; 400) | 1,445 (1,529; 353) | 1,549 (2,302; 358) |
+| Jitter estimate, ps (row: at most 4 at ss; stretch rows 4 and 2) | 2.425 | 2.139 | 2.999 |
+| of which the ring's bias line (vbn_ring, bias and ring_ref's stand-in), ps | 0.839 (12.0%) | 0.621 (8.4%) | 1.204 (16.1%) |
+| of which the ring's tail and output nodes, ps | 1.878, 0.889 | 1.634, 0.896 | 2.287, 1.048 |
+| of which pump, R1 and R3, ps | 0.417, 0.608, 0.563 | 0.461, 0.516, 0.488 | 0.395, 0.762, 0.695 |
+| Run time, s (CPU s; of which the jitter estimate, s) | 1,906 (820; 1,181) | 2,307 (874; 861) | 3,028 (1,531; 402) |
 
 The estimate reads 2.14 ps at ss, where the row sits, and 3.00 ps at ff, which meets the stretch row of
 4 ps at every corner and misses the one of 2 ps. The sensitivity runs open ring_ref's bypass, as in lock
@@ -187,8 +194,8 @@ With doubled wire loads only the transistor run is made, and the whole run leave
 inside CI's time (`BOWRIQ_LOOP_WIRE2X=1` runs it by hand); its spur row stands in `signoff/pending`
 with the figures of the whole run of 5411237.
 
-The table's first three columns are from the whole run of 25fd3ab through `.ci/run` on a clean clone,
-where the settling runs lasted 177, 212 and 150 cycles; the wire2x columns and the figures in brackets
+The table's first three columns are from the whole run of 9d23866 through `.ci/run` on a clean clone,
+where the settling runs lasted 177, 212 and 150 cycles at a charge tolerance of 1e-16; the wire2x columns and the figures in brackets
 are from the whole run of 5411237, where the settling run lasted until the model held 5 ps, half the
 row, and met it at every corner. That length took the whole run past CI's 120 minutes, so lock_typical
 and lock_every_corner stay open with the shorter runs.
@@ -201,21 +208,21 @@ and lock_every_corner stay open with the shorter runs.
 | Preset error of vc1, vctrl, vtune 16 cycles after the step from the far end, mV (rows: within 1) | -0.093, -0.094, -0.094 | 0.721, 0.737, 0.737 | -0.004, -0.005, -0.004 | not run | not run | not run |
 | Pump reference shift through the preset, % (row: at most 0.5) | 0.009 | 0.008 | 0.010 | not run | not run | not run |
 | Settling: cycles for the model to hold 10 ps, cycles run (5 ps and its run length in 5411237) | 157, 177 (185, 205) | 192, 212 (228, 240) | 97, 150 (116, 150) | not run | not run | not run |
-| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | **13.06** (8.753) | **12.91** (9.494) | 7.289 (7.289) | not run | not run | not run |
-| Mean error over those cycles, ps | -11.35 (-7.824) | -11.63 (-8.629) | -6.720 (-6.720) | not run | not run | not run |
-| Model against the settling run, % (row: at most 20) | 13.60 | 16.03 | 14.09 | not run | not run | not run |
+| Lock error, last 20 cycles of the settling run, ps (row: at most 10) | **12.96** (8.753) | **12.81** (9.494) | 7.236 (7.289) | not run | not run | not run |
+| Mean error over those cycles, ps | -11.27 (-7.824) | -11.58 (-8.629) | -6.671 (-6.720) | not run | not run | not run |
+| Model against the settling run, % (row: at most 20) | 13.59 | 16.03 | 14.10 | not run | not run | not run |
 | Bypass step at acquisition, % of the ring (rows: within 0.2) | -0.0124 | -0.0067 | -0.0434 | -0.0157 | -0.0066 | -0.0370 |
-| Transistor run: filter start shift from the first fb run, mV | -0.799 | -1.190 | -0.486 | -1.156 | -1.539 | -0.324 |
+| Transistor run: filter start shift from the first fb run, mV | -0.811 | -1.261 | -0.454 | -1.156 | -1.539 | -0.324 |
 | Transistor run: model's static phase error, ps | 1.273 | 2.932 | -1.432 | 1.741 | 4.541 | -0.560 |
-| Transistor run: ring against the fit, % (row: within 0.2) | 0.052 | 0.055 | -0.003 | 0.076 | 0.066 | -0.016 |
-| Transistor run: phase error before the step, ps (row: at most 10) | 1.24 | 2.85 | 2.36 | 1.70 | 4.55 | 2.01 |
+| Transistor run: ring against the fit, % (row: within 0.2) | 0.051 | 0.056 | -0.002 | 0.076 | 0.066 | -0.016 |
+| Transistor run: phase error before the step, ps (row: at most 10) | 1.24 | 2.89 | 2.83 | 1.70 | 4.55 | 2.01 |
 | Transistor run: ring cycles between feedback edges (rows: 16) | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 | 16 to 16 |
 | Transistor run: correction of a 25 ps step right (row: 1) | 1 | 1 | 1 | 1 | 1 | 1 |
-| Transistor run: vbn_ring drift, uV (row: at most 40) | 4.00 | 2.91 | 0.12 | 5.64 | 2.02 | 0.17 |
-| Reference spur, dBc (row: at most -35) | -83.15 | -80.13 | -81.48 | -81.41 | -74.10 | -80.79 |
+| Transistor run: vbn_ring drift, uV (row: at most 40) | 4.05 | 2.88 | 0.19 | 5.64 | 2.02 | 0.17 |
+| Reference spur, dBc (row: at most -35) | -82.84 | -79.70 | -82.42 | -81.41 | -74.10 | -80.79 |
 | Supply power over the same window, mW (row: at most 20, at tt) | 3.330 | 3.210 | 3.215 | 3.376 | 3.260 | 3.261 |
-| Cost of the whole transistor deck, ms a time step | 60.6 | 65.8 | 60.0 | 72.0 | 55.0 | 58.5 |
-| Run time, s (CPU s) | 4,326 (6,215) | 3,635 (5,171) | 4,564 (7,382) | 5,641 (4,155) | 3,444 (2,332) | 5,070 (3,907) |
+| Cost of the whole transistor deck, ms a time step | 70.5 | 66.9 | 62.7 | 72.0 | 55.0 | 58.5 |
+| Run time, s (CPU s) | 3,115 (5,321) | 2,927 (4,571) | 3,917 (6,961) | 5,641 (4,155) | 3,444 (2,332) | 5,070 (3,907) |
 
 The settling runs end with a mean error of -6.7 to -11.6 ps that is still shrinking, against a static
 phase error of 1.3 to 2.9 ps in the model: the transistor loop's tail is slower than the model's
@@ -333,8 +340,9 @@ none was a range failure, and every row is met.
 
 ### Divider bench (schematic)
 
-The table is from the whole run of 5411237. At ff the low run now goes through under trap (design
-notes, "Count run that stalls at ff").
+The table is from the whole run of 9d23866 through `.ci/run` on a clean clone, with ring_ref and the pfd
+in their held forms. At ff the low run goes through under trap (design notes, "Count run that stalls
+at ff").
 
 The transistor ring with its loads as the pll places them drives div2 and divn at band 15 and tap 15 and
 at 4.8 GHz, at wire_scale 1. The ring runs on ring_ref's held form (its output copies, with g held at
@@ -346,10 +354,10 @@ released for P = 6, 7, 8 and 9 in turn, and each ratio is judged from its own re
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Count errors, P = 6 to 9 (row: 0) | 0 | 0 | 0 |
-| Fastest ring counted (band 15, tap 15), GHz | 9.8282 | 9.1779 | 10.5056 |
-| Low point, GHz | 4.7964 | 4.7836 | 4.7988 |
+| Fastest ring counted (band 15, tap 15), GHz | 9.8151 | 9.1723 | 10.4812 |
+| Low point, GHz | 4.7943 | 4.7826 | 4.7963 |
 | Fewest fb periods counted for a ratio | 8 | 8 | 8 |
-| Run time, s (CPU s) | 1,498 (1,564) | 1,384 (1,491) | 1,928 (2,087) |
+| Run time, s (CPU s) | 1,198 (1,481) | 1,093 (1,446) | 1,510 (2,007) |
 
 ### Logic bench
 
@@ -371,8 +379,10 @@ datasheet). Open now:
 
 - pump mismatch at ss, 2.27% (2.43% with doubled wire loads) against 2%, since the bias block's new
   core moved the amplifiers' bias (the pump issue);
-- the whole run's time, 8,064 s, over CI's 120 minutes, set by the six loop benches (below);
-- the lock error rows, met only with a settling run longer than CI's time allows;
+- the whole run's time, 6,152 s through `.ci/run` in the whole run of 9d23866, inside CI's 120
+  minutes on that day but over the plan's 75, set by the loop bench at ff, which ends 100 minutes in;
+- the lock error rows, 12.96 and 12.81 ps at tt and ss against 10 in the whole run of 9d23866, met
+  only with a settling run longer than CI's time allows;
 - seeds 11 and 15 of the 30-seed pump sweep at ss, which settle too slowly after a code step at 0.5 V
   for the bench's ripple test (the pump issue);
 - the logic flow's slack and violations, whose bench is not written;
@@ -412,59 +422,53 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Benches
 
-| Bench | What it runs | Rows | Time a run in the whole run of 5411237, s |
+| Bench | What it runs | Rows | Time a run in the whole run of 9d23866, s |
 |---|---|---|---|
-| ring | ring_ref's settling run from rest, then the ring on ring_ref loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points); at wire_scale 1 the DC Monte Carlo of the tail current (200 seeds) and the two 3 sigma points | ring range, overlap, tap reach, gain ratio, Kvco, tail and amplifier bias spread, 3 sigma reach | 506 to 1,583 |
-| ring_reach | The same ring at bands 0 and 15, at 0.2 and 0.5 V and their end taps, in one transient, at the six crossings | ring range at each crossing | 298 to 431 |
-| pfd | ring_ref's settling run, then the PFD on ib_pfd through kit inverters at nine phase errors, both signs, every case from the same settled state | reset pulse, near decisions | 194 to 431 |
-| model | Measures the ring (every band at tap 7, then the bands that the logic chose at N = 12, 16 and 18 at taps 0 and 15, the only points it counts at), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter | 1,445 to 1,657 |
-| loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model | 3,444 to 6,578 |
-| logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures | 51 |
-| pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 | 448 to 520 |
-| quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty | 506 to 965 |
-| divider | The transistor ring with its loads as the pll places them, one run at band 15 and tap 15 and one at 4.8 GHz; in each, divn is held, set and released for P = 6 to 9 in turn, as the logic does on an NDIV write, and div2 and divn count over at least 8 fb periods a ratio | count errors | 1,384 to 1,928 |
+| ring | ring_ref's settling run from rest, then the ring on ring_ref loaded by div2 and the dummies, 16 bands at 0.2, 0.25, 0.35, 0.45 and 0.5 V and the end bands at their end taps, 84 points in one settled transient; with doubled wire loads, every band at 0.2 and 0.5 V alone (32 points); at wire_scale 1 the DC Monte Carlo of the tail current (200 seeds) and the two 3 sigma points | ring range, overlap, tap reach, gain ratio, Kvco, tail and amplifier bias spread, 3 sigma reach | 544 to 2,605 |
+| ring_reach | The same ring at bands 0 and 15, at 0.2 and 0.5 V and their end taps, in one transient, at the six crossings | ring range at each crossing | 384 to 641 |
+| pfd | ring_ref's settling run, then the PFD on ib_pfd through kit inverters at nine phase errors, both signs, every case from the same settled state | reset pulse, near decisions | 301 to 877 |
+| model | Measures the ring (every band at tap 7, then the bands that the logic chose at N = 12, 16 and 18 at taps 0 and 15, the only points it counts at), the divider's latency and the pump at its code at this corner, runs pll_ctrl in cocotb against the edge-by-edge model at N = 12, 16 and 18, then the model's closed loop, and estimates jitter at N = 16 from the ring's impulse sensitivity and device noise | trim codes, lock point, bandwidth, peaking, lock time, lock phase error, jitter | 1,906 to 3,028 |
+| loop | The model bench's blocks and the logic at N = 16 (the ring at tap 7 in every band, then at taps 0 and 15 in the band the logic chose, the only points it counts at), then the ring fitted around the lock voltage, a preset run, a settling run (ring and dividers behavioural, the rest on transistors) and a transistor run (the whole pll on transistors, started in lock) | lock error, spur, power, preset errors, fit and locked error, count and correction, agreement with the model | 2,927 to 3,917 (wire2x not run) |
+| logic | Verilator and yosys lint of pll_ctrl, then its cocotb cases against the model (no corners) | failures | 36 |
+| pump | Bias, pump and both amplifiers as the pll places them, vctrl held at 0.2 to 0.5 V, UP-only and DN-only pulses of 60 and 180 ps at icp 0, 16 and 31, each charge taken over 95 ns; EA2's loop gain (.ac) at icp 0, 16 and 31 and 0.2 and 0.5 V; the start from enable; 10 threshold-mismatch seeds (30 in `make pump-sweep`) | pump mismatch, unstable seeds, EA2 phase margin, start time, Icp times R1 | 542 to 779 |
+| quad | The ring retuned to 6.4 GHz for each seed, div2 with divn and the three dummies, four clkbuf into 20 fF, measured after three time constants of div2's input coupling over at least 8 cycles; 10 threshold-mismatch seeds (20 in `make quad-sweep`) | quadrature error, duty | 693 to 2,259 |
+| divider | The transistor ring with its loads as the pll places them, ring_ref and the pfd in their held forms, one run at band 15 and tap 15 and one at 4.8 GHz; in each, divn is held, set and released for P = 6 to 9 in turn, as the logic does on an NDIV write, and div2 and divn count over at least 8 fb periods a ratio | count errors | 1,093 to 1,510 |
 
-In the whole run of 78ff46a (through `.ci/run` on a clean clone, by hand, with nothing else on the machine) the
+In the whole run of 9d23866 (through `.ci/run` on a clean clone, by hand, with nothing else on the machine) the
 benches took, in CPU seconds of each bench and every process it waited for (doc/results.rst has every
-run; the loop bench's three runs with doubled wire loads exit at once and print no times):
+run; the loop bench's three runs with doubled wire loads exit at once and print no times; a deck that
+two benches of a corner share counts in the bench that ran it):
 
 | Bench | Runs with times | Wall time a run, s | CPU time, all runs, s |
 |---|---|---|---|
-| ring | 6 of 6 | 439 to 1,694 | 4,462 |
-| ring_reach | 6 of 6 | 230 to 926 | 1,631 |
-| pfd | 9 of 9 | 173 to 797 | 1,720 |
-| model | 3 of 3 | 1,662 to 2,780 | 4,327 |
-| loop | 3 of 6 | 3,476 to 4,210 | 16,541 |
-| logic | 1 of 1 | 42 | 27 |
-| pump | 6 of 6 | 384 to 559 | 4,010 |
-| quad | 6 of 6 | 465 to 1,574 | 3,663 |
-| divider | 3 of 3 | 937 to 1,287 | 3,963 |
-| all | 43 of 46 | | 40,344 |
+| ring | 6 of 6 | 544 to 2,605 | 5,758 |
+| ring_reach | 6 of 6 | 384 to 641 | 2,502 |
+| pfd | 9 of 9 | 301 to 877 | 2,635 |
+| model | 3 of 3 | 1,906 to 3,028 | 3,225 |
+| loop | 3 of 6 | 2,927 to 3,917 | 16,853 |
+| logic | 1 of 1 | 36 | 33 |
+| pump | 6 of 6 | 542 to 779 | 5,589 |
+| quad | 6 of 6 | 693 to 2,259 | 5,505 |
+| divider | 3 of 3 | 1,093 to 1,510 | 4,934 |
+| all | 43 of 46 | | 47,034 |
 
-That run took 5,690 s in all and ended `SIGNOFF OPEN`. The 40,344 CPU-s are 112% of the
-36,000 CPU-s of 75 minutes on 8 cores. The loop bench is the longest chain: its three runs start 21 to
-25 minutes in, behind the ring, pump and quad benches, which come first in the row order, and its
-settling runs (177, 212 and 150 cycles at tt, ss and ff) take most of each. Every deck of the loop and
-divider benches runs at the normal priority and every other deck five steps lower, and the benches of one
-corner share one settling run of ring_ref from rest (design notes, "The settling run's cost a cycle").
-Since that run, any deck that two benches of a corner run alike runs once a build (the loop and model
-benches share seven at tt), the settling and preset decks hold ring_ref at its settled g, and the
-transistor chain's first run ends at the release; by hand at tt the loop bench took 3,999 s and 6,061
-CPU-s against 5,066 s and 8,198 CPU-s for the same bench on 22f1c4d the same day, with the same figures
-(design notes, "ring_ref held in the settling and preset decks", "The first run of the transistor chain"
-and "Shared runs of one deck"). The whole run of c6f7f0c through `.ci/run` on a clean clone by hand took
-8,412 s, past CI's 120 minutes, on a day when the pump and divider benches took 1.6 to 1.9 times the
-CPU-s of 78ff46a for the same decks. It ended `SIGNOFF FAIL`: the loop bench at ss stopped on repeated
-time rows, which fb41071 drops, and the divider bench at ff was stopped at its 45 minutes. The loop bench
-took 5,200 s at tt and 5,974 s at ff there; the tables here are still those of the runs they name. The
-whole run of b825d7e, with the bias block in its held form in the settling deck (design notes, "The bias
-block held in the settling deck"), took 9,003 s through `.ci/run` on a clean clone by hand on a day
-slower still, and ended `SIGNOFF FAIL` with every failure a time-out: the ring bench at ff at 60 minutes,
-the quad bench at ff with doubled wire loads at 40 and the model bench at tt and ff at 60 (design notes,
-"Time-outs on a slow day"). Its runs with times used 60,823 CPU-s; the loop bench took 5,679, 5,278 and
-6,176 s at tt, ss and ff, with lock errors of 13.068, 12.911 and 7.298 ps, and the divider bench at ff
-2,059 s with no count error. The whole run leaves out the loop bench with doubled wire loads (10,394 CPU-s in the whole run of
-5411237, one row, which stands in `signoff/pending`).
+That run took 6,152 s in all through `.ci/run` (102.5 minutes, pytest and the set-up included) and
+ended `SIGNOFF OPEN`. The 47,034 CPU-s are 131% of the 36,000 CPU-s of 75 minutes on 8 cores, on a day
+when the pump bench, which no change since has touched, took 1.39 times its CPU time in the whole run
+of 78ff46a (5,690 s, 40,344 CPU-s) and 0.69 times that in the whole run of b825d7e (9,003 s, stopped
+by time-outs). The loop bench is the longest chain: its runs start 27, 27 and 35 minutes in at tt, ss
+and ff, behind the ring, pump and quad benches, which come first in the row order, and the one at ff
+ended 100 minutes in. Its settling runs (177, 212 and 150 cycles) now take a charge tolerance of 1e-16
+(design notes, "Cost of the settling run") and hold the bias block in its held form (design notes,
+"The bias block held in the settling deck"); the loop bench took 3,115, 2,927 and 3,917 s at tt, ss
+and ff, against 5,679, 5,278 and 6,176 s in the whole run of b825d7e. The model bench takes its ring
+table as the loop bench does and the divider bench runs ring_ref and the pfd in their held forms
+(design notes, "The model bench's ring table" and "The divider bench on ring_ref's held form"). Every
+deck of the loop and divider benches runs at the normal priority and every other deck five steps lower,
+any deck that two benches of a corner run alike runs once a build (design notes, "Shared runs of one
+deck"), and the benches of one corner share one settling run of ring_ref from rest. The whole run leaves
+out the loop bench with doubled wire loads (10,394 CPU-s in the whole run of 5411237, one row, which
+stands in `signoff/pending`).
 
 Mismatch is a random threshold shift (`delvtrand`) on every FinFET of the IP, with a sigma of 10 mV for a
 single fin and 10 mV over the square root of the fin count otherwise, drawn by ngspice from the bench's
