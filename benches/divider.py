@@ -25,8 +25,7 @@ WORKERS = 2
 PLACED = {"ring_ref": 1, "ring": 1, "div2": 1, "divn": 1, "divn_load": 3, "clkbuf": 4, "pfd": 1}
 OUTPUTS = {"fb", "near", "clk_i", "clk_q", "clk_ib", "clk_qb"}
 # The pfd is placed for its load on fb alone: its fb input inverter and the two stages that inverter
-# drives, with their wire loads. The other 173 of its 179 devices took a quarter of every time step and
-# never touch fb.
+# drives, with their wire loads. The other 173 of its 179 devices never touch fb.
 PFD_HELD = "pfd_fb_load"
 PFD_KEEP = r"Nfb(in|ck|d1)_[np]"
 PFD_KEPT = 6
@@ -167,9 +166,8 @@ def circuit(where, band, vtune, ring_ref_state):
     through the filter's output stage.
 
     The count follows the ring's edges alone. ring_ref's held form gives the ring its tail from g held at
-    the settled voltage, so the reference clock, its kit driver and the switched capacitor go: the driver's
-    inner node at -40 C was where the count runs' steps stalled (design notes, "The divider bench on
-    ring_ref's held form")."""
+    the settled voltage, so the reference clock, its kit driver and the switched capacitor go (design
+    notes, "The divider bench on ring_ref's held form")."""
     ports, blocks, wires, nets = placement()
     levels = inputs(band)
     known = set(levels) | OUTPUTS | {"vdd", "vss", "vtune", "div_hold", "ndiv0", "ndiv1", "ref"}

@@ -56,9 +56,8 @@ SETTLE_LIMIT = 240
 # cycles at its 10 ps step, about 4 minutes alone.
 SETTLE_LEAST = 150
 LOCK_ERROR = 10e-12
-# The settling deck's charge tolerance. At the header's 1e-17 every fF node of the kit drivers and the
-# pfd sets the step around each reference edge, rising and falling, about 600 of the 700 time points a
-# cycle at tt. At 1e-16 the first 40 cycles after release took 36% fewer points and 43% less time, with
+# The settling deck's charge tolerance. At the header's 1e-17 about 600 of the 700 time points a cycle
+# at tt fall within 200 ps of a reference edge, rising or falling. At 1e-16 the first 40 cycles after release took 36% fewer points and 43% less time, with
 # the phase error within 0.047 ps of 1e-17's every cycle and the filter within 1.1 uV at the end; at
 # 1e-15 the run stopped at the first reference edge, "timestep too small" on the driver's inner node
 # (settling deck of the loop bench at tt on 85afe45, by hand). Over all 177 cycles it took 40% fewer
@@ -428,7 +427,7 @@ def search_table(where):
     measures; until then each band's tap 0 and tap 15 take its tap 7 frequency scaled by the rough run's
     ratio between the taps. So the table is one sweep of 16 points and one of 2 for each chosen band,
     against three sweeps of 16 for every band at every tap: in the whole run of c6f7f0c the model bench's
-    three sweeps took 10,578 s of ngspice time over the three corners."""
+    ring decks took 10,578 s of run time over the three corners."""
     volts = [round(model.tap_volts(tap, where["vdd"]), 5) for tap in TABLE_TAPS]
     estimate = ring.estimator(where, volts[0], volts[-1])
     mid = volts[1]

@@ -242,7 +242,7 @@ the whole run inside CI's 120 minutes on such a day: only less work can.
 
 **The model bench's ring table.** The model bench measured every band at taps 0, 7 and 15, three sweeps
 of 16 points side by side, though the logic counts at tap 7 in its band search and at taps 0 and 15 in
-its chosen band alone; in the whole run of c6f7f0c its ring decks took 10,578 s of ngspice time over the
+its chosen band alone; in the whole run of c6f7f0c its ring decks took 10,578 s of run time over the
 three corners. It now takes the table as the loop bench does: every band at tap 7, the band search at
 N = 12, 16 and 18, and the chosen bands at taps 0 and 15 in one sweep, with a band measured once more
 where a later run of the logic ends in one not measured yet. On 682720a by hand (tt, ss and ff side by
