@@ -57,13 +57,15 @@ SETTLE_LIMIT = 240
 SETTLE_LEAST = 150
 LOCK_ERROR = 10e-12
 # The settling deck's charge tolerance. At the header's 1e-17 about 600 of the 700 time points a cycle
-# at tt fall within 200 ps of a reference edge, rising or falling. At 1e-16 the first 40 cycles after release took 36% fewer points and 43% less time, with
-# the phase error within 0.047 ps of 1e-17's every cycle and the filter within 1.1 uV at the end; at
-# 1e-15 the run stopped at the first reference edge, "timestep too small" on the driver's inner node
-# (settling deck of the loop bench at tt on 85afe45, by hand). Over all 177 cycles it took 40% fewer
-# points, and the lock error read 12.963 against 13.068 ps, every cycle within 0.107 ps. Where it
-# stops, the run goes again at the header's tolerance.
+# at tt fall within 200 ps of a reference edge, rising or falling. At 1e-16 the first 40 cycles after
+# release took 36% fewer points and 43% less time, with the phase error within 0.047 ps of 1e-17's every
+# cycle and the filter within 1.1 uV at the end; at 1e-15 the run stopped at the first reference edge,
+# "timestep too small" on the driver's inner node (settling deck of the loop bench at tt on 85afe45, by
+# hand). Over all 177 cycles it took 40% fewer points, and the lock error read 12.963 against 13.068 ps,
+# every cycle within 0.107 ps. Where it stops, the run goes again at the header's tolerance, without
+# SETTLE_OPTION.
 SETTLE_CHGTOL = 1e-16
+SETTLE_OPTION = f" chgtol={SETTLE_CHGTOL:g}"
 VTUNE_NUDGE = 1e-4
 # The one card that turns KLU on in a deck, and that run_klu takes out for the default solver.
 KLU = ".options klu\n"
@@ -386,7 +388,7 @@ def settling_deck(where, cal, ref_edges, preset_until, hold_until, first_edge, s
     # With the default truncation tolerance the step grows past a reference edge and Newton fails there.
     # KLU took 40 s against 134 s for the first 30 ns of the settling run at tt, on the same time points,
     # with vtune within 9 uV and vc1 within 27 uV of the default solver's (loop bench deck of 37a42bf).
-    return text + f"\n.options trtol=1 chgtol={SETTLE_CHGTOL:g}\n" + KLU
+    return text + f"\n.options trtol=1{SETTLE_OPTION}\n" + KLU
 
 
 def operating_point(where, cal, tap, preset, filter_volts, name):
@@ -680,16 +682,17 @@ def model_bench(where, loop):
           + (", and the ring fitted around the lock voltage" if loop else ""))
     (pump_model, pump_found), startup, step, *fit = together(*calls)
     pump_model = dataclasses.replace(pump_model, settle=startup["settle_s"])
-    chosen = parameters(where, ring_model, pump_model, latency, step["step"])
+
+    def measured_model(table):
+        return parameters(where, table, pump_model, latency, step["step"])
+
+    chosen = measured_model(ring_model)
     blocks_done = time.monotonic()
 
     stage(f"pll_ctrl against the model at N = {', '.join(str(ratio) for ratio in ratios)}")
     if loop:
         runs = {ratio: logic_run(where, chosen, ratio, f"cosim_n{ratio}") for ratio in ratios}
     else:
-        def measured_model(table):
-            return parameters(where, table, pump_model, latency, step["step"])
-
         runs, ring_model, measured_bands = logic_on_measured(where, ring_model, estimate, measured_bands,
                                                              measured_model, ratios, "cosim_n{ratio}")
         chosen = measured_model(ring_model)
@@ -896,9 +899,8 @@ def settling_run(where, cal, cycles):
     # internal nodes of the devices whose drain and source are one node, and a 10 ps run of the same deck
     # went on past that point (development run of the deck).
     tries = [(limit, True), (limit, False)] + ([("10p", False)] if limit == "20p" else [])
-    relaxed = f" chgtol={SETTLE_CHGTOL:g}"
     for count, (step, loose) in enumerate(tries, 1):
-        deck = text if loose else text.replace(relaxed, "")
+        deck = text if loose else text.replace(SETTLE_OPTION, "")
         try:
             # 62 minutes at ff and 10 ps beside two other benches (loop bench of ae517f3 by hand)
             run_klu(deck + f".tran 1p {stop:.6e} 0 {step}\n" + control, where["folder"], "settle", minutes=110)

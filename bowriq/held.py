@@ -1,9 +1,10 @@
-"""Held forms of bias cells: the devices that carry a cell's outputs, with the nets that set their gates
-held by sources at a settled state.
+"""Held forms of cells: the devices that carry a cell's outputs, or load its inputs, with the nets that set
+their gates held by sources at a settled state.
 
-A held form stands in for its cell in a long transient whose subject is elsewhere: the output devices keep
+A held form stands in for its cell in a long transient whose subject is elsewhere: the kept devices keep
 their output resistance, their capacitance and their leakage, and the cell's core, which only sets those
-gates, is left out with its time steps' cost."""
+gates or reads those inputs, is left out with its time steps' cost. The bias block and ring_ref hold their
+outputs' gates; the divider bench keeps the pfd's fb input stages and holds nothing."""
 
 import re
 from pathlib import Path

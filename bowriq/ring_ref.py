@@ -278,9 +278,10 @@ def ic(nodes, instance="xring_ref", nets=None):
     return "".join(f".ic {card}\n" for card in cards)
 
 
-# ring_ref with g held, for the loop's settling and preset decks: the copies that carry its outputs, their
-# low-pass and bypass, and the enable and off-state devices on those nets. The switched capacitor, its
-# phases, the amplifier and the kick go, and a source holds g at its settled voltage.
+# ring_ref with g held, for the loop's settling and preset decks and the divider bench's count runs: the
+# copies that carry its outputs, their low-pass and bypass, and the enable and off-state devices on those
+# nets. The switched capacitor, its phases, the amplifier and the kick go, and a source holds g at its
+# settled voltage.
 HELD = "ring_ref_held"
 HELD_DEVICES = ("Nen_n", "Nen_p", "Ncopy_a", "Ncopy_b", "Rcopy", "Ndio_a", "Ndio_b", "Npfd_a", "Npfd_b", "Rpfd",
                 "Rlp", "Clp", "Nfb_n", "Nfb_p", "Nbyp_n", "Nbyp_p", "Npd_dio", "Npd_vbn", "Ntie_copym", "Ntie_pfdm",
